@@ -1,0 +1,47 @@
+# Receive lane: channel, benches, sign-off
+
+VENV := build/venv
+STAMP := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONPATH := $(CURDIR)
+CORNER ?= tt
+
+.PHONY: all venv channel lane test unit signoff pending plots clean
+
+all: channel
+
+# PYTHON ENVIRONMENT
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(STAMP)
+
+# GENERATED SOURCES
+channel/channel.spice: channel/gen_channel.py | $(STAMP)
+	python3 channel/gen_channel.py
+
+channel: channel/channel.spice
+
+# MAIN JOB: THE LANE AT ONE CORNER
+lane: channel
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# TESTS
+unit: channel
+	python3 -m pytest -q tests
+
+signoff: channel
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Python side of the fosse-octet receive lane: channel, bench transmitter, measurements and model."""

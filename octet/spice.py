@@ -1,0 +1,46 @@
+"""Running ngspice batch decks in a work folder."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+ERROR_MARKERS = ("error", "singular matrix", "timestep too small", "no such vector", "aborted")
+
+
+def spiceinit_text():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi_folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    for name in OSDI_MODELS:
+        path = osdi_folder / name
+        if not path.exists():
+            raise FileNotFoundError(f"kit model {path} is missing")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, workdir, name="deck"):
+    """Run one deck with ngspice -b in `workdir`; return its log text. Any error raises RuntimeError."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit_text())
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if any(marker in line.lower() for marker in ERROR_MARKERS)
+              and "warning" not in line.lower()]
+    if result.returncode != 0 or failed:
+        detail = failed[0] if failed else f"exit code {result.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck}: {detail}")
+    return text
+
+
+def include_lines(*paths):
+    return "\n".join(f".include {Path(path).resolve()}" for path in paths) + "\n"

@@ -1,0 +1,283 @@
+import numpy as np
+import pytest
+
+from octet.measure import (
+    UNRESOLVED,
+    byte_bits,
+    compare_bits,
+    eye_opening,
+    plot_eye,
+    sampling_offset,
+    supply_energy,
+)
+from octet.prbs import prbs7
+
+VDD = 1.2
+UI = 500e-12
+T_BYTE = 8 * UI
+
+
+def steps(time, changes, initial, edge=50e-12):
+    """Piecewise-constant waveform with linear edges, sampled on `time`."""
+    knot_t, knot_v = [time[0]], [initial]
+    for when, level in changes:
+        knot_t += [when - edge / 2, when + edge / 2]
+        knot_v += [knot_v[-1], level]
+    knot_t.append(time[-1])
+    knot_v.append(knot_v[-1])
+    return np.interp(time, knot_t, knot_v)
+
+
+def retimer_output(stream, level=None):
+    """rx0..rx7 and clk_byte for a bit stream: byte k changes at 1 ns + k T, clk_byte rises 2 ns later."""
+    stream = np.asarray(stream)
+    count = stream.size // 8
+    time = np.arange(0, (count + 1) * T_BYTE, 20e-12)
+    levels = VDD * stream[: 8 * count].reshape(count, 8).astype(float)
+    if level is not None:
+        for (byte, bit), value in level.items():
+            levels[byte, bit] = value
+    rx = [steps(time, [(1e-9 + k * T_BYTE, levels[k, i]) for k in range(count)], 0.0) for i in range(8)]
+    clock = []
+    for k in range(count):
+        clock += [(3e-9 + k * T_BYTE, VDD), (5e-9 + k * T_BYTE, 0.0)]
+    return time, rx, steps(time, clock, 0.0)
+
+
+def delayed(sent, lag, count=560):
+    """received[j] = sent[j - lag], zeros before the data arrives."""
+    return np.array([sent[j - lag] if j >= lag else 0 for j in range(count)], dtype=np.int8)
+
+
+SENT = prbs7(600)
+
+
+def test_bytes_in_time_order_and_lag():
+    stream = delayed(SENT, 37)
+    bits = byte_bits(*retimer_output(stream), VDD)
+    assert np.array_equal(bits, stream)
+    assert compare_bits(bits, SENT, settle_bits=64, min_bits=254) == (496, 0, 37)
+
+
+def test_three_flipped_bits():
+    stream = delayed(SENT, 37)
+    stream[[100, 250, 401]] ^= 1
+    bits = byte_bits(*retimer_output(stream), VDD)
+    assert compare_bits(bits, SENT, 64, 254) == (496, 3, 37)
+
+
+def test_swapped_polarity_fails():
+    stream = 1 - delayed(SENT, 37)
+    # two whole periods: every wrong lag gives 126 errors, a tie
+    with pytest.raises(ValueError, match="ambiguous"):
+        compare_bits(stream[:318], SENT, 64, 254)
+    compared, errors, _ = compare_bits(stream, SENT, 64, 254)
+    assert errors > 0.4 * compared
+
+
+def test_mid_level_is_unresolved():
+    stream = delayed(SENT, 37)
+    # 20 % band: 0.36..0.84 V unresolved; just outside it reads as the near level
+    near = {(20, 3): (0.35, 0.85), (30, 3): (0.37, 0.83), (40, 3): (0.83, 0.37), (50, 3): (0.85, 0.35)}
+    level = {key: pair[stream[8 * key[0] + key[1]]] for key, pair in near.items()}
+    bits = byte_bits(*retimer_output(stream, level), VDD)
+    assert list(np.nonzero(bits == UNRESOLVED)[0]) == [8 * 30 + 3, 8 * 40 + 3]
+    assert bits[8 * 20 + 3] == stream[8 * 20 + 3] and bits[8 * 50 + 3] == 1 - stream[8 * 50 + 3]
+    assert compare_bits(bits, SENT, 64, 254) == (496, 3, 37)
+
+
+@pytest.mark.parametrize("better, worse", [(10, 20), (20, 10)])
+def test_lag_with_fewest_errors_wins(better, worse):
+    sent = np.random.default_rng(7).integers(0, 2, 800)
+    received = np.array([sent[j - (better if j < 400 else worse)] for j in range(600)])
+    expected = np.count_nonzero(sent[400 - better : 600 - better] != sent[400 - worse : 600 - worse])
+    assert compare_bits(received, sent, 64, 254) == (536, expected, better)
+
+
+def test_lag_modulo_period_and_ties():
+    received = np.array([SENT[(j + 5) % 127] for j in range(560)])
+    assert compare_bits(received, SENT, 64, 254) == (496, 0, 122)
+    stuck = np.ones(318, dtype=int)
+    with pytest.raises(ValueError, match="ambiguous"):
+        compare_bits(stuck, SENT, 64, 254)
+    # two lags only, equal errors
+    with pytest.raises(ValueError, match="ambiguous"):
+        compare_bits(np.ones(300, dtype=int), np.tile([0, 1], 400), 0, 254)
+
+
+def test_bad_bit_inputs_fail():
+    stream = delayed(SENT, 37)
+    time, rx, clock = retimer_output(stream[:64])
+    with pytest.raises(ValueError):
+        compare_bits(stream, SENT, 400, 254)
+    with pytest.raises(ValueError):
+        compare_bits([], SENT, 0, 1)
+    with pytest.raises(ValueError):
+        compare_bits(stream, np.where(SENT == 1, np.nan, 0), 64, 254)
+    with pytest.raises(ValueError):
+        compare_bits(stream * 2, SENT, 64, 254)
+    with pytest.raises(ValueError):
+        byte_bits(time, rx, np.zeros_like(time), VDD)
+    with pytest.raises(ValueError):
+        byte_bits(time, rx, clock[:-1], VDD)
+    with pytest.raises(ValueError):
+        byte_bits(time, [rx[0]] + [np.full_like(time, np.nan)] * 7, clock, VDD)
+    with pytest.raises(ValueError):
+        byte_bits(time, [], clock, VDD)
+    with pytest.raises(ValueError):
+        byte_bits([], rx, clock, VDD)
+
+
+def nrz(bits, t_bit0, jitter, rise=100e-12, dips=None):
+    """Piecewise-linear NRZ: ones at 200 mV after a change, 250 after a one; zeros at -150 and -200.
+
+    Bit boundary k sits at t_bit0 + k UI + jitter[k % 2]; a change crosses 0 V exactly there.
+    dips: bit index -> level reached for 10 ps at the middle of that bit.
+    """
+    dips = dips or {}
+    level = np.where(bits == 1, 0.200, -0.150)
+    level[1:] += np.where(bits[1:] == bits[:-1], np.where(bits[1:] == 1, 0.050, -0.050), 0.0)
+    knot_t, knot_v = [0.0], [level[0]]
+    for k in range(1, bits.size):
+        edge = t_bit0 + k * UI + jitter[k % 2]
+        a, b = level[k - 1], level[k]
+        if a * b < 0:
+            knot_t += [edge - rise * abs(a) / 0.4, edge, edge + rise * abs(b) / 0.4]
+            knot_v += [a, 0.0, b]
+        elif a != b:
+            knot_t += [edge - 10e-12, edge + 10e-12]
+            knot_v += [a, b]
+        if k in dips:
+            middle = t_bit0 + (k + 0.5) * UI
+            knot_t += [middle - 5e-12, middle, middle + 5e-12]
+            knot_v += [b, dips[k], b]
+    knot_t.append(t_bit0 + (bits.size + 1) * UI)
+    knot_v.append(level[-1])
+    return np.array(knot_t), np.array(knot_v)
+
+
+@pytest.mark.parametrize("jitter, shift", [((25e-12, -25e-12), 0.0), ((40e-12, -10e-12), 15e-12), ((-10e-12, 40e-12), 15e-12)])
+def test_eye_known_width_height_centre(jitter, shift):
+    t_bit0 = 1.13e-9
+    time, v = nrz(SENT, t_bit0, jitter)
+    window = (t_bit0 + 100 * UI, t_bit0 + 500 * UI)
+    eye = eye_opening(time, v, UI, SENT, *window, t_bit0=t_bit0)
+    assert eye.width_ui == pytest.approx(0.9, abs=1e-9)
+    assert eye.centre == pytest.approx((t_bit0 + shift + UI / 2) % UI, abs=1e-15)
+    assert eye.height_mv == pytest.approx(350.0, abs=1e-6)
+    assert eye.one_min_mv == pytest.approx(200.0) and eye.zero_max_mv == pytest.approx(-150.0)
+    assert eye.samples == 400
+    fitted = eye_opening(time, v, UI, SENT, *window)
+    assert fitted.t_bit0 == pytest.approx(t_bit0 + shift, abs=1e-15)
+    assert fitted.height_mv == pytest.approx(350.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.020, 0.060), (0.060, 0.020)])
+def test_eye_height_takes_the_worst_one_and_zero(early, late):
+    ones = np.nonzero(SENT == 1)[0]
+    zeros = np.nonzero(SENT == 0)[0]
+    one_a, one_b = ones[(ones > 150)][0], ones[(ones > 400)][0]
+    zero_a, zero_b = zeros[(zeros > 150)][0], zeros[(zeros > 400)][0]
+    dips = {one_a: early, one_b: late, zero_a: -early - 0.040, zero_b: -late - 0.040}
+    t_bit0 = 1.13e-9
+    time, v = nrz(SENT, t_bit0, (0.0, 0.0), dips=dips)
+    eye = eye_opening(time, v, UI, SENT, t_bit0 + 100 * UI, t_bit0 + 500 * UI, t_bit0=t_bit0)
+    assert eye.width_ui == pytest.approx(1.0)
+    assert eye.one_min_mv == pytest.approx(20.0) and eye.zero_max_mv == pytest.approx(-60.0)
+    assert eye.height_mv == pytest.approx(80.0)
+
+
+def test_eye_plot(tmp_path):
+    time, v = nrz(SENT, 1.13e-9, (25e-12, -25e-12))
+    window = (1.13e-9 + 100 * UI, 1.13e-9 + 300 * UI)
+    eye = eye_opening(time, v, UI, SENT, *window, t_bit0=1.13e-9)
+    path = tmp_path / "eye.png"
+    plot_eye(time, v, UI, eye, *window, path, "lane tt")
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert int.from_bytes(header[16:20], "big") == 640 and int.from_bytes(header[20:24], "big") == 400
+
+
+def test_bad_eye_inputs_fail():
+    time, v = nrz(SENT, 1.13e-9, (0.0, 0.0))
+    window = (1.13e-9 + 100 * UI, 1.13e-9 + 500 * UI)
+    with pytest.raises(ValueError):
+        eye_opening(time, np.full_like(v, 0.2), UI, SENT, *window)
+    with pytest.raises(ValueError):
+        eye_opening(time, np.where(time > 100e-9, np.nan, v), UI, SENT, *window)
+    with pytest.raises(ValueError):
+        eye_opening(time, v[:-1], UI, SENT, *window)
+    with pytest.raises(ValueError):
+        eye_opening(time, v, UI, SENT, window[0], time[-1] + 1e-9)
+    with pytest.raises(ValueError):
+        eye_opening(time, v, UI, SENT[:300], *window, t_bit0=1.13e-9)
+    with pytest.raises(ValueError):
+        eye_opening(time, v, UI, np.ones(600), *window, t_bit0=1.13e-9)
+    with pytest.raises(ValueError):
+        eye_opening(time, v, 0.0, SENT, *window)
+
+
+def test_sampling_offset_sign_and_spread():
+    centre = 395e-12
+    grid = centre + UI * np.arange(8 * 40)
+    assert sampling_offset(grid + 40e-12, centre, UI) == pytest.approx((40.0, 0.0), abs=1e-6)
+    assert sampling_offset(grid - 40e-12, centre, UI) == pytest.approx((-40.0, 0.0), abs=1e-6)
+    late_first = [grid[::2] + 30e-12, grid[1::2] - 50e-12]
+    assert sampling_offset(late_first, centre, UI) == pytest.approx((-10.0, 80.0), abs=1e-6)
+    assert sampling_offset(late_first[::-1], centre, UI) == pytest.approx((-10.0, 80.0), abs=1e-6)
+    assert sampling_offset(grid + 260e-12, centre, UI) == pytest.approx((-240.0, 0.0), abs=1e-6)
+    early = np.where(np.arange(grid.size) < 100, grid + 200e-12, grid + 10e-12)
+    assert sampling_offset(early, centre, UI, t_start=grid[100])[0] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_bad_offset_inputs_fail():
+    with pytest.raises(ValueError):
+        sampling_offset([], 0.0, UI)
+    with pytest.raises(ValueError):
+        sampling_offset([1e-9, np.nan], 0.0, UI)
+    with pytest.raises(ValueError):
+        sampling_offset([1e-9], 0.0, UI, t_start=2e-9)
+
+
+def test_energy_both_sign_conventions():
+    time = np.linspace(0, 100e-9, 1001)
+    drawn = np.full_like(time, 1e-3)
+    power, total, pj = supply_energy(time, VDD, {"fe": drawn}, 10e-9, 90e-9, sign=+1)
+    assert (power["fe"], total, pj) == pytest.approx((1.2, 1.2, 0.6))
+    power, total, pj = supply_energy(time, VDD, {"fe": -drawn}, 10e-9, 90e-9, sign=-1)
+    assert (power["fe"], total, pj) == pytest.approx((1.2, 1.2, 0.6))
+    with pytest.raises(ValueError, match="sign"):
+        supply_energy(time, VDD, {"fe": -drawn}, 10e-9, 90e-9, sign=+1)
+    with pytest.raises(ValueError, match="sign"):
+        supply_energy(time, VDD, {"fe": drawn, "ring": -3 * drawn}, 10e-9, 90e-9, sign=-1)
+
+
+@pytest.mark.parametrize("names", [("fe", "ring"), ("ring", "fe")])
+def test_energy_groups_window_and_ripple(names):
+    time = np.linspace(0, 100e-9, 10001)
+    supply = VDD + 0.015 * np.sin(2 * np.pi * 40e6 * time)
+    ring = np.where(time < 50e-9, 0.0, 6e-3)
+    currents = {"fe": np.full_like(time, 1e-3), "ring": ring}
+    currents = {name: currents[name] for name in names}
+    # 25 ns of ring current in a 50 ns window, ripple over two whole periods
+    power, total, pj = supply_energy(time, supply, currents, 25e-9, 75e-9, sign=1)
+    assert power["fe"] == pytest.approx(1.2, rel=1e-4)
+    assert power["ring"] == pytest.approx(3.6, rel=2e-3)
+    assert total == pytest.approx(4.8, rel=2e-3) and pj == pytest.approx(2.4, rel=2e-3)
+
+
+def test_bad_energy_inputs_fail():
+    time = np.linspace(0, 100e-9, 101)
+    current = np.full_like(time, 1e-3)
+    with pytest.raises(ValueError):
+        supply_energy(time, VDD, {}, 10e-9, 90e-9, sign=1)
+    with pytest.raises(ValueError):
+        supply_energy(time, VDD, {"fe": current[:-1]}, 10e-9, 90e-9, sign=1)
+    with pytest.raises(ValueError):
+        supply_energy(time, VDD, {"fe": np.where(time > 50e-9, np.nan, current)}, 10e-9, 90e-9, sign=1)
+    with pytest.raises(ValueError):
+        supply_energy(time, VDD, {"fe": current}, 90e-9, 10e-9, sign=1)
+    with pytest.raises(ValueError):
+        supply_energy(time, VDD, {"fe": current}, 10e-9, 90e-9, sign=0)
+    with pytest.raises(ValueError):
+        supply_energy(time, np.full(100, VDD), {"fe": current}, 10e-9, 90e-9, sign=1)
