@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from octet import measure, ring, spice, tx  # noqa: E402
+from octet.prbs import prbs7  # noqa: E402
+from octet.wave import crossings, read_wrdata  # noqa: E402
+
+UI = 500e-12
+PERIOD = 8 * UI
+BOOST = 2                      # fixed CTLE code until the logic trains it on the model
+# sampler decision instant after C(i) at 50 %, from benches/sampler_timing.sp
+APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12}
+TX_BITS = 440
+SETTLE_BITS = 150
+MIN_BITS = 254
+RIPPLE_VPP = 0.030
+RIPPLE_HZ = 40e6
+PROBE_STEP = 5e-12
+GROUPS = ("fe", "lim", "ring", "clk", "smp", "pd")
+RING_NODES = [f"n{k}" for k in range(16)]
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not set: " + ", ".join(missing))
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise FileNotFoundError(path)
+    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), \
+        os.environ["SIGNOFF_CORNER"]
+
+
+def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumping, data_name, ring_nodes=False):
+    band_bits = ring.band_bits(band)
+    lines = [f"receive lane, PRBS-7 through pads and channel, band {band}, boost {BOOST}",
+             spice.include_lines(header, netlist,
+                                 ROOT / "analog/ring.spice", ROOT / "analog/replica_delay.spice",
+                                 ROOT / "analog/lane.spice", ROOT / "channel/channel.spice")]
+    add = lines.append
+
+    add("* SUPPLY WITH RIPPLE, ONE AMMETER A GROUP")
+    add(f"Vsupply vdd_src 0 SIN({vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ:g})")
+    for group in GROUPS:
+        add(f"Vam_{group} vdd_src vdd_{group} 0")
+
+    add("* BENCH TRANSMITTER AND CHANNEL")
+    add("\n".join(tx.source_lines(bits, t0, names=("Vtxp", "Vtxn"), nodes=("emfp", "emfn"), ground="0")))
+    add("Rtxp emfp txp 50")
+    add("Rtxn emfn txn 50")
+    add("Xchannel txp txn padp padn 0 channel")
+
+    add("* REFERENCE CLOCK AND CONTROL")
+    add(f"Vref refsrc 0 PULSE(0 {vdd} 1n 50p 50p {PERIOD / 2 - 50e-12:g} {PERIOD:g})")
+    add("Rref refsrc refclk 50")
+    controls = {f"band{4 - k}": band_bits[k] for k in range(5)}
+    controls.update(b1=(BOOST >> 1) & 1, b0=BOOST & 1, sel=1, pfd_rst=0, cp_en=int(pumping), preset=0)
+    for name, level in controls.items():
+        add(f"Vc_{name} src_{name} 0 {vdd * level}")
+        add(f"Rc_{name} src_{name} {name} 1k")
+
+    add("* LANE AND ITS LOGIC LOAD")
+    rx = " ".join(f"rx{i}" for i in range(8))
+    add("Xlane padp padn refclk band4 band3 band2 band1 band0 b1 b0 sel pfd_rst cp_en preset "
+        f"{rx} clk_byte " + " ".join(f"vdd_{group}" for group in GROUPS) + " 0 lane")
+    for name in [f"rx{i}" for i in range(8)] + ["clk_byte"]:
+        add(f"Cload_{name} {name} 0 5f")
+
+    add("* START STATE")
+    add(".ic " + " ".join(f"v(xlane.{node})={value:.6f}" for node, value in initial.items()))
+
+    vectors = ["v(xlane.outp)-v(xlane.outn)", *(f"v(rx{i})" for i in range(8)), "v(clk_byte)",
+               *(f"v(xlane.c{i})" for i in range(8)), "v(xlane.vctrl)", "v(vdd_src)",
+               *(f"i(vam_{group})" for group in GROUPS)]
+    names = ["vdiff", *(f"rx{i}" for i in range(8)), "clk_byte", *(f"c{i}" for i in range(8)), "vctrl",
+             "vdd", *(f"i_{group}" for group in GROUPS)]
+    if ring_nodes:
+        vectors += [f"v(xlane.{node})" for node in RING_NODES]
+        names += RING_NODES
+    add(".options interp")
+    add(f".tran {PROBE_STEP:g} {tstop:g}")
+    add(".control")
+    add("run")
+    add(f"wrdata {data_name} " + " ".join(vectors))
+    add(".endc")
+    add(".end")
+    return "\n".join(lines) + "\n", names
+
+
+def kick_state(vdd, vctrl):
+    # ring nodes alternate so the twisted ring starts at once
+    state = {node: vdd - (0.4 if k < 8 else 0.0) for k, node in enumerate(RING_NODES)}
+    state["vctrl"] = vctrl
+    return state
+
+
+def phase_run(header, netlist, workdir, vdd, band, vctrl, aperture):
+    """Short lane run with the pump off: front-end eye phase and the ring's snapshot for the main run."""
+    bits = prbs7(80)
+    t0 = 2e-9
+    deck, names = lane_deck(header, netlist, vdd, band, vctrl, bits, t0, 42e-9, kick_state(vdd, vctrl),
+                            pumping=False, data_name="phase.txt", ring_nodes=True)
+    spice.run(deck, workdir, "phase")
+    waves = read_wrdata(workdir / "phase.txt", names)
+    time = waves["time"]
+    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, 16e-9, 40e-9, t_sent=t0)
+    snapshot_time = 30e-9
+    state = {node: float(np.interp(snapshot_time, time, waves[node])) for node in RING_NODES}
+    state["vctrl"] = vctrl
+    edges = np.concatenate([crossings(time, waves[f"c{i}"], vdd / 2, "rise") for i in range(8)])
+    edges = edges[(edges > 20e-9) & (edges < 40e-9)]
+    # sampling instants of the main run, on the main run's time axis
+    sample_phase = np.mod(edges + aperture - snapshot_time, UI)
+    sample_phase = float(np.angle(np.mean(np.exp(2j * np.pi * sample_phase / UI))) / (2 * np.pi) * UI)
+    # delay the data so its eye centres fall on the sampling instants
+    shift = np.mod(sample_phase - (eye.centre - t0), UI)
+    return state, 2e-9 + shift, eye
+
+
+def main():
+    header, netlist, workdir, vdd, corner = environment()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    band, vctrl, frequency = ring.calibrate(header, netlist, workdir / "ring", vdd)
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
+
+    state, t0, _ = phase_run(header, netlist, workdir, vdd, band, vctrl, APERTURE[corner])
+
+    bits = prbs7(TX_BITS)
+    tstop = t0 + (TX_BITS + 4) * UI
+    deck, names = lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, state, pumping=True,
+                            data_name="lane.txt")
+    spice.run(deck, workdir, "lane")
+    waves = read_wrdata(workdir / "lane.txt", names)
+    time = waves["time"]
+
+    # BITS
+    received = measure.byte_bits(time, [waves[f"rx{i}"] for i in range(8)], waves["clk_byte"], vdd)
+    strobes = crossings(time, waves["clk_byte"], vdd / 2, "rise")
+    t_settle = t0 + SETTLE_BITS * UI
+    settle_bits = 8 * int(np.count_nonzero(strobes < t_settle))
+    try:
+        compared, errors, lag = measure.compare_bits(received, bits, settle_bits, MIN_BITS)
+    except ValueError as error:
+        print(f"bit alignment failed: {error}", file=sys.stderr)
+        compared, errors, lag = 0, int(received.size - settle_bits), -1
+    print(f"bits_simulated = {TX_BITS}")
+    print(f"bits_compared = {compared}")
+    print(f"bit_errors = {errors}")
+    print(f"bit_lag = {lag}")
+
+    # EYE AT THE CTLE OUTPUT
+    t_stop = time[-1] - 2 * UI
+    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_settle, t_stop, t_sent=t0)
+    print(f"eye_width_ui = {eye.width_ui:.4f}")
+    print(f"eye_height_mvppd = {eye.height_mv:.2f}")
+    measure.plot_eye(time, waves["vdiff"], UI, eye, t_settle, t_stop, workdir / f"eye_ctle_{corner}.png",
+                     f"CTLE output, transistor lane at {corner}, {compared} bits compared")
+
+    # SAMPLING INSTANT AGAINST THE EYE CENTRE
+    edges = [crossings(time, waves[f"c{i}"], vdd / 2, "rise") + APERTURE[corner] for i in range(8)]
+    offset, spread = measure.sampling_offset(edges, eye.centre, UI, t_settle, t_stop)
+    print(f"sampling_offset_ps = {offset:.2f}")
+    print(f"sampling_spread_ps = {spread:.2f}")
+
+    # ENERGY
+    currents = {group: waves[f"i_{group}"] for group in GROUPS}
+    by_group, total, energy = measure.supply_energy(time, waves["vdd"], currents, t_settle, t_stop, sign=1)
+    for group in GROUPS:
+        print(f"power_{group}_mw = {by_group[group]:.4f}")
+    print(f"power_mw = {total:.4f}")
+    print(f"energy_pj_per_bit = {energy:.4f}")
+    print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, FileNotFoundError, OSError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it
+by hand. A second round of cases on the plan and the specification followed. Each finding below has a failing
+case, a severity, the fix taken (or the reason for none) and the test or run that covers it, or the part it
+waits for. Keys under which an open item is listed in ``signoff/pending`` are given in brackets.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Counting the 125 MHz core clock for a 0.1 % lock window needs 4-8 us windows, so start-up overran 20 us;
+       with 1 us windows a ring 0.5 % off could be called locked.
+     - blocks lock time
+     - Count ``clk_byte`` (250 MHz) in 1 us windows, thresholds in whole counts (1 count = 0.4 %); REF lock
+       after two windows, data lock 0.5 us after handover over two windows with signal present.
+     - Waits for the logic and model (``logic``, ``model``): a case where the ring is held 0.5 % off must not
+       lock, and ``lock_time`` at +300 and -300 ppm.
+   * - R2
+     - The binary band search always finishes, REF had no time-out and the control clock came from the
+       reference, so a dead ring or a missing reference ended in REF forever without a status.
+     - blocks logic rows
+     - A check window after the search, an 8 us REF time-out with one re-search, then ``cal_fail``; control on
+       the free-running core clock with a reference-activity detector.
+     - Waits for the logic bench (``logic``): dead ring, top band too slow, REF never locks, no reference.
+   * - R3
+     - At the slow corner's eye floor an isolated 1 never crosses through a replica stage, so D2 loses the bit
+       while D1 keeps it and the PFD pumps DN for about 2 ns.
+     - blocks PRBS rows
+     - A limiter (gain 8 to 1.5 GHz) ahead of the replica stages; the falling edge ending a one-bit run is
+       masked at both PFD inputs; the PFD is cleared once a UI in DATA mode.
+     - The limiter, mask and clear are in the lane that carries PRBS-7 at tt (``lane`` bench). The delay
+       bench's count of D2 edges at ss waits (``lane:spec:input_delay``).
+   * - R4
+     - The lock point dropped the converter delay and the sampler aperture, and D1's bus was slower than D2's
+       single driver: the samplers sat about 140 ps late.
+     - blocks PRBS at ss
+     - The window clocks pass through a delay t_wd built from copies of the limiter, converter and sampler
+       loads; D2's driver copy carries D1's bus load.
+     - The lane prints ``sampling_offset_ps`` at each corner; the model's prediction beside it waits for the
+       model (``model``).
+   * - R5
+     - Extra clock users hung on C1, C3, C5 and a 17th converter loaded node 0: about 26 ps of systematic
+       spacing error before mismatch.
+     - blocks spacing error
+     - Each C(i) drives its sampler, its window gates and one ``clkbuf``; every other clock user hangs off the
+       buffers; sixteen converters, one on each ring node.
+     - The ring bench with every real clock load (``lane:spec:spacing_error``).
+   * - R6
+     - With a constant-gm tail the ring frequency rises 19-52 % from 27 to 87 C at a fixed band, beyond the
+       control range, so lock was lost as the die warmed.
+     - blocks operation over temperature
+     - Tail current and swing reference from one rppd-defined current; a frequency runaway with signal present
+       goes back to REF and re-searches.
+     - Ring bench at -40, 27 and 125 C and a model temperature ramp (``model``, ``logic``).
+   * - R7
+     - The worst sampler at the eye floor tolerates only 10-16 mV of offset, and the model took phase offsets
+       only, so it would report a BER the lane does not have.
+     - blocks BER row
+     - The model takes each sampler's phase and voltage offset from the worst mismatch sample; CTLE eye target
+       0.7 UI and 150 mVppd at ss, sampler offset 12 mV at 3 sigma.
+     - Waits for the model (``model``, ``lane:spec:ber_300ppm``).
+   * - R8
+     - At 1 % pushing a 60 mV supply step gives a 0.28-0.43 UI phase error peak with a 3 MHz loop.
+     - erodes margin
+     - Pushing target 0.3 % per 60 mV, bias lines decoupled to their own rails, loop values set by the model.
+     - Push bench (``lane:spec:ring_pushing``) and the model's step run (``model``).
+   * - R9
+     - ``rxbyte`` changed on the edge that also clocked the logic, and ``clk_word`` came from an analog divider.
+     - erodes margin
+     - ``clk_byte`` is C7 buffered, half a byte period after the byte changes; ``clk_word`` is generated in
+       the RTL.
+     - The retimer in the lane (``lane`` bench); the flow's constraints wait (``logic-flow``).
+   * - R10
+     - A lane run of 47 CPU-minutes or more overran the run limit, and the whole CI was 380-730 CPU-minutes.
+     - erodes CI
+     - The lane starts from its lock state, at most 600 bits, ``minutes = 45``; the band comes from short ring
+       runs.
+     - CPU table in the README, from the CI log.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Two 100 nF coupling capacitors charged in common mode through the termination's 2.1 kohm keep the CTLE
+       input pair off for about 0.4 ms after power-on, twenty times the lock budget, while a lane started from
+       its settled state hides it.
+     - blocks lock time
+     - The bench channel is DC coupled and the transmitter's common mode is 0.80 V, the receiver's centre-tap
+       voltage. No capacitor of 100 nF can settle within the budget through 50 ohm.
+     - The channel model and its tests; the input common-mode term in ``lock_time`` waits for the model
+       (``model``).
+   * - R12
+     - A single 0 after a run of 1s (1101) is shortened in each replica stage and can vanish in the third,
+       while D1 keeps its falling edge, so DN pumps until the clear.
+     - erodes margin, may bias the lock point
+     - No fix in the first cut. The replica delay's response to 1101 is measured below; qualifying only 1100
+       edges needs the following bit before the edge, which the window timing does not give.
+     - (``review-one-bit-zero``)
+   * - R13
+     - Alternating data (1010...) has only masked edges, so the data loop gets no phase information while the
+       frequency counter still reports lock.
+     - blocks operation on such data
+     - Unmask one-bit-run edges when no qualified edge has arrived for 32 bits; a sustained 1010 case at
+       +-300 ppm in the model and logic bench.
+     - Waits for the logic and model (``review-alternating-data``).
+   * - R14
+     - After a band is picked cold, warming to 125 C needs about 10 % of control range while the plan gave +-8 %
+       and the lowest Kvco only +-6 %.
+     - blocks operation over temperature
+     - Ring target Kvco of at least 80 MHz/V in every band, and a model temperature ramp from both ends with a
+       half-step band error.
+     - Ring band table (``lane:spec:spacing_error`` bench, when built) and the model (``review-temperature-range``).
+   * - R15
+     - The per-UI clear came from undelayed odd-node clocks, about 150 ps early against D1's windows, and the
+       plan both made odd-node converters dummies and hung the clear on them.
+     - blocks PRBS rows
+     - Odd-node converters are live; the clear pulses start at each odd-node clock through the same t_wd and
+       the same gate and driver delay as D1.
+     - The re-serialiser bench and the lane at tt (``lane`` bench).
