@@ -27,6 +27,7 @@ channel: channel/channel.spice
 # MAIN JOB: THE LANE AT ONE CORNER
 lane: channel
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye_ctle_$(CORNER).png doc/plots/
 
 # TESTS
 unit: channel

@@ -1,13 +1,14 @@
 .subckt replica_delay limp limn vbn vbp d2c vdd vss
+* data to CMOS, then a fixed-width low pulse from each falling edge
+XCX limp limn x vdd vss clkconv
+XOS x vbn vbp f fb vdd vss oneshot
 * three ring stages; each output sees what a ring node sees
-X1 limp limn a1p a1n vbn vbp vdd vss ring_stage
+X1 f fb a1p a1n vbn vbp vdd vss ring_stage
 X2 a1p a1n a2p a2n vbn vbp vdd vss ring_stage
 X3 a2p a2n a3p a3n vbn vbp vdd vss ring_stage
 * next-stage load after the third stage
 X4 a3p a3n a4p a4n vbn vbp vdd vss ring_stage
-* dormant stage (pair, tail and loads off) adds one stage's node capacitance on
-* stage 1: three stages stepped by data cross ~0.83 of three ring phase delays
-XK1 vss vss a1p a1n vss vdd vdd vss ring_stage
+* no extra load on stage 1: a 1.5 UI pulse from rest must still cross at a3
 * two converter inputs on every node (one as p, one as n); unused outputs left open
 XD1P a1p a1n u1p vdd vss clkconv
 XD1N a1n a1p u1n vdd vss clkconv
@@ -23,4 +24,7 @@ Cw2p a2p vss 5f
 Cw2n a2n vss 5f
 Cw3p a3p vss 5f
 Cw3n a3n vss 5f
+* wire from the one-shot to the first stage
+Cwf f vss 5f
+Cwfb fb vss 5f
 .ends replica_delay

@@ -55,8 +55,8 @@ Xf yb y vdd vss reser_inv wp=0.15u wn=0.15u l=1u $ ~1/20 of a driver stack
 X1 c c1 vdd vss reser_inv wp=1u wn=0.5u $ converter output stage copy
 X2 c1 d vdd vss reser_inv wp=1u wn=0.5u $ converter output stage copy
 Xld vss d vss vss sg13_lv_nmos w=1.7u l=0.5u ng=1 ad=0.493p as=0.493p pd=3.98u ps=3.98u $ sampler clock load, ~10 fF gate
-* t_wd trim: L of this stage, +16 ps from 0.13u to 0.3u at tt; longer only
-X3 d s3 vdd vss reser_inv wp=0.4u wn=0.2u l=0.13u
+* t_wd trim: L of this stage (+16 ps from 0.13u to 0.3u at tt); 0.9u answers the -90 ps D1-D2 offset of the first lane run at tt
+X3 d s3 vdd vss reser_inv wp=0.4u wn=0.2u l=0.9u
 X4 s3 s4 vdd vss reser_inv wp=0.6u wn=0.3u
 * sized like the converter output that feeds the D2 copy: same edge at both window gates
 X5 s4 db vdd vss reser_inv wp=1u wn=0.5u

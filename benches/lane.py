@@ -17,12 +17,13 @@ PERIOD = 8 * UI
 BOOST = 2                      # fixed CTLE code until the logic trains it on the model
 # sampler decision instant after C(i) at 50 %, from benches/sampler_timing.sp
 APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12}
-TX_BITS = 440
-SETTLE_BITS = 150
+TX_BITS = 360
+SETTLE_BITS = 60
 MIN_BITS = 254
 RIPPLE_VPP = 0.030
 RIPPLE_HZ = 40e6
 PROBE_STEP = 5e-12
+MAX_STEP = 20e-12
 GROUPS = ("fe", "lim", "ring", "clk", "smp", "pd")
 RING_NODES = [f"n{k}" for k in range(16)]
 
@@ -40,7 +41,8 @@ def environment():
         os.environ["SIGNOFF_CORNER"]
 
 
-def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumping, data_name, ring_nodes=False):
+def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumping, data_name, ring_nodes=False,
+              probes=()):
     band_bits = ring.band_bits(band)
     lines = [f"receive lane, PRBS-7 through pads and channel, band {band}, boost {BOOST}",
              spice.include_lines(header, netlist,
@@ -86,8 +88,11 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
     if ring_nodes:
         vectors += [f"v(xlane.{node})" for node in RING_NODES]
         names += RING_NODES
-    add(".options interp")
-    add(f".tran {PROBE_STEP:g} {tstop:g}")
+    vectors += [f"v(xlane.{node})" for node in probes]
+    names += list(probes)
+    # The loop filter and the pump output have no DC path, so the operating point needs a shunt.
+    add(".options rshunt=1e12")
+    add(f".tran {PROBE_STEP:g} {tstop:g} 0 {MAX_STEP:g}")
     add(".control")
     add("run")
     add(f"wrdata {data_name} " + " ".join(vectors))
@@ -96,46 +101,43 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
     return "\n".join(lines) + "\n", names
 
 
-def kick_state(vdd, vctrl):
-    # ring nodes alternate so the twisted ring starts at once
-    state = {node: vdd - (0.4 if k < 8 else 0.0) for k, node in enumerate(RING_NODES)}
-    state["vctrl"] = vctrl
-    return state
-
-
-def phase_run(header, netlist, workdir, vdd, band, vctrl, aperture):
+def phase_run(header, netlist, workdir, vdd, band, vctrl, aperture, ring_state):
     """Short lane run with the pump off: front-end eye phase and the ring's snapshot for the main run."""
-    bits = prbs7(80)
+    bits = prbs7(60)
     t0 = 2e-9
-    deck, names = lane_deck(header, netlist, vdd, band, vctrl, bits, t0, 42e-9, kick_state(vdd, vctrl),
+    deck, names = lane_deck(header, netlist, vdd, band, vctrl, bits, t0, 30e-9, {**ring_state, "vctrl": vctrl},
                             pumping=False, data_name="phase.txt", ring_nodes=True)
     spice.run(deck, workdir, "phase")
     waves = read_wrdata(workdir / "phase.txt", names)
     time = waves["time"]
-    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, 16e-9, 40e-9, t_sent=t0)
-    snapshot_time = 30e-9
+    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, 10e-9, 29e-9, t_sent=t0)
+    snapshot_time = 28e-9
     state = {node: float(np.interp(snapshot_time, time, waves[node])) for node in RING_NODES}
     state["vctrl"] = vctrl
     edges = np.concatenate([crossings(time, waves[f"c{i}"], vdd / 2, "rise") for i in range(8)])
-    edges = edges[(edges > 20e-9) & (edges < 40e-9)]
-    # sampling instants of the main run, on the main run's time axis
-    sample_phase = np.mod(edges + aperture - snapshot_time, UI)
-    sample_phase = float(np.angle(np.mean(np.exp(2j * np.pi * sample_phase / UI))) / (2 * np.pi) * UI)
-    # delay the data so its eye centres fall on the sampling instants
-    shift = np.mod(sample_phase - (eye.centre - t0), UI)
-    return state, 2e-9 + shift, eye
+    edges = edges[(edges > 16e-9) & (edges < 29e-9)]
+    start = measure.start_delay(edges, aperture, snapshot_time, eye.centre, t0, UI, 2e-9)
+    lane_frequency = ring.ring_frequency(waves, vdd, 16e-9)
+    return state, start, lane_frequency
 
 
 def main():
     header, netlist, workdir, vdd, corner = environment()
     workdir.mkdir(parents=True, exist_ok=True)
 
-    band, vctrl, frequency = ring.calibrate(header, netlist, workdir / "ring", vdd)
+    # the calibration's last run leaves a running ring to start the lane from
+    band, vctrl, frequency, kvco, ring_state = ring.calibrate(header, netlist, workdir / "ring", vdd)
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
 
-    state, t0, _ = phase_run(header, netlist, workdir, vdd, band, vctrl, APERTURE[corner])
+    state, t0, lane_frequency = phase_run(header, netlist, workdir, vdd, band, vctrl, APERTURE[corner], ring_state)
+    print(f"ring_lane_mhz = {lane_frequency / 1e6:.3f}")
+
+    # The lane's own bias and loads move the ring off the calibration bench's frequency: one more step on Kvco.
+    vctrl = vctrl + (ring.TARGET - lane_frequency) / kvco
+    state["vctrl"] = vctrl
+    print(f"vctrl_start_v = {vctrl:.4f}")
 
     bits = prbs7(TX_BITS)
     tstop = t0 + (TX_BITS + 4) * UI

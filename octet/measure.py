@@ -316,3 +316,23 @@ def supply_energy(time, vdd, currents, t_start, t_stop, sign, bit_rate=2e9):
     if negative:
         raise ValueError(f"groups {negative} deliver power: check sign")
     return power, total, 1e-3 * total / bit_rate * 1e12
+
+
+def start_delay(edges, aperture, snapshot_time, eye_centre, t_sent, ui, base):
+    """Transmitter start for a run whose ring starts from the state at `snapshot_time`.
+
+    edges: sampler clock rising times of the run the snapshot comes from; eye_centre: that run's eye centre
+    phase (on the grid t = 0, UI, ...) for data sent from t_sent. Returns the start, at least `base` and
+    less than base + ui for base a whole number of UI, that puts the eye centres on the sampling instants
+    (edge + aperture) of the new run.
+    """
+    edges = _signal(np.ravel(np.asarray(edges, dtype=float)), "edges")
+    ui = float(ui)
+    if not np.isfinite(ui) or ui <= 0:
+        raise ValueError(f"ui {ui} must be positive")
+    angle = 2 * np.pi * np.mod(edges + aperture - snapshot_time, ui) / ui
+    phase = np.mean(np.exp(1j * angle))
+    if abs(phase) < 0.5:
+        raise ValueError("sampling instants spread over the UI")
+    sample_phase = np.angle(phase) / (2 * np.pi) * ui
+    return base + float(np.mod(sample_phase - (eye_centre - t_sent) - base, ui))

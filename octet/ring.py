@@ -3,12 +3,11 @@
 The deck holds ring + replica_bias + 16 clkconv + 8 clkbuf with the lane's clock loads.
 """
 
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from octet import spice
 from octet.wave import crossings, read_wrdata
 
 TARGET = 250e6
@@ -22,15 +21,9 @@ C_ODD = 10e-15
 C_BUF = 15e-15
 
 CLOCKS = [f"c{i}" for i in range(8)]
-VECTORS = CLOCKS + ["n0", "n8", "vbn", "vbp", "i_ring", "i_bias", "i_conv", "i_buf"]
+NODES = [f"n{k}" for k in range(16)]
+VECTORS = CLOCKS + NODES + ["vbn", "vbp", "i_ring", "i_bias", "i_conv", "i_buf"]
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-osdi '{osdi}/psp103.osdi'
-osdi '{osdi}/psp103_nqs.osdi'
-osdi '{osdi}/r3_cmc.osdi'
-osdi '{osdi}/mosvar.osdi'
-"""
 
 
 def band_bits(band):
@@ -96,24 +89,13 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, workdir, names=VECTORS, deck_name="ring.sp", data_name="ring.txt"):
+def run(deck_text, workdir, names=VECTORS, deck_name="ring", data_name="ring.txt"):
     """Run a deck with ngspice -b in workdir; return its wrdata vectors."""
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    init = workdir / ".spiceinit"
-    if not init.exists():
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        init.write_text(SPICEINIT.format(osdi=osdi))
     data = workdir / data_name
     if data.exists():
         data.unlink()
-    (workdir / deck_name).write_text(deck_text)
-    result = subprocess.run(
-        ["ngspice", "-b", deck_name], cwd=workdir, capture_output=True, text=True, timeout=3600
-    )
-    (workdir / (deck_name + ".log")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed in {workdir} (rc {result.returncode}); see {deck_name}.log")
+    spice.run(deck_text, workdir, deck_name)
     return read_wrdata(data, names)
 
 
@@ -190,14 +172,17 @@ def interpolate_vctrl(v1, f1, v2, f2, target=TARGET):
 def calibrate(header_path, netlist_path, workdir, vdd, tstop=22e-9, settle=6e-9, root=None, step=0.1):
     """Band search at vctrl = VDD/2, then one interpolation of vctrl to 250 MHz.
 
-    Returns (band, vctrl, frequency at that vctrl).
+    Returns (band, vctrl, frequency at that vctrl, Kvco in Hz/V, the ring node voltages at the end of that run).
     """
     workdir = Path(workdir)
     vmid = vdd / 2
 
+    last = {}
+
     def measure(band, vctrl):
         deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root)
         waves = run(deck, workdir / f"b{band}_v{vctrl:.4f}")
+        last.update({node: float(waves[node][-1]) for node in NODES})
         return ring_frequency(waves, vdd, settle)
 
     band, seen = band_search(lambda b: measure(b, vmid))
@@ -205,4 +190,5 @@ def calibrate(header_path, netlist_path, workdir, vdd, tstop=22e-9, settle=6e-9,
     v2 = vmid + step if f1 <= TARGET else vmid - step
     f2 = measure(band, v2)
     vctrl = interpolate_vctrl(vmid, f1, v2, f2)
-    return band, vctrl, measure(band, vctrl)
+    frequency = measure(band, vctrl)
+    return band, vctrl, frequency, (f2 - f1) / (v2 - vmid), dict(last)

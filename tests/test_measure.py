@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from octet import measure
 from octet.measure import (
     UNRESOLVED,
     byte_bits,
@@ -281,3 +282,30 @@ def test_bad_energy_inputs_fail():
         supply_energy(time, VDD, {"fe": current}, 10e-9, 90e-9, sign=0)
     with pytest.raises(ValueError):
         supply_energy(time, np.full(100, VDD), {"fe": current}, 10e-9, 90e-9, sign=1)
+
+
+def test_start_delay_puts_eye_centres_on_sampling_instants():
+    ui = 500e-12
+    # clocks of the snapshot run sample 30 ps after 12.1 ns + k UI; the snapshot is taken at 10 ns
+    edges = 12.1e-9 + ui * np.arange(20) + np.tile([-2e-12, 2e-12], 10)
+    # data sent from 2 ns had its eye centres at 180 ps on the UI grid
+    start = measure.start_delay(edges, 30e-12, 10e-9, 180e-12, 2e-9, ui, 2e-9)
+    # new run: sampling at 2.1 ns + 30 ps + k UI, eye centres at start + (180 ps - 2 ns) + k UI
+    assert start >= 2e-9 and start < 2e-9 + ui
+    offset = np.mod(start + 180e-12 - 2e-9 - (2.1e-9 + 30e-12) + ui / 2, ui) - ui / 2
+    assert abs(offset) < 1e-15
+    # a later snapshot moves the start by the same amount, modulo one UI
+    later = measure.start_delay(edges, 30e-12, 10.04e-9, 180e-12, 2e-9, ui, 2e-9)
+    assert np.mod(start - later + ui / 2, ui) - ui / 2 == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_start_delay_bad_input():
+    ui = 500e-12
+    with pytest.raises(ValueError):
+        measure.start_delay([], 0, 0, 0, 0, ui, 0)
+    with pytest.raises(ValueError):
+        measure.start_delay([1e-9, np.nan], 0, 0, 0, 0, ui, 0)
+    with pytest.raises(ValueError):
+        measure.start_delay([0, 125e-12, 250e-12, 375e-12], 0, 0, 0, 0, ui, 0)
+    with pytest.raises(ValueError):
+        measure.start_delay([1e-9], 0, 0, 0, 0, -ui, 0)

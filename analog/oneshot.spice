@@ -1,0 +1,46 @@
+.subckt oneshot x vbn vbp f fb vdd vss
+* junction areas computed by the kit (as=ad=0)
+* vbp unused: the starved pull-down alone sets W
+* falling-edge detector: sn low from x falling until xdd falls
+XI0P xb x vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XI0N xb x vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+* long-L pull-down: set pulse ~150 ps, longer than the reset pulse, so an
+* edge that lands during reset still sets the latch when reset ends
+XI1P xdd xb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XI1N xdd xb vss vss sg13_lv_nmos w=0.3u l=1.2u ng=1 m=1
+XSP sn xb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XSQ sn xdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XSN1 sn xb sd vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XSN2 sd xdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* NAND SR latch: sn low sets a=1, b=0; rn low resets; a and b equally loaded
+XAP1 a sn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XAP2 a b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XAN1 a sn an vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XAN2 an b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XBP1 b rn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XBP2 b a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XBN1 b rn bn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XBN2 bn a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* output drivers: each drives one side of a ring stage pair (3 x 2u/0.13u)
+XFP f a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XFN f a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XGP fb b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XGN fb b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* W: c discharged by two ring tail units (1u/1u at vbn) while fb is high,
+* W ~ C (VDD - Vtrip) / I tracks the ring's C Vsw / I stage delay.
+* fb falls first at reset, so the wide pull-up restores c early
+XTP c fb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XTN c fb ts vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XTS ts vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2
+* timing cap, same MIM as the ring's node caps
+XCT c vss cap_cmim w=2.7u l=2.7u
+* trip and reset driver: rn low from c falling through mid-rail until c is
+* restored; narrow to limit crowbar current on the slow ramp
+XRP ad c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XRN ad c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XRQ rn ad vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XRM rn ad vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* wire
+Cwa a vss 2f
+Cwb b vss 2f
+.ends oneshot

@@ -1,0 +1,98 @@
+Design notes
+============
+
+Every design failure met while building the lane, with its cause and its fix. Figures are from schematic runs
+(no layout exists yet) at the corner named; run folders were outside the repository and are not kept.
+
+Lane
+----
+
+- **Replica stages lose isolated bits.** A 500 ps pulse did not survive the three replica ring stages: pattern
+  1101 lost all of its falling edges at tt and ss, and PRBS-7 kept only 12 of 33 D2 falling edges. In the first
+  integrated lane run (60 ns, tt) the orphan D1 edges pumped DN, vctrl fell from 0.60 V to 0.52 V and the
+  bits slipped. Cause: each stage is RC-like (triode loads, about 360 ps time constant for a 250 ps delay), so
+  a pulse of two stage delays shrinks stage by stage, which is case R12 of the review in practice. Fix: a
+  one-shot (``oneshot``) between the limiter and the replica stages. Its output falls with every falling
+  data edge and rises a ring-tracking 1.5 UI later, so the stages see no pulse shorter than 1.5 UI and every
+  falling edge that ends a run of two or more 1s reaches D2 (16 of 16 in PRBS-7 at tt). Edges that end a
+  one-bit run may be swallowed, and those are masked at the PFD anyway.
+- **Converter delay far above the plan.** ``clkconv`` takes 338 ps (rising) at tt against the 80-110 ps the
+  plan assumed, and the one-shot adds about 460 ps, so the window delay t_wd that puts the lock point at the
+  eye centre came to about 1 ns. Fix: the re-serialiser's windows, mask and clear take their clocks 1.5 UI
+  later in the lane wiring (Co(k+1) on port c(k), C(k+2) on port co(k)); its own delay chain covers the rest.
+  The lane prints the resulting ``sampling_offset_ps``.
+- **Interpolated output was garbage.** With ``.options interp`` the written waveforms jumped to tens of volts
+  within the first nanosecond while the same deck without it was clean. Fix: no interpolation; the
+  measurement code interpolates the accepted time points itself.
+- **Operating point of the whole lane.** Dynamic and true gmin stepping and source stepping failed, and the
+  transient operating point either stalled for more than ten minutes or stopped on a too-small time step.
+  Cause: the loop filter and the pump output have no DC path. Fix: ``.options rshunt=1e12`` (1.2 pA at
+  1.2 V, 0.15 mV/us on the 8 pF filter); the operating point then converges in dynamic gmin stepping.
+- **Simulation time.** The first whole-lane deck ran 5 ns in 96 s with the time step held at 5 ps (about
+  1,700 transistors, most of the time in device evaluation). Fix: a 20 ps maximum step, which cut it to
+  about 5 s per simulated ns, and a run of 360 bits.
+
+Channel
+-------
+
+- A phase wrap in the fit target put the ladder 2.5 dB off at 2.6 GHz. Fix: unwrap the phase on the fine grid.
+- A bulk delay fixed at the 20 GHz phase delay left 0.3 dB of error at 1 GHz, because the R-L branches saturate
+  near their top corner. Fix: fit a delay with the branches and move it into the T lines.
+- Splitting skin and dielectric loss with a line of a different delay gave the dielectric target a reactance
+  no branch can give. Fix: the loss-free reference line keeps the same bulk delay.
+- R' = R_DC + R_s (1 + j) sqrt(f) gave 0.2 dB too much loss below 10 MHz. Fix: R' = R_DC sqrt(1 + j f / f_0).
+- Eight cells a side left 0.46 dB of error at 5 GHz. Fix: twelve cells a side (0.24 dB).
+- The regeneration test compared with an absolute tolerance that let a wrong delay through. Fix: relative
+  tolerance only.
+
+Front end
+---------
+
+- Boost steps were uneven: code 10 to 11 added under 1 dB because the peaking saturates as the zero moves down.
+  Fix: a third capacitor pair switched in only at code 11 (now 2.9 / 4.8 / 6.9 / 9.2 dB at 1 GHz, tt).
+- The input pair's own drain capacitance with the 70 fF load pulled the CTLE output pole to 2.6 GHz. Fix: an
+  80 um pair at 1.1 mA a side with more degeneration.
+- The limiter reaches 16.9 dB at 1.5 GHz at tt against 18 dB (open). The 0.4 V output swing limits the second
+  stage to a gain of about 2, and two plain stages gave 13 dB. Cascodes and a weak cross-coupled pair in each
+  stage brought it to 16.9 dB.
+- At ss the CTLE output common mode falls to 0.72 V and the limiter's low level to VDD - 0.49 V (open), because
+  both are a current times an rppd and the reference current runs 14 % high there.
+
+Oscillator
+----------
+
+- Supply pushing was 2 % per 60 mV in the first cut. Cause: drains that followed VDD in the bias mirrors and the
+  ring tails. Fix: the sum node held at the swing reference by an amplifier, vbn set through a current replica
+  at the ring's tail voltage, cascoded sinks. Now -0.16 % / +0.17 % at lock (tt).
+- The first cascode bias latched at zero current, and a start-up circuit then left it half on. Fix: a separate
+  two-diode bias branch with no loop.
+- Cascodes at L = 0.5 um were leaky and one lost saturation. Fix: L = 2 um and a 0.70 V gate.
+- The swing came out 0.45 V, then 0.35 V. Cause: the resistor's head resistance and the sink's drain voltage.
+  Fix: the swing resistor's length set from simulation.
+- The converters drew 115 uW each. Fix: weaker tails, 80 uW at tt (135 uW at ff, still over the 90 uW budget).
+- Three replica stages driven by data edges gave 623 ps where three phase delays of the running ring give
+  750 ps. Fix: ring-node loads on every replica node and a fourth stage as the third stage's load.
+- The KLU solver failed the ring deck's operating point, so the default solver is used.
+
+Sampler and retimer
+-------------------
+
+- A NAND latch straight on the StrongARM nodes resolved +5 mV the wrong way and took 520 ps, because its
+  state-dependent load biased the decision. Fix: two inverters on each StrongARM output.
+- A plain NAND latch behind the inverters took 400-500 ps as q and qb switched one after the other. Fix: a
+  direct pull-down on each output from the other side, so q and qb switch together.
+- A latch pull-up gated straight from the StrongARM node gave 225 ps but shifted the threshold by the stored
+  state (+-2.3 mV). Fix: back to the inverters, +-0.04 mV left, 25 ps slower.
+- Offset is 5.5 mV rms over ten seeds against a 12 mV 3-sigma target (open); larger latch and pair devices did
+  not lower it. The specification's 30 mV worst of 30 samples is met (10.7 mV, ``offset`` bench).
+
+Phase detector and pump
+-----------------------
+
+- A reset chain of three minimum inverters into a weak NOR made a 310 ps both-on pulse. Fix: a wider NOR.
+- A static phase offset of 45 ps came from single-type switches turning on at different points of the edges.
+  Fix: transmission gates for all four steering switches.
+- A 150 ps reset gave runt pump pulses, with DN delivering a third of UP's charge. Fix: a three-inverter reset
+  chain (232 ps at tt).
+- A 4/3 um PMOS source gave -16 % UP/DN mismatch at ss and 0.85 V. Fix: 8/2 um, now -6.9 % there (open
+  against 5 %).

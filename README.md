@@ -1,0 +1,52 @@
+# fosse-octet
+
+The receive end of a 2 Gb/s NRZ port for a switch ASIC, in IHP SG13G2 1.2 V CMOS. The lane takes the pads
+and delivers bytes at 250 MHz (a 16-bit word at 125 MHz once the logic's gearbox is built). Recovery is an
+eighth-rate ring-oscillator CDR: eight StrongARM samplers sit on alternate nodes of an eight-stage
+differential ring running at 250 MHz, so recovery and 1:8 demultiplexing are one step. The decided bits are
+re-serialised and compared, falling edge against falling edge, with the input delayed by three replica ring
+stages; every timing reference is a ring stage on one control voltage. The circuits are hand-written SPICE
+subcircuits on the kit's devices, one block a file under `analog/`.
+
+```
+ bench TX -50R- channel/ -- rx_pad -- rx_term -- ctle --+-- sampler x8 -- retimer -- rx[7:0], clk_byte
+ (PRBS-7, 800 mVppd, 60 ps)                              |
+                                                         +-- limiter -- clkconv -- oneshot -- 3 x ring_stage -- clkconv -- D2
+ ring (8 x ring_stage, 16 nodes) -- clkconv x16 -- C0..C7, Co0..Co7 -- clkbuf x8                                       |
+  ^ vbn, vbp                           reser (windows, tri-states, keeper, mask, clear) -- D1 -- pdmux -- pfd -- cpump -- lpf -- vctrl
+  +-- replica_bias (V-to-I + 5-bit band DAC) <-- vctrl                                  REF (250 MHz) --+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands, from a clone on a machine with the tools below:
+
+    make lane     # the main job: the whole transistor lane at the typical corner, through signoff sim
+    make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
+
+`make` builds a Python environment in `build/venv` from `requirements.txt` (NumPy, SciPy, scikit-rf,
+Matplotlib, pytest) and regenerates the channel model from `channel/gen_channel.py`. `.ci/run` installs what
+it needs and calls `make test`.
+
+The project needs the `signoff` command, ngspice (45) with the kit's OSDI models, and the IHP SG13G2 kit under
+`PDK_ROOT`. `signoff` is the project's sign-off: only its last line, SIGNOFF PASS, is signed off. Until then
+its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `analog/` | one subcircuit a block; `ring`, `replica_delay` and `lane` only wire leaves |
+| `benches/` | ngspice decks of the blocks and `lane.py`, the lane bench |
+| `channel/` | the bench channel's generator and the SPICE model it writes |
+| `octet/` | Python: PRBS, transmitter, waveform and lane measurements, ring calibration |
+| `signoff/` | `lane.toml`, the locked `lane.limits.toml`, and `pending` |
+| `doc/` | design review, design notes and plots |
+
+## CPU per bench
+
+CPU_TABLE
