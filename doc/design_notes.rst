@@ -7,6 +7,9 @@ Every design failure met while building the lane, with its cause and its fix. Fi
 Lane
 ----
 
+The lane was assembled directly from the transistor blocks, each first run on its own bench; no behavioural
+stand-in was built, so none is left in the lane or the benches.
+
 - **Replica stages lose isolated bits.** A 500 ps pulse did not survive the three replica ring stages: pattern
   1101 lost all of its falling edges at tt and ss, and PRBS-7 kept only 12 of 33 D2 falling edges. In the first
   integrated lane run (60 ns, tt) the orphan D1 edges pumped DN, vctrl fell from 0.60 V to 0.52 V and the
@@ -21,6 +24,22 @@ Lane
   eye centre came to about 1 ns. Fix: the re-serialiser's windows, mask and clear take their clocks 1.5 UI
   later in the lane wiring (Co(k+1) on port c(k), C(k+2) on port co(k)); its own delay chain covers the rest.
   The lane prints the resulting ``sampling_offset_ps``.
+- **The data loop did not hold the phase (open).** In the first complete lane run at tt (360 bits, 304
+  compared) 37 bits were wrong. The ring ran at 249.4 MHz, 0.25 % below the calibration bench's 250.0 MHz,
+  because the lane's own bias current and loads differ from the bench's, and vctrl drifted from 0.604 V to
+  0.597 V, so the sampling instant walked from the eye centre to +240 ps and slipped one UI. A 40 ns run of
+  the same lane with the phase detector probed showed why: paired D1 and D2 falling edges lay from -283 ps to
+  +169 ps apart (mean -90 ps, D1 early), and a third of the D1 edges had no D2 partner inside the clear
+  window, so the detector pumped mostly DN. Cause: the three replica stages' delay depends on the pattern
+  (560-670 ps on 110 and 1100 against 745 ps from rest), which spreads D2 by about 200 ps; the one-shot cannot
+  remove that. Steps taken: the main run now starts at a vctrl corrected by one Kvco step from the lane's own
+  ring frequency (measured in the phase run), and the re-serialiser's t_wd trim was lengthened (L = 0.9 um)
+  to move D1 about 90 ps later. The pattern dependence of the replica stages is not fixed.
+- **A later one-shot broke the lane's operating point.** A revision that drives the latch's reset straight
+  from the timing node (better W tracking at ss) made dynamic gmin stepping, true gmin stepping and source
+  stepping all fail for the whole lane, where the earlier version with trip inverters converged. Fix: the
+  lane keeps the earlier one-shot (W 750 ps at tt); the revision's ss tracking remains to be had in a form
+  that converges.
 - **Interpolated output was garbage.** With ``.options interp`` the written waveforms jumped to tens of volts
   within the first nanosecond while the same deck without it was clean. Fix: no interpolation; the
   measurement code interpolates the accepted time points itself.
@@ -30,7 +49,11 @@ Lane
   1.2 V, 0.15 mV/us on the 8 pF filter); the operating point then converges in dynamic gmin stepping.
 - **Simulation time.** The first whole-lane deck ran 5 ns in 96 s with the time step held at 5 ps (about
   1,700 transistors, most of the time in device evaluation). Fix: a 20 ps maximum step, which cut it to
-  about 5 s per simulated ns, and a run of 360 bits.
+  about 5-7 s per simulated ns, and a run of 360 bits (184 ns).
+- **A forced start state did not converge.** Starting the phase run from ring nodes set alternately to the
+  two swing levels made every operating-point method fail, and the transient operating point stalled.
+  Fix: the lane starts from the node voltages that the ring calibration's last run ends on, a state the
+  ring really passes through.
 
 Channel
 -------

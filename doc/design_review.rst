@@ -112,10 +112,12 @@ Second round
    * - R12
      - A single 0 after a run of 1s (1101) is shortened in each replica stage and can vanish in the third,
        while D1 keeps its falling edge, so DN pumps until the clear.
-     - erodes margin, may bias the lock point
-     - No fix in the first cut. The replica delay's response to 1101 is measured below; qualifying only 1100
-       edges needs the following bit before the edge, which the window timing does not give.
-     - (``review-one-bit-zero``)
+     - blocks PRBS rows
+     - Confirmed on the schematic: 1101 lost all eight edges at tt and ss, PRBS-7 kept 12 of 33. A one-shot
+       ahead of the replica stages gives them no pulse shorter than 1.5 UI, and every edge after a run of two
+       or more 1s now reaches D2 (16 of 16 in PRBS-7 at tt, ss and ff). The stages' delay still depends on
+       the pattern by about 190 ps, which the lane shows as D2 jitter.
+     - The lane at tt (``lane:spec:prbs_tt``); the delay bench on PRBS-7 (``lane:spec:input_delay``).
    * - R13
      - Alternating data (1010...) has only masked edges, so the data loop gets no phase information while the
        frequency counter still reports lock.
@@ -127,9 +129,9 @@ Second round
      - After a band is picked cold, warming to 125 C needs about 10 % of control range while the plan gave +-8 %
        and the lowest Kvco only +-6 %.
      - blocks operation over temperature
-     - Ring target Kvco of at least 80 MHz/V in every band, and a model temperature ramp from both ends with a
-       half-step band error.
-     - Ring band table (``lane:spec:spacing_error`` bench, when built) and the model (``review-temperature-range``).
+     - Ring target Kvco of at least 80 MHz/V in every band (151 MHz/V at tt band 17, about 92 MHz/V at ss band 31
+       on the ring bench), and a model temperature ramp from both ends with a half-step band error.
+     - The model's ramp waits (``review-temperature-range``).
    * - R15
      - The per-UI clear came from undelayed odd-node clocks, about 150 ps early against D1's windows, and the
        plan both made odd-node converters dummies and hung the clear on them.

@@ -19,7 +19,29 @@ subcircuits on the kit's devices, one block a file under `analog/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure here is from the schematic (no block is drawn yet) in ngspice with the kit's models; nothing
+comes from the model, which is not built yet. The lane figures come from `make lane` (the `lane` bench through
+`signoff sim` at tt); block figures from the block benches named.
+
+| figure | value | specification | run |
+|---|---|---|---|
+| bits compared at tt, PRBS-7 through pads and channel | LANE_COMPARED of LANE_SIMULATED simulated | at least 254 | `lane` bench, tt, schematic |
+| bit errors at tt | LANE_ERRORS | 0 | `lane` bench, tt, schematic |
+| eye at the CTLE output, tt, with 30 mVpp 40 MHz ripple | LANE_WIDTH UI, LANE_HEIGHT mVppd | 0.6 UI, 100 mVppd at ss | `lane` bench, tt, schematic |
+| mean sampling instant against the eye centre, tt | LANE_OFFSET ps (spread LANE_SPREAD ps) | | `lane` bench, tt, schematic |
+| energy per bit at tt, analog lane with ring and loops | LANE_ENERGY pJ/bit | at most 10 (stretch 7) | `lane` bench, tt, schematic |
+| sampler offset, worst of 30 mismatch samples | 10.7 mV | at most 30 mV | `offset` bench, tt, schematic |
+| channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
+| ring calibration at tt | band 17, vctrl 0.604 V, 250.0 MHz | | `octet/ring.py` calibration, schematic |
+| ring pushing, 60 mV supply step, tt | -0.16 % / +0.17 % | at most 1 % (rows at every corner pending) | ring bench of `octet/ring.py`, schematic |
+| CTLE peaking at 1 GHz, codes 00-11, tt | 2.9 / 4.8 / 6.9 / 9.2 dB | | `benches/ctle_ac.sp`, schematic |
+
+Open items are listed in `signoff/pending`: the PRBS rows (the data loop does not hold the phase yet; see
+`doc/design_notes.rst`), the block benches not yet in the sign-off configuration, the model, the logic and its
+flow, signal detect, the layout, the ripple sweep, the datasheet and the planted faults.
+
+![eye at the CTLE output, tt](doc/plots/eye_ctle_tt.png)
+
 
 ## Set-up
 
