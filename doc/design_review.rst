@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it
-by hand. A second round of cases on the plan and the specification followed. Each finding below has a failing
-case, a severity, the fix taken (or the reason for none) and the test or run that covers it, or the part it
-waits for. Keys under which an open item is listed in ``signoff/pending`` are given in brackets.
+Before design work, concrete cases were worked through the plan by hand to show its faults. A second round of
+cases on the plan and the specification followed. Each finding below has a failing case, a severity, the fix
+taken (or the reason for none) and the test or run that covers it, or the part it waits for. Keys under which
+an open item is listed in ``signoff/pending`` are given in brackets.
 
 First round
 -----------

@@ -20,20 +20,21 @@ subcircuits on the kit's devices, one block a file under `analog/`.
 ## Results
 
 Every figure here is from the schematic (no block is drawn yet) in ngspice with the kit's models; nothing
-comes from the model, which is not built yet. The lane figures come from `make lane` (the `lane` bench through
-`signoff sim` at tt); block figures from the block benches named.
+comes from the model, which is not built yet. The lane figures come from the `lane` bench in a whole `signoff run` of
+`signoff/lane.toml` from a clean clone (`.ci/run` on this machine, 2026-12-20); block figures from the block
+benches named.
 
 | figure | value | specification | run |
 |---|---|---|---|
-| bits compared at tt, PRBS-7 through pads and channel | LANE_COMPARED of LANE_SIMULATED simulated | at least 254 | `lane` bench, tt, schematic |
-| bit errors at tt | LANE_ERRORS | 0 | `lane` bench, tt, schematic |
-| eye at the CTLE output, tt, with 30 mVpp 40 MHz ripple | LANE_WIDTH UI, LANE_HEIGHT mVppd | 0.6 UI, 100 mVppd at ss | `lane` bench, tt, schematic |
-| mean sampling instant against the eye centre, tt | LANE_OFFSET ps (spread LANE_SPREAD ps) | | `lane` bench, tt, schematic |
-| energy per bit at tt, analog lane with ring and loops | LANE_ENERGY pJ/bit | at most 10 (stretch 7) | `lane` bench, tt, schematic |
+| bits compared at tt, PRBS-7 through pads and channel | 312 of 360 simulated | at least 254 | `lane` bench, tt, schematic |
+| bit errors at tt | 46 (0 of 304 at ss, 21 of 296 at ff); not met, see `signoff/pending` | 0 | `lane` bench, tt, schematic |
+| eye at the CTLE output, tt, with 30 mVpp 40 MHz ripple | 0.91 UI, 354 mVppd (ss: 0.93 UI, 404 mVppd) | 0.6 UI, 100 mVppd at ss | `lane` bench, tt, schematic |
+| mean sampling instant against the eye centre, tt | -15 ps, spread 499 ps: the phase slips (ss: +19 ps, spread 137 ps) | | `lane` bench, tt, schematic |
+| energy per bit at tt, analog lane with ring and loops | 4.48 pJ/bit (8.95 mW) | at most 10 (stretch 7) | `lane` bench, tt, schematic |
 | sampler offset, worst of 30 mismatch samples | 10.7 mV | at most 30 mV | `offset` bench, tt, schematic |
 | channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
 | ring calibration at tt | band 17, vctrl 0.604 V, 250.0 MHz | | `octet/ring.py` calibration, schematic |
-| ring pushing, 60 mV supply step, tt | -0.16 % / +0.17 % | at most 1 % (rows at every corner pending) | ring bench of `octet/ring.py`, schematic |
+| ring pushing, 60 mV supply step, tt | -0.16 % / +0.17 % | at most 1 % (the row's own bench is pending) | ring deck of `octet/ring.py`, schematic |
 | CTLE peaking at 1 GHz, codes 00-11, tt | 2.9 / 4.8 / 6.9 / 9.2 dB | | `benches/ctle_ac.sp`, schematic |
 
 Open items are listed in `signoff/pending`: the PRBS rows (the data loop does not hold the phase yet; see
@@ -71,4 +72,12 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 
 ## CPU per bench
 
-CPU_TABLE
+Measured in one run of `.ci/run` from a clean clone on this machine (8 cores), not taken from the CI
+service's log. signoff runs the corners and mismatch samples in parallel.
+
+| bench | runs | wall time a run | CPU-minutes |
+|---|---|---|---|
+| `lane` (ring calibration, 30 ns phase run, 184 ns main run) | 3 corners | 23-27 min | about 74 |
+| `offset` | 30 mismatch samples at tt | about 20 s | about 10 |
+| unit tests (pytest) | 1 | 32 s | 0.5 |
+| whole `.ci/run` | 1 | 29 min | 83 |
