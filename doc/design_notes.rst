@@ -34,7 +34,9 @@ stand-in was built, so none is left in the lane or the benches.
   (560-670 ps on 110 and 1100 against 745 ps from rest), which spreads D2 by about 200 ps; the one-shot cannot
   remove that. Steps taken: the main run now starts at a vctrl corrected by one Kvco step from the lane's own
   ring frequency (measured in the phase run), and the re-serialiser's t_wd trim was lengthened (L = 0.9 um)
-  to move D1 about 90 ps later. The pattern dependence of the replica stages is not fixed.
+  to move D1 about 90 ps later. The whole sign-off run after these steps gave 46 errors in 312 compared bits
+  at tt, 21 in 296 at ff and none in 304 at ss (sampling offset +19 ps, spread 137 ps there); at tt and ff the
+  sampling instant still walks through the UI. The pattern dependence of the replica stages is not fixed.
 - **A later one-shot broke the lane's operating point.** A revision that drives the latch's reset straight
   from the timing node (better W tracking at ss) made dynamic gmin stepping, true gmin stepping and source
   stepping all fail for the whole lane, where the earlier version with trip inverters converged. Fix: the
