@@ -130,7 +130,7 @@ Second round
        and the lowest Kvco only +-6 %.
      - blocks operation over temperature
      - Ring target Kvco of at least 80 MHz/V in every band (151 MHz/V at tt band 17, about 92 MHz/V at ss band 31
-       on the ring bench), and a model temperature ramp from both ends with a half-step band error.
+       on the ring calibration deck, schematic), and a model temperature ramp from both ends with a half-step band error.
      - The model's ramp waits (``review-temperature-range``).
    * - R15
      - The per-UI clear came from undelayed odd-node clocks, about 150 ps early against D1's windows, and the
