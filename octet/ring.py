@@ -1,29 +1,53 @@
-"""Ring oscillator bench: deck, run, frequency, band search and vctrl calibration.
+"""Ring oscillator decks, calibration and the clock measurements: frequency, spacing, supply pushing.
 
-The deck holds ring + replica_bias + 16 clkconv + 8 clkbuf with the lane's clock loads.
+The deck holds ibias + replica_bias + ring + 16 clkconv + 8 clkbuf, loaded as analog/lane.spice loads them:
+C(i) drives its sampler, one re-serialiser window-delay input and its clkbuf; Co(i) one window-delay input.
 """
 
 from pathlib import Path
 
 import numpy as np
 
-from octet import spice
+from octet import spice, tx
+from octet.prbs import prbs7
 from octet.wave import crossings, read_wrdata
 
 TARGET = 250e6
+UI = 500e-12
 BAND_BITS = 5
+FIXED_UNITS = 25            # replica_bias's fixed DAC part in band units; it only speeds find_band
+SEARCH_STOP = 9e-9          # a search run from start_state: one period of 6 ns after 2 ns
+SEARCH_SETTLE = 2e-9
 ROOT = Path(__file__).resolve().parents[1]
 
-# sampler clock input, two window gates; re-serialiser gates on Co(i); clkbuf output
-C_SAMPLER = 10e-15
-C_WINDOWS = 8e-15
-C_ODD = 10e-15
-C_BUF = 15e-15
+# Input capacitance of each clock user: charge drawn over a 0-to-VDD clock edge (60 ps) divided by VDD,
+# benches/ring_bench.py loads at tt, schematic.
+C_SAMPLER = 21.6e-15        # sampler clk: tail gate, reset PMOS, 2 fF wire
+C_WINDOW = 3.0e-15          # re-serialiser window delay (reser_twd) input
+C_RETIMER = 3.0e-15         # retimer local clock inverter, 1u/0.5u (cb1, cb5, cb7)
+C_RETIMER_BYTE = 6.0e-15    # retimer byte clock inverter, 2u/1u (cb3)
+C_PDMUX = 3.0e-15           # pdmux c0b gate pair (cb0)
+
+# lane.spice: cb1, cb3, cb5, cb7 to the retimer, cb0 to the pdmux, cb2, cb4, cb6 unused
+BUFFER_LOADS = {0: C_PDMUX, 1: C_RETIMER, 3: C_RETIMER_BYTE, 5: C_RETIMER, 7: C_RETIMER}
+
+# sampler inputs: CTLE output, 330 ohm loads, common mode 0.36 V below VDD, 200 mVppd of PRBS-7
+CTLE_DROP = 0.36
+CTLE_SWING = 0.05
+CTLE_OHMS = 330
+
+# load cells' ports by name: inputs driven here, outputs left on nets of their own
+SAMPLER_INPUTS = {"inp": "outp", "inn": "outn", "vdd": "vdd", "vss": "0"}
+SAMPLER_OUTPUTS = ("q", "qb")
+WINDOW_INPUTS = {"vdd": "vdd", "vss": "0"}
+WINDOW_OUTPUTS = ("d", "db", "s")
 
 CLOCKS = [f"c{i}" for i in range(8)]
 NODES = [f"n{k}" for k in range(16)]
-VECTORS = CLOCKS + NODES + ["vbn", "vbp", "i_ring", "i_bias", "i_conv", "i_buf"]
-
+RING_NODES = NODES
+CURRENTS = ["i_ring", "i_bias", "i_conv", "i_buf"]
+VECTORS = CLOCKS + NODES + ["vbn", "vbp", "vdd"] + CURRENTS
+LOADS = ("capacitors", "cells")
 
 
 def band_bits(band):
@@ -33,56 +57,110 @@ def band_bits(band):
     return [(int(band) >> bit) & 1 for bit in range(BAND_BITS - 1, -1, -1)]
 
 
-def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None):
-    """ngspice deck of the ring at one band and vctrl; wrdata to ring.txt (VECTORS)."""
+def subckt_ports(netlist_text, cell):
+    """Port names of .subckt cell in a netlist (continuation lines joined, parameters dropped)."""
+    text = netlist_text.replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise ValueError(f"no .subckt {cell} in the netlist")
+
+
+def instance(netlist_text, name, cell, connect, outputs):
+    """Instance line of cell with its ports by name: connect maps ports to nets; outputs get nets of their own.
+
+    A port in neither (a new input, say) fails, so a changed cell never runs with a floating input.
+    """
+    ports = subckt_ports(netlist_text, cell)
+    unknown = [port for port in ports if port not in connect and port not in outputs]
+    if unknown:
+        raise ValueError(f"{cell} has ports this bench does not drive: {', '.join(unknown)}")
+    missing = [port for port in connect if port not in ports]
+    if missing:
+        raise ValueError(f"{cell} has no port {', '.join(missing)}")
+    nets = [connect[port] if port in connect else f"{name.lower()}_{port}" for port in ports]
+    return f"{name} {' '.join(nets)} {cell}"
+
+
+def start_state(vdd, swing=0.35):
+    """Ring node voltages near the running ring's: node k at phase k/16 of a cosine below VDD."""
+    return {node: vdd - swing / 2 * (1 + np.cos(2 * np.pi * k / 16)) for k, node in enumerate(NODES)}
+
+
+def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loads="capacitors",
+              max_step=20e-12, initial=None):
+    """ngspice deck of the ring at one band and vctrl; wrdata to ring.txt (VECTORS).
+
+    loads="cells" puts the real sampler and re-serialiser window-delay cells on the clocks (the netlist must
+    hold sampler and reser), after every converter and buffer so that those draw the same mismatch as with
+    "capacitors", which puts the cells' measured input capacitance there. The band bits that are 1 come
+    from the supply, as logic outputs do. initial: ring node voltages to start from (default start_state).
+    """
+    if loads not in LOADS:
+        raise ValueError(f"loads must be one of {LOADS}")
     root = Path(root) if root else ROOT
-    bits = " ".join(f"band{4 - k}" for k in range(BAND_BITS))
+    initial = start_state(vdd) if initial is None else initial
+    names = [f"band{4 - k}" for k in range(BAND_BITS)]
     lines = [
-        f"ring band {band} vctrl {vctrl:.4f} vdd {vdd:.3f}",
+        f"ring band {band} vctrl {vctrl:.4f} vdd {vdd:.3f}, {loads} on the clocks",
         f".include {Path(header_path).resolve()}",
         f".include {Path(netlist_path).resolve()}",
         f".include {(root / 'analog' / 'ring.spice').resolve()}",
-        f"Vdd vdd 0 {vdd}",
-        "* one ammeter a block",
+        "* SUPPLY, ONE AMMETER A BLOCK",
+        f"Vdd vdd_src 0 {vdd}",
+        "Rsrc vdd_src vdd 0.1",
         "Vmring vdd vdd_ring 0",
         "Vmbias vdd vdd_bias 0",
         "Vmconv vdd vdd_conv 0",
         "Vmbuf vdd vdd_buf 0",
-        "* ib as ibias's PMOS mirror will source it",
-        "Iib 0 ib 20u",
-        f"Vctrl vctrl 0 {vctrl}",
+        "* BIAS: the lane's reference; its other outputs into mirror inputs like their users'",
+        "Xbias ib_ctle ib_lim ib_cp ib vdd_bias 0 ibias",
+        "XLctle ib_ctle ib_ctle 0 0 sg13_lv_nmos w=12u l=0.5u ng=2",
+        "XLlim ib_lim ib_lim 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=20",
+        "XLcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=20",
+        "* CONTROL: vctrl held, band bits from logic outputs",
+        f"Vctrl vctrl_src 0 {vctrl:.6f}",
+        "Rctrl vctrl_src vctrl 1k",
     ]
-    for name, bit in zip(bits.split(), band_bits(band)):
-        lines.append(f"V{name} {name} 0 {vdd * bit}")
-    nodes = " ".join(f"n{k}" for k in range(16))
+    for name, bit in zip(names, band_bits(band)):
+        lines.append(f"Rc_{name} {'vdd' if bit else '0'} {name} 1k")
     lines += [
-        f"Xrb vctrl {bits} vbn vbp ib vdd_bias 0 replica_bias",
-        f"Xring {nodes} vbn vbp vdd_ring 0 ring",
+        "* RING",
+        f"Xrb vctrl {' '.join(names)} vbn vbp ib vdd_bias 0 replica_bias",
+        f"Xring {' '.join(NODES)} vbn vbp vdd_ring 0 ring",
+        "* CONVERTERS: C(i) from node 2i, Co(i) from node 2i+1; BUFFERS ON C(i)",
     ]
     for m in range(16):
-        p, n = m, (m + 8) % 16
-        if m % 2 == 0:
-            i = m // 2
-            lines += [
-                f"Xcc{m} n{p} n{n} c{i} vdd_conv 0 clkconv",
-                f"Csmp{i} c{i} 0 {C_SAMPLER}",
-                f"Cwin{i} c{i} 0 {C_WINDOWS}",
-                f"Xcb{i} c{i} cb{i} vdd_buf 0 clkbuf",
-                f"Ccb{i} cb{i} 0 {C_BUF}",
-            ]
-        else:
-            lines += [f"Xcc{m} n{p} n{n} co{m // 2} vdd_conv 0 clkconv", f"Cco{m // 2} co{m // 2} 0 {C_ODD}"]
-    step = 10e-12
+        clock = f"c{m // 2}" if m % 2 == 0 else f"co{m // 2}"
+        lines.append(f"Xcc{m} n{m} n{(m + 8) % 16} {clock} vdd_conv 0 clkconv")
+    for i in range(8):
+        lines.append(f"Xcb{i} c{i} cb{i} vdd_buf 0 clkbuf")
+        if i in BUFFER_LOADS:
+            lines.append(f"Ccb{i} cb{i} 0 {BUFFER_LOADS[i]:g}")
+    lines.append("* CLOCK LOADS: C(i) its sampler and a window delay, Co(i) a window delay")
+    if loads == "cells":
+        bits = prbs7(int(tstop / UI) + 2)
+        lines += list(tx.source_lines(bits, 0.25e-9, names=("Vdp", "Vdn"), nodes=("dsp", "dsn"), ground="0",
+                                      swing=CTLE_SWING, common_mode=vdd - CTLE_DROP))
+        lines += [f"Rdp dsp outp {CTLE_OHMS}", f"Rdn dsn outn {CTLE_OHMS}"]
+        cells = Path(netlist_path).read_text()
+        for i in range(8):
+            lines += [instance(cells, f"Xsmp{i}", "sampler", {**SAMPLER_INPUTS, "clk": f"c{i}"}, SAMPLER_OUTPUTS),
+                      instance(cells, f"Xwin{i}", "reser_twd", {**WINDOW_INPUTS, "c": f"c{i}"}, WINDOW_OUTPUTS),
+                      instance(cells, f"Xwo{i}", "reser_twd", {**WINDOW_INPUTS, "c": f"co{i}"}, WINDOW_OUTPUTS)]
+    else:
+        for i in range(8):
+            lines += [f"Csmp{i} c{i} 0 {C_SAMPLER:g}", f"Cwin{i} c{i} 0 {C_WINDOW:g}", f"Cwo{i} co{i} 0 {C_WINDOW:g}"]
     lines += [
-        "* kick away from the symmetric operating point",
-        f".ic v(n0)={vdd} v(n8)={vdd - 0.4}",
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()),
         ".control",
-        f"tran {step:g} {tstop:g}",
+        f"tran {max_step / 2:g} {tstop:g} 0 {max_step:g}",
         "let i_ring = i(Vmring)",
         "let i_bias = i(Vmbias)",
         "let i_conv = i(Vmconv)",
         "let i_buf = i(Vmbuf)",
-        "wrdata ring.txt " + " ".join(f"v({v})" if not v.startswith("i_") else v for v in VECTORS),
+        "wrdata ring.txt " + " ".join(v if v.startswith("i_") else f"v({v})" for v in VECTORS),
         ".endc",
         ".end",
     ]
@@ -99,50 +177,87 @@ def run(deck_text, workdir, names=VECTORS, deck_name="ring", data_name="ring.txt
     return read_wrdata(data, names)
 
 
-def ring_frequency(waves, vdd, settle, clocks=CLOCKS):
-    """Ring frequency after `settle`: mean over the clocks of each one's rising-edge rate at VDD/2.
+# MEASUREMENTS
 
-    Each clock needs two rising edges after settle, and the clocks must agree within 1 %.
+def ordered_edges(waves, vdd, start, stop=np.inf, clocks=CLOCKS):
+    """Rising edges at VDD/2 of all clocks between start and stop, in time order, with each one's clock index.
+
+    The clocks must take turns in order (c0, c1, ..., c7, c0, ...): a dead, extra or swapped clock fails.
     """
     time = np.asarray(waves["time"])
-    keep = time >= settle
-    rates = []
-    for name in clocks:
-        edges = crossings(time[keep], np.asarray(waves[name])[keep], vdd / 2, "rise")
-        if len(edges) < 2:
-            raise ValueError(f"{name}: fewer than two rising edges after {settle:g} s")
-        rates.append((len(edges) - 1) / (edges[-1] - edges[0]))
-    rates = np.array(rates)
-    if np.ptp(rates) > 0.01 * rates.mean():
-        raise ValueError(f"clock rates disagree: {rates.min():.4g} to {rates.max():.4g} Hz")
-    return float(rates.mean())
+    times, index = [], []
+    for k, name in enumerate(clocks):
+        edges = crossings(time, waves[name], vdd / 2, "rise")
+        edges = edges[(edges >= start) & (edges <= stop)]
+        times.append(edges)
+        index.append(np.full(len(edges), k))
+    times, index = np.concatenate(times), np.concatenate(index)
+    order = np.argsort(times, kind="stable")
+    times, index = times[order], index[order]
+    if np.any(np.diff(index) % len(clocks) != 1):
+        raise ValueError(f"clocks do not rise in turn between {start:g} s and {stop:g} s")
+    return times, index
 
 
-def spacing_error(waves, vdd, settle, period=None):
-    """Worst |(t(i+1) - t(i)) - T/8| over the eight C(i) rising edges, in seconds.
+def frequency_between(waves, vdd, start, stop=np.inf, clocks=CLOCKS):
+    """Ring frequency between start and stop from the clocks' rising edges at VDD/2, over whole periods.
 
-    One edge of each clock after `settle` is taken, C0 first; C8 is the next C0 edge.
+    Needs one whole period, len(clocks) + 1 edges in turn (ordered_edges).
     """
-    first = crossings(waves["time"], waves["c0"], vdd / 2, "rise")
-    first = first[first >= settle]
-    if len(first) < 2:
-        raise ValueError("c0: fewer than two rising edges after settle")
-    if period is None:
-        period = first[1] - first[0]
-    start = first[0]
-    edges = [start]
-    for name in CLOCKS[1:]:
-        rise = crossings(waves["time"], waves[name], vdd / 2, "rise")
-        later = rise[rise > start]
-        if len(later) == 0:
-            raise ValueError(f"{name}: no rising edge after c0")
-        edges.append(later[0])
-    edges.append(first[1])
-    gaps = np.diff(edges)
-    if np.any(gaps <= 0) or np.any(gaps > period / 4):
-        raise ValueError("clock edges out of order")
-    return float(np.max(np.abs(gaps - period / 8)))
+    times, _ = ordered_edges(waves, vdd, start, stop, clocks)
+    periods = (len(times) - 1) // len(clocks)
+    if periods < 1:
+        raise ValueError(f"no whole ring period between {start:g} s and {stop:g} s")
+    return float(periods / (times[periods * len(clocks)] - times[0]))
 
+
+def ring_frequency(waves, vdd, settle, clocks=CLOCKS):
+    """Ring frequency after `settle` (see frequency_between)."""
+    return frequency_between(waves, vdd, settle, np.inf, clocks)
+
+
+def clock_gaps(waves, vdd, settle, clocks=CLOCKS):
+    """Gaps C(i) to C(i+1) at VDD/2 rising over whole periods from the first edge after settle.
+
+    The clocks must rise in turn (ordered_edges). Returns an array (periods, len(clocks)) whose column i
+    holds the gaps from C(i) to C(i+1), C(8) being the next C0.
+    """
+    count = len(clocks)
+    times, index = ordered_edges(waves, vdd, settle, np.inf, clocks)
+    periods = (len(times) - 1) // count
+    if periods < 1:
+        raise ValueError("no whole ring period after settle")
+    gaps = np.diff(times[:periods * count + 1]).reshape(periods, count)
+    return np.roll(gaps, index[0], axis=1)
+
+
+def spacing_error(waves, vdd, settle, ideal=UI, periods=1):
+    """Worst |mean gap - ideal| over the eight gaps, each gap averaged over the first `periods` periods.
+
+    Returns (error in seconds, the eight mean gaps).
+    """
+    gaps = clock_gaps(waves, vdd, settle)
+    if len(gaps) < periods:
+        raise ValueError(f"{len(gaps)} whole periods after settle, {periods} needed")
+    mean = gaps[:periods].mean(axis=0)
+    return float(np.max(np.abs(mean - ideal))), mean
+
+
+def shift_pct(frequency, reference):
+    """Frequency shift from reference, in percent, signed."""
+    if not (np.isfinite(frequency) and np.isfinite(reference)) or frequency <= 0 or reference <= 0:
+        raise ValueError("frequencies must be positive and finite")
+    return 100.0 * (frequency / reference - 1.0)
+
+
+def worst_shift(*shifts):
+    """Largest magnitude among signed shifts."""
+    if not shifts or not np.all(np.isfinite(shifts)):
+        raise ValueError("finite shifts needed")
+    return float(np.max(np.abs(shifts)))
+
+
+# CALIBRATION
 
 def band_search(measure, target=TARGET, bits=BAND_BITS):
     """Successive approximation, MSB first: keep a bit while measure(band) <= target.
@@ -160,6 +275,37 @@ def band_search(measure, target=TARGET, bits=BAND_BITS):
     return band, seen
 
 
+def find_band(measure, target=TARGET, bits=BAND_BITS, fixed_units=FIXED_UNITS):
+    """The band that band_search finds, in fewer runs: a guess from the middle band, then neighbours.
+
+    The guess takes the frequency as proportional to fixed_units + band; the answer rests only on the
+    bracket measure(band) <= target < measure(band + 1) (band 0 and the top band need one side).
+    Returns the band and the frequencies measured, as a dict band -> frequency.
+    """
+    top = 2**bits - 1
+    seen = {}
+
+    def f(band):
+        if band not in seen:
+            seen[band] = measure(band)
+            if not (np.isfinite(seen[band]) and seen[band] > 0):
+                raise ValueError(f"band {band}: no frequency")
+        return seen[band]
+
+    middle = 2 ** (bits - 1)
+    guess = int(np.floor(target / f(middle) * (fixed_units + middle) - fixed_units))
+    band = min(max(guess, 0), top)
+    while True:
+        if f(band) > target:
+            if band == 0:
+                return 0, seen
+            band -= 1
+        elif band == top or f(band + 1) > target:
+            return band, seen
+        else:
+            band += 1
+
+
 def interpolate_vctrl(v1, f1, v2, f2, target=TARGET):
     """vctrl on the line through (v1, f1), (v2, f2) where the frequency is target."""
     if not (np.isfinite(f1) and np.isfinite(f2)) or f2 == f1 or v2 == v1:
@@ -169,26 +315,52 @@ def interpolate_vctrl(v1, f1, v2, f2, target=TARGET):
     return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
 
 
-def calibrate(header_path, netlist_path, workdir, vdd, tstop=22e-9, settle=6e-9, root=None, step=0.1):
-    """Band search at vctrl = VDD/2, then one interpolation of vctrl to 250 MHz.
+def locate(measure, vmid, step=0.1, target=TARGET):
+    """Band at vctrl = vmid (find_band), then vctrl interpolated to target from vmid and vmid +- step.
+
+    measure(band, vctrl) returns a frequency. Returns (band, vctrl, Kvco in Hz/V, {(band, vctrl): frequency}).
+    """
+    seen = {}
+
+    def f(band, vctrl):
+        if (band, vctrl) not in seen:
+            seen[(band, vctrl)] = measure(band, vctrl)
+        return seen[(band, vctrl)]
+
+    band, _ = find_band(lambda b: f(b, vmid), target)
+    f1 = f(band, vmid)
+    v2 = vmid + step if f1 <= target else vmid - step
+    f2 = f(band, v2)
+    return band, interpolate_vctrl(vmid, f1, v2, f2, target), (f2 - f1) / (v2 - vmid), seen
+
+
+def ring_measure(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle=SEARCH_SETTLE, root=None,
+                 loads="capacitors", last=None):
+    """measure(band, vctrl) for locate: one ring run from start_state, frequency after settle.
+
+    last, a dict, receives each run's end node voltages (NODES) and its waves under "waves".
+    """
+    workdir = Path(workdir)
+
+    def measure(band, vctrl):
+        deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root, loads=loads)
+        waves = run(deck, workdir / f"b{band}_v{vctrl:.4f}")
+        if last is not None:
+            last.update({node: float(waves[node][-1]) for node in NODES})
+            last["waves"] = waves
+        return ring_frequency(waves, vdd, settle)
+
+    return measure
+
+
+def calibrate(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle=SEARCH_SETTLE, root=None,
+              step=0.1):
+    """Band at vctrl = VDD/2, vctrl interpolated to 250 MHz (locate), and one run there.
 
     Returns (band, vctrl, frequency at that vctrl, Kvco in Hz/V, the ring node voltages at the end of that run).
     """
-    workdir = Path(workdir)
-    vmid = vdd / 2
-
     last = {}
-
-    def measure(band, vctrl):
-        deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root)
-        waves = run(deck, workdir / f"b{band}_v{vctrl:.4f}")
-        last.update({node: float(waves[node][-1]) for node in NODES})
-        return ring_frequency(waves, vdd, settle)
-
-    band, seen = band_search(lambda b: measure(b, vmid))
-    f1 = seen[band] if band in seen else measure(band, vmid)
-    v2 = vmid + step if f1 <= TARGET else vmid - step
-    f2 = measure(band, v2)
-    vctrl = interpolate_vctrl(vmid, f1, v2, f2)
+    measure = ring_measure(header_path, netlist_path, workdir, vdd, tstop, settle, root, last=last)
+    band, vctrl, kvco, _ = locate(measure, vdd / 2, step)
     frequency = measure(band, vctrl)
-    return band, vctrl, frequency, (f2 - f1) / (v2 - vmid), dict(last)
+    return band, vctrl, frequency, kvco, {node: last[node] for node in NODES}

@@ -24,11 +24,22 @@ def clocks(freq, tstop=30e-9, skew=None, duty=0.5, points=30001):
     return waves
 
 
+# FREQUENCY
+
 def test_ring_frequency_known_answer():
-    waves = clocks(250e6)
-    assert ring.ring_frequency(waves, VDD, 5e-9) == pytest.approx(250e6, rel=1e-3)
+    assert ring.ring_frequency(clocks(250e6), VDD, 5e-9) == pytest.approx(250e6, rel=1e-3)
     # twice the frequency is told apart
     assert ring.ring_frequency(clocks(500e6), VDD, 5e-9) == pytest.approx(500e6, rel=1e-3)
+
+
+def test_frequency_between_uses_whole_periods_of_uneven_clocks():
+    skew = np.zeros(8)
+    skew[3] = 40e-12
+    waves = clocks(250e6, skew=skew)
+    for start in (5e-9, 5.6e-9, 6.3e-9):
+        assert ring.frequency_between(waves, VDD, start, start + 4.7e-9) == pytest.approx(250e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        ring.frequency_between(waves, VDD, 5e-9, 8.5e-9)  # shorter than a period
 
 
 def test_ring_frequency_bad_input_fails():
@@ -42,20 +53,84 @@ def test_ring_frequency_bad_input_fails():
         ring.ring_frequency(waves, VDD, 5e-9)
     with pytest.raises(ValueError):
         ring.ring_frequency(clocks(250e6, tstop=6e-9), VDD, 5e-9)
+    waves = clocks(250e6)
+    del waves["c7"]
+    with pytest.raises(KeyError):
+        ring.ring_frequency(waves, VDD, 5e-9)
+    waves = clocks(250e6)
+    waves["c2"] = waves["c2"][:-10]
+    with pytest.raises(ValueError):
+        ring.ring_frequency(waves, VDD, 5e-9)
 
 
-def test_spacing_error_known_skew():
+# SPACING
+
+def test_spacing_error_known_skew_and_its_gaps():
     skew = np.zeros(8)
     skew[3] = 20e-12
-    error = ring.spacing_error(clocks(250e6, skew=skew), VDD, 5e-9)
-    assert error == pytest.approx(20e-12, abs=1.5e-12)
-    assert ring.spacing_error(clocks(250e6), VDD, 5e-9) < 1.5e-12
-    # clocks in the wrong order are refused
+    for settle in (5e-9, 6.1e-9, 7.3e-9):  # rows start at different clocks
+        error, gaps = ring.spacing_error(clocks(250e6, skew=skew), VDD, settle, periods=3)
+        assert error == pytest.approx(20e-12, abs=1.5e-12)
+        # C3 late: the gap before it grows, the gap after it shrinks
+        assert gaps[2] == pytest.approx(520e-12, abs=1.5e-12)
+        assert gaps[3] == pytest.approx(480e-12, abs=1.5e-12)
+        assert np.delete(gaps, [2, 3]) == pytest.approx(np.full(6, 500e-12), abs=1.5e-12)
+    assert ring.spacing_error(clocks(250e6), VDD, 5e-9)[0] < 1.5e-12
+
+
+def test_spacing_error_is_from_500_ps_not_from_the_period():
+    # at 240 MHz every gap is 520.8 ps
+    error, gaps = ring.spacing_error(clocks(240e6), VDD, 5e-9, periods=2)
+    assert error == pytest.approx(20.8e-12, abs=1.5e-12)
+    assert ring.spacing_error(clocks(240e6), VDD, 5e-9, ideal=1 / 240e6 / 8)[0] < 1.5e-12
+
+
+def test_spacing_error_averages_over_periods():
+    skew_a, skew_b = np.zeros(8), np.zeros(8)
+    skew_b[5] = 30e-12
+    a, b = clocks(250e6, skew=skew_a), clocks(250e6, skew=skew_b)
+    waves = {name: np.where(a["time"] < 8.5e-9, a[name], b[name]) for name in a}
+    # first period clean, second with C5 30 ps late: the mean of the two is 15 ps
+    error, _ = ring.spacing_error(waves, VDD, 4.2e-9, periods=2)
+    assert error == pytest.approx(15e-12, abs=1.5e-12)
+    with pytest.raises(ValueError):
+        ring.spacing_error(clocks(250e6, tstop=14e-9), VDD, 5e-9, periods=3)
+
+
+def test_spacing_refuses_clocks_out_of_order():
     waves = clocks(250e6)
     waves["c1"], waves["c2"] = waves["c2"], waves["c1"]
     with pytest.raises(ValueError):
         ring.spacing_error(waves, VDD, 5e-9)
+    waves = clocks(250e6)
+    waves["c4"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(ValueError):
+        ring.spacing_error(waves, VDD, 5e-9)
 
+
+# PUSHING
+
+def test_shift_pct_known_answer_and_sign():
+    assert ring.shift_pct(252.5e6, 250e6) == pytest.approx(1.0)
+    assert ring.shift_pct(247.5e6, 250e6) == pytest.approx(-1.0)
+    assert ring.shift_pct(250e6, 252.5e6) == pytest.approx(-0.990099, rel=1e-5)
+    for bad in ((0.0, 250e6), (250e6, 0.0), (float("nan"), 250e6), (250e6, -1.0)):
+        with pytest.raises(ValueError):
+            ring.shift_pct(*bad)
+
+
+def test_worst_shift_picks_the_larger_magnitude_in_either_order():
+    assert ring.worst_shift(-0.3, 0.2) == pytest.approx(0.3)
+    assert ring.worst_shift(0.2, -0.3) == pytest.approx(0.3)
+    assert ring.worst_shift(0.5, -0.1) == pytest.approx(0.5)
+    assert ring.worst_shift(-0.1, 0.5) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        ring.worst_shift()
+    with pytest.raises(ValueError):
+        ring.worst_shift(0.1, float("nan"))
+
+
+# CALIBRATION
 
 def test_band_search_finds_the_highest_band_not_above_target():
     def freq(band):
@@ -67,6 +142,26 @@ def test_band_search_finds_the_highest_band_not_above_target():
     assert len(seen) == 5
     assert ring.band_search(lambda b: 100e6)[0] == 31
     assert ring.band_search(lambda b: 400e6)[0] == 0
+
+
+@pytest.mark.parametrize("scale,offset,bend", [(150e6, 25, 0), (120e6, 25, 0), (200e6, 40, 0), (150e6, 10, 0.3),
+                                               (100e6, 25, -0.2), (250e6, 25, 0)])
+def test_find_band_agrees_with_band_search(scale, offset, bend):
+    def freq(band):
+        x = (offset + band) / 25
+        return scale * x * (1 + bend * (x - 1))
+
+    band, seen = ring.find_band(freq)
+    assert band == ring.band_search(freq)[0]
+    if offset == ring.FIXED_UNITS and bend == 0:
+        assert len(seen) <= 3  # the middle band, the answer and the one above it
+
+
+def test_find_band_ends_at_either_end_and_refuses_no_frequency():
+    assert ring.find_band(lambda b: 100e6)[0] == 31
+    assert ring.find_band(lambda b: 400e6)[0] == 0
+    with pytest.raises(ValueError):
+        ring.find_band(lambda b: float("nan"))
 
 
 def test_band_bits():
@@ -87,22 +182,89 @@ def test_interpolate_vctrl():
         ring.interpolate_vctrl(0.6, float("nan"), 0.7, 260e6)
 
 
-def test_deck_names_the_ring_and_band(tmp_path):
+def test_locate_finds_band_vctrl_and_kvco():
+    kvco = 150e6
+
+    def freq(band, vctrl):
+        return 150e6 * (25 + band) / 25 + kvco * (vctrl - 0.6)
+
+    band, vctrl, slope, seen = ring.locate(freq, 0.6)
+    assert band == 16
+    assert slope == pytest.approx(kvco)
+    assert vctrl == pytest.approx(0.6 + (250e6 - 246e6) / kvco)
+    assert freq(band, vctrl) == pytest.approx(250e6)
+
+
+# DECKS
+
+CELLS = """.subckt sampler inp inn clk q qb vdd vss
+.ends sampler
+.subckt reser_twd c d db s vdd vss
+.ends reser_twd
+"""
+
+
+def test_deck_names_the_ring_band_and_loads(tmp_path):
     deck = ring.ring_deck(tmp_path / "h.spice", tmp_path / "cells.spice", 19, 0.6, 1.2, 20e-9)
     assert "analog/ring.spice" in deck
-    assert "Vband4 band4 0 1.2" in deck and "Vband2 band2 0 0.0" in deck
-    assert deck.count("clkconv") == 16 and deck.count(" clkbuf") == 8
+    assert "Rc_band4 vdd band4 1k" in deck and "Rc_band2 0 band2 1k" in deck and "Rc_band0 vdd band0 1k" in deck
+    assert deck.count(" clkconv") == 16 and deck.count(" clkbuf") == 8 and deck.count(" ibias") == 1
+    assert "Xcc2 n2 n10 c1 " in deck and "Xcc3 n3 n11 co1 " in deck
+    assert f"Csmp0 c0 0 {ring.C_SAMPLER:g}" in deck
     assert "wrdata ring.txt" in deck
+    with pytest.raises(ValueError):
+        ring.ring_deck(tmp_path / "h.spice", tmp_path / "cells.spice", 19, 0.6, 1.2, 20e-9, loads="ideal")
 
 
+def test_deck_with_cells_puts_them_after_every_converter(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    deck = ring.ring_deck(tmp_path / "h.spice", cells, 19, 0.6, 1.2, 20e-9, loads="cells")
+    assert deck.count(" sampler\n") == 8 and deck.count(" reser_twd\n") == 16
+    assert "Xsmp3 outp outn c3 xsmp3_q xsmp3_qb vdd 0 sampler" in deck
+    assert "Xwo5 co5 xwo5_d xwo5_db xwo5_s vdd 0 reser_twd" in deck
+    assert deck.index("Xsmp0 ") > deck.index("Xcc15 ") and deck.index("Xsmp0 ") > deck.index("Xcb7 ")
+    assert "Csmp" not in deck
+
+
+def test_instance_connects_by_port_name_and_refuses_unknown_ports():
+    text = ".subckt cell a b\n+ y vdd vss w=1u\n.ends cell\n"
+    assert ring.subckt_ports(text, "cell") == ["a", "b", "y", "vdd", "vss"]
+    line = ring.instance(text, "X1", "cell", {"a": "n1", "b": "n2", "vdd": "vdd", "vss": "0"}, ("y",))
+    assert line == "X1 n1 n2 x1_y vdd 0 cell"
+    with pytest.raises(ValueError):
+        ring.instance(text, "X1", "cell", {"a": "n1", "vdd": "vdd", "vss": "0"}, ("y",))
+    with pytest.raises(ValueError):
+        ring.instance(text, "X1", "cell", {"a": "n1", "b": "n2", "en": "vdd", "vdd": "vdd", "vss": "0"}, ("y",))
+    with pytest.raises(ValueError):
+        ring.subckt_ports(text, "other")
+
+
+def test_start_state_is_a_ring_wave():
+    state = ring.start_state(1.2)
+    assert sorted(state) == sorted(ring.NODES)
+    assert state["n0"] == pytest.approx(0.85) and state["n8"] == pytest.approx(1.2)
+    assert state["n4"] == pytest.approx(state["n12"])
+
+
+# NGSPICE
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+
+@needs_ngspice
 def test_run_fails_on_a_broken_deck(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not installed")
     with pytest.raises(RuntimeError):
         ring.run("broken\nX1 a b nothing\n.end\n", tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+@needs_ngspice
+def test_run_fails_when_the_deck_writes_no_data(tmp_path):
+    with pytest.raises(ValueError):
+        ring.run("no data\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+@needs_ngspice
 def test_ring_runs_at_tt(tmp_path):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     if not pdk.exists():
@@ -116,9 +278,8 @@ def test_ring_runs_at_tt(tmp_path):
         + "\n.temp 27\n"
     )
     cells = tmp_path / "cells.spice"
-    cells.write_text(
-        "".join((ring.ROOT / "analog" / f"{c}.spice").read_text() for c in ("ring_stage", "replica_bias", "clkconv", "clkbuf"))
-    )
-    waves = ring.run(ring.ring_deck(header, cells, 20, 0.6, 1.2, 14e-9), tmp_path)
-    f = ring.ring_frequency(waves, 1.2, 5e-9)
+    cells.write_text("".join((ring.ROOT / "analog" / f"{c}.spice").read_text()
+                             for c in ("ring_stage", "replica_bias", "clkconv", "clkbuf", "ibias")))
+    waves = ring.run(ring.ring_deck(header, cells, 17, 0.6, 1.2, ring.SEARCH_STOP), tmp_path)
+    f = ring.ring_frequency(waves, 1.2, ring.SEARCH_SETTLE)
     assert 200e6 < f < 320e6
