@@ -11,13 +11,13 @@ sys.path.insert(0, str(ROOT))
 
 from octet import ring, spice  # noqa: E402
 
-# spacing run: the real clock loads, three whole periods after 2 ns
-SPACING_SETTLE = 2e-9
+# spacing run: the real clock loads, three whole periods after 0.5 ns (every run starts from a running ring)
+SPACING_SETTLE = 0.5e-9
 SPACING_PERIODS = 3
-SPACING_STOP = 15e-9
-# push runs: two whole periods after 2 ns, at each supply
-PUSH_SETTLE = 2e-9
-PUSH_STOP = 11e-9
+SPACING_STOP = 13.5e-9
+# push runs: two whole periods after 1 ns, at each supply
+PUSH_SETTLE = 1e-9
+PUSH_STOP = 10e-9
 PUSH_STEP = 0.060
 
 
@@ -39,18 +39,19 @@ def lock_point(header, netlist, workdir, vdd):
     The clock loads sit behind the converters, so they leave the ring's frequency alone (249.60 MHz with
     either load at band 17, vctrl 0.6 V, tt).
     """
-    measure = ring.ring_measure(header, netlist, workdir / "search", vdd)
+    last = {}
+    measure = ring.ring_measure(header, netlist, workdir / "search", vdd, last=last)
     band, vctrl, kvco, seen = ring.locate(measure, vdd / 2)
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"search_runs = {len(seen)}")
-    return band, vctrl
+    return band, vctrl, last["nodes"]
 
 
 def spacing(header, netlist, workdir, vdd):
-    band, vctrl = lock_point(header, netlist, workdir, vdd)
-    deck = ring.ring_deck(header, netlist, band, vctrl, vdd, SPACING_STOP, loads="cells")
+    band, vctrl, state = lock_point(header, netlist, workdir, vdd)
+    deck = ring.ring_deck(header, netlist, band, vctrl, vdd, SPACING_STOP, loads="cells", initial=state)
     waves = ring.run(deck, workdir / "spacing")
     error, gaps = ring.spacing_error(waves, vdd, SPACING_SETTLE, periods=SPACING_PERIODS)
     frequency = ring.frequency_between(waves, vdd, SPACING_SETTLE)
@@ -61,10 +62,12 @@ def spacing(header, netlist, workdir, vdd):
 
 
 def push(header, netlist, workdir, vdd):
-    band, vctrl = lock_point(header, netlist, workdir, vdd)
+    band, vctrl, state = lock_point(header, netlist, workdir, vdd)
     frequency = {}
     for label, supply in (("nominal", vdd), ("up", vdd + PUSH_STEP), ("down", vdd - PUSH_STEP)):
-        deck = ring.ring_deck(header, netlist, band, vctrl, supply, PUSH_STOP)
+        # the ring's levels hang from VDD: start from the running ring's, moved with the supply
+        initial = {node: value + supply - vdd for node, value in state.items()}
+        deck = ring.ring_deck(header, netlist, band, vctrl, supply, PUSH_STOP, initial=initial)
         waves = ring.run(deck, workdir / f"push_{label}")
         frequency[label] = ring.frequency_between(waves, supply, PUSH_SETTLE)
         print(f"frequency_{label}_mhz = {frequency[label] / 1e6:.3f}")

@@ -16,8 +16,9 @@ TARGET = 250e6
 UI = 500e-12
 BAND_BITS = 5
 FIXED_UNITS = 25            # replica_bias's fixed DAC part in band units; it only speeds find_band
-SEARCH_STOP = 9e-9          # a search run from start_state: one period of 6 ns after 2 ns
-SEARCH_SETTLE = 2e-9
+PRIME_STOP = 4e-9           # a short run from start_state, to start the others from a running ring
+SEARCH_STOP = 7.5e-9        # a search run: one whole period of up to 6 ns after 0.5 ns
+SEARCH_SETTLE = 0.5e-9
 ROOT = Path(__file__).resolve().parents[1]
 
 # Input capacitance of each clock user: charge drawn over a 0-to-VDD clock edge (60 ps) divided by VDD,
@@ -334,20 +335,30 @@ def locate(measure, vmid, step=0.1, target=TARGET):
     return band, interpolate_vctrl(vmid, f1, v2, f2, target), (f2 - f1) / (v2 - vmid), seen
 
 
+def end_state(waves):
+    """The ring node voltages at the end of a run, to start the next run from a running ring."""
+    return {node: float(waves[node][-1]) for node in NODES}
+
+
 def ring_measure(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle=SEARCH_SETTLE, root=None,
                  loads="capacitors", last=None):
-    """measure(band, vctrl) for locate: one ring run from start_state, frequency after settle.
+    """measure(band, vctrl) for locate: one ring run, frequency after settle.
 
-    last, a dict, receives each run's end node voltages (NODES) and its waves under "waves".
+    Every run starts from the node voltages that the one before ended on (the first from a short run from
+    start_state): a ring started cold kicks vbp, which then takes tens of ns to creep back.
+    last, a dict, receives the end node voltages under "nodes" and the last run's waves under "waves".
     """
     workdir = Path(workdir)
+    last = {} if last is None else last
 
     def measure(band, vctrl):
-        deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root, loads=loads)
+        if "nodes" not in last:
+            deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, PRIME_STOP, root, loads=loads)
+            last["nodes"] = end_state(run(deck, workdir / "prime"))
+        deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root, loads=loads,
+                         initial=last["nodes"])
         waves = run(deck, workdir / f"b{band}_v{vctrl:.4f}")
-        if last is not None:
-            last.update({node: float(waves[node][-1]) for node in NODES})
-            last["waves"] = waves
+        last["nodes"], last["waves"] = end_state(waves), waves
         return ring_frequency(waves, vdd, settle)
 
     return measure
@@ -363,4 +374,4 @@ def calibrate(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle
     measure = ring_measure(header_path, netlist_path, workdir, vdd, tstop, settle, root, last=last)
     band, vctrl, kvco, _ = locate(measure, vdd / 2, step)
     frequency = measure(band, vctrl)
-    return band, vctrl, frequency, kvco, {node: last[node] for node in NODES}
+    return band, vctrl, frequency, kvco, dict(last["nodes"])
