@@ -1,4 +1,4 @@
-.subckt lane padp padn refclk band4 band3 band2 band1 band0 b1 b0 sel pfd_rst cp_en preset
+.subckt lane padp padn refclk band4 band3 band2 band1 band0 b1 b0 sel pfd_rst cp_en preset vctrl
 + rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 clk_byte vdd_fe vdd_lim vdd_ring vdd_clk vdd_smp vdd_pd vss
 
 * PADS, TERMINATION, BIAS

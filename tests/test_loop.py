@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from octet import loop
+
+UI = 500e-12
+
+
+def sawtooth(phase, zero, gain):
+    return gain * loop.wrap(phase - zero, UI) / UI
+
+
+@pytest.mark.parametrize("zero", [-40e-12, 0.0, 65e-12])
+def test_curve_zero_and_gain(zero):
+    phase = np.linspace(-0.6 * UI, 0.9 * UI, 61)
+    curve = loop.pd_curve(phase, sawtooth(phase, zero, 10e-15), UI)
+    assert curve.zero == pytest.approx(zero, abs=1e-12)
+    assert curve.gain == pytest.approx(10e-15, rel=0.02)
+    assert curve.wrong_sign_ui == pytest.approx(0.0, abs=1e-9)
+
+
+def test_curve_with_swapped_sign_locks_half_a_ui_away():
+    phase = np.linspace(-0.5 * UI, 0.5 * UI, 41)
+    curve = loop.pd_curve(phase, -sawtooth(phase, 20e-12, 10e-15), UI)
+    assert abs(loop.wrap(curve.zero - (20e-12 - UI / 2), UI)) < 15e-12
+
+
+def test_dead_region_counts_as_wrong_sign():
+    phase = np.linspace(-0.5 * UI, 0.5 * UI, 101)
+    charge = sawtooth(phase, 0.0, 10e-15)
+    dead = (phase > 0.1 * UI) & (phase < 0.2 * UI)
+    charge[dead] = 0.0
+    curve = loop.pd_curve(phase, charge, UI)
+    assert curve.wrong_sign_ui == pytest.approx(0.1, abs=0.02)
+    assert curve.zero == pytest.approx(0.0, abs=6e-12)
+
+
+def test_wrong_sign_pocket_on_either_side():
+    phase = np.linspace(-0.5 * UI, 0.5 * UI, 101)
+    for low, high in ((-0.3, -0.2), (0.2, 0.3)):
+        charge = sawtooth(phase, 0.0, 10e-15)
+        pocket = (phase > low * UI) & (phase < high * UI)
+        charge[pocket] *= -1
+        curve = loop.pd_curve(phase, charge, UI)
+        assert curve.wrong_sign_ui == pytest.approx(0.1, abs=0.02)
+
+
+def test_curve_bad_inputs_fail():
+    phase = np.linspace(-0.5 * UI, 0.5 * UI, 20)
+    with pytest.raises(ValueError):
+        loop.pd_curve(phase[:5], phase[:5], UI)
+    with pytest.raises(ValueError):
+        loop.pd_curve(phase, phase[:-1], UI)
+    bad = sawtooth(phase, 0, 1e-15)
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        loop.pd_curve(phase, bad, UI)
+    with pytest.raises(ValueError):
+        loop.pd_curve(phase, np.zeros_like(phase), UI)
+
+
+def test_sampling_phase_unwraps_a_slow_drift():
+    ui = UI
+    true = np.linspace(-0.3, 1.4, 400) * ui
+    times = np.arange(400) * ui + true + 37e-12
+    got_times, phase = loop.sampling_phase(times, 37e-12, ui)
+    assert np.allclose(got_times, times)
+    assert np.allclose(phase, true, atol=1e-15)
+
+
+def test_sampling_phase_sign_late_is_positive():
+    times = np.arange(50) * UI + 100e-12 + 30e-12
+    _, phase = loop.sampling_phase([times[::2], times[1::2]], 100e-12, UI)
+    assert np.allclose(phase, 30e-12)
+
+
+def test_phase_summary_start_end_and_worst_either_sign():
+    times = np.arange(100) * UI
+    for sign in (1, -1):
+        phase = sign * np.linspace(0, 0.2, 100) * UI
+        phase[50] = -sign * 0.3 * UI
+        summary = loop.phase_summary(times, phase, UI, 0, times[-1], average=4)
+        assert summary.start_ui == pytest.approx(sign * 0.003, abs=0.002)
+        assert summary.end_ui == pytest.approx(sign * 0.198, abs=0.002)
+        assert summary.excursion_ui == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        loop.phase_summary(times[:5], phase[:5], UI, 0, 1, average=4)
+
+
+def test_pulses_and_edge_to_clear():
+    time = np.linspace(0, 10e-9, 10001)
+    clear = ((np.mod(time, UI) > 200e-12) & (np.mod(time, UI) < 260e-12)).astype(float)
+    assert loop.pulses(time, clear, 0.5, 0, 10e-9) == 20
+    assert loop.pulses(time, clear, 0.5, 0, 5e-9) == 10
+    rises = np.arange(20) * UI + 200e-12
+    falls = rises + 60e-12
+    edges = np.array([1.0e-9 + 150e-12, 3.0e-9 + 290e-12])
+    to_clear, from_release = loop.edge_to_clear(edges, rises, falls)
+    assert to_clear == pytest.approx(50e-12)
+    assert from_release == pytest.approx(30e-12)
+    with pytest.raises(ValueError):
+        loop.edge_to_clear(np.array([np.nan]), rises, falls)
+
+
+def test_charge_per_edge():
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.where((time > 0.9995e-9) & (time < 1.0995e-9), 25e-6, 0.0)
+    current -= np.where((time > 2.9995e-9) & (time < 3.0495e-9), 25e-6, 0.0)
+    charge = loop.charge_per_edge(time, current, np.array([1.05e-9, 3.0e-9, 2.0e-9]), UI)
+    assert charge == pytest.approx([2.5e-15, -1.25e-15, 0.0], abs=0.02e-15)
+    with pytest.raises(ValueError):
+        loop.charge_per_edge(time, current, np.array([0.1e-9]), UI)
