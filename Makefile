@@ -39,6 +39,11 @@ signoff: channel
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# CROSSED CORNERS, OUTSIDE CI: short benches once at each, table in doc/corners_extra.rst
+.PHONY: corners-extra
+corners-extra: channel
+	python3 benches/corners_extra.py
+
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 

@@ -277,9 +277,10 @@ def band_search(measure, target=TARGET, bits=BAND_BITS):
 
 
 def find_band(measure, target=TARGET, bits=BAND_BITS, fixed_units=FIXED_UNITS):
-    """The band that band_search finds, in fewer runs: a guess from the middle band, then neighbours.
+    """The band that band_search finds, in fewer runs: a guess from the middle band, a second guess on the
+    line through the two, then neighbours.
 
-    The guess takes the frequency as proportional to fixed_units + band; the answer rests only on the
+    The first guess takes the frequency as proportional to fixed_units + band; the answer rests only on the
     bracket measure(band) <= target < measure(band + 1) (band 0 and the top band need one side).
     Returns the band and the frequencies measured, as a dict band -> frequency.
     """
@@ -296,6 +297,11 @@ def find_band(measure, target=TARGET, bits=BAND_BITS, fixed_units=FIXED_UNITS):
     middle = 2 ** (bits - 1)
     guess = int(np.floor(target / f(middle) * (fixed_units + middle) - fixed_units))
     band = min(max(guess, 0), top)
+    if band != middle and f(band) != f(middle):
+        # a second guess on the line through the two bands measured
+        slope = (f(band) - f(middle)) / (band - middle)
+        if slope > 0:
+            band = min(max(int(np.floor(band + (target - f(band)) / slope)), 0), top)
     while True:
         if f(band) > target:
             if band == 0:

@@ -153,6 +153,7 @@ def test_find_band_agrees_with_band_search(scale, offset, bend):
 
     band, seen = ring.find_band(freq)
     assert band == ring.band_search(freq)[0]
+    assert len(seen) <= 5
     if offset == ring.FIXED_UNITS and bend == 0:
         assert len(seen) <= 3  # the middle band, the answer and the one above it
 
