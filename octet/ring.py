@@ -277,11 +277,11 @@ def band_search(measure, target=TARGET, bits=BAND_BITS):
 
 
 def find_band(measure, target=TARGET, bits=BAND_BITS, fixed_units=FIXED_UNITS):
-    """The band that band_search finds, in fewer runs: a guess from the middle band, a second guess on the
-    line through the two, then neighbours.
+    """The band that band_search finds, in fewer runs: the middle band, then guesses on a line.
 
-    The first guess takes the frequency as proportional to fixed_units + band; the answer rests only on the
-    bracket measure(band) <= target < measure(band + 1) (band 0 and the top band need one side).
+    The answer B has measure(B) <= target < measure(B + 1) (band 0 and the top band need one side). Each run
+    narrows the bands that B can still be; the next band is guessed on the line through the two bands
+    measured nearest the target (the first guess takes the frequency as proportional to fixed_units + band).
     Returns the band and the frequencies measured, as a dict band -> frequency.
     """
     top = 2**bits - 1
@@ -294,23 +294,22 @@ def find_band(measure, target=TARGET, bits=BAND_BITS, fixed_units=FIXED_UNITS):
                 raise ValueError(f"band {band}: no frequency")
         return seen[band]
 
-    middle = 2 ** (bits - 1)
-    guess = int(np.floor(target / f(middle) * (fixed_units + middle) - fixed_units))
-    band = min(max(guess, 0), top)
-    if band != middle and f(band) != f(middle):
-        # a second guess on the line through the two bands measured
-        slope = (f(band) - f(middle)) / (band - middle)
-        if slope > 0:
-            band = min(max(int(np.floor(band + (target - f(band)) / slope)), 0), top)
+    f(2 ** (bits - 1))
     while True:
-        if f(band) > target:
-            if band == 0:
-                return 0, seen
-            band -= 1
-        elif band == top or f(band + 1) > target:
-            return band, seen
+        low = max((band for band, value in seen.items() if value <= target), default=-1)
+        high = min((band for band, value in seen.items() if value > target), default=top + 1)
+        if high == low + 1:
+            return max(low, 0), seen
+        nearest = sorted(seen, key=lambda band: abs(seen[band] - target))[:2]
+        if len(nearest) == 2 and seen[nearest[0]] != seen[nearest[1]]:
+            (b1, f1), (b2, f2) = [(band, seen[band]) for band in nearest]
+            guess = b1 + (target - f1) * (b2 - b1) / (f2 - f1)
         else:
-            band += 1
+            b1 = nearest[0]
+            guess = target / seen[b1] * (fixed_units + b1) - fixed_units
+        guess = int(np.floor(guess)) if np.isfinite(guess) else low + 1
+        guess = min(max(guess, low), high - 1)
+        f(guess + 1 if guess == low else guess)
 
 
 def interpolate_vctrl(v1, f1, v2, f2, target=TARGET):
