@@ -37,6 +37,14 @@ stand-in was built, so none is left in the lane or the benches.
   to move D1 about 90 ps later. The whole sign-off run after these steps gave 46 errors in 312 compared bits
   at tt, 21 in 296 at ff and none in 304 at ss (sampling offset +19 ps, spread 137 ps there); at tt and ff the
   sampling instant still walks through the UI. The pattern dependence of the replica stages is not fixed.
+- **The first diagnosis of the lost phase was wrong.** The note above blamed the replica stages' pattern delay.
+  Probing the phase detector's nets in a lane run at tt showed that the detector hardly pumped at all: the
+  per-UI clear was high for half of every UI and the PFD took about 220 ps from an input edge to UP, so most
+  pairs were cut before their outputs rose (design review R16). The ``pdcurve`` bench, run at tt on that
+  detector (lane with vctrl held 1 % fast, 220 bits, 40 qualified edges, schematic), measured 0.075 UP pulses
+  and no DN pulse per qualified edge, a gain of 0.18 fC/UI against the 12.5 fC/UI of a linear detector at
+  25 uA, a zero at -95 ps and 0.23 UI of wrong sign within 0.35 UI of it. The loop was open, and the phase
+  followed the ring's residual frequency error. The pattern delay is real too (R17, below).
 - **A later one-shot broke the lane's operating point.** A revision that drives the latch's reset straight
   from the timing node (better W tracking at ss) made dynamic gmin stepping, true gmin stepping and source
   stepping all fail for the whole lane, where the earlier version with trip inverters converged. Fix: the

@@ -139,3 +139,81 @@ Second round
      - Odd-node converters are live; the clear pulses start at each odd-node clock through the same t_wd and
        the same gate and driver delay as D1.
      - The re-serialiser bench and the lane at tt (``lane`` bench).
+
+Review of the first lane
+------------------------
+
+The first transistor lane held no phase at tt and ff. Its phase detector nets were probed in a lane run at tt, and
+the limiter, the replica chain and the PFD were run alone; a further round of hand-worked cases then followed on
+the changed plan. Findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - In DATA mode the PFD hardly pumped. The per-UI clear was high half of every UI and the PFD took about
+       220 ps from an input edge to UP, so the clear cut most pairs. In 124 ns of the probed lane UP was on for
+       0.65 ns and DN never rose above 0.1 V, and the sampling phase walked 230 ps and slipped.
+     - blocks every PRBS row
+     - A faster PFD (edge to UP or DN within 70 ps at ss, internal reset about 100 ps) and a clear at most
+       80 ps wide at the PFD, midway between edge slots, that only bounds an orphan edge.
+     - ``pfd`` bench at tt, ss and ff (rows ``pfd_edge_to_pump``, ``pfd_clear_width``); the lane prints UP and
+       DN pulses per qualified edge.
+   * - R17
+     - The replica chain remembered the previous falling edge: 587 ps through the three stages after a 3 UI gap
+       against 758 ps after 7 UI or more, so D2 spread by 213 ps over PRBS-7 and the lock point followed the
+       pattern.
+     - blocks input delay, erodes margin
+     - A ring stage that settles soon after its crossing, shared by the ring and the replicas; qualifying only
+       edges 4 UI or more after the previous falling edge is the fallback.
+     - ``delay`` bench, delay per gap class at tt, ss and ff (row ``input_delay``).
+   * - R18
+     - Nothing in the lane's output showed whether the phase detector worked, and about 0.95 ns of D2's path
+       was not a ring stage and was matched by nothing that a bench checked over corners.
+     - blocks diagnosis
+     - The lock point is measured on the whole lane with the loop opened.
+     - ``pdcurve`` bench at tt, ss and ff (rows ``pd_zero``, ``pd_wrong_sign``).
+   * - R19
+     - Alternating data gives D2 no falling edge at all once the one-shot has shaped it, so unmasking one-bit
+       runs after 32 bits gives the loop nothing while the frequency counter still reads lock.
+     - blocks operation on such data
+     - With no qualified edge for a set number of bits the logic holds the pump off and raises a status bit;
+       the datasheet states the pattern rule.
+     - Waits for the logic and the model (``logic``, ``model``).
+   * - R20
+     - D1 reaches the PFD about 1.05 ns after its ring clock, so a clear with a path of its own drifts against
+       D1's slot by up to 180 ps over corners and cuts pairs at ss.
+     - blocks PRBS at the corners
+     - The clear takes D1's own path: the same clock, delay copy, window gate and driver copy.
+     - ``pfd`` bench with the re-serialiser's own clear; the lane prints the smallest time from a PFD input
+       edge to the next clear.
+   * - R21
+     - With a slow clear release a D2 edge 0.35 UI early was swallowed and D1 alone pumped DN: a wrong-sign
+       region inside 0.35 UI.
+     - erodes margin
+     - Clear release within 35 ps, or the clear placed 20-40 ps ahead of midway.
+     - ``pfd`` bench, D2 swept over +-0.45 UI (rows ``pfd_sign_range``, ``pfd_monotonic_range``).
+   * - R22
+     - Gap classes anywhere in 700-800 ps with 50 ps of spread still allowed a 34 ps lock-point error, and four
+       uncopied elements of D2's path could stack to 60 ps over corners.
+     - erodes margin, can block the BER row
+     - Every gap class within 725-775 ps; the uncopied elements and the copies' residual within 20 ps together.
+     - ``delay`` bench per class; ``pdcurve`` zero; the lane's sampling offset.
+   * - R23
+     - The CPU table did not add up once ``pfd`` and ``pdcurve`` were added, and a long ``pdcurve`` run was
+       twice the lane's length.
+     - erodes CI
+     - A short ``pdcurve`` run; benches share no results.
+     - CPU table in the README from the clean-clone run.
+   * - R24
+     - The fallback qualification cuts qualified edges from 0.115 to 0.086 a bit, so the loop's damping drops
+       unless the pump current rises, and 011011... has no qualified edge at all.
+     - erodes margin
+     - If the fallback is taken, the model sets the loop at that density and DATA mode's pump current rises.
+     - Waits for the model (``model``); not needed while the ring stage alone meets the gap-class targets.
