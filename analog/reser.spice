@@ -36,9 +36,9 @@ Xnd m3 d vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd
 * clocked inverter: data outer, enable next to the bus so a closed driver shows the bus only its enable drains
 * two fingers, shared drain: ad = W/2 x 0.29u, as = W x 0.29u
 * NMOS stack 2u: ~100 ps into the ~60 fF bus; PMOS 2.4u, rising edges are not timed by the PFD
-.subckt reser_tri dp dn en enb y vdd vss
-Xpd mp dp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.348p as=0.696p pd=2.98u ps=5.96u
-Xpe y enb mp vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.348p as=0.696p pd=2.98u ps=5.96u
+.subckt reser_tri dp dn en enb y vdd vss wp=2.4u
+Xpd mp dp vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=2 ad={wp*0.145u} as={wp*0.29u} pd={wp/2+0.58u} ps={wp+1.16u}
+Xpe y enb mp vdd sg13_lv_pmos w={wp} l=0.13u ng=2 ad={wp*0.145u} as={wp*0.29u} pd={wp/2+0.58u} ps={wp+1.16u}
 Xne y en mn vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.58p pd=2.58u ps=5.16u
 Xnd mn dn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.58p pd=2.58u ps=5.16u
 .ends reser_tri
@@ -50,16 +50,17 @@ Xf yb y vdd vss reser_inv wp=0.15u wn=0.15u l=1u $ ~1/20 of a driver stack
 .ends reser_keep
 
 * window-clock delay t_wd: converter output copy, sampler clock load, limiter share
-* d closes windows, db opens the next one: X3-X5 set both t_wd and the break-before-make gap
-.subckt reser_twd c d db vdd vss
+* db opens a window, s (one stage earlier) closes the one before: X5 sets the break-before-make gap,
+* and the trim stage X3 lengthens t_wd without shortening the windows
+.subckt reser_twd c d db s vdd vss
 X1 c c1 vdd vss reser_inv wp=1u wn=0.5u $ converter output stage copy
 X2 c1 d vdd vss reser_inv wp=1u wn=0.5u $ converter output stage copy
 Xld vss d vss vss sg13_lv_nmos w=1.7u l=0.5u ng=1 ad=0.493p as=0.493p pd=3.98u ps=3.98u $ sampler clock load, ~10 fF gate
 * t_wd trim: L of this stage (+16 ps from 0.13u to 0.3u at tt); 0.9u answers the -90 ps D1-D2 offset of the first lane run at tt
 X3 d s3 vdd vss reser_inv wp=0.4u wn=0.2u l=0.9u
-X4 s3 s4 vdd vss reser_inv wp=0.6u wn=0.3u
+X4 s3 s vdd vss reser_inv wp=0.6u wn=0.3u
 * sized like the converter output that feeds the D2 copy: same edge at both window gates
-X5 s4 db vdd vss reser_inv wp=1u wn=0.5u
+X5 s db vdd vss reser_inv wp=1u wn=0.5u
 Cwd d vss 3f $ wire
 Cwdb db vss 3f $ wire
 .ends reser_twd
@@ -67,33 +68,34 @@ Cwdb db vss 3f $ wire
 .subckt reser q0 q1 q2 q3 q4 q5 q6 q7 c0 c1 c2 c3 c4 c5 c6 c7 co0 co1 co2 co3 co4 co5 co6 co7 d2c d1 d2 mask clr vdd vss
 
 * delayed window clocks
-Xtc0 c0 cd0 cdb0 vdd vss reser_twd
-Xtc1 c1 cd1 cdb1 vdd vss reser_twd
-Xtc2 c2 cd2 cdb2 vdd vss reser_twd
-Xtc3 c3 cd3 cdb3 vdd vss reser_twd
-Xtc4 c4 cd4 cdb4 vdd vss reser_twd
-Xtc5 c5 cd5 cdb5 vdd vss reser_twd
-Xtc6 c6 cd6 cdb6 vdd vss reser_twd
-Xtc7 c7 cd7 cdb7 vdd vss reser_twd
-* odd chains: odb unused, each chain stays a full copy
-Xto0 co0 od0 odb0 vdd vss reser_twd
-Xto1 co1 od1 odb1 vdd vss reser_twd
-Xto2 co2 od2 odb2 vdd vss reser_twd
-Xto3 co3 od3 odb3 vdd vss reser_twd
-Xto4 co4 od4 odb4 vdd vss reser_twd
-Xto5 co5 od5 odb5 vdd vss reser_twd
-Xto6 co6 od6 odb6 vdd vss reser_twd
-Xto7 co7 od7 odb7 vdd vss reser_twd
+Xtc0 c0 cd0 cdb0 cs0 vdd vss reser_twd
+Xtc1 c1 cd1 cdb1 cs1 vdd vss reser_twd
+Xtc2 c2 cd2 cdb2 cs2 vdd vss reser_twd
+Xtc3 c3 cd3 cdb3 cs3 vdd vss reser_twd
+Xtc4 c4 cd4 cdb4 cs4 vdd vss reser_twd
+Xtc5 c5 cd5 cdb5 cs5 vdd vss reser_twd
+Xtc6 c6 cd6 cdb6 cs6 vdd vss reser_twd
+Xtc7 c7 cd7 cdb7 cs7 vdd vss reser_twd
+* odd chains: odb opens the clear gates; os unused
+Xto0 co0 od0 odb0 os0 vdd vss reser_twd
+Xto1 co1 od1 odb1 os1 vdd vss reser_twd
+Xto2 co2 od2 odb2 os2 vdd vss reser_twd
+Xto3 co3 od3 odb3 os3 vdd vss reser_twd
+Xto4 co4 od4 odb4 os4 vdd vss reser_twd
+Xto5 co5 od5 odb5 os5 vdd vss reser_twd
+Xto6 co6 od6 odb6 os6 vdd vss reser_twd
+Xto7 co7 od7 odb7 os7 vdd vss reser_twd
 
-* windows W(i) = C(i+1)d AND NOT C(i+2)d; opens on cdb(i+1) falling
-Xw0 cdb1 cd2 w0 vdd vss reser_nor2
-Xw1 cdb2 cd3 w1 vdd vss reser_nor2
-Xw2 cdb3 cd4 w2 vdd vss reser_nor2
-Xw3 cdb4 cd5 w3 vdd vss reser_nor2
-Xw4 cdb5 cd6 w4 vdd vss reser_nor2
-Xw5 cdb6 cd7 w5 vdd vss reser_nor2
-Xw6 cdb7 cd0 w6 vdd vss reser_nor2
-Xw7 cdb0 cd1 w7 vdd vss reser_nor2
+
+* windows W(i) = C(i+1)d AND NOT C(i+2)d; opens on cdb(i+1) falling, closes on cs(i+2) rising
+Xw0 cdb1 cs2 w0 vdd vss reser_nor2
+Xw1 cdb2 cs3 w1 vdd vss reser_nor2
+Xw2 cdb3 cs4 w2 vdd vss reser_nor2
+Xw3 cdb4 cs5 w3 vdd vss reser_nor2
+Xw4 cdb5 cs6 w4 vdd vss reser_nor2
+Xw5 cdb6 cs7 w5 vdd vss reser_nor2
+Xw6 cdb7 cs0 w6 vdd vss reser_nor2
+Xw7 cdb0 cs1 w7 vdd vss reser_nor2
 * fast rise closes the PMOS early; gate area = copy driver's PMOS enable
 Xwb0 w0 wb0 vdd vss reser_inv wp=1.8u wn=0.6u
 Xwb1 w1 wb1 vdd vss reser_inv wp=1.8u wn=0.6u
@@ -140,7 +142,7 @@ Xdd7 vss vss vss vdd d2 vdd vss reser_tri
 Xk2 d2 vdd vss reser_keep
 Cw2 d2 vss 20f $ wire
 
-* odd clocks delayed further: oa ends mask windows, ob ends clear pulses (om long: a shorter pulse dies in the OR tree)
+* odd clocks delayed further: oa ends mask windows
 Xoa0 od0 oa0 vdd vss reser_inv wp=0.3u wn=0.15u
 Xoa1 od1 oa1 vdd vss reser_inv wp=0.3u wn=0.15u
 Xoa2 od2 oa2 vdd vss reser_inv wp=0.3u wn=0.15u
@@ -149,22 +151,6 @@ Xoa4 od4 oa4 vdd vss reser_inv wp=0.3u wn=0.15u
 Xoa5 od5 oa5 vdd vss reser_inv wp=0.3u wn=0.15u
 Xoa6 od6 oa6 vdd vss reser_inv wp=0.3u wn=0.15u
 Xoa7 od7 oa7 vdd vss reser_inv wp=0.3u wn=0.15u
-Xom0 oa0 om0 vdd vss reser_inv wp=0.3u wn=0.15u l=0.25u
-Xom1 oa1 om1 vdd vss reser_inv wp=0.3u wn=0.15u l=0.25u
-Xom2 oa2 om2 vdd vss reser_inv wp=0.3u wn=0.15u l=0.25u
-Xom3 oa3 om3 vdd vss reser_inv wp=0.3u wn=0.15u l=0.25u
-Xom4 oa4 om4 vdd vss reser_inv wp=0.3u wn=0.15u l=0.25u
-Xom5 oa5 om5 vdd vss reser_inv wp=0.3u wn=0.15u l=0.25u
-Xom6 oa6 om6 vdd vss reser_inv wp=0.3u wn=0.15u l=0.25u
-Xom7 oa7 om7 vdd vss reser_inv wp=0.3u wn=0.15u l=0.25u
-Xob0 om0 ob0 vdd vss reser_inv wp=0.3u wn=0.15u
-Xob1 om1 ob1 vdd vss reser_inv wp=0.3u wn=0.15u
-Xob2 om2 ob2 vdd vss reser_inv wp=0.3u wn=0.15u
-Xob3 om3 ob3 vdd vss reser_inv wp=0.3u wn=0.15u
-Xob4 om4 ob4 vdd vss reser_inv wp=0.3u wn=0.15u
-Xob5 om5 ob5 vdd vss reser_inv wp=0.3u wn=0.15u
-Xob6 om6 ob6 vdd vss reser_inv wp=0.3u wn=0.15u
-Xob7 om7 ob7 vdd vss reser_inv wp=0.3u wn=0.15u
 
 * one-bit-run mask i, active low: Co(i)d AND NOT Co(i+1)a AND NOT q(i-2) AND q(i-1)
 Xm0 od0 oa1 qb6 q7 mkb0 vdd vss reser_nand4 wp=0.6u wn=0.4u
@@ -190,27 +176,63 @@ Xmn mke mko mkn vdd vss reser_nor2 wp=1.2u wn=0.6u
 Xmi mkn mask vdd vss reser_inv wp=1.6u wn=0.8u
 Cwm8 mask vss 10f $ wire
 
-* clear pulse j, active low: Co(j)d AND NOT Co(j)b
-Xp0 od0 ob0 pb0 vdd vss reser_nand2 wp=0.4u wn=0.6u
-Xp1 od1 ob1 pb1 vdd vss reser_nand2 wp=0.4u wn=0.6u
-Xp2 od2 ob2 pb2 vdd vss reser_nand2 wp=0.4u wn=0.6u
-Xp3 od3 ob3 pb3 vdd vss reser_nand2 wp=0.4u wn=0.6u
-Xp4 od4 ob4 pb4 vdd vss reser_nand2 wp=0.4u wn=0.6u
-Xp5 od5 ob5 pb5 vdd vss reser_nand2 wp=0.4u wn=0.6u
-Xp6 od6 ob6 pb6 vdd vss reser_nand2 wp=0.4u wn=0.6u
-Xp7 od7 ob7 pb7 vdd vss reser_nand2 wp=0.4u wn=0.6u
-Cwp0 pb0 vss 3f $ wire
-Cwp1 pb1 vss 3f $ wire
-Cwp2 pb2 vss 3f $ wire
-Cwp3 pb3 vss 3f $ wire
-Cwp4 pb4 vss 3f $ wire
-Cwp5 pb5 vss 3f $ wire
-Cwp6 pb6 vss 3f $ wire
-Cwp7 pb7 vss 3f $ wire
-Xce pb0 pb2 pb4 pb6 cle vdd vss reser_nand4 wp=1u wn=0.6u
-Xco pb1 pb3 pb5 pb7 clo vdd vss reser_nand4 wp=1u wn=0.6u
-Xcn cle clo cln vdd vss reser_nor2 wp=1.2u wn=0.6u
-Xci cln clr vdd vss reser_inv wp=1.6u wn=0.8u
-Cwc clr vss 10f $ wire
+* PER-UI CLEAR: each odd clock through its t_wd copy; gate k opens on odb(k) falling, as a D1 window
+* gate opens on cdb, and closes five stages later; the OR of the eight gates rises three stages after odb
+* (parallel PMOS: the same edge for every k), and pdmux cuts the clear pulse from that edge
+Xcx1_0 odb0 oc1_0 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx2_0 oc1_0 oc2_0 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_0 oc2_0 oc3_0 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx4_0 oc3_0 oc4_0 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx5_0 oc4_0 ox0 vdd vss reser_inv wp=1u wn=0.5u
+Xcw0 odb0 ox0 wc0 vdd vss reser_nor2
+Xcx1_1 odb1 oc1_1 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx2_1 oc1_1 oc2_1 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_1 oc2_1 oc3_1 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx4_1 oc3_1 oc4_1 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx5_1 oc4_1 ox1 vdd vss reser_inv wp=1u wn=0.5u
+Xcw1 odb1 ox1 wc1 vdd vss reser_nor2
+Xcx1_2 odb2 oc1_2 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx2_2 oc1_2 oc2_2 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_2 oc2_2 oc3_2 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx4_2 oc3_2 oc4_2 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx5_2 oc4_2 ox2 vdd vss reser_inv wp=1u wn=0.5u
+Xcw2 odb2 ox2 wc2 vdd vss reser_nor2
+Xcx1_3 odb3 oc1_3 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx2_3 oc1_3 oc2_3 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_3 oc2_3 oc3_3 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx4_3 oc3_3 oc4_3 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx5_3 oc4_3 ox3 vdd vss reser_inv wp=1u wn=0.5u
+Xcw3 odb3 ox3 wc3 vdd vss reser_nor2
+Xcx1_4 odb4 oc1_4 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx2_4 oc1_4 oc2_4 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_4 oc2_4 oc3_4 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx4_4 oc3_4 oc4_4 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx5_4 oc4_4 ox4 vdd vss reser_inv wp=1u wn=0.5u
+Xcw4 odb4 ox4 wc4 vdd vss reser_nor2
+Xcx1_5 odb5 oc1_5 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx2_5 oc1_5 oc2_5 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_5 oc2_5 oc3_5 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx4_5 oc3_5 oc4_5 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx5_5 oc4_5 ox5 vdd vss reser_inv wp=1u wn=0.5u
+Xcw5 odb5 ox5 wc5 vdd vss reser_nor2
+Xcx1_6 odb6 oc1_6 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx2_6 oc1_6 oc2_6 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_6 oc2_6 oc3_6 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx4_6 oc3_6 oc4_6 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx5_6 oc4_6 ox6 vdd vss reser_inv wp=1u wn=0.5u
+Xcw6 odb6 ox6 wc6 vdd vss reser_nor2
+Xcx1_7 odb7 oc1_7 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx2_7 oc1_7 oc2_7 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_7 oc2_7 oc3_7 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx4_7 oc3_7 oc4_7 vdd vss reser_inv wp=0.6u wn=0.3u
+Xcx5_7 oc4_7 ox7 vdd vss reser_inv wp=1u wn=0.5u
+Xcw7 odb7 ox7 wc7 vdd vss reser_nor2
+* OR of 8: gates k and k+4 never meet
+Xco0 wc0 wc4 cn0 vdd vss reser_nor2 wp=2u wn=0.6u
+Xco1 wc1 wc5 cn1 vdd vss reser_nor2 wp=2u wn=0.6u
+Xco2 wc2 wc6 cn2 vdd vss reser_nor2 wp=2u wn=0.6u
+Xco3 wc3 wc7 cn3 vdd vss reser_nor2 wp=2u wn=0.6u
+Xcn cn0 cn1 cn2 cn3 clr vdd vss reser_nand4 wp=2u wn=2.4u $ clr rises at every clear
+Cwc clr vss 5f $ wire
 
 .ends reser

@@ -30,8 +30,8 @@ Vsel sel 0 {msel*vdd}
 Ven cp_en 0 {men*vdd}
 Vpre preset 0 {mpre*vdd}
 
-Xmux ref c0b d2 d1 mask clr sel pfd_rst pa pb pclr vdd 0 pdmux
-Xpfd pa pb pclr up upb dn dnb vdd 0 pfd
+Xmux ref c0b d2 d1 mask clr sel pfd_rst pa pb pmaskb pclr vdd 0 pdmux
+Xpfd pa pb pmaskb pclr up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb cp_en preset vctrl ib vdd 0 cpump
 Xlpf vctrl 0 lpf
 Cvc vctrl 0 20f

@@ -232,7 +232,7 @@ let mism_f = gd1_f - gd2_f
 meas tran d1_tf trig v(d1) val=0.96 fall=1 td=$&ts targ v(d1) val=0.24 fall=1 td=$&ts
 meas tran d1_tr trig v(d1) val=0.24 rise=1 td=$&ts targ v(d1) val=0.96 rise=1 td=$&ts
 meas tran d2_tf trig v(d2) val=0.96 fall=1 td=$&ts targ v(d2) val=0.24 fall=1 td=$&ts
-* clear: width, spacing, place against the window centre
+* clear: clr falls at each clear; its low time, spacing, place against the window centre
 let k = 1
 let ncl = 0
 let wmin = 1
@@ -243,11 +243,11 @@ let osum = 0
 let tprev = 0
 dowhile 1
   let tcr = 1
-  meas tran tcr when v(clr)=0.6 rise=$&k td=$&ts
+  meas tran tcr when v(clr)=0.6 fall=$&k td=$&ts
   if tcr gt te
     break
   end
-  meas tran tcf when v(clr)=0.6 fall=1 td=$&tcr
+  meas tran tcf when v(clr)=0.6 rise=1 td=$&tcr
   let w = tcf - tcr
   if w lt wmin
     let wmin = w
@@ -271,7 +271,7 @@ dowhile 1
   let k = k + 1
 end
 let clr_off = osum/ncl
-* every mask fall inside a clear pulse
+* mask falls against the clear (information: the mask disarms the PFD, so its fall needs no clear)
 let k = 1
 let nmf = 0
 let mbad = 0
@@ -285,8 +285,8 @@ dowhile 1
   end
   let t1 = tmf - 300p
   let tcr = 1
-  meas tran tcr when v(clr)=0.6 rise=1 td=$&t1
-  meas tran tcf when v(clr)=0.6 fall=1 td=$&tcr
+  meas tran tcr when v(clr)=0.6 fall=1 td=$&t1
+  meas tran tcf when v(clr)=0.6 rise=1 td=$&tcr
   let a = tmf - tcr
   let bb = tcf - tmf
   if a lt amin
