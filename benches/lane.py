@@ -130,7 +130,7 @@ def phase_run(header, netlist, workdir, vdd, band, vctrl, aperture, ring_state):
     return state, start, lane_frequency
 
 
-LOOP_PROBES = ("pa", "pb", "pclr", "up", "dn")
+LOOP_PROBES = ("pa", "pb", "pmaskb", "pclr", "up", "dn")
 PDCURVE_BITS = 220
 PD_LATENCY = 4 * UI
 PDCURVE_OFFSET = 0.01          # ring this far fast with the loop opened: the phase sweeps 1.6 UI
@@ -158,10 +158,15 @@ def sampling(waves, corner, centre, ui=UI):
 def loop_figures(waves, vdd, t_start, t_stop):
     """Pump pulses per qualified edge and the margins between the PFD's input edges and its clear."""
     time = waves["time"]
-    qualified = crossings(time, waves["pb"], vdd / 2, "fall")
-    qualified = qualified[(qualified >= t_start) & (qualified <= t_stop)]
-    d2_edges = crossings(time, waves["pa"], vdd / 2, "fall")
-    d2_edges = d2_edges[(d2_edges >= t_start) & (d2_edges <= t_stop)]
+
+    def armed(name):
+        # the PFD sees an input's falling edge only while pmaskb is high
+        edges = crossings(time, waves[name], vdd / 2, "fall")
+        edges = edges[(edges >= t_start) & (edges <= t_stop)]
+        return edges[np.interp(edges, time, waves["pmaskb"]) > vdd / 2]
+
+    qualified = armed("pb")
+    d2_edges = armed("pa")
     print(f"qualified_d1_edges = {qualified.size}")
     print(f"qualified_d2_edges = {d2_edges.size}")
     if qualified.size == 0:
