@@ -154,6 +154,15 @@ def table(results, rows, benches, corners, stamp, commit):
     return "\n".join(lines) + "\n", failed
 
 
+def head():
+    """Short commit of HEAD, and whether analog/ holds edits not committed."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                            check=False).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "analog"], cwd=ROOT, capture_output=True, text=True,
+                           check=False).stdout.strip()
+    return commit + (" with analog/ edited" if dirty else "")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Short benches at the crossed corners, table in doc/corners_extra.rst")
     parser.add_argument("--jobs", type=int, default=2, help="signoff sim runs at once, one ngspice each")
@@ -163,15 +172,14 @@ def main():
     folder = ROOT / "build" / "signoff" / "corners_extra"
     folder.mkdir(parents=True, exist_ok=True)
     pairs = [(bench, corner) for bench in benches for corner in corners]
+    first = head()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = {pair: pool.submit(simulate, *pair, folder / f"{pair[0]}.{pair[1]}") for pair in pairs}
         results = {pair: run.result() for pair, run in runs.items()}
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                            check=False).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "analog"], cwd=ROOT, capture_output=True, text=True,
-                           check=False).stdout.strip()
-    text, failed = table(results, rows, benches, corners, stamp, commit + (" with analog/ edited" if dirty else ""))
+    last = head()
+    commit = first if first == last else f"{first.split()[0]} to {last}"
+    text, failed = table(results, rows, benches, corners, stamp, commit)
     (ROOT / args.doc).write_text(text)
     for line in failed:
         print(line)
