@@ -122,6 +122,28 @@ Sampler and retimer
 Phase detector and pump
 -----------------------
 
+- **D1 never fell at ss.** Each D1 window opened on the delayed clock's far tap and closed on the next chain's
+  near tap, so it lasted 500 ps less the delay of the t_wd trim stage and its two followers: 394 ps at ss, which
+  left windows of about 106 ps whose NOR gates peaked at 0.53-0.55 V. The ``pfd`` bench's calibration run at ss
+  found no D1 edge. Fix: each window closes on a new tap one stage before the next window opens, so a window is
+  500 ps less one stage at every corner. D1 now falls 612 / 886 / 440 ps after its port clock (tt / ss / ff).
+- **The PFD took about 220 ps from an input edge to UP** (three gate stages and a transmission gate, a reset
+  that fanned out to four gates). A one-stage set PFD, each latch node set through a two-PMOS stack, brought it to
+  62.8 / 82.8 / 46.0 ps (tt / ss / ff, ``pfd`` bench at commit e499d76), but it is not the nine-NAND PFD that the
+  specification names; see the next note for the nine-NAND circuit.
+- **The mask made an edge of its own.** With the PFD input formed as D2 OR mask, the mask's fall while D2 was
+  low gave a falling edge. Fix: the mask disarms the PFD (``maskb``) instead of touching the data; a masked pair
+  then pumps 0.001 UI at tt.
+- **Clear circuits that failed** (``pfd`` bench, tt and ss): a tri-state bus copy driven in short windows (the
+  bus's 100 ps edges ate 60-100 ps pulses, and at ss a 2.4 um PMOS left the bus at 0.41-0.58 V); the clear taken
+  from D1's own window clocks (on the slot instead of midway, and D1 moved by +51 ps from the extra load); a NOR
+  open for three stages (never rose at tt, its series PMOS slower than three inverters); two opposite-data buses
+  into a NOR (0.57-0.73 V peaks); an OR tree of active-low gates (width varied 9-42 ps with phase). Kept: NOR
+  gates on each odd t_wd copy open for five stages, an OR tree with a rising output, and the pulse cut in
+  ``pdmux`` by one gate. The clear has D1's clock, t_wd copy and a window gate but no driver copy.
+- **Bench plan errors.** An orphan-D2 group after a quiet group carried an extra D1 edge, and the REF deck's first
+  cycle had no REF edge, so the PFD wrapped a cycle. Fix: group order orphan D1, orphan D2, masked, quiet; a REF
+  edge in every cycle.
 - A reset chain of three minimum inverters into a weak NOR made a 310 ps both-on pulse. Fix: a wider NOR.
 - A static phase offset of 45 ps came from single-type switches turning on at different points of the edges.
   Fix: transmission gates for all four steering switches.
