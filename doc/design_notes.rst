@@ -94,6 +94,38 @@ Front end
 Oscillator
 ----------
 
+- **Spacing error under mismatch (open).** The ``ring`` bench with ten fixed-seed mismatch samples (schematic,
+  ring stage of commit 7602f06, real ``ibias``, samplers and window-delay inputs as clock loads) gave 40-97 ps at
+  tt, 35-95 ps at ss and 41-123 ps at ff, every sample over the specification's 35 ps, against 1.1 ps without
+  mismatch. Measured split: the delay from a ring-node crossing to C(i) is 317-359 ps at tt and varies across the
+  eight converters of one sample with a sigma of 13-31 ps (up to 129 ps end to end at ff), and the ring-node gaps
+  alone deviate by up to 63 ps (tt) and 78 ps (ff). The band found also spreads from 10 to 27 at tt over the
+  samples, so the ring's bias current itself moves with mismatch. Both the converter and the stage need work.
+- **Pushing at ss (open).** The ``push`` bench at ss gave +0.63 / -1.69 %. At 1.08 V vbp falls from 0.14 V to
+  0.09 V: the swing amplifier is at its rail, the swing opens to 0.46 V instead of 0.4 V and the ring current
+  falls 3.1 % (1342 to 1300 uA). tt 0.02 %, ff 0.51 %.
+- **Replica chain memory (open).** The ``delay`` bench (schematic, committed ring) gives gap classes 3 / 4 / 5 /
+  6 / 7+ UI of 558 / 651 / 692 / 715 / 730 ps at tt, 509 / 639 / 689 / 716 / 733 ps at ss and 580 / 664 / 704 /
+  726 / 741 ps at ff, one-shot output to stage 3; D2 spreads by 205 ps at tt, and at ss one qualified edge after
+  011010110 is lost at D2's converter. At stage 1 the node falling towards VDD - 0.4 V still drifts 2.5 ns after
+  its edge (0.86 V, then 0.82 V), because the PMOS load sits at the edge of saturation there. A settling load
+  was tried four ways: a diode-connected PMOS beside the biased load with the swing at VDD - 0.6 V (gap-3 memory
+  26-37 ps, the others within 3 ps at tt and ff, but the ring drifted +57 % at 125 C with the swing amplifier
+  railed and pushed +2.0 / -1.9 % per 60 mV); vbp from a PMOS mirror (44 ps, -15 / +28 % over temperature); an
+  rppd beside each load (135 ps); a longer load (157 ps). Cause of the trade: the ring's bias current is PTAT
+  (``ib`` 15.6 / 19.9 / 27.7 uA at -40 / 27 / 125 C, tt), so the swing (ib times rppd) runs from 0.31 to 0.55 V
+  and a settling load runs out of headroom; the present stage hides the PTAT current because its never-settled
+  swing grows with it.
+- **A ring started cold misreads its frequency.** The start-up kick moves vbp, which creeps back over tens of ns
+  (period 3.857 to 3.885 ns over 40 ns at band 17, tt). Fix: every bench run starts from the node voltages the
+  previous run ended on, the first from a 4 ns run.
+- **A band switched inside one run does not settle.** After a switch from band 16 to 24 the gaps swung between
+  443 and 520 ps for more than 16 ns (the replica-bias loop). Fix: each search point is a run of its own.
+- **Sampler clock load read twice too high.** A scratch deck with the clock on the sampler's data pin gave 39 fF.
+  Fix: load cells are wired by port name and unknown ports are refused; the sampler's clock pin takes 21.6 fF at
+  tt (``ring_bench.py loads``).
+- **Bench cost.** A binary band search with 22 ns runs at 10 ps steps cost about 7 CPU-minutes a bench run. Fix:
+  the next band is guessed on the line through the two nearest, warm starts, a 20 ps maximum step.
 - Supply pushing was 2 % per 60 mV in the first cut. Cause: drains that followed VDD in the bias mirrors and the
   ring tails. Fix: the sum node held at the swing reference by an amplifier, vbn set through a current replica
   at the ring's tail voltage, cascoded sinks. Now -0.16 % / +0.17 % at lock (tt).
