@@ -26,18 +26,21 @@ XFP f a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XFN f a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XGP fb b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XGN fb b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-* W: c discharged by two ring tail units (1u/1u at vbn) while fb is high,
-* W ~ C (VDD - Vtrip) / I tracks the ring's C Vsw / I stage delay.
-* fb falls first at reset, so the wide pull-up restores c early
-XTP c fb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XTN c fb ts vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* W: c discharged by two ring tail units (1u/1u at vbn) while a is high,
+* W ~ C (VDD - Vtrip) / I tracks the ring's C Vsw / I stage delay; the
+* ramp starts from a, not fb, so fewer gate delays (which drift with the
+* corner, not with the ring) add to W. a falls first at reset, so the wide
+* pull-up restores c early
+XTP c a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XTN c a ts vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XTS ts vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2
-* timing cap, same MIM as the ring's node caps
+* timing cap, same MIM as the ring's node caps: W ~ 1.2 UI, so a rise has
+* 3 UI - W to settle before a gap-3 fall, and the pulse still crosses at a3
 XCT c vss cap_cmim w=2.7u l=2.7u
 * trip and reset driver: rn low from c falling through mid-rail until c is
-* restored; narrow to limit crowbar current on the slow ramp
-XRP ad c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XRN ad c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* restored; 1u so the trip adds little delay on the slow ramp
+XRP ad c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XRN ad c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XRQ rn ad vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XRM rn ad vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * wire

@@ -18,10 +18,12 @@ XPR pr pr vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
 XPRO vr pr vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2
 XRR vr vss vss rppd w=0.5u l=57u
 
-* swing reference vsw = VDD - 20 uA x 20 kohm; cascode keeps Isw off VDD and
-* holds XNSW at the ib diode's Vds
+* references on 20 uA: vsw = VDD - 0.4 V for the sum and current replicas,
+* vlow = VDD - 0.6 V for the swing; cascode keeps Isw off VDD and holds XNSW
+* at the ib diode's Vds
 XRSW vdd vsw vss rppd w=0.5u l=39.5u
-XCSW vsw vcb csw vss sg13_lv_nmos w=8u l=2u ng=1 m=1
+XRSL vsw vlow vss rppd w=0.5u l=19.75u
+XCSW vlow vcb csw vss sg13_lv_nmos w=8u l=2u ng=1 m=1
 XNSW csw ib vss vss sg13_lv_nmos w=1u l=2u ng=1 m=20
 
 * V-to-I: twin source followers on rppd. XM1 adds I1 at x, XM2 takes I2 out at y;
@@ -59,16 +61,18 @@ XYP y vdd yt vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XYT yt vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 m=3
 XCBN vbn vss cap_cmim w=30u l=30u
 
-* swing replica at 1/3 scale, input held at the high level; OTA1 sets vbp
-XRL rep vbp vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
+* swing replica at 1/3 scale (biased load 8 x 0.7u, diode 4 x 1u), input held
+* at the high level; OTA1 sets vbp
+XRL rep vbp vdd vdd sg13_lv_pmos w=1.8667u l=0.13u ng=1 m=1
+XRD rep rep vdd vdd sg13_lv_pmos w=1.3333u l=0.13u ng=1 m=1
 XRP rep vdd rt vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XRT rt vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 m=3
 XCBP vbp vdd cap_cmim w=30u l=30u
 
-* OTA1: vbp rises while rep sits above vsw
+* OTA1: vbp rises while rep sits above vlow
 XAT at ib vss vss sg13_lv_nmos w=1u l=2u ng=1 m=8
 XA1 a1 rep at vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-XA2 a2 vsw at vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XA2 a2 vlow at vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XA3 a1 a1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 XA4 a2 a2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 XA5 vbp a1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1

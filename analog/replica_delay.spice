@@ -2,13 +2,20 @@
 * data to CMOS, then a fixed-width low pulse from each falling edge
 XCX limp limn x vdd vss clkconv
 XOS x vbn vbp f fb vdd vss oneshot
+* input filter: the one-shot's CMOS edge made ring-like, so the first stage
+* takes about a ring stage's delay; 1.5 kohm, as rppd x MIM runs 20 % slow at
+* ss against the locked ring
+XRF f fr vss rppd w=0.5u l=2.9u
+XRFB fb fbr vss rppd w=0.5u l=2.9u
+XCF fr vss cap_cmim w=3.2u l=3.2u
+XCFB fbr vss cap_cmim w=3.2u l=3.2u
 * three ring stages; each output sees what a ring node sees
-X1 f fb a1p a1n vbn vbp vdd vss ring_stage
+X1 fr fbr a1p a1n vbn vbp vdd vss ring_stage
 X2 a1p a1n a2p a2n vbn vbp vdd vss ring_stage
 X3 a2p a2n a3p a3n vbn vbp vdd vss ring_stage
 * next-stage load after the third stage
 X4 a3p a3n a4p a4n vbn vbp vdd vss ring_stage
-* no extra load on stage 1: a 1.5 UI pulse from rest must still cross at a3
+* no extra load on stage 1: a 1.2 UI pulse from rest must still cross at a3
 * two converter inputs on every node (one as p, one as n); unused outputs left open
 XD1P a1p a1n u1p vdd vss clkconv
 XD1N a1n a1p u1n vdd vss clkconv
