@@ -2,19 +2,21 @@
 * junction areas computed by the kit (as=ad=0)
 * two mirror amplifiers with crossed inputs: p and n each see one diode-side
 * and one output-side gate, so their capacitances are equal
+* input pairs 1u/0.13u: a larger pair loads the ring nodes (2u/0.26u: ring 25 % slower)
 * amplifier A: a follows p
 XA1 ad p ta vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XA2 a n ta vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XA3 ad ad vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XA4 a ad vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-* tail biased from vdd, ~15 uA
-XAT ta vdd vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 m=1
+* mirror 2u/0.3u: a 1u/0.13u mirror's mismatch was most of the spacing error
+XA3 ad ad vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+XA4 a ad vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+* tail biased from vdd, ~25 uA: the larger mirror at the old delay
+XAT ta vdd vss vss sg13_lv_nmos w=0.7u l=1.5u ng=1 m=1
 * amplifier B: b follows n
 XB1 bd n tb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XB2 b p tb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XB3 bd bd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XB4 b bd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XBT tb vdd vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 m=1
+XB3 bd bd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+XB4 b bd vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
+XBT tb vdd vss vss sg13_lv_nmos w=0.7u l=1.5u ng=1 m=1
 * first inverters: x = not p, y = not n
 XIXP x a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XIXN x a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
