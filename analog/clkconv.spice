@@ -2,11 +2,11 @@
 * junction areas computed by the kit (as=ad=0)
 * two mirror amplifiers with crossed inputs: p and n each see one diode-side
 * and one output-side gate, so their capacitances are equal
-* input pairs 1u/0.13u: a larger pair loads the ring nodes (2u/0.26u: ring 25 % slower)
+* input pairs 1u/0.13u: 2u/0.26u slowed the ring by a quarter
 * amplifier A: a follows p
 XA1 ad p ta vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XA2 a n ta vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-* mirror 2u/0.3u: a 1u/0.13u mirror's mismatch was most of the spacing error
+* mirror 2u/0.3u: a 1u/0.13u mirror was the largest mismatch term
 XA3 ad ad vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 XA4 a ad vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 m=1
 * tail biased from vdd, ~25 uA: the larger mirror at the old delay
