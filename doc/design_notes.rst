@@ -104,18 +104,32 @@ Oscillator
 - **Pushing at ss (open).** The ``push`` bench at ss gave +0.63 / -1.69 %. At 1.08 V vbp falls from 0.14 V to
   0.09 V: the swing amplifier is at its rail, the swing opens to 0.46 V instead of 0.4 V and the ring current
   falls 3.1 % (1342 to 1300 uA). tt 0.02 %, ff 0.51 %.
-- **Replica chain memory (open).** The ``delay`` bench (schematic, committed ring) gives gap classes 3 / 4 / 5 /
-  6 / 7+ UI of 558 / 651 / 692 / 715 / 730 ps at tt, 509 / 639 / 689 / 716 / 733 ps at ss and 580 / 664 / 704 /
-  726 / 741 ps at ff, one-shot output to stage 3; D2 spreads by 205 ps at tt, and at ss one qualified edge after
-  011010110 is lost at D2's converter. At stage 1 the node falling towards VDD - 0.4 V still drifts 2.5 ns after
-  its edge (0.86 V, then 0.82 V), because the PMOS load sits at the edge of saturation there. A settling load
-  was tried four ways: a diode-connected PMOS beside the biased load with the swing at VDD - 0.6 V (gap-3 memory
-  26-37 ps, the others within 3 ps at tt and ff, but the ring drifted +57 % at 125 C with the swing amplifier
-  railed and pushed +2.0 / -1.9 % per 60 mV); vbp from a PMOS mirror (44 ps, -15 / +28 % over temperature); an
-  rppd beside each load (135 ps); a longer load (157 ps). Cause of the trade: the ring's bias current is PTAT
-  (``ib`` 15.6 / 19.9 / 27.7 uA at -40 / 27 / 125 C, tt), so the swing (ib times rppd) runs from 0.31 to 0.55 V
-  and a settling load runs out of headroom; the present stage hides the PTAT current because its never-settled
-  swing grows with it.
+- **Replica chain memory.** The ``delay`` bench (schematic, the first ring) gave gap classes 3 / 4 / 5 / 6 / 7+ UI
+  of 558 / 651 / 692 / 715 / 730 ps at tt, 509 / 639 / 689 / 716 / 733 ps at ss and 580 / 664 / 704 / 726 /
+  741 ps at ff, one-shot output to stage 3; D2 spread by 205 ps at tt, and at ss one qualified edge after
+  011010110 was lost at D2's converter. At stage 1 the node falling towards VDD - 0.4 V still drifted 2.5 ns
+  after its edge (0.86 V, then 0.82 V), because the PMOS load sat at the edge of saturation there. A symmetric
+  load (diode-connected PMOS beside the biased one) settles, but its swing is the ring current times an rppd,
+  and the constant-gm core's current is PTAT (``ib`` 15.6 / 19.9 / 27.7 uA at -40 / 27 / 125 C, tt): with a
+  0.6 V swing the swing amplifier railed at 125 C and the ring ran 57 % fast; it also pushed +2.0 / -1.9 % per
+  60 mV. Other loads tried: vbp from a PMOS mirror (44 ps of memory, -15 / +28 % over temperature), an rppd
+  beside each load (135 ps), a longer load (157 ps). Fix: the ring's bias output of ``ibias`` is 0.425 of the
+  core's current plus 1.25 of a Vgs/rppd loop's, 19.8-20.0 uA from -40 to 125 C at tt (18.8-18.9 at ss,
+  20.9-21.4 at ff); the stage has a biased load 8 x 0.7/0.13 um beside a diode load 4 x 1/0.13 um at a 0.6 V
+  swing, and MIM 4.35 um so band 31 stays at 393 MHz at ff. The frequency at a fixed code moves +0.25 / -1.96 %
+  at -40 / 125 C (band 16, tt). Gap classes now 743 / 753 / 753 / 753 / 753 ps at tt, 735 / 761 / 762 / 763 /
+  762 ps at ss, 746 / 749 / 751 / 750 / 750 ps at ff, D2 spread 23 / 43 / 19 ps, no edge lost (``delay``
+  bench, schematic, commit a267aac).
+- **The one-shot's width set the rest of the memory.** At W = 750 ps a gap-3 edge met stages whose rise had not
+  finished (721 against 761 ps, D2 spread 56 ps at tt). W also moved with the corner more than the ring did (612 /
+  783 / 515 ps with one timing cap): about 400 ps of it was gate delay. At ff the 515 ps pulse shrank to 204 ps by
+  stage 3 and no edge reached D2. Fix: the ramp starts from the latch node (two gates fewer), a 1 um trip
+  inverter and a 2.7 um timing MIM: W is 605 / 685 / 570 ps (tt / ss / ff).
+- **The input filter ran slow at ss.** The replica chain's input filter (rppd and MIM) is about 20 % slow at ss
+  against the locked ring, which put every gap class at 776-777 ps there. Fix: 1.5 kohm instead of 2 kohm.
+- **Pushing after the new stage.** The ``push`` bench gives 0.83 / 0.50 / 0.96 % per 60 mV at tt / ss / ff
+  (commit a267aac): within the specification's 1 % but far from the plan's 0.3 %, and thin at ff. The supply
+  moves the ring's bias current by about 1.3 % per 60 mV.
 - **A ring started cold misreads its frequency.** The start-up kick moves vbp, which creeps back over tens of ns
   (period 3.857 to 3.885 ns over 40 ns at band 17, tt). Fix: every bench run starts from the node voltages the
   previous run ended on, the first from a 4 ns run.
