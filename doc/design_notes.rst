@@ -101,9 +101,9 @@ Oscillator
   eight converters of one sample with a sigma of 13-31 ps (up to 129 ps end to end at ff), and the ring-node gaps
   alone deviate by up to 63 ps (tt) and 78 ps (ff). The band found also spreads from 10 to 27 at tt over the
   samples, so the ring's bias current itself moves with mismatch. Both the converter and the stage need work.
-- **Pushing at ss (open).** The ``push`` bench at ss gave +0.63 / -1.69 %. At 1.08 V vbp falls from 0.14 V to
+- **Pushing at ss on the first ring.** The ``push`` bench at ss gave +0.63 / -1.69 %. At 1.08 V vbp falls from 0.14 V to
   0.09 V: the swing amplifier is at its rail, the swing opens to 0.46 V instead of 0.4 V and the ring current
-  falls 3.1 % (1342 to 1300 uA). tt 0.02 %, ff 0.51 %.
+  falls 3.1 % (1342 to 1300 uA). tt 0.02 %, ff 0.51 %. The settling stage below replaced that ring.
 - **Replica chain memory.** The ``delay`` bench (schematic, the first ring) gave gap classes 3 / 4 / 5 / 6 / 7+ UI
   of 558 / 651 / 692 / 715 / 730 ps at tt, 509 / 639 / 689 / 716 / 733 ps at ss and 580 / 664 / 704 / 726 /
   741 ps at ff, one-shot output to stage 3; D2 spread by 205 ps at tt, and at ss one qualified edge after
