@@ -94,6 +94,17 @@ Front end
 Oscillator
 ----------
 
+- **The clock converters carried most of the spacing error under mismatch.** Each C(i) was timed against its
+  ring-node pair's differential crossing in the ``ring`` bench at tt (ten samples, schematic): the ring nodes' own
+  gaps were off by 8.2 ps rms and the converters' delays spread by 10.3 ps sigma, adding 13.4 ps rms to each gap.
+  Switching off mismatch in single device groups put 10.5 ps of that spread on the 1u/0.13u PMOS mirrors and
+  7.3 ps on the 1u/0.13u input pairs. Fix: 2u/0.3u mirrors, tails at about 25 uA so the delay stays near 285 ps
+  (88-93 uW a converter at tt, against 65 uW). On the settling ring the worst sample is 38.4 / 46.4 / 36.9 ps at
+  tt / ss / ff against 47.6 ps at tt for the old converter on the same decks (open, see ``signoff/pending``).
+  The input pairs now set the floor (10.8 mV a device at the ring's 1.9 mV/ps, about 8 ps); wider or longer pairs
+  load the ring nodes (2u/0.26u slowed the ring from 250 to 188 MHz, 1.4u/0.19u gave no reliable gain), and a
+  stronger cross-coupled pair gave nothing. Sharing one amplifier pair between converters k and k+8, which
+  contain identical amplifiers, would halve the input devices a node and is the next step.
 - **Spacing error under mismatch (open).** The ``ring`` bench with ten fixed-seed mismatch samples (schematic,
   ring stage of commit 7602f06, real ``ibias``, samplers and window-delay inputs as clock loads) gave 40-97 ps at
   tt, 35-95 ps at ss and 41-123 ps at ff, every sample over the specification's 35 ps, against 1.1 ps without
