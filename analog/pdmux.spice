@@ -1,6 +1,5 @@
 .subckt pdmux ref c0b d2 d1 mask clr sel pfd_rst pa pb pmaskb pclr vdd vss
 * sel=0: REF against the C0 copy, no mask, no clear; sel=1: D2 against D1, mask and clear
-* pmaskb and pclr are active low; pfd_rst holds the PFD cleared through pmaskb
 * junction areas: as/ad = W x 0.29u, ps/pd = 2 x (W + 0.29u) for one finger
 Xsin selb sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; fans out to both paths
 Xsip selb sel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -30,26 +29,33 @@ Xzbp1 pb xb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58
 Xzbp2 pb yb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 Xzbn1 pb yb zb_s1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=8.58u pd=4.29u
 Xzbn2 zb_s1 xb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.58p ad=1.16p ps=4.29u pd=8.58u
-* MASK: pmaskb = not ((sel and mask) or pfd_rst), one AOI gate
-Xmap1 ma_s1 pfd_rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmap2 pmaskb sel ma_s1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xmap3 pmaskb mask ma_s1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xman1 pmaskb mask ma_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xman2 ma_s2 sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xman3 pmaskb pfd_rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* CLEAR: pclr falls at each rise of clr with sel and rises when cdb, clr three inverters later, falls
-Xd1p cd1 clr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; the chain sets the width
-Xd1n cd1 clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xd2p cd2 cd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xd2n cd2 cd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xd3p cdb cd2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xd3n cdb cd2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-Xcp1 pclr clr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xcp2 pclr cdb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=0.87p ad=0.435p ps=4.16u pd=2.08u  ; ends the clear: releases four PFD gates
-Xcp3 pclr sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xcn1 pclr clr cn_s1 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.435p ps=4.16u pd=2.08u  ; clr rising: timed, on top
-Xcn2 cn_s1 cdb cn_s2 vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.435p ps=4.16u pd=2.08u
-Xcn3 cn_s2 sel vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.435p ps=4.16u pd=2.08u
+* MASK: pmaskb = not (sel and mask), disarms both PFD inputs
+Xmap1 pmaskb sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xmap2 pmaskb mask vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xman1 pmaskb mask ma_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xman2 ma_s1 sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* CLEAR: clr rises at each clear; pclr = pfd_rst or (sel and clr and not clr three stages later), one gate
+* driving the PFD: a pulse at each rise of clr, three inverter delays wide
+Xcbn csb clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; drives the 4u series PMOS
+Xcbp csb clr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xd1n cd1 clr vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; the chain's delay sets the width
+Xd1p cd1 clr vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+Xd2n cd2 cd1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xd2p cd2 cd1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+Xd3n cd3 cd2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xd3p cd3 cd2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+Xd4n cd cd3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xd4p cd cd3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xrbn rstb pfd_rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+Xrbp rstb pfd_rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xcp1 pclr csb cp_s1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u  ; csb falling: timed, next to the output
+Xcp2 cp_s1 cd cp_s2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u
+Xcp3 cp_s2 selb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
+Xcp4 pclr rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xcn1 pclr csb cn_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+Xcn2 pclr cd cn_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  ; cd rising ends the clear
+Xcn3 pclr selb cn_s vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+Xcn4 cn_s rstb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.435p ad=0.87p ps=3.29u pd=6.58u
 Cw1 mask vss 3f  ; wire
 Cw2 selb vss 3f  ; wire
 Cw3 pa vss 2f  ; wire

@@ -172,7 +172,7 @@ let preset_hi_ns = t_hi*1e9
 let vmid_err_hi_mv = (v_hi - $vth)*1e3
 print preset_hi_ns vmid_err_hi_mv
 
-* 6: pdmux, msel=0: ref/c0b pass, d2/d1, mask and clr ignored (pclr idle high), pfd_rst holds pmaskb low
+* 6: pdmux, msel=0: ref/c0b pass, d2/d1, mask and clr ignored, pfd_rst clears
 alterparam men=1
 alterparam mpre=0
 alterparam rh=1
@@ -193,13 +193,13 @@ meas tran ta when v(pa)=$vth fall=2
 meas tran tb when v(pb)=$vth fall=2
 meas tran tr when v(ref)=$vth fall=2
 meas tran pa_masked_min min v(pa) from=10n to=11n
-meas tran pclr_idle_min min v(pclr) from=2n to=12n
-meas tran pmaskb_rst find v(pmaskb) at=13.2n
+meas tran pclr_idle_max max v(pclr) from=2n to=12n
+meas tran pclr_rst find v(pclr) at=13.2n
 let skew_sel0_ps = (ta-tb)*1e12
 let ref_to_pa_ps = (ta-tr)*1e12
-print skew_sel0_ps ref_to_pa_ps pa_masked_min pclr_idle_min pmaskb_rst
+print skew_sel0_ps ref_to_pa_ps pa_masked_min pclr_idle_max pclr_rst
 
-* 6: pdmux, msel=1: d2/d1 pass, pmaskb low while mask, pclr a low pulse at each rise of clr
+* 6: pdmux, msel=1: d2/d1 pass, both held high while mask, pclr follows clr
 alterparam msel=1
 alterparam tda=3.3n
 alterparam tdb=3.7n
@@ -212,12 +212,13 @@ tran 2p 16n
 meas tran ta when v(pa)=$vth fall=2
 meas tran tb when v(pb)=$vth fall=2
 meas tran tr when v(d2)=$vth fall=2
-meas tran pmaskb_mask_max max v(pmaskb) from=9.6n to=10.6n
+meas tran pa_mask_min min v(pa) from=9.6n to=10.6n
+meas tran pb_mask_min min v(pb) from=9.6n to=10.6n
 meas tran pb_unmasked_min min v(pb) from=13.6n to=14.6n
-meas tran w_pclr trig v(pclr) val=$vth fall=3 targ v(pclr) val=$vth rise=3
+meas tran w_pclr trig v(pclr) val=$vth rise=3 targ v(pclr) val=$vth fall=3
 let skew_sel1_ps = (ta-tb)*1e12
 let d2_to_pa_ps = (ta-tr)*1e12
 let pclr_width_ps = w_pclr*1e12
-print skew_sel1_ps d2_to_pa_ps pmaskb_mask_max pb_unmasked_min pclr_width_ps
+print skew_sel1_ps d2_to_pa_ps pa_mask_min pb_mask_min pb_unmasked_min pclr_width_ps
 .endc
 .end

@@ -325,19 +325,18 @@ def timing(waves, vdd, plan, edges):
         raise ValueError("no pair within 0.1 UI to measure the reset")
     print(f"reset_ps = {np.median(overlaps) * 1e12:.2f}")
 
-    # the clear at the PFD is active low: its pulses are those of vdd - pclr
-    clears = pd.pulses(time, vdd - waves["pclr"], vdd / 2)
+    clears = pd.pulses(time, waves["pclr"], vdd / 2)
     clears = [c for c in clears if c[0] > slot_time(GROUP * 3)]
     if len(clears) < 8:
         raise ValueError(f"only {len(clears)} clear pulses at the PFD")
     widths = np.array([fall - rise for rise, fall in clears])
     print(f"clear_width_ps = {widths.max() * 1e12:.2f}")
     print(f"clear_width_min_ps = {widths.min() * 1e12:.2f}")
-    # release: pclr from 50 % up to 80 % of VDD, where the clear's PMOS on the latch nodes is off
-    highs = crossings(time, waves["pclr"], 0.8 * vdd, "rise")
-    release = pd.delays([end for _, end in clears], highs, UI / 2)
+    # release: pclr from 50 % down to 20 % of VDD, where the clear's NMOS on the latch nodes is off
+    lows = crossings(time, waves["pclr"], 0.2 * vdd, "fall")
+    release = pd.delays([fall for _, fall in clears], lows, UI / 2)
     if release.size != len(clears):
-        raise ValueError("a clear pulse does not return to 80 % of VDD")
+        raise ValueError("a clear pulse does not fall to 20 % of VDD")
     print(f"clear_release_ps = {release.max() * 1e12:.2f}")
     slots = np.array(pb_edges + [falls_b[np.argmin(np.abs(falls_b - e1))] for _, e1, _ in edges if e1 is not None])
     slots = np.unique(slots)
