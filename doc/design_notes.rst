@@ -188,6 +188,16 @@ Phase detector and pump
   that fanned out to four gates). A one-stage set PFD, each latch node set through a two-PMOS stack, brought it to
   62.8 / 82.8 / 46.0 ps (tt / ss / ff, ``pfd`` bench at commit e499d76), but it is not the nine-NAND PFD that the
   specification names; see the next note for the nine-NAND circuit.
+- **The nine-NAND PFD could not be made fast enough here (open).** A nine-NAND falling-edge PFD with the mask and
+  clear folded into its latch gates was built and benched (commit 4b2ebe8). With UP and DN behind an inverter it
+  took 84-130 ps from an input edge at tt (three gate stages of 26-33 ps, scratch deck). With UP and DN one NOR
+  gate from the edge, the ``pfd`` bench gave 60 ps (DN) at tt but 116 ps at ss. Its clear, taken through an
+  inverter into a NAND input, reached only 0.33 V at ss; made active low and cut by three inverters it cleared the
+  latch but was 113-122 ps wide at tt, and it cut pairs: the gain fell from 31.7 to 15-16 uA at tt and at ss a
+  whole pair was swallowed (sign range 0.04 UI). A one-inverter cut gave 8-18 ps runts that clear nothing. The
+  reset from NAND(up, dn) lasted 164 ps at tt. The re-serialiser's clear rises over 100-150 ps at tt, so a short
+  cut taken from it is a runt. The lane runs the one-stage set PFD of commit e499d76 (restored in dc76055), which
+  is not the nine-NAND circuit that the specification names; the item stays open in ``signoff/pending``.
 - **The mask made an edge of its own.** With the PFD input formed as D2 OR mask, the mask's fall while D2 was
   low gave a falling edge. Fix: the mask disarms the PFD (``maskb``) instead of touching the data; a masked pair
   then pumps 0.001 UI at tt.
