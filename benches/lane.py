@@ -24,6 +24,7 @@ RIPPLE_VPP = 0.030
 RIPPLE_HZ = 40e6
 PROBE_STEP = 5e-12
 MAX_STEP = 20e-12
+PFD_RELEASE = 10e-9
 GROUPS = ("fe", "lim", "ring", "clk", "smp", "pd")
 RING_NODES = [f"n{k}" for k in range(16)]
 
@@ -65,10 +66,13 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
     add(f"Vref refsrc 0 PULSE(0 {vdd} 1n 50p 50p {PERIOD / 2 - 50e-12:g} {PERIOD:g})")
     add("Rref refsrc refclk 50")
     controls = {f"band{4 - k}": band_bits[k] for k in range(5)}
-    controls.update(b1=(BOOST >> 1) & 1, b0=BOOST & 1, sel=1, pfd_rst=0, cp_en=int(pumping), preset=0)
+    controls.update(b1=(BOOST >> 1) & 1, b0=BOOST & 1, sel=1, cp_en=int(pumping), preset=0)
     for name, level in controls.items():
         add(f"Vc_{name} src_{name} 0 {vdd * level}")
         add(f"Rc_{name} src_{name} {name} 1k")
+    # the handover holds the PFD cleared until the re-serialiser's clocks and clears run, as the logic does
+    add(f"Vc_pfd_rst src_pfd_rst 0 PWL(0 {vdd} {PFD_RELEASE:g} {vdd} {PFD_RELEASE + 50e-12:g} 0)")
+    add("Rc_pfd_rst src_pfd_rst pfd_rst 1k")
 
     add("* LANE AND ITS LOGIC LOAD")
     rx = " ".join(f"rx{i}" for i in range(8))
