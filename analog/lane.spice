@@ -56,9 +56,9 @@ Xsmp7 outp outn c7 q7 qb7 vdd_smp vss sampler
 Xret q0 q1 q2 q3 q4 q5 q6 q7 cb1 cb3 cb5 cb7 rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 clk_byte vdd_smp vss retimer
 
 * PHASE DETECTOR AND LOOP
-* Windows, mask and clear run 1.5 UI late: Co(k+1) enters the re-serialiser's port c(k) and C(k+2) its port co(k).
+* Windows, mask and clear run 1 UI late: C(k+1) enters the re-serialiser's port c(k) and Co(k+1) its port co(k).
 * With the re-serialiser's own t_wd this matches the D2 path (limiter, converter, one-shot, replicas, converter).
-Xres q0 q1 q2 q3 q4 q5 q6 q7 co1 co2 co3 co4 co5 co6 co7 co0 c2 c3 c4 c5 c6 c7 c0 c1 d2c d1 d2 mask clr vdd_pd vss reser
+Xres q0 q1 q2 q3 q4 q5 q6 q7 c1 c2 c3 c4 c5 c6 c7 c0 co1 co2 co3 co4 co5 co6 co7 co0 d2c d1 d2 mask clr vdd_pd vss reser
 Xmux refclk cb0 d2 d1 mask clr sel pfd_rst pa pb pmaskb pclr vdd_pd vss pdmux
 Xpfd pa pb pmaskb pclr up upb dn dnb vdd_pd vss pfd
 Xcp up upb dn dnb cp_en preset vctrl ib_cp vdd_pd vss cpump

@@ -52,13 +52,16 @@ Xf yb y vdd vss reser_inv wp=0.15u wn=0.15u l=1u $ ~1/20 of a driver stack
 * window-clock delay t_wd: converter output copy, sampler clock load, limiter share
 * db opens a window, s (one stage earlier) closes the one before: X5 sets the break-before-make gap,
 * and the trim stage X3 lengthens t_wd without shortening the windows
-.subckt reser_twd c d db vdd vss
+.subckt reser_twd c d db s vdd vss
 X1 c c1 vdd vss reser_inv wp=1u wn=0.5u $ converter output stage copy
 X2 c1 d vdd vss reser_inv wp=1u wn=0.5u $ converter output stage copy
 Xld vss d vss vss sg13_lv_nmos w=1.7u l=0.5u ng=1 ad=0.493p as=0.493p pd=3.98u ps=3.98u $ sampler clock load, ~10 fF gate
-* no trim stage: the lane's pdcurve run put the lock point 150 ps early with a 0.9 um trim and its follower here
+* t_wd trim: a long-L stage, slow at ss as D2's limiter, converter and one-shot are; 1.4u with the lane's 1 UI
+* clock shift puts the pdcurve zero near the eye centre (0.9u with a 1.5 UI shift: -150 ps at tt, about -125 ps at ss)
+X3 d s3 vdd vss reser_inv wp=0.4u wn=0.2u l=1.4u
+X4 s3 s vdd vss reser_inv wp=0.6u wn=0.3u
 * sized like the converter output that feeds the D2 copy: same edge at both window gates
-X5 d db vdd vss reser_inv wp=1u wn=0.5u
+X5 s db vdd vss reser_inv wp=1u wn=0.5u
 Cwd d vss 3f $ wire
 Cwdb db vss 3f $ wire
 .ends reser_twd
@@ -66,34 +69,34 @@ Cwdb db vss 3f $ wire
 .subckt reser q0 q1 q2 q3 q4 q5 q6 q7 c0 c1 c2 c3 c4 c5 c6 c7 co0 co1 co2 co3 co4 co5 co6 co7 d2c d1 d2 mask clr vdd vss
 
 * delayed window clocks
-Xtc0 c0 cd0 cdb0 vdd vss reser_twd
-Xtc1 c1 cd1 cdb1 vdd vss reser_twd
-Xtc2 c2 cd2 cdb2 vdd vss reser_twd
-Xtc3 c3 cd3 cdb3 vdd vss reser_twd
-Xtc4 c4 cd4 cdb4 vdd vss reser_twd
-Xtc5 c5 cd5 cdb5 vdd vss reser_twd
-Xtc6 c6 cd6 cdb6 vdd vss reser_twd
-Xtc7 c7 cd7 cdb7 vdd vss reser_twd
-* odd chains: odb opens the clear gates
-Xto0 co0 od0 odb0 vdd vss reser_twd
-Xto1 co1 od1 odb1 vdd vss reser_twd
-Xto2 co2 od2 odb2 vdd vss reser_twd
-Xto3 co3 od3 odb3 vdd vss reser_twd
-Xto4 co4 od4 odb4 vdd vss reser_twd
-Xto5 co5 od5 odb5 vdd vss reser_twd
-Xto6 co6 od6 odb6 vdd vss reser_twd
-Xto7 co7 od7 odb7 vdd vss reser_twd
+Xtc0 c0 cd0 cdb0 cs0 vdd vss reser_twd
+Xtc1 c1 cd1 cdb1 cs1 vdd vss reser_twd
+Xtc2 c2 cd2 cdb2 cs2 vdd vss reser_twd
+Xtc3 c3 cd3 cdb3 cs3 vdd vss reser_twd
+Xtc4 c4 cd4 cdb4 cs4 vdd vss reser_twd
+Xtc5 c5 cd5 cdb5 cs5 vdd vss reser_twd
+Xtc6 c6 cd6 cdb6 cs6 vdd vss reser_twd
+Xtc7 c7 cd7 cdb7 cs7 vdd vss reser_twd
+* odd chains: odb opens the clear gates; os unused
+Xto0 co0 od0 odb0 os0 vdd vss reser_twd
+Xto1 co1 od1 odb1 os1 vdd vss reser_twd
+Xto2 co2 od2 odb2 os2 vdd vss reser_twd
+Xto3 co3 od3 odb3 os3 vdd vss reser_twd
+Xto4 co4 od4 odb4 os4 vdd vss reser_twd
+Xto5 co5 od5 odb5 os5 vdd vss reser_twd
+Xto6 co6 od6 odb6 os6 vdd vss reser_twd
+Xto7 co7 od7 odb7 os7 vdd vss reser_twd
 
 
-* windows W(i) = C(i+1)d AND NOT C(i+2)d; opens on cdb(i+1) falling, closes on cd(i+2) rising
-Xw0 cdb1 cd2 w0 vdd vss reser_nor2
-Xw1 cdb2 cd3 w1 vdd vss reser_nor2
-Xw2 cdb3 cd4 w2 vdd vss reser_nor2
-Xw3 cdb4 cd5 w3 vdd vss reser_nor2
-Xw4 cdb5 cd6 w4 vdd vss reser_nor2
-Xw5 cdb6 cd7 w5 vdd vss reser_nor2
-Xw6 cdb7 cd0 w6 vdd vss reser_nor2
-Xw7 cdb0 cd1 w7 vdd vss reser_nor2
+* windows W(i) = C(i+1)d AND NOT C(i+2)d; opens on cdb(i+1) falling, closes on cs(i+2) rising
+Xw0 cdb1 cs2 w0 vdd vss reser_nor2
+Xw1 cdb2 cs3 w1 vdd vss reser_nor2
+Xw2 cdb3 cs4 w2 vdd vss reser_nor2
+Xw3 cdb4 cs5 w3 vdd vss reser_nor2
+Xw4 cdb5 cs6 w4 vdd vss reser_nor2
+Xw5 cdb6 cs7 w5 vdd vss reser_nor2
+Xw6 cdb7 cs0 w6 vdd vss reser_nor2
+Xw7 cdb0 cs1 w7 vdd vss reser_nor2
 * fast rise closes the PMOS early; gate area = copy driver's PMOS enable
 Xwb0 w0 wb0 vdd vss reser_inv wp=1.8u wn=0.6u
 Xwb1 w1 wb1 vdd vss reser_inv wp=1.8u wn=0.6u
