@@ -45,6 +45,18 @@ stand-in was built, so none is left in the lane or the benches.
   and no DN pulse per qualified edge, a gain of 0.18 fC/UI against the 12.5 fC/UI of a linear detector at
   25 uA, a zero at -95 ps and 0.23 UI of wrong sign within 0.35 UI of it. The loop was open, and the phase
   followed the ring's residual frequency error. The pattern delay is real too (R17, below).
+- **The PFD woke with UP latched.** The lane at tt with the pumping PFD and the settling ring still slipped (108
+  errors in 312 bits, sampling phase from -0.73 to -4.69 UI over the run). Probing vctrl, up, dn, pa, pb and the
+  clear over the first 12 ns showed UP high from t = 0 for 2.5 ns with no clear yet running: vctrl rose from 0.629
+  to 0.682 V and settled near 0.655 V, 1 % fast, more than the phase detector (+-0.35 UI of range) pulls in
+  within the run. Fix: the bench holds pfd_rst for the first 10 ns, as the logic's handover does.
+- **Lock point.** The ``pdcurve`` bench at tt (settling ring, pumping PFD, schematic) put the zero of the
+  detector's curve at -150 ps: the samplers would lock 0.3 UI early. Removing the 0.9 um t_wd trim stage and its
+  follower moved D1 by -212 / -331 / -147 ps (tt / ss / ff, ``pfd`` bench) and put the zero at +206 ps at ss:
+  that long-L stage tracks the slow gate delays of D2's limiter, converters and one-shot over corners, and the
+  D1 path without it does not. It also broke the ``pfd`` bench at ss (a D1 orphan pumped for 2 UI). Fix: the
+  re-serialiser's clocks are taken 1 UI late instead of 1.5 UI (250 ps earlier) and the trim stage is 1.4 um
+  long (about 100 ps more at tt).
 - **A later one-shot broke the lane's operating point.** A revision that drives the latch's reset straight
   from the timing node (better W tracking at ss) made dynamic gmin stepping, true gmin stepping and source
   stepping all fail for the whole lane, where the earlier version with trip inverters converged. Fix: the
