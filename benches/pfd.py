@@ -217,7 +217,7 @@ def main():
     f1 = crossings(waves["time"], waves["d1"], vdd / 2, "fall")
     if f1.size < 3:
         raise ValueError("D1 does not fall in the calibration run")
-    d1_delay = float(np.median([t - slot_time(GROUP * round((t - T_CLOCK - 3 * UI) / (GROUP * UI)) + 2)
+    d1_delay = float(np.median([t - slot_time(GROUP * round((t - T_CLOCK - 5 * UI) / (GROUP * UI)) + 2)
                                 for t in f1[1:]]))
     edges = group_edges(waves, vdd, plan, d1_delay)[1:]
     if any(e1 is None or e2 is None for _, e1, e2 in edges):
