@@ -103,8 +103,9 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
     if hold is not None:
         vectors.append("i(vhold)")
         names.append("i_hold")
-    # The loop filter and the pump output have no DC path, so the operating point needs a shunt.
-    add(".options rshunt=1e12")
+    # The loop filter and the pump output have no DC path, so the operating point needs a shunt; at ff the
+    # held-vctrl start failed every gmin and source stepping with the default gmin of 1e-12.
+    add(".options rshunt=1e12 gmin=1e-11")
     add(f".tran {PROBE_STEP:g} {tstop:g} 0 {MAX_STEP:g}")
     add(".control")
     add("run")
