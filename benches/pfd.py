@@ -142,7 +142,7 @@ def data_deck(header, netlist, vdd, plan, t_d2, data_name):
               "vdd 0 reser",
               "Xmux ref c0b d2 d1 mask clr sel pfd_rst pa pb pmaskb pclr vdd 0 pdmux",
               "Xpfd pa pb pmaskb pclr up upb dn dnb vdd 0 pfd", PUMP]
-    tstop = T_CLOCK + (nbits + 3) * UI
+    tstop = T_CLOCK + (nbits + 6) * UI        # D1 falls up to 1.1 ns after its clock at ss, and a window reaches 2 UI past
     lines += [".options rshunt=1e12", f".tran {STEP:g} {tstop:g} 0 {MAX_STEP:g}", ".control", "run",
               f"wrdata {data_name} " + " ".join(f"v({v})" for v in VECTORS) + " i(vh)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
