@@ -162,7 +162,8 @@ the changed plan. Findings continue the numbering.
        0.65 ns and DN never rose above 0.1 V, and the sampling phase walked 230 ps and slipped.
      - blocks every PRBS row
      - A faster PFD (edge to UP or DN within 70 ps at ss, internal reset about 100 ps) and a clear at most
-       80 ps wide at the PFD, midway between edge slots, that only bounds an orphan edge.
+       80 ps wide at the PFD, midway between edge slots, that only bounds an orphan edge. The PFD as built sets
+       each latch node in one stage; the nine-NAND circuit could not be made fast enough (``pfd-nine-nand``).
      - ``pfd`` bench at tt, ss and ff (rows ``pfd_edge_to_pump``, ``pfd_clear_width``); the lane prints UP and
        DN pulses per qualified edge.
    * - R17
@@ -170,9 +171,11 @@ the changed plan. Findings continue the numbering.
        against 758 ps after 7 UI or more, so D2 spread by 213 ps over PRBS-7 and the lock point followed the
        pattern.
      - blocks input delay, erodes margin
-     - A ring stage that settles soon after its crossing, shared by the ring and the replicas; qualifying only
-       edges 4 UI or more after the previous falling edge is the fallback.
-     - ``delay`` bench, delay per gap class at tt, ss and ff (row ``input_delay``).
+     - A ring stage that settles soon after its crossing (a diode load beside the biased one), shared by the
+       ring and the replicas, on a ring bias current made flat over temperature so the swing keeps its
+       headroom. The fallback qualification was not needed.
+     - ``delay`` bench, delay per gap class at tt, ss and ff (row ``input_delay``); the planted fault
+       ``filter_cap_side`` is caught by it.
    * - R18
      - Nothing in the lane's output showed whether the phase detector worked, and about 0.95 ns of D2's path
        was not a ring stage and was matched by nothing that a bench checked over corners.
@@ -190,14 +193,16 @@ the changed plan. Findings continue the numbering.
      - D1 reaches the PFD about 1.05 ns after its ring clock, so a clear with a path of its own drifts against
        D1's slot by up to 180 ps over corners and cuts pairs at ss.
      - blocks PRBS at the corners
-     - The clear takes D1's own path: the same clock, delay copy, window gate and driver copy.
+     - The clear takes D1's own path: the same clock, delay copy, window gate and driver copy. As built it has
+       the clock, delay copy and a window gate but no driver copy (open, ``review-clear-driver-copy``).
      - ``pfd`` bench with the re-serialiser's own clear; the lane prints the smallest time from a PFD input
        edge to the next clear.
    * - R21
      - With a slow clear release a D2 edge 0.35 UI early was swallowed and D1 alone pumped DN: a wrong-sign
        region inside 0.35 UI.
      - erodes margin
-     - Clear release within 35 ps, or the clear placed 20-40 ps ahead of midway.
+     - Clear release within 35 ps, or the clear placed 20-40 ps ahead of midway. The clear as built releases
+       in 21-27 ps at tt and ff but sits 50-90 ps after midway (open, ``review-clear-driver-copy``).
      - ``pfd`` bench, D2 swept over +-0.45 UI (rows ``pfd_sign_range``, ``pfd_monotonic_range``).
    * - R22
      - Gap classes anywhere in 700-800 ps with 50 ps of spread still allowed a 34 ps lock-point error, and four
@@ -216,4 +221,5 @@ the changed plan. Findings continue the numbering.
        unless the pump current rises, and 011011... has no qualified edge at all.
      - erodes margin
      - If the fallback is taken, the model sets the loop at that density and DATA mode's pump current rises.
-     - Waits for the model (``model``); not needed while the ring stage alone meets the gap-class targets.
+     - Not taken: the ring stage alone meets the gap-class targets (``delay`` bench). The case 011011...
+       stays with R19.
