@@ -116,8 +116,9 @@ Second round
      - Confirmed on the schematic: 1101 lost all eight edges at tt and ss, PRBS-7 kept 12 of 33. A one-shot
        ahead of the replica stages gives them no pulse shorter than 1.5 UI, and every edge after a run of two
        or more 1s now reaches D2 (16 of 16 in PRBS-7 at tt, ss and ff). The stages' delay still depends on
-       the pattern by about 190 ps, which the lane shows as D2 jitter.
-     - The lane at tt (``lane:spec:prbs_tt``); the delay bench on PRBS-7 (``lane:spec:input_delay``).
+       the pattern by about 190 ps, which the lane showed as D2 jitter, until the settling stage of R17 took
+       the spread to 19-43 ps.
+     - The ``delay`` bench counts D2's falling edges against the CTLE output's at tt, ss and ff (none lost).
    * - R13
      - Alternating data (1010...) has only masked edges, so the data loop gets no phase information while the
        frequency counter still reports lock.
