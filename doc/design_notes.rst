@@ -56,7 +56,17 @@ stand-in was built, so none is left in the lane or the benches.
   that long-L stage tracks the slow gate delays of D2's limiter, converters and one-shot over corners, and the
   D1 path without it does not. It also broke the ``pfd`` bench at ss (a D1 orphan pumped for 2 UI). Fix: the
   re-serialiser's clocks are taken 1 UI late instead of 1.5 UI (250 ps earlier) and the trim stage is 1.4 um
-  long (about 100 ps more at tt).
+  long (about 100 ps more at tt). In the clean-clone sign-off run the zero is at +14 ps at ss and -102 ps at ff
+  (open); at tt the bench's transient operating point failed (timestep too small, also with gmin raised to
+  1e-11, which had cured the same failure at ff in a run before), so tt has no figure (open).
+- **The data loop runs away at tt and ss (open).** In the same run the lane gave 106 errors in 296 bits at tt and
+  123 in 296 at ss, and 0 in 304 at ff, where it held 0.10-0.25 UI early. At tt the lane bench counted 74
+  qualified D1 edges at the PFD against 46 D2 edges, DN on every qualified edge and UP on 0.64 of them; vctrl fell
+  from 0.602 to 0.553 V and the sampling phase walked from +0.38 to +8.39 UI. At ss the ``pfd`` bench shows a
+  masked pair pumping 1.7 UI (the mask windows start before the t_wd trim stage and run ahead of D1's slot) and
+  orphans pumping 0.64-0.99 UI at every corner, because the clear at the PFD does not end them. D1 edges whose D2
+  partner is missing or masked therefore pump DN for most of a UI, which outweighs the pairs. Not yet measured:
+  why 28 D2 edges a run are missing at the PFD in the lane while the ``delay`` bench loses none at D2.
 - **A later one-shot broke the lane's operating point.** A revision that drives the latch's reset straight
   from the timing node (better W tracking at ss) made dynamic gmin stepping, true gmin stepping and source
   stepping all fail for the whole lane, where the earlier version with trip inverters converged. Fix: the

@@ -20,29 +20,38 @@ subcircuits on the kit's devices, one block a file under `analog/`.
 ## Results
 
 Every figure here is from the schematic (no block is drawn yet) in ngspice with the kit's models; nothing
-comes from the model, which is not built yet. The lane figures come from the `lane` bench in a whole `signoff run` of
-`signoff/lane.toml` from a clean clone (`.ci/run` on this machine, 2026-12-20); block figures from the block
-benches named.
+comes from the model, which is not built yet. All come from one whole `signoff run` of `signoff/lane.toml` in a
+clean clone (`.ci/run` on this machine, 2026-12-20, the run of the CPU table below), bench by bench, except the
+channel's loss (its unit test) and the CTLE's peaking (`benches/ctle_ac.sp`).
 
-| figure | value | specification | run |
-|---|---|---|---|
-| bits compared at tt, PRBS-7 through pads and channel | 312 of 360 simulated | at least 254 | `lane` bench, tt, schematic |
-| bit errors at tt | 46 (0 of 304 at ss, 21 of 296 at ff); not met, see `signoff/pending` | 0 | `lane` bench, tt, schematic |
-| eye at the CTLE output, tt, with 30 mVpp 40 MHz ripple | 0.91 UI, 354 mVppd (ss: 0.93 UI, 404 mVppd) | 0.6 UI, 100 mVppd at ss | `lane` bench, tt, schematic |
-| mean sampling instant against the eye centre, tt | -15 ps, spread 499 ps: the phase slips (ss: +19 ps, spread 137 ps) | | `lane` bench, tt, schematic |
-| energy per bit at tt, analog lane with ring and loops | 4.48 pJ/bit (8.95 mW) | at most 10 (stretch 7) | `lane` bench, tt, schematic |
-| sampler offset, worst of 30 mismatch samples | 10.7 mV | at most 30 mV | `offset` bench, tt, schematic |
-| channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
-| ring calibration at tt | band 17, vctrl 0.604 V, 250.0 MHz | | `octet/ring.py` calibration, schematic |
-| ring pushing, 60 mV supply step, tt | -0.16 % / +0.17 % | at most 1 % (the row's own bench is pending) | ring deck of `octet/ring.py`, schematic |
-| CTLE peaking at 1 GHz, codes 00-11, tt | 2.9 / 4.8 / 6.9 / 9.2 dB | | `benches/ctle_ac.sp`, schematic |
+| figure | tt | ss | ff | specification | bench |
+|---|---|---|---|---|---|
+| bits compared, PRBS-7 through pads and channel | 296 of 360 | 296 of 360 | 304 of 360 | at least 254 | `lane` |
+| bit errors among them | 106 | 123 | 0 | 0 (not met at tt, ss) | `lane` |
+| sampling phase against the eye centre, start to end of the compared bits | +0.38 to +8.39 UI | +0.25 to +7.05 UI | -0.10 to -0.25 UI | | `lane` |
+| UP / DN pulses per qualified edge at the PFD | 0.64 / 1.00 | 0.75 / 0.97 | 0.73 / 0.73 | | `lane` |
+| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.92 UI, 355 mVppd | 0.92 UI, 405 mVppd | 0.90 UI, 295 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
+| energy per bit, analog lane with ring and loops | 4.60 pJ/bit (9.21 mW) | 4.16 pJ/bit | 5.59 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
+| replica delay, one-shot output to stage 3, gap class farthest from 750 ps | 743 ps | 733 ps | 746 ps | 700-800 ps | `delay` |
+| D2 spread over the gap classes | 24 ps | 45 ps | 19 ps | | `delay` |
+| clock spacing error, worst of eight, worst of 10 mismatch samples | 38.4 ps | 46.4 ps | 36.9 ps | at most 35 ps (not met) | `ring` |
+| ring frequency shift for a 60 mV supply step | 0.86 % | 0.55 % | 1.01 % | at most 1 % (not met at ff) | `push` |
+| PFD input edge to UP or DN | 63 ps | 81 ps | 45 ps | own target 70 ps | `pfd` |
+| per-UI clear at the PFD, width | 68 ps | 89 ps | 52 ps | own target 80 ps | `pfd` |
+| PFD charge-curve zero / gain | -6.6 ps / 33.6 uA | +0.2 ps / 38.4 uA | -8.5 ps / 30.9 uA | own target 10 ps | `pfd` |
+| correct-sign / monotonic range of D2 against D1 | 0.45 / 0.35 UI | 0.40 / 0.25 UI | 0.45 / 0.40 UI | own target 0.35 / 0.25 UI | `pfd` |
+| worst orphan edge's charge | 0.97 UI | 0.64 UI | 0.99 UI | own target 0.5 UI | `pfd` |
+| lock point (pdcurve zero) against the eye centre / gain | not run: operating point fails | +14 ps / 24.4 fC/UI | -102 ps / 10.1 fC/UI | own target 50 ps | `pdcurve` |
+| wrong-sign width of the lane's detector curve | not run | 0.038 UI | 0.123 UI | own target 0 | `pdcurve` |
+| sampler offset, worst of 30 mismatch samples | 10.7 mV | | | at most 30 mV | `offset` |
+| channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | | | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
+| CTLE peaking at 1 GHz, codes 00-11 | 2.9 / 4.8 / 6.9 / 9.2 dB | | | | `benches/ctle_ac.sp` |
 
-Open items are listed in `signoff/pending`: the PRBS rows (the data loop does not hold the phase yet; see
-`doc/design_notes.rst`), the block benches not yet in the sign-off configuration, the model, the logic and its
-flow, signal detect, the layout, the ripple sweep, the datasheet and the planted faults.
+The lane runs 360 bits of PRBS-7 at each corner and compares the bits after 60 bits of settling; a short run
+proves no low error rate. Rows not met, and every part not built yet, are listed in `signoff/pending` with their
+best figures and the attempts made (`doc/design_notes.rst`).
 
 ![eye at the CTLE output, tt](doc/plots/eye_ctle_tt.png)
-
 
 ## Set-up
 
@@ -50,6 +59,9 @@ Two commands, from a clone on a machine with the tools below:
 
     make lane     # the main job: the whole transistor lane at the typical corner, through signoff sim
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
+
+`make corners-extra` runs the short block benches once at the crossed corners of the specification's ranges
+(outside CI) and writes `doc/corners_extra.rst`.
 
 `make` builds a Python environment in `build/venv` from `requirements.txt` (NumPy, SciPy, scikit-rf,
 Matplotlib, pytest) and regenerates the channel model from `channel/gen_channel.py`. `.ci/run` installs what
@@ -64,20 +76,27 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block; `ring`, `replica_delay` and `lane` only wire leaves |
-| `benches/` | ngspice decks of the blocks and `lane.py`, the lane bench |
+| `benches/` | ngspice decks of the blocks; `lane.py` (the `lane` and `pdcurve` benches), `ring_bench.py` (`ring`, `push`), `delay.py`, `pfd.py`, `corners_extra.py` |
 | `channel/` | the bench channel's generator and the SPICE model it writes |
-| `octet/` | Python: PRBS, transmitter, waveform and lane measurements, ring calibration |
-| `signoff/` | `lane.toml`, the locked `lane.limits.toml`, and `pending` |
-| `doc/` | design review, design notes and plots |
+| `octet/` | Python: PRBS, transmitter, waveform and lane measurements, loop and phase-detector measurements, replica-delay classes, ring calibration |
+| `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `pending`, and `extra/corners.toml` for the crossed corners |
+| `tests/` | unit tests of the measurement code; `faults/` holds the planted faults |
+| `doc/` | design review, design notes, the crossed-corner table and plots |
 
 ## CPU per bench
 
-Measured in one run of `.ci/run` from a clean clone on this machine (8 cores), not taken from the CI
-service's log. signoff runs the corners and mismatch samples in parallel.
+Measured in one run of `.ci/run` from a clean clone on this machine (8 cores), from the start and end times of each
+run's log, not taken from the CI service's log. signoff runs the benches, corners and mismatch samples in
+parallel, one ngspice thread a run.
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (ring calibration, 30 ns phase run, 184 ns main run) | 3 corners | 23-27 min | about 74 |
-| `offset` | 30 mismatch samples at tt | about 20 s | about 10 |
-| unit tests (pytest) | 1 | 32 s | 0.5 |
-| whole `.ci/run` | 1 | 29 min | 83 |
+| `lane` (ring calibration, 30 ns phase run, 184 ns main run) | 3 corners | 30-33 min | about 93 |
+| `pdcurve` (ring calibration, 112 ns with vctrl held) | 3 corners | 6-21 min (tt stops at its operating point) | about 44 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 2-3 min | about 69 |
+| `pfd` | 3 corners | 4.2-4.4 min | about 13 |
+| `offset` | 30 mismatch samples at tt | about 0.5 min | about 12 |
+| `delay` | 3 corners, and 3 more for the planted fault | 3.0-3.6 min | about 20 |
+| `push` | 3 corners | 2.0-2.5 min | about 7 |
+| unit tests (pytest) | 1 | 27 s | 0.5 |
+| whole `.ci/run` | 1 | @CIWALL@ | about 260 |
