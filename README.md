@@ -99,4 +99,4 @@ parallel, one ngspice thread a run.
 | `delay` | 3 corners, and 3 more for the planted fault | 3.0-3.6 min | about 20 |
 | `push` | 3 corners | 2.0-2.5 min | about 7 |
 | unit tests (pytest) | 1 | 27 s | 0.5 |
-| whole `.ci/run` | 1 | @CIWALL@ | about 260 |
+| whole `.ci/run` | 1 | 50 min | about 250 |
