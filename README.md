@@ -22,7 +22,8 @@ subcircuits on the kit's devices, one block a file under `analog/`.
 Every figure here is from the schematic (no block is drawn yet) in ngspice with the kit's models; nothing
 comes from the model, which is not built yet. All come from one whole `signoff run` of `signoff/lane.toml` in a
 clean clone (`.ci/run` on this machine, 2026-12-20, the run of the CPU table below), bench by bench, except the
-channel's loss (its unit test) and the CTLE's peaking (`benches/ctle_ac.sp`).
+channel's loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has not
+changed since).
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
@@ -41,8 +42,8 @@ channel's loss (its unit test) and the CTLE's peaking (`benches/ctle_ac.sp`).
 | PFD charge-curve zero / gain | -6.6 ps / 33.6 uA | +0.2 ps / 38.4 uA | -8.5 ps / 30.9 uA | own target 10 ps | `pfd` |
 | correct-sign / monotonic range of D2 against D1 | 0.45 / 0.35 UI | 0.40 / 0.25 UI | 0.45 / 0.40 UI | own target 0.35 / 0.25 UI | `pfd` |
 | worst orphan edge's charge | 0.97 UI | 0.64 UI | 0.99 UI | own target 0.5 UI | `pfd` |
-| lock point (pdcurve zero) against the eye centre / gain | not run: operating point fails | +14 ps / 24.4 fC/UI | -102 ps / 10.1 fC/UI | own target 50 ps | `pdcurve` |
-| wrong-sign width of the lane's detector curve | not run | 0.038 UI | 0.123 UI | own target 0 | `pdcurve` |
+| lock point (pdcurve zero) against the eye centre / gain | no figure: the run stops at its operating point | +14 ps / 24.4 fC/UI | -102 ps / 10.1 fC/UI | own target 50 ps | `pdcurve` |
+| wrong-sign width of the lane's detector curve | no figure | 0.038 UI | 0.123 UI | own target 0 | `pdcurve` |
 | sampler offset, worst of 30 mismatch samples | 10.7 mV | | | at most 30 mV | `offset` |
 | channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | | | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
 | CTLE peaking at 1 GHz, codes 00-11 | 2.9 / 4.8 / 6.9 / 9.2 dB | | | | `benches/ctle_ac.sp` |
