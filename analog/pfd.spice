@@ -16,7 +16,7 @@ Xina4 ina_s maskb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.
 Xsa1 sa_s a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.45p ad=1.16p ps=12.9u pd=9.16u  ; one stage a to up
 Xsa2 up armb_a sa_s vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.16p ad=1.45p ps=9.16u pd=12.9u
 * RESET, A SIDE: clear and internal reset each overpower the set stack
-Xca up clr vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xca up clr vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.435p ad=0.87p ps=3.29u pd=6.58u  ; takes the latch node below its trip point within one clear
 Xra up rsi vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 * LATCH, A SIDE: forward inverter drives the pump, weak feedback holds up
 Xfan upb up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; pump's upb TG gates
@@ -37,7 +37,7 @@ Xinb4 inb_s maskb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.
 Xsb1 sb_s b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.45p ad=1.16p ps=12.9u pd=9.16u
 Xsb2 dn armb_b sb_s vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.16p ad=1.45p ps=9.16u pd=12.9u
 * RESET, B SIDE
-Xcb dn clr vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xcb dn clr vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.435p ad=0.87p ps=3.29u pd=6.58u
 Xrb dn rsi vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 * LATCH, B SIDE
 Xfbn dnb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

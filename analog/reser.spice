@@ -56,8 +56,10 @@ Xf yb y vdd vss reser_inv wp=0.15u wn=0.15u l=1u $ ~1/20 of a driver stack
 X1 c c1 vdd vss reser_inv wp=1u wn=0.5u $ converter output stage copy
 X2 c1 d vdd vss reser_inv wp=1u wn=0.5u $ converter output stage copy
 Xld vss d vss vss sg13_lv_nmos w=1.7u l=0.5u ng=1 ad=0.493p as=0.493p pd=3.98u ps=3.98u $ sampler clock load, ~10 fF gate
-* t_wd trim: a long-L stage, slow at ss as D2's limiter, converter and one-shot are; 1.4u with the lane's 1 UI
-* clock shift puts the pdcurve zero near the eye centre (0.9u with a 1.5 UI shift: -150 ps at tt, about -125 ps at ss)
+* t_wd trim: a long-L stage, slow at ss as D2's limiter, converter and one-shot are. With the lane's 1 UI clock
+* shift, 200-bit lane runs held the sampling phase near -0.2 UI (tt), 0 (ss) and -0.5 UI (ff, bit errors) with
+* 1.4u, and -0.03 UI (tt) and -0.3 UI (ff) with 1.2u, where the loop ran away at ss and the mask, which starts
+* before this stage, missed D2 0.35 UI early at ff (pfd bench); 1.4u keeps the mask on D1's edge at all corners
 X3 d s3 vdd vss reser_inv wp=0.4u wn=0.2u l=1.4u
 X4 s3 s vdd vss reser_inv wp=0.6u wn=0.3u
 * sized like the converter output that feeds the D2 copy: same edge at both window gates
@@ -143,25 +145,29 @@ Xdd7 vss vss vss vdd d2 vdd vss reser_tri
 Xk2 d2 vdd vss reser_keep
 Cw2 d2 vss 20f $ wire
 
-* odd clocks delayed further: oa ends mask windows
-Xoa0 od0 oa0 vdd vss reser_inv wp=0.3u wn=0.15u
-Xoa1 od1 oa1 vdd vss reser_inv wp=0.3u wn=0.15u
-Xoa2 od2 oa2 vdd vss reser_inv wp=0.3u wn=0.15u
-Xoa3 od3 oa3 vdd vss reser_inv wp=0.3u wn=0.15u
-Xoa4 od4 oa4 vdd vss reser_inv wp=0.3u wn=0.15u
-Xoa5 od5 oa5 vdd vss reser_inv wp=0.3u wn=0.15u
-Xoa6 od6 oa6 vdd vss reser_inv wp=0.3u wn=0.15u
-Xoa7 od7 oa7 vdd vss reser_inv wp=0.3u wn=0.15u
-
-* one-bit-run mask i, active low: Co(i)d AND NOT Co(i+1)a AND NOT q(i-2) AND q(i-1)
-Xm0 od0 oa1 qb6 q7 mkb0 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm1 od1 oa2 qb7 q0 mkb1 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm2 od2 oa3 qb0 q1 mkb2 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm3 od3 oa4 qb1 q2 mkb3 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm4 od4 oa5 qb2 q3 mkb4 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm5 od5 oa6 qb3 q4 mkb5 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm6 od6 oa7 qb4 q5 mkb6 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm7 od7 oa0 qb5 q6 mkb7 vdd vss reser_nand4 wp=0.6u wn=0.4u
+* one-bit-run mask i, active low, around D1's edge for bit i at the PFD: C(i+1)d AND NOT C(i+2)d AND
+* NOT q(i-2) AND q(i-1). Its start comes from cd, before the trim, because the mask logic (NAND4, NAND4,
+* NOR2, inverter, pdmux NAND) takes about 500 ps at tt. In the pfd bench pmaskb is low for 410-450 ps and
+* a masked D1 edge reaches the PFD 250 ps (tt), 374 ps (ss) and 172 ps (ff) after pmaskb falls, so the mask
+* covers D2 up to about 190 ps late at tt and ff but only 36 ps late at ss, and never reaches the next
+* falling edge's pair (1 UI later at the earliest). Taking the end from odb(i+1) instead made the window
+* 760 ps at ss and masked the next pair's early D2
+Xce0 cd0 ce0 vdd vss reser_inv wp=0.6u wn=0.3u
+Xce1 cd1 ce1 vdd vss reser_inv wp=0.6u wn=0.3u
+Xce2 cd2 ce2 vdd vss reser_inv wp=0.6u wn=0.3u
+Xce3 cd3 ce3 vdd vss reser_inv wp=0.6u wn=0.3u
+Xce4 cd4 ce4 vdd vss reser_inv wp=0.6u wn=0.3u
+Xce5 cd5 ce5 vdd vss reser_inv wp=0.6u wn=0.3u
+Xce6 cd6 ce6 vdd vss reser_inv wp=0.6u wn=0.3u
+Xce7 cd7 ce7 vdd vss reser_inv wp=0.6u wn=0.3u
+Xm0 cd1 ce2 qb6 q7 mkb0 vdd vss reser_nand4 wp=0.6u wn=0.4u
+Xm1 cd2 ce3 qb7 q0 mkb1 vdd vss reser_nand4 wp=0.6u wn=0.4u
+Xm2 cd3 ce4 qb0 q1 mkb2 vdd vss reser_nand4 wp=0.6u wn=0.4u
+Xm3 cd4 ce5 qb1 q2 mkb3 vdd vss reser_nand4 wp=0.6u wn=0.4u
+Xm4 cd5 ce6 qb2 q3 mkb4 vdd vss reser_nand4 wp=0.6u wn=0.4u
+Xm5 cd6 ce7 qb3 q4 mkb5 vdd vss reser_nand4 wp=0.6u wn=0.4u
+Xm6 cd7 ce0 qb4 q5 mkb6 vdd vss reser_nand4 wp=0.6u wn=0.4u
+Xm7 cd0 ce1 qb5 q6 mkb7 vdd vss reser_nand4 wp=0.6u wn=0.4u
 Cwm0 mkb0 vss 3f $ wire
 Cwm1 mkb1 vss 3f $ wire
 Cwm2 mkb2 vss 3f $ wire
@@ -178,53 +184,56 @@ Xmi mkn mask vdd vss reser_inv wp=1.6u wn=0.8u
 Cwm8 mask vss 10f $ wire
 
 * PER-UI CLEAR: each odd clock through its t_wd copy; gate k opens on odb(k) falling, as a D1 window
-* gate opens on cdb, and closes five stages later; the OR of the eight gates rises three stages after odb
-* (parallel PMOS: the same edge for every k), and pdmux cuts the clear pulse from that edge
+* gate opens on cdb, and closes five stages later (one of them 0.25 um long), so that clr stays low long
+* enough between clears for pdmux's four-stage cut to re-arm: with two long stages clr was low for only
+* 150 ps at ss and a sixth of the clears came out as runts; with five short ones some clears were runts at
+* tt and ff, and with three stages clr itself was a runt (pfd bench). The OR of the eight gates rises three
+* stages after odb (parallel PMOS: the same edge for every k), and pdmux cuts the clear pulse from that edge
 Xcx1_0 odb0 oc1_0 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx2_0 oc1_0 oc2_0 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_0 oc2_0 oc3_0 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_0 oc2_0 oc3_0 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx4_0 oc3_0 oc4_0 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx5_0 oc4_0 ox0 vdd vss reser_inv wp=1u wn=0.5u
 Xcw0 odb0 ox0 wc0 vdd vss reser_nor2
 Xcx1_1 odb1 oc1_1 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx2_1 oc1_1 oc2_1 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_1 oc2_1 oc3_1 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_1 oc2_1 oc3_1 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx4_1 oc3_1 oc4_1 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx5_1 oc4_1 ox1 vdd vss reser_inv wp=1u wn=0.5u
 Xcw1 odb1 ox1 wc1 vdd vss reser_nor2
 Xcx1_2 odb2 oc1_2 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx2_2 oc1_2 oc2_2 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_2 oc2_2 oc3_2 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_2 oc2_2 oc3_2 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx4_2 oc3_2 oc4_2 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx5_2 oc4_2 ox2 vdd vss reser_inv wp=1u wn=0.5u
 Xcw2 odb2 ox2 wc2 vdd vss reser_nor2
 Xcx1_3 odb3 oc1_3 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx2_3 oc1_3 oc2_3 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_3 oc2_3 oc3_3 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_3 oc2_3 oc3_3 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx4_3 oc3_3 oc4_3 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx5_3 oc4_3 ox3 vdd vss reser_inv wp=1u wn=0.5u
 Xcw3 odb3 ox3 wc3 vdd vss reser_nor2
 Xcx1_4 odb4 oc1_4 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx2_4 oc1_4 oc2_4 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_4 oc2_4 oc3_4 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_4 oc2_4 oc3_4 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx4_4 oc3_4 oc4_4 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx5_4 oc4_4 ox4 vdd vss reser_inv wp=1u wn=0.5u
 Xcw4 odb4 ox4 wc4 vdd vss reser_nor2
 Xcx1_5 odb5 oc1_5 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx2_5 oc1_5 oc2_5 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_5 oc2_5 oc3_5 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_5 oc2_5 oc3_5 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx4_5 oc3_5 oc4_5 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx5_5 oc4_5 ox5 vdd vss reser_inv wp=1u wn=0.5u
 Xcw5 odb5 ox5 wc5 vdd vss reser_nor2
 Xcx1_6 odb6 oc1_6 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx2_6 oc1_6 oc2_6 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_6 oc2_6 oc3_6 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_6 oc2_6 oc3_6 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx4_6 oc3_6 oc4_6 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx5_6 oc4_6 ox6 vdd vss reser_inv wp=1u wn=0.5u
 Xcw6 odb6 ox6 wc6 vdd vss reser_nor2
 Xcx1_7 odb7 oc1_7 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx2_7 oc1_7 oc2_7 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_7 oc2_7 oc3_7 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
+Xcx3_7 oc2_7 oc3_7 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx4_7 oc3_7 oc4_7 vdd vss reser_inv wp=0.6u wn=0.3u
 Xcx5_7 oc4_7 ox7 vdd vss reser_inv wp=1u wn=0.5u
 Xcw7 odb7 ox7 wc7 vdd vss reser_nor2

@@ -21,6 +21,7 @@ SWEEP = [k * 25e-12 for k in range(-9, 10)]
 DEAD_BAND = 10e-12             # offsets this close to 0 are not judged for sign
 FIT_SPAN = 0.2 * UI
 STEP, MAX_STEP = 5e-12, 20e-12
+MASKED_OFFSETS = {"centre": 0.0, "early": -0.35 * UI, "late": 0.35 * UI}   # D2 against D1
 REF_SKEW = 250e-12
 REF_SHIFTS = [-100e-12, -200e-12, -100e-12, 100e-12, 200e-12, -150e-12, 150e-12]
 
@@ -62,8 +63,10 @@ def groups_plan(sweep):
     plan = [("pair", 0.0), ("pair", 0.0), ("quiet", 0.0)]
     plan += [("pair", offset) for offset in sweep[: len(sweep) // 2]]
     # D1 ends low after orphan_d1, so orphan_d2 has no D1 edge; masked follows a low D1, so its only
-    # falling edge ends a one-bit run
-    plan += [("orphan_d1", 0.0), ("orphan_d2", 0.0), ("masked", 0.0), ("quiet", 0.0)]
+    # falling edge ends a one-bit run; a masked pair must stay silent wherever D2 lies in the detector's range
+    plan += [("orphan_d1", 0.0), ("orphan_d2", 0.0)]
+    plan += [("masked", offset) for offset in MASKED_OFFSETS.values()]
+    plan += [("quiet", 0.0)]
     plan += [("pair", offset) for offset in sweep[len(sweep) // 2:]]
     plan += [("quiet", 0.0)]
     return plan
@@ -268,8 +271,10 @@ def main():
         for kind, q in orphans.items():
             print(f"{kind}_ui = {q / (result.gain * UI):.3f}")
         print(f"orphan_ui = {max(abs(q) for q in orphans.values()) / (result.gain * UI):.3f}")
-        masked = [charges[g] for g, (kind, _) in enumerate(plan) if kind == "masked"]
-        print(f"masked_ui = {max(abs(q) for q in masked) / (result.gain * UI):.3f}")
+        masked = [(offset, charges[g]) for g, (kind, offset) in enumerate(plan) if kind == "masked"]
+        for (label, _), (_, q) in zip(MASKED_OFFSETS.items(), masked):
+            print(f"masked_{label}_ui = {q / (result.gain * UI):.3f}")
+        print(f"masked_ui = {max(abs(q) for _, q in masked) / (result.gain * UI):.3f}")
 
     try:
         timing(waves, vdd, plan, edges)

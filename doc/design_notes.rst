@@ -59,7 +59,7 @@ stand-in was built, so none is left in the lane or the benches.
   long (about 100 ps more at tt). In the clean-clone sign-off run the zero is at +14 ps at ss and -102 ps at ff
   (open); at tt the bench's transient operating point failed (timestep too small, also with gmin raised to
   1e-11, which had cured the same failure at ff in a run before), so tt has no figure (open).
-- **The data loop runs away at tt and ss (open).** In the same run the lane gave 106 errors in 296 bits at tt and
+- **The data loop runs away at tt and ss.** In the same run the lane gave 106 errors in 296 bits at tt and
   123 in 296 at ss, and 0 in 304 at ff, where it held 0.10-0.25 UI early. At tt the lane bench counted 74
   qualified D1 edges at the PFD against 46 D2 edges, DN on every qualified edge and UP on 0.64 of them; vctrl fell
   from 0.602 to 0.553 V and the sampling phase walked from +0.38 to +8.39 UI. At ss the ``pfd`` bench shows a
@@ -67,6 +67,41 @@ stand-in was built, so none is left in the lane or the benches.
   orphans pumping 0.64-0.99 UI at every corner, because the clear at the PFD does not end them. D1 edges whose D2
   partner is missing or masked therefore pump DN for most of a UI, which outweighs the pairs. Not yet measured:
   why 28 D2 edges a run are missing at the PFD in the lane while the ``delay`` bench loses none at D2.
+- **The mask ended before D1 reached the PFD, and the clear did not end orphans.** A 200-bit lane run at tt
+  (schematic, the design above) with pa, pb, pmaskb, pclr, up, dn, d1, d2 and the replica chain probed showed
+  no D2 edge lost in the replica chain. Instead, at each edge that ends a one-bit run pmaskb was low from
+  414 ps before D1 fell on the bus to 23 ps after, while D1 took another 120 ps through pdmux: D2 (100 ps
+  ahead of D1 at the eye centre) was masked and D1 was not, so D1 set DN alone. The clear at the PFD peaked at
+  0.88 V, pulled DN's latch node from 1.30 V only to 0.73 V, above its inverter's trip point, and the keeper
+  restored it: DN stayed on for 700 ps, through one clear, and the next clear ended it. Both faults pump DN,
+  and together they outweighed the pairs. The ``pfd`` bench had not shown the mask fault because its masked
+  pair had D2 on D1's slot, where a pair that leaks through the mask pumps no net charge. Fixes: the mask
+  window now starts at cd(i+1) and ends at NOT cd(i+2) (the mask logic itself takes about 500 ps at tt), and
+  the ``pfd`` bench runs masked pairs with D2 0.35 UI early and late as well; pdmux drives the clear with two
+  PMOS in series instead of three (about 1.07 V) and the PFD's clear NMOS are 3 um. Attempts on the way,
+  each run on the ``pfd`` bench at tt, ss and ff: a mask from cs(i+1) to NOT cs(i+2) (pmaskb low across the
+  next pair's edge: no pumping at all), a mask ending at odb(i+1) (760 ps windows at ss that masked the next
+  pair's early D2), a clear cut by one NOR stage (a race that gave runts at ss), a clear cut by three stages
+  of a NAND3 (145 ps wide), a clr gate of three stages (clr itself a runt), five short stages (runts at tt and
+  ff), and 2 um clear NMOS (sign range 0.30 UI and a masked pair pumping 0.65 UI at ss). With the final
+  detector the ``pfd`` bench gives orphans of 0.39 / 0.32 / 0.39 UI and masked pairs under 0.01 UI at tt / ss /
+  ff, zero -6 / +7 / -15 ps, sign range 0.45 / 0.40 / 0.35 UI; the clear is 88 / 123 / 68 ps wide and the
+  slowest edge to UP 67 / 96 / 69 ps, so the width misses at tt and ss and the speed at ss (see
+  ``signoff/pending``).
+- **The lock point moves half a UI over corners (open).** With that detector the lane holds its phase. In
+  200-bit lane runs (schematic, 144 bits compared at tt and ss, 152 at ff, inner nets probed) with the 1.4 um
+  t_wd trim the sampling phase stayed at -0.03 to -0.25 UI at tt and -0.14 to +0.05 UI at ss with no bit error
+  and equal counts of qualified D1 and D2 edges, but settled near -0.5 UI at ff, with 35 errors and 28 D2
+  edges against 18 D1 edges. A 1.2 um trim (D1 70 ps earlier at tt) held tt at -0.07 to +0.04 UI and ff at
+  -0.5 to -0.1 UI with no error, but ran away at ss (33 errors, phase to -2.1 UI, 24 D2 edges against 18 D1);
+  1.0 um gave +0.1 UI at tt, -0.3 UI at ff and the same runaway at ss. So D2's path against D1's changes by
+  about 0.5 UI from ss to ff: D2's limiter, two converters and one-shot are not copied in the window clocks'
+  path (design review R4, R22). The mask, which starts before the trim stage, also stays on D1's edge only
+  with the 1.4 um trim: with 1.2 um the ``pfd`` bench at ff left D2 0.35 UI early unmasked (0.64 UI of pumping).
+  Two masks built from trimmed clocks (odb and os, then os and the trim stage's own output) kept the window on
+  D1's edge at all corners but 550-600 ps wide, across the next pair's early D2, and loading the odd trim
+  stages moved the clear by 100 ps. The lane keeps the 1.4 um trim; copies of D2's converters and one-shot in
+  the window path are the next step.
 - **A later one-shot broke the lane's operating point.** A revision that drives the latch's reset straight
   from the timing node (better W tracking at ss) made dynamic gmin stepping, true gmin stepping and source
   stepping all fail for the whole lane, where the earlier version with trip inverters converged. Fix: the
