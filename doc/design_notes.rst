@@ -90,10 +90,11 @@ stand-in was built, so none is left in the lane or the benches.
   ``signoff/pending``).
 - **The lock point moves half a UI over corners (open).** With that detector the lane holds its phase. In
   200-bit lane runs (schematic, 144 bits compared at tt and ss, 152 at ff, inner nets probed) with the 1.4 um
-  t_wd trim the sampling phase stayed at -0.03 to -0.25 UI at tt and -0.14 to +0.05 UI at ss with no bit error
-  and equal counts of qualified D1 and D2 edges, but settled near -0.5 UI at ff, with 35 errors and 28 D2
-  edges against 18 D1 edges. A 1.2 um trim (D1 70 ps earlier at tt) held tt at -0.07 to +0.04 UI and ff at
-  -0.5 to -0.1 UI with no error, but ran away at ss (33 errors, phase to -2.1 UI, 24 D2 edges against 18 D1);
+  t_wd trim the sampling phase stayed at -0.25 to +0.04 UI at tt and -0.14 to +0.05 UI at ss with no bit error
+  and equal counts of qualified D1 and D2 edges at tt, but settled near -0.5 UI at ff, with 35 errors and 28 D2
+  edges against 18 D1 edges (the tt and ff runs had an earlier clr gate with two long stages, the ss run the
+  final one). A 1.2 um trim (D1 70 ps earlier at tt) held tt at -0.07 to +0.04 UI and ff at -0.48 to +0.07 UI
+  with no error, but ran away at ss (33 errors, phase to -2.1 UI, 24 D2 edges against 18 D1);
   1.0 um gave +0.1 UI at tt, -0.3 UI at ff and the same runaway at ss. So D2's path against D1's changes by
   about 0.5 UI from ss to ff: D2's limiter, two converters and one-shot are not copied in the window clocks'
   path (design review R4, R22). The mask, which starts before the trim stage, also stays on D1's edge only
