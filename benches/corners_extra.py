@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/extra/corners.toml"
 LOCKED = ("tt", "ss", "ff")
 FIGURE_LINE = re.compile(r"^(?P<bench>[\w-]+) (?P<corner>[\w-]+): (?P<figures>\S+=.*)$")
+# signoff sim shortens a long figure line with " and N more"; those figures are not in the line, and a row
+# that needs one of them is judged "not printed"
+SHORTENED = re.compile(r" and \d+ more$")
 
 
 def load(path, root=ROOT):
@@ -48,7 +51,7 @@ def parse_figures(output, bench, corner):
         match = FIGURE_LINE.match(line.strip())
         if not match or match["bench"] != bench or match["corner"] != corner:
             continue
-        for pair in match["figures"].split(", "):
+        for pair in SHORTENED.sub("", match["figures"]).split(", "):
             name, _, value = pair.partition("=")
             try:
                 figures[name.strip()] = float(value)

@@ -58,7 +58,9 @@ stand-in was built, so none is left in the lane or the benches.
   re-serialiser's clocks are taken 1 UI late instead of 1.5 UI (250 ps earlier) and the trim stage is 1.4 um
   long (about 100 ps more at tt). In the clean-clone sign-off run the zero is at +14 ps at ss and -102 ps at ff
   (open); at tt the bench's transient operating point failed (timestep too small, also with gmin raised to
-  1e-11, which had cured the same failure at ff in a run before), so tt has no figure (open).
+  1e-11, which had cured the same failure at ff in a run before), so tt had no figure. With the detector of the
+  next notes the same bench converged at tt in the clean-clone run at commit 1474085: zero at -46.7 ps, no wrong
+  sign.
 - **The data loop runs away at tt and ss.** In the same run the lane gave 106 errors in 296 bits at tt and
   123 in 296 at ss, and 0 in 304 at ff, where it held 0.10-0.25 UI early. At tt the lane bench counted 74
   qualified D1 edges at the PFD against 46 D2 edges, DN on every qualified edge and UP on 0.64 of them; vctrl fell
@@ -88,7 +90,7 @@ stand-in was built, so none is left in the lane or the benches.
   ff, zero -6 / +7 / -15 ps, sign range 0.45 / 0.40 / 0.35 UI; the clear is 88 / 123 / 68 ps wide and the
   slowest edge to UP 67 / 96 / 69 ps, so the width misses at tt and ss and the speed at ss (see
   ``signoff/pending``).
-- **The lock point moves half a UI over corners (open).** With that detector the lane holds its phase. In
+- **The lock point moves half a UI over corners (open).** With that detector the lane holds its phase at tt. In
   200-bit lane runs (schematic, 144 bits compared at tt and ss, 152 at ff, inner nets probed) with the 1.4 um
   t_wd trim the sampling phase stayed at -0.25 to +0.04 UI at tt and -0.14 to +0.05 UI at ss with no bit error
   and equal counts of qualified D1 and D2 edges at tt, but settled near -0.5 UI at ff, with 35 errors and 28 D2
@@ -103,6 +105,20 @@ stand-in was built, so none is left in the lane or the benches.
   D1's edge at all corners but 550-600 ps wide, across the next pair's early D2, and loading the odd trim
   stages moved the clear by 100 ps. The lane keeps the 1.4 um trim; copies of D2's converters and one-shot in
   the window path are the next step.
+- **The lane holds at tt; at ss and ff masked D2 edges leak (open).** The clean-clone sign-off run at commit
+  1474085 (schematic, 360 bits) gave 0 errors in 304 compared bits at tt, with 40 qualified D1 and 40 D2 edges
+  at the PFD, one UP and one DN pulse per edge and the sampling phase between -0.07 and -0.18 UI. At ss (56
+  errors) and ff (69 errors) 54 and 57 D2 edges met 40 D1 edges, UP outweighed DN and the phase walked to -3.1
+  and -2.7 UI. In the 200-bit probed runs the D2 edges that end a one-bit run, which the one-shot mostly
+  swallows, fell at the mask's late end at ss and up to 300 ps before the mask at ff: the mask, built from
+  clocks before the trim stage, drifts against D1's edge over corners. A mask a whole UI wide that also needs
+  bit i to be 0 (``Co(i)d AND NOT Co(i+2)d AND NOT q(i-2) AND q(i-1) AND NOT q(i)``; with bit i in the condition
+  the nearest other falling edges are 2 UI away) was built and run: ``pfd`` bench sign range 0.447 / 0.448 /
+  0.449 UI, monotonic 0.41 / 0.35 / 0.41 UI, orphans 0.43 / 0.39 / 0.41 UI and no wrong sign at tt / ss / ff,
+  but edge to UP 92 / 125 / 60 ps (the extra inverters on the odd clocks move the clear later); 200-bit lane
+  runs held tt at -0.21 to +0.04 UI and ss at -0.04 to +0.08 UI with equal D1 and D2 counts and no error, and
+  at ff the lane's transient operating point failed (timestep too small). It is not in the lane yet: the ff
+  operating point and the detector's speed come first.
 - **A later one-shot broke the lane's operating point.** A revision that drives the latch's reset straight
   from the timing node (better W tracking at ss) made dynamic gmin stepping, true gmin stepping and source
   stepping all fail for the whole lane, where the earlier version with trip inverters converged. Fix: the

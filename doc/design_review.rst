@@ -165,8 +165,12 @@ the changed plan. Findings continue the numbering.
      - A faster PFD (edge to UP or DN within 70 ps at ss, internal reset about 100 ps) and a clear at most
        80 ps wide at the PFD, midway between edge slots, that only bounds an orphan edge. The PFD as built sets
        each latch node in one stage; the nine-NAND circuit could not be made fast enough (``pfd-nine-nand``).
-     - ``pfd`` bench at tt, ss and ff (rows ``pfd_edge_to_pump``, ``pfd_clear_width``); the lane prints UP and
-       DN pulses per qualified edge.
+       A probed lane run then showed two more faults that pumped DN: the one-bit-run mask ended before D1's
+       edge reached the PFD, and the clear reached only 0.88 V and left an orphan's latch set. The mask now
+       spans D1's edge at the PFD, and pdmux lifts the clear with two PMOS in series instead of three.
+     - ``pfd`` bench at tt, ss and ff (rows ``pfd_edge_to_pump``, ``pfd_clear_width``, ``pfd_orphan``; masked
+       pairs with D2 on D1's slot and 0.35 UI early and late); the lane prints UP and DN pulses per qualified
+       edge and the counts of qualified D1 and D2 edges.
    * - R17
      - The replica chain remembered the previous falling edge: 587 ps through the three stages after a 3 UI gap
        against 758 ps after 7 UI or more, so D2 spread by 213 ps over PRBS-7 and the lock point followed the
@@ -203,7 +207,7 @@ the changed plan. Findings continue the numbering.
        region inside 0.35 UI.
      - erodes margin
      - Clear release within 35 ps, or the clear placed 20-40 ps ahead of midway. The clear as built releases
-       in 21-27 ps at tt and ff but sits 50-90 ps after midway (open, ``review-clear-driver-copy``).
+       in 18-26 ps at tt, ss and ff but sits 32-55 ps after midway (open, ``review-clear-driver-copy``).
      - ``pfd`` bench, D2 swept over +-0.45 UI (rows ``pfd_sign_range``, ``pfd_monotonic_range``).
    * - R22
      - Gap classes anywhere in 700-800 ps with 50 ps of spread still allowed a 34 ps lock-point error, and four

@@ -21,6 +21,16 @@ def test_parse_figures_takes_the_bench_and_corner_asked_for():
     assert corners_extra.parse_figures(OUTPUT, "ring", "ff_hot") == {}
 
 
+def test_parse_figures_drops_the_shortened_tail_only():
+    line = "pfd ss_cold: zero_ps=24.65, orphan_ui=0.311, ref_dn_pulses=7 and 1 more\n"
+    assert corners_extra.parse_figures(line, "pfd", "ss_cold") == {"zero_ps": 24.65, "orphan_ui": 0.311,
+                                                                    "ref_dn_pulses": 7}
+    with pytest.raises(ValueError):
+        corners_extra.parse_figures("pfd ss_cold: zero_ps=24.65 and more\n", "pfd", "ss_cold")
+    with pytest.raises(ValueError):
+        corners_extra.parse_figures("pfd ss_cold: zero_ps=24.65 and 1 more, orphan_ui=0.3\n", "pfd", "ss_cold")
+
+
 def test_parse_figures_refuses_a_garbled_value():
     with pytest.raises(ValueError):
         corners_extra.parse_figures("ring ff_hot: spacing_error_ps=12.5ps\n", "ring", "ff_hot")

@@ -21,29 +21,31 @@ subcircuits on the kit's devices, one block a file under `analog/`.
 
 Every figure here is from the schematic (no block is drawn yet) in ngspice with the kit's models; nothing
 comes from the model, which is not built yet. All come from one whole `signoff run` of `signoff/lane.toml` in a
-clean clone (`.ci/run` on this machine, 2026-12-20, the run of the CPU table below), bench by bench, except the
-channel's loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has not
-changed since).
+clean clone (`.ci/run` on this machine, 2026-12-20, at commit 1474085, the run of the CPU table below), bench by
+bench, except the channel's loss (its unit test) and the CTLE's peaking (an earlier run of
+`benches/ctle_ac.sp`; the CTLE has not changed since).
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| bits compared, PRBS-7 through pads and channel | 296 of 360 | 296 of 360 | 304 of 360 | at least 254 | `lane` |
-| bit errors among them | 106 | 123 | 0 | 0 (not met at tt, ss) | `lane` |
-| sampling phase against the eye centre, start to end of the compared bits | +0.38 to +8.39 UI | +0.25 to +7.05 UI | -0.10 to -0.25 UI | | `lane` |
-| UP / DN pulses per qualified edge at the PFD | 0.64 / 1.00 | 0.75 / 0.97 | 0.73 / 0.73 | | `lane` |
-| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.92 UI, 355 mVppd | 0.92 UI, 405 mVppd | 0.90 UI, 295 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
-| energy per bit, analog lane with ring and loops | 4.60 pJ/bit (9.21 mW) | 4.16 pJ/bit | 5.59 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
+| bits compared, PRBS-7 through pads and channel | 304 of 360 | 312 of 360 | 312 of 360 | at least 254 | `lane` |
+| bit errors among them | 0 | 56 | 69 | 0 (not met at ss, ff) | `lane` |
+| sampling phase against the eye centre, start to end of the compared bits | -0.07 to -0.18 UI | -0.03 to -3.07 UI | -0.18 to -2.67 UI | within 0.15 UI (not met) | `lane` |
+| qualified D1 / D2 edges at the PFD | 40 / 40 | 40 / 54 | 40 / 57 | | `lane` |
+| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 1.18 / 1.08 | 1.40 / 1.00 | | `lane` |
+| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.92 UI, 352 mVppd | 0.93 UI, 406 mVppd | 0.89 UI, 293 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
+| energy per bit, analog lane with ring and loops | 4.68 pJ/bit (9.35 mW) | 4.25 pJ/bit | 5.64 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
 | replica delay, one-shot output to stage 3, gap class farthest from 750 ps | 743 ps | 733 ps | 746 ps | 700-800 ps | `delay` |
 | D2 spread over the gap classes | 24 ps | 45 ps | 19 ps | | `delay` |
 | clock spacing error, worst of eight, worst of 10 mismatch samples | 38.4 ps | 46.4 ps | 36.9 ps | at most 35 ps (not met) | `ring` |
 | ring frequency shift for a 60 mV supply step | 0.86 % | 0.55 % | 1.01 % | at most 1 % (not met at ff) | `push` |
-| PFD input edge to UP or DN | 63 ps | 81 ps | 45 ps | own target 70 ps | `pfd` |
-| per-UI clear at the PFD, width | 68 ps | 89 ps | 52 ps | own target 80 ps | `pfd` |
-| PFD charge-curve zero / gain | -6.6 ps / 33.6 uA | +0.2 ps / 38.4 uA | -8.5 ps / 30.9 uA | own target 10 ps | `pfd` |
-| correct-sign / monotonic range of D2 against D1 | 0.45 / 0.35 UI | 0.40 / 0.25 UI | 0.45 / 0.40 UI | own target 0.35 / 0.25 UI | `pfd` |
-| worst orphan edge's charge | 0.97 UI | 0.64 UI | 0.99 UI | own target 0.5 UI | `pfd` |
-| lock point (pdcurve zero) against the eye centre / gain | no figure: the run stops at its operating point | +14 ps / 24.4 fC/UI | -102 ps / 10.1 fC/UI | own target 50 ps | `pdcurve` |
-| wrong-sign width of the lane's detector curve | no figure | 0.038 UI | 0.123 UI | own target 0 | `pdcurve` |
+| PFD input edge to UP or DN | 67 ps | 96 ps | 69 ps | own target 70 ps | `pfd` |
+| per-UI clear at the PFD, width | 88 ps | 123 ps | 68 ps | own target 80 ps | `pfd` |
+| PFD charge-curve zero / gain | -6.2 ps / 31.3 uA | +7.0 ps / 36.1 uA | -14.6 ps / 30.3 uA | own target 10 ps | `pfd` |
+| correct-sign / monotonic range of D2 against D1 | 0.45 / 0.35 UI | 0.40 / 0.35 UI | 0.35 / 0.30 UI | own target 0.35 / 0.25 UI | `pfd` |
+| worst orphan edge's charge | 0.39 UI | 0.32 UI | 0.39 UI | own target 0.5 UI | `pfd` |
+| worst masked pair's charge, D2 on D1's slot and 0.35 UI early and late | 0.001 UI | 0.003 UI | 0.002 UI | | `pfd` |
+| lock point (pdcurve zero) against the eye centre / gain | -46.7 ps / 15.4 fC/UI | -205 ps / -15.1 fC/UI | -102 ps / 15.2 fC/UI | own target 50 ps | `pdcurve` |
+| wrong-sign width of the lane's detector curve | 0 | 0.314 UI | 0 | own target 0 | `pdcurve` |
 | sampler offset, worst of 30 mismatch samples | 10.7 mV | | | at most 30 mV | `offset` |
 | channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | | | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
 | CTLE peaking at 1 GHz, codes 00-11 | 2.9 / 4.8 / 6.9 / 9.2 dB | | | | `benches/ctle_ac.sp` |
@@ -86,18 +88,19 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 
 ## CPU per bench
 
-Measured in one run of `.ci/run` from a clean clone on this machine (8 cores), from the start and end times of each
-run's log, not taken from the CI service's log. signoff runs the benches, corners and mismatch samples in
+Measured in one run of `.ci/run` from a clean clone on this machine (8 cores), at commit 1474085, from the start
+and end times of each run's log, not taken from the CI service's log; in its last 8 minutes, while the `lane`
+runs at tt and ff were finishing, six other simulations shared the machine. signoff runs the benches, corners and mismatch samples in
 parallel, one ngspice thread a run.
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (ring calibration, 30 ns phase run, 184 ns main run) | 3 corners | 30-33 min | about 93 |
-| `pdcurve` (ring calibration, 112 ns with vctrl held) | 3 corners | 6-21 min (tt stops at its operating point) | about 44 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 2-3 min | about 69 |
-| `pfd` | 3 corners | 4.2-4.4 min | about 13 |
-| `offset` | 30 mismatch samples at tt | about 0.5 min | about 12 |
-| `delay` | 3 corners, and 3 more for the planted fault | 3.0-3.6 min | about 20 |
-| `push` | 3 corners | 2.0-2.5 min | about 7 |
-| unit tests (pytest) | 1 | 27 s | 0.5 |
-| whole `.ci/run` | 1 | 50 min | about 250 |
+| `lane` (ring calibration, 30 ns phase run, 184 ns main run) | 3 corners | 26-31 min | about 85 |
+| `pdcurve` (ring calibration, 112 ns with vctrl held) | 3 corners | 13-16 min | about 44 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 1.5-2.5 min | about 55 |
+| `pfd` | 3 corners | 3.2-3.7 min | about 11 |
+| `offset` | 30 mismatch samples at tt | 18-28 s | about 11 |
+| `delay` | 3 corners, and 3 more for the planted fault | 3.0-3.8 min | about 20 |
+| `push` | 3 corners | 2.0-2.3 min | about 6 |
+| unit tests (pytest) | 1 | 24 s | 0.4 |
+| whole `.ci/run` | 1 | 46 min | about 233 |
