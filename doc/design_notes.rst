@@ -81,10 +81,10 @@ stand-in was built, so none is left in the lane or the benches.
   window now starts at cd(i+1) and ends at NOT cd(i+2) (the mask logic itself takes about 500 ps at tt), and
   the ``pfd`` bench runs masked pairs with D2 0.35 UI early and late as well; pdmux drives the clear with two
   PMOS in series instead of three (about 1.07 V) and the PFD's clear NMOS are 3 um. Attempts on the way,
-  each run on the ``pfd`` bench at tt, ss and ff: a mask from cs(i+1) to NOT cs(i+2) (pmaskb low across the
-  next pair's edge: no pumping at all), a mask ending at odb(i+1) (760 ps windows at ss that masked the next
-  pair's early D2), a clear cut by one NOR stage (a race that gave runts at ss), a clear cut by three stages
-  of a NAND3 (145 ps wide), a clr gate of three stages (clr itself a runt), five short stages (runts at tt and
+  each run on the ``pfd`` bench at tt, ss and ff unless named: a mask from cs(i+1) to NOT cs(i+2) (pmaskb low
+  across the next pair's edge: no pumping at all), a mask ending at odb(i+1) (ss and ff only: 760 ps windows at
+  ss that masked the next pair's early D2), a clear cut by one NOR stage (a race that gave runts at ss), a
+  clear cut by three stages of a NAND3 (tt only, 145 ps wide), a clr gate of three stages (clr itself a runt), five short stages (runts at tt and
   ff), and 2 um clear NMOS (sign range 0.30 UI and a masked pair pumping 0.65 UI at ss). With the final
   detector the ``pfd`` bench gives orphans of 0.39 / 0.32 / 0.39 UI and masked pairs under 0.01 UI at tt / ss /
   ff, zero -6 / +7 / -15 ps, sign range 0.45 / 0.40 / 0.35 UI; the clear is 88 / 123 / 68 ps wide and the
@@ -95,7 +95,7 @@ stand-in was built, so none is left in the lane or the benches.
   t_wd trim the sampling phase stayed at -0.25 to +0.04 UI at tt and -0.14 to +0.05 UI at ss with no bit error
   and equal counts of qualified D1 and D2 edges at tt, but settled near -0.5 UI at ff, with 35 errors and 28 D2
   edges against 18 D1 edges (the tt and ff runs had an earlier clr gate with two long stages, the ss run the
-  final one). A 1.2 um trim (D1 70 ps earlier at tt) held tt at -0.07 to +0.04 UI and ff at -0.48 to +0.07 UI
+  final one). A 1.2 um trim (D1 58 ps earlier at tt in the ``pfd`` bench) held tt at -0.07 to +0.04 UI and ff at -0.48 to +0.07 UI
   with no error, but ran away at ss (33 errors, phase to -2.1 UI, 24 D2 edges against 18 D1);
   1.0 um gave +0.1 UI at tt, -0.3 UI at ff and the same runaway at ss. So D2's path against D1's changes by
   about 0.5 UI from ss to ff: D2's limiter, two converters and one-shot are not copied in the window clocks'
