@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 CORNER ?= tt
 
-.PHONY: all venv channel lane test unit signoff pending plots clean
+.PHONY: all venv channel lane model test unit signoff pending plots clean
 
 all: channel
 
@@ -28,6 +28,13 @@ channel: channel/channel.spice
 lane: channel
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye_ctle_$(CORNER).png doc/plots/
+	if [ "$(CORNER)" = tt ]; then \
+	  cp build/signoff/lane.sim.lane/spec/lane/tt/model_eye_tt.png build/signoff/lane.sim.lane/spec/lane/tt/bathtub_tt.png doc/plots/; \
+	fi
+
+# THE MODEL ALONE AT ONE CORNER: block runs, statistical eye, loop
+model: channel
+	signoff sim signoff/lane.toml model --corner $(CORNER)
 
 # TESTS
 unit: channel

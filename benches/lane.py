@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import sys
+import time as time_module
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from octet import loop, measure, ring, spice, tx  # noqa: E402
+from model import lane as lane_model  # noqa: E402
+from octet import blocks, loop, measure, ring, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
 from octet.wave import crossings, read_wrdata  # noqa: E402
 
@@ -141,15 +143,11 @@ PD_LATENCY = 4 * UI
 PDCURVE_OFFSET = 0.01          # ring this far fast with the loop opened: the phase sweeps 1.6 UI
 
 
-def prepare(header, netlist, workdir, vdd, corner):
-    """Ring calibration, then the lane's own frequency at that vctrl and a start state."""
-    # the calibration's last run leaves a running ring to start the lane from
-    band, vctrl, frequency, kvco, ring_state = ring.calibrate(header, netlist, workdir / "ring", vdd)
-    print(f"band = {band}")
-    print(f"vctrl_v = {vctrl:.4f}")
-    print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    state, t0, lane_frequency = phase_run(header, netlist, workdir, vdd, band, vctrl, APERTURE[corner], ring_state)
+def prepare(header, netlist, workdir, vdd, corner, ring_run):
+    """The lane's own frequency at the ring run's vctrl, and a start state from that run's running ring."""
+    band, vctrl, kvco = ring_run.band, ring_run.vctrl, ring_run.kvco
+    state, t0, lane_frequency = phase_run(header, netlist, workdir, vdd, band, vctrl, APERTURE[corner],
+                                         dict(ring_run.state))
     print(f"ring_lane_mhz = {lane_frequency / 1e6:.3f}")
     return band, vctrl, kvco, state, t0, lane_frequency
 
@@ -191,7 +189,9 @@ def loop_figures(waves, vdd, t_start, t_stop):
 def lane_run():
     header, netlist, workdir, vdd, corner = environment()
     workdir.mkdir(parents=True, exist_ok=True)
-    band, vctrl, kvco, state, t0, lane_frequency = prepare(header, netlist, workdir, vdd, corner)
+    runs = block_runs(header, netlist, workdir, vdd)
+    model_lane, model_width = model_figures(runs, workdir, vdd, corner)
+    band, vctrl, kvco, state, t0, lane_frequency = prepare(header, netlist, workdir, vdd, corner, runs["ring"])
 
     # The lane's own bias and loads move the ring off the calibration bench's frequency: one more step on Kvco.
     vctrl = vctrl + (ring.TARGET - lane_frequency) / kvco
@@ -226,6 +226,8 @@ def lane_run():
     eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_settle, t_stop, t_sent=t0)
     print(f"eye_width_ui = {eye.width_ui:.4f}")
     print(f"eye_height_mvppd = {eye.height_mv:.2f}")
+    print(f"eye_width_agreement_pct = {lane_model.agreement_pct(model_width, eye.width_ui):.2f}")
+    print(f"model_sampling_offset_ps = {1e12 * model_lane.lock.phase:.2f}")
     measure.plot_eye(time, waves["vdiff"], UI, eye, t_settle, t_stop, workdir / f"eye_ctle_{corner}.png",
                      f"CTLE output, transistor lane at {corner}, {compared} bits compared")
 
@@ -303,8 +305,181 @@ def pdcurve_run():
     print(f"curve_points = {curve.points}")
 
 
+def block_runs(header, netlist, workdir, vdd):
+    """The model's block runs at this corner; each one's wall time is printed."""
+    folder = workdir / "blocks"
+    clock = {"last": time_module.monotonic()}
+
+    def lap(name):
+        now = time_module.monotonic()
+        print(f"block_{name}_s = {now - clock['last']:.1f}")
+        clock["last"] = now
+
+    runs = {"ring": blocks.ring_runs(header, netlist, folder / "ring", vdd)}
+    lap("ring")
+    runs["pulse"] = {code: blocks.pulse_run(header, netlist, folder / f"pulse{code}", vdd, code)
+                     for code in blocks.BOOST_CODES}
+    for code, level in blocks.ones_levels(header, netlist, folder / "ones", vdd).items():
+        runs["pulse"][code].one_level = level
+    lap("pulse")
+    ring_run = runs["ring"]
+    runs["ctle_noise"] = blocks.ctle_noise(header, netlist, folder / "noise", vdd, BOOST)
+    runs["stage_noise"] = blocks.stage_noise(header, netlist, folder / "noise", vdd, ring_run.band, ring_run.vctrl,
+                                             ring_run.crossing_level)
+    lap("noise")
+    runs["sampler"] = blocks.sampler_offset(header, netlist, folder / "sampler", vdd)
+    lap("sampler")
+    runs["delay"] = blocks.delay_run(header, netlist, folder / "delay", vdd, ring_run.band, ring_run.vctrl)
+    lap("delay")
+    runs["pfd"] = blocks.pfd_run(header, netlist, folder / "pfd", vdd)
+    runs["leakage"] = blocks.pump_leakage(header, netlist, folder / "leakage", vdd)
+    lap("pfd")
+    return runs
+
+
+def model_figures(runs, workdir, vdd, corner):
+    """Build the model from the block runs and print its figures; the estimates say what they assume."""
+    inputs = lane_model.Inputs(runs["pulse"], runs["ring"], runs["ctle_noise"], runs["stage_noise"], runs["sampler"],
+                               runs["delay"], runs["pfd"], runs["leakage"], APERTURE[corner], vdd)
+    lane = lane_model.build(inputs, BOOST)
+    ring_run = runs["ring"]
+
+    # RING
+    print(f"band = {ring_run.band}")
+    print(f"vctrl_v = {ring_run.vctrl:.4f}")
+    print(f"ring_calibration_mhz = {ring_run.frequency / 1e6:.3f}")
+    print(f"kvco_mhz_per_v = {ring_run.kvco / 1e6:.2f}")
+    print(f"band_step_pct = {100 * lane.ring.band_step:.2f}")
+    print(f"pushing_up_mhz_per_v = {lane.ring.pushing_up / 1e6:.2f}")
+    print(f"pushing_down_mhz_per_v = {lane.ring.pushing_down / 1e6:.2f}")
+    for temp, ratio in lane.ring.drift:
+        print(f"drift_{'m' if temp < 0 else ''}{abs(temp):g}c_pct = {100 * (ratio - 1):.2f}")
+
+    # FRONT END AND SAMPLERS
+    for code, pulse in lane.pulses.items():
+        print(f"pulse_main_mv_code{code} = {1e3 * np.max(pulse.value):.2f}")
+    print(f"pulse_mean_mv = {1e3 * lane.pulses[BOOST].mean:.3f}")
+    print(f"noise_mv_rms = {1e3 * lane.noise:.4f}")
+    print(f"stage_noise_mv_rms = {1e3 * runs['stage_noise']:.4f}")
+    print(f"ring_slope_mv_per_ps = {1e-9 * ring_run.slope:.3f}")
+    print(f"crossing_jitter_ps_rms = {1e12 * lane.crossing_jitter:.4f}")
+    print(f"rj_ps_rms = {1e12 * lane.rj:.3f}")
+    print(f"sampler_offset_mv = {1e3 * runs['sampler']:.2f}")
+    print(f"sampler_phase_max_ps = {1e12 * np.max(np.abs(lane.samplers.phase)):.2f}")
+
+    # DETECTOR AND LOCK POINT
+    for gap, value in sorted(runs["delay"].classes.items()):
+        print(f"d2_path_class{gap}_ps = {1e12 * value:.1f}")
+    print(f"d2_align_ps = {1e12 * runs['pfd'].d2_align:.1f}")
+    print(f"pfd_idle_na = {1e9 * runs['pfd'].idle_current:.3f}")
+    print(f"pump_leakage_pa = {1e12 * lane.leakage:.2f}")
+    print(f"lock_point_ps = {1e12 * lane.lock.phase:.1f}")
+    print(f"pd_gain_ua = {1e6 * lane.lock.gain:.2f}")
+    print(f"edge_density = {lane.lock.density:.4f}")
+    print(f"loop_natural_mhz = {lane.loop_figures.natural_frequency / 1e6:.3f}")
+    print(f"loop_damping = {lane.loop_figures.damping:.3f}")
+
+    # LOOP STUDIES
+    step = lane_model.supply_step(lane)
+    print(f"supply_step_up_ui = {step.up.peak / UI:.4f}")
+    print(f"supply_step_down_ui = {step.down.peak / UI:.4f}")
+    print(f"supply_step_ui = {step.worst.peak / UI:.4f}")
+    offsets = {ppm: lane_model.tracking(lane, ppm) for ppm in (lane_model.PPM, -lane_model.PPM)}
+    for ppm, result in offsets.items():
+        label = "plus" if ppm > 0 else "minus"
+        print(f"track_{label}300ppm_ps = {1e12 * result.error:.2f}")
+        print(f"track_{label}300ppm_ripple_ps = {1e12 * result.ripple:.2f}")
+        print(f"track_{label}300ppm_locked = {int(result.locked)}")
+    ramps = lane_model.temperature_ramps(lane)
+    print(f"ramp_vctrl_min_v = {min(r.v2_min for r in ramps.values()):.4f}")
+    print(f"ramp_vctrl_max_v = {max(r.v2_max for r in ramps.values()):.4f}")
+    print(f"ramp_researches = {sum(r.researches for r in ramps.values())}")
+    print(f"ramp_phase_peak_ui = {max(r.peak for r in ramps.values()) / UI:.4f}")
+
+    # STATISTICAL EYE
+    grid = lane_model.statistical_eye(lane)
+    left, right = grid.width(lane_model.TARGET_BER)
+    low, high = grid.height(lane_model.TARGET_BER, lane.centre)
+    print(f"eye_width_ui_1e12 = {(right - left) / UI:.4f}")
+    print(f"eye_height_mv_1e12 = {1e3 * (high - low):.2f}")
+    worst_ber, worst_margin = 0.0, np.inf
+    for ppm, result in offsets.items():
+        if not result.locked:
+            # a cycle slip loses bits whatever the eye
+            worst_ber, worst_margin = 0.5, -UI / 2
+            continue
+        for side in (+0.5, -0.5):
+            points = lane_model.sampler_points(lane, result.error + side * result.ripple)
+            for sign, chosen in points.items():
+                worst_ber = max(worst_ber, lane_model.ber(grid, chosen))
+                worst_margin = min(worst_margin, lane_model.margin(grid, chosen))
+    print("# estimates assume: Gaussian random jitter and noise as printed, from .noise runs at this corner;"
+          " PRBS-7's own ISI; every sampler at the worst mismatch sample's offset of the costlier sign;")
+    print("# the clocks' spacing of the ring's worst mismatch sample; the loop's tracking error and ripple"
+          " at +-300 ppm; no sampler noise, no supply ripple, no D2 jitter beyond the gap classes")
+    print(f"ber_log10_300ppm = {np.log10(max(worst_ber, lane_model.BER_FLOOR)):.2f}")
+    print(f"margin_ui_1e12 = {worst_margin / UI:.4f}")
+    hold = lane_model.hold_1010(lane, worst_margin if worst_margin > 0 else UI / 4)
+    if hold is None:
+        print(f"hold_1010_us = {1e6 * lane_model.HOLD_MAX * UI:.1f}")
+        print("# hold_1010_us is a lower bound: no bit lost within the run")
+    else:
+        print(f"hold_1010_us = {1e6 * hold:.2f}")
+
+    # PATTERN EYE, NO RANDOM TERMS
+    bits = prbs7(TX_BITS)
+    t0 = 2e-9
+    time = np.arange(0.0, t0 + (TX_BITS + 4) * UI, 2e-12)
+    width = lane_model.pattern_eye_width(lane, bits, t0, time, t0 + SETTLE_BITS * UI, time[-1] - 2 * UI)
+    print(f"model_eye_width_ui = {width:.4f}")
+
+    if corner == "tt":
+        plot_model(grid, lane, workdir, corner)
+    return lane, width
+
+
+def plot_model(grid, lane, workdir, corner):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    phases = (grid.phases - lane.centre) / UI
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    levels = np.log10(np.clip(grid.ber, 1e-30, 1)).T
+    shown = axes.contourf(phases, 1e3 * grid.thresholds, levels, levels=np.arange(-30, 1, 3), cmap="viridis")
+    axes.contour(phases, 1e3 * grid.thresholds, levels, levels=[-12], colors="white", linewidths=1.2)
+    figure.colorbar(shown, label="log10 BER")
+    axes.set_xlabel("sampling phase from eye centre (UI)")
+    axes.set_ylabel("threshold (mV)")
+    axes.set_title(f"Statistical eye at the CTLE output, model at {corner}, boost {lane.code}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(workdir / f"model_eye_{corner}.png", dpi=100)
+    pyplot.close(figure)
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    tub_phases, tub = grid.bathtub(lane.pulses[lane.code].mean)
+    axes.semilogy((tub_phases - lane.centre) / UI, np.clip(tub, 1e-30, 1))
+    axes.axhline(1e-12, color="tab:red", linewidth=0.8)
+    axes.set_ylim(1e-30, 1)
+    axes.set_xlabel("sampling phase from eye centre (UI)")
+    axes.set_ylabel("BER")
+    axes.set_title(f"Bathtub at the midpoint threshold, model at {corner}", fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(workdir / f"bathtub_{corner}.png", dpi=100)
+    pyplot.close(figure)
+
+
+def model_run():
+    header, netlist, workdir, vdd, corner = environment()
+    workdir.mkdir(parents=True, exist_ok=True)
+    runs = block_runs(header, netlist, workdir, vdd)
+    model_figures(runs, workdir, vdd, corner)
+
+
 def main():
-    modes = {"lane": lane_run, "pdcurve": pdcurve_run}
+    modes = {"lane": lane_run, "pdcurve": pdcurve_run, "model": model_run}
     mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
     if mode not in modes or len(sys.argv) > 2:
         raise ValueError(f"usage: lane.py [{' | '.join(modes)}]")

@@ -107,7 +107,7 @@ Xlpf vctrl 0 lpf
 Rh vctrl vh 1
 Vh vh 0 {vdd/2}"""
 
-VECTORS = ("d1", "d2", "pa", "pb", "pmaskb", "pclr", "up", "dn", "mask", "clr")
+VECTORS = ("d1", "d2", "pa", "pb", "pmaskb", "pclr", "up", "dn", "mask", "clr", "d2c", "c1")
 
 
 def data_deck(header, netlist, vdd, plan, t_d2, data_name):

@@ -292,3 +292,44 @@ Phase detector and pump
   chain (232 ps at tt).
 - A 4/3 um PMOS source gave -16 % UP/DN mismatch at ss and 0.85 V. Fix: 8/2 um, now -6.9 % there (open
   against 5 %).
+
+Model
+-----
+
+The model is built at each corner from that corner's own block runs inside the ``model`` bench (and again in the
+``lane`` bench). The figures below are from scratch runs of those block runs on the working tree before the
+model was committed (schematic, no mismatch unless named); the clean-clone figures are in the README.
+
+- **The pattern's midpoint came out 5.6 mV off.** The first model took the midpoint of a balanced pattern as the
+  all-zeros level plus the sum of the pulse's cursors. With the record cut 10 ns after the peak, the
+  skin-effect tail still carried 0.4 mV a UI, so the sum fell short: -1.4 mV with a 20 ns record and -5.6 mV with
+  15 ns (tt, code 2), on a circuit that is symmetric. Fix: the midpoint comes from an operating point with the
+  transmitter at all ones (+287.1 mV at every code at tt, the all-zeros level's mirror), and the tail is
+  continued UI by UI at its own decay so that the ISI it holds stays in the eye.
+- **The short PFD run without its calibration left one side of the curve out.** Run at the pfd bench's first
+  guess of D1's slot, D2 landed on one side of D1 for every offset at ss and beyond half a UI at ff, so the
+  charge curve had no zero. Fix: three pairs first, as the pfd bench calibrates, then the seven offsets.
+- **PRBS-7 has no qualified edge in gap class 6.** The delay bench's class table raised for the empty class.
+  Fix: the model's delay run keeps the classes that PRBS-7 has (3, 4, 5 and 7 and longer).
+- **A 60 mV supply step slipped the loop at ss.** With the first loop values (R 12 kohm, C1 8 pF, C2 0.8 pF,
+  natural frequency 4.1-5.0 MHz) the model's step run moved the phase 0.35 UI at tt and 0.38 UI at ff, and at ss
+  the downward step carried it past +0.45 UI, where the measured curve turns UP, and the loop slipped. Pushing is
+  -20 to -41 MHz/V (0.5-1.0 % a 60 mV step). A scan of C1 1-2 pF, C2 10-35 % of C1 and R 16-32 kohm found no
+  value with both a step of at most 0.15 UI and pattern jitter of at most 3 ps rms. Fix: R 24 kohm, C1 1 pF,
+  C2 0.1 pF (natural frequency 11.7-14.0 MHz, damping 0.88-1.06): step 0.132 / 0.116 / 0.114 UI at tt / ss / ff.
+  The pattern jitter is 3.6 / 8.3 / 2.7 ps rms (open against the 3 ps design target at tt and ss; the D2 path's
+  gap classes spread 14 ps at tt and 33 ps at ss and the faster loop follows them). ``analog/lpf.spice`` follows
+  these values, and a unit test holds its geometry to them.
+- **A held loop keeps its bits for under a microsecond.** With the pump held off (the logic's hold for data with
+  no qualified edge), the pump's off-state leakage of 0.65 pA at tt and 461 pA at ss (125 C) drifts vctrl on
+  1.1 pF. After lock at +300 ppm, sustained 1010 used up the 1e-12 margin in 0.76 / 0.30 / 0.56 us at tt / ss
+  / ff. The smaller C1 trades this for the supply step.
+- **Faults that did not move the BER.** For the planted circuit fault, candidates were run through the model at
+  tt, ss and ff: the CTLE's b1 boost capacitors at a tenth of their area (margin 0.19 / 0.18 / 0.087 UI), one
+  CTLE load resistor 20 % long (0.25 / 0.24 / 0.15 UI), and D2's wire load in the re-serialiser at ten times
+  (lock point +170 ps at tt and +217 ps at ff) left the estimated BER below 1e-30. The t_wd trim at L = 4.1 um
+  stopped D1 in the short PFD run, a crash rather than a catch, and with D2's load at ten times the ss curve
+  came out with its sign swapped. The BER at +-300 ppm is set by where the samplers sit against an eye that is
+  wide at 1e-12 (0.82-0.84 UI), so only a fault that moves a sampler past the eye's edge or its threshold past
+  the eye's height fails it. The fault kept is the sampler's input pair with one side at a tenth of its width:
+  the model's sampler run reads -367 mV at tt and -337 mV at ff.

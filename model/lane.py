@@ -1,0 +1,216 @@
+"""The lane at one corner: statistical eye, loop and lock point, from that corner's block runs."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import ctle, eye, loop
+from model import ring as ring_model
+from model import sampler as sampler_model
+from octet import measure
+from octet.prbs import prbs7
+
+UI = 500e-12
+TARGET_BER = 1e-12
+BER_FLOOR = 1e-30                          # printed rates stop here: Gaussian tails below mean nothing
+PPM = 300.0
+SUPPLY_STEP = 0.060
+VCTRL_RANGE = (0.35, 0.85)                 # the ring's control range at every band
+PATTERN = prbs7(127)
+ALTERNATING = np.array([1, 0], dtype=np.uint8)
+
+# LOOP VALUES: analog/cpump.spice and analog/lpf.spice
+FILTER = loop.FilterValues(icp=25e-6, r=24e3, c1=1e-12, c2=0.1e-12)
+
+# RUN LENGTHS, UI
+STEP_SETTLE = 2000
+STEP_RUN = 20000
+OFFSET_RUN = 40000
+HOLD_MAX = 2_000_000
+RAMP_SECONDS = 100e-6                      # each way, a compressed time scale (loop.temperature_ramp)
+RAMP_TEMPS = (-40.0, 125.0)
+
+# STATISTICAL EYE GRID
+PHASE_SPAN = 0.8 * UI
+THRESHOLD_STEP = 1e-3
+MAX_PHASE_STEP = 1e-12
+SYNTH_STEP = 2e-12
+
+
+@dataclass
+class Inputs:
+    pulses: dict                 # boost code -> octet.blocks.PulseRun
+    ring: object                 # octet.blocks.RingRun
+    ctle_noise: float            # V rms at the CTLE output
+    stage_noise: float           # V rms at a ring stage's output
+    sampler_offset: float        # V, signed, worst mismatch sample
+    delay: object                # octet.blocks.DelayRun
+    pfd: object                  # octet.blocks.PfdRun
+    leakage: float               # A into vctrl, pump held off
+    aperture: float              # s, clock crossing to the sampler's decision
+    vdd: float
+
+
+@dataclass
+class Lane:
+    code: int
+    pulses: dict                 # code -> eye.Pulse
+    ring: ring_model.Ring
+    ring_values: loop.RingValues
+    samplers: sampler_model.Samplers
+    detector: loop.Detector
+    lock: loop.LockPoint
+    loop_figures: loop.LoopFigures
+    noise: float                 # V rms
+    rj: float                    # s rms
+    crossing_jitter: float       # s rms, one stage crossing
+    centre: float                # eye centre against the pulse's peak, s
+    leakage: float               # A into vctrl with the pump held off
+
+
+# CONSTRUCTION
+
+def detector(delay_run, pfd_run, aperture):
+    """The PFD's measured charge curve and, for each gap class, the D2-D1 offset at zero sampling phase.
+
+    A qualified edge crosses zero at the CTLE output at t_x; D2 reaches d2c at t_x + T(class). The sampler
+    that took the bit after the edge fired at t_s = t_x + UI/2 + phi less its aperture, and D1's window
+    clock (port c(n+1), the lane's C(n+2)) crosses 2 UI after that sampler's clock. D2 sits on D1 when d2c
+    falls d2_align after that crossing, so the offset D2 - D1 is T(class) + aperture - 2.5 UI - d2_align - phi.
+    """
+    terms = {gap: delay_value + aperture - 2.5 * UI - pfd_run.d2_align
+             for gap, delay_value in delay_run.classes.items()}
+    return loop.Detector(pfd_run.offsets, pfd_run.charges, terms, UI)
+
+
+def ring_values(ring, at_vmid, vdd):
+    """The loop's ring: its frequency at VMID in the lock band, Kvco, and the larger supply slope with its sign."""
+    if ring.band not in at_vmid:
+        raise ValueError(f"the lock band {ring.band} was not measured at VMID")
+    pushing = ring.pushing_up if abs(ring.pushing_up) >= abs(ring.pushing_down) else ring.pushing_down
+    return loop.RingValues(at_vmid[ring.band], vdd / 2, ring.kvco, pushing, *VCTRL_RANGE, ring.band_step)
+
+
+def eye_centre(pulse, bits=PATTERN):
+    """The CTLE output's eye centre against the pulse's peak, s, as the lane measures it (widest crossing gap)."""
+    periods = 3
+    sequence = np.tile(bits, periods)
+    t_first = 0.0
+    time = np.arange(0.0, (sequence.size + 4) * UI, SYNTH_STEP)
+    wave = eye.synthesize(pulse, sequence, t_first, time)
+    start, stop = bits.size * UI, 2 * bits.size * UI
+    opening = measure.eye_opening(time, wave, UI, sequence, start, stop, t_sent=t_first)
+    return float(np.mod(opening.centre - pulse.peak_time + UI / 2, UI) - UI / 2)
+
+
+def build(inputs, code, ui=UI):
+    pulses = {c: ctle.pulse(run, ui) for c, run in sorted(inputs.pulses.items())}
+    if code not in pulses:
+        raise ValueError(f"no pulse run at code {code}")
+    ring = ring_model.from_run(inputs.ring)
+    values = ring_values(ring, inputs.ring.at_vmid, inputs.vdd)
+    samplers = sampler_model.from_runs(inputs.ring.gaps, inputs.sampler_offset, inputs.aperture, ui)
+    pd = detector(inputs.delay, inputs.pfd, inputs.aperture)
+    lock = loop.lock_point(pd, PATTERN)
+    if not lock.gain > 0:
+        raise ValueError("the detector's gain at the lock point is not positive")
+    figures = loop.loop_figures(FILTER, values, lock.gain, lock.density)
+    crossing = ring_model.crossing_jitter(inputs.stage_noise, inputs.ring.slope)
+    rj = ring_model.tracked_jitter(crossing, ring.frequency, 2 * np.pi * figures.natural_frequency)
+    return Lane(code, pulses, ring, values, samplers, pd, lock, figures, inputs.ctle_noise, rj, crossing,
+                eye_centre(pulses[code]), inputs.leakage)
+
+
+# STATISTICAL EYE
+
+def statistical_eye(lane, code=None):
+    pulse = lane.pulses[lane.code if code is None else code]
+    step = min(MAX_PHASE_STEP, lane.rj / 4)
+    phases = lane.centre + np.arange(-PHASE_SPAN, PHASE_SPAN + step / 2, step)
+    reach = 1.2 * float(np.max(pulse.value)) + 8 * lane.noise
+    thresholds = pulse.mean + np.arange(-reach, reach + THRESHOLD_STEP / 2, THRESHOLD_STEP)
+    return eye.statistical_eye(pulse, PATTERN, phases, thresholds, lane.noise, lane.rj)
+
+
+def sampler_points(lane, tracking):
+    """(phase against the pulse's peak, threshold) of each sampler, for either sign of the offset."""
+    mean = lane.pulses[lane.code].mean
+    points = {}
+    for sign in (+1, -1):
+        points[sign] = [(lane.centre + lane.lock.phase + phase + tracking, mean + sign * lane.samplers.offset)
+                        for phase in lane.samplers.phase]
+    return points
+
+
+def ber(eye_grid, points):
+    """Mean BER of the eight samplers, each taking one bit in eight.
+
+    A sampler whose instant or threshold lies off the grid (beyond 0.8 UI from the eye centre, or past the
+    signal's swing) decides a neighbouring bit or noise: one half.
+    """
+    rates = []
+    for phase, threshold in points:
+        inside = (eye_grid.phases[0] <= phase <= eye_grid.phases[-1]
+                  and eye_grid.thresholds[0] <= threshold <= eye_grid.thresholds[-1])
+        rates.append(eye_grid.at(phase, threshold) if inside else 0.5)
+    return float(np.mean(rates))
+
+
+def margin(eye_grid, points, target=TARGET_BER):
+    """Smallest distance from a sampler's instant to its eye's edge at target, s (negative outside).
+
+    A threshold at which no phase reaches target leaves no eye: minus half a UI.
+    """
+    distances = []
+    for phase, threshold in points:
+        try:
+            left, right = eye_grid.width(target, threshold)
+        except ValueError:
+            distances.append(-UI / 2)
+            continue
+        distances.append(min(phase - left, right - phase))
+    return float(min(distances))
+
+
+# LOOP STUDIES
+
+def supply_step(lane):
+    return loop.supply_step(lane.detector, FILTER, lane.ring_values, PATTERN, SUPPLY_STEP, STEP_SETTLE, STEP_RUN)
+
+
+def tracking(lane, ppm):
+    return loop.frequency_offset(lane.detector, FILTER, lane.ring_values, PATTERN, ppm, OFFSET_RUN)
+
+
+def hold_1010(lane, limit, ppm=PPM):
+    return loop.hold_time(lane.detector, FILTER, lane.ring_values, PATTERN, ALTERNATING, ppm, lane.leakage,
+                          limit, HOLD_MAX)
+
+
+def temperature_ramps(lane):
+    """Ramps from either end of the range and back, the band half a step off on the side that ramp eats."""
+    values = lane.ring_values
+    drift = loop.drift_from_points(*zip(*lane.ring.drift))
+    half_step = 0.5 * values.band_step * values.f0 / values.kvco
+    results = {}
+    for start, end in (RAMP_TEMPS, RAMP_TEMPS[::-1]):
+        # the frequency falls as it warms where drift falls with temperature: vctrl must then rise
+        rising = float(drift(end)) < float(drift(start))
+        v_start = values.v0 + (half_step if rising else -half_step)
+        results[(start, end)] = loop.temperature_ramp(lane.detector, FILTER, values, PATTERN, start, end,
+                                                      RAMP_SECONDS, v_start, drift)
+    return results
+
+
+# AGREEMENT
+
+def pattern_eye_width(lane, bits, t_first, time, t_start, t_stop):
+    """Eye width at the CTLE output of the noise-free model on a bit sequence, as the lane measures it, UI."""
+    wave = eye.synthesize(lane.pulses[lane.code], bits, t_first, time)
+    return measure.eye_opening(time, wave, UI, bits, t_start, t_stop, t_sent=t_first).width_ui
+
+
+def agreement_pct(model_width, transistor_width):
+    if not (np.isfinite(model_width) and np.isfinite(transistor_width)) or transistor_width <= 0:
+        raise ValueError("eye widths must be finite and the transistors' positive")
+    return 100.0 * abs(model_width - transistor_width) / transistor_width

@@ -63,7 +63,8 @@ Two commands, from a clone on a machine with the tools below:
     make lane     # the main job: the whole transistor lane at the typical corner, through signoff sim
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
-`make corners-extra` runs the short block benches once at the crossed corners of the specification's ranges
+`make model` runs the model alone at one corner (`CORNER=ss`, for example): its block runs, the statistical eye
+and the loop studies. `make corners-extra` runs the short block benches once at the crossed corners of the specification's ranges
 (outside CI) and writes `doc/corners_extra.rst`.
 
 `make` builds a Python environment in `build/venv` from `requirements.txt` (NumPy, SciPy, scikit-rf,
@@ -79,9 +80,10 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block; `ring`, `replica_delay` and `lane` only wire leaves |
-| `benches/` | ngspice decks of the blocks; `lane.py` (the `lane` and `pdcurve` benches), `ring_bench.py` (`ring`, `push`), `delay.py`, `pfd.py`, `corners_extra.py` |
+| `benches/` | ngspice decks of the blocks; `lane.py` (the `model`, `lane` and `pdcurve` benches), `ring_bench.py` (`ring`, `push`), `delay.py`, `pfd.py`, `corners_extra.py` |
 | `channel/` | the bench channel's generator and the SPICE model it writes |
 | `octet/` | Python: PRBS, transmitter, waveform and lane measurements, loop and phase-detector measurements, replica-delay classes, ring calibration |
+| `model/` | the lane's model: channel, CTLE pulse responses, samplers, ring, phase-domain loop, statistical eye, and `lane.py`, which builds them from the block runs (`octet/blocks.py`) at one corner |
 | `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `pending`, and `extra/corners.toml` for the crossed corners |
 | `tests/` | unit tests of the measurement code; `faults/` holds the planted faults |
 | `doc/` | design review, design notes, the crossed-corner table and plots |
