@@ -333,3 +333,11 @@ model was committed (schematic, no mismatch unless named); the clean-clone figur
   wide at 1e-12 (0.82-0.84 UI), so only a fault that moves a sampler past the eye's edge or its threshold past
   the eye's height fails it. The fault kept is the sampler's input pair with one side at a tenth of its width:
   the model's sampler run reads -367 mV at tt and -337 mV at ff.
+- **The lane with the model's loop values.** In the clean-clone run at commit 63a843b the lane at tt still
+  compared 304 bits with no error, its phase at -0.23 to -0.22 UI (-0.07 to -0.18 UI with the 4 MHz loop) and
+  its sampling offset at -70 ps against the model's -60 ps. At ss and ff the loop still runs away on the surplus
+  D2 edges (``prbs_corners``), now to -19.5 and -23.7 UI over the run instead of -3.1 and -2.7 UI, because the
+  faster loop follows the same net UP charge sooner; the errors rose from 56 and 69 to 134 and 135 of 328.
+- **The model bench is over its CPU budget (open).** Its block runs take 7.4-7.9 min a corner in the clean-clone
+  CI (ring 170-190 s, PFD 99-104 s, delay 72-75 s) against the 6 CPU-minutes planned; the ring's band search and
+  the PFD's two runs are most of it.

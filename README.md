@@ -19,28 +19,39 @@ subcircuits on the kit's devices, one block a file under `analog/`.
 
 ## Results
 
-Every figure here is from the schematic (no block is drawn yet) in ngspice with the kit's models; nothing
-comes from the model, which is not built yet. All come from one whole `signoff run` of `signoff/lane.toml` in a
-clean clone (`.ci/run` on this machine, 2026-12-20, at commit 1474085, the run of the CPU table below), bench by
-bench, except the channel's loss (its unit test) and the CTLE's peaking (an earlier run of
-`benches/ctle_ac.sp`; the CTLE has not changed since).
+Every figure here comes from one whole `signoff run` of `signoff/lane.toml` in a clean clone (`.ci/run` on this
+machine, 2026-12-20, at commit 63a843b, the run of the CPU table below), bench by bench, except the channel's
+loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has not changed
+since). Rows marked (model) come from the model that the `model` bench builds at each corner from that corner's
+own block runs; every other figure is from the schematic (no block is drawn yet) in ngspice with the kit's
+models.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| bits compared, PRBS-7 through pads and channel | 304 of 360 | 312 of 360 | 312 of 360 | at least 254 | `lane` |
-| bit errors among them | 0 | 56 | 69 | 0 (not met at ss, ff) | `lane` |
-| sampling phase against the eye centre, start to end of the compared bits | -0.07 to -0.18 UI | -0.03 to -3.07 UI | -0.18 to -2.67 UI | within 0.15 UI (not met) | `lane` |
-| qualified D1 / D2 edges at the PFD | 40 / 40 | 40 / 54 | 40 / 57 | | `lane` |
-| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 1.18 / 1.08 | 1.40 / 1.00 | | `lane` |
-| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.92 UI, 352 mVppd | 0.93 UI, 406 mVppd | 0.89 UI, 293 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
-| energy per bit, analog lane with ring and loops | 4.68 pJ/bit (9.35 mW) | 4.25 pJ/bit | 5.64 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
+| bits compared, PRBS-7 through pads and channel | 304 of 360 | 328 of 360 | 328 of 360 | at least 254 | `lane` |
+| bit errors among them | 0 | 134 | 135 | 0 (not met at ss, ff) | `lane` |
+| sampling phase against the eye centre, start to end of the compared bits | -0.23 to -0.22 UI | -0.05 to -19.5 UI | -0.42 to -23.7 UI | within 0.15 UI (not met) | `lane` |
+| qualified D1 / D2 edges at the PFD | 40 / 40 | 52 / 54 | 41 / 56 | | `lane` |
+| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 0.96 / 1.06 | 1.24 / 1.00 | | `lane` |
+| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.92 UI, 341 mVppd | 0.92 UI, 405 mVppd | 0.89 UI, 286 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
+| eye width, model against transistors, the lane's own PRBS-7 and ripple, no random terms | 0.94 / 0.92 UI, 2.3 % | 0.94 / 0.92 UI, 1.7 % | 0.92 / 0.89 UI, 3.3 % | agreement within 20 % | `lane` |
+| statistical eye at the CTLE output at 1e-12, boost code 2 (model) | 0.85 UI, 391 mV | 0.85 UI, 443 mV | 0.84 UI, 329 mV | | `model` |
+| estimated BER at +-300 ppm, log10 (model) | below -30 | below -30 | below -30 | at most -12 | `model` |
+| margin at 1e-12, worst sampler at +-300 ppm (model) | 0.25 UI | 0.24 UI | 0.14 UI | stretch 0.3 UI (not met) | `model` |
+| random jitter and noise assumed, from `.noise` runs at the corner (model) | 3.7 ps, 0.41 mV rms | 3.6 ps, 0.47 mV rms | 3.4 ps, 0.35 mV rms | | `model` |
+| lock point predicted from the block delays (model), against the lane's measured offset at tt and the `pdcurve` zero | -60 ps; -70 ps, -47 ps | +40 ps; runs away, -205 ps | -108 ps; runs away, -102 ps | | `model`, `lane`, `pdcurve` |
+| phase peak for a 60 mV supply step (model) | 0.13 UI | 0.12 UI | 0.11 UI | own target 0.15 UI | `model` |
+| loop natural frequency and damping, R 24 kohm, C1 1 pF, C2 0.1 pF (model) | 11.8 MHz, 0.89 | 11.7 MHz, 0.88 | 14.0 MHz, 1.06 | | `model` |
+| sustained 1010 after lock at +300 ppm, pump held: time to use the 1e-12 margin (model) | 0.76 us | 0.30 us | 0.56 us | | `model` |
+| vctrl over a -40 to 125 C ramp, band half a step off (model) | 0.56-0.64 V | 0.49-0.65 V | 0.60-0.66 V | 0.35-0.85 V, no re-search | `model` |
+| energy per bit, analog lane with ring and loops | 4.68 pJ/bit (9.35 mW) | 4.35 pJ/bit | 5.78 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
 | replica delay, one-shot output to stage 3, gap class farthest from 750 ps | 743 ps | 733 ps | 746 ps | 700-800 ps | `delay` |
 | D2 spread over the gap classes | 24 ps | 45 ps | 19 ps | | `delay` |
 | clock spacing error, worst of eight, worst of 10 mismatch samples | 38.4 ps | 46.4 ps | 36.9 ps | at most 35 ps (not met) | `ring` |
 | ring frequency shift for a 60 mV supply step | 0.86 % | 0.55 % | 1.01 % | at most 1 % (not met at ff) | `push` |
 | PFD input edge to UP or DN | 67 ps | 96 ps | 69 ps | own target 70 ps | `pfd` |
 | per-UI clear at the PFD, width | 88 ps | 123 ps | 68 ps | own target 80 ps | `pfd` |
-| PFD charge-curve zero / gain | -6.2 ps / 31.3 uA | +7.0 ps / 36.1 uA | -14.6 ps / 30.3 uA | own target 10 ps | `pfd` |
+| PFD charge-curve zero / gain | -6.1 ps / 31.2 uA | +7.0 ps / 36.1 uA | -14.5 ps / 30.3 uA | own target 10 ps | `pfd` |
 | correct-sign / monotonic range of D2 against D1 | 0.45 / 0.35 UI | 0.40 / 0.35 UI | 0.35 / 0.30 UI | own target 0.35 / 0.25 UI | `pfd` |
 | worst orphan edge's charge | 0.39 UI | 0.32 UI | 0.39 UI | own target 0.5 UI | `pfd` |
 | worst masked pair's charge, D2 on D1's slot and 0.35 UI early and late | 0.001 UI | 0.003 UI | 0.002 UI | | `pfd` |
@@ -51,10 +62,20 @@ bench, except the channel's loss (its unit test) and the CTLE's peaking (an earl
 | CTLE peaking at 1 GHz, codes 00-11 | 2.9 / 4.8 / 6.9 / 9.2 dB | | | | `benches/ctle_ac.sp` |
 
 The lane runs 360 bits of PRBS-7 at each corner and compares the bits after 60 bits of settling; a short run
-proves no low error rate. Rows not met, and every part not built yet, are listed in `signoff/pending` with their
+proves no low error rate. Rates from the model are estimates: they assume Gaussian random jitter and noise
+sized from `.noise` runs at the corner (the CTLE's output noise at balance, 1 MHz to 20 GHz, and one ring stage's
+output noise at its crossing over the ring's slope, 16 crossings a period, tracked by a loop of the model's
+natural frequency), PRBS-7's own ISI, every sampler at the worst mismatch sample's offset with the costlier sign,
+and the clock spacing of the ring's worst mismatch sample; they leave out sampler noise, supply ripple and D2
+jitter beyond the gap classes. The model's loop values (R 24 kohm, C1 1 pF, C2 0.1 pF, pump 25 uA) are set by
+its supply-step run, and `analog/lpf.spice` follows them.
+
+Rows not met, and every part not built yet, are listed in `signoff/pending` with their
 best figures and the attempts made (`doc/design_notes.rst`).
 
 ![eye at the CTLE output, tt](doc/plots/eye_ctle_tt.png)
+
+![statistical eye, model at tt](doc/plots/model_eye_tt.png) ![bathtub, model at tt](doc/plots/bathtub_tt.png)
 
 ## Set-up
 
@@ -90,19 +111,25 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 
 ## CPU per bench
 
-Measured in one run of `.ci/run` from a clean clone on this machine (8 cores), at commit 1474085, from the start
-and end times of each run's log, not taken from the CI service's log; in its last 8 minutes, while the `lane`
-runs at tt and ff were finishing, six other simulations shared the machine. signoff runs the benches, corners and mismatch samples in
-parallel, one ngspice thread a run.
+Measured in one run of `.ci/run` from a clean clone on this machine (8 cores), at commit 63a843b, from the first
+and last file times of each run's folder, not taken from the CI service's log. signoff runs the benches,
+corners and mismatch samples in parallel, one ngspice thread a run, so wall time a run is close to its CPU time
+while no more than eight run at once.
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (ring calibration, 30 ns phase run, 184 ns main run) | 3 corners | 26-31 min | about 85 |
-| `pdcurve` (ring calibration, 112 ns with vctrl held) | 3 corners | 13-16 min | about 44 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 1.5-2.5 min | about 55 |
-| `pfd` | 3 corners | 3.2-3.7 min | about 11 |
-| `offset` | 30 mismatch samples at tt | 18-28 s | about 11 |
-| `delay` | 3 corners, and 3 more for the planted fault | 3.0-3.8 min | about 20 |
-| `push` | 3 corners | 2.0-2.3 min | about 6 |
-| unit tests (pytest) | 1 | 24 s | 0.4 |
-| whole `.ci/run` | 1 | 46 min | about 233 |
+| `lane` (the model's block runs and model, 30 ns phase run, 184 ns main run) | 3 corners | 36-40 min | about 114 |
+| `pdcurve` (ring calibration, 112 ns with vctrl held) | 3 corners | 17-19 min | about 54 |
+| `model` (block runs: ring 170-190 s, pulses 32-43 s, sampler 34-36 s, delay 72-75 s, PFD 99-104 s; the model itself about 25 s) | 3 corners, and 3 more for the planted fault | 7.4-7.9 min | about 46 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 1.9-2.7 min | about 68 |
+| `pfd` | 3 corners | 4.0-4.3 min | about 12 |
+| `offset` | 30 mismatch samples at tt | 19-28 s | about 12 |
+| `delay` | 3 corners, and 3 more for the planted fault | 2.7-3.4 min | about 18 |
+| `push` | 3 corners | 1.9-2.3 min | about 6 |
+| unit tests (pytest) | 1 | 38 s | 0.6 |
+| whole `.ci/run` | 1 | 62 min | 327 (user time) |
+
+The `model` bench takes 7.4-7.9 min a corner here against the 6 CPU-minutes it was planned at (not met); in an
+earlier run with three benches at once, before its PFD calibration run and all-ones operating point were added,
+its block runs took 5.7 min at tt. The whole CI is twice its 30-minute aim, set mostly by
+the three `lane` runs.
