@@ -402,24 +402,16 @@ def model_figures(runs, workdir, vdd, corner):
     low, high = grid.height(lane_model.TARGET_BER, lane.centre)
     print(f"eye_width_ui_1e12 = {(right - left) / UI:.4f}")
     print(f"eye_height_mv_1e12 = {1e3 * (high - low):.2f}")
-    worst_ber, worst_margin = 0.0, np.inf
-    for ppm, result in offsets.items():
-        if not result.locked:
-            # a cycle slip loses bits whatever the eye
-            worst_ber, worst_margin = 0.5, -UI / 2
-            continue
-        for side in (+0.5, -0.5):
-            points = lane_model.sampler_points(lane, result.error + side * result.ripple)
-            for sign, chosen in points.items():
-                worst_ber = max(worst_ber, lane_model.ber(grid, chosen))
-                worst_margin = min(worst_margin, lane_model.margin(grid, chosen))
+    worst_ber, worst_margin = lane_model.estimate_300ppm(lane, grid, offsets.values())
     print("# estimates assume: Gaussian random jitter and noise as printed, from .noise runs at this corner;"
           " PRBS-7's own ISI; every sampler at the worst mismatch sample's offset of the costlier sign;")
     print("# the clocks' spacing of the ring's worst mismatch sample; the loop's tracking error and ripple"
           " at +-300 ppm; no sampler noise, no supply ripple, no D2 jitter beyond the gap classes")
     print(f"ber_log10_300ppm = {np.log10(max(worst_ber, lane_model.BER_FLOOR)):.2f}")
     print(f"margin_ui_1e12 = {worst_margin / UI:.4f}")
-    hold = lane_model.hold_1010(lane, worst_margin if worst_margin > 0 else UI / 4)
+    hold = lane_model.hold_1010(lane, worst_margin) if worst_margin > 0 else 0.0
+    if worst_margin <= 0:
+        print("# hold_1010_us is 0: the 1e-12 margin is spent before any hold")
     if hold is None:
         print(f"hold_1010_us = {1e6 * lane_model.HOLD_MAX * UI:.1f}")
         print("# hold_1010_us is a lower bound: no bit lost within the run")

@@ -172,6 +172,25 @@ def margin(eye_grid, points, target=TARGET_BER):
     return float(min(distances))
 
 
+def estimate_300ppm(lane, eye_grid, tracking_results):
+    """Worst BER and margin at 1e-12 (s) over both signs of the offset, the tracking ripple's two ends and
+    either sign of the sampler offset. A loop that slipped loses bits whatever the eye: BER one half and
+    minus half a UI of margin.
+    """
+    worst_ber, worst_margin = 0.0, np.inf
+    for result in tracking_results:
+        if not result.locked:
+            worst_ber, worst_margin = 0.5, -UI / 2
+            continue
+        for side in (+0.5, -0.5):
+            for chosen in sampler_points(lane, result.error + side * result.ripple).values():
+                worst_ber = max(worst_ber, ber(eye_grid, chosen))
+                worst_margin = min(worst_margin, margin(eye_grid, chosen))
+    if not np.isfinite(worst_margin):
+        raise ValueError("no tracking result to estimate from")
+    return worst_ber, worst_margin
+
+
 # LOOP STUDIES
 
 def supply_step(lane):

@@ -264,3 +264,24 @@ def test_samplers_inside_and_outside_the_eye():
 
 def test_threshold_beyond_the_eye_leaves_no_margin():
     assert lane_model.margin(small_eye(), [(0.0, 40e-3)]) == -UI / 2
+
+
+def test_estimate_takes_the_worst_tracking_end_in_either_order():
+    from types import SimpleNamespace
+
+    fake = SimpleNamespace(code=2, centre=0.0, lock=SimpleNamespace(phase=0.0),
+                           pulses={2: SimpleNamespace(mean=0.0)},
+                           samplers=SimpleNamespace(phase=(0.0, 5e-12), offset=10e-3))
+    calm = SimpleNamespace(locked=True, error=0.0, ripple=0.0)
+    late = SimpleNamespace(locked=True, error=30e-12, ripple=10e-12)
+    slipped = SimpleNamespace(locked=False, error=0.0, ripple=0.0)
+    grid = small_eye()
+    # worst: sampler 2 at 5 ps, tracking 30 + 5 ps late, 60 ps edge: 20 ps left
+    for order in ([calm, late], [late, calm]):
+        rate, left = lane_model.estimate_300ppm(fake, grid, order)
+        assert left == pytest.approx(20e-12, abs=1.5e-12)
+        assert rate == pytest.approx(1e-20, rel=1e-6)
+    for order in ([calm, slipped], [slipped, calm]):
+        assert lane_model.estimate_300ppm(fake, grid, order) == (0.5, -UI / 2)
+    with pytest.raises(ValueError):
+        lane_model.estimate_300ppm(fake, grid, [])
