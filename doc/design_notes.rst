@@ -318,7 +318,8 @@ model was committed (schematic, no mismatch unless named); the clean-clone figur
   value with both a step of at most 0.15 UI and pattern jitter of at most 3 ps rms. Fix: R 24 kohm, C1 1 pF,
   C2 0.1 pF (natural frequency 11.7-14.0 MHz, damping 0.88-1.06): step 0.132 / 0.116 / 0.114 UI at tt / ss / ff.
   The pattern jitter is 3.6 / 8.3 / 2.7 ps rms (open against the 3 ps design target at tt and ss; the D2 path's
-  gap classes spread 14 ps at tt and 33 ps at ss and the faster loop follows them). ``analog/lpf.spice`` follows
+  gap classes spread 14 ps at tt and 33 ps at ss in the same block runs; which term sets the jitter was not
+  separated). ``analog/lpf.spice`` follows
   these values, and a unit test holds its geometry to them.
 - **A held loop keeps its bits for under a microsecond.** With the pump held off (the logic's hold for data with
   no qualified edge), the pump's off-state leakage of 0.65 pA at tt and 461 pA at ss (125 C) drifts vctrl on
@@ -336,8 +337,9 @@ model was committed (schematic, no mismatch unless named); the clean-clone figur
 - **The lane with the model's loop values.** In the clean-clone run at commit 63a843b the lane at tt still
   compared 304 bits with no error, its phase at -0.23 to -0.22 UI (-0.07 to -0.18 UI with the 4 MHz loop) and
   its sampling offset at -70 ps against the model's -60 ps. At ss and ff the loop still runs away on the surplus
-  D2 edges (``prbs_corners``), now to -19.5 and -23.7 UI over the run instead of -3.1 and -2.7 UI, because the
-  faster loop follows the same net UP charge sooner; the errors rose from 56 and 69 to 134 and 135 of 328.
+  D2 edges (``prbs_corners``), now to -19.5 and -23.7 UI over the run instead of -3.1 and -2.7 UI, with vctrl
+  ending at 0.80 and 0.75 V from 0.59 and 0.64 V; the errors rose from 56 and 69 to 134 and 135 of 328. How the
+  faster loop shortens the runaway was not probed.
 - **The model bench is over its CPU budget (open).** Its block runs take 7.4-7.9 min a corner in the clean-clone
   CI (ring 170-190 s, PFD 99-104 s, delay 72-75 s) against the 6 CPU-minutes planned; the ring's band search and
   the PFD's two runs are most of it.
