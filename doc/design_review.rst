@@ -48,7 +48,7 @@ First round
      - The window clocks pass through a delay t_wd built from copies of the limiter, converter and sampler
        loads; D2's driver copy carries D1's bus load.
      - The lane prints ``sampling_offset_ps`` at each corner and, beside it, the model's lock point from the
-       ``delay`` and PFD block runs (``model_sampling_offset_ps``): -70 against -60 ps at tt. The ``pdcurve``
+       ``delay`` and PFD block runs (``model_sampling_offset_ps``): -70 against -60 ps at tt (schematic and model, clean-clone run at 63a843b). The ``pdcurve``
        zero checks the prediction: -102 ps against the model's -108 ps at ff; at ss -205 ps against +40 ps,
        because the D2 edges that escape the mask in the lane are absent from the short PFD run
        (``lane:spec:pd_zero``).
@@ -65,15 +65,15 @@ First round
      - blocks operation over temperature
      - Tail current and swing reference from one rppd-defined current; a frequency runaway with signal present
        goes back to REF and re-searches.
-     - The model's ring run at -40, 27 and 125 C and its temperature ramp (``model`` bench: vctrl within
-       0.49-0.66 V, no re-search, at tt, ss and ff); the re-search itself waits for the logic (``logic``).
+     - The model's ring run at -40, 27 and 125 C and its temperature ramp (``model`` bench, clean-clone run at
+       63a843b: vctrl within 0.49-0.66 V, no re-search, at tt, ss and ff); the re-search itself waits for the logic (``logic``).
    * - R7
      - The worst sampler at the eye floor tolerates only 10-16 mV of offset, and the model took phase offsets
        only, so it would report a BER the lane does not have.
      - blocks BER row
      - The model takes each sampler's phase and voltage offset from the worst mismatch sample; CTLE eye target
        0.7 UI and 150 mVppd at ss, sampler offset 12 mV at 3 sigma.
-     - ``model`` bench: every sampler gets the offset of the offset bench's worst seed (-10.7 / -12.8 /
+     - ``model`` bench, clean-clone run at 63a843b: every sampler gets the offset of the offset bench's worst seed (-10.7 / -12.8 /
        -9.7 mV at tt / ss / ff) with the costlier sign, and its phase from the clock spacing of the ring's
        worst seed (up to 25-28 ps). The estimated BER at +-300 ppm is below 1e-30 at every corner and the
        margin at 1e-12 is 0.25 / 0.24 / 0.14 UI (row ``ber_300ppm`` met; the 0.3 UI stretch row is not).
@@ -81,7 +81,7 @@ First round
      - At 1 % pushing a 60 mV supply step gives a 0.28-0.43 UI phase error peak with a 3 MHz loop.
      - erodes margin
      - Pushing target 0.3 % per 60 mV, bias lines decoupled to their own rails, loop values set by the model.
-     - Push bench (``lane:spec:ring_pushing``, open). The model set R 24 kohm, C1 1 pF, C2 0.1 pF: a 60 mV
+     - Push bench (``lane:spec:ring_pushing``, open). The model (clean-clone run at 63a843b) set R 24 kohm, C1 1 pF, C2 0.1 pF: a 60 mV
        step moves the phase 0.13 / 0.12 / 0.11 UI at tt / ss / ff (``model`` bench, ``supply_step_ui``);
        pattern jitter 3.6 / 8.3 / 2.7 ps rms against 3 ps (open, ``review-loop-jitter``). The transistor spot
        check of a step waits for the ripple sweep (``ripple-sweep``).
@@ -135,7 +135,7 @@ Second round
      - blocks operation on such data
      - Unmask one-bit-run edges when no qualified edge has arrived for 32 bits; a sustained 1010 case at
        +-300 ppm in the model and logic bench.
-     - ``model`` bench: after lock at +300 ppm, sustained 1010 with the pump held off uses up the 1e-12 margin
+     - ``model`` bench, clean-clone run at 63a843b: after lock at +300 ppm, sustained 1010 with the pump held off uses up the 1e-12 margin
        in 0.76 / 0.30 / 0.56 us at tt / ss / ff (``hold_1010_us``). The logic's hold and status bit wait
        (``review-alternating-data``).
    * - R14
@@ -144,7 +144,7 @@ Second round
      - blocks operation over temperature
      - Ring target Kvco of at least 80 MHz/V in every band (151 MHz/V at tt band 17, about 92 MHz/V at ss band 31
        on the ring calibration deck, schematic), and a model temperature ramp from both ends with a half-step band error.
-     - ``model`` bench: a ramp from -40 to 125 C and back, and from 125 C, with the band half a step off on
+     - ``model`` bench, clean-clone run at 63a843b: a ramp from -40 to 125 C and back, and from 125 C, with the band half a step off on
        the side the ramp eats, keeps vctrl within 0.56-0.64 / 0.49-0.65 / 0.60-0.66 V at tt / ss / ff and needs
        no re-search (``ramp_vctrl_min_v``, ``ramp_vctrl_max_v``, ``ramp_researches``).
    * - R15
