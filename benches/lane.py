@@ -9,6 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import ctle  # noqa: E402
+from model import eye as eye_model  # noqa: E402
 from model import lane as lane_model  # noqa: E402
 from octet import blocks, loop, measure, ring, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
@@ -19,9 +21,11 @@ PERIOD = 8 * UI
 BOOST = 2                      # fixed CTLE code until the logic trains it on the model
 # sampler decision instant after C(i) at 50 %, from benches/sampler_timing.sp
 APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12}
-TX_BITS = 360
-SETTLE_BITS = 60
+TX_BITS = 286
+SETTLE_BITS = 24               # the pump starts at PFD_RELEASE, 16 bits in; 8 more before the comparison
+EYE_BITS = 40                  # the eye is read after the channel's memory of the time before the first bit
 MIN_BITS = 254
+T_BASE = 2e-9                  # earliest transmitter start
 RIPPLE_VPP = 0.030
 RIPPLE_HZ = 40e6
 PROBE_STEP = 5e-12
@@ -117,39 +121,43 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
     return "\n".join(lines) + "\n", names
 
 
-def phase_run(header, netlist, workdir, vdd, band, vctrl, aperture, ring_state):
-    """Short lane run with the pump off: front-end eye phase and the ring's snapshot for the main run."""
-    bits = prbs7(60)
-    t0 = 2e-9
-    deck, names = lane_deck(header, netlist, vdd, band, vctrl, bits, t0, 30e-9, {**ring_state, "vctrl": vctrl},
-                            pumping=False, data_name="phase.txt", ring_nodes=True)
-    spice.run(deck, workdir, "phase")
-    waves = read_wrdata(workdir / "phase.txt", names)
-    time = waves["time"]
-    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, 10e-9, 29e-9, t_sent=t0)
-    snapshot_time = 28e-9
-    state = {node: float(np.interp(snapshot_time, time, waves[node])) for node in RING_NODES}
-    state["vctrl"] = vctrl
-    edges = np.concatenate([crossings(time, waves[f"c{i}"], vdd / 2, "rise") for i in range(8)])
-    edges = edges[(edges > 16e-9) & (edges < 29e-9)]
-    start = measure.start_delay(edges, aperture, snapshot_time, eye.centre, t0, UI, 2e-9)
-    lane_frequency = ring.ring_frequency(waves, vdd, 16e-9)
-    return state, start, lane_frequency
+def model_pulse(header, netlist, workdir, vdd):
+    """This corner's pulse response at the lane's boost code, as the model takes it (eye.Pulse)."""
+    run = blocks.pulse_run(header, netlist, workdir / "blocks" / f"pulse{BOOST}", vdd, BOOST)
+    run.one_level = blocks.ones_levels(header, netlist, workdir / "blocks" / "ones", vdd, codes=(BOOST,))[BOOST]
+    return ctle.pulse(run, UI)
+
+
+def model_eye(pulse, bits, t_sent, t_settle, t_stop):
+    """The model's noise-free eye at the CTLE output on the lane's pattern sent from t_sent (measure.Eye)."""
+    time = np.arange(0.0, t_sent + (bits.size + 4) * UI, 2e-12)
+    wave = eye_model.synthesize(pulse, bits, t_sent, time)
+    return measure.eye_opening(time, wave, UI, bits, t_settle, min(t_stop, time[-1] - 2 * UI), t_sent=t_sent)
+
+
+def calibration(header, netlist, workdir, vdd):
+    """Band at VDD/2 and vctrl for 250 MHz on the ring bench's deck; the last run's waves give the start state."""
+    last = {}
+    band, vctrl, frequency, kvco, state = ring.calibrate(header, netlist, workdir / "ring", vdd, last=last)
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"calibration_runs = {last['runs']}")
+    return band, vctrl, kvco, state, last["waves"]
+
+
+def start_time(ring_waves, vdd, aperture, eye_centre, t_sent):
+    """Transmitter start that puts the eye centres on the sampling instants of a lane started from the end of
+    the calibration run: that run's clock edges over its last period, continued past its end."""
+    edges = ring.last_period_edges(ring_waves, vdd)
+    return measure.start_delay(edges, aperture, float(ring_waves["time"][-1]), eye_centre, t_sent, UI, T_BASE)
 
 
 LOOP_PROBES = ("pa", "pb", "pmaskb", "pclr", "up", "dn")
-PDCURVE_BITS = 220
+PDCURVE_BITS = 132             # 16 before the pump starts, 108 swept, 8 of detector latency and tail
 PD_LATENCY = 4 * UI
-PDCURVE_OFFSET = 0.01          # ring this far fast with the loop opened: the phase sweeps 1.6 UI
-
-
-def prepare(header, netlist, workdir, vdd, corner, ring_run):
-    """The lane's own frequency at the ring run's vctrl, and a start state from that run's running ring."""
-    band, vctrl, kvco = ring_run.band, ring_run.vctrl, ring_run.kvco
-    state, t0, lane_frequency = phase_run(header, netlist, workdir, vdd, band, vctrl, APERTURE[corner],
-                                         dict(ring_run.state))
-    print(f"ring_lane_mhz = {lane_frequency / 1e6:.3f}")
-    return band, vctrl, kvco, state, t0, lane_frequency
+PDCURVE_OFFSET = 0.0125        # ring this far fast with the loop opened: the phase sweeps 1.35 UI in 108 UI
 
 
 def sampling(waves, corner, centre, ui=UI):
@@ -187,18 +195,19 @@ def loop_figures(waves, vdd, t_start, t_stop):
 
 
 def lane_run():
+    """The transistor lane from its lock state: the ring from the calibration run's end, vctrl there, and the
+    transmitter started so that the model's eye centre falls on the sampling instants."""
     header, netlist, workdir, vdd, corner = environment()
     workdir.mkdir(parents=True, exist_ok=True)
-    runs = block_runs(header, netlist, workdir, vdd)
-    model_lane, model_width = model_figures(runs, workdir, vdd, corner)
-    band, vctrl, kvco, state, t0, lane_frequency = prepare(header, netlist, workdir, vdd, corner, runs["ring"])
-
-    # The lane's own bias and loads move the ring off the calibration bench's frequency: one more step on Kvco.
-    vctrl = vctrl + (ring.TARGET - lane_frequency) / kvco
+    band, vctrl, kvco, state, ring_waves = calibration(header, netlist, workdir, vdd)
     state["vctrl"] = vctrl
-    print(f"vctrl_start_v = {vctrl:.4f}")
 
     bits = prbs7(TX_BITS)
+    pulse = model_pulse(header, netlist, workdir, vdd)
+    centre = model_eye(pulse, bits, T_BASE, T_BASE + SETTLE_BITS * UI, np.inf).centre
+    t0 = start_time(ring_waves, vdd, APERTURE[corner], centre, T_BASE)
+    print(f"tx_start_ns = {1e9 * t0:.4f}")
+
     tstop = t0 + (TX_BITS + 4) * UI
     deck, names = lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, state, pumping=True,
                             data_name="lane.txt", probes=LOOP_PROBES)
@@ -223,12 +232,14 @@ def lane_run():
 
     # EYE AT THE CTLE OUTPUT
     t_stop = time[-1] - 2 * UI
-    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_settle, t_stop, t_sent=t0)
+    t_eye = t0 + EYE_BITS * UI
+    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_eye, t_stop, t_sent=t0)
     print(f"eye_width_ui = {eye.width_ui:.4f}")
     print(f"eye_height_mvppd = {eye.height_mv:.2f}")
+    model_width = model_eye(pulse, bits, t0, t_eye, t_stop).width_ui
+    print(f"model_eye_width_ui = {model_width:.4f}")
     print(f"eye_width_agreement_pct = {lane_model.agreement_pct(model_width, eye.width_ui):.2f}")
-    print(f"model_sampling_offset_ps = {1e12 * model_lane.lock.phase:.2f}")
-    measure.plot_eye(time, waves["vdiff"], UI, eye, t_settle, t_stop, workdir / f"eye_ctle_{corner}.png",
+    measure.plot_eye(time, waves["vdiff"], UI, eye, t_eye, t_stop, workdir / f"eye_ctle_{corner}.png",
                      f"CTLE output, transistor lane at {corner}, {compared} bits compared")
 
     # SAMPLING INSTANT AGAINST THE EYE CENTRE
@@ -241,6 +252,9 @@ def lane_run():
     print(f"phase_start_ui = {summary.start_ui:.4f}")
     print(f"phase_end_ui = {summary.end_ui:.4f}")
     print(f"phase_excursion_ui = {summary.excursion_ui:.4f}")
+    c0 = crossings(time, waves["c0"], vdd / 2, "rise")
+    c0 = c0[(c0 >= t_settle) & (c0 <= t_stop)]
+    print(f"ring_lane_mhz = {(c0.size - 1) / (c0[-1] - c0[0]) / 1e6:.3f}")
 
     # PHASE DETECTOR ACTIVITY
     loop_figures(waves, vdd, t_settle, t_stop)
@@ -258,19 +272,20 @@ def lane_run():
 def pdcurve_run():
     """The lane with vctrl held so the ring runs fast: the pump's charge per qualified edge against the phase.
 
-    The sweep measures its own phase, so the lane starts straight from the calibration's ring state at a
-    vctrl one Kvco step above the calibrated one; no phase run is needed.
+    The lane starts from the calibration's end state, the ring's lock snapshot, at a vctrl PDCURVE_OFFSET of
+    250 MHz above the calibrated one, and the curve is read from the first qualified edge after the pump
+    starts: the sweep measures its own phase, so it needs neither settling bits nor a phase run. Two biases
+    are left in the zero. The replica stages run as fast as the ring, so D2 comes about 1.25 % of 750 ps
+    (9 ps) early, which moves the zero about 9 ps early. Each edge's phase is read PD_LATENCY before it
+    reaches the PFD, and every UI by which the real latency differs moves the zero by 1.25 % of a UI (6 ps).
     """
     header, netlist, workdir, vdd, corner = environment()
     workdir.mkdir(parents=True, exist_ok=True)
-    band, vctrl, frequency, kvco, state = ring.calibrate(header, netlist, workdir / "ring", vdd)
-    print(f"band = {band}")
-    print(f"vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    band, vctrl, kvco, state, _ = calibration(header, netlist, workdir, vdd)
     hold = vctrl + PDCURVE_OFFSET * ring.TARGET / kvco
     state["vctrl"] = hold
     print(f"vctrl_hold_v = {hold:.4f}")
-    t0 = 2e-9
+    t0 = T_BASE
 
     bits = prbs7(PDCURVE_BITS)
     tstop = t0 + (PDCURVE_BITS + 4) * UI
@@ -279,7 +294,7 @@ def pdcurve_run():
     spice.run(deck, workdir, "pdcurve")
     waves = read_wrdata(workdir / "pdcurve.txt", names)
     time = waves["time"]
-    t_settle = t0 + SETTLE_BITS * UI
+    t_settle = PFD_RELEASE
     t_stop = time[-1] - 2 * UI
 
     eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_settle, t_stop, t_sent=t0)
@@ -422,7 +437,7 @@ def model_figures(runs, workdir, vdd, corner):
     bits = prbs7(TX_BITS)
     t0 = 2e-9
     time = np.arange(0.0, t0 + (TX_BITS + 4) * UI, 2e-12)
-    width = lane_model.pattern_eye_width(lane, bits, t0, time, t0 + SETTLE_BITS * UI, time[-1] - 2 * UI)
+    width = lane_model.pattern_eye_width(lane, bits, t0, time, t0 + EYE_BITS * UI, time[-1] - 2 * UI)
     print(f"model_eye_width_ui = {width:.4f}")
 
     if corner == "tt":

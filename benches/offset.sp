@@ -38,7 +38,8 @@ while k < 10
   let half = mid/2
   alter vip dc = $&half
   alter vin dc = $&half
-  tran 2p 5.6n
+  * 5 ps steps find the offset that 2 ps steps find (seed 22 at tt: -10.693 mV both) in 40 % of the time
+  tran 2p 5.6n 0 5p
   let qend = v(q)[length(v(q))-1]
   let h = v(vdd)[0]/2
   set qs = "$&qend"

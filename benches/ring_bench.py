@@ -11,13 +11,14 @@ sys.path.insert(0, str(ROOT))
 
 from octet import ring, spice  # noqa: E402
 
-# spacing run: the real clock loads, three whole periods after 0.5 ns (every run starts from a running ring)
+# spacing run: the real clock loads, one whole period after 0.5 ns (every run starts from a running ring); the
+# gaps move by about 1 ps from period to period with the samplers' data, so more periods average no mismatch away
 SPACING_SETTLE = 0.5e-9
-SPACING_PERIODS = 3
-SPACING_STOP = 13.5e-9
-# push runs: two whole periods after 1 ns, at each supply
+SPACING_PERIODS = 1
+SPACING_STOP = 5.5e-9
+# push runs: one whole period after 1 ns, at each supply; the capacitor-loaded ring repeats its period exactly
 PUSH_SETTLE = 1e-9
-PUSH_STOP = 10e-9
+PUSH_STOP = 6e-9
 PUSH_STEP = 0.060
 
 
@@ -41,11 +42,11 @@ def lock_point(header, netlist, workdir, vdd):
     """
     last = {}
     measure = ring.ring_measure(header, netlist, workdir / "search", vdd, last=last)
-    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2)
+    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band(header))
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"search_runs = {len(seen)}")
+    print(f"search_runs = {last['runs']}")
     return band, vctrl, last["nodes"]
 
 

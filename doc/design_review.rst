@@ -243,3 +243,118 @@ the changed plan. Findings continue the numbering.
      - If the fallback is taken, the model sets the loop at that density and DATA mode's pump current rises.
      - Not taken: the ring stage alone meets the gap-class targets (``delay`` bench). The case 011011...
        stays with R19.
+
+Review of the closed lane and its model
+---------------------------------------
+
+The lane's detector nets were read from a clean-clone sign-off run and from the ``pdcurve`` runs, the ``delay``
+bench was run at ff with 1.14 V and 125 C, a 108-UI lane deck was timed under several ngspice settings, and the
+model and the lane were run at tt on a second channel of the same loss. A round of hand-worked cases on the
+changed plan followed. Findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25
+     - In the lane the per-UI clear ends every pair, not the PFD's own reset. At ss it rises 57-116 ps after an
+       armed D1 reaches the PFD, which itself needs 96 ps to answer, so late pairs are cut while both set
+       stacks still pull. DN is then left near mid-rail, the internal reset never fires and UP stays on until
+       the next clear (UP pulses of 380-450 ps at ss); vctrl walks from 0.60 to 0.80 V. The ``pfd`` bench
+       showed no fault because its bits change 200 ps after clean clocks, so its D1 does not fall where the
+       lane's does.
+     - blocks ``prbs_corners``, ``pd_zero``
+     - Nothing may cut a pair. UP or DN alone for longer than about 0.4 UI, timed by a ring-biased delay,
+       resets the PFD in DATA mode, so a pair further apart than that pumps equal and opposite charge and the
+       curve has no wrong sign. A clock-timed clear may stay only if it follows D1's whole path and comes at
+       least 0.35 UI plus the PFD's latency after D1 at every corner.
+     - Waits for the open rows (``lane:spec:prbs_corners``, ``lane:spec:pd_zero``, ``lane:spec:pd_wrong_sign``):
+       the ``pfd`` bench with its bits and clocks at the lane's measured timing, the lane's longest UP and DN
+       pulse, ``pdcurve`` with no wrong sign at every corner.
+   * - R26
+     - The whole CI took 327 CPU-minutes (62 min on 8 cores) before the logic, layout and flow benches, and a
+       lane run took 36-40 minutes against its 45-minute time-out; with other simulations beside it the lane
+       at ff ran out of time. A machine with fewer cores could not land it.
+     - blocks landing
+     - 240 CPU-minutes for the whole CI and no run over 30 minutes. The savings come from simulated time, the
+       number of runs and the transistors in a deck, never from accuracy, a corner, a sample or a gate: the
+       lane starts from the ring calibration's end state with the model's eye centre on its sampling instants
+       (no phase run, only the block runs it uses, 24 settling bits), ``pdcurve`` is shorter (R33), the ring
+       calibration starts at the corner's band and measures over one period, the spacing and pushing runs
+       measure one period, and the offset bisection takes 5 ps steps.
+     - CPU table in the README from the clean-clone run; design notes list each bench's figures before and
+       after.
+   * - R27
+     - The model estimates a BER below 1e-30 at +-300 ppm at ss and ff, where the transistor lane slips 19-24
+       UI. Its detector curve comes from the short PFD block run with the bench's D1 timing and no one-bit-run
+       edges, and its D2 delays from gap classes of 3 UI and more, so neither the cut pairs of R25 nor the
+       escapes of R29 are in it.
+     - misleads sign-off
+     - The model's detector takes D1's measured offset from its clock at the corner and every falling edge of
+       the pattern as the transistor D2 path delivers it, with the mask as built; a row of the project's own
+       holds the model's lock point within 50 ps of the ``pdcurve`` zero.
+     - Waits, with the repairs of R25 and R29 (``review-model-detector``).
+   * - R28
+     - Clock spacing 38.4 / 46.4 / 36.9 ps at tt / ss / ff against 35 ps: each converter's 1u/0.13u input pair
+       spreads 8-9.5 ps sigma at the ring's slope. Pushing 1.009 % at ff: the ring current moves 1.3 % per
+       60 mV.
+     - blocks ``spacing_error``, ``ring_pushing``
+     - Converter pairs of about four times the area with the ring's node capacitors cut by their added gate
+       capacitance; more output resistance in the ring's tail and bias.
+     - Waits for the open rows (``lane:spec:spacing_error``, ``lane:spec:ring_pushing``).
+   * - R29
+     - D2 edges that end a one-bit run pass the one-shot at times and reach the PFD armed after a masked D1;
+       the replica stages, not settled 2 UI after the previous pulse, move them with the gap, so no mask built
+       from D1's clocks holds them at every corner. ``pdcurve`` counted 27 D2 against 20 D1 edges at ss.
+     - blocks ``prbs_corners``, ``pd_zero``
+     - Qualify D2 at its source: the one-shot fires only on a falling edge after at least 1.5 UI of high input,
+       timed by a ring-biased current on a MIM, so no one-bit-run edge enters the replica stages. The mask then
+       serves D1 alone.
+     - Waits for the open rows (``lane:spec:prbs_corners``, ``lane:spec:pd_zero``): a one-bit-run class in the
+       ``delay`` bench that gives no D2 edge, equal D1 and D2 counts in ``pfd`` and ``lane``.
+   * - R30
+     - The plan's Kvco of 60-100 MHz/V would put the loop at 6-8 MHz with 0.27-0.35 UI for a supply step.
+     - plan figure wrong
+     - None in the circuit: the model's block runs measure 193 / 148 / 247 MHz/V, which give the 11.7-14.0 MHz
+       and damping 0.88-1.06 that the model uses.
+     - The ``model`` bench prints ``kvco_mhz_per_v``, ``edge_density``, ``loop_natural_mhz`` and
+       ``loop_damping`` at every corner.
+   * - R31
+     - Two 1 us windows each within one count accept a ring 0.5 % off, and in DATA 300 ppm is 0.075 count, so
+       with sustained 1010 from the handover data lock rises while the bits are already lost.
+     - blocks ``logic_failures``
+     - Lock on the sum of two windows, 500 +- 1 counts; data lock also needs qualified edges in every window
+       and drops with the no-edge flag.
+     - Waits for the logic (``logic``).
+   * - R32
+     - At the specification's 0.6 UI eye a single 1 can be 1.4 UI high and a 11 only 1.6 UI, so a 1.5 UI
+       one-shot threshold with +-11 % spread can pass one at D2 while D1's mask decides the other way.
+     - erodes margin at the eye floor
+     - Measure the threshold's spread; if less than +-0.2 UI is left between the classes, latch D2's verdict
+       into D1's mask for the same edge.
+     - Waits, with the repair of R29 (``review-oneshot-threshold``).
+   * - R33
+     - A 200-UI ``pdcurve`` sweep costs at least 10.6 CPU-minutes by the lane's own cost a UI.
+     - erodes CI
+     - ``pdcurve`` starts from the ring calibration's end state, reads from the first edge after the pump
+       starts and holds the ring 1.25 % fast, so 108 UI sweep 1.35 UI; the bench states the bias this leaves.
+     - ``pdcurve`` at tt, ss and ff; CPU table in the README.
+   * - R34
+     - Loss of signal entered REF with the phase error anywhere, and signal back returned to DATA with no REF
+       lock, so a 100 ns dropout could hand DATA a ring several % off.
+     - erodes availability
+     - On loss of signal hold DATA with the pump off; REF only when the loss outlasts the hold; DATA again only
+       after REF lock.
+     - Waits for the logic (``logic``).
+   * - R35
+     - At ff with 1.14 V and 125 C no qualified edge reached D2: stage 3 swings only -0.28 / +0.54 V there and
+       D2's converter falls on 6 of its 45 falls.
+     - blocks operation at ff, 1.14 V, 125 C
+     - Probe the replica bias, the one-shot's pulse and the converter's inner nodes at that corner and mend
+       the element that fails.
+     - Waits for the open item ``corners-extra`` (``delay`` bench at that corner in ``make corners-extra``).

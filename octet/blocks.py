@@ -108,12 +108,12 @@ def ring_runs(header, netlist, workdir, vdd):
     workdir = Path(workdir)
     last = {}
     measure = ring.ring_measure(header, netlist, workdir / "search", vdd, last=last)
-    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2)
+    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band(header))
     frequency = measure(band, vctrl)
     state, waves = dict(last["nodes"]), last["waves"]
     at_vmid = {b: f for (b, v), f in seen.items() if v == vdd / 2}
 
-    slope, level = crossing_slope(waves, vdd)
+    slope, level = crossing_slope(waves, vdd, ring.SEARCH_SETTLE)
 
     push = {}
     for label, supply in (("up", vdd + PUSH_STEP), ("down", vdd - PUSH_STEP)):

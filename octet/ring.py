@@ -4,6 +4,7 @@ The deck holds ibias + replica_bias + ring + 16 clkconv + 8 clkbuf, loaded as an
 C(i) drives its sampler, one re-serialiser window-delay input and its clkbuf; Co(i) one window-delay input.
 """
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +18,14 @@ UI = 500e-12
 BAND_BITS = 5
 FIXED_UNITS = 25            # replica_bias's fixed DAC part in band units; it only speeds find_band
 PRIME_STOP = 4e-9           # a short run from start_state, to start the others from a running ring
-SEARCH_STOP = 7.5e-9        # a search run: one whole period of up to 6 ns after 0.5 ns
+SEARCH_STOP = 5.5e-9        # a search run: one whole period of up to 4.5 ns after 0.5 ns
+SEARCH_LONG = 8e-9          # a run again this long when a slow band leaves no whole period in SEARCH_STOP
 SEARCH_SETTLE = 0.5e-9
+# First band the search tries at each corner, with and without the kit's mismatch sections: the band found
+# there (schematic runs at commit 7c4c826; with mismatch, the samples' middle band). Any start finds the same
+# band; a good one saves a run.
+FIRST_BAND = {("tt", False): 17, ("ss", False): 25, ("ff", False): 9,
+              ("tt", True): 19, ("ss", True): 27, ("ff", True): 11}
 ROOT = Path(__file__).resolve().parents[1]
 
 # Input capacitance of each clock user: charge drawn over a 0-to-VDD clock edge (60 ps) divided by VDD,
@@ -217,6 +224,24 @@ def ring_frequency(waves, vdd, settle, clocks=CLOCKS):
     return frequency_between(waves, vdd, settle, np.inf, clocks)
 
 
+def last_period_edges(waves, vdd, period=1 / TARGET, clocks=CLOCKS):
+    """Rising edges at VDD/2 of every clock within the last `period` of a run, in time order.
+
+    A lane started from the run's end state sees its clocks continue these edges. Each clock must rise
+    exactly once there, so a dead or doubled clock fails.
+    """
+    time = np.asarray(waves["time"])
+    end = float(time[-1])
+    edges = []
+    for name in clocks:
+        rises = crossings(time, waves[name], vdd / 2, "rise")
+        rises = rises[rises > end - period]
+        if rises.size != 1:
+            raise ValueError(f"{name} rises {rises.size} times in the run's last period, once expected")
+        edges.append(rises[0])
+    return np.sort(np.array(edges))
+
+
 def clock_gaps(waves, vdd, settle, clocks=CLOCKS):
     """Gaps C(i) to C(i+1) at VDD/2 rising over whole periods from the first edge after settle.
 
@@ -276,8 +301,8 @@ def band_search(measure, target=TARGET, bits=BAND_BITS):
     return band, seen
 
 
-def find_band(measure, target=TARGET, bits=BAND_BITS, fixed_units=FIXED_UNITS):
-    """The band that band_search finds, in fewer runs: the middle band, then guesses on a line.
+def find_band(measure, target=TARGET, bits=BAND_BITS, fixed_units=FIXED_UNITS, first=None):
+    """The band that band_search finds, in fewer runs: `first` (default the middle band), then guesses on a line.
 
     The answer B has measure(B) <= target < measure(B + 1) (band 0 and the top band need one side). Each run
     narrows the bands that B can still be; the next band is guessed on the line through the two bands
@@ -294,7 +319,10 @@ def find_band(measure, target=TARGET, bits=BAND_BITS, fixed_units=FIXED_UNITS):
                 raise ValueError(f"band {band}: no frequency")
         return seen[band]
 
-    f(2 ** (bits - 1))
+    first = 2 ** (bits - 1) if first is None else int(first)
+    if not 0 <= first <= top:
+        raise ValueError(f"first band {first} outside 0..{top}")
+    f(first)
     while True:
         low = max((band for band, value in seen.items() if value <= target), default=-1)
         high = min((band for band, value in seen.items() if value > target), default=top + 1)
@@ -321,8 +349,8 @@ def interpolate_vctrl(v1, f1, v2, f2, target=TARGET):
     return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
 
 
-def locate(measure, vmid, step=0.1, target=TARGET):
-    """Band at vctrl = vmid (find_band), then vctrl interpolated to target from vmid and vmid +- step.
+def locate(measure, vmid, step=0.1, target=TARGET, first=None):
+    """Band at vctrl = vmid (find_band from `first`), then vctrl interpolated to target from vmid and vmid +- step.
 
     measure(band, vctrl) returns a frequency. Returns (band, vctrl, Kvco in Hz/V, {(band, vctrl): frequency}).
     """
@@ -333,7 +361,7 @@ def locate(measure, vmid, step=0.1, target=TARGET):
             seen[(band, vctrl)] = measure(band, vctrl)
         return seen[(band, vctrl)]
 
-    band, _ = find_band(lambda b: f(b, vmid), target)
+    band, _ = find_band(lambda b: f(b, vmid), target, first=first)
     f1 = f(band, vmid)
     v2 = vmid + step if f1 <= target else vmid - step
     f2 = f(band, v2)
@@ -350,33 +378,53 @@ def ring_measure(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, set
     """measure(band, vctrl) for locate: one ring run, frequency after settle.
 
     Every run starts from the node voltages that the one before ended on (the first from a short run from
-    start_state): a ring started cold kicks vbp, which then takes tens of ns to creep back.
-    last, a dict, receives the end node voltages under "nodes" and the last run's waves under "waves".
+    start_state): a ring started cold kicks vbp, which then takes tens of ns to creep back, while a run
+    started from a running ring's nodes finds vbp at its operating point. A run that leaves no whole period
+    after settle (a slow band) is run again from its end, SEARCH_LONG long.
+    last, a dict, receives the end node voltages under "nodes", the last run's waves under "waves" and the
+    number of runs, the first included, under "runs".
     """
     workdir = Path(workdir)
     last = {} if last is None else last
 
+    def one(band, vctrl, stop, name):
+        deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, stop, root, loads=loads,
+                         initial=last.get("nodes"))
+        waves = run(deck, workdir / name)
+        last["nodes"], last["waves"] = end_state(waves), waves
+        last["runs"] = last.get("runs", 0) + 1
+        return waves
+
     def measure(band, vctrl):
         if "nodes" not in last:
-            deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, PRIME_STOP, root, loads=loads)
-            last["nodes"] = end_state(run(deck, workdir / "prime"))
-        deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root, loads=loads,
-                         initial=last["nodes"])
-        waves = run(deck, workdir / f"b{band}_v{vctrl:.4f}")
-        last["nodes"], last["waves"] = end_state(waves), waves
-        return ring_frequency(waves, vdd, settle)
+            one(band, vctrl, PRIME_STOP, "prime")
+        name = f"b{band}_v{vctrl:.4f}"
+        waves = one(band, vctrl, tstop, name)
+        try:
+            return ring_frequency(waves, vdd, settle)
+        except ValueError as error:
+            if "no whole ring period" not in str(error):
+                raise
+        return ring_frequency(one(band, vctrl, SEARCH_LONG, name + "_long"), vdd, settle)
 
     return measure
 
 
+def corner_first_band(header_path):
+    """The first band to try at the corner signoff names in SIGNOFF_CORNER, or None (the middle band)."""
+    mismatch = "_mismatch" in Path(header_path).read_text()
+    return FIRST_BAND.get((os.environ.get("SIGNOFF_CORNER", ""), mismatch))
+
+
 def calibrate(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle=SEARCH_SETTLE, root=None,
-              step=0.1):
+              step=0.1, last=None):
     """Band at vctrl = VDD/2, vctrl interpolated to 250 MHz (locate), and one run there.
 
-    Returns (band, vctrl, frequency at that vctrl, Kvco in Hz/V, the ring node voltages at the end of that run).
+    Returns (band, vctrl, frequency at that vctrl, Kvco in Hz/V, the ring node voltages at the end of that run);
+    last, a dict, receives what ring_measure puts there, the waves of that last run among them.
     """
-    last = {}
+    last = {} if last is None else last
     measure = ring_measure(header_path, netlist_path, workdir, vdd, tstop, settle, root, last=last)
-    band, vctrl, kvco, _ = locate(measure, vdd / 2, step)
+    band, vctrl, kvco, _ = locate(measure, vdd / 2, step, first=corner_first_band(header_path))
     frequency = measure(band, vctrl)
     return band, vctrl, frequency, kvco, dict(last["nodes"])

@@ -158,6 +158,24 @@ def test_find_band_agrees_with_band_search(scale, offset, bend):
         assert len(seen) <= 3  # the middle band, the answer and the one above it
 
 
+@pytest.mark.parametrize("first", [0, 5, 16, 17, 18, 31])
+def test_find_band_from_any_first_band_finds_the_same_band(first):
+    def freq(band):
+        return 150e6 * (25 + band) / 25      # band 16 gives 246 MHz, 17 gives 252 MHz
+
+    band, seen = ring.find_band(freq, first=first)
+    assert band == 16
+    assert first in seen
+    if first in (16, 17):
+        assert len(seen) == 2     # the answer and its neighbour bracket the target at once
+
+
+def test_find_band_refuses_a_first_band_outside_the_code():
+    for bad in (-1, 32):
+        with pytest.raises(ValueError):
+            ring.find_band(lambda b: 250e6, first=bad)
+
+
 def test_find_band_ends_at_either_end_and_refuses_no_frequency():
     assert ring.find_band(lambda b: 100e6)[0] == 31
     assert ring.find_band(lambda b: 400e6)[0] == 0
@@ -284,3 +302,22 @@ def test_ring_runs_at_tt(tmp_path):
     waves = ring.run(ring.ring_deck(header, cells, 17, 0.6, 1.2, ring.SEARCH_STOP), tmp_path)
     f = ring.ring_frequency(waves, 1.2, ring.SEARCH_SETTLE)
     assert 200e6 < f < 320e6
+
+
+def test_last_period_edges_are_each_clocks_last_rise():
+    waves = clocks(250e6, tstop=12.1e-9, points=12101)
+    edges = ring.last_period_edges(waves, VDD)
+    # C(i) rises at 0.3 ns + i * 0.5 ns + k * 4 ns: the last period's edges are those of k = 2
+    expected = 0.3e-9 + 8e-9 + 0.5e-9 * np.arange(8)
+    expected = np.where(expected > 12.1e-9 - 4e-9, expected, expected + 4e-9)
+    assert edges == pytest.approx(np.sort(expected), abs=5e-12)
+
+
+def test_last_period_edges_refuse_a_dead_or_doubled_clock():
+    waves = clocks(250e6, tstop=12.1e-9, points=12101)
+    waves["c3"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        ring.last_period_edges(waves, VDD)
+    fast = clocks(500e6, tstop=12.1e-9, points=12101)
+    with pytest.raises(ValueError):
+        ring.last_period_edges(fast, VDD)
