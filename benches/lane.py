@@ -136,22 +136,25 @@ def model_eye(pulse, bits, t_sent, t_settle, t_stop):
 
 
 def calibration(header, netlist, workdir, vdd):
-    """Band at VDD/2 and vctrl for 250 MHz on the ring bench's deck; the last run's waves give the start state."""
+    """Band at VDD/2 and vctrl for 250 MHz on the ring bench's deck, and the lock snapshot: the ring's state in
+    the last period of the run at that vctrl, with its time and the run's waves."""
     last = {}
-    band, vctrl, frequency, kvco, state = ring.calibrate(header, netlist, workdir / "ring", vdd, last=last)
+    band, vctrl, frequency, kvco, _ = ring.calibrate(header, netlist, workdir / "ring", vdd, last=last)
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"calibration_runs = {last['runs']}")
-    return band, vctrl, kvco, state, last["waves"]
+    when, state = ring.snapshot(last["waves"])
+    return band, vctrl, kvco, state, (when, last["waves"])
 
 
-def start_time(ring_waves, vdd, aperture, eye_centre, t_sent):
-    """Transmitter start that puts the eye centres on the sampling instants of a lane started from the end of
-    the calibration run: that run's clock edges over its last period, continued past its end."""
+def start_time(snapshot, vdd, aperture, eye_centre, t_sent):
+    """Transmitter start that puts the eye centres on the sampling instants of a lane started from the lock
+    snapshot: the calibration run's clock edges over its last period, continued past the snapshot."""
+    when, ring_waves = snapshot
     edges = ring.last_period_edges(ring_waves, vdd)
-    return measure.start_delay(edges, aperture, float(ring_waves["time"][-1]), eye_centre, t_sent, UI, T_BASE)
+    return measure.start_delay(edges, aperture, when, eye_centre, t_sent, UI, T_BASE)
 
 
 LOOP_PROBES = ("pa", "pb", "pmaskb", "pclr", "up", "dn")
@@ -199,13 +202,13 @@ def lane_run():
     transmitter started so that the model's eye centre falls on the sampling instants."""
     header, netlist, workdir, vdd, corner = environment()
     workdir.mkdir(parents=True, exist_ok=True)
-    band, vctrl, kvco, state, ring_waves = calibration(header, netlist, workdir, vdd)
+    band, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd)
     state["vctrl"] = vctrl
 
     bits = prbs7(TX_BITS)
     pulse = model_pulse(header, netlist, workdir, vdd)
     centre = model_eye(pulse, bits, T_BASE, T_BASE + SETTLE_BITS * UI, np.inf).centre
-    t0 = start_time(ring_waves, vdd, APERTURE[corner], centre, T_BASE)
+    t0 = start_time(snapshot, vdd, APERTURE[corner], centre, T_BASE)
     print(f"tx_start_ns = {1e9 * t0:.4f}")
 
     tstop = t0 + (TX_BITS + 4) * UI

@@ -224,6 +224,23 @@ def ring_frequency(waves, vdd, settle, clocks=CLOCKS):
     return frequency_between(waves, vdd, settle, np.inf, clocks)
 
 
+def snapshot(waves, period=1 / TARGET):
+    """A state to start another run from: the ring node voltages at the sample of the run's last period where
+    the smallest difference across a node pair (n(k), n(k+8)) is largest, and that sample's time.
+
+    A pair near its crossing leaves its converter at the threshold, where the next run's operating point can
+    fail; midway between two crossings every pair is at least a few hundred mV apart.
+    """
+    time = np.asarray(waves["time"])
+    if time.size < 2 or not np.all(np.diff(time) > 0):
+        raise ValueError("a snapshot needs a run's time vector")
+    pairs = np.array([np.asarray(waves[f"n{k}"]) - np.asarray(waves[f"n{k + 8}"]) for k in range(8)])
+    margin = np.min(np.abs(pairs), axis=0)
+    margin[time <= time[-1] - period] = -1.0
+    index = int(np.argmax(margin))
+    return float(time[index]), {node: float(waves[node][index]) for node in NODES}
+
+
 def last_period_edges(waves, vdd, period=1 / TARGET, clocks=CLOCKS):
     """Rising edges at VDD/2 of every clock within the last `period` of a run, in time order.
 

@@ -321,3 +321,23 @@ def test_last_period_edges_refuse_a_dead_or_doubled_clock():
     fast = clocks(500e6, tstop=12.1e-9, points=12101)
     with pytest.raises(ValueError):
         ring.last_period_edges(fast, VDD)
+
+
+def test_snapshot_is_taken_midway_between_crossings():
+    time = np.linspace(0, 8e-9, 8001)
+    waves = {"time": time}
+    for k in range(16):
+        waves[f"n{k}"] = 0.9 + 0.3 * np.sin(2 * np.pi * (250e6 * time - k / 16))
+    when, state = ring.snapshot(waves)
+    assert when > 4e-9
+    pairs = [abs(state[f"n{k}"] - state[f"n{k + 8}"]) for k in range(8)]
+    # pairs cross every 250 ps; midway the nearest one is 0.6 V * sin(pi/16) apart
+    assert min(pairs) == pytest.approx(0.6 * np.sin(np.pi / 16), rel=0.02)
+    assert state["n3"] == pytest.approx(float(np.interp(when, time, waves["n3"])))
+
+
+def test_snapshot_refuses_a_garbled_run():
+    with pytest.raises(ValueError):
+        ring.snapshot({"time": np.array([0.0]), **{f"n{k}": np.zeros(1) for k in range(16)}})
+    with pytest.raises(KeyError):
+        ring.snapshot({"time": np.linspace(0, 1e-9, 11)})
