@@ -1,5 +1,5 @@
 .subckt lane padp padn refclk band4 band3 band2 band1 band0 b1 b0 sel pfd_rst cp_en preset vctrl
-+ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 clk_byte vdd_fe vdd_lim vdd_ring vdd_clk vdd_smp vdd_pd vss
++ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 clk_byte hit_p hit_n vdd_fe vdd_lim vdd_ring vdd_clk vdd_smp vdd_pd vss
 
 * PADS, TERMINATION, BIAS
 Xpadp padp inp vdd_fe vss rx_pad
@@ -43,6 +43,9 @@ Xcb4 c4 cb4 vdd_clk vss clkbuf
 Xcb5 c5 cb5 vdd_clk vss clkbuf
 Xcb6 c6 cb6 vdd_clk vss clkbuf
 Xcb7 c7 cb7 vdd_clk vss clkbuf
+* The signal detect strobes on Co3: a clkbuf and its own clock stage put its decision about half a UI after its
+* clock, so Co3, half a UI ahead of C4, lands it near an eye centre. No sampling clock carries it.
+Xcbo3 co3 cbo3 vdd_clk vss clkbuf
 
 * SAMPLERS AND RETIMER
 Xsmp0 outp outn c0 q0 qb0 vdd_smp vss sampler
@@ -54,6 +57,9 @@ Xsmp5 outp outn c5 q5 qb5 vdd_smp vss sampler
 Xsmp6 outp outn c6 q6 qb6 vdd_smp vss sampler
 Xsmp7 outp outn c7 q7 qb7 vdd_smp vss sampler
 Xret q0 q1 q2 q3 q4 q5 q6 q7 cb1 cb3 cb5 cb7 rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 clk_byte vdd_smp vss retimer
+
+* SIGNAL DETECT
+Xsd outp outn cbo3 hit_p hit_n vdd_smp vss sigdet
 
 * PHASE DETECTOR AND LOOP
 * Windows, mask and clear run 1 UI late: C(k+1) enters the re-serialiser's port c(k) and Co(k+1) its port co(k).

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from model import ctle  # noqa: E402
 from model import eye as eye_model  # noqa: E402
 from model import lane as lane_model  # noqa: E402
-from octet import blocks, loop, measure, ring, spice, tx  # noqa: E402
+from octet import blocks, loop, measure, ring, sigdet, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
 from octet.wave import crossings, read_wrdata  # noqa: E402
 
@@ -83,8 +83,8 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
     add("* LANE AND ITS LOGIC LOAD")
     rx = " ".join(f"rx{i}" for i in range(8))
     add("Xlane padp padn refclk band4 band3 band2 band1 band0 b1 b0 sel pfd_rst cp_en preset vctrl "
-        f"{rx} clk_byte " + " ".join(f"vdd_{group}" for group in GROUPS) + " 0 lane")
-    for name in [f"rx{i}" for i in range(8)] + ["clk_byte"]:
+        f"{rx} clk_byte hit_p hit_n " + " ".join(f"vdd_{group}" for group in GROUPS) + " 0 lane")
+    for name in [f"rx{i}" for i in range(8)] + ["clk_byte", "hit_p", "hit_n"]:
         add(f"Cload_{name} {name} 0 5f")
 
     if hold is not None:
@@ -98,9 +98,9 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
 
     vectors = ["v(xlane.outp)-v(xlane.outn)", *(f"v(rx{i})" for i in range(8)), "v(clk_byte)",
                *(f"v(xlane.c{i})" for i in range(8)), "v(vctrl)", "v(vdd_src)",
-               *(f"i(vam_{group})" for group in GROUPS)]
+               *(f"i(vam_{group})" for group in GROUPS), "v(xlane.cbo3)", "v(hit_p)", "v(hit_n)"]
     names = ["vdiff", *(f"rx{i}" for i in range(8)), "clk_byte", *(f"c{i}" for i in range(8)), "vctrl",
-             "vdd", *(f"i_{group}" for group in GROUPS)]
+             "vdd", *(f"i_{group}" for group in GROUPS), "cbo3", "hit_p", "hit_n"]
     if ring_nodes:
         vectors += [f"v(xlane.{node})" for node in RING_NODES]
         names += RING_NODES
@@ -262,6 +262,12 @@ def lane_run():
     # PHASE DETECTOR ACTIVITY
     loop_figures(waves, vdd, t_settle, t_stop)
 
+    # SIGNAL DETECT
+    strobes, hit_p, hit_n = sigdet.strobe_decisions(time, waves["cbo3"], waves["hit_p"], waves["hit_n"], vdd,
+                                                    t_start=t_eye)
+    print(f"sigdet_strobes = {strobes.size}")
+    print(f"sigdet_misses = {sigdet.misses(hit_p, hit_n)}")
+
     # ENERGY
     currents = {group: waves[f"i_{group}"] for group in GROUPS}
     by_group, total, energy = measure.supply_energy(time, waves["vdd"], currents, t_settle, t_stop, sign=1)
@@ -346,6 +352,7 @@ def block_runs(header, netlist, workdir, vdd):
                                              ring_run.crossing_level)
     lap("noise")
     runs["sampler"] = blocks.sampler_offset(header, netlist, folder / "sampler", vdd)
+    runs["sigdet"] = sigdet.threshold_run(header, netlist, folder / "sigdet", vdd)
     lap("sampler")
     runs["delay"] = blocks.delay_run(header, netlist, folder / "delay", vdd, ring_run.band, ring_run.vctrl)
     lap("delay")
@@ -420,6 +427,11 @@ def model_figures(runs, workdir, vdd, corner):
     low, high = grid.height(lane_model.TARGET_BER, lane.centre)
     print(f"eye_width_ui_1e12 = {(right - left) / UI:.4f}")
     print(f"eye_height_mv_1e12 = {1e3 * (high - low):.2f}")
+    # the signal detect hits on every strobe at the eye centre while half the eye's height clears its threshold
+    threshold = max(abs(value) for value in runs["sigdet"])
+    print(f"sigdet_threshold_p_mv = {1e3 * runs['sigdet'][0]:.2f}")
+    print(f"sigdet_threshold_n_mv = {1e3 * runs['sigdet'][1]:.2f}")
+    print(f"sigdet_margin_mv_1e12 = {1e3 * ((high - low) / 2 - threshold):.2f}")
     worst_ber, worst_margin = lane_model.estimate_300ppm(lane, grid, offsets.values())
     print("# estimates assume: Gaussian random jitter and noise as printed, from .noise runs at this corner;"
           " PRBS-7's own ISI; every sampler at the worst mismatch sample's offset of the costlier sign;")

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from octet import pd, spice  # noqa: E402
+from octet.ring import C_SIGDET  # noqa: E402
 from octet.wave import crossings, read_wrdata  # noqa: E402
 
 UI = 500e-12
@@ -92,6 +93,8 @@ def clock_lines(vdd):
                       f"Xa{port} s{port} a{port} vdds 0 benv wp=0.6u wn=0.6u",
                       f"Xb{port} a{port} {port} vdds 0 benv wp=2u wn=1u",
                       f"Cl{port} {port} 0 {load:g}"]
+    # the lane's Co3 (port co2) also drives the sigdet's clkbuf
+    lines += ["Xcbo3 co2 cbo3 vdds 0 clkbuf", f"Ccbo3 cbo3 0 {C_SIGDET:g}"]
     return lines
 
 

@@ -158,7 +158,7 @@ def crossing_slope(waves, vdd, settle=2e-9):
 # FRONT END
 
 def front_end_lines(vdd, code, sampler_clock="0", tag=""):
-    """Pads, termination, bias, CTLE at one boost code, limiter and eight samplers on its output.
+    """Pads, termination, bias, CTLE at one boost code, limiter, eight samplers and the sigdet on its output.
 
     tag is appended to every net and instance name but vdd's, so that several front ends share a deck.
     """
@@ -178,7 +178,7 @@ def front_end_lines(vdd, code, sampler_clock="0", tag=""):
     return [f"Vdd vdd 0 {vdd}"] + renamed
 
 
-CELLS = ("rx_pad", "rx_term", "ibias", "ctle", "limiter", "sampler", "sg13_lv_nmos", "channel")
+CELLS = ("rx_pad", "rx_term", "ibias", "ctle", "limiter", "sampler", "sigdet", "sg13_lv_nmos", "channel")
 
 
 def _front_end(vdd, code, sampler_clock):
@@ -196,6 +196,7 @@ def _front_end(vdd, code, sampler_clock):
              f"Clp limp 0 {C_LIMITER_OUT:g}",
              f"Cln limn 0 {C_LIMITER_OUT:g}"]
     lines += [f"Xsmp{i} outp outn {sampler_clock} q{i} qb{i} vdd 0 sampler" for i in range(8)]
+    lines.append(f"Xsd outp outn {sampler_clock} hit_p hit_n vdd 0 sigdet")
     return lines
 
 

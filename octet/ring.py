@@ -1,7 +1,8 @@
 """Ring oscillator decks, calibration and the clock measurements: frequency, spacing, supply pushing.
 
-The deck holds ibias + replica_bias + ring + 16 clkconv + 8 clkbuf, loaded as analog/lane.spice loads them:
-C(i) drives its sampler, one re-serialiser window-delay input and its clkbuf; Co(i) one window-delay input.
+The deck holds ibias + replica_bias + ring + 16 clkconv + 9 clkbuf, loaded as analog/lane.spice loads them:
+C(i) drives its sampler, one re-serialiser window-delay input and its clkbuf; Co(i) one window-delay input, and
+Co3 the sigdet's clkbuf too.
 """
 
 import os
@@ -35,8 +36,9 @@ C_WINDOW = 3.0e-15          # re-serialiser window delay (reser_twd) input
 C_RETIMER = 3.0e-15         # retimer local clock inverter, 1u/0.5u (cb1, cb5, cb7)
 C_RETIMER_BYTE = 6.0e-15    # retimer byte clock inverter, 2u/1u (cb3)
 C_PDMUX = 3.0e-15           # pdmux c0b gate pair (cb0)
+C_SIGDET = 9.7e-15          # sigdet's clock stage (cbo3), charge over a clock edge at ss, benches/sigdet.py's deck
 
-# lane.spice: cb1, cb3, cb5, cb7 to the retimer, cb0 to the pdmux, cb2, cb4, cb6 unused
+# lane.spice: cb1, cb3, cb5, cb7 to the retimer, cb0 to the pdmux, cb2, cb4, cb6 unused; Co3's clkbuf to the sigdet
 BUFFER_LOADS = {0: C_PDMUX, 1: C_RETIMER, 3: C_RETIMER_BYTE, 5: C_RETIMER, 7: C_RETIMER}
 
 # sampler inputs: CTLE output, 330 ohm loads, common mode 0.36 V below VDD, 200 mVppd of PRBS-7
@@ -146,6 +148,7 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
         lines.append(f"Xcb{i} c{i} cb{i} vdd_buf 0 clkbuf")
         if i in BUFFER_LOADS:
             lines.append(f"Ccb{i} cb{i} 0 {BUFFER_LOADS[i]:g}")
+    lines += ["Xcbo3 co3 cbo3 vdd_buf 0 clkbuf", f"Ccbo3 cbo3 0 {C_SIGDET:g}"]
     lines.append("* CLOCK LOADS: C(i) its sampler and a window delay, Co(i) a window delay")
     if loads == "cells":
         bits = prbs7(int(tstop / UI) + 2)

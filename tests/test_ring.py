@@ -227,8 +227,9 @@ def test_deck_names_the_ring_band_and_loads(tmp_path):
     deck = ring.ring_deck(tmp_path / "h.spice", tmp_path / "cells.spice", 19, 0.6, 1.2, 20e-9)
     assert "analog/ring.spice" in deck
     assert "Rc_band4 vdd band4 1k" in deck and "Rc_band2 0 band2 1k" in deck and "Rc_band0 vdd band0 1k" in deck
-    assert deck.count(" clkconv") == 16 and deck.count(" clkbuf") == 8 and deck.count(" ibias") == 1
+    assert deck.count(" clkconv") == 16 and deck.count(" clkbuf") == 9 and deck.count(" ibias") == 1
     assert "Xcc2 n2 n10 c1 " in deck and "Xcc3 n3 n11 co1 " in deck
+    assert "Xcbo3 co3 cbo3 " in deck and f"Ccbo3 cbo3 0 {ring.C_SIGDET:g}" in deck
     assert f"Csmp0 c0 0 {ring.C_SAMPLER:g}" in deck
     assert "wrdata ring.txt" in deck
     with pytest.raises(ValueError):
