@@ -62,9 +62,13 @@ Xhn inn inp vrp vrn cki hit_n vdd vss sigdet_half
 * hard; precharge (clk falling) has 2 ns.
 Xb1p ckb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 to 4: trips low
 Xb1n ckb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xb2p cki ckb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ two 16 um tails and eight precharge gates, about 70 fF; 24 um gained nothing
-Xb2n cki ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um started the precharge 0.8 ns after clk fell
+Xb2p cki ckd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ two 16 um tails and eight precharge gates, about 70 fF; 24 um gained nothing
+Xb2n cki ckd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um started the precharge 0.8 ns after clk fell
 Cwckb ckb vss 1f $ wire
+* The clkbuf and this stage decide about 100 ps ahead of the eye centre at tt when Co3 strobes a locked lane
+* (140 ps at ff, 50 ps at ss). The RC into the second stage moves the decision about 100 ps later; an rppd on
+* the stage's gates spreads less over the corners than more inverters would.
+XRd ckb ckd vss rppd w=0.5u l=7u $ 3.6 kohm on the second stage's 30 fF
 Cwcki cki vss 4f $ wire to both halves
 
 * REFERENCES

@@ -42,7 +42,7 @@ def lock_point(header, netlist, workdir, vdd):
     """
     last = {}
     measure = ring.ring_measure(header, netlist, workdir / "search", vdd, last=last)
-    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band(header))
+    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band())
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")

@@ -108,7 +108,7 @@ def ring_runs(header, netlist, workdir, vdd):
     workdir = Path(workdir)
     last = {}
     measure = ring.ring_measure(header, netlist, workdir / "search", vdd, last=last)
-    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band(header))
+    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band())
     frequency = measure(band, vctrl)
     state, waves = dict(last["nodes"]), last["waves"]
     at_vmid = {b: f for (b, v), f in seen.items() if v == vdd / 2}

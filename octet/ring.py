@@ -22,11 +22,10 @@ PRIME_STOP = 4e-9           # a short run from start_state, to start the others 
 SEARCH_STOP = 5.5e-9        # a search run: one whole period of up to 4.5 ns after 0.5 ns
 SEARCH_LONG = 8e-9          # a run again this long when a slow band leaves no whole period in SEARCH_STOP
 SEARCH_SETTLE = 0.5e-9
-# First band the search tries at each corner, with and without the kit's mismatch sections: the band found
-# there (schematic runs at commit 7c4c826; with mismatch, the samples' middle band). Any start finds the same
-# band; a good one saves a run.
-FIRST_BAND = {("tt", False): 17, ("ss", False): 25, ("ff", False): 9,
-              ("tt", True): 19, ("ss", True): 27, ("ff", True): 11}
+# First band the search tries at each corner: the band found there without mismatch, which is also the middle
+# of the ring bench's ten mismatch samples (schematic, commit 707bee5; the samples span 14-20 at tt, 22-28 at ss,
+# 6-12 at ff). Any start finds the same band; a good one saves a run.
+FIRST_BAND = {"tt": 17, "ss": 25, "ff": 9}
 ROOT = Path(__file__).resolve().parents[1]
 
 # Input capacitance of each clock user: charge drawn over a 0-to-VDD clock edge (60 ps) divided by VDD,
@@ -430,10 +429,9 @@ def ring_measure(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, set
     return measure
 
 
-def corner_first_band(header_path):
+def corner_first_band():
     """The first band to try at the corner signoff names in SIGNOFF_CORNER, or None (the middle band)."""
-    mismatch = "_mismatch" in Path(header_path).read_text()
-    return FIRST_BAND.get((os.environ.get("SIGNOFF_CORNER", ""), mismatch))
+    return FIRST_BAND.get(os.environ.get("SIGNOFF_CORNER", ""))
 
 
 def calibrate(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle=SEARCH_SETTLE, root=None,
@@ -445,6 +443,6 @@ def calibrate(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle
     """
     last = {} if last is None else last
     measure = ring_measure(header_path, netlist_path, workdir, vdd, tstop, settle, root, last=last)
-    band, vctrl, kvco, _ = locate(measure, vdd / 2, step, first=corner_first_band(header_path))
+    band, vctrl, kvco, _ = locate(measure, vdd / 2, step, first=corner_first_band())
     frequency = measure(band, vctrl)
     return band, vctrl, frequency, kvco, dict(last["nodes"])
