@@ -171,7 +171,9 @@ def quiet_deck(header, netlist, vdd, strobes, data_name="quiet.txt", front_end_f
               "setcirc 2",                # the sourced front end is the first circuit now
               "alter vcmb dc = $cmtext",
               # steps of up to 2 ns where nothing switches; the default tolerances stay (a trtol of 25
-              # moved the threshold deck's result from 60 to 15 mV)
+              # moved the threshold deck's result from 60 to 15 mV). Trapezoidal steps collapsed at one
+              # clock edge in 2 of 10 mismatch samples (at 550 ns, with any step limit); gear does not.
+              "option method=gear",
               f"tran 1n {tstop:g} 0 2n",
               f"wrdata {data_name} v(clk) v(hit_p) v(hit_n) v(vdd) i(vdd)",
               ".endc",
