@@ -66,9 +66,15 @@ Xb2p cki ckd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26
 Xb2n cki ckd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um started the precharge 0.8 ns after clk fell
 Cwckb ckb vss 1f $ wire
 * The clkbuf and this stage decide about 100 ps ahead of the eye centre at tt when Co3 strobes a locked lane
-* (140 ps at ff, 50 ps at ss). The RC into the second stage moves the decision about 100 ps later; an rppd on
-* the stage's gates spreads less over the corners than more inverters would.
-XRd ckb ckd vss rppd w=0.5u l=7u $ 3.6 kohm on the second stage's 30 fF
+* (140 ps at ff, 50 ps at ss). Two inverters move the decision about 100 ps later. An rppd on the second
+* stage's gates did it with less corner spread, but the slow edge it left on the tails spread the threshold
+* over mismatch to 30-96 mV; with sharp edges the ten samples stay within 54-78 mV.
+Xd1p ckc ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xd1n ckc ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xd2p ckd ckc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the second stage's 30 fF
+Xd2n ckd ckc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cwckc ckc vss 1f $ wire
+Cwckd ckd vss 1f $ wire
 Cwcki cki vss 4f $ wire to both halves
 
 * REFERENCES

@@ -250,6 +250,41 @@ Sampler and retimer
 - Offset is 5.5 mV rms over ten seeds against a 12 mV 3-sigma target (open); larger latch and pair devices did
   not lower it. The specification's 30 mV worst of 30 samples is met (10.7 mV, ``offset`` bench).
 
+Signal detect
+-------------
+
+The signal detect is two StrongARMs with a second input pair of the same size, gated by two references, so each
+decides whether the CTLE output's difference exceeds the references' difference (``sigdet`` bench, schematic).
+
+- **A reference divider off VDD moved the threshold with the corner.** The threshold moved 0.7 %/mV with the
+  reference pair's common mode against the input's (28 to 135 mV over +-100 mV at tt), and the CTLE output sits
+  at 0.71 / 0.86 / 0.96 V at ss / tt / ff. Fix: the rppd ladder hangs on the input's common mode through
+  24.5 kohm a side, so its difference is a fixed share of VDD: 58.9 / 60.1 / 62.5 mV at ss / tt / ff. The taps
+  cost the CTLE about 1.3 % of its gain.
+- **Both tails on a clkbuf gave a 280 ps clock edge** at ss and decisions 235 ps after C4. Fix: a skewed local
+  clock stage, 9.7 fF on the clkbuf. Its slow precharge first left the latch nodes 5-17 mV apart at the next
+  strobe, 11 mV of hysteresis at ss (52.8 mV after a hit, 64.3 mV after none); 1 um precharge PMOS and a 4 um
+  pull-down in the second clock stage brought it to 0.5 mV or less at every corner.
+- **Strobed from C4's clkbuf the signal detect decided 0.4 UI after the eye centre at ss**, and 8 of 40 PRBS-7
+  strobes missed there (none at tt or ff); sizing inside the block moved the decision by 5 ps or less. Putting it
+  on C4 itself would load one sampling clock and break the equal clock loads. Fix: the strobe is Co3, half a UI
+  ahead of C4, through a clkbuf of its own. In the first lane run with it (tt, schematic) the signal detect then
+  missed 9 of 30 strobes: probed, its tails' clock rose 116 ps ahead of the eye centre at tt (67 ps at ss, 147 ps
+  at ff) in the bench, and the lane locks another 68 ps early. An rppd (3.6 kohm) into the second clock stage
+  moved the decision about 100 ps later and the lane at tt then missed no strobe, but the slow edge it left on
+  the tails widened the threshold's spread over the ten mismatch samples to 30-96 mV (one sample moved from -72
+  to -96 mV with it; the bisection gave the same value from three different ranges, so it was no hysteresis).
+  Fix: two inverters between the local clock's stages instead: the tails' clock rises 15 ps ahead of the centre
+  at tt, 68 ps after at ss and 72 ps ahead at ff in the bench, and the ten samples' thresholds stay within 54-68
+  mV (hit_p) and 55-78 mV (hit_n), 5.3 and 7.4 mV sigma.
+- **The quiet run's trapezoidal steps collapsed at a clock edge** (timestep too small at 550 ns, at any step
+  limit) in 2 of 10 mismatch samples with the rppd in the clock. The quiet run integrates by gear since, which
+  gave no hit in 500 strobes there as well.
+- A trtol of 25 for the long quiet run moved the threshold from 60 to 15 mV, so every deck keeps the default
+  tolerances.
+- 60 mV lies above half the specification's 100 mVppd eye floor, so at that floor the signal detect sees only the
+  outer traces of an eye.
+
 Phase detector and pump
 -----------------------
 
@@ -343,3 +378,90 @@ model was committed (schematic, no mismatch unless named); the clean-clone figur
 - **The model bench is over its CPU budget (open).** Its block runs take 7.4-7.9 min a corner in the clean-clone
   CI (ring 170-190 s, PFD 99-104 s, delay 72-75 s) against the 6 CPU-minutes planned; the ring's band search and
   the PFD's two runs are most of it.
+
+Run time
+--------
+
+The whole CI took 327 CPU-minutes (62 min on 8 cores) at commit 63a843b, and a lane run 36-40 minutes against its
+45-minute time-out. A lane deck's cost is time points times Newton iterations times transistors, and its 20 ps
+step limit cannot be relaxed, so the savings come from simulated time, the number of runs and the block runs a
+bench repeats. Each was checked on its bench at tt before the clean-clone runs.
+
+- **The lane starts from the lock snapshot.** It no longer repeats the model's block runs: it calibrates the ring,
+  runs the pulse at its boost code for the model's eye, and starts the ring from the calibration run's state. The
+  30 ns phase run that placed the transmitter is gone: the model's eye centre on the lane's pattern and the
+  calibration run's clock edges place it instead (tt: sampling offset -70.4 ps against -70 ps with the phase run).
+  The main run has 24 settling bits instead of 60 and 286 bits instead of 360. The lane no longer prints the
+  model's lock point; the ``model`` bench prints it in the same sign-off run.
+- **The eye is read from bit 40.** Read from bit 24, the lane's eye at tt came out 0.898 UI against the model's
+  0.939 (4.5 %): the crossings in the first 10 ns after the data reached the CTLE spread from 328 to 387 ps of
+  the UI against 337-374 ps later, the channel's memory of the time before the first bit, which the model's
+  pattern does not have. From bit 40 the lane reads 0.920 UI.
+- **The snapshot is taken midway between two pair crossings.** The first ``pdcurve`` run from the calibration's
+  end state failed its operating point (every gmin and source stepping failed, then a transient operating point
+  ran 12 minutes): one node pair there was 25 mV apart, its converter at the threshold. The snapshot is now the
+  sample of the run's last period where the closest pair is farthest apart (0.22 V at tt).
+- **The calibration starts at the corner's band.** A first attempt merged the short start-up run into the first
+  search run and measured that run: the ring started from a guessed state kicks vbp, which then creeps back for
+  25-30 ns (251.5 MHz falling to 249.9 MHz at band 17, vctrl 0.6 V, tt), so band 17 read above 250 MHz and the
+  search chose band 16 (vctrl 0.632 V). The start-up run stays separate; runs that start from a running ring's
+  nodes find vbp at its operating point and repeat their period to 0.01 %. The search now starts at the band
+  found at the corner (17 / 25 / 9), measures over one period (5.5 ns runs instead of 7.5 ns) and runs again
+  longer only when a slow band leaves no whole period. The ten mismatch samples span bands 14-20 at tt, 22-28 at
+  ss and 6-12 at ff around those bands.
+- **Spacing and pushing over one period.** The spacing gaps move by about 1 ps from period to period with the
+  samplers' data, so three periods averaged nothing that the mismatch sets: the worst sample at tt read 38.48 ps
+  over three periods and 38.87 ps over the first (one seed, same run).
+- **``pdcurve`` from the lock snapshot.** It reads the curve from the first qualified edge after the pump starts,
+  with the ring held 1.25 % fast, so 108 UI sweep 1.35 UI (14-15 qualified edges) in 132 bits instead of 220.
+  The bench's docstring states the two biases this leaves (about -9 ps from the replica stages running as fast
+  as the ring, and 6 ps for each UI by which the detector's latency differs from the 4 UI assumed). At ss every
+  edge now pumps UP over the whole UI swept, so that corner has no zero and the bench fails there (the 220-bit
+  sweep gave -205 ps); at tt the zero moved from -46.7 ps to -105.3 ps and the gain from 15.4 to 7.4 fC/UI,
+  while the closed lane's sampling offset stayed at -70 ps. Which of the fewer points, the shorter window of
+  the PRBS-7 period or the faster sweep moves the zero was not separated.
+- **The offset bisection takes 5 ps steps.** The bench's deck ran at the 2 ps default; 5 ps gives the same offset
+  (seed 22 at tt: -10.693 mV both ways) in 40 % of the time, 10 ps moved it 0.2 mV.
+
+Figures at tt before (clean-clone run at 63a843b) and after the savings (clean-clone sign-off run at 707bee5,
+before the signal detect), all schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before
+     - after
+   * - ``lane``
+     - 0 errors in 304; eye 0.92 UI, 341 mVppd; agreement 2.3 %; 4.68 pJ/bit; sampling offset -70 ps;
+       40 / 40 qualified edges, 1.00 / 1.00 pulses an edge
+     - 0 errors in 272; eye 0.920 UI, 337 mVppd; agreement 2.23 %; 4.66 pJ/bit; sampling offset -70.4 ps;
+       33 / 33 qualified edges, 1.00 / 1.00 pulses an edge
+   * - ``model``
+     - BER below 1e-30; margin 0.247 UI; RJ 3.7 ps; lock point -60 ps
+     - BER below 1e-30; margin 0.248 UI; RJ 3.69 ps; lock point -59.5 ps
+   * - ``pdcurve``
+     - zero -46.7 ps, gain 15.4 fC/UI, no wrong sign
+     - zero -105.3 ps, gain 7.4 fC/UI, no wrong sign (changed, see above)
+   * - ``ring``
+     - worst of 10: 38.4 ps
+     - worst of 10: 38.6 ps
+   * - ``push``
+     - 0.86 % (1.009 % at ff)
+     - 0.872 % (1.016 % at ff)
+   * - ``delay``
+     - 743 ps
+     - 743.5 ps
+   * - ``offset``
+     - 10.7 mV
+     - 10.693 mV
+   * - ``pfd``
+     - not changed by the savings
+     - not changed by the savings
+
+That sign-off run took 155.6 CPU-minutes of user time and 29 minutes on 8 cores. The signal detect then added its
+bench (about 13 CPU-minutes), loaded the CTLE (at tt the lane's eye went from 0.920 UI and 337 mVppd to 0.908 UI
+and 317 mVppd, 4.66 to 4.74 pJ/bit, agreement 2.23 to 3.39 %; at ss from 0.927 UI and 404 mVppd to 0.912 UI and
+376 mVppd) and loaded Co3 with its clkbuf. The worst spacing sample at ff read 38.73 ps against 36.95 ps in the
+run before; between the two runs the ring bench gained that clkbuf and began its mismatch samples' searches at
+other bands, and the two were not separated. The README's CPU table is from the final clean-clone run.

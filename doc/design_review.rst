@@ -47,11 +47,12 @@ First round
      - blocks PRBS at ss
      - The window clocks pass through a delay t_wd built from copies of the limiter, converter and sampler
        loads; D2's driver copy carries D1's bus load.
-     - The lane prints ``sampling_offset_ps`` at each corner and, beside it, the model's lock point from the
-       ``delay`` and PFD block runs (``model_sampling_offset_ps``): -70 against -60 ps at tt (schematic and model, clean-clone run at 63a843b). The ``pdcurve``
-       zero checks the prediction: -102 ps against the model's -108 ps at ff; at ss -205 ps against +40 ps,
-       because the D2 edges that escape the mask in the lane are absent from the short PFD run
-       (``lane:spec:pd_zero``).
+     - The lane prints ``sampling_offset_ps`` at each corner and the ``model`` bench, in the same sign-off run,
+       the model's lock point from the ``delay`` and PFD block runs (``lock_point_ps``): -67 against -60 ps at tt
+       (schematic and model, clean-clone run at 102f16a). The ``pdcurve`` zero checks the prediction: -107 ps
+       against the model's -108 ps at ff; at ss the model predicts +41 ps while the lane's detector pumps UP at
+       every phase, because the D2 edges that escape the mask in the lane are absent from the short PFD run
+       (``lane:spec:pd_zero``, R27).
    * - R5
      - Extra clock users hung on C1, C3, C5 and a 17th converter loaded node 0: about 26 ps of systematic
        spacing error before mismatch.
