@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -24,19 +23,6 @@ STAGES = ("oneshot", "stage1", "stage2", "stage3", "d2")
 # input comes at least 2 UI after a qualified one, so its edges fall outside.
 WINDOWS = {"oneshot": 2 * UI, "stage1": 1.2 * UI, "stage2": 1.2 * UI, "stage3": 1.2 * UI, "d2": 2 * UI}
 FLUSH = 8e-9                   # channel and replica path after the last bit
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("not set: " + ", ".join(missing))
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), \
-        os.environ["SIGNOFF_CORNER"]
 
 
 def pattern():
@@ -99,7 +85,7 @@ def delay_deck(header, netlist, vdd, band, vctrl, bits):
 
 
 def main():
-    header, netlist, workdir, vdd, corner = environment()
+    header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
 
     band, vctrl, frequency, kvco, _ = ring.calibrate(header, netlist, workdir / "ring", vdd)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 import time as time_module
 from pathlib import Path
@@ -33,19 +32,6 @@ MAX_STEP = 20e-12
 PFD_RELEASE = 10e-9
 GROUPS = ("fe", "lim", "ring", "clk", "smp", "pd")
 RING_NODES = [f"n{k}" for k in range(16)]
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("not set: " + ", ".join(missing))
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), \
-        os.environ["SIGNOFF_CORNER"]
 
 
 def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumping, data_name, ring_nodes=False,
@@ -200,7 +186,7 @@ def loop_figures(waves, vdd, t_start, t_stop):
 def lane_run():
     """The transistor lane from its lock state: the ring from the calibration run's end, vctrl there, and the
     transmitter started so that the model's eye centre falls on the sampling instants."""
-    header, netlist, workdir, vdd, corner = environment()
+    header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
     band, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd)
     state["vctrl"] = vctrl
@@ -288,7 +274,7 @@ def pdcurve_run():
     (9 ps) early, which moves the zero about 9 ps early. Each edge's phase is read PD_LATENCY before it
     reaches the PFD, and every UI by which the real latency differs moves the zero by 1.25 % of a UI (6 ps).
     """
-    header, netlist, workdir, vdd, corner = environment()
+    header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
     band, vctrl, kvco, state, _ = calibration(header, netlist, workdir, vdd)
     hold = vctrl + PDCURVE_OFFSET * ring.TARGET / kvco
@@ -494,7 +480,7 @@ def plot_model(grid, lane, workdir, corner):
 
 
 def model_run():
-    header, netlist, workdir, vdd, corner = environment()
+    header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
     runs = block_runs(header, netlist, workdir, vdd)
     model_figures(runs, workdir, vdd, corner)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -25,18 +24,6 @@ STEP, MAX_STEP = 5e-12, 20e-12
 MASKED_OFFSETS = {"centre": 0.0, "early": -0.35 * UI, "late": 0.35 * UI}   # D2 against D1
 REF_SKEW = 250e-12
 REF_SHIFTS = [-100e-12, -200e-12, -100e-12, 100e-12, 200e-12, -150e-12, 150e-12]
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("not set: " + ", ".join(missing))
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
 def pwl(name, node, changes, initial, vdd):
@@ -214,7 +201,7 @@ def run_data(header, netlist, workdir, vdd, plan, t_d2, name):
 
 
 def main():
-    header, netlist, workdir, vdd = environment()
+    header, netlist, workdir, vdd = spice.environment()
     workdir.mkdir(parents=True, exist_ok=True)
 
     # CALIBRATION: D2 at the guessed t_wd, four pairs; the main run moves D2 onto D1

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -20,18 +19,6 @@ SPACING_STOP = 5.5e-9
 PUSH_SETTLE = 1e-9
 PUSH_STOP = 6e-9
 PUSH_STEP = 0.060
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("not set: " + ", ".join(missing))
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
 def lock_point(header, netlist, workdir, vdd):
@@ -128,7 +115,7 @@ def main():
     parser = argparse.ArgumentParser(description="Ring benches: clock spacing, supply pushing, clock loads")
     parser.add_argument("mode", choices=("spacing", "push", "loads"))
     mode = parser.parse_args().mode
-    header, netlist, workdir, vdd = environment()
+    header, netlist, workdir, vdd = spice.environment()
     workdir.mkdir(parents=True, exist_ok=True)
     {"spacing": spacing, "push": push, "loads": loads}[mode](header, netlist, workdir, vdd)
 

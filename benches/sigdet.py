@@ -36,19 +36,6 @@ JUDGED = 40
 APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12}
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("not set: " + ", ".join(missing))
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), \
-        os.environ["SIGNOFF_CORNER"]
-
-
 def mismatch_sample(header):
     """True for a mismatch sample: SIGNOFF_SEED is set (empty at a corner) and the header takes _mismatch sections."""
     seeded = bool(os.environ.get("SIGNOFF_SEED", "").strip())
@@ -134,7 +121,7 @@ def prbs(header, netlist, workdir, vdd, corner):
 
 
 def main():
-    header, netlist, workdir, vdd, corner = environment()
+    header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
     sample = mismatch_sample(header)
     print(f"# corner {corner}, " + (f"mismatch sample, seed {os.environ['SIGNOFF_SEED']}" if sample else "no mismatch"))

@@ -49,14 +49,19 @@ def front_end_cm_lines(header, netlist, vdd):
             f"Vdd vdd 0 {vdd}",
             f"Vtxp emfp 0 {tx.COMMON_MODE}",
             f"Vtxn emfn 0 {tx.COMMON_MODE}",
-            "Rtxp emfp txp 50", "Rtxn emfn txn 50", "Xchannel txp txn padp padn 0 channel",
+            *front_end_lines(),
+            ".end"]
+
+
+def front_end_lines():
+    """Channel, pads, termination, bias and CTLE (boost 2) as the lane wires them, from the transmitter's 50 ohm."""
+    return ["Rtxp emfp txp 50", "Rtxn emfn txn 50", "Xchannel txp txn padp padn 0 channel",
             "Xpadp padp inp vdd 0 rx_pad", "Xpadn padn inn vdd 0 rx_pad",
             "Xterm inp inn vcm vdd 0 rx_term",
             "Xbias ib_ctle ib_lim ib_cp ib_rb vdd 0 ibias",
             f"Rb1 {'vdd' if BOOST & 2 else '0'} b1 1k",
             f"Rb0 {'vdd' if BOOST & 1 else '0'} b0 1k",
-            "Xctle inp inn outp outn b1 b0 ib_ctle vdd 0 ctle",
-            ".end"]
+            "Xctle inp inn outp outn b1 b0 ib_ctle vdd 0 ctle"]
 
 
 def clock_lines(vdd, name, node, delay, edge=CLOCK_EDGE):
@@ -194,14 +199,7 @@ def prbs_deck(header, netlist, vdd, bits, t0, clock_delay, tstop, edge=CLOCK_EDG
              spice.include_lines(header, netlist, ROOT / "channel/channel.spice").rstrip("\n"),
              f"Vdd vdd 0 SIN({vdd} {RIPPLE_VPP / 2:g} {RIPPLE_HZ:g})"]
     lines += tx.source_lines(bits, t0, names=("Vtxp", "Vtxn"), nodes=("emfp", "emfn"), ground="0")
-    lines += ["Rtxp emfp txp 50", "Rtxn emfn txn 50", "Xchannel txp txn padp padn 0 channel",
-              "Xpadp padp inp vdd 0 rx_pad", "Xpadn padn inn vdd 0 rx_pad",
-              "Xterm inp inn vcm vdd 0 rx_term",
-              "Xbias ib_ctle ib_lim ib_cp ib_rb vdd 0 ibias",
-              f"Rb1 {'vdd' if BOOST & 2 else '0'} b1 1k",
-              f"Rb0 {'vdd' if BOOST & 1 else '0'} b0 1k",
-              "Xctle inp inn outp outn b1 b0 ib_ctle vdd 0 ctle",
-              f"Clp outp 0 {C_LOADS:g}", f"Cln outn 0 {C_LOADS:g}"]
+    lines += front_end_lines() + [f"Clp outp 0 {C_LOADS:g}", f"Cln outn 0 {C_LOADS:g}"]
     lines += clock_lines(vdd, "ck", "cbo3", clock_delay, edge)
     lines += ["Xsd outp outn cbo3 hit_p hit_n vdd 0 sigdet",
               f"Chp hit_p 0 {C_HIT:g}", f"Chn hit_n 0 {C_HIT:g}",

@@ -42,5 +42,20 @@ def run(deck_text, workdir, name="deck"):
     return text
 
 
+def environment(with_corner=False):
+    """A command bench's inputs from signoff: the corner's header, the cells' netlist, the run's folder and VDD,
+    and the corner's name when asked. A missing variable or file raises."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"] + (["SIGNOFF_CORNER"] if with_corner else [])
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not set: " + ", ".join(missing))
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise FileNotFoundError(path)
+    inputs = (header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    return inputs + ((os.environ["SIGNOFF_CORNER"],) if with_corner else ())
+
+
 def include_lines(*paths):
     return "\n".join(f".include {Path(path).resolve()}" for path in paths) + "\n"
