@@ -49,7 +49,7 @@ First round
        loads; D2's driver copy carries D1's bus load.
      - The lane prints ``sampling_offset_ps`` at each corner and the ``model`` bench, in the same sign-off run,
        the model's lock point from the ``delay`` and PFD block runs (``lock_point_ps``): -67 against -60 ps at tt
-       (schematic and model, clean-clone run at 102f16a). The ``pdcurve`` zero checks the prediction: -107 ps
+       (schematic and model, clean-clone run at f985321). The ``pdcurve`` zero checks the prediction: -105 ps
        against the model's -108 ps at ff; at ss the model predicts +41 ps while the lane's detector pumps UP at
        every phase, because the D2 edges that escape the mask in the lane are absent from the short PFD run
        (``lane:spec:pd_zero``, R27).

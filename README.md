@@ -5,70 +5,80 @@ and delivers bytes at 250 MHz (a 16-bit word at 125 MHz once the logic's gearbox
 eighth-rate ring-oscillator CDR: eight StrongARM samplers sit on alternate nodes of an eight-stage
 differential ring running at 250 MHz, so recovery and 1:8 demultiplexing are one step. The decided bits are
 re-serialised and compared, falling edge against falling edge, with the input delayed by three replica ring
-stages; every timing reference is a ring stage on one control voltage. The circuits are hand-written SPICE
-subcircuits on the kit's devices, one block a file under `analog/`.
+stages; every timing reference is a ring stage on one control voltage. Two signal-detect samplers with a
+built-in 60 mV threshold on the CTLE output tell the logic whether data is there. The circuits are hand-written
+SPICE subcircuits on the kit's devices, one block a file under `analog/`.
 
 ```
  bench TX -50R- channel/ -- rx_pad -- rx_term -- ctle --+-- sampler x8 -- retimer -- rx[7:0], clk_byte
  (PRBS-7, 800 mVppd, 60 ps)                              |
+                                                         +-- sigdet (2 threshold samplers, strobed by Co3's clkbuf) -- hit_p, hit_n
                                                          +-- limiter -- clkconv -- oneshot -- 3 x ring_stage -- clkconv -- D2
- ring (8 x ring_stage, 16 nodes) -- clkconv x16 -- C0..C7, Co0..Co7 -- clkbuf x8                                       |
+ ring (8 x ring_stage, 16 nodes) -- clkconv x16 -- C0..C7, Co0..Co7 -- clkbuf x8 (C0..C7), x1 (Co3)                     |
   ^ vbn, vbp                           reser (windows, tri-states, keeper, mask, clear) -- D1 -- pdmux -- pfd -- cpump -- lpf -- vctrl
   +-- replica_bias (V-to-I + 5-bit band DAC) <-- vctrl                                  REF (250 MHz) --+
 ```
 
 ## Results
 
-Every figure here comes from one whole `signoff run` of `signoff/lane.toml` in a clean clone (`.ci/run` on this
-machine, 2026-12-20, at commit 63a843b, the run of the CPU table below), bench by bench, except the channel's
-loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has not changed
-since). Rows marked (model) come from the model that the `model` bench builds at each corner from that corner's
-own block runs; every other figure is from the schematic (no block is drawn yet) in ngspice with the kit's
-models.
+Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit f985321, empty HOME,
+the run of the CPU table below), bench by bench, except the channel's loss (its unit test) and the CTLE's peaking
+(an earlier run of `benches/ctle_ac.sp`; the CTLE has not changed since). Rows marked (model) come from the
+model that the `model` bench builds at each corner from that corner's own block runs; every other figure is from
+the schematic (no block is drawn yet) in ngspice with the kit's models.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| bits compared, PRBS-7 through pads and channel | 304 of 360 | 328 of 360 | 328 of 360 | at least 254 | `lane` |
-| bit errors among them | 0 | 134 | 135 | 0 (not met at ss, ff) | `lane` |
-| sampling phase against the eye centre, start to end of the compared bits | -0.23 to -0.22 UI | -0.05 to -19.5 UI | -0.42 to -23.7 UI | within 0.15 UI (not met) | `lane` |
-| qualified D1 / D2 edges at the PFD | 40 / 40 | 52 / 54 | 41 / 56 | | `lane` |
-| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 0.96 / 1.06 | 1.24 / 1.00 | | `lane` |
-| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.92 UI, 341 mVppd | 0.92 UI, 405 mVppd | 0.89 UI, 286 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
-| eye width, model against transistors, the lane's own PRBS-7 and ripple, no random terms | 0.94 / 0.92 UI, 2.3 % | 0.94 / 0.92 UI, 1.7 % | 0.92 / 0.89 UI, 3.3 % | agreement within 20 % | `lane` |
-| statistical eye at the CTLE output at 1e-12, boost code 2 (model) | 0.85 UI, 391 mV | 0.85 UI, 443 mV | 0.84 UI, 329 mV | | `model` |
+| bits compared, PRBS-7 through pads and channel | 272 of 286 | 280 of 286 | 280 of 286 | at least 254 | `lane` |
+| bit errors among them | 0 | 89 | 115 | 0 (not met at ss, ff) | `lane` |
+| sampling phase against the eye centre, start to end of the compared bits | -0.067 to -0.029 UI | -0.067 to -13.9 UI | -0.045 to -15.7 UI | within 0.15 UI (not met) | `lane` |
+| qualified D1 / D2 edges at the PFD | 33 / 33 | 37 / 47 | 35 / 45 | | `lane` |
+| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 1.11 / 1.03 | 1.20 / 1.00 | | `lane` |
+| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.91 UI, 318 mVppd | 0.91 UI, 378 mVppd | 0.88 UI, 284 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
+| eye width, model against transistors, the lane's own PRBS-7 and ripple, no random terms | 0.94 / 0.91 UI, 3.4 % | 0.94 / 0.91 UI, 2.8 % | 0.92 / 0.88 UI, 4.3 % | agreement within 20 % | `lane` |
+| signal detect in the lane, strobes with no hit | 0 of 30 | 0 of 32 | 5 of 33 (phase running away) | | `lane` |
+| statistical eye at the CTLE output at 1e-12, boost code 2 (model) | 0.84 UI, 381 mV | 0.84 UI, 431 mV | 0.83 UI, 320 mV | | `model` |
 | estimated BER at +-300 ppm, log10 (model) | below -30 | below -30 | below -30 | at most -12 | `model` |
-| margin at 1e-12, worst sampler at +-300 ppm (model) | 0.25 UI | 0.24 UI | 0.14 UI | stretch 0.3 UI (not met) | `model` |
-| random jitter and noise assumed, from `.noise` runs at the corner (model) | 3.7 ps, 0.41 mV rms | 3.6 ps, 0.47 mV rms | 3.4 ps, 0.35 mV rms | | `model` |
-| lock point predicted from the block delays (model), against the lane's measured offset at tt and the `pdcurve` zero | -60 ps; -70 ps, -47 ps | +40 ps; runs away, -205 ps | -108 ps; runs away, -102 ps | | `model`, `lane`, `pdcurve` |
-| phase peak for a 60 mV supply step (model) | 0.13 UI | 0.12 UI | 0.11 UI | own target 0.15 UI | `model` |
-| loop natural frequency and damping, R 24 kohm, C1 1 pF, C2 0.1 pF (model) | 11.8 MHz, 0.89 | 11.7 MHz, 0.88 | 14.0 MHz, 1.06 | | `model` |
+| margin at 1e-12, worst sampler at +-300 ppm (model) | 0.25 UI | 0.24 UI | 0.15 UI | stretch 0.3 UI (not met) | `model` |
+| random jitter and noise assumed, from `.noise` runs at the corner (model) | 3.7 ps, 0.39 mV rms | 3.6 ps, 0.45 mV rms | 3.4 ps, 0.34 mV rms | | `model` |
+| lock point predicted from the block delays (model), against the lane's measured offset and the `pdcurve` zero | -60 ps; -67 ps, -96 ps | +41 ps; runs away, no zero | -108 ps; runs away, -105 ps | | `model`, `lane`, `pdcurve` |
+| phase peak for a 60 mV supply step (model) | 0.13 UI | 0.13 UI | 0.11 UI | own target 0.15 UI | `model` |
+| loop natural frequency and damping, R 24 kohm, C1 1 pF, C2 0.1 pF (model) | 11.8 MHz, 0.89 | 11.7 MHz, 0.88 | 14.0 MHz, 1.05 | | `model` |
 | sustained 1010 after lock at +300 ppm, pump held: time to use the 1e-12 margin (model) | 0.76 us | 0.30 us | 0.56 us | | `model` |
-| vctrl over a -40 to 125 C ramp, band half a step off (model) | 0.56-0.64 V | 0.49-0.65 V | 0.60-0.66 V | 0.35-0.85 V, no re-search | `model` |
-| energy per bit, analog lane with ring and loops | 4.68 pJ/bit (9.35 mW) | 4.35 pJ/bit | 5.78 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
-| replica delay, one-shot output to stage 3, gap class farthest from 750 ps | 743 ps | 733 ps | 746 ps | 700-800 ps | `delay` |
+| vctrl over a -40 to 125 C ramp, band half a step off (model) | 0.56-0.64 V | 0.49-0.65 V | 0.61-0.66 V | 0.35-0.85 V, no re-search | `model` |
+| half the eye's height at 1e-12 above the signal detect's threshold (model) | 131 mV | 157 mV | 99 mV | | `model` |
+| energy per bit, analog lane with ring and loops | 4.75 pJ/bit (9.50 mW) | 4.40 pJ/bit | 5.84 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
+| replica delay, one-shot output to stage 3, gap class farthest from 750 ps | 744 ps | 734 ps | 746 ps | 700-800 ps | `delay` |
 | D2 spread over the gap classes | 24 ps | 45 ps | 19 ps | | `delay` |
-| clock spacing error, worst of eight, worst of 10 mismatch samples | 38.4 ps | 46.4 ps | 36.9 ps | at most 35 ps (not met) | `ring` |
-| ring frequency shift for a 60 mV supply step | 0.86 % | 0.55 % | 1.01 % | at most 1 % (not met at ff) | `push` |
-| PFD input edge to UP or DN | 67 ps | 96 ps | 69 ps | own target 70 ps | `pfd` |
-| per-UI clear at the PFD, width | 88 ps | 123 ps | 68 ps | own target 80 ps | `pfd` |
-| PFD charge-curve zero / gain | -6.1 ps / 31.2 uA | +7.0 ps / 36.1 uA | -14.5 ps / 30.3 uA | own target 10 ps | `pfd` |
+| clock spacing error, worst of eight, worst of 10 mismatch samples | 38.6 ps | 46.5 ps | 38.7 ps | at most 35 ps (not met) | `ring` |
+| ring frequency shift for a 60 mV supply step | 0.87 % | 0.56 % | 1.02 % | at most 1 % (not met at ff) | `push` |
+| PFD input edge to UP or DN | 67 ps | 96 ps | 67 ps | own target 70 ps | `pfd` |
+| per-UI clear at the PFD, width | 88 ps | 122 ps | 68 ps | own target 80 ps | `pfd` |
+| PFD charge-curve zero / gain | -6.2 ps / 31.2 uA | +6.9 ps / 36.1 uA | -14.3 ps / 30.4 uA | own target 10 ps | `pfd` |
 | correct-sign / monotonic range of D2 against D1 | 0.45 / 0.35 UI | 0.40 / 0.35 UI | 0.35 / 0.30 UI | own target 0.35 / 0.25 UI | `pfd` |
 | worst orphan edge's charge | 0.39 UI | 0.32 UI | 0.39 UI | own target 0.5 UI | `pfd` |
 | worst masked pair's charge, D2 on D1's slot and 0.35 UI early and late | 0.001 UI | 0.003 UI | 0.002 UI | | `pfd` |
-| lock point (pdcurve zero) against the eye centre / gain | -46.7 ps / 15.4 fC/UI | -205 ps / -15.1 fC/UI | -102 ps / 15.2 fC/UI | own target 50 ps | `pdcurve` |
-| wrong-sign width of the lane's detector curve | 0 | 0.314 UI | 0 | own target 0 | `pdcurve` |
+| lock point (pdcurve zero) against the eye centre / gain | -95.6 ps / 9.0 fC/UI | no zero (UP at every phase) | -104.6 ps / 14.6 fC/UI | own target 50 ps | `pdcurve` |
+| wrong-sign width of the lane's detector curve | 0.104 UI | not measured (no zero) | 0.068 UI | own target 0 | `pdcurve` |
 | sampler offset, worst of 30 mismatch samples | 10.7 mV | | | at most 30 mV | `offset` |
+| signal-detect threshold, hit_p / hit_n | +59.2 / -59.2 mV | +58.5 / -58.5 mV | +61.1 / -61.1 mV | own target 40-80 mV | `sigdet` |
+| signal-detect threshold over 10 mismatch samples, hit_p / hit_n | 54.3-68.1 / -55.0 to -77.6 mV | | | | `sigdet` |
+| hits in 1000 quiet decisions with 30 mVpp ripple, worst of 10 mismatch samples | 0 | | | own target 0 | `sigdet` |
+| strobes with no hit on the bench channel's PRBS-7, of 40 | 0 | 0 | 0 | own target 0 at ss | `sigdet` |
 | channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | | | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
 | CTLE peaking at 1 GHz, codes 00-11 | 2.9 / 4.8 / 6.9 / 9.2 dB | | | | `benches/ctle_ac.sp` |
 
-The lane runs 360 bits of PRBS-7 at each corner and compares the bits after 60 bits of settling; a short run
-proves no low error rate. Rates from the model are estimates: they assume Gaussian random jitter and noise
-sized from `.noise` runs at the corner (the CTLE's output noise at balance, 1 MHz to 20 GHz, and one ring stage's
-output noise at its crossing over the ring's slope, 16 crossings a period, tracked by a loop of the model's
-natural frequency), PRBS-7's own ISI, every sampler at the worst mismatch sample's offset with the costlier sign,
-and the clock spacing of the ring's worst mismatch sample; they leave out sampler noise, supply ripple and D2
-jitter beyond the gap classes. The model's loop values (R 24 kohm, C1 1 pF, C2 0.1 pF, pump 25 uA) are set by
-its supply-step run, and `analog/lpf.spice` follows them.
+The lane starts from its lock state: the ring from the state its calibration run ends in, vctrl as calibrated,
+and the transmitter placed so that the model's eye centre falls on the sampling instants. It runs 286 bits of
+PRBS-7 at each corner, compares the bits after 24 bits (the pump starts after 16) and reads the eye from bit 40;
+a short run proves no low error rate. Rates from the model are estimates: they assume Gaussian random jitter and
+noise sized from `.noise` runs at the corner (the CTLE's output noise at balance, 1 MHz to 20 GHz, and one ring
+stage's output noise at its crossing over the ring's slope, 16 crossings a period, tracked by a loop of the
+model's natural frequency), PRBS-7's own ISI, every sampler at the worst mismatch sample's offset with the
+costlier sign, and the clock spacing of the ring's worst mismatch sample; they leave out sampler noise, supply
+ripple and D2 jitter beyond the gap classes. The model's loop values (R 24 kohm, C1 1 pF, C2 0.1 pF, pump 25 uA)
+are set by its supply-step run, and `analog/lpf.spice` follows them. The signal detect's threshold runs among the
+model's block runs; its rows are judged on its own bench, whose clock stands where a locked lane puts Co3.
 
 Rows not met, and every part not built yet, are listed in `signoff/pending` with their
 best figures and the attempts made (`doc/design_notes.rst`).
@@ -101,9 +111,9 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block; `ring`, `replica_delay` and `lane` only wire leaves |
-| `benches/` | ngspice decks of the blocks; `lane.py` (the `model`, `lane` and `pdcurve` benches), `ring_bench.py` (`ring`, `push`), `delay.py`, `pfd.py`, `corners_extra.py` |
+| `benches/` | ngspice decks of the blocks; `lane.py` (the `model`, `lane` and `pdcurve` benches), `ring_bench.py` (`ring`, `push`), `delay.py`, `pfd.py`, `sigdet.py`, `corners_extra.py` |
 | `channel/` | the bench channel's generator and the SPICE model it writes |
-| `octet/` | Python: PRBS, transmitter, waveform and lane measurements, loop and phase-detector measurements, replica-delay classes, ring calibration |
+| `octet/` | Python: PRBS, transmitter, waveform and lane measurements, loop and phase-detector measurements, replica-delay classes, ring calibration, signal-detect decks and counts |
 | `model/` | the lane's model: channel, CTLE pulse responses, samplers, ring, phase-domain loop, statistical eye, and `lane.py`, which builds them from the block runs (`octet/blocks.py`) at one corner |
 | `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `pending`, and `extra/corners.toml` for the crossed corners |
 | `tests/` | unit tests of the measurement code; `faults/` holds the planted faults |
@@ -111,25 +121,25 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 
 ## CPU per bench
 
-Measured in one run of `.ci/run` from a clean clone on this machine (8 cores), at commit 63a843b, from the first
-and last file times of each run's folder, not taken from the CI service's log. signoff runs the benches,
-corners and mismatch samples in parallel, one ngspice thread a run, so wall time a run is close to its CPU time
-while no more than eight run at once.
+Measured in one run of `.ci/run` from a clean clone on this machine (8 cores, empty HOME), at commit f985321, from
+the first and last file times of each run's folder; the total is the run's own user time (`/usr/bin/time`).
+signoff runs the benches, corners and mismatch samples side by side, one ngspice thread a run, so a run's wall
+time is close to its CPU time while no more than eight run at once.
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (the model's block runs and model, 30 ns phase run, 184 ns main run) | 3 corners | 36-40 min | about 114 |
-| `pdcurve` (ring calibration, 112 ns with vctrl held) | 3 corners | 17-19 min | about 54 |
-| `model` (block runs: ring 170-190 s, pulses 32-43 s, sampler 34-36 s, delay 72-75 s, PFD 99-104 s; the model itself about 25 s) | 3 corners, and 3 more for the planted fault | 7.4-7.9 min | about 46 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 1.9-2.7 min | about 68 |
-| `pfd` | 3 corners | 4.0-4.3 min | about 12 |
-| `offset` | 30 mismatch samples at tt | 19-28 s | about 12 |
-| `delay` | 3 corners, and 3 more for the planted fault | 2.7-3.4 min | about 18 |
-| `push` | 3 corners | 1.9-2.3 min | about 6 |
-| unit tests (pytest) | 1 | 38 s | 0.6 |
-| whole `.ci/run` | 1 | 62 min | 327 (user time) |
+| `lane` (ring calibration, pulse run, 147 ns main run) | 3 corners | 13.1-15.2 min | 42.2 |
+| `pdcurve` (ring calibration, 70 ns with vctrl held) | 3 corners | 6.4-7.6 min | 21.1 |
+| `model` (block runs: ring 83-90 s, pulses 32-37 s, sampler and sigdet 14-15 s, delay 40-44 s, PFD 71-76 s) | 3 corners, and 3 more for the planted fault | 3.8-4.5 min | 24.8 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.5-0.9 min | 20.5 |
+| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.4-1.8 min | 16.2 |
+| `pfd` | 3 corners | 2.3-2.5 min | 7.2 |
+| `delay` | 3 corners, and 3 more for the planted fault | 1.2-1.6 min | 8.3 |
+| `offset` | 30 mismatch samples at tt | 4-7 s | 2.7 |
+| `push` | 3 corners | 0.8-0.9 min | 2.4 |
+| unit tests (pytest, 254) | 1 | 16 s | 0.3 |
+| whole `.ci/run` | 1 | 23.7 min | 144.6 (user time) |
 
-The `model` bench takes 7.4-7.9 min a corner here against the 6 CPU-minutes it was planned at (not met); in an
-earlier run with three benches at once, before its PFD calibration run and all-ones operating point were added,
-its block runs took 5.7 min at tt. The whole CI is twice its 30-minute aim, set mostly by
-the three `lane` runs.
+The longest run, a `lane` run, takes a third of its 45-minute time-out; the whole CI sits within the 240
+CPU-minutes that the logic, layout and flow benches are planned into. The savings and what each cost in figures
+are in `doc/design_notes.rst` (Run time).
