@@ -274,9 +274,9 @@ decides whether the CTLE output's difference exceeds the references' difference 
   moved the decision about 100 ps later and the lane at tt then missed no strobe, but the slow edge it left on
   the tails widened the threshold's spread over the ten mismatch samples to 30-96 mV (one sample moved from -72
   to -96 mV with it; the bisection gave the same value from three different ranges, so it was no hysteresis).
-  Fix: two inverters between the local clock's stages instead: the tails' clock rises 15 ps ahead of the centre
-  at tt, 68 ps after at ss and 72 ps ahead at ff in the bench, and the ten samples' thresholds stay within 54-68
-  mV (hit_p) and 55-78 mV (hit_n), 5.3 and 7.4 mV sigma.
+  Fix: two inverters between the local clock's stages instead: the tails' clock rises 14 ps ahead of the centre
+  at tt, 72 ps after it at ss and 71 ps ahead at ff in the bench, and the ten samples' thresholds stay within
+  54-68 mV (hit_p) and 55-78 mV (hit_n), 5.3 and 7.4 mV sigma; the lane at tt misses no strobe of 30.
 - **The quiet run's trapezoidal steps collapsed at a clock edge** (timestep too small at 550 ns, at any step
   limit) in 2 of 10 mismatch samples with the rppd in the clock. The quiet run integrates by gear since, which
   gave no hit in 500 strobes there as well.
@@ -385,7 +385,9 @@ Run time
 The whole CI took 327 CPU-minutes (62 min on 8 cores) at commit 63a843b, and a lane run 36-40 minutes against its
 45-minute time-out. A lane deck's cost is time points times Newton iterations times transistors, and its 20 ps
 step limit cannot be relaxed, so the savings come from simulated time, the number of runs and the block runs a
-bench repeats. Each was checked on its bench at tt before the clean-clone runs.
+bench repeats. The lane, ``pdcurve`` and ``model`` changes were first run on their benches at tt (the model also at
+ss and ff), the spacing and offset changes on single decks at tt; all of them then ran in the clean-clone runs
+named below.
 
 - **The lane starts from the lock snapshot.** It no longer repeats the model's block runs: it calibrates the ring,
   runs the pulse at its boost code for the model's eye, and starts the ring from the calibration run's state. The
@@ -404,8 +406,9 @@ bench repeats. Each was checked on its bench at tt before the clean-clone runs.
 - **The calibration starts at the corner's band.** A first attempt merged the short start-up run into the first
   search run and measured that run: the ring started from a guessed state kicks vbp, which then creeps back for
   25-30 ns (251.5 MHz falling to 249.9 MHz at band 17, vctrl 0.6 V, tt), so band 17 read above 250 MHz and the
-  search chose band 16 (vctrl 0.632 V). The start-up run stays separate; runs that start from a running ring's
-  nodes find vbp at its operating point and repeat their period to 0.01 %. The search now starts at the band
+  search chose band 16 (vctrl 0.632 V). The start-up run stays separate: a run that starts from a running ring's
+  nodes finds vbp at its operating point (band 17 at 0.6 V read 249.51 MHz that way against 251.40 MHz from the
+  guessed state). The search now starts at the band
   found at the corner (17 / 25 / 9), measures over one period (5.5 ns runs instead of 7.5 ns) and runs again
   longer only when a slow band leaves no whole period. The ten mismatch samples span bands 14-20 at tt, 22-28 at
   ss and 6-12 at ff around those bands.
