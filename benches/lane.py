@@ -267,7 +267,7 @@ def lane_run():
 def pdcurve_run():
     """The lane with vctrl held so the ring runs fast: the pump's charge per qualified edge against the phase.
 
-    The lane starts from the calibration's end state, the ring's lock snapshot, at a vctrl PDCURVE_OFFSET of
+    The lane starts from the ring's lock snapshot (ring.snapshot of the calibration run) at a vctrl PDCURVE_OFFSET of
     250 MHz above the calibrated one, and the curve is read from the first qualified edge after the pump
     starts: the sweep measures its own phase, so it needs neither settling bits nor a phase run. Two biases
     are left in the zero. The replica stages run as fast as the ring, so D2 comes about 1.25 % of 750 ps

@@ -284,7 +284,7 @@ changed plan followed. Findings continue the numbering.
      - blocks landing
      - 240 CPU-minutes for the whole CI and no run over 30 minutes. The savings come from simulated time, the
        number of runs and the transistors in a deck, never from accuracy, a corner, a sample or a gate: the
-       lane starts from the ring calibration's end state with the model's eye centre on its sampling instants
+       lane starts from the ring calibration's lock snapshot with the model's eye centre on its sampling instants
        (no phase run, only the block runs it uses, 24 settling bits), ``pdcurve`` is shorter (R33), the ring
        calibration starts at the corner's band and measures over one period, the spacing and pushing runs
        measure one period, and the offset bisection takes 5 ps steps.
@@ -342,7 +342,7 @@ changed plan followed. Findings continue the numbering.
    * - R33
      - A 200-UI ``pdcurve`` sweep costs at least 10.6 CPU-minutes by the lane's own cost a UI.
      - erodes CI
-     - ``pdcurve`` starts from the ring calibration's end state, reads from the first edge after the pump
+     - ``pdcurve`` starts from the ring calibration's lock snapshot, reads from the first edge after the pump
        starts and holds the ring 1.25 % fast, so 108 UI sweep 1.35 UI; the bench states the bias this leaves.
      - ``pdcurve`` at tt, ss and ff; CPU table in the README.
    * - R34

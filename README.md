@@ -68,8 +68,9 @@ the schematic (no block is drawn yet) in ngspice with the kit's models.
 | channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | | | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
 | CTLE peaking at 1 GHz, codes 00-11 | 2.9 / 4.8 / 6.9 / 9.2 dB | | | | `benches/ctle_ac.sp` |
 
-The lane starts from its lock state: the ring from the state its calibration run ends in, vctrl as calibrated,
-and the transmitter placed so that the model's eye centre falls on the sampling instants. It runs 286 bits of
+The lane starts from its lock state: the ring from its calibration run's lock snapshot (the state in the last
+period where every node pair is farthest from its crossing), vctrl as calibrated, and the transmitter placed so
+that the model's eye centre falls on the sampling instants. It runs 286 bits of
 PRBS-7 at each corner, compares the bits after 24 bits (the pump starts after 16) and reads the eye from bit 40;
 a short run proves no low error rate. Rates from the model are estimates: they assume Gaussian random jitter and
 noise sized from `.noise` runs at the corner (the CTLE's output noise at balance, 1 MHz to 20 GHz, and one ring
