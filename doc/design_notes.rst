@@ -284,6 +284,12 @@ decides whether the CTLE output's difference exceeds the references' difference 
   tolerances.
 - 60 mV lies above half the specification's 100 mVppd eye floor, so at that floor the signal detect sees only the
   outer traces of an eye.
+- The signal detect with its clkbuf draws 157-172 uW on the quiet input at tt (the ten mismatch samples), above
+  the 120 uW the plan gave it; what takes the difference was not measured.
+- The sampler's aperture that the lane and the model take (``benches/sampler_timing.sp``) was measured with 50 ps
+  clock edges, while C(i) rise in 114 / 172 / 82 ps (10-90 %) at tt / ss / ff. Under the real edge the data
+  sampler decided about 25 ps later at ss in the signal detect's bench. Not re-measured yet
+  (``review-sampler-aperture``).
 
 Phase detector and pump
 -----------------------
