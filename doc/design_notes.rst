@@ -288,7 +288,7 @@ decides whether the CTLE output's difference exceeds the references' difference 
   the 120 uW the plan gave it; what takes the difference was not measured.
 - The sampler's aperture that the lane and the model take (``benches/sampler_timing.sp``) was measured with 50 ps
   clock edges, while C(i) rise in 114 / 172 / 82 ps (10-90 %) at tt / ss / ff. Under the real edge the data
-  sampler decided about 25 ps later at ss in the signal detect's bench. Not re-measured yet
+  sampler decided about 25 ps later at ss in a one-off run beside the signal detect's bench. Not re-measured yet
   (``review-sampler-aperture``).
 
 Phase detector and pump
