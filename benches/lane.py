@@ -31,11 +31,10 @@ PROBE_STEP = 5e-12
 MAX_STEP = 20e-12
 PFD_RELEASE = 10e-9
 GROUPS = ("fe", "lim", "ring", "clk", "smp", "pd")
-RING_NODES = [f"n{k}" for k in range(16)]
 
 
-def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumping, data_name, ring_nodes=False,
-              probes=(), hold=None):
+def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumping, data_name, probes=(),
+              hold=None):
     band_bits = ring.band_bits(band)
     lines = [f"receive lane, PRBS-7 through pads and channel, band {band}, boost {BOOST}",
              spice.include_lines(header, netlist,
@@ -87,9 +86,6 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
                *(f"i(vam_{group})" for group in GROUPS), "v(xlane.cbo3)", "v(hit_p)", "v(hit_n)"]
     names = ["vdiff", *(f"rx{i}" for i in range(8)), "clk_byte", *(f"c{i}" for i in range(8)), "vctrl",
              "vdd", *(f"i_{group}" for group in GROUPS), "cbo3", "hit_p", "hit_n"]
-    if ring_nodes:
-        vectors += [f"v(xlane.{node})" for node in RING_NODES]
-        names += RING_NODES
     vectors += [f"v(xlane.{node})" for node in probes]
     names += list(probes)
     if hold is not None:
@@ -184,8 +180,8 @@ def loop_figures(waves, vdd, t_start, t_stop):
 
 
 def lane_run():
-    """The transistor lane from its lock state: the ring from the calibration run's end, vctrl there, and the
-    transmitter started so that the model's eye centre falls on the sampling instants."""
+    """The transistor lane from its lock state: the ring from the calibration run's lock snapshot, vctrl there,
+    and the transmitter started so that the model's eye centre falls on the sampling instants."""
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
     band, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd)

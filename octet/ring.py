@@ -246,7 +246,7 @@ def snapshot(waves, period=1 / TARGET):
 def last_period_edges(waves, vdd, period=1 / TARGET, clocks=CLOCKS):
     """Rising edges at VDD/2 of every clock within the last `period` of a run, in time order.
 
-    A lane started from the run's end state sees its clocks continue these edges. Each clock must rise
+    A lane started from a state in that period (snapshot) sees its clocks continue these edges. Each clock must rise
     exactly once there, so a dead or doubled clock fails.
     """
     time = np.asarray(waves["time"])
