@@ -67,8 +67,8 @@ Xb2n cki ckd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.3
 Cwckb ckb vss 1f $ wire
 * The clkbuf and this stage decide about 100 ps ahead of the eye centre at tt when Co3 strobes a locked lane
 * (140 ps at ff, 50 ps at ss). Two inverters move the decision about 100 ps later. An rppd on the second
-* stage's gates did it with less corner spread, but the slow edge it left on the tails spread the threshold
-* over mismatch to 30-96 mV; with sharp edges the ten samples stay within 54-78 mV.
+* stage's gates did it with less corner spread, but with it the threshold spread over mismatch to 30-96 mV;
+* with the inverters the ten samples stay within 54-78 mV.
 Xd1p ckc ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd1n ckc ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xd2p ckd ckc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives the second stage's 30 fF

@@ -254,7 +254,9 @@ Signal detect
 -------------
 
 The signal detect is two StrongARMs with a second input pair of the same size, gated by two references, so each
-decides whether the CTLE output's difference exceeds the references' difference (``sigdet`` bench, schematic).
+decides whether the CTLE output's difference exceeds the references' difference. Figures below are from
+``signoff sim`` runs of the ``sigdet`` and ``lane`` benches and one-off decks beside them on the working tree
+between commits 707bee5 and f11d928 (schematic), unless a clean-clone run is named.
 
 - **A reference divider off VDD moved the threshold with the corner.** The threshold moved 0.7 %/mV with the
   reference pair's common mode against the input's (28 to 135 mV over +-100 mV at tt), and the CTLE output sits
@@ -271,8 +273,8 @@ decides whether the CTLE output's difference exceeds the references' difference 
   ahead of C4, through a clkbuf of its own. In the first lane run with it (tt, schematic) the signal detect then
   missed 9 of 30 strobes: probed, its tails' clock rose 116 ps ahead of the eye centre at tt (67 ps at ss, 147 ps
   at ff) in the bench, and the lane locks another 68 ps early. An rppd (3.6 kohm) into the second clock stage
-  moved the decision about 100 ps later and the lane at tt then missed no strobe, but the slow edge it left on
-  the tails widened the threshold's spread over the ten mismatch samples to 30-96 mV (one sample moved from -72
+  moved the decision about 100 ps later and the lane at tt then missed no strobe, but with it the threshold's
+  spread over the ten mismatch samples widened to 30-96 mV (the edge on the tails was not probed) (one sample moved from -72
   to -96 mV with it; the bisection gave the same value from three different ranges, so it was no hysteresis).
   Fix: two inverters between the local clock's stages instead: the tails' clock rises 14 ps ahead of the centre
   at tt, 72 ps after it at ss and 71 ps ahead at ff in the bench, and the ten samples' thresholds stay within
@@ -407,8 +409,10 @@ named below.
   pattern does not have. From bit 40 the lane reads 0.920 UI.
 - **The snapshot is taken midway between two pair crossings.** The first ``pdcurve`` run from the calibration's
   end state failed its operating point (every gmin and source stepping failed, then a transient operating point
-  ran 12 minutes): one node pair there was 25 mV apart, its converter at the threshold. The snapshot is now the
-  sample of the run's last period where the closest pair is farthest apart (0.22 V at tt).
+  ran 12 minutes). One node pair there was 25 mV apart, which leaves its converter near its threshold; what
+  failed inside the operating point was not probed. The snapshot is now the sample of the run's last period
+  where the closest pair is farthest apart (0.22 V in a tt calibration run), and every lane and ``pdcurve``
+  operating point since has converged.
 - **The calibration starts at the corner's band.** A first attempt merged the short start-up run into the first
   search run and measured that run: the ring started from a guessed state kicks vbp, which then creeps back for
   25-30 ns (251.5 MHz falling to 249.9 MHz at band 17, vctrl 0.6 V, tt), so band 17 read above 250 MHz and the

@@ -230,8 +230,8 @@ def snapshot(waves, period=1 / TARGET):
     """A state to start another run from: the ring node voltages at the sample of the run's last period where
     the smallest difference across a node pair (n(k), n(k+8)) is largest, and that sample's time.
 
-    A pair near its crossing leaves its converter at the threshold, where the next run's operating point can
-    fail; midway between two crossings every pair is at least a few hundred mV apart.
+    A lane run's operating point failed once from a state with a pair 25 mV apart; midway between two crossings
+    every pair is at least a few hundred mV apart.
     """
     time = np.asarray(waves["time"])
     if time.size < 2 or not np.all(np.diff(time) > 0):

@@ -36,7 +36,7 @@ the schematic (no block is drawn yet) in ngspice with the kit's models.
 | UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 1.11 / 1.03 | 1.20 / 1.00 | | `lane` |
 | eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.91 UI, 318 mVppd | 0.91 UI, 378 mVppd | 0.88 UI, 284 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
 | eye width, model against transistors, the lane's own PRBS-7 and ripple, no random terms | 0.94 / 0.91 UI, 3.4 % | 0.94 / 0.91 UI, 2.8 % | 0.92 / 0.88 UI, 4.3 % | agreement within 20 % | `lane` |
-| signal detect in the lane, strobes with no hit | 0 of 30 | 0 of 32 | 5 of 33 (phase running away) | | `lane` |
+| signal detect in the lane, strobes with no hit | 0 of 30 | 0 of 32 | 5 of 33, while the phase runs away | | `lane` |
 | statistical eye at the CTLE output at 1e-12, boost code 2 (model) | 0.84 UI, 381 mV | 0.84 UI, 431 mV | 0.83 UI, 320 mV | | `model` |
 | estimated BER at +-300 ppm, log10 (model) | below -30 | below -30 | below -30 | at most -12 | `model` |
 | margin at 1e-12, worst sampler at +-300 ppm (model) | 0.25 UI | 0.24 UI | 0.15 UI | stretch 0.3 UI (not met) | `model` |
