@@ -422,6 +422,9 @@ named below.
   found at the corner (17 / 25 / 9), measures over one period (5.5 ns runs instead of 7.5 ns) and runs again
   longer only when a slow band leaves no whole period. The ten mismatch samples span bands 14-20 at tt, 22-28 at
   ss and 6-12 at ff around those bands.
+- **The model bench failed at ff with the shorter runs** ("ring nodes n0 and n8 cross fewer than twice"): the
+  ring node slope was read from 2 ns into the run at vctrl, which left one pair crossing in a 5.5 ns run. Fix: it
+  is read from the runs' 0.5 ns settle, as the frequency is.
 - **Spacing and pushing over one period.** The spacing gaps move by about 1 ps from period to period with the
   samplers' data, so three periods averaged nothing that the mismatch sets: the worst sample at tt read 38.48 ps
   over three periods and 38.87 ps over the first (one seed, same run).

@@ -21,8 +21,10 @@ SPICE subcircuits on the kit's devices, one block a file under `analog/`.
 
 ## Results
 
-Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit f985321, empty HOME,
-the run of the CPU table below), bench by bench, except the channel's loss (its unit test) and the CTLE's peaking
+Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit 78dc531, a clone
+in /tmp/x with nothing beside it, empty HOME, the run of the CPU table below), bench by bench; the clean-clone run
+at f985321 beside `../shared` (where signoff's lock comparison passed) gave the same figure in every row. The
+exceptions are the channel's loss (its unit test) and the CTLE's peaking
 (an earlier run of `benches/ctle_ac.sp`; the CTLE has not changed since). Rows marked (model) come from the
 model that the `model` bench builds at each corner from that corner's own block runs; every other figure is from
 the schematic (no block is drawn yet) in ngspice with the kit's models.
@@ -122,25 +124,25 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 
 ## CPU per bench
 
-Measured in one run of `.ci/run` from a clean clone on this machine (8 cores, empty HOME), at commit f985321, from
-the first and last file times of each run's folder; the total is the run's own user time (`/usr/bin/time`).
-signoff runs the benches, corners and mismatch samples side by side, one ngspice thread a run, so a run's wall
-time is close to its CPU time while no more than eight run at once.
+Measured in one run of `.ci/run` from a clean clone on this machine (8 cores, empty HOME, a clone in /tmp/x), at
+commit 78dc531, from the first and last file times of each run's folder; the total is the run's own user time
+(`/usr/bin/time`). signoff runs the benches, corners and mismatch samples side by side, one ngspice thread a run,
+so a run's wall time is close to its CPU time while no more than eight run at once.
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (ring calibration, pulse run, 147 ns main run) | 3 corners | 13.1-15.2 min | 42.2 |
-| `pdcurve` (ring calibration, 70 ns with vctrl held) | 3 corners | 6.4-7.6 min | 21.1 |
-| `model` (block runs: ring 83-90 s, pulses 32-37 s, sampler and sigdet 14-15 s, delay 40-44 s, PFD 71-76 s) | 3 corners, and 3 more for the planted fault | 3.8-4.5 min | 24.8 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.5-0.9 min | 20.5 |
-| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.4-1.8 min | 16.2 |
-| `pfd` | 3 corners | 2.3-2.5 min | 7.2 |
-| `delay` | 3 corners, and 3 more for the planted fault | 1.2-1.6 min | 8.3 |
-| `offset` | 30 mismatch samples at tt | 4-7 s | 2.7 |
-| `push` | 3 corners | 0.8-0.9 min | 2.4 |
-| unit tests (pytest, 254) | 1 | 16 s | 0.3 |
-| whole `.ci/run` | 1 | 23.7 min | 144.6 (user time) |
+| `lane` (ring calibration, pulse run, 147 ns main run) | 3 corners | 12.4-14.1 min | 39.3 |
+| `pdcurve` (ring calibration, 70 ns with vctrl held) | 3 corners | 6.2-7.8 min | 20.5 |
+| `model` (block runs: ring 87-98 s, pulses 31-34 s, sampler and sigdet 11-15 s, delay 32-34 s, PFD 51-53 s) | 3 corners, and 3 more for the planted fault | 3.9-4.3 min | 24.5 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.7-1.1 min | 27.0 |
+| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.5-1.6 min | 15.3 |
+| `pfd` | 3 corners | 2.0-2.2 min | 6.3 |
+| `delay` | 3 corners, and 3 more for the planted fault | 1.4-1.6 min | 9.2 |
+| `offset` | 30 mismatch samples at tt | 5-9 s | 2.9 |
+| `push` | 3 corners | 0.9-1.1 min | 2.9 |
+| unit tests (pytest, 254) | 1 | 20 s | 0.3 |
+| whole `.ci/run` | 1 | 24.1 min | 147.2 (user time) |
 
-The longest run, a `lane` run, takes a third of its 45-minute time-out; the whole CI sits within the 240
+The longest run, a `lane` run, takes under a third of its 45-minute time-out; the whole CI sits within the 240
 CPU-minutes that the logic, layout and flow benches are planned into. The savings and what each cost in figures
 are in `doc/design_notes.rst` (Run time).
