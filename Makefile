@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 CORNER ?= tt
 
-.PHONY: all venv channel lane model test unit signoff pending plots clean
+.PHONY: all venv channel lane model logic test unit signoff pending plots clean
 
 all: channel
 
@@ -35,6 +35,11 @@ lane: channel
 # THE MODEL ALONE AT ONE CORNER: block runs, statistical eye, loop
 model: channel
 	signoff sim signoff/lane.toml model --corner $(CORNER)
+	if [ "$(CORNER)" = tt ]; then cp build/signoff/lane.sim.model/spec/model/tt/training_tt.png doc/plots/; fi
+
+# THE LOGIC BENCH ALONE: RTL in Icarus around the model, and the reset test
+logic: venv
+	signoff sim signoff/lane.toml logic
 
 # TESTS
 unit: channel

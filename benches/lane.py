@@ -15,9 +15,10 @@ from octet import blocks, loop, measure, ring, sigdet, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
 from octet.wave import crossings, read_wrdata  # noqa: E402
 
+import logic  # noqa: E402
+
 UI = 500e-12
 PERIOD = 8 * UI
-BOOST = 2                      # fixed CTLE code until the logic trains it on the model
 # sampler decision instant after C(i) at 50 %, from benches/sampler_timing.sp
 APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12}
 TX_BITS = 286
@@ -33,10 +34,10 @@ PFD_RELEASE = 10e-9
 GROUPS = ("fe", "lim", "ring", "clk", "smp", "pd")
 
 
-def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumping, data_name, probes=(),
+def lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, initial, pumping, data_name, probes=(),
               hold=None):
     band_bits = ring.band_bits(band)
-    lines = [f"receive lane, PRBS-7 through pads and channel, band {band}, boost {BOOST}",
+    lines = [f"receive lane, PRBS-7 through pads and channel, band {band}, boost {boost}",
              spice.include_lines(header, netlist,
                                  ROOT / "analog/ring.spice", ROOT / "analog/replica_delay.spice",
                                  ROOT / "analog/lane.spice", ROOT / "channel/channel.spice")]
@@ -57,7 +58,7 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
     add(f"Vref refsrc 0 PULSE(0 {vdd} 1n 50p 50p {PERIOD / 2 - 50e-12:g} {PERIOD:g})")
     add("Rref refsrc refclk 50")
     controls = {f"band{4 - k}": band_bits[k] for k in range(5)}
-    controls.update(b1=(BOOST >> 1) & 1, b0=BOOST & 1, sel=1, cp_en=int(pumping), preset=0)
+    controls.update(b1=(boost >> 1) & 1, b0=boost & 1, sel=1, cp_en=int(pumping), preset=0)
     for name, level in controls.items():
         add(f"Vc_{name} src_{name} 0 {vdd * level}")
         add(f"Rc_{name} src_{name} {name} 1k")
@@ -103,10 +104,10 @@ def lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, initial, pumpi
     return "\n".join(lines) + "\n", names
 
 
-def model_pulse(header, netlist, workdir, vdd):
+def model_pulse(header, netlist, workdir, vdd, boost):
     """This corner's pulse response at the lane's boost code, as the model takes it (eye.Pulse)."""
-    run = blocks.pulse_run(header, netlist, workdir / "blocks" / f"pulse{BOOST}", vdd, BOOST)
-    run.one_level = blocks.ones_levels(header, netlist, workdir / "blocks" / "ones", vdd, codes=(BOOST,))[BOOST]
+    run = blocks.pulse_run(header, netlist, workdir / "blocks" / f"pulse{boost}", vdd, boost)
+    run.one_level = blocks.ones_levels(header, netlist, workdir / "blocks" / "ones", vdd, codes=(boost,))[boost]
     return ctle.pulse(run, UI)
 
 
@@ -117,18 +118,31 @@ def model_eye(pulse, bits, t_sent, t_settle, t_stop):
     return measure.eye_opening(time, wave, UI, bits, t_settle, min(t_stop, time[-1] - 2 * UI), t_sent=t_sent)
 
 
-def calibration(header, netlist, workdir, vdd):
-    """Band at VDD/2 and vctrl for 250 MHz on the ring bench's deck, and the lock snapshot: the ring's state in
-    the last period of the run at that vctrl, with its time and the run's waves."""
-    last = {}
-    band, vctrl, frequency, kvco, _ = ring.calibrate(header, netlist, workdir / "ring", vdd, last=last)
+def trained_codes(header, netlist, workdir, vdd):
+    """The logic from power-on to the handover on this corner's ring runs (benches/logic.py): band, boost,
+    the model's vctrl there, Kvco at the band and the frequencies seen."""
+    result = logic.train(header, netlist, workdir / "logic", vdd)
+    band, vctrl, seen = result["band"], result["vctrl"], result["seen"]
+    vmid = vdd / 2
+    kvco = (seen[(band, round(vmid + logic.KVCO_STEP, 4))] - seen[(band, round(vmid, 4))]) / logic.KVCO_STEP
     print(f"band = {band}")
+    print(f"boost = {result['boost']}")
     print(f"vctrl_v = {vctrl:.4f}")
-    print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"calibration_runs = {last['runs']}")
+    print(f"logic_handover_us = {result['handover_us']:.3f}")
+    print(f"logic_ring_runs = {result['ring_runs']}")
+    return band, result["boost"], vctrl, kvco, seen
+
+
+def calibration(header, netlist, workdir, vdd):
+    """The logic's codes and the model's vctrl, and the lock snapshot: the ring's state in the last period of
+    a ring run at that band and vctrl, with its time and the run's waves."""
+    band, boost, vctrl, kvco, _ = trained_codes(header, netlist, workdir, vdd)
+    last = {}
+    frequency = ring.ring_measure(header, netlist, workdir / "ring", vdd, last=last)(band, vctrl)
+    print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
     when, state = ring.snapshot(last["waves"])
-    return band, vctrl, kvco, state, (when, last["waves"])
+    return band, boost, vctrl, kvco, state, (when, last["waves"])
 
 
 def start_time(snapshot, vdd, aperture, eye_centre, t_sent):
@@ -184,17 +198,17 @@ def lane_run():
     and the transmitter started so that the model's eye centre falls on the sampling instants."""
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd)
+    band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd)
     state["vctrl"] = vctrl
 
     bits = prbs7(TX_BITS)
-    pulse = model_pulse(header, netlist, workdir, vdd)
+    pulse = model_pulse(header, netlist, workdir, vdd, boost)
     centre = model_eye(pulse, bits, T_BASE, T_BASE + SETTLE_BITS * UI, np.inf).centre
     t0 = start_time(snapshot, vdd, APERTURE[corner], centre, T_BASE)
     print(f"tx_start_ns = {1e9 * t0:.4f}")
 
     tstop = t0 + (TX_BITS + 4) * UI
-    deck, names = lane_deck(header, netlist, vdd, band, vctrl, bits, t0, tstop, state, pumping=True,
+    deck, names = lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, state, pumping=True,
                             data_name="lane.txt", probes=LOOP_PROBES)
     spice.run(deck, workdir, "lane")
     waves = read_wrdata(workdir / "lane.txt", names)
@@ -272,7 +286,7 @@ def pdcurve_run():
     """
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, vctrl, kvco, state, _ = calibration(header, netlist, workdir, vdd)
+    band, boost, vctrl, kvco, state, _ = calibration(header, netlist, workdir, vdd)
     hold = vctrl + PDCURVE_OFFSET * ring.TARGET / kvco
     state["vctrl"] = hold
     print(f"vctrl_hold_v = {hold:.4f}")
@@ -280,7 +294,7 @@ def pdcurve_run():
 
     bits = prbs7(PDCURVE_BITS)
     tstop = t0 + (PDCURVE_BITS + 4) * UI
-    deck, names = lane_deck(header, netlist, vdd, band, hold, bits, t0, tstop, state, pumping=True,
+    deck, names = lane_deck(header, netlist, vdd, band, boost, hold, bits, t0, tstop, state, pumping=True,
                             data_name="pdcurve.txt", probes=LOOP_PROBES, hold=hold)
     spice.run(deck, workdir, "pdcurve")
     waves = read_wrdata(workdir / "pdcurve.txt", names)
@@ -312,7 +326,8 @@ def pdcurve_run():
 
 
 def block_runs(header, netlist, workdir, vdd):
-    """The model's block runs at this corner; each one's wall time is printed."""
+    """The logic's codes on this corner's ring runs, then the model's block runs at that band and boost; each
+    one's wall time is printed."""
     folder = workdir / "blocks"
     clock = {"last": time_module.monotonic()}
 
@@ -321,7 +336,11 @@ def block_runs(header, netlist, workdir, vdd):
         print(f"block_{name}_s = {now - clock['last']:.1f}")
         clock["last"] = now
 
-    runs = {"ring": blocks.ring_runs(header, netlist, folder / "ring", vdd)}
+    band, boost, vctrl, kvco, seen = trained_codes(header, netlist, workdir, vdd)
+    lap("logic")
+    at_vmid = {b: f for (b, v), f in seen.items() if v == round(vdd / 2, 4)}
+    runs = {"ring": blocks.ring_runs(header, netlist, folder / "ring", vdd, (band, vctrl, kvco, at_vmid)),
+            "boost": boost, "seen": seen}
     lap("ring")
     runs["pulse"] = {code: blocks.pulse_run(header, netlist, folder / f"pulse{code}", vdd, code)
                      for code in blocks.BOOST_CODES}
@@ -329,7 +348,7 @@ def block_runs(header, netlist, workdir, vdd):
         runs["pulse"][code].one_level = level
     lap("pulse")
     ring_run = runs["ring"]
-    runs["ctle_noise"] = blocks.ctle_noise(header, netlist, folder / "noise", vdd, BOOST)
+    runs["ctle_noise"] = blocks.ctle_noise(header, netlist, folder / "noise", vdd, boost)
     runs["stage_noise"] = blocks.stage_noise(header, netlist, folder / "noise", vdd, ring_run.band, ring_run.vctrl,
                                              ring_run.crossing_level)
     lap("noise")
@@ -348,12 +367,11 @@ def model_figures(runs, workdir, vdd, corner):
     """Build the model from the block runs and print its figures; the estimates say what they assume."""
     inputs = lane_model.Inputs(runs["pulse"], runs["ring"], runs["ctle_noise"], runs["stage_noise"], runs["sampler"],
                                runs["delay"], runs["pfd"], runs["leakage"], APERTURE[corner], vdd)
-    lane = lane_model.build(inputs, BOOST)
+    boost = runs["boost"]
+    lane = lane_model.build(inputs, boost)
     ring_run = runs["ring"]
 
     # RING
-    print(f"band = {ring_run.band}")
-    print(f"vctrl_v = {ring_run.vctrl:.4f}")
     print(f"ring_calibration_mhz = {ring_run.frequency / 1e6:.3f}")
     print(f"kvco_mhz_per_v = {ring_run.kvco / 1e6:.2f}")
     print(f"band_step_pct = {100 * lane.ring.band_step:.2f}")
@@ -365,7 +383,7 @@ def model_figures(runs, workdir, vdd, corner):
     # FRONT END AND SAMPLERS
     for code, pulse in lane.pulses.items():
         print(f"pulse_main_mv_code{code} = {1e3 * np.max(pulse.value):.2f}")
-    print(f"pulse_mean_mv = {1e3 * lane.pulses[BOOST].mean:.3f}")
+    print(f"pulse_mean_mv = {1e3 * lane.pulses[boost].mean:.3f}")
     print(f"noise_mv_rms = {1e3 * lane.noise:.4f}")
     print(f"stage_noise_mv_rms = {1e3 * runs['stage_noise']:.4f}")
     print(f"ring_slope_mv_per_ps = {1e-9 * ring_run.slope:.3f}")
@@ -439,7 +457,7 @@ def model_figures(runs, workdir, vdd, corner):
 
     if corner == "tt":
         plot_model(grid, lane, workdir, corner)
-    return lane, width
+    return lane, width, right - left
 
 
 def plot_model(grid, lane, workdir, corner):
@@ -479,7 +497,30 @@ def model_run():
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
     runs = block_runs(header, netlist, workdir, vdd)
-    model_figures(runs, workdir, vdd, corner)
+    lane, _, eye_width = model_figures(runs, workdir, vdd, corner)
+    start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_width / 2)
+
+
+def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
+    """Power-on to data lock with the logic in Icarus on this corner's model: lock_time_us, the later of the
+    logic's data-lock flag and the sampling phase settling within 0.1 UI of the model's lock point. A sample
+    further than eye_half (half the statistical eye's width at 1e-12) from the eye centre counts as lost."""
+    result = logic.power_on(header, netlist, workdir / "logic", vdd, runs["seen"], lane.detector, lane.lock.phase,
+                            eye_half, pushing=lane.ring_values.pushing)
+    records = result["records"]
+    print(f"logic_band = {result['band']}")
+    print(f"logic_state = {result['state']}")
+    print(f"logic_ring_runs = {result['ring_runs']}")
+    print(f"data_lock_flag_us = {result['data_lock_us'] if result['data_lock_us'] is not None else -1:.3f}")
+    if result["lock_time_us"] is None:
+        raise RuntimeError(f"no data lock within {logic.POWER_ON_STOP * 1e6:.0f} us of power-on on the model")
+    print(f"lock_time_us = {result['lock_time_us']:.3f}")
+    final = [record["phase"] for record in records if record["t"] > records[-1]["t"] - 1e-6]
+    print(f"phase_final_ui = {np.mean(final) / UI:.4f}")
+    print(f"lock_point_ui = {lane.lock.phase / UI:.4f}")
+    if corner == "tt":
+        logic.trace_plot(records, workdir / f"training_{corner}.png",
+                         f"Power-on, logic in the loop, model at {corner}, band {result['band']}", lane.lock.phase)
 
 
 def main():

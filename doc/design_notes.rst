@@ -387,6 +387,37 @@ model was committed (schematic, no mismatch unless named); the clean-clone figur
   CI (ring 170-190 s, PFD 99-104 s, delay 72-75 s) against the 6 CPU-minutes planned; the ring's band search and
   the PFD's two runs are most of it.
 
+Logic
+-----
+
+The logic was written against the ``logic`` bench: ``rx_logic`` in Icarus, driven by cocotb, with the ring,
+pump, filter, reference PFD, data detector, recovered bits and signal detect of ``model/plant.py`` stepped one
+ring sample at a time. Each fault below was found by a case of that bench and is fixed in the RTL.
+
+- **Lock dropped every 4.1 us.** ``power_on_ff`` ended unlocked and the trace showed data lock falling for one
+  1 us window in every four, at every corner. Cause: the two-window sum cast the counter difference to 11 bits
+  before subtracting, so whenever the 10-bit Gray counter wrapped inside a window (every 1024 counts, 4.1 us)
+  the sum read 1024 too high. Fix: the difference is taken at the counters' own width, then widened.
+- **REF lock without a reference.** In ``no_reference`` the lane handed over to DATA at 9.9 us and locked. Cause:
+  REF lock compares ``clk_byte`` with ``clk_core``, and the free-running ring at the band found already read
+  500 +- 1 counts with the pump idle. Fix: REF lock needs ``ref_lost`` low as well, and the pump is off in REF
+  while the reference is missing.
+- **A 100 ns dropout went to REF.** The signal detect's qualification took 64 strobes (256 ns) to return after
+  the dropout, so loss of signal outlasted the 256 ns hold and the lane fell back to REF although the line was
+  back after 100 ns. Fix: a separate ``quiet`` flag (8 strobes without a hit, cleared by two hits) drives HOLD;
+  the 64-strobe qualification only gates the handover and data lock.
+- **Data lock on alternating data.** With 1010 from the handover at +300 ppm, data lock rose at 14.4 us. Cause:
+  as the held phase drifts through the eye's edge the plant returns random bits, whose 110 patterns count as
+  qualified edges, and ``no_edge`` happened to be low at a window's end. Fix: a 128-bit stretch without a
+  qualified edge anywhere in either window bars data lock, not only at the window's end.
+- **Bench: a run that never ended.** Two runs sat at full CPU for ten minutes. Cause: the harness compared the
+  run's end in float seconds with simulation time in whole picoseconds, and when the two rounded apart it
+  asked for a zero-length wait forever. Fix: the end is compared in whole picoseconds.
+
+The ring held 0.5 % off (``ring_held_plus_0p5pct``, ``ring_held_minus_0p5pct``) never locks, as design review
+R31 requires: each window reads 251 or 252 (or 248 or 249), so the two-window sum is at least two counts off.
+The planted fault ``lock_single_window`` judges lock on one window within a count, and both cases then lock.
+
 Run time
 --------
 

@@ -24,15 +24,19 @@ First round
      - blocks lock time
      - Count ``clk_byte`` (250 MHz) in 1 us windows, thresholds in whole counts (1 count = 0.4 %); REF lock
        after two windows, data lock 0.5 us after handover over two windows with signal present.
-     - Waits for the logic and model (``logic``, ``model``): a case where the ring is held 0.5 % off must not
-       lock, and ``lock_time`` at +300 and -300 ppm.
+     - ``logic`` bench: ``ring_held_plus_0p5pct`` and ``ring_held_minus_0p5pct`` (never locked, ``cal_fail``),
+       ``plus_300ppm_prbs7`` and ``minus_300ppm_prbs31`` (data lock within 20 us), ``power_on_tt``, ``_ss``
+       and ``_ff``; ``model`` bench: ``lock_time_us`` with the RTL on each corner's own model. The planted
+       fault ``lock_single_window`` (lock judged on one window) is caught by the first two.
    * - R2
      - The binary band search always finishes, REF had no time-out and the control clock came from the
        reference, so a dead ring or a missing reference ended in REF forever without a status.
      - blocks logic rows
      - A check window after the search, an 8 us REF time-out with one re-search, then ``cal_fail``; control on
        the free-running core clock with a reference-activity detector.
-     - Waits for the logic bench (``logic``): dead ring, top band too slow, REF never locks, no reference.
+     - ``logic`` bench: ``dead_ring``, ``bands_too_slow`` (the top band 15 % slow), ``ring_held_plus_0p5pct``
+       (REF never locks: one re-search, then ``cal_fail``), ``no_reference``; each checks its status within a
+       stated time and no handover.
    * - R3
      - At the slow corner's eye floor an isolated 1 never crosses through a replica stage, so D2 loses the bit
        while D1 keeps it and the PFD pumps DN for about 2 ns.
@@ -67,7 +71,9 @@ First round
      - Tail current and swing reference from one rppd-defined current; a frequency runaway with signal present
        goes back to REF and re-searches.
      - The model's ring run at -40, 27 and 125 C and its temperature ramp (``model`` bench, clean-clone run at
-       63a843b: vctrl within 0.49-0.66 V, no re-search, at tt, ss and ff); the re-search itself waits for the logic (``logic``).
+       63a843b: vctrl within 0.49-0.66 V, no re-search, at tt, ss and ff); the re-search path on a ring that
+       drifts 30 % over the ramp (the constant-gm ring of this finding): ``temperature_ramp_research`` in the
+       ``logic`` bench.
    * - R7
      - The worst sampler at the eye floor tolerates only 10-16 mV of offset, and the model took phase offsets
        only, so it would report a BER the lane does not have.
@@ -91,7 +97,9 @@ First round
      - erodes margin
      - ``clk_byte`` is C7 buffered, half a byte period after the byte changes; ``clk_word`` is generated in
        the RTL.
-     - The retimer in the lane (``lane`` bench); the flow's constraints wait (``logic-flow``).
+     - The retimer in the lane (``lane`` bench); ``clk_word`` is generated in ``rtl/gearbox.sv``, and the
+       ``logic`` bench changes ``rxbyte`` half a byte period before ``clk_byte`` rises, as the retimer does. The
+       flow's constraints and a run with the transistor lane's ``rxbyte`` timing wait (``logic-flow``).
    * - R10
      - A lane run of 47 CPU-minutes or more overran the run limit, and the whole CI was 380-730 CPU-minutes.
      - erodes CI
@@ -118,8 +126,8 @@ Second round
      - blocks lock time
      - The bench channel is DC coupled and the transmitter's common mode is 0.80 V, the receiver's centre-tap
        voltage. No capacitor of 100 nF can settle within the budget through 50 ohm.
-     - The channel model and its tests; the input common-mode term in ``lock_time`` waits for the model
-       (``model``).
+     - The channel model and its tests; ``power_on_tt`` and ``slow_common_mode`` in the ``logic`` bench, where
+       the signal detect sees the line 1 us and 12 us after power-on and the handover waits for it.
    * - R12
      - A single 0 after a run of 1s (1101) is shortened in each replica stage and can vanish in the third,
        while D1 keeps its falling edge, so DN pumps until the clear.
@@ -137,8 +145,9 @@ Second round
      - Unmask one-bit-run edges when no qualified edge has arrived for 32 bits; a sustained 1010 case at
        +-300 ppm in the model and logic bench.
      - ``model`` bench, clean-clone run at 63a843b: after lock at +300 ppm, sustained 1010 with the pump held off uses up the 1e-12 margin
-       in 0.76 / 0.30 / 0.56 us at tt / ss / ff (``hold_1010_us``). The logic's hold and status bit wait
-       (``review-alternating-data``).
+       in 0.76 / 0.30 / 0.56 us at tt / ss / ff (``hold_1010_us``). The logic holds the pump off after 128
+       bits without a qualified edge and raises ``no_edge`` (``alternating_*`` cases of the ``logic`` bench);
+       the unmasking of one-bit runs was not built, since the one-shot removes those edges before the PFD.
    * - R14
      - After a band is picked cold, warming to 125 C needs about 10 % of control range while the plan gave +-8 %
        and the lowest Kvco only +-6 %.
@@ -147,7 +156,8 @@ Second round
        on the ring calibration deck, schematic), and a model temperature ramp from both ends with a half-step band error.
      - ``model`` bench, clean-clone run at 63a843b: a ramp from -40 to 125 C and back, and from 125 C, with the band half a step off on
        the side the ramp eats, keeps vctrl within 0.56-0.64 / 0.49-0.65 / 0.60-0.66 V at tt / ss / ff and needs
-       no re-search (``ramp_vctrl_min_v``, ``ramp_vctrl_max_v``, ``ramp_researches``).
+       no re-search (``ramp_vctrl_min_v``, ``ramp_vctrl_max_v``, ``ramp_researches``). The re-search when the
+       range does run out: ``temperature_ramp_research`` in the ``logic`` bench.
    * - R15
      - The per-UI clear came from undelayed odd-node clocks, about 150 ps early against D1's windows, and the
        plan both made odd-node converters dummies and hung the clear on them.
@@ -208,8 +218,9 @@ the changed plan. Findings continue the numbering.
      - blocks operation on such data
      - With no qualified edge for a set number of bits the logic holds the pump off and raises a status bit;
        the datasheet states the pattern rule.
-     - The model's hold run as under R13 (``model`` bench); the hold and status bit wait for the logic
-       (``logic``).
+     - The model's hold run as under R13 (``model`` bench); ``alternating_from_handover_plus300ppm`` and
+       ``alternating_after_lock_plus300ppm`` in the ``logic`` bench (``no_edge`` raised, pump held, data lock
+       never up while bits are lost).
    * - R20
      - D1 reaches the PFD about 1.05 ns after its ring clock, so a clear with a path of its own drifts against
        D1's slot by up to 180 ps over corners and cuts pairs at ss.
@@ -331,7 +342,8 @@ changed plan followed. Findings continue the numbering.
      - blocks ``logic_failures``
      - Lock on the sum of two windows, 500 +- 1 counts; data lock also needs qualified edges in every window
        and drops with the no-edge flag.
-     - Waits for the logic (``logic``).
+     - ``logic`` bench: ``ring_held_plus_0p5pct``, ``ring_held_minus_0p5pct``,
+       ``alternating_from_handover_plus300ppm``.
    * - R32
      - At the specification's 0.6 UI eye a single 1 can be 1.4 UI high and a 11 only 1.6 UI, so a 1.5 UI
        one-shot threshold with +-11 % spread can pass one at D2 while D1's mask decides the other way.
@@ -351,7 +363,8 @@ changed plan followed. Findings continue the numbering.
      - erodes availability
      - On loss of signal hold DATA with the pump off; REF only when the loss outlasts the hold; DATA again only
        after REF lock.
-     - Waits for the logic (``logic``).
+     - ``logic`` bench: ``dropout_100ns_plus300ppm`` (HOLD and back, no REF, band kept) and
+       ``dropout_2us_plus300ppm`` (REF with the band kept, DATA again after REF lock).
    * - R35
      - At ff with 1.14 V and 125 C no qualified edge reached D2: stage 3 swings only -0.28 / +0.54 V there and
        D2's converter falls on 6 of its 45 falls.

@@ -103,15 +103,15 @@ class RingRun:
     state: dict = field(default_factory=dict)
 
 
-def ring_runs(header, netlist, workdir, vdd):
-    """Band and vctrl for 250 MHz, Kvco, pushing, temperature drift and the worst sample's clock gaps."""
+def ring_runs(header, netlist, workdir, vdd, trained):
+    """Kvco, pushing, temperature drift and the worst sample's clock gaps at the band and vctrl that the logic
+    found on the model (trained: band, vctrl, Kvco and {band: frequency at VDD/2} from its ring runs)."""
     workdir = Path(workdir)
+    band, vctrl, kvco, at_vmid = trained
     last = {}
-    measure = ring.ring_measure(header, netlist, workdir / "search", vdd, last=last)
-    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band())
+    measure = ring.ring_measure(header, netlist, workdir / "lock", vdd, last=last)
     frequency = measure(band, vctrl)
     state, waves = dict(last["nodes"]), last["waves"]
-    at_vmid = {b: f for (b, v), f in seen.items() if v == vdd / 2}
 
     slope, level = crossing_slope(waves, vdd, ring.SEARCH_SETTLE)
 

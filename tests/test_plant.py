@@ -1,0 +1,195 @@
+import numpy as np
+import pytest
+
+from model import loop, plant
+from octet import delay
+
+UI = 500e-12
+VMID = 0.6
+KVCO = 200e6
+DETECTOR = loop.Detector([-240e-12, -200e-12, 0.0, 200e-12, 240e-12], [6.2e-15, 6.2e-15, 0.0, -6.2e-15, -6.2e-15],
+                         {3: 0.0, 4: 0.0, 5: 0.0, 6: 0.0, 7: 0.0}, UI)
+
+
+def ring(f0=250e6, kvco=KVCO, pushing=0.0, drift=None):
+    return plant.RingPlant(plant.table([f0] * 32), lambda band: kvco, VMID, (0.35, 0.85), pushing, drift)
+
+
+def model(f0=250e6, sel=0, preset=0, cp_en=1, name="prbs7", t_first=0.1e-9):
+    lane = plant.Plant(ring(f0), DETECTOR, plant.Transmitter([(0.0, name)], stop=10e-6, t_first=t_first))
+    lane.controls.sel, lane.controls.preset, lane.controls.cp_en = sel, preset, cp_en
+    return lane
+
+
+def run(lane, until):
+    while lane.time < until:
+        assert lane.step()
+    return lane
+
+
+# RING
+
+def test_frequency_linear_inside_the_control_range():
+    assert ring().frequency(16, VMID) == pytest.approx(250e6, rel=1e-12)
+    assert ring().frequency(16, 0.7) == pytest.approx(270e6, rel=1e-12)
+    assert ring().frequency(16, 0.5) == pytest.approx(230e6, rel=1e-12)
+
+
+def test_frequency_flat_beyond_the_control_range():
+    assert ring().frequency(16, 1.2) == pytest.approx(300e6, rel=1e-12)
+    assert ring().frequency(16, 0.0) == pytest.approx(200e6, rel=1e-12)
+
+
+def test_dead_band_reads_zero():
+    bands = plant.table([0.0] + [250e6] * 31)
+    dead = plant.RingPlant(bands, lambda band: KVCO, VMID, (0.35, 0.85), pushing=-36e6)
+    assert dead.frequency(0, 0.85, dvdd=-0.06) == 0.0
+    assert dead.frequency(1, VMID) == pytest.approx(250e6, rel=1e-12)
+
+
+def test_frequency_never_negative():
+    assert ring(f0=10e6, kvco=1e9).frequency(16, 0.35) == 0.0
+
+
+def test_drift_scales_the_band_and_kvco_but_not_pushing():
+    drifting = ring(pushing=-36e6, drift=lambda temperature: 0.01 * (temperature - 27) / 98)
+    expected = (250e6 + KVCO * 0.1) * 1.01 - 36e6 * 0.06
+    assert drifting.frequency(16, 0.7, dvdd=0.06, temperature=125) == pytest.approx(expected, rel=1e-12)
+    # no temperature: no drift
+    assert drifting.frequency(16, 0.7) == pytest.approx(270e6, rel=1e-12)
+
+
+def test_pushing_sign():
+    pushed = ring(pushing=-36e6)
+    assert pushed.frequency(16, VMID, dvdd=0.06) == pytest.approx(250e6 - 2.16e6, rel=1e-12)
+    assert pushed.frequency(16, VMID, dvdd=-0.06) == pytest.approx(250e6 + 2.16e6, rel=1e-12)
+
+
+def test_table_needs_32_entries():
+    bands = plant.table(np.arange(32) * 1e6)
+    assert bands(0) == 0.0 and bands(17) == 17e6 and bands(31) == 31e6
+    for count in (0, 31, 33):
+        with pytest.raises(ValueError, match="32 entries"):
+            plant.table([250e6] * count)
+
+
+def test_interpolated_kvco():
+    kvco = plant.interpolated_kvco({0: 150e6, 16: 190e6, 31: 230e6})
+    assert kvco(8) == pytest.approx(170e6, rel=1e-12)
+    assert kvco(16) == pytest.approx(190e6, rel=1e-12)
+    assert kvco(-3) == pytest.approx(150e6, rel=1e-12)
+    assert kvco(40) == pytest.approx(230e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [{}, {0: 150e6, 16: 0.0}, {0: -150e6, 31: 230e6}])
+def test_interpolated_kvco_rejects_missing_or_non_positive(points):
+    with pytest.raises(ValueError):
+        plant.interpolated_kvco(points)
+
+
+# DATA
+
+def test_qualified_edges_by_hand():
+    tx = plant.Transmitter([(0.0, "prbs7")], stop=1e-6)
+    assert "".join(map(str, tx.bits[:40])) == "0000001000001100001010001111001000101100"
+    # falls at 7 (first, gap unknown), 19, 21, 31, 35 (one 1 before); qualified 14, 28, 38
+    assert list(np.nonzero(tx.qualified[:40])[0]) == [14, 28, 38]
+    assert [int(tx.gap_class[k]) for k in (14, 28, 38)] == [7, 7, 3]
+
+
+def test_first_fall_has_no_gap_and_is_not_qualified():
+    tx = plant.Transmitter([(0.0, "prbs31")], stop=1e-6)
+    assert "".join(map(str, tx.bits[:33])) == "0" * 28 + "11100"
+    assert not tx.qualified[31]
+    assert np.nonzero(tx.qualified)[0][0] == 62 and tx.gap_class[62] == 7
+
+
+def test_qualified_edges_agree_with_delay():
+    tx = plant.Transmitter([(0.0, "prbs7")], stop=2e-6)
+    found = [(int(k), int(tx.gap_class[k])) for k in np.nonzero(tx.qualified)[0]]
+    assert found == delay.qualified_edges(tx.bits)
+    assert len(found) > 100
+
+
+def test_alternating_and_zeros_have_no_qualified_edge():
+    tx = plant.Transmitter([(0.0, "zeros"), (1e-6, "alternating")], stop=2e-6)
+    assert not tx.bits[:1990].any() and tx.bits[2001:].any()
+    assert not tx.qualified.any()
+
+
+def test_dropouts_and_settling():
+    tx = plant.Transmitter([(0.0, "prbs7")], stop=10e-6, dropouts=[(2e-6, 3e-6)], t_settled=1e-6)
+    assert tx.driving(0.5e-6) and not tx.detectable(0.5e-6)
+    assert tx.driving(1.5e-6) and tx.detectable(1.5e-6)
+    assert not tx.driving(2e-6) and not tx.detectable(2.5e-6)
+    assert tx.driving(3e-6) and tx.detectable(3e-6)
+
+
+@pytest.mark.parametrize("ppm", [300.0, -300.0])
+def test_ppm_sets_the_ui(ppm):
+    tx = plant.Transmitter([(0.0, "prbs7")], ppm=ppm, stop=1e-6)
+    assert tx.ui == pytest.approx(UI / (1 + ppm * 1e-6), rel=1e-12)
+    assert (tx.ui < UI) == (ppm > 0)
+
+
+def test_unknown_pattern_fails():
+    with pytest.raises(ValueError, match="prbs9"):
+        plant.pattern("prbs9", 100)
+    with pytest.raises(ValueError):
+        plant.Transmitter([(0.0, "prbs9")], stop=1e-6)
+
+
+# PLANT
+
+def test_preset_holds_vctrl_at_vmid():
+    lane = run(model(f0=0.97 * 250e6, preset=1), 1e-6)
+    assert lane.v1 == VMID and lane.v2 == VMID
+    assert lane.frequency == pytest.approx(0.97 * 250e6, rel=1e-12)
+
+
+def test_ring_at_rate_steps_one_ui():
+    lane = model(preset=1)
+    start = lane.time
+    for _ in range(8):
+        lane.step()
+    assert lane.time - start == pytest.approx(8 * UI, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.97, 1.03])
+def test_reference_pulls_the_ring_to_250_mhz(scale):
+    lane = model(f0=scale * 250e6)
+    lane.step()
+    assert lane.frequency == pytest.approx(scale * 250e6, rel=1e-9)
+    run(lane, 3e-6)
+    assert lane.frequency == pytest.approx(250e6, rel=1e-4)
+    # slow ring: v2 rises; fast ring: v2 falls
+    assert lane.v2 - VMID == pytest.approx((1 - scale) * 250e6 / KVCO, rel=1e-3)
+
+
+def test_data_mode_ignores_the_reference():
+    lane = run(model(f0=0.97 * 250e6, sel=1, name="zeros"), 1e-6)
+    assert lane.v2 == pytest.approx(VMID, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset", [100e-12, -100e-12])
+def test_data_detector_pulls_the_phase_to_zero(offset):
+    # the ring at the data rate; the first sample (at 0.2 us + 1 UI) sits offset from an eye centre
+    lane = model(sel=1, t_first=0.2e-6 + UI - offset)
+    lane.step()
+    assert lane.phase == pytest.approx(offset, rel=1e-6)
+    for _ in range(30):
+        lane.step()
+    # moving toward 0 from its own side
+    assert 0 < lane.phase / offset < 0.5
+    for _ in range(970):
+        lane.step()
+    assert abs(lane.phase) < 0.01 * abs(offset)
+    assert lane.lost == 0
+
+
+def test_dead_ring_does_not_step():
+    lane = plant.Plant(plant.RingPlant(plant.table([0.0] * 32), lambda band: KVCO, VMID, (0.35, 0.85)), DETECTOR,
+                       plant.Transmitter([(0.0, "prbs7")], stop=1e-6))
+    start = lane.time
+    assert lane.step() is False
+    assert lane.time == start and lane.count == 0 and lane.frequency == 0.0

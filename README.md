@@ -1,13 +1,15 @@
 # fosse-octet
 
 The receive end of a 2 Gb/s NRZ port for a switch ASIC, in IHP SG13G2 1.2 V CMOS. The lane takes the pads
-and delivers bytes at 250 MHz (a 16-bit word at 125 MHz once the logic's gearbox is built). Recovery is an
+and delivers a 16-bit word at 125 MHz through its logic's gearbox. Recovery is an
 eighth-rate ring-oscillator CDR: eight StrongARM samplers sit on alternate nodes of an eight-stage
 differential ring running at 250 MHz, so recovery and 1:8 demultiplexing are one step. The decided bits are
 re-serialised and compared, falling edge against falling edge, with the input delayed by three replica ring
 stages; every timing reference is a ring stage on one control voltage. Two signal-detect samplers with a
 built-in 60 mV threshold on the CTLE output tell the logic whether data is there. The circuits are hand-written
-SPICE subcircuits on the kit's devices, one block a file under `analog/`.
+SPICE subcircuits on the kit's devices, one block a file under `analog/`. The logic (`rtl/`, SystemVerilog)
+searches the band, locks the ring to the reference, hands over to the data loop when the signal detect
+qualifies, and falls back on loss of signal; it also holds the gearbox, a PRBS checker and the registers.
 
 ```
  bench TX -50R- channel/ -- rx_pad -- rx_term -- ctle --+-- sampler x8 -- retimer -- rx[7:0], clk_byte
@@ -90,6 +92,56 @@ best figures and the attempts made (`doc/design_notes.rst`).
 
 ![statistical eye, model at tt](doc/plots/model_eye_tt.png) ![bathtub, model at tt](doc/plots/bathtub_tt.png)
 
+## Logic
+
+`rtl/rx_logic.sv` holds the lane's logic, one module a file. The core side runs on `clk_core`, the switch
+core's free-running 125 MHz clock, so a dead ring or a missing reference ends in a status, never a hang. The
+recovered side runs on `clk_byte` (C7 through its clkbuf) and on `clk_word`, generated in the RTL as `clk_byte`
+divided by two. Every crossing is a two-flop synchroniser, a Gray-coded counter or a toggle handshake.
+
+Frequency is judged by counting `clk_byte` in 1 us windows of `clk_core` (250 counts at 250 MHz). Lock, in
+REF and in DATA, needs the sum of two windows within 500 +- 1 counts (+-0.2 %), so a ring 0.5 % off never
+locks. Data lock also needs the signal present and a qualified falling edge (110 in the recovered bits) within
+every 128 bits over both windows.
+
+| state | band | vctrl | PFD inputs | leaves when |
+|---|---|---|---|---|
+| BIAS | 16 | held at VDD/2 (`preset`) | none | 1 us after reset |
+| SEARCH | five binary steps, then a check window | held at VDD/2 | none | the nearest band is within 4 counts (1.6 %) of 250, else FAIL |
+| REF | kept | loop | reference, C0 copy | REF lock and signal qualified: HANDOVER; 8 us without lock: SEARCH once more, then FAIL |
+| HANDOVER | kept | loop, `pfd_rst` for 4 cycles | D2, D1 | after 0.5 us |
+| DATA | kept | loop; pump off while no qualified edge for 128 bits (`no_edge`) | D2, D1 | line quiet for 8 strobes: HOLD; a window 2 % off with signal present: REF |
+| HOLD | kept | held on C1, pump off | D2, D1 | hits again: DATA; quiet for 256 ns: REF with the band kept |
+| FAIL | parked at the nearest band | held at VDD/2 | none | reset |
+
+| port | direction | clock | function |
+|---|---|---|---|
+| `clk_core` | in | | 125 MHz core clock, free-running |
+| `rst_n` | in | async | reset, active low; released in each domain through two flops |
+| `reg_addr[1:0]`, `reg_write`, `reg_wdata[15:0]` | in | `clk_core` | register write port |
+| `reg_rdata[15:0]` | out | `clk_core` | the addressed register, one cycle after the address |
+| `lock`, `cal_fail`, `los` | out | `clk_core` | data lock, calibration failed, loss of signal |
+| `refclk` | in | | the 250 MHz reference |
+| `clk_byte` | in | | the ring's C7 through its clkbuf |
+| `rxbyte[7:0]` | in | `clk_byte` | the retimer's rx0-rx7, bit 0 first |
+| `hit_p`, `hit_n` | in | `clk_byte` | the signal detect's decisions, once a ring period |
+| `clk_word` | out | | `clk_byte` / 2 |
+| `rx_data[15:0]` | out | `clk_word` | received word, bit 0 first |
+| `band[4:0]`, `boost[1:0]` | out | `clk_core` | ring band and CTLE boost codes |
+| `sel`, `pfd_rst`, `cp_en`, `preset` | out | `clk_core` | PFD input select (1 = data), PFD clear, pump enable, vctrl held at VDD/2 |
+
+| address | register | bits |
+|---|---|---|
+| 0 | CONTROL (read, write) | [4:0] band override value, [5] band override, [7:6] boost (reset 2), [8] PRBS-31 (0: PRBS-7), [9] clear the error count (self-clearing), [10] slip the word by one byte (self-clearing) |
+| 1 | STATUS (read) | [2:0] state (0 BIAS, 1 SEARCH, 2 REF, 3 HANDOVER, 4 DATA, 5 HOLD, 6 FAIL), [3] data lock, [4] REF lock, [5] cal_fail, [6] LOS, [7] ref_lost, [8] no_edge, [9] PRBS sync, [14:10] band |
+| 2 | ERRORS (read) | PRBS bit errors since sync or clear, saturating at 65535 |
+| 3 | FREQUENCY (read) | [10:0] the last two-window count of `clk_byte` (500 at 250 MHz) |
+
+The boost code is the register's reset value; no boost training is built. The PRBS checker seeds itself
+from four error-free words and then counts each bit error once. The data loop needs qualified edges: alternating
+data (1010...) or 011011... gives it none, so `no_edge` rises, the pump is held and data lock drops, and the
+bits are lost after the held frequency drifts (0.30-0.76 us at +300 ppm on the model).
+
 ## Set-up
 
 Two commands, from a clone on a machine with the tools below:
@@ -97,16 +149,16 @@ Two commands, from a clone on a machine with the tools below:
     make lane     # the main job: the whole transistor lane at the typical corner, through signoff sim
     make test     # unit tests, then signoff run on every configuration in signoff/, then the open items
 
-`make model` runs the model alone at one corner (`CORNER=ss`, for example): its block runs, the statistical eye
+`make logic` runs the logic bench alone. `make model` runs the model alone at one corner (`CORNER=ss`, for example): its block runs, the statistical eye
 and the loop studies. `make corners-extra` runs the short block benches once at the crossed corners of the specification's ranges
 (outside CI) and writes `doc/corners_extra.rst`.
 
 `make` builds a Python environment in `build/venv` from `requirements.txt` (NumPy, SciPy, scikit-rf,
-Matplotlib, pytest) and regenerates the channel model from `channel/gen_channel.py`. `.ci/run` installs what
+Matplotlib, pytest, cocotb) and regenerates the channel model from `channel/gen_channel.py`. `.ci/run` installs what
 it needs and calls `make test`.
 
-The project needs the `signoff` command, ngspice (45) with the kit's OSDI models, and the IHP SG13G2 kit under
-`PDK_ROOT`. `signoff` is the project's sign-off: only its last line, SIGNOFF PASS, is signed off. Until then
+The project needs the `signoff` command, ngspice (45) with the kit's OSDI models, Icarus Verilog (13), and the
+IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the project's sign-off: only its last line, SIGNOFF PASS, is signed off. Until then
 its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
@@ -114,10 +166,11 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block; `ring`, `replica_delay` and `lane` only wire leaves |
-| `benches/` | ngspice decks of the blocks; `lane.py` (the `model`, `lane` and `pdcurve` benches), `ring_bench.py` (`ring`, `push`), `delay.py`, `pfd.py`, `sigdet.py`, `corners_extra.py` |
+| `rtl/` | the logic, SystemVerilog, one module a file; `rx_logic.sv` is the top |
+| `benches/` | ngspice decks of the blocks; `lane.py` (the `model`, `lane` and `pdcurve` benches), `ring_bench.py` (`ring`, `push`), `delay.py`, `pfd.py`, `sigdet.py`, `logic.py` with `logic_tb.py` (cocotb) and `logic_reset.sv`, `band_table.py`, `corners_extra.py` |
 | `channel/` | the bench channel's generator and the SPICE model it writes |
 | `octet/` | Python: PRBS, transmitter, waveform and lane measurements, loop and phase-detector measurements, replica-delay classes, ring calibration, signal-detect decks and counts |
-| `model/` | the lane's model: channel, CTLE pulse responses, samplers, ring, phase-domain loop, statistical eye, and `lane.py`, which builds them from the block runs (`octet/blocks.py`) at one corner |
+| `model/` | the lane's model: channel, CTLE pulse responses, samplers, ring, phase-domain loop, statistical eye, `lane.py`, which builds them from the block runs (`octet/blocks.py`) at one corner, `plant.py`, the lane as the logic sees it, and `band_table.py`, the ring's band tables (generated) |
 | `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `pending`, and `extra/corners.toml` for the crossed corners |
 | `tests/` | unit tests of the measurement code; `faults/` holds the planted faults |
 | `doc/` | design review, design notes, the crossed-corner table and plots |
