@@ -136,10 +136,17 @@ def trained_codes(header, netlist, workdir, vdd):
 
 def calibration(header, netlist, workdir, vdd):
     """The logic's codes and the model's vctrl, and the lock snapshot: the ring's state in the last period of
-    a ring run at that band and vctrl, with its time and the run's waves."""
+    a ring run at that band and vctrl, with its time and the run's waves.
+
+    The snapshot run follows runs at VDD/2 and VDD/2 + 0.1 V at the band, as the calibration's own search did:
+    at ff the lane's operating point failed from a snapshot taken one run after the start-up run (design notes).
+    """
     band, boost, vctrl, kvco, _ = trained_codes(header, netlist, workdir, vdd)
     last = {}
-    frequency = ring.ring_measure(header, netlist, workdir / "ring", vdd, last=last)(band, vctrl)
+    measure = ring.ring_measure(header, netlist, workdir / "ring", vdd, last=last)
+    for lead in (vdd / 2, vdd / 2 + logic.KVCO_STEP):
+        measure(band, lead)
+    frequency = measure(band, vctrl)
     print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
     when, state = ring.snapshot(last["waves"])
     return band, boost, vctrl, kvco, state, (when, last["waves"])
