@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 import time as time_module
 from pathlib import Path
@@ -104,6 +105,40 @@ def lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, initial
     return "\n".join(lines) + "\n", names
 
 
+def guessed(deck, workdir, name):
+    """The deck with every node that its .ic leaves free given a .nodeset: the voltages of the same deck's
+    operating point without the .ic, run first.
+
+    From the ring snapshot alone the operating point failed every gmin and source step in 3 of 12 lane and
+    pdcurve runs (design notes); from these starting values it converged in the first gmin stepping.
+    """
+    lines = deck.splitlines()
+    forced = [line for line in lines if line.startswith(".ic ")]
+    if len(forced) != 1:
+        raise ValueError("the lane deck must hold one .ic line")
+    body = [line for line in lines if not line.startswith(".ic ")]
+    cut = next(index for index, line in enumerate(body) if line.startswith(".tran"))
+    plain = body[:cut] + [".control", "op", "print all > nodes.txt", ".endc", ".end"]
+    folder = Path(workdir) / f"{name}_op"
+    spice.run("\n".join(plain) + "\n", folder, "op")
+    nodeset = nodeset_lines((folder / "nodes.txt").read_text(), set(re.findall(r"v\(([^)]+)\)", forced[0])))
+    index = lines.index(forced[0])
+    return "\n".join(lines[:index] + nodeset + lines[index:]) + "\n"
+
+
+def nodeset_lines(printed, held):
+    """.nodeset lines from ngspice's `print all` of an operating point, leaving out the nodes in held."""
+    values = []
+    for line in printed.splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        # device-internal nodes (#) and branch currents cannot be set
+        if match and "#" not in match.group(1) and match.group(1) not in held:
+            values.append(f"v({match.group(1)})={float(match.group(2)):.6g}")
+    if not values:
+        raise ValueError("no node voltages in the operating point's printout")
+    return [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+
+
 def model_pulse(header, netlist, workdir, vdd, boost):
     """This corner's pulse response at the lane's boost code, as the model takes it (eye.Pulse)."""
     run = blocks.pulse_run(header, netlist, workdir / "blocks" / f"pulse{boost}", vdd, boost)
@@ -138,15 +173,10 @@ def calibration(header, netlist, workdir, vdd):
     """The logic's codes and the model's vctrl, and the lock snapshot: the ring's state in the last period of
     a ring run at that band and vctrl, with its time and the run's waves.
 
-    The snapshot run follows runs at VDD/2 and VDD/2 + 0.1 V at the band, as the calibration's own search did:
-    at ff the lane's operating point failed from a snapshot taken one run after the start-up run (design notes).
     """
     band, boost, vctrl, kvco, _ = trained_codes(header, netlist, workdir, vdd)
     last = {}
-    measure = ring.ring_measure(header, netlist, workdir / "ring", vdd, last=last)
-    for lead in (vdd / 2, vdd / 2 + logic.KVCO_STEP):
-        measure(band, lead)
-    frequency = measure(band, vctrl)
+    frequency = ring.ring_measure(header, netlist, workdir / "ring", vdd, last=last)(band, vctrl)
     print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
     when, state = ring.snapshot(last["waves"])
     return band, boost, vctrl, kvco, state, (when, last["waves"])
@@ -217,7 +247,7 @@ def lane_run():
     tstop = t0 + (TX_BITS + 4) * UI
     deck, names = lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, state, pumping=True,
                             data_name="lane.txt", probes=LOOP_PROBES)
-    spice.run(deck, workdir, "lane")
+    spice.run(guessed(deck, workdir, "lane"), workdir, "lane")
     waves = read_wrdata(workdir / "lane.txt", names)
     time = waves["time"]
 
@@ -303,7 +333,7 @@ def pdcurve_run():
     tstop = t0 + (PDCURVE_BITS + 4) * UI
     deck, names = lane_deck(header, netlist, vdd, band, boost, hold, bits, t0, tstop, state, pumping=True,
                             data_name="pdcurve.txt", probes=LOOP_PROBES, hold=hold)
-    spice.run(deck, workdir, "pdcurve")
+    spice.run(guessed(deck, workdir, "pdcurve"), workdir, "pdcurve")
     waves = read_wrdata(workdir / "pdcurve.txt", names)
     time = waves["time"]
     t_settle = PFD_RELEASE

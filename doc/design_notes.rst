@@ -414,16 +414,20 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   run's end in float seconds with simulation time in whole picoseconds, and when the two rounded apart it
   asked for a zero-length wait forever. Fix: the end is compared in whole picoseconds.
 
-- **The lane's operating point failed at ff.** Once the lane took its band from the logic, its ring snapshot came
-  from one run at the band and vctrl right after the ring's start-up run, instead of after the calibration's
-  runs at that band. In the clean-clone run at 56267ae the ff lane's operating point then failed gmin and source
-  stepping and ngspice's transient operating point, the run passing 37 CPU-minutes against its usual 13. The
-  same deck's operating point, run alone with tstop 2.3 ns: from that snapshot it ended with "timestep too
-  small" at the pad's ESD diode after 156 s; from a snapshot taken after runs at VDD/2, VDD/2 + 0.1 V and then
-  the vctrl (the order of the calibration before) it converged in 47 s. The ``pdcurve`` run at ff in the same
-  sign-off run failed with the same message. Why the state of the ring moves the
-  pad's diode was not separated. Fix: the lane and ``pdcurve`` benches run those two leading runs again (about
-  20 s a run).
+- **The lane's operating point failed.** Once the lane took its band from the logic, the clean-clone run at
+  56267ae found the ff lane's operating point failing gmin and source stepping and then ngspice's transient
+  operating point (the run passed 37 CPU-minutes against its usual 13), and the ff ``pdcurve`` run ended with
+  "timestep too small" at the pad's ESD diode. Its ring snapshot now came from one run after the ring's start-up
+  run instead of after the calibration's search, so the snapshot was made to follow runs at VDD/2 and
+  VDD/2 + 0.1 V first, as before. In the next clean-clone run (f235c17) the ff lane failed the same way after
+  13 minutes and the tt ``pdcurve`` run's operating point failed both gmin steppings: the snapshot's history was
+  not the cause, and 3 of 12 runs had failed. The same decks' operating points were then run alone (tstop
+  2.3 ns). The deck without its ``.ic`` converged in 28 s; with a ``.nodeset`` of every node the ``.ic`` leaves
+  free, taken from that plain operating point, all three failing decks (ff lane of both runs, tt ``pdcurve``)
+  converged in the first gmin stepping, where gmin raised to 1e-10 had rescued two of them. Fix: the lane and
+  ``pdcurve`` benches run the deck's plain operating point first (about 30 s) and start the real run from it;
+  the snapshot run follows the start-up run directly again. Why the snapshot's state upsets the front end's
+  Newton steps was not separated.
 
 The ring held 0.5 % off (``ring_held_plus_0p5pct``, ``ring_held_minus_0p5pct``) never locks, as design review
 R31 requires: each window reads 251 or 252 (or 248 or 249), so the two-window sum is at least two counts off.
