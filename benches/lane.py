@@ -109,7 +109,7 @@ def guessed(deck, workdir, name):
     """The deck with every node that its .ic leaves free given a .nodeset: the voltages of the same deck's
     operating point without the .ic, run first.
 
-    From the ring snapshot alone the operating point failed every gmin and source step in 3 of 12 lane and
+    From the ring snapshot alone the operating point failed every gmin and source step in 4 of 12 lane and
     pdcurve runs (design notes); from these starting values it converged in the first gmin stepping.
     """
     lines = deck.splitlines()

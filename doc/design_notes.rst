@@ -421,13 +421,15 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   run instead of after the calibration's search, so the snapshot was made to follow runs at VDD/2 and
   VDD/2 + 0.1 V first, as before. In the next clean-clone run (f235c17) the ff lane failed the same way after
   13 minutes and the tt ``pdcurve`` run's operating point failed both gmin steppings: the snapshot's history was
-  not the cause, and 3 of 12 runs had failed. The same decks' operating points were then run alone (tstop
-  2.3 ns). The deck without its ``.ic`` converged in 28 s; with a ``.nodeset`` of every node the ``.ic`` leaves
-  free, taken from that plain operating point, all three failing decks (ff lane of both runs, tt ``pdcurve``)
-  converged in the first gmin stepping, where gmin raised to 1e-10 had rescued two of them. Fix: the lane and
-  ``pdcurve`` benches run the deck's plain operating point first (about 30 s) and start the real run from it;
-  the snapshot run follows the start-up run directly again. Why the snapshot's state upsets the front end's
-  Newton steps was not separated.
+  not the cause, and 4 of the two runs' 12 lane and ``pdcurve`` runs had failed. The failing decks' operating
+  points were then run alone (tstop 2.3 ns). A deck without its ``.ic`` converged in 28 s. With a ``.nodeset``
+  of every node that the ``.ic`` leaves free, taken from that plain operating point, the three decks tried (the
+  second run's ff lane and tt ``pdcurve``, and an ff lane deck rebuilt from a snapshot one run after start-up,
+  whose operating point had failed alone as well) converged in the first gmin stepping; gmin raised from 1e-11
+  to 1e-10 had rescued three of four decks but not the rebuilt one. Fix: the lane and ``pdcurve`` benches
+  run the deck's plain operating point first (about 30 s) and start the real run from it, and the snapshot run
+  follows the start-up run directly again. In the clean-clone run at 2dd334f all six runs converged in the first
+  gmin stepping. Why the snapshot's state upsets the front end's Newton steps was not separated.
 
 The ring held 0.5 % off (``ring_held_plus_0p5pct``, ``ring_held_minus_0p5pct``) never locks, as design review
 R31 requires: each window reads 251 or 252 (or 248 or 249), so the two-window sum is at least two counts off.

@@ -23,35 +23,38 @@ qualifies, and falls back on loss of signal; it also holds the gearbox, a PRBS c
 
 ## Results
 
-Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit 78dc531, a clone
-in /tmp/x with nothing beside it, empty HOME, the run of the CPU table below), bench by bench; the clean-clone run
-at f985321 beside `../shared` (where signoff's lock comparison passed) gave the same figure in every row. The
-exceptions are the channel's loss (its unit test) and the CTLE's peaking
-(an earlier run of `benches/ctle_ac.sp`; the CTLE has not changed since). Rows marked (model) come from the
-model that the `model` bench builds at each corner from that corner's own block runs; every other figure is from
-the schematic (no block is drawn yet) in ngspice with the kit's models.
+Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit 2dd334f, a clone
+in /tmp/x with nothing beside it, empty HOME, the run of the CPU table below), bench by bench. The exceptions are
+the channel's loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has
+not changed since). Rows marked (model) come from the model that the `model` bench builds at each corner from
+that corner's own block runs, with the logic in Icarus where a row says so; the `logic` bench runs the RTL around
+the model with figures typed in from the three corners; every other figure is from the schematic (no block is
+drawn yet) in ngspice with the kit's models.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| bits compared, PRBS-7 through pads and channel | 272 of 286 | 280 of 286 | 280 of 286 | at least 254 | `lane` |
-| bit errors among them | 0 | 89 | 115 | 0 (not met at ss, ff) | `lane` |
-| sampling phase against the eye centre, start to end of the compared bits | -0.067 to -0.029 UI | -0.067 to -13.9 UI | -0.045 to -15.7 UI | within 0.15 UI (not met) | `lane` |
-| qualified D1 / D2 edges at the PFD | 33 / 33 | 37 / 47 | 35 / 45 | | `lane` |
-| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 1.11 / 1.03 | 1.20 / 1.00 | | `lane` |
-| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.91 UI, 318 mVppd | 0.91 UI, 378 mVppd | 0.88 UI, 284 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
-| eye width, model against transistors, the lane's own PRBS-7 and ripple, no random terms | 0.94 / 0.91 UI, 3.4 % | 0.94 / 0.91 UI, 2.8 % | 0.92 / 0.88 UI, 4.3 % | agreement within 20 % | `lane` |
-| signal detect in the lane, strobes with no hit | 0 of 30 | 0 of 32 | 5 of 33, while the phase runs away | | `lane` |
+| band and boost codes found by the logic on the model, used by the lane | 17, 2 | 26, 2 | 9, 2 | | `model`, `lane` |
+| bits compared, PRBS-7 through pads and channel | 264 of 286 | 280 of 286 | 288 samples for 286 bits, the ring 16.6 UI fast | at least 254 | `lane` |
+| bit errors among them | 0 | 62 | 113 | 0 (not met at ss, ff) | `lane` |
+| sampling phase against the eye centre, start to end of the compared bits (largest distance) | -0.072 to -0.079 UI (0.24 UI) | -0.063 to -7.55 UI | -0.049 to -16.6 UI | within 0.15 UI (not met) | `lane` |
+| qualified D1 / D2 edges at the PFD | 33 / 33 | 37 / 48 | 34 / 48 | | `lane` |
+| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 1.14 / 0.97 | 1.35 / 1.00 | | `lane` |
+| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.91 UI, 322 mVppd | 0.91 UI, 378 mVppd | 0.88 UI, 277 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
+| eye width, model against transistors, the lane's own PRBS-7 and ripple, no random terms | 0.94 / 0.91 UI, 3.2 % | 0.94 / 0.91 UI, 2.7 % | 0.92 / 0.88 UI, 5.0 % | agreement within 20 % | `lane` |
+| signal detect in the lane, strobes with no hit | 0 of 30 | 2 of 31, while the phase runs away | 3 of 32, while the phase runs away | | `lane` |
 | statistical eye at the CTLE output at 1e-12, boost code 2 (model) | 0.84 UI, 381 mV | 0.84 UI, 431 mV | 0.83 UI, 320 mV | | `model` |
 | estimated BER at +-300 ppm, log10 (model) | below -30 | below -30 | below -30 | at most -12 | `model` |
-| margin at 1e-12, worst sampler at +-300 ppm (model) | 0.25 UI | 0.24 UI | 0.15 UI | stretch 0.3 UI (not met) | `model` |
-| random jitter and noise assumed, from `.noise` runs at the corner (model) | 3.7 ps, 0.39 mV rms | 3.6 ps, 0.45 mV rms | 3.4 ps, 0.34 mV rms | | `model` |
-| lock point predicted from the block delays (model), against the lane's measured offset and the `pdcurve` zero | -60 ps; -67 ps, -96 ps | +41 ps; runs away, no zero | -108 ps; runs away, -105 ps | | `model`, `lane`, `pdcurve` |
-| phase peak for a 60 mV supply step (model) | 0.13 UI | 0.13 UI | 0.11 UI | own target 0.15 UI | `model` |
+| margin at 1e-12, worst sampler at +-300 ppm (model) | 0.25 UI | 0.24 UI | 0.14 UI | stretch 0.3 UI (not met) | `model` |
+| random jitter and noise assumed, from `.noise` runs at the corner (model) | 3.7 ps, 0.39 mV rms | 3.7 ps, 0.45 mV rms | 3.4 ps, 0.34 mV rms | | `model` |
+| power-on to data lock, the logic in Icarus on the corner's model (`lock_time`) | 12.4 us | 16.0 us | 12.4 us | at most 20 us | `model` |
+| handover to DATA after power-on; sampling phase at the end against the model's lock point (model) | 9.9 us; -0.115 / -0.119 UI | 9.9 us; +0.095 / +0.082 UI | 9.9 us; -0.210 / -0.215 UI | | `model` |
+| lock point predicted from the block delays (model), against the lane's measured offset and the `pdcurve` zero | -60 ps; -68 ps, -89 ps | +41 ps; runs away, no zero | -108 ps; runs away, -103 ps | | `model`, `lane`, `pdcurve` |
+| phase peak for a 60 mV supply step (model) | 0.13 UI | 0.11 UI | 0.11 UI | own target 0.15 UI | `model` |
 | loop natural frequency and damping, R 24 kohm, C1 1 pF, C2 0.1 pF (model) | 11.8 MHz, 0.89 | 11.7 MHz, 0.88 | 14.0 MHz, 1.05 | | `model` |
-| sustained 1010 after lock at +300 ppm, pump held: time to use the 1e-12 margin (model) | 0.76 us | 0.30 us | 0.56 us | | `model` |
+| sustained 1010 after lock at +300 ppm, pump held: time to use the 1e-12 margin (model) | 0.76 us | 0.30 us | 0.55 us | | `model` |
 | vctrl over a -40 to 125 C ramp, band half a step off (model) | 0.56-0.64 V | 0.49-0.65 V | 0.61-0.66 V | 0.35-0.85 V, no re-search | `model` |
 | half the eye's height at 1e-12 above the signal detect's threshold (model) | 131 mV | 157 mV | 99 mV | | `model` |
-| energy per bit, analog lane with ring and loops | 4.75 pJ/bit (9.50 mW) | 4.40 pJ/bit | 5.84 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
+| energy per bit, analog lane with ring and loops | 4.75 pJ/bit (9.50 mW) | 4.35 pJ/bit | 5.85 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
 | replica delay, one-shot output to stage 3, gap class farthest from 750 ps | 744 ps | 734 ps | 746 ps | 700-800 ps | `delay` |
 | D2 spread over the gap classes | 24 ps | 45 ps | 19 ps | | `delay` |
 | clock spacing error, worst of eight, worst of 10 mismatch samples | 38.6 ps | 46.5 ps | 38.7 ps | at most 35 ps (not met) | `ring` |
@@ -62,9 +65,11 @@ the schematic (no block is drawn yet) in ngspice with the kit's models.
 | correct-sign / monotonic range of D2 against D1 | 0.45 / 0.35 UI | 0.40 / 0.35 UI | 0.35 / 0.30 UI | own target 0.35 / 0.25 UI | `pfd` |
 | worst orphan edge's charge | 0.39 UI | 0.32 UI | 0.39 UI | own target 0.5 UI | `pfd` |
 | worst masked pair's charge, D2 on D1's slot and 0.35 UI early and late | 0.001 UI | 0.003 UI | 0.002 UI | | `pfd` |
-| lock point (pdcurve zero) against the eye centre / gain | -95.6 ps / 9.0 fC/UI | no zero (UP at every phase) | -104.6 ps / 14.6 fC/UI | own target 50 ps | `pdcurve` |
-| wrong-sign width of the lane's detector curve | 0.104 UI | not measured (no zero) | 0.068 UI | own target 0 | `pdcurve` |
+| lock point (pdcurve zero) against the eye centre / gain | -88.7 ps / 10.7 fC/UI | no zero (UP at every phase) | -103.3 ps / 15.0 fC/UI | own target 50 ps | `pdcurve` |
+| wrong-sign width of the lane's detector curve | 0.062 UI | not measured (no zero) | 0.069 UI | own target 0 | `pdcurve` |
 | sampler offset, worst of 30 mismatch samples | 10.7 mV | | | at most 30 mV | `offset` |
+| logic bench: cases run, cases failed (RTL in Icarus around the model) | 19, 0 | | | at least 6, none failed | `logic` |
+| reset test: output bits X or Z after reset, inputs unknown or toggling | 0 | | | 0 | `logic` |
 | signal-detect threshold, hit_p / hit_n | +59.2 / -59.2 mV | +58.5 / -58.5 mV | +61.1 / -61.1 mV | own target 40-80 mV | `sigdet` |
 | signal-detect threshold over 10 mismatch samples, hit_p / hit_n | 54.3-68.1 / -55.0 to -77.6 mV | | | | `sigdet` |
 | hits in 1000 quiet decisions with 30 mVpp ripple, worst of 10 mismatch samples | 0 | | | own target 0 | `sigdet` |
@@ -72,9 +77,12 @@ the schematic (no block is drawn yet) in ngspice with the kit's models.
 | channel loss at 1 GHz, pad to pad | 9.97 dB (ngspice ladder), 9.99 dB (scikit-rf) | | | 10.0 +- 0.3 dB (bench channel) | `tests/test_channel.py` |
 | CTLE peaking at 1 GHz, codes 00-11 | 2.9 / 4.8 / 6.9 / 9.2 dB | | | | `benches/ctle_ac.sp` |
 
-The lane starts from its lock state: the ring from its calibration run's lock snapshot (the state in the last
-period where every node pair is farthest from its crossing), vctrl as calibrated, and the transmitter placed so
-that the model's eye centre falls on the sampling instants. It runs 286 bits of
+The lane starts from its lock state. The logic is first run in Icarus on the corner's model, its ring
+frequencies measured on the ring calibration deck as the search asks for them, from power-on to the handover;
+the lane takes the band and boost codes it found and the model's vctrl there. The ring starts from the lock
+snapshot of a ring run at that band and vctrl (the state in the last period where every node pair is farthest
+from its crossing), the deck's operating point is solved first without that state as a starting guess, and the
+transmitter is placed so that the model's eye centre falls on the sampling instants. It runs 286 bits of
 PRBS-7 at each corner, compares the bits after 24 bits (the pump starts after 16) and reads the eye from bit 40;
 a short run proves no low error rate. Rates from the model are estimates: they assume Gaussian random jitter and
 noise sized from `.noise` runs at the corner (the CTLE's output noise at balance, 1 MHz to 20 GHz, and one ring
@@ -91,6 +99,8 @@ best figures and the attempts made (`doc/design_notes.rst`).
 ![eye at the CTLE output, tt](doc/plots/eye_ctle_tt.png)
 
 ![statistical eye, model at tt](doc/plots/model_eye_tt.png) ![bathtub, model at tt](doc/plots/bathtub_tt.png)
+
+![training trace, the logic on the model at tt](doc/plots/training_tt.png)
 
 ## Logic
 
@@ -178,24 +188,27 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 ## CPU per bench
 
 Measured in one run of `.ci/run` from a clean clone on this machine (8 cores, empty HOME, a clone in /tmp/x), at
-commit 78dc531, from the first and last file times of each run's folder; the total is the run's own user time
+commit 2dd334f, from the first and last file times of each run's folder; the total is the run's own user time
 (`/usr/bin/time`). signoff runs the benches, corners and mismatch samples side by side, one ngspice thread a run,
-so a run's wall time is close to its CPU time while no more than eight run at once.
+so a run's wall time is close to its CPU time while no more than eight run at once. Benches that did not change
+in this run took 30-60 % longer than in the run at 78dc531 (ring 27.0 to 35.4 CPU-minutes, pfd 6.3 to 10.0),
+so the machine itself was slower in this run.
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (ring calibration, pulse run, 147 ns main run) | 3 corners | 12.4-14.1 min | 39.3 |
-| `pdcurve` (ring calibration, 70 ns with vctrl held) | 3 corners | 6.2-7.8 min | 20.5 |
-| `model` (block runs: ring 87-98 s, pulses 31-34 s, sampler and sigdet 11-15 s, delay 32-34 s, PFD 51-53 s) | 3 corners, and 3 more for the planted fault | 3.9-4.3 min | 24.5 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.7-1.1 min | 27.0 |
-| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.5-1.6 min | 15.3 |
-| `pfd` | 3 corners | 2.0-2.2 min | 6.3 |
-| `delay` | 3 corners, and 3 more for the planted fault | 1.4-1.6 min | 9.2 |
-| `offset` | 30 mismatch samples at tt | 5-9 s | 2.9 |
-| `push` | 3 corners | 0.9-1.1 min | 2.9 |
-| unit tests (pytest, 254) | 1 | 20 s | 0.3 |
-| whole `.ci/run` | 1 | 24.1 min | 147.2 (user time) |
+| `lane` (the logic on the model, ring run, pulse run, operating point, 147 ns main run) | 3 corners | 16.4-18.8 min | 52.4 |
+| `pdcurve` (the logic on the model, ring run, operating point, 70 ns with vctrl held) | 3 corners | 8.4-9.9 min | 27.5 |
+| `model` (the logic's training 79-85 s, block runs: ring 76-90 s, pulses 40-41 s, sampler and sigdet 18-19 s, delay 54-58 s, PFD 97-109 s; power-on with the logic) | 3 corners, and 3 more for the planted fault | 5.2-7.1 min | 37.0 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.9-1.4 min | 35.4 |
+| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.6-1.7 min | 16.6 |
+| `pfd` | 3 corners | 2.9-4.0 min | 10.0 |
+| `delay` | 3 corners, and 3 more for the planted fault | 1.8-2.1 min | 11.6 |
+| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 1.3-1.4 min | 2.7 |
+| `offset` | 30 mismatch samples at tt | 6-8 s | 3.7 |
+| `push` | 3 corners | 1.2-1.4 min | 3.8 |
+| unit tests (pytest, 309) | 1 | 22 s | 0.4 |
+| whole `.ci/run` | 1 | 37.6 min | 198.4 (user time) |
 
-The longest run, a `lane` run, takes under a third of its 45-minute time-out; the whole CI sits within the 240
-CPU-minutes that the logic, layout and flow benches are planned into. The savings and what each cost in figures
-are in `doc/design_notes.rst` (Run time).
+The longest run, a `lane` run, takes under half of its 45-minute time-out and the `model` run under half of its
+15; the whole CI sits within the 240 CPU-minutes, with about 40 left for the layout and flow benches still to
+come.
