@@ -11,10 +11,10 @@ import sys
 from pathlib import Path
 
 from octet import ring
+from octet.ring import VCTRL_STEP as KVCO_STEP
 from octet.blocks import header_temperature
 
 KVCO_BANDS = (0, 16, 31)
-KVCO_STEP = 0.1
 SLOW_STOP = 30e-9
 
 

@@ -171,9 +171,7 @@ def trained_codes(header, netlist, workdir, vdd):
 
 def calibration(header, netlist, workdir, vdd):
     """The logic's codes and the model's vctrl, and the lock snapshot: the ring's state in the last period of
-    a ring run at that band and vctrl, with its time and the run's waves.
-
-    """
+    a ring run at that band and vctrl, with its time and the run's waves."""
     band, boost, vctrl, kvco, _ = trained_codes(header, netlist, workdir, vdd)
     last = {}
     frequency = ring.ring_measure(header, netlist, workdir / "ring", vdd, last=last)(band, vctrl)
@@ -410,7 +408,6 @@ def model_figures(runs, workdir, vdd, corner):
 
     # RING
     print(f"ring_calibration_mhz = {ring_run.frequency / 1e6:.3f}")
-    print(f"kvco_mhz_per_v = {ring_run.kvco / 1e6:.2f}")
     print(f"band_step_pct = {100 * lane.ring.band_step:.2f}")
     print(f"pushing_up_mhz_per_v = {lane.ring.pushing_up / 1e6:.2f}")
     print(f"pushing_down_mhz_per_v = {lane.ring.pushing_down / 1e6:.2f}")

@@ -10,9 +10,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from octet.ring import VCTRL_STEP as KVCO_STEP  # noqa: E402
+
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TOP = "rx_logic"
-KVCO_STEP = 0.1                # V, the calibration's vctrl step (octet.ring.locate)
 
 
 def work_folder():

@@ -22,6 +22,7 @@ PRIME_STOP = 4e-9           # a short run from start_state, to start the others 
 SEARCH_STOP = 5.5e-9        # a search run: one whole period of up to 4.5 ns after 0.5 ns
 SEARCH_LONG = 8e-9          # a run again this long when a slow band leaves no whole period in SEARCH_STOP
 SEARCH_SETTLE = 0.5e-9
+VCTRL_STEP = 0.1            # V above VDD/2 at which Kvco is measured
 # First band the search tries at each corner: the band found there without mismatch, which is also the middle
 # of the ring bench's ten mismatch samples (schematic, commit 707bee5; the samples span 14-20 at tt, 22-28 at ss,
 # 6-12 at ff). Any start finds the same band; a good one saves a run.
@@ -368,7 +369,7 @@ def interpolate_vctrl(v1, f1, v2, f2, target=TARGET):
     return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
 
 
-def locate(measure, vmid, step=0.1, target=TARGET, first=None):
+def locate(measure, vmid, step=VCTRL_STEP, target=TARGET, first=None):
     """Band at vctrl = vmid (find_band from `first`), then vctrl interpolated to target from vmid and vmid +- step.
 
     measure(band, vctrl) returns a frequency. Returns (band, vctrl, Kvco in Hz/V, {(band, vctrl): frequency}).
@@ -435,7 +436,7 @@ def corner_first_band():
 
 
 def calibrate(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle=SEARCH_SETTLE, root=None,
-              step=0.1, last=None):
+              step=VCTRL_STEP, last=None):
     """Band at vctrl = VDD/2, vctrl interpolated to 250 MHz (locate), and one run there.
 
     Returns (band, vctrl, frequency at that vctrl, Kvco in Hz/V, the ring node voltages at the end of that run);
