@@ -406,10 +406,11 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   the dropout, so loss of signal outlasted the 256 ns hold and the lane fell back to REF although the line was
   back after 100 ns. Fix: a separate ``quiet`` flag (8 strobes without a hit, cleared by two hits) drives HOLD;
   the 64-strobe qualification only gates the handover and data lock.
-- **Data lock on alternating data.** With 1010 from the handover at +300 ppm, data lock rose at 14.4 us. Cause:
-  as the held phase drifts through the eye's edge the plant returns random bits, whose 110 patterns count as
-  qualified edges, and ``no_edge`` happened to be low at a window's end. Fix: a 128-bit stretch without a
-  qualified edge anywhere in either window bars data lock, not only at the window's end.
+- **Data lock on alternating data.** With 1010 from the handover at +300 ppm, data lock rose at 14.43 us. The
+  bench's trace (32 ns records) showed ``no_edge`` high through the window until 14.34 us; at 14.37 us the held
+  phase passed 0.4 UI, the edge of the eye the plant takes, the plant returned random bits (61 lost in the
+  record), ``no_edge`` fell, and the window ending at 14.43 us read 500 counts with edges seen. Fix: a 128-bit
+  stretch without a qualified edge anywhere in either window bars data lock, not only at the window's end.
 - **Bench: a run that never ended.** Two runs sat at full CPU for ten minutes. Cause: the harness compared the
   run's end in float seconds with simulation time in whole picoseconds, and when the two rounded apart it
   asked for a zero-length wait forever. Fix: the end is compared in whole picoseconds.
