@@ -403,13 +403,13 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   500 +- 1 counts with the pump idle. Fix: REF lock needs ``ref_lost`` low as well, and the pump is off in REF
   while the reference is missing.
 - **A 100 ns dropout went to REF.** The signal detect's qualification took 64 strobes (256 ns) to return after
-  the dropout, so loss of signal outlasted the 256 ns hold and the lane fell back to REF although the line was
-  back after 100 ns. Fix: a separate ``quiet`` flag (8 strobes without a hit, cleared by two hits) drives HOLD;
+  the dropout (with the fix, ``los`` cleared 284 ns after the line came back at 16.1 us), so loss of signal
+  outlasted the 256 ns hold and the lane fell back to REF although the line was back after 100 ns. Fix: a separate ``quiet`` flag (8 strobes without a hit, cleared by two hits) drives HOLD;
   the 64-strobe qualification only gates the handover and data lock.
 - **Data lock on alternating data.** With 1010 from the handover at +300 ppm, data lock rose at 14.43 us. The
   bench's trace (32 ns records) showed ``no_edge`` high through the window until 14.34 us; at 14.37 us the held
   phase passed 0.4 UI, the edge of the eye the plant takes, the plant returned random bits (61 lost in the
-  record), ``no_edge`` fell, and the window ending at 14.43 us read 500 counts with edges seen. Fix: a 128-bit
+  record), ``no_edge`` fell, and the window ending at 14.43 us passed the lock test with edges seen. Fix: a 128-bit
   stretch without a qualified edge anywhere in either window bars data lock, not only at the window's end.
 - **Bench: a run that never ended.** Two runs sat at full CPU for ten minutes. Cause: the harness compared the
   run's end in float seconds with simulation time in whole picoseconds, and when the two rounded apart it

@@ -24,8 +24,8 @@ qualifies, and falls back on loss of signal; it also holds the gearbox, a PRBS c
 ## Results
 
 Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit 2dd334f, a clone
-in /tmp/x with nothing beside it, empty HOME), bench by bench; the clean-clone run at ffefe06, the run of the
-CPU table below, gave the same figure in every row. The exceptions are
+in /tmp/x with nothing beside it, empty HOME), bench by bench; the clean-clone runs at ffefe06 and at f4b1f7d,
+the run of the CPU table below, gave the same figure in every row. The exceptions are
 the channel's loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has
 not changed since). Rows marked (model) come from the model that the `model` bench builds at each corner from
 that corner's own block runs, with the logic in Icarus where a row says so; the `logic` bench runs the RTL around
@@ -189,27 +189,27 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 ## CPU per bench
 
 Measured in one run of `.ci/run` from a clean clone on this machine (8 cores, empty HOME, a clone in /tmp/x), at
-commit ffefe06, from the first and last file times of each run's folder; the total is the run's own user time
+commit f4b1f7d, from the first and last file times of each run's folder; the total is the run's own user time
 (`/usr/bin/time`). signoff runs the benches, corners and mismatch samples side by side, one ngspice thread a run,
 so a run's wall time is close to its CPU time while no more than eight run at once. Every figure of that run
-equals the one in Results (run at 2dd334f; the commits between change documents and one docstring). The run at
-2dd334f itself took 198.4 CPU-minutes and 37.6 minutes: benches that had not changed took 30-60 % longer there
-than here (ring 35.4 against 21.8 CPU-minutes), so the machine was slower during it.
+equals the one in Results (run at 2dd334f; the commits between change documents, one printed line and one
+constant's name). The machine's speed varied between these runs: the same benches took 147.3 CPU-minutes at
+ffefe06, 184.4 here and 198.4 at 2dd334f (ring 21.8, 29.0 and 35.4 CPU-minutes, unchanged throughout).
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (the logic on the model, ring run, pulse run, operating point, 147 ns main run) | 3 corners | 12.5-15.4 min | 41.3 |
-| `pdcurve` (the logic on the model, ring run, operating point, 70 ns with vctrl held) | 3 corners | 7.0-9.0 min | 23.2 |
-| `model` (the logic's training 46-49 s, block runs: ring 43-51 s, pulses 21-24 s, sampler and sigdet 8-9 s, delay 25-30 s, PFD 48-57 s; power-on with the logic) | 3 corners, and 3 more for the planted fault | 3.5-5.8 min | 27.5 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.6-1.0 min | 21.8 |
-| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.3-1.8 min | 14.7 |
-| `delay` | 3 corners, and 3 more for the planted fault | 1.1-2.1 min | 9.5 |
-| `pfd` | 3 corners | 1.6-1.9 min | 5.3 |
-| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 0.8-1.3 min | 2.1 |
-| `offset` | 30 mismatch samples at tt | 4-5 s | 2.3 |
-| `push` | 3 corners | 0.7-0.8 min | 2.3 |
-| unit tests (pytest, 309) | 1 | 15 s | 0.3 |
-| whole `.ci/run` | 1 | 30.7 min | 147.3 (user time) |
+| `lane` (the logic on the model, ring run, pulse run, operating point, 147 ns main run) | 3 corners | 15.6-18.7 min | 50.7 |
+| `pdcurve` (the logic on the model, ring run, operating point, 70 ns with vctrl held) | 3 corners | 8.6-10.4 min | 28.3 |
+| `model` (the logic's training 71-79 s, block runs: ring 75-86 s, pulses 38-41 s, sampler and sigdet 12-14 s, delay 37-44 s, PFD 59-67 s; power-on with the logic) | 3 corners, and 3 more for the planted fault | 5.2-6.0 min | 32.9 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.8-1.2 min | 29.0 |
+| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.5-2.0 min | 18.3 |
+| `delay` | 3 corners, and 3 more for the planted fault | 1.4-1.8 min | 9.6 |
+| `pfd` | 3 corners | 2.7-2.9 min | 8.4 |
+| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 1.1-1.2 min | 2.2 |
+| `offset` | 30 mismatch samples at tt | 4-7 s | 3.0 |
+| `push` | 3 corners | 0.9-1.1 min | 2.8 |
+| unit tests (pytest, 309) | 1 | 21 s | 0.4 |
+| whole `.ci/run` | 1 | 36.1 min | 184.4 (user time) |
 
-The longest run, a `lane` run, takes about a third of its 45-minute time-out and the `model` run under 40 % of
-its 15; the whole CI sits within the 240 CPU-minutes, with room for the layout and flow benches still to come.
+The longest run, a `lane` run, takes under half of its 45-minute time-out and the `model` run 40 % of its 15;
+the whole CI sits within the 240 CPU-minutes, with room for the layout and flow benches still to come.
