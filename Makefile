@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 CORNER ?= tt
 
-.PHONY: all venv channel lane model logic test unit signoff pending plots clean
+.PHONY: all venv channel layout lane model logic test unit signoff pending plots clean
 
 all: channel
 
@@ -24,8 +24,26 @@ channel/channel.spice: channel/gen_channel.py | $(STAMP)
 
 channel: channel/channel.spice
 
+# THE DRAWN BLOCK: ring_stage's GDS, its extraction (signoff extract runs Magic and the match)
+# and the extracted netlist with parallel fingers merged, which every bench simulates
+GDS := build/gds/ring_stage.gds
+EXTRACTED := build/extracted/ring_stage.merged.spice
+
+$(GDS): layout/ring_stage.py | $(STAMP)
+	python3 layout/ring_stage.py $@
+
+$(EXTRACTED): $(GDS) layout/merge_fingers.py analog/ring_stage.spice signoff/ring_stage.toml
+	signoff extract -D merged= --to build/magic signoff/ring_stage.toml ring_stage
+	python3 layout/merge_fingers.py build/magic/ring_stage.spice $@
+
+layout: $(EXTRACTED)
+
+# the committed plot of the drawn stage
+doc/plots/ring_stage_layout.png: layout/ring_stage.py | $(STAMP)
+	python3 layout/ring_stage.py build/gds/plot.gds --png $@
+
 # MAIN JOB: THE LANE AT ONE CORNER
-lane: channel
+lane: channel layout
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye_ctle_$(CORNER).png doc/plots/
 	if [ "$(CORNER)" = tt ]; then \
@@ -33,19 +51,19 @@ lane: channel
 	fi
 
 # THE MODEL ALONE AT ONE CORNER: block runs, statistical eye, loop
-model: channel
+model: channel layout
 	signoff sim signoff/lane.toml model --corner $(CORNER)
 	if [ "$(CORNER)" = tt ]; then cp build/signoff/lane.sim.model/spec/model/tt/training_tt.png doc/plots/; fi
 
 # THE LOGIC BENCH ALONE: RTL in Icarus around the model, and the reset test
-logic: venv
+logic: venv layout
 	signoff sim signoff/lane.toml logic
 
 # TESTS
 unit: channel
 	python3 -m pytest -q tests
 
-signoff: channel
+signoff: channel layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -53,7 +71,7 @@ signoff: channel
 
 # CROSSED CORNERS, OUTSIDE CI: short benches once at each, table in doc/corners_extra.rst
 .PHONY: corners-extra
-corners-extra: channel
+corners-extra: channel layout
 	python3 benches/corners_extra.py
 
 pending:

@@ -24,13 +24,14 @@ XD2N a2n a2p u2n vdd vss clkconv
 XD3N a3n a3p u3n vdd vss clkconv
 * live converter
 XCC a3p a3n d2c vdd vss clkconv
-* wire to the converters
-Cw1p a1p vss 5f
-Cw1n a1n vss 5f
-Cw2p a2p vss 5f
-Cw2n a2n vss 5f
-Cw3p a3p vss 5f
-Cw3n a3n vss 5f
+* wire: the replica's links are routed to the ring's length (analog/ring.spice), so each node
+* carries a ring node's estimated 6.4 fF and the three stages keep the ring stage's delay
+Cw1p a1p vss 6.4f
+Cw1n a1n vss 6.4f
+Cw2p a2p vss 6.4f
+Cw2n a2n vss 6.4f
+Cw3p a3p vss 6.4f
+Cw3n a3n vss 6.4f
 * wire from the one-shot to the first stage
 Cwf f vss 5f
 Cwfb fb vss 5f

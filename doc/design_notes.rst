@@ -436,6 +436,35 @@ The ring held 0.5 % off (``ring_held_plus_0p5pct``, ``ring_held_minus_0p5pct``) 
 R31 requires: each window reads 251 or 252 (or 248 or 249), so the two-window sum is at least two counts off.
 The planted fault ``lock_single_window`` judges lock on one window within a count, and both cases then lock.
 
+Layout
+------
+
+``ring_stage`` is drawn by ``layout/ring_stage.py`` (gdstk, devices from the kit's rules, no PCell) and judged
+by ``signoff/ring_stage.toml``: the kit's KLayout DRC deck, Magic's extraction and netgen's match. Figures below
+are from runs of that configuration while drawing (2026-12-21, before the commit that adds it).
+
+- **DRC, first run: four rules.** pSD.b: the two diode loads' pSD, each 0.18 um round its Activ, left a 0.14 um
+  notch between them at the cell's centre; one pSD now covers both. CntB.a1 and CntB.b2: the guard ring's four
+  sides each had a full row of contacts, which overlapped at the corners into contact bars too short and too near
+  the next contact; the sides' contacts now stop 0.2 um inside the rows'. M2.c1: the tail's last drain via sat
+  0.045 um outside the t plate's Metal2; the plate now runs 0.1 um past the tail's Activ. The second run had none.
+- **LVS** matched on the first run: 41 devices (9 after parallel fingers merge) and 8 ports.
+- **Extraction cost.** Magic writes every gate finger as its own instance: 39 MOS instances a stage where the
+  schematic has 7 with ``m``. A ring deck (ring, replica bias, converters, buffers, 5.5 ns at band 17, tt) took
+  8.95 s of user time on the schematic and 11.29 s on the extracted stage, 26 % more, and the lane carries eleven
+  stages and a load stage. Fix: ``layout/merge_fingers.py`` writes each device's fingers back as one ``m = N``
+  instance with the per-finger mean of the junctions on each net, and the configurations sign off on that
+  netlist (``extracted``); the kit's model scales current, charge and mismatch with ``m``. ``signoff extract``
+  with the ``extracted`` key set writes the project's netlist, not Magic's, so ``make layout`` runs it with
+  ``-D merged=`` into ``build/magic``.
+- **The extracted stage is slower.** On the ring deck at vctrl = VDD/2 the extracted stage (all fingers) ran
+  247.39 / 249.54 / 245.02 MHz at bands 17 / 26 / 9 (tt / ss / ff) against 249.56 / 251.46 / 246.75 MHz on the
+  schematic, 0.7-0.9 % slower: about 6 fF of wiring an output node, less the junction area the drawn shared
+  diffusion saves against the kit's estimate for separate devices. With the parent's wire estimate from the drawn
+  pitch (5 fF to 6.4 fF a node, ``analog/ring.spice``) and the merged netlist the ring runs 242.26 / 244.46 /
+  246.33 MHz at bands 17 / 26 / 10, 2.9 % slower at tt, and the logic now finds bands 18 / 27 / 11 (model bench,
+  one run a corner). The MIM stays at 4.35 um: band 31 still reaches past 250 MHz at ss.
+
 Run time
 --------
 

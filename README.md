@@ -15,10 +15,12 @@ qualifies, and falls back on loss of signal; it also holds the gearbox, a PRBS c
  bench TX -50R- channel/ -- rx_pad -- rx_term -- ctle --+-- sampler x8 -- retimer -- rx[7:0], clk_byte
  (PRBS-7, 800 mVppd, 60 ps)                              |
                                                          +-- sigdet (2 threshold samplers, strobed by Co3's clkbuf) -- hit_p, hit_n
-                                                         +-- limiter -- clkconv -- oneshot -- 3 x ring_stage -- clkconv -- D2
- ring (8 x ring_stage, 16 nodes) -- clkconv x16 -- C0..C7, Co0..Co7 -- clkbuf x8 (C0..C7), x1 (Co3)                     |
+                                                         +-- limiter -- clkconv -- oneshot -- 3 x ring_stage* -- clkconv -- D2
+ ring (8 x ring_stage*, 16 nodes) -- clkconv x16 -- C0..C7, Co0..Co7 -- clkbuf x8 (C0..C7), x1 (Co3)                    |
   ^ vbn, vbp                           reser (windows, tri-states, keeper, mask, clear) -- D1 -- pdmux -- pfd -- cpump -- lpf -- vctrl
   +-- replica_bias (V-to-I + 5-bit band DAC) <-- vctrl                                  REF (250 MHz) --+
+
+ * drawn: layout/ring_stage.py; every bench simulates its extracted netlist
 ```
 
 ## Results
@@ -165,11 +167,14 @@ and the loop studies. `make corners-extra` runs the short block benches once at 
 (outside CI) and writes `doc/corners_extra.rst`.
 
 `make` builds a Python environment in `build/venv` from `requirements.txt` (NumPy, SciPy, scikit-rf,
-Matplotlib, pytest, cocotb) and regenerates the channel model from `channel/gen_channel.py`. `.ci/run` installs what
+Matplotlib, pytest, cocotb, gdstk) and regenerates the channel model from `channel/gen_channel.py`. `make layout`
+draws the ring stage into `build/gds/`, extracts it (`signoff extract`, Magic and netgen) into `build/magic/`
+and merges its parallel fingers into `build/extracted/ring_stage.merged.spice`, the netlist every bench simulates;
+`make doc/plots/ring_stage_layout.png` redraws the committed plot. `.ci/run` installs what
 it needs and calls `make test`.
 
-The project needs the `signoff` command, ngspice (45) with the kit's OSDI models, Icarus Verilog (13), and the
-IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the project's sign-off: only its last line, SIGNOFF PASS, is signed off. Until then
+The project needs the `signoff` command (which runs KLayout, Magic and netgen for the drawn stage), ngspice (45)
+with the kit's OSDI models, Icarus Verilog (13), and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is the project's sign-off: only its last line, SIGNOFF PASS, is signed off. Until then
 its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
@@ -177,12 +182,13 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 | folder | contents |
 |---|---|
 | `analog/` | one subcircuit a block; `ring`, `replica_delay` and `lane` only wire leaves |
+| `layout/` | `ring_stage.py`, the drawn ring stage (gdstk; `make layout` writes `build/gds/ring_stage.gds`), and `merge_fingers.py`, which merges the parallel fingers of its extraction |
 | `rtl/` | the logic, SystemVerilog, one module a file; `rx_logic.sv` is the top |
 | `benches/` | ngspice decks of the blocks; `lane.py` (the `model`, `lane` and `pdcurve` benches), `ring_bench.py` (`ring`, `push`), `delay.py`, `pfd.py`, `sigdet.py`, `logic.py` with `logic_tb.py` (cocotb) and `logic_reset.sv`, `band_table.py`, `corners_extra.py` |
 | `channel/` | the bench channel's generator and the SPICE model it writes |
 | `octet/` | Python: PRBS, transmitter, waveform and lane measurements, loop and phase-detector measurements, replica-delay classes, ring calibration, signal-detect decks and counts |
 | `model/` | the lane's model: channel, CTLE pulse responses, samplers, ring, phase-domain loop, statistical eye, `lane.py`, which builds them from the block runs (`octet/blocks.py`) at one corner, `plant.py`, the lane as the logic sees it, and `band_table.py`, the ring's band tables (generated) |
-| `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `pending`, and `extra/corners.toml` for the crossed corners |
+| `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `ring_stage.toml` (the drawn stage: DRC, LVS, extraction, its delay row and layout fault), `pending`, and `extra/corners.toml` for the crossed corners |
 | `tests/` | unit tests of the measurement code; `faults/` holds the planted faults |
 | `doc/` | design review, design notes, the crossed-corner table and plots |
 
