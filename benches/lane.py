@@ -111,17 +111,23 @@ def guessed(deck, workdir, name):
 
     From the ring snapshot alone the operating point failed every gmin and source step in 4 of 12 lane and
     pdcurve runs (design notes); from these starting values it converged in the first gmin stepping.
+    The plain operating point is the lane's own, with the loop closed: on the extracted ring stage the
+    pdcurve deck's plain operating point with vctrl held failed every stepping at tt and ff while the lane
+    deck's converged at all three corners (clean-clone run at ec79eb7), so a held vctrl is left out of it
+    and of the node set.
     """
     lines = deck.splitlines()
     forced = [line for line in lines if line.startswith(".ic ")]
     if len(forced) != 1:
         raise ValueError("the lane deck must hold one .ic line")
-    body = [line for line in lines if not line.startswith(".ic ")]
+    held = [line for line in lines if line.startswith("Vhold ")]
+    body = [line for line in lines if not line.startswith((".ic ", "Vhold "))]
     cut = next(index for index, line in enumerate(body) if line.startswith(".tran"))
     plain = body[:cut] + [".control", "op", "print all > nodes.txt", ".endc", ".end"]
     folder = Path(workdir) / f"{name}_op"
     spice.run("\n".join(plain) + "\n", folder, "op")
-    nodeset = nodeset_lines((folder / "nodes.txt").read_text(), set(re.findall(r"v\(([^)]+)\)", forced[0])))
+    free = set(re.findall(r"v\(([^)]+)\)", forced[0])) | ({"vctrl"} if held else set())
+    nodeset = nodeset_lines((folder / "nodes.txt").read_text(), free)
     index = lines.index(forced[0])
     return "\n".join(lines[:index] + nodeset + lines[index:]) + "\n"
 

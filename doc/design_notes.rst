@@ -441,7 +441,7 @@ Layout
 
 ``ring_stage`` is drawn by ``layout/ring_stage.py`` (gdstk, devices from the kit's rules, no PCell) and judged
 by ``signoff/ring_stage.toml``: the kit's KLayout DRC deck, Magic's extraction and netgen's match. Figures below
-are from runs of that configuration while drawing (2026-12-21, before the commit that adds it).
+are from runs of that configuration while drawing (2026-12-21, on the tree of commit ec79eb7 before it was committed).
 
 - **DRC, first run: four rules.** pSD.b: the two diode loads' pSD, each 0.18 um round its Activ, left a 0.14 um
   notch between them at the cell's centre; one pSD now covers both. CntB.a1 and CntB.b2: the guard ring's four
@@ -464,6 +464,21 @@ are from runs of that configuration while drawing (2026-12-21, before the commit
   pitch (5 fF to 6.4 fF a node, ``analog/ring.spice``) and the merged netlist the ring runs 242.26 / 244.46 /
   246.33 MHz at bands 17 / 26 / 10, 2.9 % slower at tt, and the logic now finds bands 18 / 27 / 11 (model bench,
   one run a corner). The MIM stays at 4.35 um: band 31 still reaches past 250 MHz at ss.
+- **The pdcurve bench's operating point failed on the extracted stage.** In the clean-clone run at ec79eb7 the
+  ``pdcurve`` deck's plain operating point (the deck without its ``.ic``, vctrl held at 0.628 V at tt) failed
+  dynamic gmin, true gmin and source stepping and then the transient operating point at tt and ff, after 15
+  minutes each, so the bench gave no curve at any corner (ss had no zero, as before). The ``lane`` decks of the
+  same run, the same circuit with the loop closed instead of vctrl held, converged at all three corners. Fix:
+  the plain operating point leaves the hold out (it is the lane's own) and the node set leaves vctrl out; the
+  real run with the hold, the ring's ``.ic`` and that node set converged in the first dynamic gmin stepping at tt
+  and ff (``signoff sim`` runs on the tree after ec79eb7). Why the held vctrl stops the stepping was not
+  separated.
+- **Rows on the extracted stage** (clean-clone run at ec79eb7, other blocks schematic): pushing 0.82 / 0.51 /
+  0.95 % at tt / ss / ff, now within the specification's 1 % at every corner (schematic 0.87 / 0.56 / 1.02 %,
+  run at f985321; the extracted stage also moved the ``push`` bench's band to 18 / 27 / 10, and which of the
+  two lowered the figure was not separated); worst spacing error of ten mismatch samples 38.1 / 40.8 / 39.6 ps (schematic 38.6 /
+  46.5 / 38.7 ps, still over 35 ps); input delay 741 / 733 / 742 ps; the lane at tt 0 errors in 272 bits, at
+  ss 107 in 280 and at ff 118 in 280 (schematic 62 and 113), with the phase running away as before.
 
 Run time
 --------

@@ -25,51 +25,55 @@ qualifies, and falls back on loss of signal; it also holds the gearbox, a PRBS c
 
 ## Results
 
-Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit 2dd334f, a clone
-in /tmp/x with nothing beside it, empty HOME), bench by bench; the clean-clone runs at ffefe06 and at f4b1f7d,
-the run of the CPU table below, gave the same figure in every row. The exceptions are
+Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit CIHASH, a clone
+in /tmp/x with nothing beside it, empty HOME), bench by bench, the run of the CPU table below. The exceptions are
 the channel's loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has
 not changed since). Rows marked (model) come from the model that the `model` bench builds at each corner from
 that corner's own block runs, with the logic in Icarus where a row says so; the `logic` bench runs the RTL around
-the model with figures typed in from the three corners; every other figure is from the schematic (no block is
-drawn yet) in ngspice with the kit's models.
+the model with figures typed in from the three corners (its band tables from ring runs on the extracted stage).
+Every other figure is from ngspice with the kit's models, on the ring stage extracted from its layout (rows marked
+"extracted stage": the benches `lane`, `model`, `pdcurve`, `ring`, `push` and `delay`, which hold it) and on the
+schematics of every other block; `pfd`, `offset` and `sigdet` hold no ring stage and are schematic throughout.
 
 | figure | tt | ss | ff | specification | bench |
 |---|---|---|---|---|---|
-| band and boost codes found by the logic on the model, used by the lane | 17, 2 | 26, 2 | 9, 2 | | `model`, `lane` |
-| bits compared, PRBS-7 through pads and channel | 264 of 286 | 280 of 286 | 288 samples for 286 bits, the ring 16.6 UI fast | at least 254 | `lane` |
-| bit errors among them | 0 | 62 | 113 | 0 (not met at ss, ff) | `lane` |
-| sampling phase against the eye centre, start to end of the compared bits (largest distance) | -0.072 to -0.079 UI (0.24 UI) | -0.063 to -7.55 UI | -0.049 to -16.6 UI | within 0.15 UI (not met) | `lane` |
-| qualified D1 / D2 edges at the PFD | 33 / 33 | 37 / 48 | 34 / 48 | | `lane` |
-| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 1.14 / 0.97 | 1.35 / 1.00 | | `lane` |
-| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.91 UI, 322 mVppd | 0.91 UI, 378 mVppd | 0.88 UI, 277 mVppd | 0.6 UI, 100 mVppd at ss | `lane` |
-| eye width, model against transistors, the lane's own PRBS-7 and ripple, no random terms | 0.94 / 0.91 UI, 3.2 % | 0.94 / 0.91 UI, 2.7 % | 0.92 / 0.88 UI, 5.0 % | agreement within 20 % | `lane` |
-| signal detect in the lane, strobes with no hit | 0 of 30 | 2 of 31, while the phase runs away | 3 of 32, while the phase runs away | | `lane` |
-| statistical eye at the CTLE output at 1e-12, boost code 2 (model) | 0.84 UI, 381 mV | 0.84 UI, 431 mV | 0.83 UI, 320 mV | | `model` |
-| estimated BER at +-300 ppm, log10 (model) | below -30 | below -30 | below -30 | at most -12 | `model` |
-| margin at 1e-12, worst sampler at +-300 ppm (model) | 0.25 UI | 0.24 UI | 0.14 UI | stretch 0.3 UI (not met) | `model` |
-| random jitter and noise assumed, from `.noise` runs at the corner (model) | 3.7 ps, 0.39 mV rms | 3.7 ps, 0.45 mV rms | 3.4 ps, 0.34 mV rms | | `model` |
-| power-on to data lock, the logic in Icarus on the corner's model (`lock_time`) | 12.4 us | 16.0 us | 12.4 us | at most 20 us | `model` |
-| handover to DATA after power-on; sampling phase at the end against the model's lock point (model) | 9.9 us; -0.115 / -0.119 UI | 9.9 us; +0.095 / +0.082 UI | 9.9 us; -0.210 / -0.215 UI | | `model` |
-| lock point predicted from the block delays (model), against the lane's measured offset and the `pdcurve` zero | -60 ps; -68 ps, -89 ps | +41 ps; runs away, no zero | -108 ps; runs away, -103 ps | | `model`, `lane`, `pdcurve` |
-| phase peak for a 60 mV supply step (model) | 0.13 UI | 0.11 UI | 0.11 UI | own target 0.15 UI | `model` |
-| loop natural frequency and damping, R 24 kohm, C1 1 pF, C2 0.1 pF (model) | 11.8 MHz, 0.89 | 11.7 MHz, 0.88 | 14.0 MHz, 1.05 | | `model` |
-| sustained 1010 after lock at +300 ppm, pump held: time to use the 1e-12 margin (model) | 0.76 us | 0.30 us | 0.55 us | | `model` |
-| vctrl over a -40 to 125 C ramp, band half a step off (model) | 0.56-0.64 V | 0.49-0.65 V | 0.61-0.66 V | 0.35-0.85 V, no re-search | `model` |
-| half the eye's height at 1e-12 above the signal detect's threshold (model) | 131 mV | 157 mV | 99 mV | | `model` |
-| energy per bit, analog lane with ring and loops | 4.75 pJ/bit (9.50 mW) | 4.35 pJ/bit | 5.85 pJ/bit | at most 10 at tt (stretch 7) | `lane` |
-| replica delay, one-shot output to stage 3, gap class farthest from 750 ps | 744 ps | 734 ps | 746 ps | 700-800 ps | `delay` |
-| D2 spread over the gap classes | 24 ps | 45 ps | 19 ps | | `delay` |
-| clock spacing error, worst of eight, worst of 10 mismatch samples | 38.6 ps | 46.5 ps | 38.7 ps | at most 35 ps (not met) | `ring` |
-| ring frequency shift for a 60 mV supply step | 0.87 % | 0.56 % | 1.02 % | at most 1 % (not met at ff) | `push` |
+| band and boost codes found by the logic on the model, used by the lane | 18, 2 | 27, 2 | 11, 2 | | `model`, `lane` (extracted stage) |
+| bits compared, PRBS-7 through pads and channel | 272 of 286 | 280 of 286 | 280 of 286 | at least 254 | `lane` (extracted stage) |
+| bit errors among them | 0 | 107 | 118 | 0 (not met at ss, ff) | `lane` (extracted stage) |
+| sampling phase against the eye centre, start to end of the compared bits (largest distance) | -0.068 to -0.082 UI (0.29 UI) | -0.083 to -15.0 UI | -0.067 to -12.4 UI | within 0.15 UI (not met) | `lane` (extracted stage) |
+| qualified D1 / D2 edges at the PFD | 33 / 33 | 39 / 46 | 33 / 48 | | `lane` (extracted stage) |
+| UP / DN pulses per qualified edge at the PFD | 1.00 / 1.00 | 1.08 / 1.08 | 1.33 / 1.00 | | `lane` (extracted stage) |
+| eye at the CTLE output with 30 mVpp 40 MHz ripple | 0.91 UI, 322 mVppd | 0.92 UI, 385 mVppd | 0.88 UI, 272 mVppd | 0.6 UI, 100 mVppd at ss | `lane` (extracted stage) |
+| eye width, model against transistors, the lane's own PRBS-7 and ripple, no random terms | 0.94 / 0.91 UI, 3.3 % | 0.94 / 0.92 UI, 2.0 % | 0.92 / 0.88 UI, 5.0 % | agreement within 20 % | `lane` (extracted stage) |
+| signal detect in the lane, strobes with no hit | 0 of 30 | 2 of 32, while the phase runs away | 4 of 32, while the phase runs away | | `lane` (extracted stage) |
+| statistical eye at the CTLE output at 1e-12, boost code 2 (model) | 0.85 UI, 381 mV | 0.85 UI, 431 mV | 0.83 UI, 320 mV | | `model` (extracted stage) |
+| estimated BER at +-300 ppm, log10 (model) | below -30 | below -30 | below -30 | at most -12 | `model` (extracted stage) |
+| margin at 1e-12, worst sampler at +-300 ppm (model) | 0.22 UI | 0.27 UI | 0.12 UI | stretch 0.3 UI (not met) | `model` (extracted stage) |
+| random jitter and noise assumed, from `.noise` runs at the corner (model) | 3.6 ps, 0.39 mV rms | 3.6 ps, 0.45 mV rms | 3.4 ps, 0.34 mV rms | | `model` (extracted stage) |
+| power-on to data lock, the logic in Icarus on the corner's model (`lock_time`) | 12.4 us | 16.0 us | 12.4 us | at most 20 us | `model` (extracted stage) |
+| handover to DATA after power-on; sampling phase at the end against the model's lock point (model) | 9.9 us; -0.119 / -0.124 UI | 9.9 us; +0.084 / +0.072 UI | 9.9 us; -0.213 / -0.217 UI | | `model` (extracted stage) |
+| lock point predicted from the block delays (model), against the lane's measured offset and the `pdcurve` zero | -62 ps; -71 ps, -83 ps | +36 ps; runs away, no zero | -109 ps; runs away, -106 ps | | `model`, `lane`, `pdcurve` (extracted stage) |
+| phase peak for a 60 mV supply step (model) | 0.13 UI | 0.11 UI | 0.10 UI | own target 0.15 UI | `model` (extracted stage) |
+| loop natural frequency and damping, R 24 kohm, C1 1 pF, C2 0.1 pF (model) | 11.6 MHz, 0.88 | 11.5 MHz, 0.87 | 13.8 MHz, 1.04 | | `model` (extracted stage) |
+| sustained 1010 after lock at +300 ppm, pump held: time to use the 1e-12 margin (model) | 0.82 us | 0.40 us | 0.51 us | | `model` (extracted stage) |
+| vctrl over a -40 to 125 C ramp, band half a step off (model) | 0.57-0.63 V | 0.50-0.64 V | 0.60-0.66 V | 0.35-0.85 V, no re-search | `model` (extracted stage) |
+| half the eye's height at 1e-12 above the signal detect's threshold (model) | 131 mV | 157 mV | 99 mV | | `model` (extracted stage) |
+| energy per bit, analog lane with ring and loops | 4.78 pJ/bit (9.57 mW) | 4.43 pJ/bit | 5.85 pJ/bit | at most 10 at tt (stretch 7) | `lane` (extracted stage) |
+| replica delay, one-shot output to stage 3, gap class farthest from 750 ps | 741 ps | 733 ps | 742 ps | 700-800 ps | `delay` (extracted stage) |
+| D2 spread over the gap classes | 22 ps | 43 ps | 21 ps | | `delay` (extracted stage) |
+| clock spacing error, worst of eight, worst of 10 mismatch samples | 38.1 ps | 40.8 ps | 39.6 ps | at most 35 ps (not met) | `ring` (extracted stage) |
+| ring frequency shift for a 60 mV supply step | 0.82 % | 0.51 % | 0.95 % | at most 1 % | `push` (extracted stage) |
+| drawn ring stage: DRC errors (kit's KLayout deck), LVS (Magic and netgen) | 0, match: 41 devices (9 with fingers merged), 8 ports | | | 0 errors, a match | `signoff/ring_stage.toml` |
+| drawn ring stage: area, extracted wiring capacitance | 283.8 um2, 25.1 fF | | | | `signoff/ring_stage.toml` |
+| stage delay, eight drawn stages closed as the ring with converter loads, at the replica's bias for the lane's band (extracted stage) | 252.0 ps | 250.6 ps | 247.1 ps | own row 237.5-262.5 ps | `stage` (`signoff/ring_stage.toml`) |
 | PFD input edge to UP or DN | 67 ps | 96 ps | 67 ps | own target 70 ps | `pfd` |
 | per-UI clear at the PFD, width | 88 ps | 122 ps | 68 ps | own target 80 ps | `pfd` |
 | PFD charge-curve zero / gain | -6.2 ps / 31.2 uA | +6.9 ps / 36.1 uA | -14.3 ps / 30.4 uA | own target 10 ps | `pfd` |
 | correct-sign / monotonic range of D2 against D1 | 0.45 / 0.35 UI | 0.40 / 0.35 UI | 0.35 / 0.30 UI | own target 0.35 / 0.25 UI | `pfd` |
 | worst orphan edge's charge | 0.39 UI | 0.32 UI | 0.39 UI | own target 0.5 UI | `pfd` |
 | worst masked pair's charge, D2 on D1's slot and 0.35 UI early and late | 0.001 UI | 0.003 UI | 0.002 UI | | `pfd` |
-| lock point (pdcurve zero) against the eye centre / gain | -88.7 ps / 10.7 fC/UI | no zero (UP at every phase) | -103.3 ps / 15.0 fC/UI | own target 50 ps | `pdcurve` |
-| wrong-sign width of the lane's detector curve | 0.062 UI | not measured (no zero) | 0.069 UI | own target 0 | `pdcurve` |
+| lock point (pdcurve zero) against the eye centre / gain | -82.7 ps / 11.4 fC/UI | no zero (UP over the 1.30 UI swept) | -106.4 ps / 14.8 fC/UI | own target 50 ps | `pdcurve` (extracted stage) |
+| wrong-sign width of the lane's detector curve | 0 | not measured (no zero) | 0.117 UI | own target 0 | `pdcurve` (extracted stage) |
 | sampler offset, worst of 30 mismatch samples | 10.7 mV | | | at most 30 mV | `offset` |
 | logic bench: cases run, cases failed (RTL in Icarus around the model) | 19, 0 | | | at least 6, none failed | `logic` |
 | reset test: output bits X or Z after reset, inputs unknown or toggling | 0 | | | 0 | `logic` |
@@ -104,6 +108,28 @@ best figures and the attempts made (`doc/design_notes.rst`).
 ![statistical eye, model at tt](doc/plots/model_eye_tt.png) ![bathtub, model at tt](doc/plots/bathtub_tt.png)
 
 ![training trace, the logic on the model at tt](doc/plots/training_tt.png)
+
+## Layout
+
+One block is drawn: `ring_stage`, the cell that the ring's eight stages and the three replica stages (with their
+load stage) share. `layout/ring_stage.py` draws it with gdstk from the kit's layout rules: the tail (9 fingers of
+1/1 um) at the bottom, the pair (3 fingers of 2/0.13 um a side) above it, the biased and diode PMOS loads in one
+NWell with its n+ tie, the two 4.35 um MIM node capacitors on Metal5 (bottom plate, vdd) and TopMetal1 over the
+PMOS row, and a p+ guard ring (vss) all round. The cell is mirrored about its centre, so op and on, ip and in,
+see the same wiring; the inputs enter on Metal3 through the bottom edge and the outputs leave through the top,
+so stages stack in a column with the crossing of each link between them.
+
+`signoff/ring_stage.toml` (kind analog) judges the drawn stage: zero errors in the kit's KLayout DRC deck, an LVS
+match by Magic and netgen (41 devices, 9 once parallel fingers merge, and 8 ports), 283.8 um2 and 25.1 fF of
+extracted wiring capacitance, the planted fault `layout_top_plate_open` (the op capacitor's TopVia1 left out)
+caught by LVS, and one row on the stage alone, `stage_delay`. `make layout` extracts it and merges the fingers
+of each device into one `m = N` instance (`layout/merge_fingers.py`); `signoff/lane.toml` gives `ring_stage` its
+`layout` key and that netlist, so every bench that holds the stage (`lane`, `model`, `pdcurve`, `ring`, `push`,
+`delay`) simulates it extracted. The parent's wiring between stages and to the converters (`analog/ring.spice`,
+`analog/replica_delay.spice`) stays an estimate, 6.4 fF a node, computed from the drawn pitch in the comment
+there.
+
+![the drawn ring stage](doc/plots/ring_stage_layout.png)
 
 ## Logic
 
