@@ -153,20 +153,21 @@ class Cell:
     def stripe(self, xc, ya, yb, width=R["cnt"]):
         self.rect(METAL1, xc - width / 2, ya, xc + width / 2, yb)
 
-    def gate_bar(self, act, below, x_from, x_to, contact_at):
-        """Poly bar joining the fingers, 0.30 wide, on one side of Activ; a contact at
-        each x in contact_at with a Metal1 pad.  Returns the bar's centre y."""
+    def gate_bar(self, act, below, side):
+        """Poly bar joining the fingers, 0.30 wide, below or above Activ, running 0.55 um past
+        its end on one side (-1 left, +1 right) to a contact there with a Metal1 pad, clear of
+        the outer source/drain stripe.  Returns the contact's centre."""
         x0, y0, x1, y1 = act
         if below:
             ya, yb = y0 - R["poly_end"] - 0.30, y0 - R["poly_end"]
         else:
             ya, yb = y1 + R["poly_end"], y1 + R["poly_end"] + 0.30
-        self.rect(GATPOLY, x_from, ya, x_to, yb)
-        yc = (ya + yb) / 2
-        for xc in contact_at:
-            self.box(CONT, xc, yc, R["cnt"], R["cnt"])
-            self.box(METAL1, xc, yc, 0.32, 0.32)
-        return yc
+        end, other = (x0, x1) if side < 0 else (x1, x0)
+        self.rect(GATPOLY, end + side * 0.55, ya, other, yb)
+        xc, yc = end + side * 0.38, (ya + yb) / 2
+        self.box(CONT, xc, yc, R["cnt"], R["cnt"])
+        self.box(METAL1, xc, yc, 0.32, 0.32)
+        return xc, yc
 
 
 def tie_ring(c, x0, y0, x1, y1, w, ntype):
@@ -235,9 +236,7 @@ def build(name="ring_stage"):
             c.box(METAL1, xc, ya + 0.5, 0.29, 0.6)
             c.box(VIA1, xc, ya + 0.5, R["via"], R["via"])
     # gate bar below with one contact at the left end, vbn on Metal2 to the left edge
-    tx0 = tail_act[0]
-    vbn_x = tx0 - 0.38
-    yb = c.gate_bar(tail_act, True, tx0 - 0.55, tail_act[2] + 0.0, [vbn_x])
+    vbn_x, yb = c.gate_bar(tail_act, True, -1)
 
     # ---------------- row B: the pair, 3 x 2u/0.13u each side ----------------
     # m = 3 as three 2 um fingers (the schematic's finger width, so the devices' narrow-width
@@ -253,7 +252,6 @@ def build(name="ring_stage"):
     def draw_pair(s):
         x0 = -gap / 2 - pair_w if s < 0 else gap / 2
         cen, act = c.mos(x0, yp, 2.0, L, 3)
-        pair[s] = (cen, act)
         # outer region (away from the centre) is a source; drains alternate
         order = cen if s < 0 else cen[::-1]          # outer first
         for i, xc in enumerate(order):
@@ -264,12 +262,7 @@ def build(name="ring_stage"):
             else:                                    # drain: up to the output bus
                 c.stripe(xc, yp + 0.02, on_bus[0] + 0.05)
         # gate bar below the pair, contact beyond its outer end
-        xo = act[0] if s < 0 else act[2]
-        gx = xo + s * 0.38
-        if s < 0:
-            c.gate_bar(act, True, xo - 0.55, act[2], [gx])
-        else:
-            c.gate_bar(act, True, act[0], xo + 0.55, [gx])
+        gx, _ = c.gate_bar(act, True, s)
         pair[s] = (cen, act, gx)
     both(draw_pair)
     gate_y = yp - R["poly_end"] - 0.15
@@ -317,21 +310,11 @@ def build(name="ring_stage"):
                 else:                                # drain: down to the output bus
                     c.stripe(xc, on_bus[1] - 0.05, act[3] - 0.02)
         # XL gate: bar above, contact beyond the outer end, vbp on Metal2 across the cell
-        lo = lact[0] if s < 0 else lact[2]
-        vx = lo + s * 0.38
-        if s < 0:
-            vy = c.gate_bar(lact, False, lo - 0.55, lact[2], [vx])
-        else:
-            vy = c.gate_bar(lact, False, lact[0], lo + 0.55, [vx])
+        vx, vy = c.gate_bar(lact, False, s)
         c.box(VIA1, vx, vy, R["via"], R["via"])
         c.box(METAL2, vx, vy, R["pad"], R["pad"])
         # XD gate = its drain: bar below, contact at the end toward XL, pad joined to the bus
-        do = dact[0] if s < 0 else dact[2]
-        dgx = do + s * 0.38
-        if s < 0:
-            dy = c.gate_bar(dact, True, do - 0.55, dact[2], [dgx])
-        else:
-            dy = c.gate_bar(dact, True, dact[0], do + 0.55, [dgx])
+        dgx, dy = c.gate_bar(dact, True, s)
         c.rect(METAL1, dgx - 0.16, on_bus[1] - 0.05, dgx + 0.16, dy)
         pm[s] = (lc, lact, dc, dact, vx, vy)
     both(draw_pmos)
