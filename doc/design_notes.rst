@@ -471,9 +471,10 @@ are from runs of that configuration while drawing (2026-12-21, on the tree of co
   same run, the same circuit with the loop closed instead of vctrl held, converged at all three corners. Fix:
   the plain operating point leaves the hold out (it is the lane's own) and the node set leaves vctrl out; the
   real run with the hold, the ring's ``.ic`` and that node set converged in the first dynamic gmin stepping at tt
-  and ff (``signoff sim`` runs on the tree after ec79eb7). Why the held vctrl stops the stepping was not
+  and ff (``signoff sim`` runs on the tree after ec79eb7, and the clean-clone run at e0bb503: -82.7 ps at tt,
+  -106.4 ps at ff, 9.5-11.0 minutes a run). Why the held vctrl stops the stepping was not
   separated.
-- **Rows on the extracted stage** (clean-clone run at ec79eb7, other blocks schematic): pushing 0.82 / 0.51 /
+- **Rows on the extracted stage** (clean-clone runs at ec79eb7 and e0bb503, equal figures, other blocks schematic): pushing 0.82 / 0.51 /
   0.95 % at tt / ss / ff, now within the specification's 1 % at every corner (schematic 0.87 / 0.56 / 1.02 %,
   run at f985321; the extracted stage also moved the ``push`` bench's band to 18 / 27 / 10, and which of the
   two lowered the figure was not separated); worst spacing error of ten mismatch samples 38.1 / 40.8 / 39.6 ps (schematic 38.6 /

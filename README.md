@@ -25,7 +25,7 @@ qualifies, and falls back on loss of signal; it also holds the gearbox, a PRBS c
 
 ## Results
 
-Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit CIHASH, a clone
+Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit e0bb503, a clone
 in /tmp/x with nothing beside it, empty HOME), bench by bench, the run of the CPU table below. The exceptions are
 the channel's loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has
 not changed since). Rows marked (model) come from the model that the `model` bench builds at each corner from
@@ -221,27 +221,30 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 ## CPU per bench
 
 Measured in one run of `.ci/run` from a clean clone on this machine (8 cores, empty HOME, a clone in /tmp/x), at
-commit f4b1f7d, from the first and last file times of each run's folder; the total is the run's own user time
-(`/usr/bin/time`). signoff runs the benches, corners and mismatch samples side by side, one ngspice thread a run,
-so a run's wall time is close to its CPU time while no more than eight run at once. Every figure of that run
-equals the one in Results (run at 2dd334f; the commits between change documents, one printed line and one
-constant's name). The machine's speed varied between these runs: the same benches took 147.3 CPU-minutes at
-ffefe06, 184.4 here and 198.4 at 2dd334f (ring 21.8, 29.0 and 35.4 CPU-minutes, unchanged throughout).
+commit e0bb503, the run of Results, from the first and last file times of each run's folder; the total is the run's
+own user time (`/usr/bin/time`). signoff runs the benches, corners and mismatch samples side by side, one ngspice
+thread a run, so a run's wall time is close to its CPU time while no more than eight run at once. The machine's
+speed varies between runs: before the stage was drawn the same benches took 147.3, 184.4 and 198.4 CPU-minutes in
+three clean-clone runs (at ffefe06, f4b1f7d and 2dd334f), and the first clean-clone run with the drawn stage (at
+ec79eb7) took 220.6, with `pdcurve` at 41.4 (11.4 more than here) while its operating points at tt and ff
+failed after 15 minutes each (design notes).
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (the logic on the model, ring run, pulse run, operating point, 147 ns main run) | 3 corners | 15.6-18.7 min | 50.7 |
-| `pdcurve` (the logic on the model, ring run, operating point, 70 ns with vctrl held) | 3 corners | 8.6-10.4 min | 28.3 |
-| `model` (the logic's training 71-79 s, block runs: ring 75-86 s, pulses 38-41 s, sampler and sigdet 12-14 s, delay 37-44 s, PFD 59-67 s; power-on with the logic) | 3 corners, and 3 more for the planted fault | 5.2-6.0 min | 32.9 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.8-1.2 min | 29.0 |
-| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.5-2.0 min | 18.3 |
-| `delay` | 3 corners, and 3 more for the planted fault | 1.4-1.8 min | 9.6 |
-| `pfd` | 3 corners | 2.7-2.9 min | 8.4 |
-| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 1.1-1.2 min | 2.2 |
-| `offset` | 30 mismatch samples at tt | 4-7 s | 3.0 |
-| `push` | 3 corners | 0.9-1.1 min | 2.8 |
-| unit tests (pytest, 309) | 1 | 21 s | 0.4 |
-| whole `.ci/run` | 1 | 36.1 min | 184.4 (user time) |
+| `lane` (the logic on the model, ring run, pulse run, operating point, 147 ns main run) | 3 corners | 16.4-19.6 min | 54.5 |
+| `model` (the logic's training 64-79 s, block runs: ring 70-94 s, pulses 36-41 s, sampler and sigdet 12-17 s, delay 33-47 s, PFD 69-105 s; power-on with the logic) | 3 corners, and 3 more for the planted fault | 5.5-6.2 min | 34.8 |
+| `pdcurve` (the logic on the model, ring run, operating point, 70 ns with vctrl held) | 3 corners | 9.5-11.0 min | 30.0 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.8-1.2 min | 29.8 |
+| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.6-1.8 min | 17.9 |
+| `delay` | 3 corners, and 3 more for the planted fault | 1.7-2.0 min | 11.3 |
+| `pfd` | 3 corners | 2.9-3.1 min | 9.1 |
+| `push` | 3 corners | 1.1-1.4 min | 3.5 |
+| `offset` | 30 mismatch samples at tt | 5-7 s | 3.0 |
+| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 1.2 min | 2.4 |
+| `ring_stage`: `make layout` (draw, extract, merge), DRC 9 s, LVS and extraction 2 s, the `stage` bench, the layout fault (LVS) | 3 corners for `stage` | 21-27 s | 1.5 |
+| unit tests (pytest, 323) | 1 | 23 s | 0.4 |
+| whole `.ci/run` | 1 | 38.0 min | 197.1 (user time) |
 
-The longest run, a `lane` run, takes under half of its 45-minute time-out and the `model` run 40 % of its 15;
-the whole CI sits within the 240 CPU-minutes, with room for the layout and flow benches still to come.
+The longest run, a `lane` run, takes under half of its 45-minute time-out and under two thirds of the 30 minutes
+that the architecture allows a run; the `model` run takes 42 % of its 15. The whole CI sits within the 240
+CPU-minutes, with room for the flow bench still to come.
