@@ -120,13 +120,13 @@ def guessed(deck, workdir, name):
     forced = [line for line in lines if line.startswith(".ic ")]
     if len(forced) != 1:
         raise ValueError("the lane deck must hold one .ic line")
-    held = [line for line in lines if line.startswith("Vhold ")]
+    held = {line.split()[1] for line in lines if line.startswith("Vhold ")}
     body = [line for line in lines if not line.startswith((".ic ", "Vhold "))]
     cut = next(index for index, line in enumerate(body) if line.startswith(".tran"))
     plain = body[:cut] + [".control", "op", "print all > nodes.txt", ".endc", ".end"]
     folder = Path(workdir) / f"{name}_op"
     spice.run("\n".join(plain) + "\n", folder, "op")
-    free = set(re.findall(r"v\(([^)]+)\)", forced[0])) | ({"vctrl"} if held else set())
+    free = set(re.findall(r"v\(([^)]+)\)", forced[0])) | held
     nodeset = nodeset_lines((folder / "nodes.txt").read_text(), free)
     index = lines.index(forced[0])
     return "\n".join(lines[:index] + nodeset + lines[index:]) + "\n"

@@ -170,23 +170,18 @@ class Cell:
         return xc, yc
 
 
-def tie_ring(c, x0, y0, x1, y1, w, ntype):
-    """A ring of tie diffusion (p+ for vss, n+ for vdd) with contacts and Metal1 over it."""
-    inset = R["cnt_act"]
+def guard_ring(c, x0, y0, x1, y1, w):
+    """A p+ ring of width w (the substrate tie, vss) with contacts, Metal1 and pSD over it."""
+    inset, e = R["cnt_act"], 0.03
     for (a, b, cc, d, horizontal) in ((x0, y0, x1, y0 + w, True), (x0, y1 - w, x1, y1, True),
                                       (x0, y0, x0 + w, y1, False), (x1 - w, y0, x1, y1, False)):
         c.rect(ACTIV, a, b, cc, d)
         c.rect(METAL1, a, b, cc, d)
+        c.rect(PSD, a - e, b - e, cc + e, d + e)
         if horizontal:
             c.contacts(a + inset, b + inset, cc - inset, d - inset)
         else:       # the sides' contacts stop clear of the rows' (no contact bars at corners)
             c.contacts(a + inset, b + w + 0.2, cc - inset, d - w - 0.2)
-    if not ntype:
-        e = 0.03
-        c.rect(PSD, x0 - e, y0 - e, x1 + e, y0 + w + e)
-        c.rect(PSD, x0 - e, y1 - w - e, x1 + e, y1 + e)
-        c.rect(PSD, x0 - e, y0 - e, x0 + w + e, y1 + e)
-        c.rect(PSD, x1 - w - e, y0 - e, x1 + e, y1 + e)
 
 
 def tie_bar(c, x0, y0, x1, y1):
@@ -371,7 +366,7 @@ def build(name="ring_stage"):
     # ---------------- guard ring: p+ (vss) all round ----------------
     gx0 = xw0 - 0.40 - 0.36
     gy1 = m5[3] + 0.60
-    tie_ring(c, gx0, vss_y - 0.36, -gx0, gy1, 0.36, ntype=False)
+    guard_ring(c, gx0, vss_y - 0.36, -gx0, gy1, 0.36)
 
     # vbn to the left edge on Metal2 (over the ring), vbp likewise
     c.box(VIA1, vbn_x, yb, R["via"], R["via"])
