@@ -459,8 +459,9 @@ are from runs of that configuration while drawing (2026-12-21, on the tree of co
   ``-D merged=`` into ``build/magic``.
 - **The extracted stage is slower.** On the ring deck at vctrl = VDD/2 the extracted stage (all fingers) ran
   247.39 / 249.54 / 245.02 MHz at bands 17 / 26 / 9 (tt / ss / ff) against 249.56 / 251.46 / 246.75 MHz on the
-  schematic, 0.7-0.9 % slower: about 6 fF of wiring an output node, less the junction area the drawn shared
-  diffusion saves against the kit's estimate for separate devices. With the parent's wire estimate from the drawn
+  schematic, 0.7-0.9 % slower. The extracted netlist adds about 6 fF of wiring to each output node, and its
+  shared diffusions carry less junction area than the kit computes for separate devices; how much each of the
+  two moves the frequency was not separated. With the parent's wire estimate from the drawn
   pitch (5 fF to 6.4 fF a node, ``analog/ring.spice``) and the merged netlist the ring runs 242.26 / 244.46 /
   246.33 MHz at bands 17 / 26 / 10, 2.9 % slower at tt, and the logic now finds bands 18 / 27 / 11 (model bench,
   one run a corner). The MIM stays at 4.35 um: band 31 still reaches past 250 MHz at ss.
@@ -471,10 +472,10 @@ are from runs of that configuration while drawing (2026-12-21, on the tree of co
   same run, the same circuit with the loop closed instead of vctrl held, converged at all three corners. Fix:
   the plain operating point leaves the hold out (it is the lane's own) and the node set leaves vctrl out; the
   real run with the hold, the ring's ``.ic`` and that node set converged in the first dynamic gmin stepping at tt
-  and ff (``signoff sim`` runs on the tree after ec79eb7, and the clean-clone run at e0bb503: -82.7 ps at tt,
+  and ff (``signoff sim`` runs on the tree after ec79eb7, and the clean-clone runs at e0bb503 and 47ca3b7: -82.7 ps at tt,
   -106.4 ps at ff, 9.5-11.0 minutes a run). Why the held vctrl stops the stepping was not
   separated.
-- **Rows on the extracted stage** (clean-clone runs at ec79eb7 and e0bb503, equal figures, other blocks schematic): pushing 0.82 / 0.51 /
+- **Rows on the extracted stage** (clean-clone runs at ec79eb7, e0bb503 and 47ca3b7, equal figures, other blocks schematic): pushing 0.82 / 0.51 /
   0.95 % at tt / ss / ff, now within the specification's 1 % at every corner (schematic 0.87 / 0.56 / 1.02 %,
   run at f985321; the extracted stage also moved the ``push`` bench's band to 18 / 27 / 10, and which of the
   two lowered the figure was not separated); worst spacing error of ten mismatch samples 38.1 / 40.8 / 39.6 ps (schematic 38.6 /

@@ -25,7 +25,7 @@ qualifies, and falls back on loss of signal; it also holds the gearbox, a PRBS c
 
 ## Results
 
-Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit e0bb503, a clone
+Every figure here comes from one clean-clone `.ci/run` on this machine (2026-12-21, commit 47ca3b7, a clone
 in /tmp/x with nothing beside it, empty HOME), bench by bench, the run of the CPU table below. The exceptions are
 the channel's loss (its unit test) and the CTLE's peaking (an earlier run of `benches/ctle_ac.sp`; the CTLE has
 not changed since). Rows marked (model) come from the model that the `model` bench builds at each corner from
@@ -221,30 +221,30 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 ## CPU per bench
 
 Measured in one run of `.ci/run` from a clean clone on this machine (8 cores, empty HOME, a clone in /tmp/x), at
-commit e0bb503, the run of Results, from the first and last file times of each run's folder; the total is the run's
+commit 47ca3b7, the run of Results, from the first and last file times of each run's folder; the total is the run's
 own user time (`/usr/bin/time`). signoff runs the benches, corners and mismatch samples side by side, one ngspice
 thread a run, so a run's wall time is close to its CPU time while no more than eight run at once. The machine's
 speed varies between runs: before the stage was drawn the same benches took 147.3, 184.4 and 198.4 CPU-minutes in
-three clean-clone runs (at ffefe06, f4b1f7d and 2dd334f), and the first clean-clone run with the drawn stage (at
-ec79eb7) took 220.6, with `pdcurve` at 41.4 (11.4 more than here) while its operating points at tt and ff
-failed after 15 minutes each (design notes).
+three clean-clone runs (at ffefe06, f4b1f7d and 2dd334f); with the drawn stage, the clean-clone run at e0bb503
+took 197.1 with every figure equal to this one, and the first, at ec79eb7, 220.6, with `pdcurve` at 41.4 while its
+operating points at tt and ff failed after 15 minutes each (design notes).
 
 | bench | runs | wall time a run | CPU-minutes |
 |---|---|---|---|
-| `lane` (the logic on the model, ring run, pulse run, operating point, 147 ns main run) | 3 corners | 16.4-19.6 min | 54.5 |
-| `model` (the logic's training 64-79 s, block runs: ring 70-94 s, pulses 36-41 s, sampler and sigdet 12-17 s, delay 33-47 s, PFD 69-105 s; power-on with the logic) | 3 corners, and 3 more for the planted fault | 5.5-6.2 min | 34.8 |
-| `pdcurve` (the logic on the model, ring run, operating point, 70 ns with vctrl held) | 3 corners | 9.5-11.0 min | 30.0 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.8-1.2 min | 29.8 |
-| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.6-1.8 min | 17.9 |
-| `delay` | 3 corners, and 3 more for the planted fault | 1.7-2.0 min | 11.3 |
-| `pfd` | 3 corners | 2.9-3.1 min | 9.1 |
-| `push` | 3 corners | 1.1-1.4 min | 3.5 |
-| `offset` | 30 mismatch samples at tt | 5-7 s | 3.0 |
-| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 1.2 min | 2.4 |
-| `ring_stage`: `make layout` (draw, extract, merge), DRC 9 s, LVS and extraction 2 s, the `stage` bench, the layout fault (LVS) | 3 corners for `stage` | 21-27 s | 1.5 |
-| unit tests (pytest, 323) | 1 | 23 s | 0.4 |
-| whole `.ci/run` | 1 | 38.0 min | 197.1 (user time) |
+| `lane` (the logic on the model, ring run, pulse run, operating point, 147 ns main run) | 3 corners | 17.6-20.2 min | 57.2 |
+| `model` (the logic's training 57-84 s, block runs: ring 74-86 s, pulses 33-47 s, sampler and sigdet 10-15 s, delay 39-53 s, PFD 70-101 s; power-on with the logic) | 3 corners, and 3 more for the planted fault | 5.5-6.3 min | 35.6 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.8-1.6 min | 33.9 |
+| `pdcurve` (the logic on the model, ring run, operating point, 70 ns with vctrl held) | 3 corners | 9.6-10.5 min | 30.2 |
+| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.6-1.7 min | 17.4 |
+| `delay` | 3 corners, and 3 more for the planted fault | 1.8-2.4 min | 12.9 |
+| `pfd` | 3 corners | 3.0-3.7 min | 9.8 |
+| `push` | 3 corners | 1.3-1.6 min | 4.2 |
+| `offset` | 30 mismatch samples at tt | 5-8 s | 3.1 |
+| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 1.1-1.2 min | 2.2 |
+| `ring_stage`: `make layout` (draw, extract, merge), DRC, LVS and extraction, the `stage` bench, the layout fault (LVS) | 3 corners for `stage` | 22-26 s | 1.5 |
+| unit tests (pytest, 323) | 1 | 21 s | 0.4 |
+| whole `.ci/run` | 1 | 39.4 min | 207.2 (user time) |
 
-The longest run, a `lane` run, takes under half of its 45-minute time-out and under two thirds of the 30 minutes
-that the architecture allows a run; the `model` run takes 42 % of its 15. The whole CI sits within the 240
-CPU-minutes, with room for the flow bench still to come.
+The longest run, a `lane` run, takes 45 % of its 45-minute time-out and stays under the 30 minutes that the
+architecture allows a run; the `model` run takes 42 % of its 15 and the `pdcurve` run 35 % of its 30. The whole CI
+sits within the 240 CPU-minutes, with room for the flow bench still to come.
