@@ -104,7 +104,8 @@ def table(results, rows, benches, corners, stamp, commit):
         "Crossed corners",
         "===============",
         "",
-        f"Made by ``make corners-extra`` (``benches/corners_extra.py``) on {stamp}, commit {commit}, schematic, "
+        f"Made by ``make corners-extra`` (``benches/corners_extra.py``) on {stamp}, commit {commit}, the ring stage "
+        "extracted from its layout in the benches that hold it (ring, push, delay) and every other block schematic, "
         "no mismatch samples: each bench once at each corner that ``signoff/extra/corners.toml`` adds, by "
         "``signoff sim signoff/extra/corners.toml BENCH --corner X --samples 0``. Limits are the locked rows and "
         "the project's own rows in ``signoff/lane.toml``; a row with mismatch samples in sign-off is judged "

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import re
 import sys
 import time as time_module
@@ -36,16 +37,16 @@ GROUPS = ("fe", "lim", "ring", "clk", "smp", "pd")
 
 
 def lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, initial, pumping, data_name, probes=(),
-              hold=None):
+              hold=None, ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL):
     band_bits = ring.band_bits(band)
     lines = [f"receive lane, PRBS-7 through pads and channel, band {band}, boost {boost}",
              spice.include_lines(header, netlist,
                                  ROOT / "analog/ring.spice", ROOT / "analog/replica_delay.spice",
-                                 ROOT / "analog/lane.spice", ROOT / "channel/channel.spice")]
+                                 ROOT / "analog/lane.spice", channel)]
     add = lines.append
 
     add("* SUPPLY WITH RIPPLE, ONE AMMETER A GROUP")
-    add(f"Vsupply vdd_src 0 SIN({vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ:g})")
+    add(f"Vsupply vdd_src 0 SIN({vdd} {ripple[0] / 2:g} {ripple[1]:g})")
     for group in GROUPS:
         add(f"Vam_{group} vdd_src vdd_{group} 0")
 
@@ -145,10 +146,11 @@ def nodeset_lines(printed, held):
     return [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
 
 
-def model_pulse(header, netlist, workdir, vdd, boost):
+def model_pulse(header, netlist, workdir, vdd, boost, channel=blocks.CHANNEL):
     """This corner's pulse response at the lane's boost code, as the model takes it (eye.Pulse)."""
-    run = blocks.pulse_run(header, netlist, workdir / "blocks" / f"pulse{boost}", vdd, boost)
-    run.one_level = blocks.ones_levels(header, netlist, workdir / "blocks" / "ones", vdd, codes=(boost,))[boost]
+    run = blocks.pulse_run(header, netlist, workdir / "blocks" / f"pulse{boost}", vdd, boost, channel=channel)
+    run.one_level = blocks.ones_levels(header, netlist, workdir / "blocks" / "ones", vdd, codes=(boost,),
+                                       channel=channel)[boost]
     return ctle.pulse(run, UI)
 
 
@@ -234,23 +236,27 @@ def loop_figures(waves, vdd, t_start, t_stop):
     return qualified
 
 
-def lane_run():
+def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL):
     """The transistor lane from its lock state: the ring from the calibration run's lock snapshot, vctrl there,
-    and the transmitter started so that the model's eye centre falls on the sampling instants."""
+    and the transmitter started so that the model's eye centre falls on the sampling instants. The supply's
+    ripple (V peak to peak, Hz) and the channel's netlist are the lane bench's unless given."""
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
+    print(f"ripple_mvpp = {1e3 * ripple[0]:.1f}")
+    print(f"ripple_mhz = {ripple[1] / 1e6:.3f}")
+    print(f"# channel {channel}")
     workdir.mkdir(parents=True, exist_ok=True)
     band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd)
     state["vctrl"] = vctrl
 
     bits = prbs7(TX_BITS)
-    pulse = model_pulse(header, netlist, workdir, vdd, boost)
+    pulse = model_pulse(header, netlist, workdir, vdd, boost, channel)
     centre = model_eye(pulse, bits, T_BASE, T_BASE + SETTLE_BITS * UI, np.inf).centre
     t0 = start_time(snapshot, vdd, APERTURE[corner], centre, T_BASE)
     print(f"tx_start_ns = {1e9 * t0:.4f}")
 
     tstop = t0 + (TX_BITS + 4) * UI
     deck, names = lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, state, pumping=True,
-                            data_name="lane.txt", probes=LOOP_PROBES)
+                            data_name="lane.txt", probes=LOOP_PROBES, ripple=ripple, channel=channel)
     spice.run(guessed(deck, workdir, "lane"), workdir, "lane")
     waves = read_wrdata(workdir / "lane.txt", names)
     time = waves["time"]
@@ -563,12 +569,29 @@ def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
                          f"Power-on, logic in the loop, model at {corner}, band {result['band']}", lane.lock.phase)
 
 
-def main():
-    modes = {"lane": lane_run, "pdcurve": pdcurve_run, "model": model_run}
-    mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
-    if mode not in modes or len(sys.argv) > 2:
-        raise ValueError(f"usage: lane.py [{' | '.join(modes)}]")
-    modes[mode]()
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="lane.py", description="The lane's model, lane and pdcurve benches")
+    parser.add_argument("mode", nargs="?", default="lane", choices=("lane", "pdcurve", "model"))
+    parser.add_argument("--ripple-vpp", type=float, default=RIPPLE_VPP, help="supply ripple, V peak to peak (lane)")
+    parser.add_argument("--ripple-hz", type=float, default=RIPPLE_HZ, help="supply ripple frequency, Hz (lane)")
+    parser.add_argument("--channel", type=Path, default=blocks.CHANNEL, help="channel netlist, subcircuit `channel` (lane)")
+    args = parser.parse_args(argv)
+    if args.mode != "lane" and (args.ripple_vpp != RIPPLE_VPP or args.ripple_hz != RIPPLE_HZ
+                                or args.channel != blocks.CHANNEL):
+        parser.error("ripple and channel options apply to the lane mode alone")
+    if not (0 <= args.ripple_vpp < 0.2 and args.ripple_hz > 0):
+        parser.error("the ripple must be 0 to 0.2 V peak to peak at a positive frequency")
+    if not args.channel.is_file():
+        raise FileNotFoundError(args.channel)
+    return args
+
+
+def main(argv=None):
+    args = arguments(sys.argv[1:] if argv is None else argv)
+    if args.mode == "lane":
+        lane_run((args.ripple_vpp, args.ripple_hz), args.channel.resolve())
+    else:
+        {"pdcurve": pdcurve_run, "model": model_run}[args.mode]()
 
 
 if __name__ == "__main__":

@@ -178,6 +178,7 @@ def front_end_lines(vdd, code, sampler_clock="0", tag=""):
     return [f"Vdd vdd 0 {vdd}"] + renamed
 
 
+CHANNEL = ROOT / "channel" / "channel.spice"   # the bench channel
 CELLS = ("rx_pad", "rx_term", "ibias", "ctle", "limiter", "sampler", "sigdet", "sg13_lv_nmos", "channel")
 
 
@@ -209,13 +210,13 @@ class PulseRun:
     one_level: float = float("nan")   # all-ones level, V differential (ones_levels)
 
 
-def pulse_run(header, netlist, workdir, vdd, code):
+def pulse_run(header, netlist, workdir, vdd, code, channel=CHANNEL):
     """Response at the CTLE output to a lone one-UI 1 in zeros, through the channel and pads."""
     bits = np.zeros(PULSE_LEAD + 1 + PULSE_TAIL, dtype=int)
     bits[PULSE_LEAD] = 1
     tstop = PULSE_T0 + bits.size * UI
     lines = [f"pulse response, channel, pads, termination, CTLE code {code}",
-             spice.include_lines(header, netlist, ROOT / "channel/channel.spice")]
+             spice.include_lines(header, netlist, channel)]
     lines += tx.source_lines(bits, PULSE_T0, names=("Vtxp", "Vtxn"), nodes=("emfp", "emfn"), ground="0")
     lines += ["Rtxp emfp txp 50", "Rtxn emfn txn 50", "Xchannel txp txn padp padn 0 channel"]
     lines += front_end_lines(vdd, code)
@@ -232,10 +233,10 @@ def pulse_run(header, netlist, workdir, vdd, code):
     return PulseRun(code, time, 0.5 * (level - zero_level), zero_level)
 
 
-def ones_levels(header, netlist, workdir, vdd, codes=BOOST_CODES):
+def ones_levels(header, netlist, workdir, vdd, codes=BOOST_CODES, channel=CHANNEL):
     """The CTLE output's all-ones level at each code: one operating point of four front ends, V differential."""
     lines = ["all-ones level at the CTLE output, every boost code",
-             spice.include_lines(header, netlist, ROOT / "channel/channel.spice"),
+             spice.include_lines(header, netlist, channel),
              f"Vtxp emfp 0 {tx.COMMON_MODE + tx.SWING}",
              f"Vtxn emfn 0 {tx.COMMON_MODE - tx.SWING}"]
     for code in codes:
@@ -254,10 +255,10 @@ def ones_levels(header, netlist, workdir, vdd, codes=BOOST_CODES):
     return levels
 
 
-def ctle_noise(header, netlist, workdir, vdd, code):
+def ctle_noise(header, netlist, workdir, vdd, code, channel=CHANNEL):
     """Differential output noise of channel, pads, termination and CTLE at balance, V rms, 1 MHz to 20 GHz."""
     lines = [f"noise at the CTLE output, code {code}",
-             spice.include_lines(header, netlist, ROOT / "channel/channel.spice"),
+             spice.include_lines(header, netlist, channel),
              f"Vtxp emfp 0 DC {tx.COMMON_MODE} AC 1",
              f"Vtxn emfn 0 DC {tx.COMMON_MODE}",
              "Rtxp emfp txp 50", "Rtxn emfn txn 50", "Xchannel txp txn padp padn 0 channel"]
