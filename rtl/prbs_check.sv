@@ -15,8 +15,9 @@ module prbs_check #(
 );
     logic [30:0] history;                  // bit 0 is the latest bit
     logic [30:0] predicted_history, received_history;
-    logic [15:0] mismatch;
+    logic [15:0] mismatch, predicted_mismatch, received_mismatch;
     logic [4:0] wrong;
+    logic [4:0] counted;                   // a word's bit errors in sync, added to the count one word later
     localparam int CLEAN_WIDTH = $clog2(SYNC_WORDS + 1);
     localparam logic [CLEAN_WIDTH-1:0] CLEAN_LAST = CLEAN_WIDTH'(SYNC_WORDS - 1);
     localparam logic [4:0] LOSS_COUNT = 5'(LOSS_ERRORS);
@@ -24,21 +25,26 @@ module prbs_check #(
     logic mode_seen;
 
     // PREDICTION: each bit from the seven or 31 before it, taken from the checker's own sequence once in
-    // sync (one count a bit error) and from the received bits before (so any start seeds it)
+    // sync (one count a bit error) and from the received bits before (so any start seeds it). Both are
+    // formed in full and chosen by sync afterwards, which keeps multiplexers out of the PRBS-7 feedback chain.
     always_comb begin
         logic [30:0] own, seen;
-        logic expected;
+        logic expected, received;
         own = history;
         seen = history;
         for (int k = 0; k < 16; k++) begin
             expected = mode ? (own[30] ^ own[27]) : (own[6] ^ own[5]);
-            mismatch[k] = expected ^ data[k];
-            own = {own[29:0], sync ? expected : data[k]};
+            received = mode ? (seen[30] ^ seen[27]) : (seen[6] ^ seen[5]);
+            predicted_mismatch[k] = expected ^ data[k];
+            received_mismatch[k] = received ^ data[k];
+            own = {own[29:0], expected};
             seen = {seen[29:0], data[k]};
         end
         predicted_history = own;
         received_history = seen;
     end
+
+    assign mismatch = sync ? predicted_mismatch : received_mismatch;
 
     always_comb begin
         wrong = '0;
@@ -52,29 +58,36 @@ module prbs_check #(
             sync <= 1'b0;
             clean <= '0;
             errors <= '0;
+            counted <= '0;
             mode_seen <= 1'b0;
         end else begin
             mode_seen <= mode;
+            counted <= '0;
             if (clear || mode != mode_seen) begin
                 history <= received_history;
                 sync <= 1'b0;
                 clean <= '0;
                 errors <= '0;
-            end else if (!sync) begin
-                history <= received_history;
-                if (wrong != 0 || received_history == '0)
-                    clean <= '0;
-                else if (clean == CLEAN_LAST)
-                    sync <= 1'b1;
-                else
-                    clean <= clean + 1'b1;
             end else begin
-                history <= predicted_history;
-                if (wrong >= LOSS_COUNT) begin
-                    sync <= 1'b0;
-                    clean <= '0;
+                // the count trails by a word: prediction, bit count and saturating sum in one clk_word
+                // cycle missed 5 ns at the slow corner
+                errors <= (errors > 16'hffff - 16'(counted)) ? 16'hffff : errors + 16'(counted);
+                if (!sync) begin
+                    history <= received_history;
+                    if (wrong != 0 || received_history == '0)
+                        clean <= '0;
+                    else if (clean == CLEAN_LAST)
+                        sync <= 1'b1;
+                    else
+                        clean <= clean + 1'b1;
+                end else begin
+                    history <= predicted_history;
+                    counted <= wrong;
+                    if (wrong >= LOSS_COUNT) begin
+                        sync <= 1'b0;
+                        clean <= '0;
+                    end
                 end
-                errors <= (errors > 16'hffff - 16'(wrong)) ? 16'hffff : errors + 16'(wrong);
             end
         end
     end
