@@ -59,6 +59,21 @@ model: channel layout
 logic: venv layout
 	signoff sim signoff/lane.toml logic
 
+# THE LOGIC THROUGH THE KIT'S STOCK OPENROAD FLOW: slack at the slow and fast libraries, route violations
+.PHONY: flow flow-inputs
+flow: venv
+	signoff sim signoff/lane.toml flow
+
+# the committed plot of the routed logic, from the last `make flow` run's GDS
+doc/plots/logic_layout.png:
+	python3 benches/flow.py plot build/signoff/lane.sim.flow/spec/flow/tt/orfs
+
+# clock-to-output of the retimer and the signal detect at each corner, typed into flow/constraint.sdc
+flow-inputs: venv
+	for corner in tt ss ff; do \
+	  signoff sim signoff/extra/flow_inputs.toml retimer strobe --corner $$corner --out build/flow/inputs_$$corner || exit 1; \
+	done
+
 # TESTS
 unit: channel
 	python3 -m pytest -q tests
@@ -73,6 +88,17 @@ signoff: channel layout
 .PHONY: corners-extra
 corners-extra: channel layout
 	python3 benches/corners_extra.py
+
+# SUPPLY-RIPPLE SWEEP, OUTSIDE CI: the model at each corner, three lane runs at tt (10 MHz, 100 MHz, none);
+# doc/ripple.rst and doc/plots/ripple_sweep.png
+.PHONY: ripple
+ripple: channel layout
+	python3 benches/ripple.py
+
+# THE REFERENCE LOOP ALONE ON TRANSISTORS AT tt, BESIDE THE MODEL, OUTSIDE CI: doc/ref_lock.rst
+.PHONY: ref-lock
+ref-lock: channel layout
+	python3 benches/ref_lock.py report
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending

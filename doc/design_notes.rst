@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Every design failure met while building the lane, with its cause and its fix. Figures are from schematic runs
-(no layout exists yet) at the corner named; run folders were outside the repository and are not kept.
+Every design failure met while building the lane, with its cause and its fix. Figures are from runs at the
+corner named, on the schematics unless a note names the extracted ring stage (drawn since commit ec79eb7); run
+folders were outside the repository and are not kept.
 
 Lane
 ----
@@ -482,6 +483,91 @@ are from runs of that configuration while drawing (2026-12-21, on the tree of co
   46.5 / 38.7 ps, still over 35 ps); input delay 741 / 733 / 742 ps; the lane at tt 0 errors in 272 bits, at
   ss 107 in 280 and at ff 118 in 280 (schematic 62 and 113), with the phase running away as before.
 
+Logic flow
+----------
+
+The logic runs through the kit's stock OpenROAD flow (``flow/``, ``benches/flow.py``) with the slow and fast
+libraries in one session, as the flow repairs, and is then timed one library a session. Figures are from flow runs
+in /tmp on the working tree at 5762588 (2026-12-21, one thread), unless the ``flow`` bench is named.
+
+- **The clock buffer could not be kept.** With ``set_dont_touch`` on the buffer that carries ``clk_word``,
+  timing-driven global placement stopped (RSZ-3006), because the divider register also drove the 24 byte-pairing
+  enables and the buffer's input could not be buffered past. Without the dont_touch the same step crashed in
+  OpenSTA (an assertion in RequiredCmp); that crash was not traced. Fix: the divider drives the buffer alone,
+  and the buffer keeps its dont_touch.
+- **PRBS error count late.** At the floorplan (slow library, ideal clocks) the path from the mode synchroniser
+  through the prediction, the mismatch count and the saturating sum to ``errors`` took 5.29 ns against 5 ns
+  (-0.53 ns). Fix: predicted and received mismatches are formed apart and chosen by sync afterwards, and each
+  word's count is registered and added one word later, so the count trails the data by a word. The logic bench
+  still passes (19 cases).
+- **Hold and removal from clk_byte to clk_word that the flow could not repair.** After the tree the flow left
+  -0.36 ns of hold from the byte pairing (on clk_byte) to rx_data and -0.61 ns of removal at clk_word's reset
+  synchroniser (RSZ-0064). Cause: clk_word's edges trail clk_byte's by the divider and its buffer, and in the
+  two-library session the fast corner's checks took the slow library's delays up to the divider (1.20 ns at the
+  buffer's output, against 0.42 ns with the fast library alone). Timed one library a session, that layout met
+  every check (hold 0.099 ns at fast). Fix: every gearbox register runs on clk_word (the pair on its falling
+  edge), so only the input ports and the reset cross; clk_word's reset synchroniser has a 2.5 ns bound and no
+  hold check, since its second stage times the release. The tree's repair then ended clean in its own view.
+- **Clock root over Liberty's fanout.** At 100 um between tree buffers the root buffer of clk_byte (in another
+  run, clk_word) drove 16 buffers against a limit of 8. Fix: 50 um; no slew, capacitance or fanout violation is
+  left at either library.
+- **Routing took most of the CPU.** Detailed routing took 671 s of a 901 s flow: 664 violations after its first
+  pass, mostly Metal2 spacing and shorts beside the pins. Utilisation 35 % with Metal2's capacity cut by 45 %
+  gave 617 violations and 602 s. Fix: one site of padding each side of every cell (the tree's buffer distance
+  changed in the same run): pin access 35 s instead of 91, 571 violations after the first pass, detailed
+  routing 388 s, the whole flow 557 s. The ``flow`` bench with two threads took 9.6-10.7 CPU-minutes in three
+  ``signoff sim`` runs on the working tree.
+- The flow's parasitics come from the platform's one RCX rule set, so the slow library is not timed with
+  maximum RC nor the fast one with minimum RC.
+
+Supply ripple
+-------------
+
+``make ripple`` (``benches/ripple.py``, ``doc/ripple.rst``) sweeps supply ripple on the model at each corner and
+runs the transistor lane at tt with 30 mVpp at 10 MHz, at 100 MHz and with none (runs of 2026-12-21 at
+53fd1cc, extracted ring stage, other blocks schematic).
+
+- **The model underestimates the lane's response to supply ripple (open).** With 30 mVpp at tt the transistor
+  lane's phase change due to the ripple (the run with ripple less the run without, instant by instant) spans
+  199 ps at 10 MHz and 72 ps at 100 MHz; the model, run over the same 147 ns, gives 41 ps and 12 ps. Split into
+  the ripple's sine and cosine terms: at 100 MHz the ring-pushing (cosine) term agrees (-2.8 against -3.7 ps),
+  and the excess is a -16.4 ps sine term, about -1.1 ps/mV, a delay between the ring and the sampling clocks
+  that follows the supply and that the model leaves out (the converters and clock buffers were not measured
+  apart). At 10 MHz both terms are 3 to 17 times larger, and the loop filter's ripple-driven swing is about
+  +-35 mV against about +-3 mV in the model (read once from the run's waves); that cause is not found. Not done:
+  block runs of the clock path's delay, and of the pump, filter and D2 path, against the supply, fed into the
+  model. Until then the model's margins under ripple are optimistic.
+- **The lane's pattern wander is not ripple.** Without ripple the tt lane's sampling phase still swings from
+  -136 to 0 ps with the PRBS-7 period (63.5 ns), 0.273 UI from the eye centre at its farthest, so
+  ``lane_phase`` (0.29 UI at 40 MHz) fails without ripple too. The model's settled pattern wobble at tt is about
+  13 ps peak to peak.
+- **A short window missed the worst excursion.** A window of 8 PRBS-7 periods read a 47 MHz peak of 19 ps where
+  128 periods read 27 ps, on a test detector. The sweep reads at least 128 periods and 3 ripple periods after
+  4000 UI of settling.
+
+Reference loop
+--------------
+
+``make ref-lock`` (``benches/ref_lock.py``, ``doc/ref_lock.rst``) runs the reference loop alone on transistors at
+tt beside the model's REF loop (run of 2026-12-21 at 53fd1cc, extracted ring stage, other blocks schematic).
+
+- **The reference loop rings (open).** From vctrl 0.5 % slow and the C0 copy 108 ps late the phase swings +132,
+  -73, +49, -28, +20 and -11 ps, about 36 ns apart, and the loop locks (phase within 200 ps, frequency over four
+  periods within 0.1 %) in 185 ns; the model's REF loop locks in 45 ns from the same start. The PFD and pump
+  pulse once an edge each, and UP's width less DN's follows the phase within 1.5 ps. The ring's frequency fits
+  best to vctrl one reference period earlier (125 against 187 MHz/V static). In a ring run with vctrl stepped
+  6.5 mV, vbn peaked 8 ns after the step and rang at 83 MHz. Probable cause: replica_bias's lag from vctrl to vbn
+  and vbp inside the loop, which the model's ring does not carry; a pure 7 ns delay in a phase-domain sketch
+  matched the extremes' sizes but not their spacing, so a delay alone is not the whole answer. Fix: not made
+  (a faster vbn loop in replica_bias, and the measured lag in the model's ring). The data loop shares the path,
+  so the model's data-loop figures are probably optimistic too.
+- **Bench: the first reference-loop run was too short.** 200 ns, with the lock asked by 120 ns, ended while the
+  transistor loop still rang. Fix: 360 ns, from the first run's trajectory.
+- **Bench: a single-period 0.1 % bound met the ring's own spread.** Settled, single periods spread 0.038 % rms
+  (0.084 % peak) at tt, so the single-period lock time read 241 ns where the ringing had passed 0.1 % by about
+  185 ns. Fix: the lock reads the frequency over four periods and prints the single-period figure beside it. The
+  cause of the spread was not measured.
+
 Run time
 --------
 
@@ -576,3 +662,56 @@ and 317 mVppd, 4.66 to 4.74 pJ/bit, agreement 2.23 to 3.39 %; at ss from 0.927 U
 376 mVppd) and loaded Co3 with its clkbuf. The worst spacing sample at ff read 38.73 ps against 36.95 ps in the
 run before; between the two runs the ring bench gained that clkbuf and began its mismatch samples' searches at
 other bands, and the two were not separated. The README's CPU table is from the final clean-clone run.
+
+Open rows
+---------
+
+Each row that ``signoff/pending`` still holds, with the attempts recorded above and what the figures say about
+it. An attempt here is a change built and run on a bench for that row (or for the fault behind it), with its
+figure recorded; where fewer than three were made, the count says so.
+
+- **prbs_corners and lane_phase** (the lane at ss and ff). Best: 0 errors in 272 bits at tt, 107 and 118 in 280 at
+  ss and ff on the extracted stage; the phase walks 15.0 and 12.4 UI. Attempts: (1) the mask windows and the
+  clear of the notes under Lane (mask from cd(i+1) to NOT cd(i+2), the clear's cuts and drivers), which made tt
+  hold; (2) t_wd trims of 1.4, 1.2 and 1.0 um, each losing ss or ff; (3) a mask a whole UI wide that also needs
+  bit i, which held ss in a 200-bit run but whose ff operating point failed. Analysis: the lane counts more
+  qualified D2 edges than D1 edges at ss and ff (46 against 39, 48 against 33), and the surplus pumps UP alone.
+  The two inputs decide apart which edges count: D1's mask comes from the decided bits at the re-serialiser's
+  clocks, and D2's one-bit-run edges are swallowed or not by the one-shot's analog width, which moves with the
+  corner. No trim of either side holds both, so the fix is one decision for both inputs (the bit two before the
+  edge, arming D2's one-shot at its source), with no clock-timed clear that can cut a pair. That is the next
+  design step, not a further trim.
+- **spacing_error**. Best: 38.1 / 40.8 / 39.6 ps (extracted stage, worst of ten samples). Attempts: (1) converter
+  mirrors and tails re-sized (47.6 to 38.4 ps at tt); (2) larger or longer converter input pairs (the ring slowed
+  to 188-240 MHz, no reliable gain); (3) a stronger cross-coupled pair in the converter (no gain). Analysis: the
+  converters' input pairs (1u/0.13u) spread their delays by 8-9.5 ps sigma at the ring's 1.9 mV/ps slope and the
+  ring's own gaps by 8.5-10.5 ps rms, while without mismatch the error is 1.0 ps (ss): the spread, not a
+  systematic term, sets the row. Larger pairs must come with less node capacitance elsewhere (the ring's MIM cut by the pairs' added gate
+  capacitance) so that the frequency stays; that and a stage pair drawn common-centroid are the next steps.
+- **pd_zero and pd_wrong_sign** (the lane's detector curve). Best: zero -82.7 ps at tt and -106.4 ps at ff,
+  none at ss; wrong sign 0 at tt, 0.117 UI at ff. Attempts on the lock point: (1) a 1.5 UI clock shift with a
+  0.9 um trim (-150 ps at tt); (2) the trim removed (+206 ps at ss); (3) a 1 UI shift with a 1.4 um trim (the
+  present lane). No attempt was aimed at the wrong-sign width alone. Analysis: the same surplus D2 edges as
+  under prbs_corners pull the curve UP (at ss over the whole UI swept), and D2's limiter, converters and
+  one-shot are not copied in the window clocks' path, so the bracket moves about 0.5 UI from ss to ff. Both rows
+  wait for the one decision for both inputs and for copies of D2's path in the window clocks.
+- **pfd_edge_to_pump, pfd_clear_width, pfd_zero, pfd_sign_range** (the PFD's own rows). Best: edge to UP 95.6 ps
+  at ss; clear 122.0 ps at ss; zero -14.3 ps at ff; correct sign within 0.348 UI at ff. Attempts on the speed: a
+  one-stage set PFD with a 6 um and an 8 um set stack (81.1 and 82.8 ps), the nine-NAND PFD (116 ps), 2 um clear
+  NMOS (89.6 ps, sign range 0.30 UI). Attempts on the clear: a 0.4 um cut NMOS, a faster chain, one NOR stage, a
+  NAND3 cut, the present four-stage cut. Attempts on the zero and sign range: the earlier clear (zero -8.5 ps at
+  ff but orphans not ended), the whole-UI mask (sign range 0.447-0.449 UI at every corner, not in the lane). The
+  zero and sign range have two attempts each. Analysis: a clear that reaches the rail and ends an orphan is
+  wider than the runt it replaced, and its load slows the latch nodes, so speed, width and sign range trade
+  against each other while a clock-timed clear exists. The plan removes that clear and bounds orphans inside the
+  PFD instead; the clear's rows then protect nothing, and the speed row stands.
+- **pfd-nine-nand**. One attempt (commit 4b2ebe8): 116 ps from an edge to DN at ss, the gain halved at tt, the
+  ``pfd`` bench failed at ss. Its speed was needed only for the clock-timed clear; without that clear the
+  nine-NAND PFD with the orphan limit in its reset path is the next attempt.
+- **review-loop-jitter**. One scan of R, C1 and C2 (R 16-32 kohm, C1 1-2 pF, C2 10-35 % of C1) found no value
+  with both a supply step of at most 0.15 UI and pattern jitter of at most 3 ps rms. Analysis: the jitter is
+  measured on a detector that the lane does not yet match at ss (the surplus D2 edges), so the scan is repeated
+  once the detector is rebuilt.
+- **corners-extra**, **review-clear-driver-copy**, **review-model-detector**, **review-oneshot-threshold** and
+  **review-sampler-aperture** are recorded findings of the design review and of the crossed corners, each with
+  its figure in ``signoff/pending``; none has had three attempts yet, and each is named in the work that follows.

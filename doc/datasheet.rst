@@ -1,0 +1,278 @@
+fosse-octet: 2 Gb/s NRZ receive lane, IHP SG13G2
+=================================================
+
+fosse-octet is the receive end of a 2 Gb/s NRZ port for a network switch ASIC in IHP SG13G2 1.2 V CMOS. It
+takes a differential line from the pads, equalises it in one CTLE stage and recovers clock and data with an
+eighth-rate ring-oscillator CDR: eight StrongARM samplers on alternate nodes of an eight-stage differential ring
+at 250 MHz recover the data and demultiplex it 1:8 in one step. The decided bits are re-serialised and compared,
+falling edge against falling edge, with the input delayed by three replica ring stages, so every timing reference
+of the phase detector is a ring stage on one control voltage. A reference loop holds the ring on a 250 MHz
+reference while no data is present. The lane's logic (SystemVerilog) searches the ring's band, locks it to the
+reference, hands over to the data loop when the signal detect qualifies the line, falls back on loss of signal,
+and delivers a 16-bit word at 125 MHz through a 1:2 gearbox with a PRBS-7/31 checker and a register block.
+
+The figures in this datasheet come from simulation only: ngspice with the kit's models on hand-written
+schematics, the ring stage extracted from its drawn layout, a statistical-eye model built from block runs at each
+corner, and the logic in Icarus and through OpenROAD. No silicon exists. Each figure names its run and whether it
+is the model's, the schematic's or the extracted layout's.
+
+Block diagram
+-------------
+
+::
+
+   bench TX -50R- channel -- rx_pad -- rx_term -- ctle --+-- sampler x8 -- retimer -- rx[7:0], clk_byte --> logic
+   (PRBS, 800 mVppd, 60 ps)                              +-- sigdet x2 (Co3 strobe) -- hit_p, hit_n --------> logic
+                                                         +-- limiter -- clkconv -- oneshot -- 3 x ring_stage* -- clkconv -- D2
+   ring (8 x ring_stage*, 16 nodes) -- clkconv x16 -- C0..C7, Co0..Co7 -- clkbuf x8, x1                            |
+    ^ vbn, vbp                        reser (windows, tri-states, keeper, mask) -- D1 -- pdmux -- pfd -- cpump -- lpf -- vctrl
+    +-- replica_bias (V-to-I + 5-bit band DAC) <-- vctrl                        REF (250 MHz) --+   (sel: REF | data)
+
+   * drawn (layout/ring_stage.py); every bench simulates its extracted netlist
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - data rate
+     - 2 Gb/s NRZ (UI 500 ps)
+   * - supply
+     - 1.2 V +-5 % (1.14-1.26 V), one rail; 30 mVpp of supply ripple on the lane bench (40 MHz)
+   * - junction temperature
+     - -40 to 125 C
+   * - corners simulated
+     - tt (1.20 V, 27 C); ss (1.14 V, 125 C, slow passives); ff (1.26 V, -40 C, fast passives); crossed
+       corners in ``make corners-extra``
+   * - input
+     - bench transmitter of 800 mVppd with 60 ps edges behind 50 ohm a side, DC-coupled at 0.80 V common mode
+   * - channel (the project's own model)
+     - 45 cm FR-4 stripline, package escape and one connector, 10.0 dB at 1 GHz pad to pad, 200 fF of pad and
+       ESD capacitance a pin at each end
+   * - reference clock
+     - 250 MHz, CMOS levels through 50 ohm
+   * - core clock
+     - 125 MHz, free-running, independent of the reference
+   * - recovered clocks
+     - ``clk_byte`` 250 MHz (C7 through its clock buffer), ``clk_word`` 125 MHz (``clk_byte`` / 2 in the logic)
+
+Pins
+----
+
+The analog lane (``analog/lane.spice``, subcircuit ``lane``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - ``padp``, ``padn``
+     - in
+     - line input, 100 ohm differential termination to an on-chip centre tap
+   * - ``refclk``
+     - in
+     - 250 MHz reference
+   * - ``band4`` ... ``band0``
+     - in
+     - ring band code from the logic
+   * - ``b1``, ``b0``
+     - in
+     - CTLE boost code
+   * - ``sel``, ``pfd_rst``, ``cp_en``, ``preset``
+     - in
+     - PFD input select (1 = data), PFD clear, pump enable, vctrl held at VDD/2
+   * - ``vctrl``
+     - inout
+     - loop filter node (for test only)
+   * - ``rx0`` ... ``rx7``, ``clk_byte``
+     - out
+     - recovered byte, bit 0 first, and its clock
+   * - ``hit_p``, ``hit_n``
+     - out
+     - signal-detect decisions, once a ring period
+   * - ``vdd_fe``, ``vdd_lim``, ``vdd_ring``, ``vdd_clk``, ``vdd_smp``, ``vdd_pd``, ``vss``
+     - supply
+     - supply groups (one rail, split for the power breakdown), ground
+
+The logic (``rtl/rx_logic.sv``, top ``rx_logic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - clock
+     - function
+   * - ``clk_core``
+     - in
+     -
+     - 125 MHz core clock, free-running
+   * - ``rst_n``
+     - in
+     - async
+     - reset, active low; released in each domain through two flops
+   * - ``reg_addr[1:0]``, ``reg_write``, ``reg_wdata[15:0]``
+     - in
+     - ``clk_core``
+     - register write port
+   * - ``reg_rdata[15:0]``
+     - out
+     - ``clk_core``
+     - the addressed register, one cycle after the address
+   * - ``lock``, ``cal_fail``, ``los``
+     - out
+     - ``clk_core``
+     - data lock, calibration failed, loss of signal
+   * - ``refclk``
+     - in
+     -
+     - the 250 MHz reference
+   * - ``clk_byte``
+     - in
+     -
+     - the ring's C7 through its clock buffer
+   * - ``rxbyte[7:0]``
+     - in
+     - ``clk_byte``
+     - the retimer's ``rx0``-``rx7``, bit 0 first
+   * - ``hit_p``, ``hit_n``
+     - in
+     - ``clk_byte``
+     - signal-detect decisions
+   * - ``clk_word``
+     - out
+     -
+     - ``clk_byte`` / 2
+   * - ``rx_data[15:0]``
+     - out
+     - ``clk_word``
+     - received word, bit 0 first
+   * - ``band[4:0]``, ``boost[1:0]``
+     - out
+     - ``clk_core``
+     - ring band and CTLE boost codes
+   * - ``sel``, ``pfd_rst``, ``cp_en``, ``preset``
+     - out
+     - ``clk_core``
+     - to the analog lane's pins of the same names
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - bits
+   * - 0
+     - CONTROL (read, write)
+     - [4:0] band override value, [5] band override, [7:6] boost (reset 2), [8] PRBS-31 (0: PRBS-7), [9] clear
+       the error count (self-clearing), [10] slip the word by one byte (self-clearing)
+   * - 1
+     - STATUS (read)
+     - [2:0] state (0 BIAS, 1 SEARCH, 2 REF, 3 HANDOVER, 4 DATA, 5 HOLD, 6 FAIL), [3] data lock, [4] REF lock,
+       [5] cal_fail, [6] LOS, [7] ref_lost, [8] no_edge, [9] PRBS sync, [14:10] band
+   * - 2
+     - ERRORS (read)
+     - PRBS bit errors since sync or clear, saturating at 65535
+   * - 3
+     - FREQUENCY (read)
+     - [10:0] the last two-window count of ``clk_byte`` (500 at 250 MHz)
+
+The band override is read once, at the end of BIAS (1 us after reset): set by then, the lane skips the search
+and enters REF at the written band, and a REF time-out ends in FAIL with ``cal_fail``. Written later it changes
+nothing, and a reset clears it. The boost code is the register's reset value (2); no boost training is built.
+
+Start-up
+--------
+
+After reset the logic holds vctrl at VDD/2 and searches the ring's 32 bands in five binary steps against
+``clk_core`` (1 us windows, 250 counts at 250 MHz), checks the nearest band, and enters REF, where the
+reference loop pulls the ring onto the reference. REF lock needs two consecutive windows to sum to 500 +- 1
+counts (+-0.2 %). Once the signal detect has qualified the line (64 strobes with hits) the logic hands over to
+the data loop, clearing the PFD, and raises data lock when a two-window sum reads 500 +- 1 again with
+qualified edges throughout. A search that cannot come within half a band step ends in FAIL with
+``cal_fail``; 8 us in REF without lock starts one more search, then FAIL.
+
+.. image:: plots/training_tt.png
+
+Training trace: the logic in Icarus on the model at tt, from power-on to data lock (``model`` bench).
+
+Phase detector: pattern and run-length assumptions
+--------------------------------------------------
+
+The data loop compares only falling edges that end a run of two or more 1s (the pattern 110): an edge after a
+one-bit run is masked at D1 and swallowed by D2's one-shot. On PRBS-7 that is 0.126 qualified edges a bit (16
+in 127). Qualified edges are at least 3 UI apart, so the three replica stages settle between them; their delay
+is held per gap class (3 UI to long) by the ``delay`` bench.
+
+- Sustained 1010 has no qualified edge, and 011011... has one every 3 UI.
+- After 128 bits without a qualified edge the logic holds the pump off, raises ``no_edge`` and drops data lock;
+  the ring then holds its frequency on the loop filter's C1. The time for which the held frequency keeps the
+  bits at +300 ppm is in the results table (``hold_1010_us``, model).
+- A line must therefore carry a 110 pattern within every 128 bits to stay tracked. PRBS-7 carries one at
+  least every 15 bits (3 to 15 UI apart). Any string of bits with no two 1s in a row has no 110, so a user's
+  line code must bound such stretches; PRBS-31's longest one was not computed.
+- The model's loop takes the qualified edges of the data's own pattern; its BER estimate assumes PRBS-7.
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+Plots
+-----
+
+.. image:: plots/channel_loss.png
+
+Channel loss of the bench channel, ngspice ladder against scikit-rf (``channel/gen_channel.py``).
+
+.. image:: plots/eye_ctle_tt.png
+
+Eye at the CTLE output, transistor lane at tt with 30 mVpp 40 MHz ripple (``lane`` bench, extracted stage).
+
+.. image:: plots/model_eye_tt.png
+
+.. image:: plots/bathtub_tt.png
+
+Statistical eye and bathtub at 1e-12, model at tt (``model`` bench).
+
+.. image:: plots/ring_stage_layout.png
+
+The drawn ring stage (``layout/ring_stage.py``).
+
+.. image:: plots/logic_layout.png
+
+The routed logic (``flow`` bench, OpenROAD, metal and vias only).
+
+Supply ripple
+-------------
+
+From ``make ripple`` (``doc/ripple.rst``, runs of 2026-12-21 at commit 53fd1cc): the model at each corner from
+that corner's own block runs (ring stage extracted), with 10-60 mVpp of ripple at 1-200 MHz on the ring's
+supply, and three transistor lane runs at tt. Ripple costs most near the loop's natural frequency (11-18 MHz).
+The least margin at 1e-12 (worst sampler, +-300 ppm) is 0.135 UI at tt, 0.200 UI at ss and 0.039 UI at ff, all
+at 60 mVpp, and no point of the grid falls below zero on the model. The model assumes that the ripple reaches the
+ring alone. The transistor lane at tt with 30 mVpp moved its phase 4.8 times (10 MHz) and 6.1 times (100 MHz) as
+far as the model over the same run, with no bit error in 272 bits compared in either run, so the model's margins
+under ripple are optimistic (``signoff/pending``: ``ripple-model-gap``).
+
+.. image:: plots/ripple_sweep.png
+
+Reference loop
+--------------
+
+From ``make ref-lock`` (``doc/ref_lock.rst``, tt, ring stage extracted, other blocks schematic, run of 2026-12-21
+at commit 53fd1cc): the reference loop alone, started with vctrl 0.5 % slow by Kvco 187 MHz/V and the C0 copy
+108 ps late at the PFD, locks (phase within 200 ps, frequency over four reference periods within 0.1 %) in
+185 ns, and its phase settles within 5 ps in 237 ns, at +1.0 ps (C0 copy late), vctrl 0.612 V, 250.004 MHz. It
+rings at about 14 MHz on the way, with a largest phase of 132 ps. The model's REF loop locks in 45 ns from the
+same start (``signoff/pending``: ``ref-loop-ringing``). Both lock times are far inside the logic's 2 us
+two-window REF lock check and its 8 us time-out.
+
+.. image:: plots/ref_lock_tt.png
