@@ -100,6 +100,12 @@ ripple: channel layout
 ref-lock: channel layout
 	python3 benches/ref_lock.py report
 
+# REACH, OUTSIDE CI: the model's margin against channel loss (6-20 dB at 1 GHz) at tt and ss, and one
+# transistor lane at tt at the largest loss held; doc/reach.rst and doc/plots/reach.png
+.PHONY: reach
+reach: channel layout
+	python3 benches/reach.py
+
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 

@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import channel as channel_model  # noqa: E402
 from model import ctle  # noqa: E402
 from model import eye as eye_model  # noqa: E402
 from model import lane as lane_model  # noqa: E402
@@ -148,10 +149,14 @@ def nodeset_lines(printed, held):
 
 def model_pulse(header, netlist, workdir, vdd, boost, channel=blocks.CHANNEL):
     """This corner's pulse response at the lane's boost code, as the model takes it (eye.Pulse)."""
-    run = blocks.pulse_run(header, netlist, workdir / "blocks" / f"pulse{boost}", vdd, boost, channel=channel)
+    length = channel_model.board_length(channel)
+    later = channel_model.pin_peak_time(UI, length) - channel_model.pin_peak_time(UI)
+    tail = blocks.PULSE_TAIL + max(0, int(np.ceil(later / UI)))      # the record follows the channel's latency
+    run = blocks.pulse_run(header, netlist, workdir / "blocks" / f"pulse{boost}", vdd, boost, channel=channel,
+                           tail=tail)
     run.one_level = blocks.ones_levels(header, netlist, workdir / "blocks" / "ones", vdd, codes=(boost,),
                                        channel=channel)[boost]
-    return ctle.pulse(run, UI)
+    return ctle.pulse(run, UI, length)
 
 
 def model_eye(pulse, bits, t_sent, t_settle, t_stop):

@@ -32,7 +32,7 @@ L_CONNECTOR = 0.3e-9       # each half of the mid-board connector
 C_CONNECTOR = 0.3e-12      # 45 ohm, slightly capacitive
 
 # ladder
-SECTIONS = 12                           # per side, half before and half after the connector
+SECTIONS = 12                           # per side, half before and half after the connector; more on a longer board
 POLES = np.geomspace(5e6, 40e9, 8)      # Hz, R || L corners, shortest L/R 4 ps
 F_FIT = np.geomspace(5e6, 20e9, 400)
 F_BULK = 20e9                           # the bulk delay is the phase delay here
@@ -75,8 +75,8 @@ def resistance_per_metre(frequency, r_skin=R_SKIN):
     return R_DC * np.sqrt(1 + 1j * np.asarray(frequency, dtype=float) / onset)
 
 
-def bulk_delay():
-    return LENGTH * np.sqrt(inductance_per_metre() * capacitance_per_metre(F_BULK).real)
+def bulk_delay(length=LENGTH):
+    return length * np.sqrt(inductance_per_metre() * capacitance_per_metre(F_BULK).real)
 
 
 def board_line(frequency, length=LENGTH, r_skin=R_SKIN, dielectric=True):
@@ -90,10 +90,10 @@ def board_line(frequency, length=LENGTH, r_skin=R_SKIN, dielectric=True):
     return media.line(length, unit="m")
 
 
-def channel_network(frequency, rx_pad=True, r_skin=R_SKIN):
+def channel_network(frequency, rx_pad=True, r_skin=R_SKIN, length=LENGTH):
     """One side, TX pin to RX pin; with rx_pad the RX pin carries its 200 fF (pad to pad)."""
     port = skrf.media.DefinedGammaZ0(frequency, z0=Z0)
-    half = board_line(frequency, LENGTH / 2, r_skin)
+    half = board_line(frequency, length / 2, r_skin)
     escape = port.inductor(L_ESCAPE) ** port.shunt_capacitor(C_BALL)
     connector = port.inductor(L_CONNECTOR) ** port.shunt_capacitor(C_CONNECTOR) ** port.inductor(L_CONNECTOR)
     network = port.shunt_capacitor(C_PAD) ** escape ** half ** connector ** half ** escape.flipped()
@@ -102,19 +102,19 @@ def channel_network(frequency, rx_pad=True, r_skin=R_SKIN):
     return network
 
 
-def transfer(frequency_hz, r_skin=R_SKIN):
+def transfer(frequency_hz, r_skin=R_SKIN, length=LENGTH):
     """SDD21 pad to pad; the two sides are uncoupled, so it is S21 of one side."""
     frequency = skrf.Frequency.from_f(np.atleast_1d(frequency_hz), unit="Hz")
-    return channel_network(frequency, r_skin=r_skin).s[:, 1, 0]
+    return channel_network(frequency, r_skin=r_skin, length=length).s[:, 1, 0]
 
 
-def loss_db(frequency_hz, r_skin=R_SKIN):
-    return -20 * np.log10(np.abs(transfer(frequency_hz, r_skin)))
+def loss_db(frequency_hz, r_skin=R_SKIN, length=LENGTH):
+    return -20 * np.log10(np.abs(transfer(frequency_hz, r_skin, length)))
 
 
-def dc_transfer():
+def dc_transfer(length=LENGTH):
     """S21 at DC: the trace resistance between two 50 ohm ends."""
-    return 2 * Z0 / (2 * Z0 + R_DC * LENGTH)
+    return 2 * Z0 / (2 * Z0 + R_DC * length)
 
 
 def solve_skin_resistance():
@@ -122,13 +122,24 @@ def solve_skin_resistance():
     return scipy.optimize.brentq(lambda r_skin: loss_db(F_REFERENCE, r_skin)[0] - LOSS_TARGET_DB, 1.0, 1000.0)
 
 
-def excess_propagation(frequency_hz, delay, dielectric=True):
+def length_for_loss(target_db):
+    """Board length, m, for target_db of loss at 1 GHz pad to pad; the pads, escapes and connector stay."""
+    fixed = loss_db(F_REFERENCE, length=0.0)[0]
+    longest = 4 * LENGTH
+    if not fixed < target_db < loss_db(F_REFERENCE, length=longest)[0]:
+        raise ValueError(f"{target_db} dB at 1 GHz is outside the board's reach "
+                         f"({fixed:.2f} dB with no board, {longest * 100:g} cm at most)")
+    return scipy.optimize.brentq(lambda length: loss_db(F_REFERENCE, length=length)[0] - target_db,
+                                 0.0, longest, xtol=1e-7)
+
+
+def excess_propagation(frequency_hz, delay, dielectric=True, length=LENGTH):
     """-ln(S21 e^{j w delay}) of the line in 50 ohm: loss and dispersion, bulk delay taken out.
 
     frequency_hz must be fine enough for the phase to unwrap.
     """
     frequency = skrf.Frequency.from_f(frequency_hz, unit="Hz")
-    line = board_line(frequency, dielectric=dielectric).s[:, 1, 0] * np.exp(2j * np.pi * frequency_hz * delay)
+    line = board_line(frequency, length, dielectric=dielectric).s[:, 1, 0] * np.exp(2j * np.pi * frequency_hz * delay)
     return -(np.log(np.abs(line)) + 1j * np.unwrap(np.angle(line)))
 
 
@@ -161,16 +172,22 @@ class Ladder:
     DC resistance) has no dual, so DC sees no shunt loss; unmatched it acts as R0 / 2.
     """
 
-    def __init__(self):
-        self.delay = bulk_delay()
-        self.r0 = R_DC * LENGTH / SECTIONS
-        total = excess_propagation(F_FIT, self.delay)
-        conductor = excess_propagation(F_FIT, self.delay, dielectric=False)
-        cell_total = 2 * Z0 * np.sinh(total / (2 * SECTIONS))
-        cell_conductor = 2 * Z0 * np.sinh(conductor / (2 * SECTIONS))
+    def __init__(self, length=LENGTH):
+        self.length = length
+        # a longer board, more and shorter cells: the error at 5 GHz grows with the cells' count and their loss
+        # (at 72 cm, 12 cells were 0.87 dB off scikit-rf, 20 of the bench's length 0.30 dB, 26 cells 0.21 dB).
+        # Not faster than length ** 1.5: with 32 cells at 72 cm the lane's operating point failed, with 26 it
+        # converged.
+        self.sections = max(SECTIONS, 2 * int(np.ceil(SECTIONS / 2 * (length / LENGTH) ** 1.5 - 1e-9)))
+        self.delay = bulk_delay(length)
+        self.r0 = R_DC * length / self.sections
+        total = excess_propagation(F_FIT, self.delay, length=length)
+        conductor = excess_propagation(F_FIT, self.delay, dielectric=False, length=length)
+        cell_total = 2 * Z0 * np.sinh(total / (2 * self.sections))
+        cell_conductor = 2 * Z0 * np.sinh(conductor / (2 * self.sections))
         self.skin, skin_delay = fit_branches(cell_conductor - self.r0 / 2)
         self.dielectric, dielectric_delay = fit_branches(cell_total - cell_conductor)
-        self.delay += SECTIONS * (skin_delay + dielectric_delay)
+        self.delay += self.sections * (skin_delay + dielectric_delay)
 
     def branches(self, dielectric=True):
         """R of each merged R || L branch (skin and dielectric share the corners)."""
@@ -192,12 +209,12 @@ def _shunt(name, node, branch_r, branch_l, share):
 
 
 def _loss_cells(tag, start, ladder, dielectric):
-    """SECTIONS // 2 cells from node start; returns lines and the end node."""
+    """Half the ladder's cells from node start; returns lines and the end node."""
     branch_r = ladder.branches(dielectric)
     keep = branch_r > 1e-6 * Z0
     branch_r = branch_r[keep]
     branch_l = branch_r / (2 * np.pi * POLES[keep])
-    cells = SECTIONS // 2
+    cells = ladder.sections // 2
     lines = [f"* {cells} loss cells: shunt R-C duals, series R0 and R || L branches"]
     node = start
     for cell in range(cells):
@@ -249,11 +266,11 @@ def channel_spice(ladder=None, dielectric=True, delay_scale=1.0):
         "* Generated by channel/gen_channel.py; do not edit, run `python3 channel/gen_channel.py`.",
         "* Bench channel, each side single-ended 50 ohm, sides uncoupled, DC coupled:",
         f"* TX pad {C_PAD * 1e15:g} fF, escape {L_ESCAPE * 1e9:g} nH / {C_BALL * 1e12:g} pF,"
-        f" {LENGTH * 100:g} cm FR-4 stripline (eps_r {EPS_R:g}, tan delta {TAN_DELTA:g} at 1 GHz,"
+        f" {ladder.length * 100:g} cm FR-4 stripline (eps_r {EPS_R:g}, tan delta {TAN_DELTA:g} at 1 GHz,"
         f" R' {R_DC:g} ohm/m at DC, {R_SKIN:g} ohm/m at 1 GHz by skin effect),",
         f"* connector {L_CONNECTOR * 1e9:g} nH - {C_CONNECTOR * 1e12:g} pF - {L_CONNECTOR * 1e9:g} nH"
         " in the middle, escape at the RX end; the RX pad belongs to rx_pad.",
-        f"* Line: {SECTIONS // 2} constant-resistance loss cells then a lossless T line"
+        f"* Line: {ladder.sections // 2} constant-resistance loss cells then a lossless T line"
         f" of half the bulk delay ({ladder.delay * 1e9:.4f} ns), on each side of the connector.",
         f"* Loss cells: series R0 and R || L branches (skin and dielectric, corners {POLES[0]:.3g}"
         f" to {POLES[-1]:.3g} Hz), shunt R-C duals (R' = Z0^2 / R, C' = L / Z0^2).",
@@ -262,6 +279,10 @@ def channel_spice(ladder=None, dielectric=True, delay_scale=1.0):
         header.append("* VARIANT: dielectric branches left out")
     if delay_scale != 1.0:
         header.append(f"* VARIANT: bulk delay scaled by {delay_scale:g}")
+    if ladder.length != LENGTH:
+        loss = loss_db(F_REFERENCE, length=ladder.length)[0]
+        header.append(f"* VARIANT: board {ladder.length * 100:.2f} cm for {loss:.2f} dB at 1 GHz pad to pad"
+                      f" (bench channel {LENGTH * 100:g} cm)")
     lines = header + [".subckt channel txp txn rxp rxn vss"]
     lines += side_lines("p", "txp", "rxp", ladder, dielectric, delay_scale)
     lines += side_lines("n", "txn", "rxn", ladder, dielectric, delay_scale)
@@ -269,7 +290,7 @@ def channel_spice(ladder=None, dielectric=True, delay_scale=1.0):
     return "\n".join(lines) + "\n"
 
 
-def pulse_reference(time, start, amplitude=1.0, bit=500e-12, ramp=100e-12):
+def pulse_reference(time, start, amplitude=1.0, bit=500e-12, ramp=100e-12, length=LENGTH):
     """RX pin voltage for one trapezoid EMF bit behind 50 ohm, from scikit-rf S21 by inverse FFT.
 
     ramp is 0-100 % (60 ps 20-80 %), bit is the 50 % width; time must be uniform from 0.
@@ -283,8 +304,8 @@ def pulse_reference(time, start, amplitude=1.0, bit=500e-12, ramp=100e-12):
     emf = (amplitude * bit * np.sinc(frequency * bit) * np.sinc(frequency * ramp)
            * np.exp(-2j * np.pi * frequency * (start + bit / 2)))
     channel = np.empty(len(frequency), dtype=complex)
-    channel[0] = dc_transfer()
-    channel[1:] = transfer(frequency[1:])
+    channel[0] = dc_transfer(length)
+    channel[1:] = transfer(frequency[1:], length=length)
     return np.fft.irfft(emf * channel / 2, count)[: len(time)] / step
 
 
@@ -377,15 +398,35 @@ def plot_loss(path, folder=None):
     plt.close(figure)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Generate the bench channel model.")
     parser.add_argument("--plot", metavar="PNG", help="plot |SDD21| instead of writing channel.spice")
-    parser.add_argument("--output", default=str(SPICE_PATH), help="SPICE file to write")
-    arguments = parser.parse_args()
+    parser.add_argument("--output", help="SPICE file to write (default channel/channel.spice)")
+    scaled = parser.add_mutually_exclusive_group()
+    scaled.add_argument("--loss", type=float, metavar="DB",
+                        help="board length for this loss at 1 GHz pad to pad; needs --output")
+    scaled.add_argument("--length", type=float, metavar="CM", help="board length in cm; needs --output")
+    arguments = parser.parse_args(argv)
+    if arguments.loss is None and arguments.length is None:
+        length = LENGTH
+    elif arguments.plot or arguments.output is None:
+        parser.error("a scaled board is written to the file that --output names, and is not plotted")
+    elif arguments.length is not None:
+        if not 0 < arguments.length <= 400 * LENGTH:
+            parser.error(f"--length must lie between 0 and {400 * LENGTH:g} cm")
+        length = arguments.length / 100
+    else:
+        try:
+            length = length_for_loss(arguments.loss)
+        except ValueError as error:
+            parser.error(str(error))
+    output = pathlib.Path(arguments.output or SPICE_PATH)
+    if length != LENGTH and output.resolve() == SPICE_PATH.resolve():
+        parser.error("channel/channel.spice holds the bench channel alone")
     if arguments.plot:
         plot_loss(arguments.plot)
     else:
-        pathlib.Path(arguments.output).write_text(channel_spice())
+        output.write_text(channel_spice(Ladder(length)))
 
 
 if __name__ == "__main__":

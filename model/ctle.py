@@ -10,8 +10,9 @@ TAIL_FIT_UI = 8
 TAIL_FLOOR = 1e-6                      # V
 
 
-def pulse(run, ui):
-    """eye.Pulse from a pulse run (octet.blocks.PulseRun), its latency checked against the channel's.
+def pulse(run, ui, length=channel.description.LENGTH):
+    """eye.Pulse from a pulse run (octet.blocks.PulseRun), its latency checked against the channel's (board
+    length in m).
 
     A balanced pattern swings about the midpoint of the all-zeros and all-ones levels; the record's tail is
     continued so that the ISI it would leave out is kept.
@@ -28,7 +29,7 @@ def pulse(run, ui):
         raise ValueError(f"pulse run at code {run.code}: the all-zeros or all-ones level is missing")
     time, value = continue_tail(time, value, per_ui)
     result = Pulse(time, value, ui, 0.5 * (run.zero_level + run.one_level))
-    check_latency(result, ui)
+    check_latency(result, ui, length)
     return result
 
 
@@ -54,9 +55,9 @@ def continue_tail(time, value, per_ui, fit_ui=TAIL_FIT_UI, floor=TAIL_FLOOR):
             np.concatenate([value, extension]))
 
 
-def check_latency(result, ui):
+def check_latency(result, ui, length=channel.description.LENGTH):
     """The peak must come the channel's latency plus the front end's after launch, within half a UI."""
-    expected = channel.pin_peak_time(ui)
+    expected = channel.pin_peak_time(ui, length)
     low, high = expected + FRONT_END_LATENCY[0] - ui / 2, expected + FRONT_END_LATENCY[1] + ui / 2
     if not low <= result.peak_time <= high:
         raise ValueError(f"pulse peak {result.peak_time * 1e9:.3f} ns after launch, expected "

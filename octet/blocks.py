@@ -210,9 +210,10 @@ class PulseRun:
     one_level: float = float("nan")   # all-ones level, V differential (ones_levels)
 
 
-def pulse_run(header, netlist, workdir, vdd, code, channel=CHANNEL):
-    """Response at the CTLE output to a lone one-UI 1 in zeros, through the channel and pads."""
-    bits = np.zeros(PULSE_LEAD + 1 + PULSE_TAIL, dtype=int)
+def pulse_run(header, netlist, workdir, vdd, code, channel=CHANNEL, tail=None):
+    """Response at the CTLE output to a lone one-UI 1 in zeros, through the channel and pads; tail UI of
+    zeros follow it, PULSE_TAIL unless given (a longer channel needs more)."""
+    bits = np.zeros(PULSE_LEAD + 1 + (PULSE_TAIL if tail is None else tail), dtype=int)
     bits[PULSE_LEAD] = 1
     tstop = PULSE_T0 + bits.size * UI
     lines = [f"pulse response, channel, pads, termination, CTLE code {code}",
