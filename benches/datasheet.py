@@ -2,6 +2,7 @@
 """The datasheet's results tables (doc/datasheet_results.rst) from one `signoff run`'s bench logs."""
 
 import argparse
+import json
 import re
 import sys
 from dataclasses import dataclass
@@ -10,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 FIGURE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>\S+)$")
+WORD = re.compile(r"^[A-Za-z_]\w*$")      # a state printed by name (logic_state = DATA), not a figure
 FOLDER = re.compile(r"^(?P<corner>[a-z]+)(?:_sample_(?P<sample>\d+))?$")
 
 # where each bench's figures come from
@@ -71,8 +73,9 @@ RESULTS = (
     Row("PFD charge-curve zero / gain", "pfd", ("zero_ps", "gain_ua"), 1, "ps / uA"),
     Row("PFD correct-sign / monotonic range", "pfd", ("sign_range_ui", "monotonic_range_ui"), 3, "UI"),
     Row("PFD worst orphan edge's charge", "pfd", ("orphan_ui",), 3, "UI"),
-    Row("lane's detector: zero / gain / wrong-sign width", "pdcurve",
-        ("pd_zero_ps", "pd_gain_fc_per_ui", "wrong_sign_ui"), 1, "ps / fC/UI / UI"),
+    Row("lane's detector, loop opened: zero against the eye centre / gain", "pdcurve",
+        ("pd_zero_ps", "pd_gain_fc_per_ui"), 1, "ps / fC/UI"),
+    Row("lane's detector: wrong-sign width within 0.35 UI of its zero", "pdcurve", ("wrong_sign_ui",), 3, "UI"),
     Row("sampler offset, worst of the mismatch samples", "offset", ("offset_mv",), 1, "mV", "absmax", True, ("tt",)),
     Row("signal-detect threshold, hit_p / hit_n", "sigdet", ("threshold_p_mv", "threshold_n_mv"), 1, "mV"),
     Row("signal-detect hits in 1000 quiet decisions, worst sample", "sigdet", ("quiet_hits",), 0, "", "max", True,
@@ -86,6 +89,7 @@ RESULTS = (
         ("setup_slack_fast_ns", "hold_slack_fast_ns"), 3, "ns", corners=("tt",)),
     Row("routed logic: route violations / derate", "flow", ("route_violations", "derate_pct"), 0, "- / %",
         corners=("tt",)),
+    Row("routed logic: cells / core area", "flow", ("cell_count", "core_area_um2"), 0, "- / um2", corners=("tt",)),
 )
 
 ENERGY_GROUPS = (("fe", "front end: pads, termination, CTLE, signal detect"), ("lim", "limiter"),
@@ -94,11 +98,12 @@ ENERGY_GROUPS = (("fe", "front end: pads, termination, CTLE, signal detect"), ("
 
 
 def figures(log_text):
-    """Every `name = number` line of a bench's output, as floats; a number that doesn't read raises."""
+    """Every `name = number` line of a bench's output, as floats; a name printed as a word is no figure, and a
+    number that doesn't read raises."""
     found = {}
     for line in log_text.splitlines():
         match = FIGURE.match(line.strip())
-        if not match:
+        if not match or WORD.match(match["value"]):
             continue
         try:
             found[match["name"]] = float(match["value"])
@@ -108,14 +113,18 @@ def figures(log_text):
 
 
 def read_bench(folder):
-    """{(corner, sampled): [figures of each run]} from a bench's run folders (CORNER or CORNER_sample_N)."""
+    """{(corner, sampled): [figures of each run]} from a bench's run folders (CORNER or CORNER_sample_N), each
+    holding a deck's run.log or a command's command.log."""
     runs = {}
-    for log in sorted(Path(folder).glob("*/run.log")):
-        match = FOLDER.match(log.parent.name)
+    for run in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
+        match = FOLDER.match(run.name)
         if not match:
-            raise ValueError(f"unexpected run folder {log.parent}")
+            raise ValueError(f"unexpected run folder {run}")
+        logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
+        if len(logs) != 1:
+            raise ValueError(f"{run} holds {len(logs)} of run.log and command.log")
         key = (match["corner"], match["sample"] is not None)
-        runs.setdefault(key, []).append(figures(log.read_text(errors="replace")))
+        runs.setdefault(key, []).append(figures(logs[0].read_text(errors="replace")))
     return runs
 
 
@@ -185,15 +194,55 @@ def energy_table(lane_runs):
     return lines
 
 
-def document(benches, run_name):
+def rows_table(reports):
+    """reST list-table lines of every row signoff judged, in its own words: each configuration's spec items
+    and its stretch rows' notes. A report without a spec check raises."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - verdict", "     - worst figure, as signoff gives it"]
+    for name, report in reports:
+        spec = report.get("checks", {}).get("spec")
+        if not spec or not spec.get("items"):
+            raise ValueError(f"the {name} report holds no spec items")
+        for item in spec["items"]:
+            if item["name"] == "corners":
+                continue
+            lines += [f"   * - ``{item['name']}`` ({name})", f"     - {item['status']}", f"     - {item['text']}"]
+        for note in spec.get("notes", []):
+            match = re.match(r"^stretch row (\S+), (.*)$", note)
+            if match:
+                lines += [f"   * - ``{match[1]}`` ({name}, stretch)", "     - printed", f"     - {match[2]}"]
+    return lines
+
+
+def pending_list(text):
+    """reST bullets of signoff/pending: each open item's key and its reason (best figure, attempts). A line
+    without a reason raises."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise ValueError(f"pending item {key!r} gives no reason")
+        lines.append(f"- ``{key}``: {reason.strip()}")
+    return lines
+
+
+def document(benches, run_name, reports=(), pending=None):
     results, absent = results_table(benches)
     lines = ["..", f"   Generated by benches/datasheet.py from {run_name}; edit the generator, not this file.", "",
              f"Every figure below is from {run_name}, bench by bench; the last column names the bench and "
              "whether the figure is the model's, the transistors' on the schematic, or on the extracted ring stage. "
              "\"none\" means the run printed no such figure (the bench failed there or has no such point).", ""]
+    if reports:
+        lines += ["Every row that the run judged, with signoff's verdict (a failed row stands in ``signoff/pending``):",
+                  ""] + rows_table(reports) + ["", "Figures by bench:", ""]
     lines += results + ["", "Power by supply group (``lane``, transistors, extracted stage), from the ammeters "
                         "between the rail and each group over the compared bits:", ""]
     lines += energy_table(benches.get("lane", {}))
+    if pending is not None:
+        lines += ["", "Open items, as ``signoff/pending`` holds them when this file was made: every row not met with "
+                  "its best figure, its attempts and its reason, and every part not built yet.", ""]
+        lines += pending_list(pending)
     if absent:
         lines += ["", "Figures the run did not print: " +
                   "; ".join(f"{bench} {corner} {name}" for bench, corner, name in absent) + "."]
@@ -214,7 +263,13 @@ def main(argv=None):
             raise FileNotFoundError(f"no signoff run in {folder}")
     benches = {bench: read_bench(spec / bench) for bench in sorted(SOURCE) if (spec / bench).is_dir()}
     benches["stage"] = read_bench(stage)
-    text, absent = document(benches, args.name)
+    reports = []
+    for name in ("lane", "ring_stage"):
+        path = args.run / name / "report.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"no {path}")
+        reports.append((name, json.loads(path.read_text())))
+    text, absent = document(benches, args.name, reports, (ROOT / "signoff" / "pending").read_text())
     args.out.write_text(text)
     print(f"{args.out}: {len(RESULTS)} rows, {len(absent)} figures not printed")
     return 0
@@ -223,6 +278,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ValueError, FileNotFoundError) as error:
+    except (ValueError, FileNotFoundError, KeyError, json.JSONDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)

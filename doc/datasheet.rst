@@ -220,6 +220,28 @@ is held per gap class (3 UI to long) by the ``delay`` bench.
   line code must bound such stretches; PRBS-31's longest one was not computed.
 - The model's loop takes the qualified edges of the data's own pattern; its BER estimate assumes PRBS-7.
 
+How the figures are made
+------------------------
+
+The lane bench starts from the lock state. The logic is first run in Icarus on the corner's model, its ring
+frequencies measured on the ring calibration deck as the search asks for them, from power-on to the handover;
+the lane takes the band and boost codes it found and the model's vctrl there. The ring starts from the lock
+snapshot of a ring run at that band and vctrl, and the transmitter is placed so that the model's eye centre
+falls on the sampling instants. It runs 286 bits of PRBS-7 at each corner, compares the bits after 24 bits and
+reads the eye from bit 40. A short run proves no low error rate: the transistor figures count the bits
+simulated, and error rates come from the model alone.
+
+Rates from the model are estimates. They assume Gaussian random jitter and noise sized from ``.noise`` runs at
+the corner (the CTLE's output noise at balance, 1 MHz to 20 GHz, and one ring stage's output noise at its
+crossing over the ring's slope), PRBS-7's own ISI, every sampler at the worst mismatch sample's offset with the
+costlier sign, and the clock spacing of the ring's worst mismatch sample. They leave out sampler noise, supply
+ripple (swept separately below) and D2 jitter beyond the gap classes. The loop values (pump 25 uA, R 24 kohm,
+C1 1 pF, C2 0.1 pF) are set by the model's supply-step run.
+
+The channel's loss at 1 GHz, 9.97 dB on the ngspice ladder and 9.99 dB in scikit-rf, comes from its unit test
+(``tests/test_channel.py``), and the CTLE's peaking at 1 GHz, 2.9 / 4.8 / 6.9 / 9.2 dB for codes 00 to 11 at
+tt, from an earlier run of ``benches/ctle_ac.sp`` (schematic; the CTLE has not changed since).
+
 Results
 -------
 
@@ -276,3 +298,15 @@ same start (``signoff/pending``: ``ref-loop-ringing``). Both lock times are far 
 two-window REF lock check and its 8 us time-out.
 
 .. image:: plots/ref_lock_tt.png
+
+Crossed corners
+---------------
+
+``make corners-extra`` (``doc/corners_extra.rst``, commit 5762588, ring stage extracted in ``ring``, ``push``
+and ``delay``, other blocks schematic, no mismatch) runs the short block benches at four corners inside the
+specification's ranges that the three sign-off corners do not reach. Clock spacing without mismatch and the
+sampler offset hold at all four. Pushing reaches 1.93 % at ss with -40 C and 1.88 % at ss with fast passives,
+against the specification's 1 %. The replica delay's shortest gap class is 670 ps at ss with -40 C, against
+700-800 ps. At ff with 1.14 V and 125 C no qualified edge reached D2 (28 of 28 lost), so the data loop would
+have nothing to lock on there; the cause is not measured yet. The PFD's own rows miss at ss with -40 C (sign
+range 0.035 UI), at ss with fast passives and at ff with slow passives.

@@ -712,6 +712,10 @@ figure recorded; where fewer than three were made, the count says so.
   with both a supply step of at most 0.15 UI and pattern jitter of at most 3 ps rms. Analysis: the jitter is
   measured on a detector that the lane does not yet match at ss (the surplus D2 edges), so the scan is repeated
   once the detector is rebuilt.
+- **ripple-model-gap** and **ref-loop-ringing** (found by ``make ripple`` and ``make ref-lock``, under Supply
+  ripple and Reference loop above). No attempt yet: the first is a gap in the model (a supply-following clock
+  delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
+  vbn and vbp, which the ringing's spacing does not fully explain.
 - **corners-extra**, **review-clear-driver-copy**, **review-model-detector**, **review-oneshot-threshold** and
   **review-sampler-aperture** are recorded findings of the design review and of the crossed corners, each with
   its figure in ``signoff/pending``; none has had three attempts yet, and each is named in the work that follows.

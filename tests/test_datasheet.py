@@ -15,7 +15,8 @@ def write_run(folder, text):
 
 
 def test_figures_read_name_equals_number_only():
-    text = "band = 18\n# edge 1.2 ns phase +0.1 UI\nbits_compared = 272\nnote: x = y z\nzero_ps = -6.25\n"
+    text = ("band = 18\n# edge 1.2 ns phase +0.1 UI\nbits_compared = 272\nnote: x = y z\nzero_ps = -6.25\n"
+            "logic_state = DATA\n")
     assert datasheet.figures(text) == {"band": 18.0, "bits_compared": 272.0, "zero_ps": -6.25}
 
 
@@ -46,8 +47,21 @@ def test_samples_kept_apart_from_the_nominal_run(tmp_path):
     assert datasheet.cell(row, runs[("tt", True)]) == ("40.8", [])
 
 
+def test_command_log_read_as_a_run(tmp_path):
+    folder = tmp_path / "logic" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("# a case: ok\nfailures = 0\ncases = 19\n")
+    assert datasheet.read_bench(tmp_path / "logic") == {("tt", False): [{"failures": 0.0, "cases": 19.0}]}
+
+
 def test_unexpected_run_folder_fails(tmp_path):
     write_run(tmp_path / "bench" / "tt-sample-1", "x = 1\n")
+    with pytest.raises(ValueError):
+        datasheet.read_bench(tmp_path / "bench")
+
+
+def test_run_folder_without_a_log_fails(tmp_path):
+    (tmp_path / "bench" / "ss").mkdir(parents=True)
     with pytest.raises(ValueError):
         datasheet.read_bench(tmp_path / "bench")
 
@@ -75,3 +89,29 @@ def test_row_at_one_corner_leaves_the_others_blank(tmp_path):
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet.main(["--run", str(tmp_path), "--name", "a run", "--out", str(tmp_path / "out.rst")])
+
+
+def test_rows_table_takes_signoff_words():
+    report = {"checks": {"spec": {"items": [
+        {"name": "energy", "status": "pass", "text": "4.78 pJ/bit (at most 10) at tt"},
+        {"name": "prbs_corners", "status": "fail", "text": "118 bits (at most 0) at ff"},
+        {"name": "corners", "status": "pass", "text": "tt, ss, ff"}],
+        "notes": ["stretch row margin_1e12, missed on the schematic: 0.12 UI (at least 0.3) at ff", "other"]}}}
+    lines = datasheet.rows_table([("lane", report)])
+    assert "   * - ``prbs_corners`` (lane)" in lines
+    assert lines[lines.index("   * - ``prbs_corners`` (lane)") + 1] == "     - fail"
+    assert "   * - ``corners`` (lane)" not in lines
+    assert "   * - ``margin_1e12`` (lane, stretch)" in lines
+
+
+def test_report_without_spec_fails():
+    with pytest.raises(ValueError):
+        datasheet.rows_table([("lane", {"checks": {}})])
+
+
+def test_pending_items_listed_with_their_reasons():
+    text = "lane:spec:spacing_error      ring bench: worst 38.1 ps\n\npfd-nine-nand   one attempt\n"
+    assert datasheet.pending_list(text) == ["- ``lane:spec:spacing_error``: ring bench: worst 38.1 ps",
+                                            "- ``pfd-nine-nand``: one attempt"]
+    with pytest.raises(ValueError):
+        datasheet.pending_list("corners-extra\n")
