@@ -310,3 +310,27 @@ against the specification's 1 %. The replica delay's shortest gap class is 670 p
 700-800 ps. At ff with 1.14 V and 125 C no qualified edge reached D2 (28 of 28 lost), so the data loop would
 have nothing to lock on there; the cause is not measured yet. The PFD's own rows miss at ss with -40 C (sign
 range 0.035 UI), at ss with fast passives and at ff with slow passives.
+
+Channel reach
+-------------
+
+From ``make reach`` (``doc/reach.rst``, runs of 2026-12-21 at commit def4545): the bench channel's board is
+scaled so that its loss at 1 GHz pad to pad runs from 6 to 20 dB, and the model is built through each channel
+at tt and ss (ring stage extracted, other blocks schematic). At boost code 2, the logic's code, the margin at
+1e-12 (worst sampler, +-300 ppm) is 0.247 / 0.294 UI at 6 dB, 0.225 / 0.273 UI at 10 dB and 0.072 / 0.125 UI
+at 16 dB (tt / ss), and it reaches zero at 17.6 dB at tt and 18.5 dB at ss (interpolated between grid points).
+Code 3 would hold 0.087 UI at 20 dB at tt, but no boost training is built. These are estimates from the
+model. The transistor lane at tt through the 17 dB channel had 90 errors in 280 bits compared, its loop
+running away as it does at ss and ff on the bench channel, so the transistors do not carry the model's reach
+(``signoff/pending``: ``reach-lane``).
+
+.. image:: plots/reach.png
+
+Release status
+--------------
+
+The lane is not released. ``signoff run signoff/lane.toml --release``, run once at commit e239873 in a clone
+beside the locked limits (2026-12-21), ends ``SIGNOFF FAIL lane (not signed off)``: the lock check passes, the three
+planted faults are caught, and 25 of its 34 spec items pass. The nine that fail, and every other open item, are listed
+with their best figures, attempts and reasons at the end of the results above; ``doc/design_notes.rst`` (Open
+rows) gives the analysis of each.

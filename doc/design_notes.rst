@@ -568,6 +568,37 @@ tt beside the model's REF loop (run of 2026-12-21 at 53fd1cc, extracted ring sta
   185 ns. Fix: the lock reads the frequency over four periods and prints the single-period figure beside it. The
   cause of the spread was not measured.
 
+Reach
+-----
+
+``make reach`` (``benches/reach.py``, ``doc/reach.rst``) scales the bench channel's board to a loss and runs the
+model at tt and ss through each channel, and one transistor lane at tt at the largest loss held. Figures below
+are from its runs of 2026-12-21 (commit def4545 and the working tree before it, ring stage extracted, other
+blocks schematic).
+
+- **Longer boards drifted from scikit-rf at 5 GHz.** At 72 cm (16 dB) the bench's 12 cells a side were 0.87 dB
+  off against the 0.3 dB check; cells of the bench channel's length (20) gave 0.30 dB, 32 cells 0.12 dB. Cause:
+  the error grows with the cells' count and each cell's loss. Fix: the cells grow with the board's length to the
+  power 1.5 (26 at 72 cm, 0.21 dB), no faster, because of the next note but one.
+- **The pulse record was sized for the bench channel.** The first model run stopped at 15 dB at both corners
+  with "the pulse's tail does not decay": the peak arrives 1.6 ns later and sat about 10 UI before the record's
+  end. Fix: the record is lengthened by the channel's extra latency in whole UI.
+- **The lane's pulse latency check held every channel to the bench channel's.** At 16 dB the lane bench stopped
+  on "pulse peak 5.520 ns after launch, expected 3.352 to 4.102 ns"; it would have for any loss from about
+  12 dB. Fix: the lane's model pulse reads the board's length from the channel netlist's header, and the
+  latency check and the record's length follow it.
+- **A 32-cell ladder broke the lane's operating point.** With 32 cells a side at 16 dB every gmin and source step
+  failed, with the trouble at the pad's ESD diode, after 14 minutes; the same operating-point deck converged in
+  40-45 s with 12, 22 and 26 cells at 16 dB. The cause was not measured; the cell rule above keeps to 26.
+- **The transistor lane does not hold the model's reach (open).** The model's margin at 1e-12 at boost 2 stays
+  above zero to 17.6 dB (tt, interpolated; 18.5 dB at ss), and code 3 would carry it further (+0.087 UI at
+  20 dB, tt). The transistor lane at tt through the 17 dB channel gave 90 errors in 280 bits, its phase running
+  to -8.3 UI, with the eye at the CTLE output 0.51 UI and 84 mVppd against the model's 0.61 UI (20.1 % apart);
+  in a one-off run through a 16 dB channel (26 cells, a scratch copy with the latency fix) it gave 7 errors in
+  272 bits and a 1.18 UI excursion. At 17 dB the lane counted 40 qualified D2 edges against 32 D1 edges at the
+  PFD and 1.22 UP pulses a D1 edge, and vctrl ended at 0.72 V (ring at 257.8 MHz): the surplus D2 edges that run
+  the bench channel's lane away at ss and ff (``prbs_corners``), here at tt on a closing eye.
+
 Run time
 --------
 
@@ -716,6 +747,11 @@ figure recorded; where fewer than three were made, the count says so.
   ripple and Reference loop above). No attempt yet: the first is a gap in the model (a supply-following clock
   delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
   vbn and vbp, which the ringing's spacing does not fully explain.
+- **ci-cpu-budget**. The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240. No attempt in this
+  change. The same benches took about 26 % more than at 47ca3b7 with no circuit changed, so the machine's speed
+  sets much of the excess; the flow adds 12.8. The lane, model and pdcurve runs each repeat the logic's training
+  and a ring calibration at their corner, and the ring bench's mismatch samples each search their band; those
+  are where a saving that keeps every corner, sample and gate would be looked for.
 - **corners-extra**, **review-clear-driver-copy**, **review-model-detector**, **review-oneshot-threshold** and
   **review-sampler-aperture** are recorded findings of the design review and of the crossed corners, each with
   its figure in ``signoff/pending``; none has had three attempts yet, and each is named in the work that follows.
