@@ -98,6 +98,8 @@ def lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, initial
     # The loop filter and the pump output have no DC path, so the operating point needs a shunt; at ff the
     # held-vctrl start failed every gmin and source stepping with the default gmin of 1e-12.
     add(".options rshunt=1e12 gmin=1e-11")
+    # only the written vectors are kept: half the memory of a run that keeps every node
+    add(".save " + " ".join(saved_vectors(vectors)))
     add(f".tran {PROBE_STEP:g} {tstop:g} 0 {MAX_STEP:g}")
     add(".control")
     add("run")
@@ -107,9 +109,26 @@ def lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, initial
     return "\n".join(lines) + "\n", names
 
 
-def guessed(deck, workdir, name):
+def saved_vectors(vectors):
+    """The node voltages and branch currents that wrdata's expressions read, each once, in order."""
+    saved = []
+    for vector in vectors:
+        for term in re.findall(r"[vi]\([^()]+\)", vector):
+            if term not in saved:
+                saved.append(term)
+    if not saved:
+        raise ValueError("no vector to save")
+    return saved
+
+
+def guessed(deck, workdir, name, clock_nodes=None):
     """The deck with every node that its .ic leaves free given a .nodeset: the voltages of the same deck's
-    operating point without the .ic, run first.
+    operating point without the .ic, run first, where clock_nodes (lane node names, lane_clock_nodes) gives
+    none. The plain operating point has the ring at rest between its levels; clock_nodes, the ring deck's
+    operating point with the ring held at the start state, puts the converters, buffers and replica bias
+    where that state drives them. At tt the main run's operating point then took 69 Newton iterations with no
+    stepping, against gmin stepping and source stepping from the plain operating point alone (3716 iterations,
+    about 2.5 minutes; design notes).
 
     From the ring snapshot alone the operating point failed every gmin and source step in 4 of 12 lane and
     pdcurve runs (design notes); from these starting values it converged in the first gmin stepping.
@@ -123,28 +142,51 @@ def guessed(deck, workdir, name):
     if len(forced) != 1:
         raise ValueError("the lane deck must hold one .ic line")
     held = {line.split()[1] for line in lines if line.startswith("Vhold ")}
-    body = [line for line in lines if not line.startswith((".ic ", "Vhold "))]
+    # the operating point prints every node, so the main run's .save stays out of it
+    body = [line for line in lines if not line.startswith((".ic ", "Vhold ", ".save "))]
     cut = next(index for index, line in enumerate(body) if line.startswith(".tran"))
     plain = body[:cut] + [".control", "op", "print all > nodes.txt", ".endc", ".end"]
     folder = Path(workdir) / f"{name}_op"
     spice.run("\n".join(plain) + "\n", folder, "op")
     free = set(re.findall(r"v\(([^)]+)\)", forced[0])) | held
-    nodeset = nodeset_lines((folder / "nodes.txt").read_text(), free)
+    nodeset = nodeset_lines((folder / "nodes.txt").read_text(), free, clock_nodes)
     index = lines.index(forced[0])
     return "\n".join(lines[:index] + nodeset + lines[index:]) + "\n"
 
 
-def nodeset_lines(printed, held):
-    """.nodeset lines from ngspice's `print all` of an operating point, leaving out the nodes in held."""
-    values = []
-    for line in printed.splitlines():
-        match = re.match(r"^(\S+) = (\S+)$", line.strip())
-        # device-internal nodes (#) and branch currents cannot be set
-        if match and "#" not in match.group(1) and match.group(1) not in held:
-            values.append(f"v({match.group(1)})={float(match.group(2)):.6g}")
+def nodeset_lines(printed, held, override=None):
+    """.nodeset lines from ngspice's `print all` of an operating point, leaving out the nodes in held; a node
+    that override (node: volts) names takes its value from there. Device-internal nodes (#) and branch
+    currents cannot be set, and an override for a node the printout lacks is dropped."""
+    override = override or {}
+    values = [f"v({node})={override.get(node, value):.6g}"
+              for node, value in spice.printed_voltages(printed).items() if node not in held]
     if not values:
-        raise ValueError("no node voltages in the operating point's printout")
+        raise ValueError("no free node in the operating point's printout")
     return [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+
+
+def lane_clock_nodes(ring_nodes):
+    """The ring deck's node names (octet.ring.ring_deck) as the lane's (analog/lane.spice, instance xlane): the
+    ring deck's converter Xcc(m) on nodes m and m + 8 is the lane's Xcc(m/2) for even m and Xco((m-1)/2) for
+    odd m; the ring, replica bias, buffers and their nets keep their names. Nodes of the ring deck's own
+    (supply, bias loads, clock load capacitors) are left out."""
+    mapped = {}
+    for node, value in ring_nodes.items():
+        converter = re.match(r"^xcc(\d+)\.(.+)$", node)
+        if converter:
+            m = int(converter.group(1))
+            if not 0 <= m < 16:
+                raise ValueError(f"ring deck converter {m} out of 0..15")
+            name = f"xlane.{'xcc' if m % 2 == 0 else 'xco'}{m // 2}.{converter.group(2)}"
+        elif re.match(r"^(n\d+|c\d|co\d|cb\d|cbo3|vbn|vbp)$", node) or re.match(r"^(xring|xrb|xcb\d|xcbo3)\.", node):
+            name = f"xlane.{node}"
+        else:
+            continue
+        mapped[name] = value
+    if not mapped:
+        raise ValueError("no ring, converter or buffer node among the ring deck's")
+    return mapped
 
 
 def model_pulse(header, netlist, workdir, vdd, boost, channel=blocks.CHANNEL):
@@ -168,7 +210,8 @@ def model_eye(pulse, bits, t_sent, t_settle, t_stop):
 
 def trained_codes(header, netlist, workdir, vdd):
     """The logic from power-on to the handover on this corner's ring runs (benches/logic.py): band, boost,
-    the model's vctrl there, Kvco at the band and the frequencies seen."""
+    the model's vctrl there, Kvco at the band, the frequencies seen and the ring's state at the end of its last
+    run (a running ring at the band found, from which the next ring run starts)."""
     result = logic.train(header, netlist, workdir / "logic", vdd)
     band, vctrl, seen = result["band"], result["vctrl"], result["seen"]
     vmid = vdd / 2
@@ -179,14 +222,17 @@ def trained_codes(header, netlist, workdir, vdd):
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"logic_handover_us = {result['handover_us']:.3f}")
     print(f"logic_ring_runs = {result['ring_runs']}")
-    return band, result["boost"], vctrl, kvco, seen
+    if not result.get("ring_state"):
+        raise RuntimeError("the logic's training made no ring run")
+    return band, result["boost"], vctrl, kvco, seen, result["ring_state"]
 
 
 def calibration(header, netlist, workdir, vdd):
     """The logic's codes and the model's vctrl, and the lock snapshot: the ring's state in the last period of
     a ring run at that band and vctrl, with its time and the run's waves."""
-    band, boost, vctrl, kvco, _ = trained_codes(header, netlist, workdir, vdd)
-    last = {}
+    band, boost, vctrl, kvco, _, running = trained_codes(header, netlist, workdir, vdd)
+    # the run starts from the training's last ring state, so it needs no priming run of its own
+    last = {"nodes": running}
     frequency = ring.ring_measure(header, netlist, workdir / "ring", vdd, last=last)(band, vctrl)
     print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
     when, state = ring.snapshot(last["waves"])
@@ -262,7 +308,9 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL):
     tstop = t0 + (TX_BITS + 4) * UI
     deck, names = lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, state, pumping=True,
                             data_name="lane.txt", probes=LOOP_PROBES, ripple=ripple, channel=channel)
-    spice.run(guessed(deck, workdir, "lane"), workdir, "lane")
+    clocks = lane_clock_nodes(ring.held_operating_point(header, netlist, workdir / "held_op", band, vctrl, vdd,
+                                                        state))
+    spice.run(guessed(deck, workdir, "lane", clocks), workdir, "lane")
     waves = read_wrdata(workdir / "lane.txt", names)
     time = waves["time"]
 
@@ -348,7 +396,9 @@ def pdcurve_run():
     tstop = t0 + (PDCURVE_BITS + 4) * UI
     deck, names = lane_deck(header, netlist, vdd, band, boost, hold, bits, t0, tstop, state, pumping=True,
                             data_name="pdcurve.txt", probes=LOOP_PROBES, hold=hold)
-    spice.run(guessed(deck, workdir, "pdcurve"), workdir, "pdcurve")
+    clocks = lane_clock_nodes(ring.held_operating_point(header, netlist, workdir / "held_op", band, hold, vdd,
+                                                        state))
+    spice.run(guessed(deck, workdir, "pdcurve", clocks), workdir, "pdcurve")
     waves = read_wrdata(workdir / "pdcurve.txt", names)
     time = waves["time"]
     t_settle = PFD_RELEASE
@@ -388,15 +438,16 @@ def block_runs(header, netlist, workdir, vdd):
         print(f"block_{name}_s = {now - clock['last']:.1f}")
         clock["last"] = now
 
-    band, boost, vctrl, kvco, seen = trained_codes(header, netlist, workdir, vdd)
+    band, boost, vctrl, kvco, seen, running = trained_codes(header, netlist, workdir, vdd)
     lap("logic")
     at_vmid = {b: f for (b, v), f in seen.items() if v == round(vdd / 2, 4)}
-    runs = {"ring": blocks.ring_runs(header, netlist, folder / "ring", vdd, (band, vctrl, kvco, at_vmid)),
+    runs = {"ring": blocks.ring_runs(header, netlist, folder / "ring", vdd, (band, vctrl, kvco, at_vmid),
+                                     start=running),
             "boost": boost, "seen": seen}
     lap("ring")
-    runs["pulse"] = {code: blocks.pulse_run(header, netlist, folder / f"pulse{code}", vdd, code)
-                     for code in blocks.BOOST_CODES}
-    for code, level in blocks.ones_levels(header, netlist, folder / "ones", vdd).items():
+    # the model is built at the boost code the logic chose; the other codes' pulses are make reach's
+    runs["pulse"] = {boost: blocks.pulse_run(header, netlist, folder / f"pulse{boost}", vdd, boost)}
+    for code, level in blocks.ones_levels(header, netlist, folder / "ones", vdd, codes=(boost,)).items():
         runs["pulse"][code].one_level = level
     lap("pulse")
     ring_run = runs["ring"]

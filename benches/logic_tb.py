@@ -606,7 +606,9 @@ class MeasuredRing:
         self.vmid = inputs["vdd"] / 2
         self.step = KVCO_STEP
         self.seen = {tuple(json.loads(key)): value for key, value in inputs.get("seen", {}).items()}
-        self.measure = ring_decks.ring_measure(inputs["header"], inputs["netlist"], inputs["workdir"], inputs["vdd"])
+        self.last = {}
+        self.measure = ring_decks.ring_measure(inputs["header"], inputs["netlist"], inputs["workdir"], inputs["vdd"],
+                                               last=self.last)
         self.runs = 0
 
     def at(self, band, vctrl):
@@ -625,6 +627,10 @@ class MeasuredRing:
     def table(self):
         return {json.dumps(list(key)): value for key, value in self.seen.items()}
 
+    def state(self):
+        """The ring node voltages at the end of the last run, or None where no run was made."""
+        return dict(self.last["nodes"]) if "nodes" in self.last else None
+
 
 def corner_plant(inputs, measured, detector=None):
     ring = plant.RingPlant(measured.band, measured.kvco, measured.vmid, VRANGE, inputs.get("pushing", 0.0))
@@ -639,7 +645,7 @@ def run_summary(harness, measured):
     end = records[-1]
     return dict(band=end["band"], boost=end["boost"], state=STATES[end["state"]], cal_fail=end["cal_fail"],
                 lock=end["lock"], vctrl=harness.plant.v1, ring_runs=measured.runs, seen=measured.table(),
-                records=records)
+                ring_state=measured.state(), records=records)
 
 
 @cocotb.test(skip=os.environ.get("LOGIC_RUN") != "training")

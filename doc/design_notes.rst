@@ -694,6 +694,46 @@ and 317 mVppd, 4.66 to 4.74 pJ/bit, agreement 2.23 to 3.39 %; at ss from 0.927 U
 run before; between the two runs the ring bench gained that clkbuf and began its mismatch samples' searches at
 other bands, and the two were not separated. The README's CPU table is from the final clean-clone run.
 
+**Second round (after the clean-clone run at 05819c7, 281.0 CPU-minutes against 240).** Each change below was
+measured on the decks named; the figures after them come from the final clean-clone run (README).
+
+- **The main run's operating point took 2.5 minutes at tt.** ngspice's own accounting of the lane deck at tt
+  (ripple_lane0's deck of make ripple, cut to 6 ns, ``rusage all``): 3716 of its 5218 Newton iterations and about
+  150 of its 196 CPU-s went to the operating point, where dynamic and true gmin stepping failed and source
+  stepping completed. The ``.nodeset`` from the plain operating point holds the ring at rest between its levels,
+  so every converter, buffer and the replica bias start mid-rail against the ring held in its snapshot. With
+  the exact solution as the node set the point took 5 iterations; with the exact values for the ring, replica
+  bias, converters and buffers alone and the plain operating point elsewhere, 69, with no stepping. Fix: the ring
+  deck's operating point with the sixteen ring nodes held by sources at the start state (``ring.held_operating_point``,
+  about 5 CPU-s) gives those nodes their node set (``lane_clock_nodes`` maps the names). On the lane and
+  ``pdcurve`` decks of the three corners (commit 7a8255d): 80-108 iterations and 14-15 CPU-s at tt and ss against
+  43-150 CPU-s before; at ff 1014-1153 iterations, 49-56 CPU-s, about as before (the retimer's 67 and the
+  re-serialiser's 105 latch nodes there sit more than 0.1 V from the node set). The node set alone, without the
+  plain operating point, took 945-1187 iterations at all three corners, so the plain point stays.
+- **No priming run at the three corners.** Every band search began with a 4 ns run from a guessed state so that
+  vbp started from a running ring. Fix: the lane's lock snapshots at tt, ss and ff, typed into ``octet/ring.py``
+  (``RUNNING``), start the first search run at those corners; a crossed corner of ``make corners-extra`` still
+  primes. The lane's calibration run and the model's ring block runs start from the state the logic's training
+  left (its last ring run, at the band found), so they run no priming run either.
+- **The model at the logic's boost code.** The model bench ran the pulse at all four boost codes and used one;
+  it now runs the code the logic chose (the four codes' pulses are ``make reach``'s).
+- **A ``.save`` of the written vectors** in the lane and ``pdcurve`` decks: the same output to the last digit on
+  the 20 ns tt deck, 2 % less CPU there.
+- **Tried and not used: KLU, and source stepping alone.** ``.options klu`` ran the 20 ns tt lane deck 20 % faster
+  with the same clock edges (within 0.07 ps), but its operating point put the retimer's latches and four samplers
+  the other way, and on the ``pdcurve`` deck at ff every gmin and source stepping failed. On the ring bench at ss it
+  gave the same ten samples' figures in 16 % less CPU, at tt in 12 % more; the ``pfd`` bench at ss took 4 % less
+  and ``delay`` at ff 9 % more. ``gminsteps=0`` (source stepping alone) failed the operating point of the lane and
+  ``pdcurve`` decks at every corner.
+- **The machine's speed moves by about 15 % within minutes.** The same 2 ns lane deck took 21.6 CPU-s alone,
+  18.6-22.3 CPU-s with seven copies beside it and 16.7-17.3 CPU-s with three, one run after another; the ring
+  bench's same ten samples at tt took 876 and 980 CPU-s in two runs side by side. A CPU table is one run's
+  reading.
+- Figures the changes moved, each bench alone at one corner (``signoff sim``, before the final run): the lane at
+  tt 0 errors in 264 bits (272 before: the calibration run's new start left the ring's snapshot at another phase of its period, so the byte clock's strobes came 0.49 ns later and the last one fell past the run's end, 36 strobes against 37), excursion 0.262 UI
+  (0.285), sampling offset -72.2 ps (-71.0), 4.78 pJ/bit; ``pdcurve`` at ff zero -107.3 ps (-106.4), wrong sign
+  0.048 UI (0.117); the model at ss margin 0.271 UI and lock time 15.97 us, as before.
+
 Open rows
 ---------
 

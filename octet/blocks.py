@@ -103,12 +103,13 @@ class RingRun:
     state: dict = field(default_factory=dict)
 
 
-def ring_runs(header, netlist, workdir, vdd, trained):
+def ring_runs(header, netlist, workdir, vdd, trained, start=None):
     """Kvco, pushing, temperature drift and the worst sample's clock gaps at the band and vctrl that the logic
-    found on the model (trained: band, vctrl, Kvco and {band: frequency at VDD/2} from its ring runs)."""
+    found on the model (trained: band, vctrl, Kvco and {band: frequency at VDD/2} from its ring runs). start: the
+    ring node voltages of a running ring to begin from (the training's last run), else a priming run comes first."""
     workdir = Path(workdir)
     band, vctrl, kvco, at_vmid = trained
-    last = {}
+    last = {} if start is None else {"nodes": dict(start)}
     measure = ring.ring_measure(header, netlist, workdir / "lock", vdd, last=last)
     frequency = measure(band, vctrl)
     state, waves = dict(last["nodes"]), last["waves"]

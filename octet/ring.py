@@ -27,6 +27,19 @@ VCTRL_STEP = 0.1            # V above VDD/2 at which Kvco is measured
 # of the ring bench's ten mismatch samples (schematic, commit 707bee5; the samples span 14-20 at tt, 22-28 at ss,
 # 6-12 at ff). Any start finds the same band; a good one saves a run.
 FIRST_BAND = {"tt": 17, "ss": 25, "ff": 9}
+# A running ring's sixteen node voltages at each corner, n0 first: the lock snapshots (snapshot()) that the lane
+# bench's calibration runs took, tt at band 18 (make ripple's ripple_lane0, commit 53fd1cc), ss at band 27 and ff at
+# band 11 (signoff sim lane at commit 7a8255d). A search at a named corner starts from these in place of a priming
+# run from start_state: like every later run of a search, it begins from a running ring and settles for
+# SEARCH_SETTLE at its own band and vctrl first.
+RUNNING = {
+    "tt": (1.199429, 1.198201, 1.192445, 1.156711, 1.023031, 0.793238, 0.622102, 0.604284,
+           0.604221, 0.605964, 0.615365, 0.661154, 0.804212, 1.030899, 1.201670, 1.200097),
+    "ss": (0.512827, 0.515155, 0.527139, 0.578152, 0.719791, 0.961831, 1.140580, 1.140220,
+           1.139185, 1.137000, 1.128907, 1.095834, 0.962684, 0.726149, 0.536886, 0.512873),
+    "ff": (1.253050, 1.213148, 1.078049, 0.875613, 0.717177, 0.700208, 0.700035, 0.701056,
+           0.706632, 0.736116, 0.867992, 1.093006, 1.261706, 1.260045, 1.259497, 1.258616),
+}
 ROOT = Path(__file__).resolve().parents[1]
 
 # Input capacitance of each clock user: charge drawn over a 0-to-VDD clock edge (60 ps) divided by VDD,
@@ -176,6 +189,27 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def held_operating_point(header_path, netlist_path, workdir, band, vctrl, vdd, state, root=None):
+    """Node voltages of the ring deck's operating point with the sixteen ring nodes held at `state` by
+    sources, {node: volts}: the converters, buffers and replica bias as a running ring at that instant
+    sets them. A start state for a larger deck that holds the same ring (benches/lane.py)."""
+    missing = [node for node in NODES if node not in state]
+    if missing:
+        raise ValueError("no voltage for ring nodes " + ", ".join(missing))
+    deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, SEARCH_STOP, root, initial=state)
+    lines = deck.splitlines()
+    forced = [line for line in lines if line.startswith(".ic ")]
+    if len(forced) != 1 or lines.count(".control") != 1:
+        raise ValueError("the ring deck must hold one .ic line and one control section")
+    body = lines[:lines.index(".control")]
+    body = [line for line in body if not line.startswith(".ic ")]
+    body += [f"Vhold_{node} {node} 0 {state[node]:.6f}" for node in NODES]
+    body += [".control", "op", "print all > nodes.txt", ".endc", ".end"]
+    workdir = Path(workdir)
+    spice.run("\n".join(body) + "\n", workdir, "held_op")
+    return spice.printed_voltages((workdir / "nodes.txt").read_text())
 
 
 def run(deck_text, workdir, names=VECTORS, deck_name="ring", data_name="ring.txt"):
@@ -397,7 +431,8 @@ def ring_measure(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, set
                  loads="capacitors", last=None):
     """measure(band, vctrl) for locate: one ring run, frequency after settle.
 
-    Every run starts from the node voltages that the one before ended on (the first from a short run from
+    Every run starts from the node voltages that the one before ended on (the first from last["nodes"] where
+    the caller gives a running ring's, else from the corner's RUNNING state, else from a short run from
     start_state): a ring started cold kicks vbp, which then takes tens of ns to creep back, while a run
     started from a running ring's nodes finds vbp at its operating point. A run that leaves no whole period
     after settle (a slow band) is run again from its end, SEARCH_LONG long.
@@ -417,7 +452,11 @@ def ring_measure(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, set
 
     def measure(band, vctrl):
         if "nodes" not in last:
-            one(band, vctrl, PRIME_STOP, "prime")
+            running = corner_running_state()
+            if running is not None:
+                last["nodes"] = running
+            else:
+                one(band, vctrl, PRIME_STOP, "prime")
         name = f"b{band}_v{vctrl:.4f}"
         waves = one(band, vctrl, tstop, name)
         try:
@@ -428,6 +467,12 @@ def ring_measure(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, set
         return ring_frequency(one(band, vctrl, SEARCH_LONG, name + "_long"), vdd, settle)
 
     return measure
+
+
+def corner_running_state():
+    """The RUNNING node voltages of the corner that signoff names in SIGNOFF_CORNER, or None (another corner)."""
+    values = RUNNING.get(os.environ.get("SIGNOFF_CORNER", ""))
+    return None if values is None else dict(zip(NODES, values))
 
 
 def corner_first_band():

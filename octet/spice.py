@@ -1,6 +1,7 @@
 """Running ngspice batch decks in a work folder."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -59,3 +60,16 @@ def environment(with_corner=False):
 
 def include_lines(*paths):
     return "\n".join(f".include {Path(path).resolve()}" for path in paths) + "\n"
+
+
+def printed_voltages(printed):
+    """Node voltages from ngspice's `print all` of an operating point, {node: volts}; device-internal nodes (#)
+    and branch currents are left out. No node raises."""
+    values = {}
+    for line in printed.splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if match and "#" not in match.group(1):
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise ValueError("no node voltages in the operating point's printout")
+    return values

@@ -1,6 +1,8 @@
 import pathlib
+from pathlib import Path
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
@@ -22,3 +24,40 @@ def test_nodeset_lines_eight_a_line():
 def test_nodeset_lines_need_a_node():
     with pytest.raises(ValueError):
         lane.nodeset_lines("no operating point here\n", set())
+
+
+def test_saved_vectors_split_expressions_and_keep_currents():
+    vectors = ["v(xlane.outp)-v(xlane.outn)", "v(rx0)", "i(vam_fe)", "v(rx0)"]
+    assert lane.saved_vectors(vectors) == ["v(xlane.outp)", "v(xlane.outn)", "v(rx0)", "i(vam_fe)"]
+
+
+def test_saved_vectors_need_a_vector():
+    with pytest.raises(ValueError):
+        lane.saved_vectors(["time"])
+
+
+def test_lane_deck_saves_what_it_writes_and_the_operating_point_prints_all(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    initial = {f"n{k}": 0.6 for k in range(16)}
+    initial["vctrl"] = 0.6
+    deck, names = lane.lane_deck(header, netlist, 1.2, 17, 2, 0.6, np.array([1, 0, 1]), 2e-9, 4e-9, initial,
+                                 pumping=True, data_name="lane.txt", probes=("up",))
+    lines = deck.splitlines()
+    saves = [line for line in lines if line.startswith(".save ")]
+    written = next(line for line in lines if line.startswith("wrdata "))
+    assert len(saves) == 1 and lines.index(saves[0]) < next(i for i, l in enumerate(lines) if l.startswith(".tran"))
+    assert "v(xlane.outp)" in saves[0] and "i(vam_pd)" in saves[0] and "v(xlane.up)" in saves[0]
+    assert "v(xlane.outp)-v(xlane.outn)" in written
+    captured = {}
+
+    def fake_run(text, folder, name):
+        captured["text"] = text
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "nodes.txt").write_text("xlane.c0 = 1.2\nvctrl = 0.6\n")
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    guessed = lane.guessed(deck, tmp_path, "lane")
+    assert ".save" not in captured["text"] and "print all" in captured["text"]
+    assert ".save " in guessed and ".nodeset v(xlane.c0)=1.2" in guessed

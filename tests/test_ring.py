@@ -269,26 +269,27 @@ def test_start_state_is_a_ring_wave():
 
 # NGSPICE
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def require_ngspice():
+    # a missing simulator fails these tests; it never skips them
+    assert shutil.which("ngspice") is not None, "ngspice is not installed"
 
 
-@needs_ngspice
 def test_run_fails_on_a_broken_deck(tmp_path):
+    require_ngspice()
     with pytest.raises(RuntimeError):
         ring.run("broken\nX1 a b nothing\n.end\n", tmp_path)
 
 
-@needs_ngspice
 def test_run_fails_when_the_deck_writes_no_data(tmp_path):
+    require_ngspice()
     with pytest.raises(ValueError):
         ring.run("no data\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path)
 
 
-@needs_ngspice
 def test_ring_runs_at_tt(tmp_path):
+    require_ngspice()
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not pdk.exists():
-        pytest.skip("kit models not installed")
+    assert pdk.is_dir(), f"kit models not installed in {pdk}"
     header = tmp_path / "header.spice"
     header.write_text(
         "\n".join(
@@ -342,3 +343,56 @@ def test_snapshot_refuses_a_garbled_run():
         ring.snapshot({"time": np.array([0.0]), **{f"n{k}": np.zeros(1) for k in range(16)}})
     with pytest.raises(KeyError):
         ring.snapshot({"time": np.linspace(0, 1e-9, 11)})
+
+
+def test_ring_measure_starts_from_a_given_state_without_priming(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, workdir, names=ring.VECTORS, deck_name="ring", data_name="ring.txt"):
+        decks.append((Path(workdir).name, deck))
+        waves = clocks(250e6, tstop=ring.SEARCH_STOP, points=2001)
+        waves.update({node: np.full(waves["time"].size, 0.5 + 0.01 * k) for k, node in enumerate(ring.NODES)})
+        return waves
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    given = {node: 0.9 - 0.01 * k for k, node in enumerate(ring.NODES)}
+    last = {"nodes": dict(given)}
+    frequency = ring.ring_measure(tmp_path / "h", tmp_path / "c", tmp_path, VDD, last=last)(17, 0.61)
+    assert abs(frequency - 250e6) < 1e6
+    assert [name for name, _ in decks] == ["b17_v0.6100"] and last["runs"] == 1
+    assert "v(n3)=0.870000" in decks[0][1]
+    # without a given state, a priming run comes first and the measured run starts from its end
+    decks.clear()
+    ring.ring_measure(tmp_path / "h", tmp_path / "c", tmp_path, VDD)(17, 0.61)
+    assert [name for name, _ in decks] == ["prime", "b17_v0.6100"]
+    assert "v(n3)=0.530000" in decks[1][1]
+
+
+def test_ring_measure_at_a_named_corner_starts_from_its_running_state(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, workdir, names=ring.VECTORS, deck_name="ring", data_name="ring.txt"):
+        decks.append((Path(workdir).name, deck))
+        return clocks(250e6, tstop=ring.SEARCH_STOP, points=2001) | {
+            node: np.full(2001, 0.7) for node in ring.NODES}
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    ring.ring_measure(tmp_path / "h", tmp_path / "c", tmp_path, 1.14)(25, 0.57)
+    assert [name for name, _ in decks] == ["b25_v0.5700"]
+    assert f"v(n6)={ring.RUNNING['ss'][6]:.6f}" in decks[0][1] and f"v(n0)={ring.RUNNING['ss'][0]:.6f}" in decks[0][1]
+    # a corner with no running state (a crossed corner of make corners-extra) primes from start_state
+    decks.clear()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_m40")
+    ring.ring_measure(tmp_path / "h", tmp_path / "c", tmp_path, 1.14)(25, 0.57)
+    assert [name for name, _ in decks] == ["prime", "b25_v0.5700"]
+
+
+def test_running_states_are_running_rings():
+    for corner, values in ring.RUNNING.items():
+        assert len(values) == 16
+        pairs = [values[k] - values[k + 8] for k in range(8)]
+        # a snapshot midway between crossings: every node pair well apart, the wave turning once around the ring
+        assert min(abs(p) for p in pairs) > 0.1, corner
+        assert max(values) - min(values) > 0.4, corner

@@ -105,8 +105,8 @@ def test_threshold_figures_in_both_orders_and_a_wrong_side():
         sigdet.threshold_figures(np.nan, -0.06)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_deck_input_is_the_set_differential(tmp_path):
+    assert shutil.which("ngspice") is not None, "ngspice is not installed"
     # the bisection's alter lines against the deck's input sources: sign and size of the differential
     lines = ["input polarity", "Vcm cm 0 0.86"] + sigdet.input_lines("p", "cm") + [
         ".control", "let vp = 0.037"] + sigdet.set_input_lines("p", "vp") + [
