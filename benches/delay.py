@@ -92,7 +92,7 @@ def main():
     print(f"band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"ring_mhz = {frequency / 1e6:.3f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"{'kvco_typed' if ring.corner_kvco() else 'kvco'}_mhz_per_v = {kvco / 1e6:.2f}")
 
     bits = pattern()
     deck, names = delay_deck(header, netlist, vdd, band, vctrl, bits)

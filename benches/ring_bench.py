@@ -14,7 +14,7 @@ from octet import ring, spice  # noqa: E402
 # gaps move by about 1 ps from period to period with the samplers' data, so more periods average no mismatch away
 SPACING_SETTLE = 0.5e-9
 SPACING_PERIODS = 1
-SPACING_STOP = 5.5e-9
+SPACING_STOP = 5.2e-9         # the first whole period after the settle ends by 5.0 ns at 250 MHz
 # push runs: one whole period after 1 ns, at each supply; the capacitor-loaded ring repeats its period exactly
 PUSH_SETTLE = 1e-9
 PUSH_STOP = 6e-9
@@ -29,10 +29,11 @@ def lock_point(header, netlist, workdir, vdd):
     """
     last = {}
     measure = ring.ring_measure(header, netlist, workdir / "search", vdd, last=last)
-    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band())
+    typed = ring.corner_kvco()
+    band, vctrl, kvco, seen = ring.locate(measure, vdd / 2, first=ring.corner_first_band(), kvco=typed)
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"{'kvco_typed' if typed else 'kvco'}_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"search_runs = {last['runs']}")
     return band, vctrl, last["nodes"]
 

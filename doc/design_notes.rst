@@ -729,6 +729,18 @@ measured on the decks named; the figures after them come from the final clean-cl
   18.6-22.3 CPU-s with seven copies beside it and 16.7-17.3 CPU-s with three, one run after another; the ring
   bench's same ten samples at tt took 876 and 980 CPU-s in two runs side by side. A CPU table is one run's
   reading.
+- **The clean-clone run at 1baff6a took 242.0 CPU-minutes** (44.4 min on 8 cores), 2 over the budget: lane
+  62.2, pdcurve 34.9, ring 34.3, sigdet 24.7, model 20.8 and its planted fault about 21, delay 7.3 and its fault
+  about 7, pfd 11.1. Two more cuts followed, each run on its bench at one corner (``signoff sim``):
+- **Kvco typed at the three corners.** The ring, push and delay benches' band searches ran one run more at VDD/2
+  + 0.1 V for the slope that interpolates vctrl to 250 MHz. The ten samples' slopes spread +-7 % about their
+  median at each corner, and the band found sits at most one band step (about 4 MHz) below 250 MHz at VDD/2, so
+  the median slope (``ring.KVCO``, from the run at 1baff6a) misses by about 0.3 MHz at most, as the secant's own
+  curvature did. Ring bench at ff: 249.80-250.26 MHz reached in the ten samples (249.66-250.17 MHz at ss
+  before); worst spacing 38.6 ps (39.6); delay at ss 733.3 ps (733.7) at 249.65 MHz; push at tt 0.826 %
+  (0.815 %). A crossed corner still measures the slope.
+- **Spacing runs end at 5.2 ns** (5.5 ns): the first whole period after the 0.5 ns settle ends by 5.0 ns at 250
+  MHz, so the figures stay those of the same period.
 - Figures the changes moved, each bench alone at one corner (``signoff sim``, before the final run): the lane at
   tt 0 errors in 264 bits (272 before: the calibration run's new start left the ring's snapshot at another phase of its period, so the byte clock's strobes came 0.49 ns later and the last one fell past the run's end, 36 strobes against 37), excursion 0.262 UI
   (0.285), sampling offset -72.2 ps (-71.0), 4.78 pJ/bit; ``pdcurve`` at ff zero -107.3 ps (-106.4), wrong sign

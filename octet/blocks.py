@@ -18,7 +18,7 @@ PUSH_STEP = 0.060
 PUSH_STOP = 6e-9             # one whole period after the settle
 PUSH_SETTLE = 1e-9
 DRIFT_TEMPS = (-40.0, 27.0, 125.0)
-SPACING_STOP = 5.5e-9
+SPACING_STOP = 5.2e-9        # the first whole period after the settle ends by 5.0 ns at 250 MHz
 SPACING_SETTLE = 0.5e-9
 SPACING_PERIODS = 1
 

@@ -27,6 +27,12 @@ VCTRL_STEP = 0.1            # V above VDD/2 at which Kvco is measured
 # of the ring bench's ten mismatch samples (schematic, commit 707bee5; the samples span 14-20 at tt, 22-28 at ss,
 # 6-12 at ff). Any start finds the same band; a good one saves a run.
 FIRST_BAND = {"tt": 17, "ss": 25, "ff": 9}
+# Kvco at VDD/2 at each corner (the secant over VCTRL_STEP), the median of the ring bench's ten mismatch samples in
+# the clean-clone run at commit 1baff6a (176.7-198.8, 133.5-150.1 and 225.1-258.2 MHz/V at tt, ss and ff). A
+# search at a named corner interpolates vctrl with it in place of a run at VDD/2 +- VCTRL_STEP: the band found is
+# at most one band step (about 4 MHz) from 250 MHz at VDD/2, so the samples' spread of +-7 % leaves the lock
+# within about 0.3 MHz of 250 MHz, as the secant's own curvature did (249.66-250.17 MHz at ss).
+KVCO = {"tt": 189.5e6, "ss": 145.8e6, "ff": 242.5e6}
 # A running ring's sixteen node voltages at each corner, n0 first: the lock snapshots (snapshot()) that the lane
 # bench's calibration runs took, tt at band 18 (make ripple's ripple_lane0, commit 53fd1cc), ss at band 27 and ff at
 # band 11 (signoff sim lane at commit 7a8255d). A search at a named corner starts from these in place of a priming
@@ -403,11 +409,15 @@ def interpolate_vctrl(v1, f1, v2, f2, target=TARGET):
     return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
 
 
-def locate(measure, vmid, step=VCTRL_STEP, target=TARGET, first=None):
-    """Band at vctrl = vmid (find_band from `first`), then vctrl interpolated to target from vmid and vmid +- step.
+def locate(measure, vmid, step=VCTRL_STEP, target=TARGET, first=None, kvco=None):
+    """Band at vctrl = vmid (find_band from `first`), then vctrl interpolated to target from vmid and vmid +- step,
+    or, where kvco (Hz/V) is given, on that slope from vmid alone.
 
-    measure(band, vctrl) returns a frequency. Returns (band, vctrl, Kvco in Hz/V, {(band, vctrl): frequency}).
+    measure(band, vctrl) returns a frequency. Returns (band, vctrl, Kvco in Hz/V, {(band, vctrl): frequency}); the
+    Kvco returned is the given one where one is given.
     """
+    if kvco is not None and not (np.isfinite(kvco) and kvco > 0):
+        raise ValueError(f"Kvco {kvco} must be positive")
     seen = {}
 
     def f(band, vctrl):
@@ -417,6 +427,8 @@ def locate(measure, vmid, step=VCTRL_STEP, target=TARGET, first=None):
 
     band, _ = find_band(lambda b: f(b, vmid), target, first=first)
     f1 = f(band, vmid)
+    if kvco is not None:
+        return band, vmid + (target - f1) / kvco, float(kvco), seen
     v2 = vmid + step if f1 <= target else vmid - step
     f2 = f(band, v2)
     return band, interpolate_vctrl(vmid, f1, v2, f2, target), (f2 - f1) / (v2 - vmid), seen
@@ -475,6 +487,11 @@ def corner_running_state():
     return None if values is None else dict(zip(NODES, values))
 
 
+def corner_kvco():
+    """The typed KVCO of the corner that signoff names in SIGNOFF_CORNER, or None (another corner: measure it)."""
+    return KVCO.get(os.environ.get("SIGNOFF_CORNER", ""))
+
+
 def corner_first_band():
     """The first band to try at the corner signoff names in SIGNOFF_CORNER, or None (the middle band)."""
     return FIRST_BAND.get(os.environ.get("SIGNOFF_CORNER", ""))
@@ -482,13 +499,15 @@ def corner_first_band():
 
 def calibrate(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, settle=SEARCH_SETTLE, root=None,
               step=VCTRL_STEP, last=None):
-    """Band at vctrl = VDD/2, vctrl interpolated to 250 MHz (locate), and one run there.
+    """Band at vctrl = VDD/2, vctrl interpolated to 250 MHz (locate, on the corner's KVCO at a named corner), and
+    one run there.
 
-    Returns (band, vctrl, frequency at that vctrl, Kvco in Hz/V, the ring node voltages at the end of that run);
+    Returns (band, vctrl, frequency at that vctrl, Kvco in Hz/V as locate gives it, the ring node voltages at the
+    end of that run);
     last, a dict, receives what ring_measure puts there, the waves of that last run among them.
     """
     last = {} if last is None else last
     measure = ring_measure(header_path, netlist_path, workdir, vdd, tstop, settle, root, last=last)
-    band, vctrl, kvco, _ = locate(measure, vdd / 2, step, first=corner_first_band())
+    band, vctrl, kvco, _ = locate(measure, vdd / 2, step, first=corner_first_band(), kvco=corner_kvco())
     frequency = measure(band, vctrl)
     return band, vctrl, frequency, kvco, dict(last["nodes"])

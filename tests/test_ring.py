@@ -214,6 +214,35 @@ def test_locate_finds_band_vctrl_and_kvco():
     assert freq(band, vctrl) == pytest.approx(250e6)
 
 
+def test_locate_on_a_given_kvco_skips_the_slope_run_and_uses_that_slope():
+    true_kvco = 150e6
+
+    def freq(band, vctrl):
+        return 150e6 * (25 + band) / 25 + true_kvco * (vctrl - 0.6)
+
+    measured = ring.locate(freq, 0.6)[3]
+    band, vctrl, slope, seen = ring.locate(freq, 0.6, kvco=200e6)
+    assert band == 16 and slope == 200e6
+    # one run fewer than the measured slope's search, none of them away from vmid
+    assert len(seen) == len(measured) - 1 and all(v == 0.6 for _, v in seen)
+    # 4 MHz short at vmid on a slope a third too steep: 0.02 V up, 3 MHz of the 4 made up
+    assert vctrl == pytest.approx(0.6 + 4e6 / 200e6)
+    assert freq(band, vctrl) == pytest.approx(249e6)
+    for bad in (0.0, -1e6, float("nan")):
+        with pytest.raises(ValueError):
+            ring.locate(freq, 0.6, kvco=bad)
+
+
+def test_corner_kvco_is_typed_for_the_three_corners_alone(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    assert ring.corner_kvco() == ring.KVCO["ff"]
+    assert ring.KVCO["ss"] < ring.KVCO["tt"] < ring.KVCO["ff"]
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_m40")
+    assert ring.corner_kvco() is None
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert ring.corner_kvco() is None
+
+
 # DECKS
 
 CELLS = """.subckt sampler inp inn clk q qb vdd vss
