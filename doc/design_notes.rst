@@ -741,6 +741,13 @@ measured on the decks named; the figures after them come from the final clean-cl
   (0.815 %). A crossed corner still measures the slope.
 - **Spacing runs end at 5.2 ns** (5.5 ns): the first whole period after the 0.5 ns settle ends by 5.0 ns at 250
   MHz, so the figures stay those of the same period.
+- **The clean-clone run at 6b2a92a took 232.6 CPU-minutes** (43.6 min on 8 cores): lane 60.9, model 22.1 and its
+  planted fault 19.5, pdcurve 33.3, ring 28.5, sigdet 21.5, flow 12.2, pfd 11.6, delay 6.6 and its fault 6.8
+  (README, CPU per bench). Its figures: the lane at tt 0 errors in 264, at ss 83 in 272 and at ff 116 in 280
+  (107 and 118 in 280 before), the phase walking 9.9 and 12.2 UI; ``pdcurve`` zero -87.6 / none / -107.3 ps
+  (-82.7 / none / -106.4); worst spacing 38.2 / 40.7 / 38.6 ps (38.1 / 40.8 / 39.6); the pfd, offset, sigdet,
+  logic and flow figures as before. The lane at ss and ff differs because its start differs (a loop that runs
+  away does not repeat a path from another start); no row changed its verdict.
 - Figures the changes moved, each bench alone at one corner (``signoff sim``, before the final run): the lane at
   tt 0 errors in 264 bits (272 before: the calibration run's new start left the ring's snapshot at another phase of its period, so the byte clock's strobes came 0.49 ns later and the last one fell past the run's end, 36 strobes against 37), excursion 0.262 UI
   (0.285), sampling offset -72.2 ps (-71.0), 4.78 pJ/bit; ``pdcurve`` at ff zero -107.3 ps (-106.4), wrong sign
@@ -799,11 +806,7 @@ figure recorded; where fewer than three were made, the count says so.
   ripple and Reference loop above). No attempt yet: the first is a gap in the model (a supply-following clock
   delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
   vbn and vbp, which the ringing's spacing does not fully explain.
-- **ci-cpu-budget**. The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240. No attempt in this
-  change. The same benches took about 26 % more than at 47ca3b7 with no circuit changed, so the machine's speed
-  sets much of the excess; the flow adds 12.8. The lane, model and pdcurve runs each repeat the logic's training
-  and a ring calibration at their corner, and the ring bench's mismatch samples each search their band; those
-  are where a saving that keeps every corner, sample and gate would be looked for.
+- **CI's CPU budget** (met). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The machine's speed moves by about 15 % (Run time), so the margin is about one such step.
 - **corners-extra**, **review-clear-driver-copy**, **review-model-detector**, **review-oneshot-threshold** and
   **review-sampler-aperture** are recorded findings of the design review and of the crossed corners, each with
   its figure in ``signoff/pending``; none has had three attempts yet, and each is named in the work that follows.
