@@ -706,7 +706,7 @@ measured on the decks named; the figures after them come from the final clean-cl
   bias, converters and buffers alone and the plain operating point elsewhere, 69, with no stepping. Fix: the ring
   deck's operating point with the sixteen ring nodes held by sources at the start state (``ring.held_operating_point``,
   about 5 CPU-s) gives those nodes their node set (``lane_clock_nodes`` maps the names). On the lane and
-  ``pdcurve`` decks of the three corners (commit 7a8255d): 80-108 iterations and 14-15 CPU-s at tt and ss against
+  ``pdcurve`` decks of the three corners (commit 7a8255d; counts with the first 0.1 ns of transient, about 40 of them): 80-108 iterations and 14-15 CPU-s at tt and ss against
   43-150 CPU-s before; at ff 1014-1153 iterations, 49-56 CPU-s, about as before (the retimer's 67 and the
   re-serialiser's 105 latch nodes there sit more than 0.1 V from the node set). The node set alone, without the
   plain operating point, took 945-1187 iterations at all three corners, so the plain point stays.
