@@ -695,7 +695,8 @@ run before; between the two runs the ring bench gained that clkbuf and began its
 other bands, and the two were not separated. The README's CPU table is from the final clean-clone run.
 
 **Second round (after the clean-clone run at 05819c7, 281.0 CPU-minutes against 240).** Each change below was
-measured on the decks named; the figures after them come from the final clean-clone run (README).
+measured on the decks named; the figures after them come from the final clean-clone run (README). Every
+run here holds the ring stage extracted from its layout and the other blocks as schematics.
 
 - **The main run's operating point took 2.5 minutes at tt.** ngspice's own accounting of the lane deck at tt
   (ripple_lane0's deck of make ripple, cut to 6 ns, ``rusage all``): 3716 of its 5218 Newton iterations and about
@@ -746,8 +747,8 @@ measured on the decks named; the figures after them come from the final clean-cl
   (README, CPU per bench). Its figures: the lane at tt 0 errors in 264, at ss 83 in 272 and at ff 116 in 280
   (107 and 118 in 280 before), the phase walking 9.9 and 12.2 UI; ``pdcurve`` zero -87.6 / none / -107.3 ps
   (-82.7 / none / -106.4); worst spacing 38.2 / 40.7 / 38.6 ps (38.1 / 40.8 / 39.6); the pfd, offset, sigdet,
-  logic and flow figures as before. The lane at ss and ff differs because its start differs (a loop that runs
-  away does not repeat a path from another start); no row changed its verdict.
+  logic and flow figures as before. The lane at ss and ff starts from another state (the calibration's and the
+  operating point's changes); which of them moved its errors was not separated. No row changed its verdict.
 - Figures the changes moved, each bench alone at one corner (``signoff sim``, before the final run): the lane at
   tt 0 errors in 264 bits (272 before: the calibration run's new start left the ring's snapshot at another phase of its period, so the byte clock's strobes came 0.49 ns later and the last one fell past the run's end, 36 strobes against 37), excursion 0.262 UI
   (0.285), sampling offset -72.2 ps (-71.0), 4.78 pJ/bit; ``pdcurve`` at ff zero -107.3 ps (-106.4), wrong sign

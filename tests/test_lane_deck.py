@@ -61,3 +61,24 @@ def test_lane_deck_saves_what_it_writes_and_the_operating_point_prints_all(tmp_p
     guessed = lane.guessed(deck, tmp_path, "lane")
     assert ".save" not in captured["text"] and "print all" in captured["text"]
     assert ".save " in guessed and ".nodeset v(xlane.c0)=1.2" in guessed
+
+
+def test_lane_clock_nodes_map_the_ring_decks_converters_onto_the_lanes():
+    ring_nodes = {"xcc4.a": 1.1, "xcc3.x": 0.2, "c2": 1.2, "co1": 0.0, "xring.x0.t": 0.3, "vbp": 0.5,
+                  "vdd_src": 1.2, "ib": 0.7, "xcb5.m": 0.1}
+    assert lane.lane_clock_nodes(ring_nodes) == {"xlane.xcc2.a": 1.1, "xlane.xco1.x": 0.2, "xlane.c2": 1.2,
+                                                 "xlane.co1": 0.0, "xlane.xring.x0.t": 0.3, "xlane.vbp": 0.5,
+                                                 "xlane.xcb5.m": 0.1}
+
+
+def test_lane_clock_nodes_refuse_a_converter_out_of_range_and_a_deck_without_clock_nodes():
+    with pytest.raises(ValueError):
+        lane.lane_clock_nodes({"xcc16.a": 1.0})
+    with pytest.raises(ValueError):
+        lane.lane_clock_nodes({"vdd_src": 1.2, "ib": 0.7})
+
+
+def test_nodeset_override_takes_the_held_value_and_drops_unknown_nodes():
+    printed = "xlane.c0 = 0.6\nxlane.outp = 0.84\n"
+    lines = lane.nodeset_lines(printed, set(), {"xlane.c0": 1.2, "xlane.nowhere": 0.3})
+    assert lines == [".nodeset v(xlane.c0)=1.2 v(xlane.outp)=0.84"]

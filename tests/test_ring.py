@@ -425,3 +425,23 @@ def test_running_states_are_running_rings():
         # a snapshot midway between crossings: every node pair well apart, the wave turning once around the ring
         assert min(abs(p) for p in pairs) > 0.1, corner
         assert max(values) - min(values) > 0.4, corner
+
+
+def test_held_operating_point_holds_the_ring_nodes_by_sources(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_run(text, folder, name):
+        decks["text"] = text
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "nodes.txt").write_text("c0 = 1.2\nxcc1.a = 0.4\nvdd#branch = -0.001\n")
+
+    monkeypatch.setattr(ring.spice, "run", fake_run)
+    state = {node: 0.5 + 0.01 * k for k, node in enumerate(ring.NODES)}
+    nodes = ring.held_operating_point(tmp_path / "h", tmp_path / "c", tmp_path, 17, 0.61, VDD, state)
+    assert nodes == {"c0": 1.2, "xcc1.a": 0.4}
+    lines = decks["text"].splitlines()
+    assert not any(line.startswith(".ic ") for line in lines) and "op" in lines
+    assert "Vhold_n3 n3 0 0.530000" in lines and sum(line.startswith("Vhold_") for line in lines) == 16
+    with pytest.raises(ValueError):
+        ring.held_operating_point(tmp_path / "h", tmp_path / "c", tmp_path, 17, 0.61, VDD,
+                                  {k: v for k, v in state.items() if k != "n5"})
