@@ -106,6 +106,11 @@ ref-lock: channel layout
 reach: channel layout
 	python3 benches/reach.py
 
+# THE LANE WITH ITS PUMP OFF AT tt, OUTSIDE CI: the open loop's phase drift beside the closed loop's pull-in
+.PHONY: lane-open
+lane-open: channel layout
+	signoff sim signoff/extra/lane_open.toml lane_open --corner tt --out build/signoff/lane_open
+
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 

@@ -14,7 +14,7 @@ Xlim outp outn limp limn ib_lim vdd_lim vss limiter
 * OSCILLATOR AND INPUT DELAY
 Xrb vctrl band4 band3 band2 band1 band0 vbn vbp ib_rb vdd_ring vss replica_bias
 Xring n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vbn vbp vdd_ring vss ring
-Xdly limp limn vbn vbp d2c vdd_ring vss replica_delay
+Xdly limp limn armn vbn vbp d2c vdd_ring vss replica_delay
 
 * CLOCK CONVERTERS
 Xcc0 n0 n8 c0 vdd_clk vss clkconv
@@ -62,11 +62,12 @@ Xret q0 q1 q2 q3 q4 q5 q6 q7 cb1 cb3 cb5 cb7 rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 clk
 Xsd outp outn cbo3 hit_p hit_n vdd_smp vss sigdet
 
 * PHASE DETECTOR AND LOOP
-* Windows, mask and clear run 1 UI late: C(k+1) enters the re-serialiser's port c(k) and Co(k+1) its port co(k).
+* Windows, mask and arm run 1 UI late: C(k+1) enters the re-serialiser's port c(k) and Co(k+1) its port co(k).
 * With the re-serialiser's own t_wd this matches the D2 path (limiter, converter, one-shot, replicas, converter).
-Xres q0 q1 q2 q3 q4 q5 q6 q7 c1 c2 c3 c4 c5 c6 c7 c0 co1 co2 co3 co4 co5 co6 co7 co0 d2c d1 d2 mask clr vdd_pd vss reser
-Xmux refclk cb0 d2 d1 mask clr sel pfd_rst pa pb pmaskb pclr vdd_pd vss pdmux
-Xpfd pa pb pmaskb pclr up upb dn dnb vdd_pd vss pfd
+* armn arms the one-shot in the replica delay; vbn times the PFD's orphan limit
+Xres q0 q1 q2 q3 q4 q5 q6 q7 c1 c2 c3 c4 c5 c6 c7 c0 co1 co2 co3 co4 co5 co6 co7 co0 d2c d1 d2 mask armn vdd_pd vss reser
+Xmux refclk cb0 d2 d1 mask sel pfd_rst pa pb pmaskb pclr vdd_pd vss pdmux
+Xpfd pa pb pmaskb pclr sel vbn up upb dn dnb vdd_pd vss pfd
 Xcp up upb dn dnb cp_en preset vctrl ib_cp vdd_pd vss cpump
 Xlpf vctrl vss lpf
 .ends lane

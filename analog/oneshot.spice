@@ -1,4 +1,4 @@
-.subckt oneshot x vbn vbp f fb vdd vss
+.subckt oneshot x armn vbn vbp f fb vdd vss
 * junction areas computed by the kit (as=ad=0)
 * vbp unused: the starved pull-down alone sets W
 * falling-edge detector: sn low from x falling until xdd falls
@@ -8,10 +8,32 @@ XI0N xb x vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 * edge that lands during reset still sets the latch when reset ends
 XI1P xdd xb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XI1N xdd xb vss vss sg13_lv_nmos w=0.3u l=1.2u ng=1 m=1
+* ARM LATCH: m = not armn while xb is low, held while xb is high, so the arm that the edge meets decides it and
+* an arm that changes near the edge cannot cut the set pulse; clocked inverters on xb and xbb. Clocked on x at
+* first, the latch reopened as x rose after a one-bit low while xdd, slow to fall at ss, still held the set stack
+* open: the next window's arm then fired it (delay bench at ss: 10 of 23 one-bit-run edges). Its input stacks are
+* 1.2u / 0.8u: with 0.6u / 0.4u, m rose too slowly at ss after an arm 0.36 UI ahead of the edge and the edge
+* was lost (1 of 28)
+XBBP xbb xb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XBBN xbb xb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XLP1 lp armn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XLP2 m xb lp vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XLN2 m xbb ln vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XLN1 ln armn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XMIP mb m vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMIN mb m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XKP1 kp mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XKP2 m xbb kp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XKN2 m xb kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XKN1 kn mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* set: sn low from x falling until xdd falls, only if the latched arm m is high
 XSP sn xb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XSQ sn xdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XSR sn m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XSN1 sn xb sd vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XSN2 sd xdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XSN2 sd xdd se vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XSN3 se m vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 $ m settled half a UI before the edge
+Cwm m vss 1f
 * NAND SR latch: sn low sets a=1, b=0; rn low resets; a and b equally loaded
 XAP1 a sn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XAP2 a b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1

@@ -1,5 +1,5 @@
-.subckt pdmux ref c0b d2 d1 mask clr sel pfd_rst pa pb pmaskb pclr vdd vss
-* sel=0: REF against the C0 copy, no mask, no clear; sel=1: D2 against D1, mask and clear
+.subckt pdmux ref c0b d2 d1 mask sel pfd_rst pa pb pmaskb pclr vdd vss
+* sel=0: REF against the C0 copy, no mask; sel=1: D2 against D1, D1 masked; pclr = pfd_rst in both modes
 * junction areas: as/ad = W x 0.29u, ps/pd = 2 x (W + 0.29u) for one finger
 Xsin selb sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; fans out to both paths
 Xsip selb sel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -29,37 +29,16 @@ Xzbp1 pb xb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58
 Xzbp2 pb yb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 Xzbn1 pb yb zb_s1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=8.58u pd=4.29u
 Xzbn2 zb_s1 xb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.58p ad=1.16p ps=4.29u pd=8.58u
-* MASK: pmaskb = not (sel and mask), disarms both PFD inputs
+* MASK: pmaskb = not (sel and mask), disarms the PFD's D1 input
 Xmap1 pmaskb sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xmap2 pmaskb mask vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xman1 pmaskb mask ma_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xman2 ma_s1 sel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* CLEAR: clr rises at each clear; pclr = pfd_rst or (clr and not cd), cd = clr four stages later, or high
-* while sel is low. Two PMOS in series lift pclr to about 1.07 V (pdmux and pfd alone, tt), 88 ps wide at tt
-* in the pfd bench: the earlier gate with three PMOS in series (sel in the stack) peaked at 0.88 V and left an
-* orphan's latch node at 0.73 V, above its trip point, and a cut of one NOR stage was a race that gave runts
-* at ss
-Xcbn csb clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; drives the 4u series PMOS
-Xcbp csb clr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xd1n cd1 clr vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; the chain's delay sets the width
-Xd1p cd1 clr vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-Xd2n cd2 cd1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xd2p cd2 cd1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-Xd3n cd3 cd2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-Xd3p cd3 cd2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
-* cd = not (cd3 and sel): sel low holds cd high, so REF mode has no clear
-Xd4a cd cd3 d4_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xd4b d4_s sel vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xd4p cd cd3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  ; cd rising ends the clear: fast
-Xd4q cd sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* CLEAR: pclr = pfd_rst through two inverters; no clock-timed clear, so nothing here can cut a pair
 Xrbn rstb pfd_rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 Xrbp rstb pfd_rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xcp1 pclr csb cp_s vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u  ; csb falling: timed, next to the output
-Xcp2 cp_s cd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u
-Xcp4 pclr rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-Xcn1 pclr csb cn_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-Xcn2 pclr cd cn_s vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.435p ad=0.87p ps=3.29u pd=6.58u  ; cd rising ends the clear
-Xcn4 cn_s rstb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.58p ad=1.16p ps=4.58u pd=9.16u
+Xcln pclr rstb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; two 1u clear NMOS in the PFD
+Xclp pclr rstb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 Cw1 mask vss 3f  ; wire
 Cw2 selb vss 3f  ; wire
 Cw3 pa vss 2f  ; wire

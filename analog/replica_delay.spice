@@ -1,7 +1,7 @@
-.subckt replica_delay limp limn vbn vbp d2c vdd vss
-* data to CMOS, then a fixed-width low pulse from each falling edge
+.subckt replica_delay limp limn armn vbn vbp d2c vdd vss
+* data to CMOS, then a fixed-width low pulse from each armed falling edge (armn from the re-serialiser)
 XCX limp limn x vdd vss clkconv
-XOS x vbn vbp f fb vdd vss oneshot
+XOS x armn vbn vbp f fb vdd vss oneshot
 * input filter: the one-shot's CMOS edge made ring-like, so the first stage
 * takes about a ring stage's delay; 1.5 kohm, as rppd x MIM runs 20 % slow at
 * ss against the locked ring

@@ -68,7 +68,73 @@ Cwd d vss 3f $ wire
 Cwdb db vss 3f $ wire
 .ends reser_twd
 
-.subckt reser q0 q1 q2 q3 q4 q5 q6 q7 c0 c1 c2 c3 c4 c5 c6 c7 co0 co1 co2 co3 co4 co5 co6 co7 d2c d1 d2 mask clr vdd vss
+* a is the timing input: top NMOS
+.subckt reser_nand3 a b c y vdd vss wp=0.4u wn=0.6u
+Xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+Xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+Xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+Xna y a m1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+Xnb m1 b m2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+Xnc m2 c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+.ends reser_nand3
+
+* copy of the input converter (analog/clkconv.spice, amplifier A and its inverters): the same 1u/0.13u pair,
+* 2u/0.3u mirror and tail biased from vdd, so its delay follows the converter's over the corners (257 / 395 /
+* 185 ps at tt / ss / ff in the delay bench) where an inverter chain follows it only by a third; p and n are
+* complementary CMOS clocks, y follows p and x is its complement one inverter earlier
+.subckt reser_ccopy p n x y vdd vss
+XA1 ad p ta vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XA2 a n ta vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XA3 ad ad vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XA4 a ad vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XAT ta vdd vss vss sg13_lv_nmos w=0.7u l=1.5u ng=1 ad=0.203p as=0.203p pd=1.98u ps=1.98u
+Xx a x vdd vss reser_inv wp=0.6u wn=0.6u $ the converter's first inverter
+Xy x y vdd vss reser_inv wp=1u wn=0.5u
+.ends reser_ccopy
+
+* ARM FOR THE ONE-SHOT: armn low (active) while the window that brackets the falling edge between bits n+1 and
+* n+2 at the one-shot carries q(n) = 1, so both detector inputs take one decision, q(i-2) for the edge ending
+* bit i-1. Window n is [T(n+1), T(n+2)), T(k) = C(k) delayed as a falling edge is from the CTLE output to the
+* one-shot (limiter 137 ps, input converter 257 ps at tt) plus the sampler's aperture (32 ps), about 430 /
+* 590 / 340 ps at tt / ss / ff. Port c(n) is C(n+1): window n opens on y(n) rising, y following c(n) through a
+* converter copy, and closes on x(n+1) falling, one inverter after copy n+1's amplifier rises, so both ends
+* come from the copy's rising output; the window NAND and the OR tree stand for the limiter and the aperture.
+* Tried first, from the even clocks through an inverter, the copy, the same gates with a slow 4-stack: 170 ps
+* too long at tt (delay bench: window opened 0.22 UI before the edge, closed 0.63 UI after it, 11 of 23
+* one-bit-run edges fired). Then from the odd clocks, half a UI earlier, through the copy and two more
+* inverters: every element there scales with the corner, the half UI does not, so the window sat 0.04 UI
+* early at tt, 0.22 UI late at ss and 0.24 UI early at ff, and its disarming edge came 80-150 ps after its
+* arming edge at ss, so 10 of 23 one-bit-run edges fired
+.subckt reser_arm q0 q1 q2 q3 q4 q5 q6 q7 c0 c1 c2 c3 c4 c5 c6 c7 armn vdd vss
+* copy k: p = c(k), n = c(k+4); two 1u gates on each clock, the same on all eight
+Xy0 c0 c4 x0 y0 vdd vss reser_ccopy
+Xy1 c1 c5 x1 y1 vdd vss reser_ccopy
+Xy2 c2 c6 x2 y2 vdd vss reser_ccopy
+Xy3 c3 c7 x3 y3 vdd vss reser_ccopy
+Xy4 c4 c0 x4 y4 vdd vss reser_ccopy
+Xy5 c5 c1 x5 y5 vdd vss reser_ccopy
+Xy6 c6 c2 x6 y6 vdd vss reser_ccopy
+Xy7 c7 c3 x7 y7 vdd vss reser_ccopy
+* window n AND q(n), active low; q outer, settled 1.5 UI before the window; 3-stack NMOS 1.6u against one 0.6u
+* PMOS
+Xa0 y0 x1 q0 ab0 vdd vss reser_nand3 wp=0.6u wn=1.6u
+Xa1 y1 x2 q1 ab1 vdd vss reser_nand3 wp=0.6u wn=1.6u
+Xa2 y2 x3 q2 ab2 vdd vss reser_nand3 wp=0.6u wn=1.6u
+Xa3 y3 x4 q3 ab3 vdd vss reser_nand3 wp=0.6u wn=1.6u
+Xa4 y4 x5 q4 ab4 vdd vss reser_nand3 wp=0.6u wn=1.6u
+Xa5 y5 x6 q5 ab5 vdd vss reser_nand3 wp=0.6u wn=1.6u
+Xa6 y6 x7 q6 ab6 vdd vss reser_nand3 wp=0.6u wn=1.6u
+Xa7 y7 x0 q7 ab7 vdd vss reser_nand3 wp=0.6u wn=1.6u
+* OR of 8: NAND4 with a 2u 4-stack against 1.2u PMOS, NOR2 with a 2.4u 2-stack against 1.2u, so that the arming
+* edge (a NAND3 falling, a NAND4 PMOS, a NOR2 NMOS) keeps up with the disarming one: with 0.6u there the arming
+* edge came 100 ps after the disarming one at ss
+Xae ab0 ab2 ab4 ab6 ae vdd vss reser_nand4 wp=1.2u wn=2u
+Xao ab1 ab3 ab5 ab7 ao vdd vss reser_nand4 wp=1.2u wn=2u
+Xan ae ao armn vdd vss reser_nor2 wp=2.4u wn=1.2u
+Cwa armn vss 5f $ wire to the one-shot in the replica delay
+.ends reser_arm
+
+.subckt reser q0 q1 q2 q3 q4 q5 q6 q7 c0 c1 c2 c3 c4 c5 c6 c7 co0 co1 co2 co3 co4 co5 co6 co7 d2c d1 d2 mask armn vdd vss
 
 * delayed window clocks
 Xtc0 c0 cd0 cdb0 cs0 vdd vss reser_twd
@@ -79,7 +145,7 @@ Xtc4 c4 cd4 cdb4 cs4 vdd vss reser_twd
 Xtc5 c5 cd5 cdb5 cs5 vdd vss reser_twd
 Xtc6 c6 cd6 cdb6 cs6 vdd vss reser_twd
 Xtc7 c7 cd7 cdb7 cs7 vdd vss reser_twd
-* odd chains: odb opens the clear gates; os unused
+* odd chains: the mask bus windows, half a UI ahead of D1's
 Xto0 co0 od0 odb0 os0 vdd vss reser_twd
 Xto1 co1 od1 odb1 os1 vdd vss reser_twd
 Xto2 co2 od2 odb2 os2 vdd vss reser_twd
@@ -145,104 +211,41 @@ Xdd7 vss vss vss vdd d2 vdd vss reser_tri
 Xk2 d2 vdd vss reser_keep
 Cw2 d2 vss 20f $ wire
 
-* one-bit-run mask i, active low, around D1's edge for bit i at the PFD: C(i+1)d AND NOT C(i+2)d AND
-* NOT q(i-2) AND q(i-1). Its start comes from cd, before the trim, because the mask logic (NAND4, NAND4,
-* NOR2, inverter, pdmux NAND) takes about 500 ps at tt. In the pfd bench pmaskb is low for 410-450 ps and
-* a masked D1 edge reaches the PFD 250 ps (tt), 374 ps (ss) and 172 ps (ff) after pmaskb falls, so the mask
-* covers D2 up to about 190 ps late at tt and ff but only 36 ps late at ss, and never reaches the next
-* falling edge's pair (1 UI later at the earliest). Taking the end from odb(i+1) instead made the window
-* 760 ps at ss and masked the next pair's early D2
-Xce0 cd0 ce0 vdd vss reser_inv wp=0.6u wn=0.3u
-Xce1 cd1 ce1 vdd vss reser_inv wp=0.6u wn=0.3u
-Xce2 cd2 ce2 vdd vss reser_inv wp=0.6u wn=0.3u
-Xce3 cd3 ce3 vdd vss reser_inv wp=0.6u wn=0.3u
-Xce4 cd4 ce4 vdd vss reser_inv wp=0.6u wn=0.3u
-Xce5 cd5 ce5 vdd vss reser_inv wp=0.6u wn=0.3u
-Xce6 cd6 ce6 vdd vss reser_inv wp=0.6u wn=0.3u
-Xce7 cd7 ce7 vdd vss reser_inv wp=0.6u wn=0.3u
-Xm0 cd1 ce2 qb6 q7 mkb0 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm1 cd2 ce3 qb7 q0 mkb1 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm2 cd3 ce4 qb0 q1 mkb2 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm3 cd4 ce5 qb1 q2 mkb3 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm4 cd5 ce6 qb2 q3 mkb4 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm5 cd6 ce7 qb3 q4 mkb5 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm6 cd7 ce0 qb4 q5 mkb6 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Xm7 cd0 ce1 qb5 q6 mkb7 vdd vss reser_nand4 wp=0.6u wn=0.4u
-Cwm0 mkb0 vss 3f $ wire
-Cwm1 mkb1 vss 3f $ wire
-Cwm2 mkb2 vss 3f $ wire
-Cwm3 mkb3 vss 3f $ wire
-Cwm4 mkb4 vss 3f $ wire
-Cwm5 mkb5 vss 3f $ wire
-Cwm6 mkb6 vss 3f $ wire
-Cwm7 mkb7 vss 3f $ wire
-* OR of 8; neighbours never both on
-Xme mkb0 mkb2 mkb4 mkb6 mke vdd vss reser_nand4 wp=0.6u wn=0.8u
-Xmo mkb1 mkb3 mkb5 mkb7 mko vdd vss reser_nand4 wp=0.6u wn=0.8u
-Xmn mke mko mkn vdd vss reser_nor2 wp=1.2u wn=0.6u
-Xmi mkn mask vdd vss reser_inv wp=1.6u wn=0.8u
-Cwm8 mask vss 10f $ wire
+* ONE-BIT-RUN MASK, D1 ONLY: a bus that carries not q(i-2) in a window around D1's edge for bit i, so D1's
+* edge that ends a one-bit run is disarmed at the PFD by the bit that arms D2 at the one-shot. The window is
+* D1's own, half a UI earlier: odd clock Co(i), half a UI ahead of D1's window clock, through the same t_wd
+* copy, window gate and driver as D1, so the bus changes half a UI before and after D1's edge at every corner.
+* D2 is not masked: the one-shot fires only on armed edges.
+Xmw0 odb0 os1 mw0 vdd vss reser_nor2
+Xmw1 odb1 os2 mw1 vdd vss reser_nor2
+Xmw2 odb2 os3 mw2 vdd vss reser_nor2
+Xmw3 odb3 os4 mw3 vdd vss reser_nor2
+Xmw4 odb4 os5 mw4 vdd vss reser_nor2
+Xmw5 odb5 os6 mw5 vdd vss reser_nor2
+Xmw6 odb6 os7 mw6 vdd vss reser_nor2
+Xmw7 odb7 os0 mw7 vdd vss reser_nor2
+Xmwb0 mw0 mwb0 vdd vss reser_inv wp=1.8u wn=0.6u
+Xmwb1 mw1 mwb1 vdd vss reser_inv wp=1.8u wn=0.6u
+Xmwb2 mw2 mwb2 vdd vss reser_inv wp=1.8u wn=0.6u
+Xmwb3 mw3 mwb3 vdd vss reser_inv wp=1.8u wn=0.6u
+Xmwb4 mw4 mwb4 vdd vss reser_inv wp=1.8u wn=0.6u
+Xmwb5 mw5 mwb5 vdd vss reser_inv wp=1.8u wn=0.6u
+Xmwb6 mw6 mwb6 vdd vss reser_inv wp=1.8u wn=0.6u
+Xmwb7 mw7 mwb7 vdd vss reser_inv wp=1.8u wn=0.6u
+* driver i inverts q(i-2): mask high where bit i-2 is 0
+Xmd0 q6 q6 mw0 mwb0 mask vdd vss reser_tri
+Xmd1 q7 q7 mw1 mwb1 mask vdd vss reser_tri
+Xmd2 q0 q0 mw2 mwb2 mask vdd vss reser_tri
+Xmd3 q1 q1 mw3 mwb3 mask vdd vss reser_tri
+Xmd4 q2 q2 mw4 mwb4 mask vdd vss reser_tri
+Xmd5 q3 q3 mw5 mwb5 mask vdd vss reser_tri
+Xmd6 q4 q4 mw6 mwb6 mask vdd vss reser_tri
+Xmd7 q5 q5 mw7 mwb7 mask vdd vss reser_tri
+Xkm mask vdd vss reser_keep
+Cwm mask vss 20f $ wire, as D1's bus
 
-* PER-UI CLEAR: each odd clock through its t_wd copy; gate k opens on odb(k) falling, as a D1 window
-* gate opens on cdb, and closes five stages later (one of them 0.25 um long), so that clr stays low long
-* enough between clears for pdmux's four-stage cut to re-arm: with two long stages clr was low for only
-* 150 ps at ss and a sixth of the clears came out as runts; with five short ones some clears were runts at
-* tt and ff, and with three stages clr itself was a runt (pfd bench). The OR of the eight gates rises three
-* stages after odb (parallel PMOS: the same edge for every k), and pdmux cuts the clear pulse from that edge
-Xcx1_0 odb0 oc1_0 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx2_0 oc1_0 oc2_0 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_0 oc2_0 oc3_0 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx4_0 oc3_0 oc4_0 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx5_0 oc4_0 ox0 vdd vss reser_inv wp=1u wn=0.5u
-Xcw0 odb0 ox0 wc0 vdd vss reser_nor2
-Xcx1_1 odb1 oc1_1 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx2_1 oc1_1 oc2_1 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_1 oc2_1 oc3_1 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx4_1 oc3_1 oc4_1 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx5_1 oc4_1 ox1 vdd vss reser_inv wp=1u wn=0.5u
-Xcw1 odb1 ox1 wc1 vdd vss reser_nor2
-Xcx1_2 odb2 oc1_2 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx2_2 oc1_2 oc2_2 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_2 oc2_2 oc3_2 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx4_2 oc3_2 oc4_2 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx5_2 oc4_2 ox2 vdd vss reser_inv wp=1u wn=0.5u
-Xcw2 odb2 ox2 wc2 vdd vss reser_nor2
-Xcx1_3 odb3 oc1_3 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx2_3 oc1_3 oc2_3 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_3 oc2_3 oc3_3 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx4_3 oc3_3 oc4_3 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx5_3 oc4_3 ox3 vdd vss reser_inv wp=1u wn=0.5u
-Xcw3 odb3 ox3 wc3 vdd vss reser_nor2
-Xcx1_4 odb4 oc1_4 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx2_4 oc1_4 oc2_4 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_4 oc2_4 oc3_4 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx4_4 oc3_4 oc4_4 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx5_4 oc4_4 ox4 vdd vss reser_inv wp=1u wn=0.5u
-Xcw4 odb4 ox4 wc4 vdd vss reser_nor2
-Xcx1_5 odb5 oc1_5 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx2_5 oc1_5 oc2_5 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_5 oc2_5 oc3_5 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx4_5 oc3_5 oc4_5 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx5_5 oc4_5 ox5 vdd vss reser_inv wp=1u wn=0.5u
-Xcw5 odb5 ox5 wc5 vdd vss reser_nor2
-Xcx1_6 odb6 oc1_6 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx2_6 oc1_6 oc2_6 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_6 oc2_6 oc3_6 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx4_6 oc3_6 oc4_6 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx5_6 oc4_6 ox6 vdd vss reser_inv wp=1u wn=0.5u
-Xcw6 odb6 ox6 wc6 vdd vss reser_nor2
-Xcx1_7 odb7 oc1_7 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx2_7 oc1_7 oc2_7 vdd vss reser_inv wp=0.6u wn=0.3u l=0.25u
-Xcx3_7 oc2_7 oc3_7 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx4_7 oc3_7 oc4_7 vdd vss reser_inv wp=0.6u wn=0.3u
-Xcx5_7 oc4_7 ox7 vdd vss reser_inv wp=1u wn=0.5u
-Xcw7 odb7 ox7 wc7 vdd vss reser_nor2
-* OR of 8: gates k and k+4 never meet
-Xco0 wc0 wc4 cn0 vdd vss reser_nor2 wp=2u wn=0.6u
-Xco1 wc1 wc5 cn1 vdd vss reser_nor2 wp=2u wn=0.6u
-Xco2 wc2 wc6 cn2 vdd vss reser_nor2 wp=2u wn=0.6u
-Xco3 wc3 wc7 cn3 vdd vss reser_nor2 wp=2u wn=0.6u
-Xcn cn0 cn1 cn2 cn3 clr vdd vss reser_nand4 wp=2u wn=2.4u $ clr rises at every clear
-Cwc clr vss 5f $ wire
+* ONE-SHOT ARM: q(n) in the window [T(n+1), T(n+2)), T(k) = C(k) delayed as a falling edge is from the CTLE
+* output to the one-shot (limiter and input converter) plus the sampler's aperture
+Xarm q0 q1 q2 q3 q4 q5 q6 q7 c0 c1 c2 c3 c4 c5 c6 c7 armn vdd vss reser_arm
 
 .ends reser

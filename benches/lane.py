@@ -14,7 +14,7 @@ from model import channel as channel_model  # noqa: E402
 from model import ctle  # noqa: E402
 from model import eye as eye_model  # noqa: E402
 from model import lane as lane_model  # noqa: E402
-from octet import blocks, loop, measure, ring, sigdet, spice, tx  # noqa: E402
+from octet import blocks, lanetiming, loop, measure, pd, ring, sigdet, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
 from octet.wave import crossings, read_wrdata  # noqa: E402
 
@@ -22,9 +22,8 @@ import logic  # noqa: E402
 
 UI = 500e-12
 PERIOD = 8 * UI
-# sampler decision instant after C(i) at 50 %, from benches/sampler_timing.sp
-APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12}
-TX_BITS = 286
+APERTURE = lanetiming.APERTURE
+TX_BITS = 336                  # pull-in from 0.25 UI off (30 ns at ff), then at least MIN_BITS compared
 SETTLE_BITS = 24               # the pump starts at PFD_RELEASE, 16 bits in; 8 more before the comparison
 EYE_BITS = 40                  # the eye is read after the channel's memory of the time before the first bit
 MIN_BITS = 254
@@ -35,6 +34,15 @@ PROBE_STEP = 5e-12
 MAX_STEP = 20e-12
 PFD_RELEASE = 10e-9
 GROUPS = ("fe", "lim", "ring", "clk", "smp", "pd")
+
+
+# The PFD's state while pfd_rst holds it cleared, in VDD: both outputs off, the limit's timers restored, no doublet.
+# Set with the ring's snapshot, it keeps the operating point out of the latches' metastable points: left to the
+# node set, the pdcurve deck's failed every gmin and source step at tt (design notes, Run time).
+PFD_CLEARED = {"up": 0, "dn": 0, "upb": 1, "dnb": 1,
+               "xpfd.qu": 0, "xpfd.qd": 0, "xpfd.qbu": 1, "xpfd.qbd": 1, "xpfd.su": 1, "xpfd.sd": 1,
+               "xpfd.fub": 1, "xpfd.fdb": 1, "xpfd.en2": 0, "xpfd.ca_u": 1, "xpfd.ca_d": 1, "xpfd.cb": 1,
+               "xpfd.tra_u": 0, "xpfd.tra_d": 0, "xpfd.trb": 0, "xpfd.endn": 1, "xpfd.trbn": 1, "xpfd.trb2": 0}
 
 
 def lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, initial, pumping, data_name, probes=(),
@@ -80,8 +88,10 @@ def lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, initial
         add("* LOOP OPENED: VCTRL HELD, THE PUMP'S CURRENT MEASURED")
         add(f"Vhold vctrl 0 {hold}")
 
-    add("* START STATE")
+    add("* START STATE: the ring's snapshot, vctrl, and the PFD held cleared as pfd_rst holds it (its orphan limit's")
+    add("* timers restored, no doublet)")
     start = {node: value for node, value in initial.items() if not (hold is not None and node == "vctrl")}
+    start.update({node: level * vdd for node, level in PFD_CLEARED.items()})
     add(".ic " + " ".join(f"v({'' if node == 'vctrl' else 'xlane.'}{node})={value:.6f}"
                           for node, value in start.items()))
 
@@ -130,12 +140,11 @@ def guessed(deck, workdir, name, clock_nodes=None):
     stepping, against gmin stepping and source stepping from the plain operating point alone (3716 iterations,
     about 2.5 minutes; design notes).
 
-    From the ring snapshot alone the operating point failed every gmin and source step in 4 of 12 lane and
-    pdcurve runs (design notes); from these starting values it converged in the first gmin stepping.
-    The plain operating point is the lane's own, with the loop closed: on the extracted ring stage the
-    pdcurve deck's plain operating point with vctrl held failed every stepping at tt and ff while the lane
-    deck's converged at all three corners (clean-clone run at ec79eb7), so a held vctrl is left out of it
-    and of the node set.
+    The cleared PFD (pfd_guide) and vctrl guide the plain operating point as well, in one of two arrangements
+    (op_arrangements): with vctrl free, the PFD's nodes as a node set and vctrl held by an .ic; with vctrl held
+    by the deck's own source (pdcurve), the PFD's nodes held by an .ic. Each arrangement converged without
+    stepping in 33-44 s at tt, ss and ff, where the other failed every gmin and source step in at least one
+    deck (design notes, Run time); the other is tried when the first fails.
     """
     lines = deck.splitlines()
     forced = [line for line in lines if line.startswith(".ic ")]
@@ -145,13 +154,60 @@ def guessed(deck, workdir, name, clock_nodes=None):
     # the operating point prints every node, so the main run's .save stays out of it
     body = [line for line in lines if not line.startswith((".ic ", "Vhold ", ".save "))]
     cut = next(index for index, line in enumerate(body) if line.startswith(".tran"))
-    plain = body[:cut] + [".control", "op", "print all > nodes.txt", ".endc", ".end"]
     folder = Path(workdir) / f"{name}_op"
-    spice.run("\n".join(plain) + "\n", folder, "op")
+    failures = []
+    for guide_lines in op_arrangements(forced[0], clock_nodes, "vctrl" in held):
+        plain = body[:cut] + guide_lines + [".control", "op", "print all > nodes.txt", ".endc", ".end"]
+        try:
+            spice.run("\n".join(plain) + "\n", folder, "op")
+            break
+        except RuntimeError as error:
+            failures.append(str(error))
+    else:
+        raise RuntimeError("the plain operating point failed in every arrangement: " + "; ".join(failures))
     free = set(re.findall(r"v\(([^)]+)\)", forced[0])) | held
     nodeset = nodeset_lines((folder / "nodes.txt").read_text(), free, clock_nodes)
     index = lines.index(forced[0])
     return "\n".join(lines[:index] + nodeset + lines[index:]) + "\n"
+
+
+def op_arrangements(ic_line, clock_nodes, vctrl_held):
+    """The plain operating point's guide lines, first and second choice: the clock nodes as a node set, and the
+    cleared PFD (pfd_guide) as a node set with vctrl held by an .ic when vctrl is free, or the PFD held by an
+    .ic when the deck holds vctrl itself; the second choice swaps the two."""
+    pfd = pfd_guide(ic_line)
+    vctrl = re.findall(r"v\(vctrl\)=(\S+)", ic_line)
+    if not pfd:
+        raise ValueError("the .ic line holds no PFD node")
+
+    def lines_of(pfd_held):
+        nodeset = dict(clock_nodes or {})
+        held = {}
+        (held if pfd_held else nodeset).update(pfd)
+        if not vctrl_held and not pfd_held:
+            if not vctrl:
+                raise ValueError("the .ic line holds no vctrl while the deck leaves it free")
+            held["vctrl"] = float(vctrl[0])
+        out = [f".nodeset {' '.join(f'v({node})={value:.6f}' for node, value in group)}"
+               for group in _chunks(sorted(nodeset.items()), 8)]
+        if held:
+            out.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(held.items())))
+        return out
+
+    return [lines_of(vctrl_held), lines_of(not vctrl_held)]
+
+
+def pfd_guide(ic_line):
+    """The cleared PFD's nodes in the lane deck's .ic line (node: volts): its internal nodes and the lane's up, dn,
+    upb and dnb nets between the PFD and the pump (up and dn are the PFD's ports, so it has no node of those names
+    inside; named there, they were ignored, and the plain operating point at ss and ff failed every gmin and
+    source step; design notes, Run time)."""
+    return {node: float(value) for node, value in
+            re.findall(r"v\((xlane\.(?:xpfd\.[^)\s]+|up|dn|upb|dnb))\)=(\S+)", ic_line)}
+
+
+def _chunks(items, size):
+    return [items[k:k + size] for k in range(0, len(items), size)]
 
 
 def nodeset_lines(printed, held, override=None):
@@ -247,10 +303,16 @@ def start_time(snapshot, vdd, aperture, eye_centre, t_sent):
     return measure.start_delay(edges, aperture, when, eye_centre, t_sent, UI, T_BASE)
 
 
-LOOP_PROBES = ("pa", "pb", "pmaskb", "pclr", "up", "dn")
+LOOP_PROBES = ("pa", "pb", "pmaskb", "up", "dn", "armn", "xdly.x", *(f"q{i}" for i in range(8)))
 PDCURVE_BITS = 132             # 16 before the pump starts, 108 swept, 8 of detector latency and tail
 PD_LATENCY = 4 * UI
 PDCURVE_OFFSET = 0.0125        # ring this far fast with the loop opened: the phase sweeps 1.35 UI in 108 UI
+COUNT_SPAN = 0.3 * UI          # pdcurve counts qualified edges this near its zero (beyond, q(i-3) arms by design)
+PULL_IN = {"tt": 0.25 * UI, "ss": -0.25 * UI, "ff": 0.25 * UI}   # transmitter late (+) or early off the eye centre
+LOCKED = 0.1 * UI              # the compared bits start once the sampling phase is this near the eye centre
+# the pump's charge for a qualified edge: the pair, or an orphan's lone pulse and its doublet (2L and the reset,
+# about 1.3 UI), before the next qualified edge at least 3 UI later
+CHARGE_SPAN = (1.0 * UI, 2.0 * UI)
 
 
 def sampling(waves, corner, centre, ui=UI):
@@ -259,37 +321,64 @@ def sampling(waves, corner, centre, ui=UI):
     return loop.sampling_phase(edges, centre, ui)
 
 
-def loop_figures(waves, vdd, t_start, t_stop):
-    """Pump pulses per qualified edge and the margins between the PFD's input edges and its clear."""
+def detector_edges(waves, vdd, t_start, t_stop):
+    """(D1 edges the PFD can see, pmaskb high; D2 edges) at the PFD's inputs within [t_start, t_stop]."""
     time = waves["time"]
 
-    def armed(name):
-        # the PFD sees an input's falling edge only while pmaskb is high
+    def falls(name):
         edges = crossings(time, waves[name], vdd / 2, "fall")
-        edges = edges[(edges >= t_start) & (edges <= t_stop)]
-        return edges[np.interp(edges, time, waves["pmaskb"]) > vdd / 2]
+        return edges[(edges >= t_start) & (edges <= t_stop)]
 
-    qualified = armed("pb")
-    d2_edges = armed("pa")
+    d1 = falls("pb")
+    return d1[np.interp(d1, time, waves["pmaskb"]) > vdd / 2], falls("pa")
+
+
+def loop_figures(waves, vdd, t_start, t_stop):
+    """Qualified edge counts, pump pulses per qualified edge, the longest UP and DN pulse, and the arm's margins."""
+    time = waves["time"]
+    qualified, d2_edges = detector_edges(waves, vdd, t_start, t_stop)
     print(f"qualified_d1_edges = {qualified.size}")
     print(f"qualified_d2_edges = {d2_edges.size}")
+    print(f"qualified_count_difference = {abs(qualified.size - d2_edges.size)}")
     if qualified.size == 0:
         raise ValueError("no qualified D1 edge reached the PFD")
     up = loop.pulses(time, waves["up"], vdd / 2, t_start, t_stop)
     dn = loop.pulses(time, waves["dn"], vdd / 2, t_start, t_stop)
     print(f"up_pulses_per_edge = {up / qualified.size:.3f}")
     print(f"dn_pulses_per_edge = {dn / qualified.size:.3f}")
-    rises = crossings(time, waves["pclr"], vdd / 2, "rise")
-    falls = crossings(time, waves["pclr"], vdd / 2, "fall")
-    to_clear, from_release = loop.edge_to_clear(np.concatenate([qualified, d2_edges]), rises, falls)
-    print(f"edge_to_clear_min_ps = {1e12 * to_clear:.1f}")
-    print(f"release_to_edge_min_ps = {1e12 * from_release:.1f}")
-    return qualified
+    for name in ("up", "dn"):
+        widths = [fall - rise for rise, fall in pd.pulses(time, waves[name], vdd / 2) if t_start <= rise <= t_stop]
+        print(f"longest_{name}_ui = {max(widths, default=0.0) / UI:.3f}")
+    x_falls = crossings(time, waves["xdly.x"], vdd / 2, "fall")
+    x_falls = x_falls[(x_falls >= t_start) & (x_falls <= t_stop)]
+    changes = np.concatenate([crossings(time, waves["armn"], vdd / 2, edge) for edge in ("rise", "fall")])
+    before, after = lanetiming.window_margins(x_falls, changes)
+    if np.all(np.isnan(before)) or np.all(np.isnan(after)):
+        raise ValueError("the arm does not change near any edge at the one-shot")
+    print(f"arm_before_min_ui = {np.nanmin(before) / UI:.3f}")
+    print(f"arm_after_min_ui = {np.nanmin(after) / UI:.3f}")
+    return qualified, d2_edges
 
 
-def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL):
-    """The transistor lane from its lock state: the ring from the calibration run's lock snapshot, vctrl there,
-    and the transmitter started so that the model's eye centre falls on the sampling instants. The supply's
+def q_delay(waves, vdd, t_start, t_stop):
+    """Median time from C(i) rising to q(i) changing, over every sampler's changes in [t_start, t_stop]."""
+    time = waves["time"]
+    delays = []
+    for i in range(8):
+        clocks = crossings(time, waves[f"c{i}"], vdd / 2, "rise")
+        changes = np.concatenate([crossings(time, waves[f"q{i}"], vdd / 2, edge) for edge in ("rise", "fall")])
+        changes = changes[(changes >= t_start) & (changes <= t_stop)]
+        delays += list(pd.delays(clocks, changes, 2 * UI))
+    if not delays:
+        raise ValueError("no sampler output changed")
+    return float(np.median(delays))
+
+
+def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=True):
+    """The transistor lane from its lock state, pulling in: the ring from the calibration run's lock snapshot,
+    vctrl there, and the transmitter started PULL_IN[corner] off the start that puts the model's eye centre on the
+    sampling instants. The bits are compared from the first sampling instant within LOCKED of the eye centre
+    (pumping False, cp_en low: from SETTLE_BITS, the open loop's drift beside the closed loop's). The supply's
     ripple (V peak to peak, Hz) and the channel's netlist are the lane bench's unless given."""
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     print(f"ripple_mvpp = {1e3 * ripple[0]:.1f}")
@@ -302,11 +391,15 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL):
     bits = prbs7(TX_BITS)
     pulse = model_pulse(header, netlist, workdir, vdd, boost, channel)
     centre = model_eye(pulse, bits, T_BASE, T_BASE + SETTLE_BITS * UI, np.inf).centre
-    t0 = start_time(snapshot, vdd, APERTURE[corner], centre, T_BASE)
+    if corner not in PULL_IN:
+        raise ValueError(f"no pull-in start typed for corner {corner!r}")
+    t0 = start_time(snapshot, vdd, APERTURE[corner], centre, T_BASE) + PULL_IN[corner]
     print(f"tx_start_ns = {1e9 * t0:.4f}")
+    print(f"tx_offset_ui = {PULL_IN[corner] / UI:+.3f}")
+    print(f"pump = {int(pumping)}")
 
     tstop = t0 + (TX_BITS + 4) * UI
-    deck, names = lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, state, pumping=True,
+    deck, names = lane_deck(header, netlist, vdd, band, boost, vctrl, bits, t0, tstop, state, pumping=pumping,
                             data_name="lane.txt", probes=LOOP_PROBES, ripple=ripple, channel=channel)
     clocks = lane_clock_nodes(ring.held_operating_point(header, netlist, workdir / "held_op", band, vctrl, vdd,
                                                         state))
@@ -314,25 +407,37 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL):
     waves = read_wrdata(workdir / "lane.txt", names)
     time = waves["time"]
 
+    # EYE AT THE CTLE OUTPUT, THEN THE SAMPLING PHASE AT EVERY BYTE AND THE PULL-IN
+    t_stop = time[-1] - 2 * UI
+    t_eye = t0 + EYE_BITS * UI
+    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_eye, t_stop, t_sent=t0)
+    instants, phase = sampling(waves, corner, eye.centre)
+    strobes = crossings(time, waves["clk_byte"], vdd / 2, "rise")
+    for k, strobe in enumerate(strobes):
+        print(f"# byte {k:3d}  {1e9 * strobe:8.3f} ns  phase {np.interp(strobe, instants, phase) / UI:+.3f} UI")
+    after = instants >= PFD_RELEASE
+    print(f"phase_at_release_ui = {phase[after][0] / UI:+.4f}")
+    if pumping:
+        inside = np.nonzero(after & (np.abs(phase) <= LOCKED))[0]
+        t_settle = float(instants[inside[0]]) if inside.size else float(time[-1])
+        print(f"pull_in_ns = {1e9 * (t_settle - PFD_RELEASE):.2f}")
+    else:
+        t_settle = t0 + SETTLE_BITS * UI
+
     # BITS
     received = measure.byte_bits(time, [waves[f"rx{i}"] for i in range(8)], waves["clk_byte"], vdd)
-    strobes = crossings(time, waves["clk_byte"], vdd / 2, "rise")
-    t_settle = t0 + SETTLE_BITS * UI
     settle_bits = 8 * int(np.count_nonzero(strobes < t_settle))
     try:
         compared, errors, lag = measure.compare_bits(received, bits, settle_bits, MIN_BITS)
     except ValueError as error:
         print(f"bit alignment failed: {error}", file=sys.stderr)
-        compared, errors, lag = 0, int(received.size - settle_bits), -1
+        compared, errors, lag = 0, int(max(received.size - settle_bits, 0)), -1
     print(f"bits_simulated = {TX_BITS}")
     print(f"bits_compared = {compared}")
     print(f"bit_errors = {errors}")
     print(f"bit_lag = {lag}")
 
     # EYE AT THE CTLE OUTPUT
-    t_stop = time[-1] - 2 * UI
-    t_eye = t0 + EYE_BITS * UI
-    eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_eye, t_stop, t_sent=t0)
     print(f"eye_width_ui = {eye.width_ui:.4f}")
     print(f"eye_height_mvppd = {eye.height_mv:.2f}")
     model_width = model_eye(pulse, bits, t0, t_eye, t_stop).width_ui
@@ -346,7 +451,6 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL):
     offset, spread = measure.sampling_offset(edges, eye.centre, UI, t_settle, t_stop)
     print(f"sampling_offset_ps = {offset:.2f}")
     print(f"sampling_spread_ps = {spread:.2f}")
-    instants, phase = sampling(waves, corner, eye.centre)
     summary = loop.phase_summary(instants, phase, UI, t_settle, t_stop)
     print(f"phase_start_ui = {summary.start_ui:.4f}")
     print(f"phase_end_ui = {summary.end_ui:.4f}")
@@ -355,8 +459,9 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL):
     c0 = c0[(c0 >= t_settle) & (c0 <= t_stop)]
     print(f"ring_lane_mhz = {(c0.size - 1) / (c0[-1] - c0[0]) / 1e6:.3f}")
 
-    # PHASE DETECTOR ACTIVITY
+    # PHASE DETECTOR ACTIVITY AND THE SAMPLERS' DECISION TIME
     loop_figures(waves, vdd, t_settle, t_stop)
+    print(f"q_delay_ps = {1e12 * q_delay(waves, vdd, t_settle, t_stop):.1f}")
 
     # SIGNAL DETECT
     strobes, hit_p, hit_n = sigdet.strobe_decisions(time, waves["cbo3"], waves["hit_p"], waves["hit_n"], vdd,
@@ -413,8 +518,8 @@ def pdcurve_run():
     c0 = c0[(c0 >= t_settle) & (c0 <= t_stop)]
     print(f"ring_mhz = {(c0.size - 1) / (c0[-1] - c0[0]) / 1e6:.3f}")
 
-    qualified = loop_figures(waves, vdd, t_settle + UI, t_stop - UI)
-    charge = loop.charge_per_edge(time, waves["i_hold"], qualified, UI)
+    qualified, d2_edges = loop_figures(waves, vdd, t_settle + UI, t_stop - UI)
+    charge = loop.charge_per_edge(time, waves["i_hold"], qualified, *CHARGE_SPAN)
     # the phase when that bit was sampled: the edge reaches the PFD about D2's path delay (1.7 ns) plus half a UI later
     edge_phase = np.interp(qualified - PD_LATENCY, instants, phase)
     for when, angle, value in zip(qualified, edge_phase, charge):
@@ -425,9 +530,15 @@ def pdcurve_run():
     print(f"pd_gain_fc_per_ui = {1e15 * curve.gain:.2f}")
     print(f"wrong_sign_ui = {curve.wrong_sign_ui:.3f}")
     print(f"curve_points = {curve.points}")
+    # qualified edges counted where the sweep is within COUNT_SPAN of the zero
+    near = [np.abs(loop.wrap(np.interp(edges - PD_LATENCY, instants, phase) - curve.zero, UI)) <= COUNT_SPAN
+            for edges in (qualified, d2_edges)]
+    print(f"near_zero_d1_edges = {int(np.count_nonzero(near[0]))}")
+    print(f"near_zero_d2_edges = {int(np.count_nonzero(near[1]))}")
+    print(f"near_zero_count_difference = {abs(int(np.count_nonzero(near[0])) - int(np.count_nonzero(near[1])))}")
 
 
-def block_runs(header, netlist, workdir, vdd):
+def block_runs(header, netlist, workdir, vdd, corner):
     """The logic's codes on this corner's ring runs, then the model's block runs at that band and boost; each
     one's wall time is printed."""
     folder = workdir / "blocks"
@@ -458,9 +569,9 @@ def block_runs(header, netlist, workdir, vdd):
     runs["sampler"] = blocks.sampler_offset(header, netlist, folder / "sampler", vdd)
     runs["sigdet"] = sigdet.threshold_run(header, netlist, folder / "sigdet", vdd)
     lap("sampler")
-    runs["delay"] = blocks.delay_run(header, netlist, folder / "delay", vdd, ring_run.band, ring_run.vctrl)
+    runs["delay"] = blocks.delay_run(header, netlist, folder / "delay", vdd, ring_run.band, ring_run.vctrl, corner)
     lap("delay")
-    runs["pfd"] = blocks.pfd_run(header, netlist, folder / "pfd", vdd)
+    runs["pfd"] = blocks.pfd_run(header, netlist, folder / "pfd", vdd, ring_run.band, ring_run.vctrl, corner)
     runs["leakage"] = blocks.pump_leakage(header, netlist, folder / "leakage", vdd)
     lap("pfd")
     return runs
@@ -598,7 +709,7 @@ def plot_model(grid, lane, workdir, corner):
 def model_run():
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
-    runs = block_runs(header, netlist, workdir, vdd)
+    runs = block_runs(header, netlist, workdir, vdd, corner)
     lane, _, eye_width = model_figures(runs, workdir, vdd, corner)
     start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_width / 2)
 
@@ -627,12 +738,12 @@ def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="lane.py", description="The lane's model, lane and pdcurve benches")
-    parser.add_argument("mode", nargs="?", default="lane", choices=("lane", "pdcurve", "model"))
+    parser.add_argument("mode", nargs="?", default="lane", choices=("lane", "open", "pdcurve", "model"))
     parser.add_argument("--ripple-vpp", type=float, default=RIPPLE_VPP, help="supply ripple, V peak to peak (lane)")
     parser.add_argument("--ripple-hz", type=float, default=RIPPLE_HZ, help="supply ripple frequency, Hz (lane)")
     parser.add_argument("--channel", type=Path, default=blocks.CHANNEL, help="channel netlist, subcircuit `channel` (lane)")
     args = parser.parse_args(argv)
-    if args.mode != "lane" and (args.ripple_vpp != RIPPLE_VPP or args.ripple_hz != RIPPLE_HZ
+    if args.mode not in ("lane", "open") and (args.ripple_vpp != RIPPLE_VPP or args.ripple_hz != RIPPLE_HZ
                                 or args.channel != blocks.CHANNEL):
         parser.error("ripple and channel options apply to the lane mode alone")
     if not (0 <= args.ripple_vpp < 0.2 and args.ripple_hz > 0):
@@ -644,8 +755,8 @@ def arguments(argv):
 
 def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
-    if args.mode == "lane":
-        lane_run((args.ripple_vpp, args.ripple_hz), args.channel.resolve())
+    if args.mode in ("lane", "open"):
+        lane_run((args.ripple_vpp, args.ripple_hz), args.channel.resolve(), pumping=args.mode == "lane")
     else:
         {"pdcurve": pdcurve_run, "model": model_run}[args.mode]()
 

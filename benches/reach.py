@@ -180,7 +180,7 @@ def model_run(losses, folder=FOLDER):
     missing = [str(path) for path in paths.values() if not path.is_file()]
     if missing:
         raise FileNotFoundError("channels not written: " + ", ".join(missing))
-    runs = lane_bench.block_runs(header, netlist, workdir, vdd)
+    runs = lane_bench.block_runs(header, netlist, workdir, vdd, corner)
     print(f"logic_boost = {runs['boost']}")
     tracking = None
     bits = prbs7(lane_bench.TX_BITS)

@@ -120,7 +120,7 @@ def model_bench():
 
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
-    runs = lane_bench.block_runs(header, netlist, workdir, vdd)
+    runs = lane_bench.block_runs(header, netlist, workdir, vdd, corner)
     inputs = lane_model.Inputs(runs["pulse"], runs["ring"], runs["ctle_noise"], runs["stage_noise"], runs["sampler"],
                                runs["delay"], runs["pfd"], runs["leakage"], lane_bench.APERTURE[corner], vdd)
     lane = lane_model.build(inputs, runs["boost"])

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from octet import measure, sigdet, spice  # noqa: E402
+from octet import lanetiming, measure, sigdet, spice  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
 from octet.wave import read_wrdata  # noqa: E402
 
@@ -33,7 +33,7 @@ JUDGED = 40
 # the data sampler's decision instant after C(i) at 50 % (benches/sampler_timing.sp, as benches/lane.py takes it):
 # at lock C4 leads the eye centre by this much; the sigdet's clock is Co3, half a UI ahead of C4, through a clkbuf,
 # because the clkbuf and the sigdet's own clock stage put its decision about half a UI after its clock
-APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12}
+APERTURE = lanetiming.APERTURE
 
 
 def mismatch_sample(header):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from octet import delay, ring, spice, tx
+from octet import delay, lanetiming, ring, spice, tx
 from octet.prbs import prbs7
 from octet.wave import crossings, read_wrdata
 
@@ -379,15 +379,18 @@ class DelayRun:
     edges: int
 
 
-def delay_run(header, netlist, workdir, vdd, band, vctrl):
-    """PRBS-7 through the front end and the D2 path at the lock vctrl: delay per gap class."""
+def delay_run(header, netlist, workdir, vdd, band, vctrl, corner):
+    """PRBS-7 through the front end and the D2 path at the lock vctrl, the one-shot armed from clocks and bits at
+    the lane's timing (the delay bench's deck): delay per gap class of the qualified edges."""
     bits = np.array([0] * 4 + list(prbs7(127)) + [0] * delay_bench.TAIL_BITS, dtype=np.uint8)
     workdir = Path(workdir)
-    deck, names = delay_bench.delay_deck(header, netlist, vdd, band, vctrl, bits)
+    aperture, q_delay = lanetiming.corner_figures(corner)
+    centre = delay_bench.first_eye_centre(header, netlist, workdir, vdd, band, vctrl, bits)
+    pair = lanetiming.pair_delay(header, netlist, workdir, vdd, delay_bench.C_PORT)
+    deck, names = delay_bench.delay_deck(header, netlist, vdd, band, vctrl, bits, (centre, aperture, q_delay, pair))
     spice.run(deck, workdir, "delay")
     waves = read_wrdata(workdir / "delay.txt", names)
-    path = [(name, vdd / 2 if name == "d2" else 0.0, delay_bench.WINDOWS[name]) for name in delay_bench.STAGES]
-    table = delay.edge_table(waves["time"], waves, bits, delay_bench.T0, "ctle", path)
+    table = delay.edge_table(waves["time"], waves, bits, delay_bench.T0, "ctle", delay_bench.chain_path(vdd))
     classes = np.array([gap for gap, _ in table])
     d2 = np.array([times["d2"] - times["ctle"] for _, times in table])
     chain = np.array([times["stage3"] - times["oneshot"] for _, times in table])
@@ -398,8 +401,6 @@ def delay_run(header, netlist, workdir, vdd, band, vctrl):
                     {int(c): float(np.mean(chain[classes == c])) for c in present}, int(d2.size))
 
 
-# PHASE DETECTOR
-
 @dataclass
 class PfdRun:
     offsets: np.ndarray      # D2 - D1 at the re-serialiser's outputs, s
@@ -409,7 +410,7 @@ class PfdRun:
     idle_current: float      # pump current with no edge, A, positive into vctrl
 
 
-def pfd_run(header, netlist, workdir, vdd):
+def pfd_run(header, netlist, workdir, vdd, band, vctrl, corner):
     """Re-serialiser, pdmux, PFD and pump in DATA mode on the pfd bench's deck: D2 at seven offsets from D1.
 
     A short first run puts D2 on D1's slot (the pfd bench's calibration, two pairs); each pair's measured
@@ -417,8 +418,9 @@ def pfd_run(header, netlist, workdir, vdd):
     """
     bench = pfd_bench
     workdir = Path(workdir)
+    bias, q_delay = (band, vctrl), lanetiming.corner_figures(corner)[1]
     plan = [("pair", 0.0)] * 3
-    waves = bench.run_data(header, netlist, workdir, vdd, plan, bench.T_WD_GUESS, "calibrate")
+    waves = bench.run_data(header, netlist, workdir, vdd, plan, bench.T_WD_GUESS, "calibrate", bias, q_delay)
     d1_delay = _d1_delay(waves, vdd, plan)
     edges = bench.group_edges(waves, vdd, plan, d1_delay)[1:]
     if any(e1 is None or e2 is None for _, e1, e2 in edges):
@@ -426,7 +428,7 @@ def pfd_run(header, netlist, workdir, vdd):
     t_d2 = bench.T_WD_GUESS - float(np.mean([e2 - e1 for _, e1, e2 in edges]))
 
     plan = [("pair", 0.0), ("quiet", 0.0)] + [("pair", offset) for offset in PFD_OFFSETS] + [("quiet", 0.0)]
-    waves = bench.run_data(header, netlist, workdir, vdd, plan, t_d2, "sweep")
+    waves = bench.run_data(header, netlist, workdir, vdd, plan, t_d2, "sweep", bias, q_delay)
     time, ivh = waves["time"], waves["ivh"]
     pairs = [g for g, (kind, _) in enumerate(plan) if kind == "pair"]
     d1_delay = _d1_delay(waves, vdd, plan)
@@ -440,7 +442,7 @@ def pfd_run(header, netlist, workdir, vdd):
     clock_lag = float(clock_rise[0] - (bench.T_CLOCK + UI))
     d2c_falls = crossings(time, waves["d2c"], vdd / 2, "fall")
 
-    windows = [(centre - 2 * UI, centre + 2 * UI) for centre, _, _ in edges]
+    windows = bench.charge_windows(edges)
     quiet = [g for g, (kind, _) in enumerate(plan) if kind == "quiet"]
     idle = float(np.mean([bench.pd.charge(time, ivh, *windows[g]) / (4 * UI) for g in quiet]))
     offsets, charges, align = [], [], []

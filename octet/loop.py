@@ -71,35 +71,17 @@ def pulses(time, value, level, t_start, t_stop):
     return int(np.count_nonzero((edges >= t_start) & (edges <= t_stop)))
 
 
-def edge_to_clear(edges, clear_rises, clear_falls):
-    """Smallest margins between PFD input edges and the clear: (edge to next clear, clear release to edge).
-
-    edges: falling times at the PFD inputs; clear_rises, clear_falls: the clear's rising and falling
-    times. The first margin is how long a pair has before the next clear starts; the second how long
-    after the previous clear released the edge came. Edges with no clear after (or before) are left out
-    of that margin; no edge at all raises.
-    """
-    edges = np.sort(_signal(edges, "edges"))
-    rises = np.sort(_signal(clear_rises, "clear rises"))
-    falls = np.sort(_signal(clear_falls, "clear falls"))
-    after = np.searchsorted(rises, edges, "right")
-    to_clear = rises[after[after < rises.size]] - edges[after < rises.size]
-    before = np.searchsorted(falls, edges, "left") - 1
-    from_release = edges[before >= 0] - falls[before[before >= 0]]
-    if to_clear.size == 0 or from_release.size == 0:
-        raise ValueError("no PFD input edge lies between two clears")
-    return float(np.min(to_clear)), float(np.min(from_release))
-
-
-def charge_per_edge(time, current, edges, ui):
-    """Charge of `current` over one UI centred on each edge, in coulombs."""
+def charge_per_edge(time, current, edges, before, after):
+    """Charge of `current` from `before` ahead of each edge to `after` past it, in coulombs."""
     time = _time(time)
     current = _like(time, current, "current")
     edges = _signal(edges, "edges")
+    if not (before >= 0 and after > 0):
+        raise ValueError("the span around each edge must be positive")
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
-    low, high = edges - ui / 2, edges + ui / 2
+    low, high = edges - before, edges + after
     if low.min() < time[0] or high.max() > time[-1]:
-        raise ValueError("an edge's UI leaves the waveform")
+        raise ValueError("an edge's span leaves the waveform")
     return np.interp(high, time, charge) - np.interp(low, time, charge)
 
 

@@ -63,6 +63,14 @@ def delays(starts, ends, longest):
     return np.asarray(result)
 
 
+def farthest_from(values, centre):
+    """The value farthest from centre (the first on a tie); none, or one not finite, raises."""
+    values = [float(v) for v in values]
+    if not values or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to judge")
+    return max(values, key=lambda value: abs(value - centre))
+
+
 @dataclass
 class Curve:
     zero: float              # offset of the zero crossing nearest 0, s

@@ -1,5 +1,6 @@
 import pathlib
 from pathlib import Path
+import re
 import sys
 
 import numpy as np
@@ -82,3 +83,83 @@ def test_nodeset_override_takes_the_held_value_and_drops_unknown_nodes():
     printed = "xlane.c0 = 0.6\nxlane.outp = 0.84\n"
     lines = lane.nodeset_lines(printed, set(), {"xlane.c0": 1.2, "xlane.nowhere": 0.3})
     assert lines == [".nodeset v(xlane.c0)=1.2 v(xlane.outp)=0.84"]
+
+
+def _pulses(time, spans, level=1.2):
+    wave = np.zeros(time.shape)
+    for start, stop in spans:
+        wave = np.where((time >= start) & (time < stop), level, wave)
+    return wave
+
+
+def test_detector_edges_count_armed_d1_and_every_d2():
+    time = np.arange(0, 12e-9, 1e-12)
+    pb = 1.2 - _pulses(time, [(2e-9, 3e-9), (5e-9, 6e-9), (8e-9, 9e-9)])
+    pa = 1.2 - _pulses(time, [(2.05e-9, 3e-9), (8.05e-9, 9e-9)])
+    pmaskb = 1.2 - _pulses(time, [(4.8e-9, 5.2e-9)])          # the D1 edge at 5 ns ends a one-bit run
+    d1, d2 = lane.detector_edges({"time": time, "pa": pa, "pb": pb, "pmaskb": pmaskb}, 1.2, 1e-9, 11e-9)
+    assert d1 == pytest.approx([2e-9, 8e-9], abs=2e-12)
+    assert d2 == pytest.approx([2.05e-9, 8.05e-9], abs=2e-12)
+    d1, d2 = lane.detector_edges({"time": time, "pa": pa, "pb": pb, "pmaskb": pmaskb}, 1.2, 3e-9, 11e-9)
+    assert d1.size == 1 and d2.size == 1
+
+
+def test_q_delay_known_answer():
+    time = np.arange(0, 40e-9, 1e-12)
+    waves = {"time": time}
+    for i in range(8):
+        rises = 1e-9 + i * lane.UI + np.arange(8) * lane.PERIOD
+        waves[f"c{i}"] = _pulses(time, [(r, r + 2e-9) for r in rises])
+        # sampler i changes 180 ps after every other clock
+        changes = rises[::2] + 180e-12
+        level = np.zeros(time.shape)
+        for k, change in enumerate(changes):
+            level = np.where(time >= change, 1.2 * ((k + 1) % 2), level)
+        waves[f"q{i}"] = level
+    assert lane.q_delay(waves, 1.2, 0, 40e-9) == pytest.approx(180e-12, abs=2e-12)
+    for i in range(8):
+        waves[f"q{i}"] = np.zeros(time.shape)
+    with pytest.raises(ValueError):
+        lane.q_delay(waves, 1.2, 0, 40e-9)
+
+
+def test_pfd_guide_takes_the_pfd_and_its_output_nets_only():
+    line = (".ic v(xlane.c0)=1.2 v(vctrl)=0.6 v(xlane.up)=0 v(xlane.upb)=1.2 v(xlane.dn)=0.000000 "
+            "v(xlane.dnb)=1.2 v(xlane.xpfd.qu)=0 v(xlane.xpfd.ca_u)=1.2 v(xlane.upx)=0.3 v(xlane.xpdmux.pa)=1.2")
+    guide = lane.pfd_guide(line)
+    assert guide == {"xlane.up": 0.0, "xlane.upb": 1.2, "xlane.dn": 0.0, "xlane.dnb": 1.2,
+                     "xlane.xpfd.qu": 0.0, "xlane.xpfd.ca_u": 1.2}
+
+
+def test_pfd_cleared_holds_the_pfd_ports_by_their_lane_names():
+    # up and dn are ports of the PFD: inside it they have no node of their own, so the .ic names the lane's nets
+    assert {"up", "dn", "upb", "dnb"} <= set(lane.PFD_CLEARED)
+    assert not any(node in ("xpfd.up", "xpfd.dn") for node in lane.PFD_CLEARED)
+    pfd = (Path(__file__).resolve().parents[1] / "analog/pfd.spice").read_text()
+    for node in (n.split(".", 1)[1] for n in lane.PFD_CLEARED if n.startswith("xpfd.")):
+        assert re.search(rf"\s{re.escape(node)}\s", pfd), node
+
+
+IC_LINE = ".ic v(xlane.c0)=1.2 v(vctrl)=0.611700 v(xlane.up)=0 v(xlane.dn)=0 v(xlane.xpfd.qbu)=1.2"
+
+
+def test_op_arrangements_free_vctrl_sets_the_pfd_and_holds_vctrl_first():
+    first, second = lane.op_arrangements(IC_LINE, {"xlane.c0": 1.2}, vctrl_held=False)
+    assert first[-1] == ".ic v(vctrl)=0.611700"
+    assert "v(xlane.xpfd.qbu)=1.200000" in " ".join(first[:-1]) and "v(xlane.c0)=1.200000" in first[0]
+    assert second[-1].startswith(".ic ") and "v(xlane.up)=0.000000" in second[-1]
+    assert "vctrl" not in " ".join(second) and "xpfd" not in " ".join(second[:-1])
+
+
+def test_op_arrangements_held_vctrl_holds_the_pfd_first():
+    first, second = lane.op_arrangements(IC_LINE, {"xlane.c0": 1.2}, vctrl_held=True)
+    assert first[-1] == ".ic v(xlane.dn)=0.000000 v(xlane.up)=0.000000 v(xlane.xpfd.qbu)=1.200000"
+    assert not any(line.startswith(".ic") for line in second)
+    assert "v(xlane.xpfd.qbu)=1.200000" in " ".join(second) and "vctrl" not in " ".join(first + second)
+
+
+def test_op_arrangements_need_the_pfd_and_a_free_vctrl_value():
+    with pytest.raises(ValueError):
+        lane.op_arrangements(".ic v(xlane.c0)=1.2 v(vctrl)=0.6", None, vctrl_held=False)
+    with pytest.raises(ValueError):
+        lane.op_arrangements(".ic v(xlane.up)=0", None, vctrl_held=False)

@@ -87,26 +87,26 @@ def test_phase_summary_start_end_and_worst_either_sign():
         loop.phase_summary(times[:5], phase[:5], UI, 0, 1, average=4)
 
 
-def test_pulses_and_edge_to_clear():
+def test_pulses():
     time = np.linspace(0, 10e-9, 10001)
     clear = ((np.mod(time, UI) > 200e-12) & (np.mod(time, UI) < 260e-12)).astype(float)
     assert loop.pulses(time, clear, 0.5, 0, 10e-9) == 20
     assert loop.pulses(time, clear, 0.5, 0, 5e-9) == 10
-    rises = np.arange(20) * UI + 200e-12
-    falls = rises + 60e-12
-    edges = np.array([1.0e-9 + 150e-12, 3.0e-9 + 290e-12])
-    to_clear, from_release = loop.edge_to_clear(edges, rises, falls)
-    assert to_clear == pytest.approx(50e-12)
-    assert from_release == pytest.approx(30e-12)
-    with pytest.raises(ValueError):
-        loop.edge_to_clear(np.array([np.nan]), rises, falls)
 
 
 def test_charge_per_edge():
     time = np.linspace(0, 4e-9, 4001)
     current = np.where((time > 0.9995e-9) & (time < 1.0995e-9), 25e-6, 0.0)
     current -= np.where((time > 2.9995e-9) & (time < 3.0495e-9), 25e-6, 0.0)
-    charge = loop.charge_per_edge(time, current, np.array([1.05e-9, 3.0e-9, 2.0e-9]), UI)
+    charge = loop.charge_per_edge(time, current, np.array([1.05e-9, 3.0e-9, 2.0e-9]), UI / 2, UI / 2)
     assert charge == pytest.approx([2.5e-15, -1.25e-15, 0.0], abs=0.02e-15)
+    # a doublet 0.3 to 0.6 ns after its edge counts with the span after the edge, not with the one before
+    late = np.where((time > 1.2995e-9) & (time < 1.5995e-9), -25e-6, 0.0)
+    assert loop.charge_per_edge(time, late, np.array([1.0e-9]), UI, 2 * UI) == pytest.approx([-7.5e-15], abs=0.03e-15)
+    assert loop.charge_per_edge(time, late, np.array([1.0e-9]), 2 * UI, 0.2e-9) == pytest.approx([0.0], abs=0.03e-15)
     with pytest.raises(ValueError):
-        loop.charge_per_edge(time, current, np.array([0.1e-9]), UI)
+        loop.charge_per_edge(time, current, np.array([0.1e-9]), UI / 2, UI / 2)
+    with pytest.raises(ValueError):
+        loop.charge_per_edge(time, current, np.array([1.0e-9]), UI, 0.0)
+
+

@@ -108,3 +108,14 @@ def test_unsorted_input_gives_the_same_figures():
 def test_bad_input_fails(offsets, charges):
     with pytest.raises(ValueError):
         pd.curve(offsets, charges, 10e-12, 0.2 * UI)
+
+
+def test_farthest_from_picks_the_worst_in_both_orders():
+    assert pd.farthest_from([0.55, 0.72], 0.6) == pytest.approx(0.72)
+    assert pd.farthest_from([0.72, 0.55], 0.6) == pytest.approx(0.72)
+    assert pd.farthest_from([0.48, 0.65], 0.6) == pytest.approx(0.48)
+    assert pd.farthest_from([0.65, 0.48], 0.6) == pytest.approx(0.48)
+    with pytest.raises(ValueError):
+        pd.farthest_from([], 0.6)
+    with pytest.raises(ValueError):
+        pd.farthest_from([0.6, float("nan")], 0.6)
