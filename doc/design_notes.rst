@@ -337,6 +337,76 @@ Phase detector and pump
 - A 4/3 um PMOS source gave -16 % UP/DN mismatch at ss and 0.85 V. Fix: 8/2 um, now -6.9 % there (open
   against 5 %).
 
+One decision for both detector inputs, and the orphan limit
+-----------------------------------------------------------
+
+Figures below are from ``signoff sim`` runs of the ``delay``, ``pfd``, ``lane`` and ``pdcurve`` benches on the
+working tree of 2026-12-22 (ring stage extracted where the bench holds it, other blocks schematic), and from
+scratch decks cut from the ``pfd`` bench's sweep (its orphan groups only, the PFD's inner nodes saved). Run
+folders were outside the repository and are not kept.
+
+- **Two inputs decided apart which edges count** (design review R36). The one-shot fired on every falling edge
+  and the replica stages swallowed one-bit-run pulses only in part, while D1's mask decided from the bits. Fix:
+  one decision, q(i-2). ``reser_arm`` holds q(n) in the window [T(n+1), T(n+2)), T(k) being C(k) delayed by
+  copies of the input converter (one ``reser_ccopy`` a clock) and the gates that stand for the limiter and the
+  sampler's aperture; the one-shot latches that arm at the edge (``armn``) and fires only when it is high. D1's
+  one-bit-run mask is a tri-state bus on the odd t_wd chains, driven by not q(i-2) in a window on D1's edge
+  alone; D2 is not masked, and there is no run-length timer. The ``delay`` bench drives the arm from the port
+  clocks and bits at the lane's timing: the smallest arm-to-edge margins before / after the edge at the
+  one-shot are 0.383 / 0.448 UI at tt, 0.305 / 0.472 UI at ss and 0.473 / 0.395 UI at ff; of 23 one-bit-run
+  edges none fires at any corner; 28 of 28 qualified edges reach D2; the gap classes from 3 UI lie within
+  743.8-749.9 / 741.7-760.9 / 743.9-747.8 ps. Attempts before it: the window from the even clocks through an
+  inverter (170 ps too long at tt, 11 of 23 one-bit-run edges fired); from the odd clocks through the copy and
+  two inverters (0.22 UI late at ss and 0.24 UI early at ff, its disarming edge 80-150 ps after its arming edge
+  at ss, 10 of 23 fired); the one-shot's latch clocked on x (reopened after a one-bit low at ss, 10 of 23
+  fired) and with 0.6u / 0.4u input stacks (1 of 28 edges lost at ss). Each is in the comments of
+  ``analog/reser.spice`` and ``analog/oneshot.spice``.
+- **The clock-timed clear left** ``reser`` **and** ``pdmux``; ``pdmux`` passes ``pfd_rst`` alone to the PFD's
+  clear. Its rows ``pfd_clear_width`` and ``pfd_orphan`` went with it (``pfd_orphan_charge`` and ``pfd_limit``
+  judge the limit that replaces it).
+- **The orphan limit: L too long and spread over the corners.** Built first as one ramp (four ring tail units
+  on vbn into a MIM) switched by a complex gate of up, dn, sel and the doublet state, with NAND4 doublet sets:
+  ``pfd`` bench L 0.822 / 1.029 / 0.694 UI (tt / ss / ff), orphan net charge 22.7 / 16.6 / 37.5 % of Icp L,
+  zero 14.2 / 31.1 / -4.8 ps, sign range 0.495 / 0.040 / 0.498 UI. The scratch decks showed why: the enable
+  gate took 158 ps at ss against 84 ps at ff to start the ramp, the trip to the lone output's fall 186 against
+  113 ps, the ramp itself 162 against 152 ps. (Before that, with the enable devices in the ramp's own stack, the
+  five-high stack starved the ramp at ss, L 0.82 UI, while its junctions set it at ff, 0.46 UI.)
+- **Two ramps, each started by its own output, cut the decision short.** A ramp a side (ca_u while up is high
+  and dn low, ca_d the other way) with NAND2 doublet sets and the doublet's force stacks driven by inverters of
+  their own brought L to 0.576 / 0.728 / 0.481 UI, but the sign range fell to 0.247 / 0.040 / 0.203 UI: the
+  ramp's trip, two gates ahead of the lone output's fall, is the detector's decision (a partner that comes
+  after it finds the doublet latched), and it sat at 0.33 UI at tt, so pairs 0.22 UI apart pumped the wrong way.
+- **The lone output now falls at the trip itself** (Xfta, Xftb), the ramp's restore is weak so the trip stays
+  high until the latch has set, and larger MIMs (3 um) put the trip later. With 8u force stacks: L 0.646 /
+  0.763 / 0.577 UI, sign range 0.405 / 0.040 / 0.401 UI, orphan net charge 31.9 / 36.8 / 28.0 %, zero 18.4 /
+  49.9 / 8.7 ps. With 4u force stacks, driven by their own inverters (the circuit as it stands): L 0.641 /
+  0.752 / 0.572 UI, sign range 0.405 / 0.040 / 0.401 UI, monotonic range 0.353 / 0.354 / 0.351 UI, orphan net
+  charge 4.7 / 15.6 / 11.8 %, zero 15.6 / 42.0 / -12.9 ps, edge to pump 66.8 / 94.2 / 48.7 ps, UP and DN
+  latency within 1.73 / 0.83 / 0.08 ps, qualified counts within 1 (``pfd`` bench). The decision (the partner
+  that no longer resets the pair) now comes about 0.4 UI after the lead, so a pair 0.4-0.5 UI apart turns
+  into an orphan and nets about zero: the detector's dead zone that L > 0.5 UI was to remove is back between
+  the trip and half a UI (design review R50). An orphan's net charge at each corner has the sign of the zero's
+  offset (+1.2 and +1.7 fC at ss, -0.4 and -0.8 fC at ff), so what is left of it is the pump's offset, not the
+  limit. Four attempts at L in all (the two above these and these two); L misses at ss, where the ramp's vbn
+  current is half of ff's while the gates are slower.
+- **An orphan's net charge is set by the pump, not by the widths (open).** In the scratch decks at tt a
+  doublet within 4 % of L still leaves +2.4 fC after a lone DN and -1.7 fC after a lone UP (20-30 % of Icp L):
+  a lone DN from rest ramps from -12 to -28 uA over 300 ps, and the doublet's UP starts about 100 ps after up
+  and then overshoots to 36-45 uA. Probed there: the pump's UP source node idles at 0.71 V and its DN sink node
+  at 0.535 V against dump and vctrl at 0.60 V, upb follows up 60-90 ps late, and while up rises and upb has not
+  yet fallen both steering switches of the source are partly off, so its node charges to 0.79 V and empties
+  into vctrl when the switch opens. Forcing the doublet's output through a 4u stack from qbd (behind the latch's
+  NAND) took 100 ps to rise and made it worse; an inverter of its own and an 8u stack made the rise as fast as a
+  set. A larger upb/dnb inverter (3u/6u) made a lone DN's net +4.0 fC (worse) and a lone UP's -1.2 fC. 200 fF on
+  the pump's bias lines changed nothing (-4.34 against -4.38 fC). A shorter doublet balances one side only,
+  since a lone DN leaves charge of one sign and a lone UP of the other. The cure is in the pump's switching
+  (its switched nodes' idle levels and the steering edges), not attempted here.
+- **The lane's operating point failed at ss and ff.** With the PFD's limit latches, ``PFD_CLEARED`` named up and
+  dn as nodes inside the PFD, where they are ports, so ngspice ignored them; the lane's and ``pdcurve``'s plain
+  operating points failed every gmin and source step at ss and ff (18 minutes each, 2026-12-22). With the lane's
+  up, dn, upb and dnb nets and every latch and timer node of the PFD set, the same decks converged in 44 s (ss)
+  and 35 s (ff) without stepping.
+
 Model
 -----
 
@@ -753,6 +823,18 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   tt 0 errors in 264 bits (272 before: the calibration run's new start left the ring's snapshot at another phase of its period, so the byte clock's strobes came 0.49 ns later and the last one fell past the run's end, 36 strobes against 37), excursion 0.262 UI
   (0.285), sampling offset -72.2 ps (-71.0), 4.78 pJ/bit; ``pdcurve`` at ff zero -107.3 ps (-106.4), wrong sign
   0.048 UI (0.117); the model at ss margin 0.271 UI and lock time 15.97 us, as before.
+
+- **The operating point with the PFD's limit latches (2026-12-22).** The cleared PFD's .ic named up and dn inside
+  the PFD, where they are ports, so the plain operating point was guided by its latches alone; it then failed
+  every gmin and source step in the lane and ``pdcurve`` decks at ss and ff, and after the fix of the names in
+  the lane deck at tt and the ``pdcurve`` decks at tt and ss (each failure 8-18 minutes of stepping and a
+  transient operating point that also failed). Copies of those decks gave: with vctrl free (lane), the PFD's
+  nodes as a node set and vctrl held by an .ic converged at tt, ss and ff in 33-44 s, while the PFD held by an
+  .ic failed at tt with and without vctrl held; with vctrl held by the deck (``pdcurve``), the PFD held by an .ic
+  converged at tt, ss and ff in 37-43 s, while the node set failed at tt and ss. ``guessed`` takes the
+  arrangement that converged for its kind of deck first and the other when it fails.
+- **336 bits in the lane.** With the pull-in from 0.25 UI off, the phase first came within 0.1 UI of the eye
+  centre after 30 ns at ff, which left 248 bits to compare of the 320 run, against the 254 the row needs.
 
 Open rows
 ---------

@@ -288,9 +288,12 @@ changed plan followed. Findings continue the numbering.
        resets the PFD in DATA mode, so a pair further apart than that pumps equal and opposite charge and the
        curve has no wrong sign. A clock-timed clear may stay only if it follows D1's whole path and comes at
        least 0.35 UI plus the PFD's latency after D1 at every corner.
-     - Waits for the open rows (``lane:spec:prbs_corners``, ``lane:spec:pd_zero``, ``lane:spec:pd_wrong_sign``):
-       the ``pfd`` bench with its bits and clocks at the lane's measured timing, the lane's longest UP and DN
-       pulse, ``pdcurve`` with no wrong sign at every corner.
+     - Taken as R45 and R50 refined it: the clock-timed clear left ``reser`` and ``pdmux``; the orphan limit
+       sits in the PFD (design notes, One decision for both detector inputs). The ``pfd`` bench takes its bits
+       at the lane's measured q delay and its clocks with the lane's pair delay (``pfd_limit``,
+       ``pfd_orphan_charge``, ``pfd_latency_match``, ``pfd_counts`` at every corner); the ``lane`` and
+       ``pdcurve`` benches print the longest UP and DN pulse. ``pfd_clear_width`` left with the clear it
+       measured. Rows still missed stand in ``signoff/pending``.
    * - R26
      - The whole CI took 327 CPU-minutes (62 min on 8 cores) before the logic, layout and flow benches, and a
        lane run took 36-40 minutes against its 45-minute time-out; with other simulations beside it the lane
@@ -330,8 +333,10 @@ changed plan followed. Findings continue the numbering.
      - Qualify D2 at its source: the one-shot fires only on a falling edge after at least 1.5 UI of high input,
        timed by a ring-biased current on a MIM, so no one-bit-run edge enters the replica stages. The mask then
        serves D1 alone.
-     - Waits for the open rows (``lane:spec:prbs_corners``, ``lane:spec:pd_zero``): a one-bit-run class in the
-       ``delay`` bench that gives no D2 edge, equal D1 and D2 counts in ``pfd`` and ``lane``.
+     - Taken as R36 replaced it: the one-shot is armed by q(i-2), not timed, so there is no run-length timer.
+       The ``delay`` bench's one-bit-run class gives no D2 edge at any corner (``one_bit_edges``); qualified
+       counts within 1 in ``pfd``, ``lane`` and ``pdcurve`` (``pfd_counts``, ``lane_counts``,
+       ``pdcurve_counts``).
    * - R30
      - The plan's Kvco of 60-100 MHz/V would put the loop at 6-8 MHz with 0.27-0.35 UI for a supply step.
      - plan figure wrong
@@ -353,7 +358,9 @@ changed plan followed. Findings continue the numbering.
      - erodes margin at the eye floor
      - Measure the threshold's spread; if less than +-0.2 UI is left between the classes, latch D2's verdict
        into D1's mask for the same edge.
-     - Waits, with the repair of R29 (``review-oneshot-threshold``).
+     - Gone with the run-length timer (R36): the one-shot fires on the bit q(i-2), which D1's mask takes too,
+       so the two inputs cannot decide apart at the eye floor; ``review-oneshot-threshold`` left the pending
+       list with the timer.
    * - R33
      - A 200-UI ``pdcurve`` sweep costs at least 10.6 CPU-minutes by the lane's own cost a UI.
      - erodes CI
@@ -375,3 +382,92 @@ changed plan followed. Findings continue the numbering.
      - Probe the replica bias, the one-shot's pulse and the converter's inner nodes at that corner and mend
        the element that fails.
      - Waits for the open item ``corners-extra`` (``delay`` bench at that corner in ``make corners-extra``).
+
+The detector rebuilt
+--------------------
+
+The findings of the next review round (R36-R50) and the runs that now cover them. Figures are from ``signoff
+sim`` runs of the working tree of 2026-12-22 (ring stage extracted where the bench holds it, other blocks
+schematic) until the clean-clone run named in the README; rows still missed stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 30 33
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R36
+     - The two detector inputs decided apart which edges count: D2's one-bit-run edges passed the one-shot or
+       not by its analog width, D1's mask decided from the bits (at ss 10 D2 edges pumped alone, at ff 20).
+     - blocks ``prbs_corners``, ``pd_zero``
+     - One decision: ``reser_arm`` arms the one-shot with q(i-2) in a window that brackets the edge; D1's
+       one-bit-run mask takes the same bit in a window on D1's edge alone; D2 is not masked; no run-length
+       timer.
+     - ``delay`` bench at every corner: ``one_bit_edges`` (0 of 23 fired), ``gap_classes``; ``pfd_counts``,
+       ``lane_counts`` and ``pdcurve_counts`` (each within 1); ``prbs_corners`` (@@LANECOUNTS@@).
+   * - R37
+     - REF-mode signal qualification needs 64 hits in a row; the plant scores a hit on every strobe.
+     - blocks ``lock_time`` in the field
+     - Not in this round.
+     - Waits, with the model and logic work that follows.
+   * - R38
+     - The lane started on the model's eye centre, so 0 errors showed no pull-in.
+     - misleads ``prbs_tt``
+     - The transmitter starts 0.25 UI off the model's eye centre (late at tt and ff, early at ss); the phase is
+       printed at every byte; compared bits start once the phase is within 0.1 UI; ``make lane-open`` runs the
+       lane once with ``cp_en`` low.
+     - ``lane`` at every corner (``lane_phase``, ``bits_compared``); the open-loop run in the design notes.
+   * - R39, R40
+     - The ring's wiring is an estimate and the stage's pair is not drawn common-centroid.
+     - blocks ``spacing_error`` on an extracted ring
+     - Not in this round.
+     - Waits, with the drawn ring.
+   * - R41-R43
+     - Logic faults in REF windows, status with a dead ring, the band override.
+     - breaks R34, misleads status, surprises a user
+     - Not in this round.
+     - Waits, with the logic work that follows.
+   * - R44
+     - An arm window from the full window clocks left only 0.15-0.25 UI before the edge at ss.
+     - blocks ``prbs_corners`` at ss
+     - The window [T(i-1), T(i)) from converter copies (``reser_ccopy``) and gates that stand for the limiter
+       and the aperture; the one-shot latches the arm at the edge.
+     - ``arm_margin`` (``delay`` bench, ≥ 0.3 UI a side: 0.383 / 0.305 / 0.395 UI at tt / ss / ff); the
+       ``lane`` and ``pdcurve`` benches print the smallest arm-to-edge times.
+   * - R45
+     - A limit that only resets still delivers Icp L an orphan.
+     - blocks R34's recovery
+     - The limit turns an orphan into a doublet (the lone output off at the ramp's trip, the other on for
+       about L, then reset).
+     - ``pfd_orphan_charge`` (missed: @@ORPHAN@@, set by the pump's switching; design notes); the model cases
+       wait for the model work.
+   * - R46
+     - The speed row was set for the clear that went.
+     - other
+     - ``pfd_latency_match`` (UP and DN latency within 5 ps) added; ``pfd_edge_to_pump`` stands.
+     - ``pfd`` bench at every corner (@@MATCH@@); the nine-NAND attempt's figures in the design notes.
+   * - R47
+     - CPU share of a drawn-ring configuration.
+     - erodes CI
+     - Not in this round.
+     - Waits, with the drawn ring.
+   * - R48
+     - ``pdcurve`` counted edges over its whole sweep.
+     - misleads a row
+     - ``pdcurve`` counts qualified edges only where its sweep is within 0.3 UI of its zero.
+     - ``pdcurve_counts`` at every corner.
+   * - R49
+     - ``lock_time`` at ss met through retries.
+     - blocks ``lock_time`` at ss
+     - Not in this round.
+     - Waits, with the model's detector (R27).
+   * - R50
+     - With L near 0.4 UI, phase errors between L and 0.5 UI gave no charge.
+     - blocks acquisition at 0 ppm
+     - L near 0.6 UI. As built, the ramp's trip is the decision and comes before L: pairs apart by more than
+       the trip time turn into doublets and net about zero.
+     - ``pfd_limit`` (@@LIMIT@@), ``pfd_sign_range`` and ``pfd_monotonic_range`` (@@RANGE@@); the lane's
+       pull-in (``lane_phase``).

@@ -16,8 +16,8 @@ qualifies, and falls back on loss of signal; it also holds the gearbox, a PRBS c
  (PRBS-7, 800 mVppd, 60 ps)                              |
                                                          +-- sigdet (2 threshold samplers, strobed by Co3's clkbuf) -- hit_p, hit_n
                                                          +-- limiter -- clkconv -- oneshot -- 3 x ring_stage* -- clkconv -- D2
- ring (8 x ring_stage*, 16 nodes) -- clkconv x16 -- C0..C7, Co0..Co7 -- clkbuf x8 (C0..C7), x1 (Co3)                    |
-  ^ vbn, vbp                           reser (windows, tri-states, keeper, mask, clear) -- D1 -- pdmux -- pfd -- cpump -- lpf -- vctrl
+ ring (8 x ring_stage*, 16 nodes) -- clkconv x16 -- C0..C7, Co0..Co7 -- clkbuf x8 (C0..C7), x1 (Co3)   armn to oneshot  |
+  ^ vbn, vbp                           reser (windows, tri-states, keeper, mask, arm) -- D1 -- pdmux -- pfd -- cpump -- lpf -- vctrl
   +-- replica_bias (V-to-I + 5-bit band DAC) <-- vctrl                                  REF (250 MHz) --+
 
  * drawn: layout/ring_stage.py; every bench simulates its extracted netlist
@@ -67,10 +67,13 @@ The lane starts from its lock state. The logic is first run in Icarus on the cor
 frequencies measured on the ring calibration deck as the search asks for them, from power-on to the handover;
 the lane takes the band and boost codes it found and the model's vctrl there. The ring starts from the lock
 snapshot of a ring run at that band and vctrl (the state in the last period where every node pair is farthest
-from its crossing), the deck's operating point is solved first without that state as a starting guess, and the
-transmitter is placed so that the model's eye centre falls on the sampling instants. It runs 286 bits of
-PRBS-7 at each corner, compares the bits after 24 bits (the pump starts after 16) and reads the eye from bit 40;
-a short run proves no low error rate. Rates from the model are estimates: they assume Gaussian random jitter and
+from its crossing), the deck's operating point is solved first without that state as a starting guess, with the
+PFD held cleared, and the transmitter is placed 0.25 UI off the model's eye centre (late at tt and ff, early at
+ss), so the loop must pull in. It runs 336 bits of PRBS-7 at each corner; the pump starts 10 ns in (as
+`pfd_rst` falls), the sampling phase against the eye centre is printed at every byte, the bits are compared from
+the first byte where that phase is within 0.1 UI (at least 254 must be left, `bits_compared`), and the eye is
+read from bit 40. `make lane-open` runs the same lane once at tt with the pump off (outside CI), so the open
+loop's drift stands beside the closed loop's pull-in. A short run proves no low error rate. Rates from the model are estimates: they assume Gaussian random jitter and
 noise sized from `.noise` runs at the corner (the CTLE's output noise at balance, 1 MHz to 20 GHz, and one ring
 stage's output noise at its crossing over the ring's slope, 16 crossings a period, tracked by a loop of the
 model's natural frequency), PRBS-7's own ISI, every sampler at the worst mismatch sample's offset with the
