@@ -83,7 +83,7 @@ Xrd3p rsi rn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.3
 * to start, most of the spread of L over the corners. The ramp does not track the UI: at lock the vbn current
 * at ff is about twice that at ss; its MIM puts the trip near 0.5 UI at ff, so L runs long at ss
 Xtup1 ca_u up vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; restore: up low, slowly
-Xtup2 ca_u dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; or dn high
+Xtup2 ca_u dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; or dn high (3u, to end the trip within a pair's reset, cost monotonic range at ss)
 Xtup3 ca_u qbd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; held: dn's doublet
 Xtup4 ca_u sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; held: REF
 Xtun1 ca_u up tu_s vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -105,19 +105,27 @@ Xtad1n tra_d ca_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p p
 
 * DOUBLET LATCHES: qu set when ca_u trips (up the lone output), qd when ca_d trips; each blocks the other's set,
 * so the output that the doublet turns on cannot start the second; both reset at the doublet's end (endn low).
-* su = nand(tra_u, qbd): the ramp itself needs up high and dn low, so a NAND2 does; the NAND4 that also took up
-* and dnb made the trip-to-fall path 30 ps longer at ss. A partner rising at the trip is then taken into the
-* doublet (its output held on for the doublet), which is the same net charge as a pair L apart.
+* su = nand(tra_u, qbd, dnb): a trip with the partner already up starts no doublet. With su = nand(tra_u, qbd)
+* a pair 0.4 UI apart ran both the internal reset (114 ps after the partner at ss) and the doublet, which drove
+* the partner's output on again: that pair pumped the wrong way, as hard as a pair (pfd bench, every corner).
+* The lone output's fall does not wait for this gate (Xfta, Xftb), so the third input costs L nothing. Left open:
+* upb lags up by about 100 ps at ss, and the 1u restore leaves ca_u below the trip's threshold after a pair near
+* the trip, so when upb rises again a late doublet can still run (pfd bench: wrong sign from +0.35 UI at ss); and
+* the direct cut does not wait for the partner, so a partner just before the trip loses the pair's reset
 * (A set stack straight on the latch node, with a weak keeper, was tried to save a gate: its heavy node made L
 * 40 ps longer and the doublet's end loop misfired; bench notes in doc/design_notes.rst)
 Xsup1 su tra_u vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xsup3 su qbd vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xsun1 su tra_u su_s vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u
-Xsun3 su_s qbd vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u
+Xsup4 su dnb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xsun1 su tra_u su_s vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
+Xsun3 su_s qbd su_t vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
+Xsun4 su_t dnb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
 Xsdp1 sd tra_d vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 Xsdp3 sd qbu vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
-Xsdn1 sd tra_d sd_s vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u
-Xsdn3 sd_s qbu vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u
+Xsdp4 sd upb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
+Xsdn1 sd tra_d sd_s vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
+Xsdn3 sd_s qbu sd_t vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
+Xsdn4 sd_t upb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
 * qu = nand(su, qbu), qbu = nand(endn, qu); the same for qd
 Xqup1 qu su vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
 Xqup2 qu qbu vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
