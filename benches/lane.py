@@ -23,7 +23,7 @@ import logic  # noqa: E402
 UI = 500e-12
 PERIOD = 8 * UI
 APERTURE = lanetiming.APERTURE
-TX_BITS = 336                  # pull-in from 0.25 UI off (30 ns at ff), then at least MIN_BITS compared
+TX_BITS = 368                  # pull-in from 0.25 UI off (43 ns at ss), then at least MIN_BITS compared
 SETTLE_BITS = 24               # the pump starts at PFD_RELEASE, 16 bits in; 8 more before the comparison
 EYE_BITS = 40                  # the eye is read after the channel's memory of the time before the first bit
 MIN_BITS = 254
@@ -131,6 +131,14 @@ def saved_vectors(vectors):
     return saved
 
 
+# The plain operating point's methods, in order: first a transient operating point alone (ngspice's optran with
+# no Newton from the guess, no gmin and no source stepping: 3 ns of transient from the guide, then the last state),
+# then the default order (Newton, gmin stepping, source stepping, transient). With the PFD's doublet gates, Newton
+# from either guide failed in the pdcurve deck at tt and gmin stepping took about 10 minutes to converge; the
+# transient alone converged in 19 s (design notes, Run time)
+OP_METHODS = [["optran 0 0 0 10p 3n 0"], []]
+
+
 def guessed(deck, workdir, name, clock_nodes=None):
     """The deck with every node that its .ic leaves free given a .nodeset: the voltages of the same deck's
     operating point without the .ic, run first, where clock_nodes (lane node names, lane_clock_nodes) gives
@@ -142,9 +150,9 @@ def guessed(deck, workdir, name, clock_nodes=None):
 
     The cleared PFD (pfd_guide) and vctrl guide the plain operating point as well, in one of two arrangements
     (op_arrangements): with vctrl free, the PFD's nodes as a node set and vctrl held by an .ic; with vctrl held
-    by the deck's own source (pdcurve), the PFD's nodes held by an .ic. Each arrangement converged without
-    stepping in 33-44 s at tt, ss and ff, where the other failed every gmin and source step in at least one
-    deck (design notes, Run time); the other is tried when the first fails.
+    by the deck's own source (pdcurve), the PFD's nodes held by an .ic. Each method of OP_METHODS is tried in
+    both arrangements, in that order, before the next method: the transient operating point first, then
+    ngspice's default order (design notes, Run time).
     """
     lines = deck.splitlines()
     forced = [line for line in lines if line.startswith(".ic ")]
@@ -156,8 +164,9 @@ def guessed(deck, workdir, name, clock_nodes=None):
     cut = next(index for index, line in enumerate(body) if line.startswith(".tran"))
     folder = Path(workdir) / f"{name}_op"
     failures = []
-    for guide_lines in op_arrangements(forced[0], clock_nodes, "vctrl" in held):
-        plain = body[:cut] + guide_lines + [".control", "op", "print all > nodes.txt", ".endc", ".end"]
+    arrangements = op_arrangements(forced[0], clock_nodes, "vctrl" in held)
+    for method, guide_lines in [(m, g) for m in OP_METHODS for g in arrangements]:
+        plain = body[:cut] + guide_lines + [".control", *method, "op", "print all > nodes.txt", ".endc", ".end"]
         try:
             spice.run("\n".join(plain) + "\n", folder, "op")
             break

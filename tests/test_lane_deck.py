@@ -64,6 +64,52 @@ def test_lane_deck_saves_what_it_writes_and_the_operating_point_prints_all(tmp_p
     assert ".save " in guessed and ".nodeset v(xlane.c0)=1.2" in guessed
 
 
+def test_guessed_tries_the_transient_operating_point_in_both_arrangements_before_stepping(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    initial = {f"n{k}": 0.6 for k in range(16)}
+    initial["vctrl"] = 0.6
+    deck, _ = lane.lane_deck(header, netlist, 1.2, 17, 2, 0.6, np.array([1, 0, 1]), 2e-9, 4e-9, initial,
+                             pumping=True, data_name="lane.txt")
+    tried = []
+
+    def fake_run(text, folder, name):
+        lines = text.splitlines()
+        control = lines[lines.index(".control") + 1]
+        pfd_held = any(line.startswith(".ic ") and "xlane.xpfd.qu" in line for line in lines)
+        tried.append((control, pfd_held))
+        if len(tried) < 3:
+            raise RuntimeError("no convergence")
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "nodes.txt").write_text("xlane.c0 = 1.2\nvctrl = 0.6\n")
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    lane.guessed(deck, tmp_path, "lane")
+    # vctrl free: the PFD as a node set first; the transient alone in both arrangements, then Newton and stepping
+    assert tried == [("optran 0 0 0 10p 3n 0", False), ("optran 0 0 0 10p 3n 0", True), ("op", False)]
+
+
+def test_guessed_fails_when_every_method_fails(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    initial = {f"n{k}": 0.6 for k in range(16)}
+    initial["vctrl"] = 0.6
+    deck, _ = lane.lane_deck(header, netlist, 1.2, 17, 2, 0.6, np.array([1, 0, 1]), 2e-9, 4e-9, initial,
+                             pumping=True, data_name="lane.txt")
+    calls = []
+
+    def failing_run(text, folder, name):
+        calls.append(name)
+        raise RuntimeError("no convergence")
+
+    monkeypatch.setattr(lane.spice, "run", failing_run)
+    with pytest.raises(RuntimeError, match="every arrangement"):
+        lane.guessed(deck, tmp_path, "lane")
+    assert len(calls) == 4
+
+
 def test_lane_clock_nodes_map_the_ring_decks_converters_onto_the_lanes():
     ring_nodes = {"xcc4.a": 1.1, "xcc3.x": 0.2, "c2": 1.2, "co1": 0.0, "xring.x0.t": 0.3, "vbp": 0.5,
                   "vdd_src": 1.2, "ib": 0.7, "xcb5.m": 0.1}
