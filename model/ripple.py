@@ -16,7 +16,7 @@ WINDOW_UI = 128 * 127          # many ripple-pattern alignments
 WINDOW_PERIODS = 3
 
 # THE LANE BENCH'S RUN (benches/lane.py)
-LANE_BITS = 336
+LANE_BITS = 368
 LANE_SETTLE_BITS = 24
 LANE_PFD_RELEASE = 10e-9
 LANE_TAIL_UI = 4

@@ -171,7 +171,9 @@ def test_lane_window_without_ripple_walks_from_the_eye_centre_to_the_lock_point(
     lane.detector = loop.Detector(offsets, -GAIN * (offsets - 40e-12), {name: 0.0 for name in delay.CLASSES}, UI)
     assert loop.lock_point(lane.detector, lane_model.PATTERN).phase == pytest.approx(-40e-12, abs=0.5e-12)
     window = ripple.lane_window(lane, 0.0, 10e6, 2.5e-9)
-    assert -40e-12 < window.end < window.start < 0
+    assert window.end < window.start < 0
+    # by the lane's last bit it has reached the lock point (within 10 %)
+    assert window.end == pytest.approx(-40e-12, rel=0.1)
     # damping 0.77: it overshoots the lock point a little
     assert abs(window.end) <= window.excursion < 1.5 * 40e-12
     with_ripple = ripple.lane_window(fake_lane(), 0.06, 10e6, 2.5e-9)

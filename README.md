@@ -67,9 +67,9 @@ The lane starts from its lock state. The logic is first run in Icarus on the cor
 frequencies measured on the ring calibration deck as the search asks for them, from power-on to the handover;
 the lane takes the band and boost codes it found and the model's vctrl there. The ring starts from the lock
 snapshot of a ring run at that band and vctrl (the state in the last period where every node pair is farthest
-from its crossing), the deck's operating point is solved first without that state as a starting guess, with the
-PFD held cleared, and the transmitter is placed 0.25 UI off the model's eye centre (late at tt and ff, early at
-ss), so the loop must pull in. It runs 336 bits of PRBS-7 at each corner; the pump starts 10 ns in (as
+from its crossing), the deck's operating point is solved first without that state as a starting guess (a short
+transient operating point from the clock nodes and the cleared PFD), with the PFD held cleared, and the transmitter is placed 0.25 UI off the model's eye centre (late at tt and ff, early at
+ss), so the loop must pull in. It runs 368 bits of PRBS-7 at each corner; the pump starts 10 ns in (as
 `pfd_rst` falls), the sampling phase against the eye centre is printed at every byte, the bits are compared from
 the first byte where that phase is within 0.1 UI (at least 254 must be left, `bits_compared`), and the eye is
 read from bit 40. `make lane-open` runs the same lane once at tt with the pump off (outside CI), so the open
