@@ -399,8 +399,69 @@ folders were outside the repository and are not kept.
   NAND) took 100 ps to rise and made it worse; an inverter of its own and an 8u stack made the rise as fast as a
   set. A larger upb/dnb inverter (3u/6u) made a lone DN's net +4.0 fC (worse) and a lone UP's -1.2 fC. 200 fF on
   the pump's bias lines changed nothing (-4.34 against -4.38 fC). A shorter doublet balances one side only,
-  since a lone DN leaves charge of one sign and a lone UP of the other. The cure is in the pump's switching
-  (its switched nodes' idle levels and the steering edges), not attempted here.
+  since a lone DN leaves charge of one sign and a lone UP of the other. The cure looked to be in the pump's
+  switching (its switched nodes' idle levels and the steering edges); the attempt is below.
+- **A pair near the trip ran both the reset and the doublet** (working tree of 2026-12-22, second day). With the
+  4u stacks the ``pfd`` bench's charge jumped to the wrong sign, about as large as a pair's, beyond 0.4 UI at every
+  corner (+3.8 fC at +0.40 UI at tt, +6.6 fC at ss, +2.4 fC at ff; -5.5 and -4.4 fC at -0.46 UI at tt and ff).
+  Probed in the bench's sweep deck at ss, group at +0.40 UI: dn rose at 53.876 ns, up at 54.078 ns, the internal
+  reset (rsi) only 114 ps after up, while ca_d's trip came at 54.162 ns, 286 ps after dn. Both ran: the pair's
+  reset took up and dn down, and the doublet latch, set from the trip alone, then drove up for another 319 ps,
+  so the pair pumped UP. Fix: the doublet's set takes the partner's complement, sd = NAND3(tra_d, qbu, upb) and
+  su = NAND3(tra_u, qbd, dnb): a trip with the partner already up starts no doublet. Measured with that alone:
+  zero 5.4 / 12.7 / -5.1 ps, sign range 0.405 / 0.354 / 0.498 UI, monotonic range 0.348 / 0.304 / 0.351 UI,
+  L 0.658 / 0.770 / 0.586 UI, orphan net charge 7.3 / 16.3 / 10.3 % (tt / ss / ff), but a wrong sign still at
+  +0.40 UI at tt and from +0.35 UI at ss. Probed again at ss: upb fell 102 ps after up, and ca_d, restored
+  through the 1u PMOS only while upb was low, reached 0.62 V by the reset's end, so tra_d stayed high until
+  52.624 ns; upb rose again at 52.291 ns and the late doublet ran anyway. Tried next, a restore of ca and a clear
+  of the trip from the internal reset (rn, rsi): the extra gates on rn lengthened the reset from 131 to 167 ps at
+  tt, and every pair carried about +1.9 fC more UP (zero 61.8 / 45.0 / -11.3 ps, sign range 0.043 / 0.040 /
+  0.456 UI, orphans 27.7 / 23.5 / 13.3 %); dropped. Then the restore devices Xtup2 and Xtdp2 at 3u, with the
+  MIMs at 2.8u to keep the ramp's capacitance: zero -16.3 / 0.8 / -7.6 ps, sign range 0.495 / 0.398 / 0.498 UI,
+  monotonic range 0.348 / 0.247 / 0.351 UI, L 0.652 / 0.766 / 0.583 UI, orphan net charge 5.2 / 16.3 / 11.9 %,
+  edge to pump 66.9 / 93.7 / 48.7 ps. In the lane: 0 errors in 272 / 272 / 264 bits at tt / ss / ff, excursion
+  0.301 / 0.258 / 0.235 UI, sampling offset -61.9 / +58.1 / -79.0 ps, qualified edges 33 / 33, 34 / 32, 32 / 32;
+  ``pdcurve`` zero -64.8 / +69.2 / -65.2 ps, wrong sign 0 / 0.159 / 0.035 UI. Probed in its sweep at ss (group
+  at -0.40 UI): up rose at 13.680 ns, dn 196 ps later, and ca_u's trip (251 ps after up) cut up through Xfta
+  117 ps after dn rose, before the internal reset, which needs both outputs high, had fired; dn then ran on
+  alone for 650 ps to its own trip and doublet, and the pair netted about zero (-0.35 fC). The same at -0.50 UI,
+  where a 55 ps reset pulse did not flip dn's latch. It lost ``pfd_monotonic_range`` at ss (met before) and
+  ``lane_counts`` at ss, so the doublet gates stand alone (1u restore, 3u MIMs): in the lane 0 errors in 304 /
+  280 / 296 bits at tt / ss / ff, excursion 0.313 / 0.237 / 0.266 UI, sampling offset -68.4 / +34.9 /
+  -84.7 ps, qualified edges 40 / 40, 38 / 37, 39 / 39; ``pdcurve`` zero -65.4 / +46.2 / -100.2 ps, wrong
+  sign 0 / 0.178 / 0 UI, qualified edges near the zero within 0 / 2 / 0. The direct cut must also wait for the
+  partner's absence (a stack gated from dnb and upb, whose lag behind dn and up, about 100 ps at ss, then has to
+  shrink with it), and the late doublet must go; not built yet.
+- **The pump's switching, rebuilt and not kept.** Probed in scratch decks (the PFD and the pump driven by ideal
+  edges, and the ``pfd`` bench's deck with the pump's nets saved): the steering gates sat on up, a latch node that
+  rises to 1.02-1.1 V only over about 80 ps, and on upb, 60-90 ps later, so both transmission gates of a side
+  were nearly off for that long; ps and nd (33 fF each, 4.2 and 2.2 kohm through a gate, 140 and 75 ps) jumped
+  50-140 mV at each switching and never settled inside a pulse; the one-stage dump follower sat +2 / -2 / +6 mV
+  off vctrl at VDD/2 (tt / ss / ff) and +36 to -65 mV over 0.3-0.9 V, each mV worth about 2.6 ps of zero. Tried
+  in scratch decks and dropped: buffered true and complement, a TG against an inverter (zero -19 to -56 ps); cross-
+  coupled inverters on the two gates (60-80 ps edges, zero -29 ps at ss); a one-stage skew either way (-22 ps at
+  ss, +18 ps at ff); wider UP switches (no change); a longer-channel follower; a two-stage follower at twice the
+  tail's current density (-6 / -12 / -4 mV), which rang uncompensated. Built: each side's gates from a chain of its
+  own, tapped one stage apart, a NOR (source) or NAND (sink) of the taps widening one gate of the pair around the
+  other (make before break through the node's strong device), a two-stage dump buffer ratioed to the mirror
+  (within 0.3 mV at VDD/2, 3.3 mV over 0.3-0.9 V) with 0.5 pF Miller compensation, the chains fed from upb and
+  dnb, and the PFD's upb and dnb inverters at 2u N / 1.5u P. On the PFD before the doublet gates (4u stacks) the
+  ``pfd`` bench gave zero 0.09 / 0.64 / -1.46 ps, sign range 0.453 / 0.497 / 0.451 UI, monotonic range 0.399 /
+  0.452 / 0.399 UI, L 0.632 / 0.735 / 0.565 UI, edge to pump 63.5 / 89.4 / 46.1 ps, latency match 1.29 / 0.50 /
+  0.25 ps, orphans 16.4 / 17.6 / 18.3 % (an orphan now nets Icp times the doublet's shortfall: at 50 % the doublet
+  is 10-36 ps shorter than the lone pulse and rises in about 80 ps at ss against 48 ps for a set), while the
+  pump's switching came 130-270 ps (tt) after the PFD's edge. But the charge still turned to a pair's wrong sign
+  beyond 0.45 UI at every corner (the race above), and in the lane's ``pdcurve`` the zero sat at -66.9 / +69.4 /
+  -119.2 ps with wrong sign over 0 / 0.259 / 0.129 UI, against -64.8 / +69.2 / -65.2 ps and 0 / 0.159 / 0.035
+  UI with the old pump and the doublet gates. With the doublet gates added to it, the new pump's zero went to
+  +81.0 ps at tt (NAND3 alone: orphans 44.3 / 33.6 / 20.4 %) and +86.2 ps (NAND3 and the 3u restore: orphans
+  44.5 / 34.1 %, ff not run): its chains take upb and dnb, which the doublet gates now load. The old pump stays;
+  the rebuilt one is a starting point for the pump's own work, with the gates' load on upb and dnb in its bench.
+- **8u force stacks in the lane.** With the 8u stacks (before the race was found) the lane held 0 errors in 280
+  bits at ss, but its phase swung between -0.34 and +0.40 UI at about 11 MHz (excursion 0.40 UI); at tt 0 errors
+  in 264 (excursion 0.236 UI, sampling offset -70 ps); at ff the main run's operating point failed and its
+  transient operating point had not finished when the bench's 45-minute limit ended it, and at tt the first
+  operating-point arrangement failed after 13 minutes. The 4u stacks stay.
 - **The lane's operating point failed at ss and ff.** With the PFD's limit latches, ``PFD_CLEARED`` named up and
   dn as nodes inside the PFD, where they are ports, so ngspice ignored them; the lane's and ``pdcurve``'s plain
   operating points failed every gmin and source step at ss and ff (18 minutes each, 2026-12-22). With the lane's
@@ -833,8 +894,20 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   .ic failed at tt with and without vctrl held; with vctrl held by the deck (``pdcurve``), the PFD held by an .ic
   converged at tt, ss and ff in 37-43 s, while the node set failed at tt and ss. ``guessed`` takes the
   arrangement that converged for its kind of deck first and the other when it fails.
-- **336 bits in the lane.** With the pull-in from 0.25 UI off, the phase first came within 0.1 UI of the eye
-  centre after 30 ns at ff, which left 248 bits to compare of the 320 run, against the 254 the row needs.
+- **368 bits in the lane.** With the pull-in from 0.25 UI off, the phase first came within 0.1 UI of the eye
+  centre after 30 ns at ff, which left 248 bits to compare of the 320 run, against the 254 the row needs; 336
+  bits then held at tt and ff. With the PFD's doublet gates (above) the ss lane's lock point sat at +59 ps and the
+  phase first came within 0.1 UI after 43 ns, leaving 240 bits of 336, so the lane runs 368.
+- **A transient operating point first.** With the PFD's doublet gates the plain operating point's Newton failed
+  from both guides in the ``pdcurve`` deck at tt, and gmin stepping converged after about 10 minutes; at ss both
+  arrangements failed every step and the transient operating point (ngspice's default 10 us at 100 ns) after 21
+  minutes in all. Copies of the tt deck: Newton alone (gmin and source stepping off, 400 iterations) failed from
+  both guides, and so did it with the doublet gates' stack nodes added to the guide; the PFD of the commit before
+  failed there too, so the deck, not the new gates alone, had drifted off Newton's reach. ``optran 0 0 0 10p 3n
+  0`` (no Newton from the guide, no stepping, 3 ns of transient, the last state kept) converged in 19 s. The plain
+  operating point now tries that in both arrangements before ngspice's default order; in the next ``pdcurve``
+  runs at tt and ss and the ``lane`` run at ss it converged in 20-23 s, and the main runs' own operating points,
+  from its node set, converged through gmin stepping within a minute.
 
 Open rows
 ---------
@@ -843,17 +916,17 @@ Each row that ``signoff/pending`` still holds, with the attempts recorded above 
 it. An attempt here is a change built and run on a bench for that row (or for the fault behind it), with its
 figure recorded; where fewer than three were made, the count says so.
 
-- **prbs_corners and lane_phase** (the lane at ss and ff). Best: 0 errors in 272 bits at tt, 107 and 118 in 280 at
-  ss and ff on the extracted stage; the phase walks 15.0 and 12.4 UI. Attempts: (1) the mask windows and the
-  clear of the notes under Lane (mask from cd(i+1) to NOT cd(i+2), the clear's cuts and drivers), which made tt
-  hold; (2) t_wd trims of 1.4, 1.2 and 1.0 um, each losing ss or ff; (3) a mask a whole UI wide that also needs
-  bit i, which held ss in a 200-bit run but whose ff operating point failed. Analysis: the lane counts more
-  qualified D2 edges than D1 edges at ss and ff (46 against 39, 48 against 33), and the surplus pumps UP alone.
-  The two inputs decide apart which edges count: D1's mask comes from the decided bits at the re-serialiser's
-  clocks, and D2's one-bit-run edges are swallowed or not by the one-shot's analog width, which moves with the
-  corner. No trim of either side holds both, so the fix is one decision for both inputs (the bit two before the
-  edge, arming D2's one-shot at its source), with no clock-timed clear that can cut a pair. That is the next
-  design step, not a further trim.
+- **prbs_corners and lane_counts** (met). With one decision for both detector inputs, the orphan limit and the
+  doublet gates, the lane carries PRBS-7 with no error after pulling in from 0.25 UI off at tt, ss and ff (0 in
+  304 / 280 / 296 bits in the working-tree runs of 2026-12-22; the clean-clone run's figures are in the README),
+  with qualified D1 and D2 edges within 1. Before, it ran away at ss and ff (107 and 118 errors in 280).
+- **lane_phase.** Best: the phase leaves the eye centre by 0.313 / 0.237 / 0.266 UI at tt / ss / ff. Attempts of
+  the rebuilt detector: (1) 4u force stacks (tt 0.284 UI, ss ran away to -5.4 UI, ff 0.272 UI); (2) 8u stacks
+  (tt 0.236 UI, ss 0.402 UI with the phase swinging +-0.4 UI at about 11 MHz, ff's operating point unfinished);
+  (3) the doublet gates with a 3u restore (0.301 / 0.258 / 0.235 UI); (4) the doublet gates alone (the figures
+  above, no runaway at any corner). Analysis: the lock point itself sits off the eye centre (sampling offset
+  -68.4 / +34.9 / -84.7 ps), which is most of the excursion; around it the phase wanders about 0.1 UI with the
+  pattern. The row waits for the lock point (pd_zero).
 - **spacing_error**. Best: 38.1 / 40.8 / 39.6 ps (extracted stage, worst of ten samples). Attempts: (1) converter
   mirrors and tails re-sized (47.6 to 38.4 ps at tt); (2) larger or longer converter input pairs (the ring slowed
   to 188-240 MHz, no reliable gain); (3) a stronger cross-coupled pair in the converter (no gain). Analysis: the
@@ -861,26 +934,32 @@ figure recorded; where fewer than three were made, the count says so.
   ring's own gaps by 8.5-10.5 ps rms, while without mismatch the error is 1.0 ps (ss): the spread, not a
   systematic term, sets the row. Larger pairs must come with less node capacitance elsewhere (the ring's MIM cut by the pairs' added gate
   capacitance) so that the frequency stays; that and a stage pair drawn common-centroid are the next steps.
-- **pd_zero and pd_wrong_sign** (the lane's detector curve). Best: zero -82.7 ps at tt and -106.4 ps at ff,
-  none at ss; wrong sign 0 at tt, 0.117 UI at ff. Attempts on the lock point: (1) a 1.5 UI clock shift with a
-  0.9 um trim (-150 ps at tt); (2) the trim removed (+206 ps at ss); (3) a 1 UI shift with a 1.4 um trim (the
-  present lane). No attempt was aimed at the wrong-sign width alone. Analysis: the same surplus D2 edges as
-  under prbs_corners pull the curve UP (at ss over the whole UI swept), and D2's limiter, converters and
-  one-shot are not copied in the window clocks' path, so the bracket moves about 0.5 UI from ss to ff. Both rows
-  wait for the one decision for both inputs and for copies of D2's path in the window clocks.
-- **pfd_edge_to_pump, pfd_clear_width, pfd_zero, pfd_sign_range** (the PFD's own rows). Best: edge to UP 95.6 ps
-  at ss; clear 122.0 ps at ss; zero -14.3 ps at ff; correct sign within 0.348 UI at ff. Attempts on the speed: a
-  one-stage set PFD with a 6 um and an 8 um set stack (81.1 and 82.8 ps), the nine-NAND PFD (116 ps), 2 um clear
-  NMOS (89.6 ps, sign range 0.30 UI). Attempts on the clear: a 0.4 um cut NMOS, a faster chain, one NOR stage, a
-  NAND3 cut, the present four-stage cut. Attempts on the zero and sign range: the earlier clear (zero -8.5 ps at
-  ff but orphans not ended), the whole-UI mask (sign range 0.447-0.449 UI at every corner, not in the lane). The
-  zero and sign range have two attempts each. Analysis: a clear that reaches the rail and ends an orphan is
-  wider than the runt it replaced, and its load slows the latch nodes, so speed, width and sign range trade
-  against each other while a clock-timed clear exists. The plan removes that clear and bounds orphans inside the
-  PFD instead; the clear's rows then protect nothing, and the speed row stands.
-- **pfd-nine-nand**. One attempt (commit 4b2ebe8): 116 ps from an edge to DN at ss, the gain halved at tt, the
-  ``pfd`` bench failed at ss. Its speed was needed only for the clock-timed clear; without that clear the
-  nine-NAND PFD with the orphan limit in its reset path is the next attempt.
+- **pd_zero, pd_wrong_sign and pdcurve_counts** (the lane's detector curve). Best: zero -65.4 / +46.2 / -100.2
+  ps at tt / ss / ff; wrong sign 0 / 0.178 / 0 UI; edges near the zero within 0 / 2 / 0. Attempts of the rebuilt
+  detector, each a whole-lane ``pdcurve`` run at three corners: (1) 4u stacks (-72.0 / +12.1 / -101.1 ps; 0 /
+  0.064 / 0.053 UI; counts within 0 / 1 / 0); (2) 8u stacks (-84.5 / +5.9 / -101.8 ps); (3) the doublet gates
+  with a 3u restore (-64.8 / +69.2 / -65.2 ps; 0 / 0.159 / 0.035 UI; 0 / 1 / 0); (4) the doublet gates alone
+  (the figures above); and the rebuilt pump (-66.9 / +69.4 / -119.2 ps; 0 / 0.259 / 0.129 UI), not kept.
+  Analysis: the PFD's own zero is within 13 ps at every corner, so the lock point's spread is in the paths: it
+  moves 146 ps from ff to ss, more than the row's 100 ps window, so no uniform shift of the window clocks can
+  meet it. D2's limiter, input converter and one-shot slow down at ss (1.14 V, 125 C) more than the window
+  clocks' inverters and trim do; the arm's window already uses a copy of the input converter (``reser_ccopy``),
+  and the same copy in the window clocks' path, with the clock half a UI earlier to keep the mean, is the next
+  attempt. The wrong-sign width at ss and the count there follow the late doublet (One decision for both
+  detector inputs).
+- **pfd_edge_to_pump, pfd_zero, pfd_limit, pfd_orphan_charge** (the PFD's own rows). Best: edge to UP 93.8 ps at
+  ss (89.4 ps with the rebuilt pump, not kept); zero +12.7 ps at ss (met at every corner with the rebuilt pump
+  on the PFD without the doublet gates); L 0.770 UI at ss; an orphan's net charge 16.3 % at ss and 10.3 % at ff.
+  Each has the attempts listed under One decision for both detector inputs: five at L, six at the zero and the
+  orphan charge, four at the speed. Analysis: the ramp's vbn current at ss is half of ff's while the gates are
+  slower, so L spreads 0.59-0.77 UI; an orphan nets what the doublet falls short of the lone pulse as the pump
+  sees it (10-36 ps at 50 %, and a slower rise); the pump's switching and the doublet gates both load upb and
+  dnb, so the pump and the PFD must be designed together: the rebuilt pump met the zero, sign and monotonic rows
+  on the PFD without the gates and lost the zero (+81 ps at tt) with them.
+- **pfd-nine-nand**. First attempt (commit 4b2ebe8): 116 ps from an edge to DN at ss, the gain halved at tt, the
+  ``pfd`` bench failed at ss. A second attempt, with the doublet limit in its reset path, was built in four
+  variants in scratch folders on 2026-12-22; the ``pfd`` bench failed on each at the corners run (v1 at tt, v2 at
+  ss and tt, v3 at ff), so there is no figure against ``pfd_edge_to_pump``, and the work stopped for the lane.
 - **review-loop-jitter**. One scan of R, C1 and C2 (R 16-32 kohm, C1 1-2 pF, C2 10-35 % of C1) found no value
   with both a supply step of at most 0.15 UI and pattern jitter of at most 3 ps rms. Analysis: the jitter is
   measured on a detector that the lane does not yet match at ss (the surplus D2 edges), so the scan is repeated
@@ -890,6 +969,8 @@ figure recorded; where fewer than three were made, the count says so.
   delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
   vbn and vbp, which the ringing's spacing does not fully explain.
 - **CI's CPU budget** (met). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The machine's speed moves by about 15 % (Run time), so the margin is about one such step.
-- **corners-extra**, **review-clear-driver-copy**, **review-model-detector**, **review-oneshot-threshold** and
-  **review-sampler-aperture** are recorded findings of the design review and of the crossed corners, each with
-  its figure in ``signoff/pending``; none has had three attempts yet, and each is named in the work that follows.
+- **corners-extra**, **reach-lane**, **review-model-detector** and **review-sampler-aperture** are recorded
+  findings of the design review and of the studies outside CI, each with its figure in ``signoff/pending``; none
+  has had three attempts yet, and the crossed corners and the reach were not rerun with the rebuilt detector.
+  **review-clear-driver-copy** and **review-oneshot-threshold** left the list with the clock-timed clear and the
+  run-length timer they were about.

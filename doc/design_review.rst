@@ -228,16 +228,18 @@ the changed plan. Findings continue the numbering.
      - D1 reaches the PFD about 1.05 ns after its ring clock, so a clear with a path of its own drifts against
        D1's slot by up to 180 ps over corners and cuts pairs at ss.
      - blocks PRBS at the corners
-     - The clear takes D1's own path: the same clock, delay copy, window gate and driver copy. As built it has
-       the clock, delay copy and a window gate but no driver copy (open, ``review-clear-driver-copy``).
+     - The clear takes D1's own path: the same clock, delay copy, window gate and driver copy. It was built
+       with the clock, delay copy and a window gate but no driver copy; the clock-timed clear has since left
+       ``reser`` and ``pdmux`` (R25, R45), and ``review-clear-driver-copy`` left ``signoff/pending`` with it.
      - ``pfd`` bench with the re-serialiser's own clear; the lane prints the smallest time from a PFD input
        edge to the next clear.
    * - R21
      - With a slow clear release a D2 edge 0.35 UI early was swallowed and D1 alone pumped DN: a wrong-sign
        region inside 0.35 UI.
      - erodes margin
-     - Clear release within 35 ps, or the clear placed 20-40 ps ahead of midway. The clear as built releases
-       in 18-26 ps at tt, ss and ff but sits 32-55 ps after midway (open, ``review-clear-driver-copy``).
+     - Clear release within 35 ps, or the clear placed 20-40 ps ahead of midway. The clear as built released
+       in 18-26 ps at tt, ss and ff but sat 32-55 ps after midway; it has left with the clock-timed clear
+       (R25), and the orphan limit inside the PFD ends a lone output instead.
      - ``pfd`` bench, D2 swept over +-0.45 UI (rows ``pfd_sign_range``, ``pfd_monotonic_range``).
    * - R22
      - Gap classes anywhere in 700-800 ps with 50 ps of spread still allowed a 34 ps lock-point error, and four
@@ -407,7 +409,7 @@ schematic) until the clean-clone run named in the README; rows still missed stan
        one-bit-run mask takes the same bit in a window on D1's edge alone; D2 is not masked; no run-length
        timer.
      - ``delay`` bench at every corner: ``one_bit_edges`` (0 of 23 fired), ``gap_classes``; ``pfd_counts``,
-       ``lane_counts`` and ``pdcurve_counts`` (each within 1); ``prbs_corners`` (@@LANECOUNTS@@).
+       ``lane_counts`` and ``pdcurve_counts`` (each within 1); ``prbs_corners`` (0 errors in 304 / 280 / 296 bits at tt / ss / ff, qualified D1 / D2 edges 40 / 40, 38 / 37 and 39 / 39).
    * - R37
      - REF-mode signal qualification needs 64 hits in a row; the plant scores a hit on every strobe.
      - blocks ``lock_time`` in the field
@@ -442,13 +444,13 @@ schematic) until the clean-clone run named in the README; rows still missed stan
      - blocks R34's recovery
      - The limit turns an orphan into a doublet (the lone output off at the ramp's trip, the other on for
        about L, then reset).
-     - ``pfd_orphan_charge`` (missed: @@ORPHAN@@, set by the pump's switching; design notes); the model cases
+     - ``pfd_orphan_charge`` (missed: 7.3 / 16.3 / 10.3 % at tt / ss / ff, set by the pump's switching; design notes); the model cases
        wait for the model work.
    * - R46
      - The speed row was set for the clear that went.
      - other
      - ``pfd_latency_match`` (UP and DN latency within 5 ps) added; ``pfd_edge_to_pump`` stands.
-     - ``pfd`` bench at every corner (@@MATCH@@); the nine-NAND attempt's figures in the design notes.
+     - ``pfd`` bench at every corner (UP and DN latency within 1.74 / 0.50 / 0.13 ps); the nine-NAND attempt's figures in the design notes.
    * - R47
      - CPU share of a drawn-ring configuration.
      - erodes CI
@@ -468,6 +470,9 @@ schematic) until the clean-clone run named in the README; rows still missed stan
      - With L near 0.4 UI, phase errors between L and 0.5 UI gave no charge.
      - blocks acquisition at 0 ppm
      - L near 0.6 UI. As built, the ramp's trip is the decision and comes before L: pairs apart by more than
-       the trip time turn into doublets and net about zero.
-     - ``pfd_limit`` (@@LIMIT@@), ``pfd_sign_range`` and ``pfd_monotonic_range`` (@@RANGE@@); the lane's
+       the trip time turn into doublets and net about zero. A pair near the trip ran both the reset and the
+       doublet and pumped the wrong way as hard as a pair; the doublet's set now takes the partner's
+       complement. A late doublet after such a pair, and the direct cut that does not wait for the partner,
+       are still open (design notes).
+     - ``pfd_limit`` (missed at ss: 0.658 / 0.770 / 0.586 UI), ``pfd_sign_range`` and ``pfd_monotonic_range`` (sign range 0.405 / 0.354 / 0.498 UI and monotonic range 0.348 / 0.304 / 0.351 UI, met); the lane's
        pull-in (``lane_phase``).
