@@ -37,14 +37,20 @@ def test_saved_vectors_need_a_vector():
         lane.saved_vectors(["time"])
 
 
-def test_lane_deck_saves_what_it_writes_and_the_operating_point_prints_all(tmp_path, monkeypatch):
+def small_lane_deck(tmp_path, **options):
+    """A lane deck of three bits on stand-in header and cell files."""
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
     initial = {f"n{k}": 0.6 for k in range(16)}
     initial["vctrl"] = 0.6
-    deck, names = lane.lane_deck(header, netlist, 1.2, 17, 2, 0.6, np.array([1, 0, 1]), 2e-9, 4e-9, initial,
-                                 pumping=True, data_name="lane.txt", probes=("up",))
+    deck, _ = lane.lane_deck(header, netlist, 1.2, 17, 2, 0.6, np.array([1, 0, 1]), 2e-9, 4e-9, initial,
+                             pumping=True, data_name="lane.txt", **options)
+    return deck
+
+
+def test_lane_deck_saves_what_it_writes_and_the_operating_point_prints_all(tmp_path, monkeypatch):
+    deck = small_lane_deck(tmp_path, probes=("up",))
     lines = deck.splitlines()
     saves = [line for line in lines if line.startswith(".save ")]
     written = next(line for line in lines if line.startswith("wrdata "))
@@ -65,13 +71,7 @@ def test_lane_deck_saves_what_it_writes_and_the_operating_point_prints_all(tmp_p
 
 
 def test_guessed_tries_the_transient_operating_point_in_both_arrangements_before_stepping(tmp_path, monkeypatch):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    initial = {f"n{k}": 0.6 for k in range(16)}
-    initial["vctrl"] = 0.6
-    deck, _ = lane.lane_deck(header, netlist, 1.2, 17, 2, 0.6, np.array([1, 0, 1]), 2e-9, 4e-9, initial,
-                             pumping=True, data_name="lane.txt")
+    deck = small_lane_deck(tmp_path)
     tried = []
 
     def fake_run(text, folder, name):
@@ -91,13 +91,7 @@ def test_guessed_tries_the_transient_operating_point_in_both_arrangements_before
 
 
 def test_guessed_fails_when_every_method_fails(tmp_path, monkeypatch):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    initial = {f"n{k}": 0.6 for k in range(16)}
-    initial["vctrl"] = 0.6
-    deck, _ = lane.lane_deck(header, netlist, 1.2, 17, 2, 0.6, np.array([1, 0, 1]), 2e-9, 4e-9, initial,
-                             pumping=True, data_name="lane.txt")
+    deck = small_lane_deck(tmp_path)
     calls = []
 
     def failing_run(text, folder, name):
