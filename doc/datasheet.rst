@@ -206,8 +206,9 @@ Training trace: the logic in Icarus on the model at tt, from power-on to data lo
 Phase detector: pattern and run-length assumptions
 --------------------------------------------------
 
-The data loop compares only falling edges that end a run of two or more 1s (the pattern 110): an edge after a
-one-bit run is masked at D1 and swallowed by D2's one-shot. On PRBS-7 that is 0.126 qualified edges a bit (16
+The data loop compares only falling edges that end a run of two or more 1s (the pattern 110): one decision,
+the bit two before the edge as the samplers decided it, masks D1's edge and leaves D2's one-shot unarmed for an
+edge after a one-bit run. On PRBS-7 that is 0.126 qualified edges a bit (16
 in 127). Qualified edges are at least 3 UI apart, so the three replica stages settle between them; their delay
 is held per gap class (3 UI to long) by the ``delay`` bench.
 
@@ -218,6 +219,10 @@ is held per gap class (3 UI to long) by the ``delay`` bench.
 - A line must therefore carry a 110 pattern within every 128 bits to stay tracked. PRBS-7 carries one at
   least every 15 bits (3 to 15 UI apart). Any string of bits with no two 1s in a row has no 110, so a user's
   line code must bound such stretches; PRBS-31's longest one was not computed.
+- A qualified edge whose partner does not come (a D2 edge lost to noise, a D1 bit decided wrong) ends at the
+  orphan limit L, about 0.6 UI on the ring's bias: the PFD's lone output falls and the other output rises for
+  about as long, so an orphan pumps little net charge (``pfd_limit`` and ``pfd_orphan_charge`` in the results;
+  both are missed at ss). In REF mode the limit is off.
 - The model's loop takes the qualified edges of the data's own pattern; its BER estimate assumes PRBS-7.
 
 How the figures are made
@@ -226,9 +231,10 @@ How the figures are made
 The lane bench starts from the lock state. The logic is first run in Icarus on the corner's model, its ring
 frequencies measured on the ring calibration deck as the search asks for them, from power-on to the handover;
 the lane takes the band and boost codes it found and the model's vctrl there. The ring starts from the lock
-snapshot of a ring run at that band and vctrl, and the transmitter is placed so that the model's eye centre
-falls on the sampling instants. It runs 286 bits of PRBS-7 at each corner, compares the bits after 24 bits and
-reads the eye from bit 40. A short run proves no low error rate: the transistor figures count the bits
+snapshot of a ring run at that band and vctrl, and the transmitter is placed 0.25 UI off the model's eye centre
+(late at tt and ff, early at ss), so the loop pulls in. It runs 368 bits of PRBS-7 at each corner, compares the
+bits from the first byte whose sampling phase is within 0.1 UI of the eye centre (at least 254 must be left)
+and reads the eye from bit 40. A short run proves no low error rate: the transistor figures count the bits
 simulated, and error rates come from the model alone.
 
 Rates from the model are estimates. They assume Gaussian random jitter and noise sized from ``.noise`` runs at

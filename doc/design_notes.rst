@@ -468,6 +468,35 @@ folders were outside the repository and are not kept.
   up, dn, upb and dnb nets and every latch and timer node of the PFD set, the same decks converged in 44 s (ss)
   and 35 s (ff) without stepping.
 
+Pull-in
+-------
+
+The ``lane`` bench starts the transmitter 0.25 UI off the model's eye centre (late at tt and ff, early at ss)
+and prints the sampling phase against the CTLE eye's centre at every byte (4 ns). Closed loop, the working-tree
+runs of 2026-12-22 with the doublet gates (extracted ring stage, other blocks schematic), every fourth byte:
+
+======  ========================================================================  =========
+corner  phase at bytes 0, 4, 8, ... 44 (UI)                                       pull-in
+======  ========================================================================  =========
+tt      -0.350 -0.288 -0.146 +0.079 -0.219 -0.305 -0.152 +0.014 -0.137 -0.207     27.3 ns
+        -0.200 -0.064
+ss      +0.153 +0.201 +0.130 +0.070 -0.014 +0.072 +0.233 +0.177 +0.076 +0.012     36.3 ns
+        -0.078 +0.085
+ff      -0.345 -0.285 -0.191 -0.060 -0.175 -0.258 -0.170 -0.124 -0.199 -0.179     29.7 ns
+        -0.189 -0.199
+======  ========================================================================  =========
+
+The pull-in is the time from the pump's start (10 ns) to the first sampling instant within 0.1 UI of the eye
+centre. At tt the loop overshoots once (+0.08 UI at byte 12) and then rings about its lock point (-68 ps,
+-0.14 UI) with the pattern; at ff it settles about -0.17 UI, at ss about +0.07 UI. The lock points' offsets
+are ``pd_zero``'s (Open rows).
+
+Open loop: ``make lane-open`` runs the same lane at tt with ``cp_en`` low (a run of the working tree of
+2026-12-22 with the 4u force stacks, before the doublet gates; the pump is off, so the PFD only loads its nets).
+The phase runs from -0.35 UI to +1.82 UI over 41 bytes, the ring at 248.25 MHz as vctrl leaks from 0.6117 to
+0.5904 V, and 50 of 312 bits are wrong: without the pump the phase drifts 2.2 UI in 164 ns, while closed it
+holds within 0.32 UI of the eye centre over the compared bits at every corner.
+
 Model
 -----
 
