@@ -388,9 +388,10 @@ changed plan followed. Findings continue the numbering.
 The detector rebuilt
 --------------------
 
-The findings of the next review round (R36-R50) and the runs that now cover them. Figures are from ``signoff
-sim`` runs of the working tree of 2026-12-22 (ring stage extracted where the bench holds it, other blocks
-schematic) until the clean-clone run named in the README; rows still missed stand in ``signoff/pending``.
+The findings of the next review round (R36-R50) and the runs that now cover them. Figures of the circuit as
+built are from the clean-clone run at 8085f4a (2026-12-22; ring stage extracted where the bench holds it, other
+blocks schematic), which gave the same figures as the ``signoff sim`` runs of the working tree before it; those
+of the variants tried are from working-tree runs (design notes). Rows still missed stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
