@@ -431,7 +431,11 @@ folders were outside the repository and are not kept.
   -84.7 ps, qualified edges 40 / 40, 38 / 37, 39 / 39; ``pdcurve`` zero -65.4 / +46.2 / -100.2 ps, wrong
   sign 0 / 0.178 / 0 UI, qualified edges near the zero within 0 / 2 / 0. The direct cut must also wait for the
   partner's absence (a stack gated from dnb and upb, whose lag behind dn and up, about 100 ps at ss, then has to
-  shrink with it), and the late doublet must go; not built yet.
+  shrink with it), and the late doublet must go. Tried once: the direct cut through a second 4u NMOS gated from
+  dnb (upb on the dn side): zero -26.9 / -26.5 / -14.8 ps, sign range 0.047 / 0.047 / 0.351 UI, monotonic range
+  0.201 / 0.153 / 0.305 UI, L 0.681 / 0.786 / 0.612 UI, orphans 16.0 / 22.9 / 10.3 % (``pfd`` bench, working tree
+  of 2026-12-22): the 4u gate on upb and dnb, which also switch the pump, moved every pair's charge; dropped. The
+  cut must take a copy of the partner's state that the pump does not see.
 - **The pump's switching, rebuilt and not kept.** Probed in scratch decks (the PFD and the pump driven by ideal
   edges, and the ``pfd`` bench's deck with the pump's nets saved): the steering gates sat on up, a latch node that
   rises to 1.02-1.1 V only over about 80 ps, and on upb, 60-90 ps later, so both transmission gates of a side
