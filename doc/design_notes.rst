@@ -975,18 +975,21 @@ figure recorded; where fewer than three were made, the count says so.
   (the figures above); and the rebuilt pump (-66.9 / +69.4 / -119.2 ps; 0 / 0.259 / 0.129 UI), not kept.
   Analysis: the PFD's own zero is within 13 ps at every corner, so the lock point's spread is in the paths: it
   moves 146 ps from ff to ss, more than the row's 100 ps window, so no uniform shift of the window clocks can
-  meet it. D2's limiter, input converter and one-shot slow down at ss (1.14 V, 125 C) more than the window
-  clocks' inverters and trim do; the arm's window already uses a copy of the input converter (``reser_ccopy``),
-  and the same copy in the window clocks' path, with the clock half a UI earlier to keep the mean, is the next
-  attempt. The wrong-sign width at ss and the count there follow the late doublet (One decision for both
-  detector inputs).
+  meet it. Measured in the clean-clone run at 8085f4a: D2's path from the CTLE output to the PFD (``delay``
+  bench: limiter 136 / 145 / 131 ps, input converter 257 / 396 / 185 ps, one-shot 255 / 362 / 185 ps at tt /
+  ss / ff) less D1's from its window clock (``pfd`` bench) is 960.1 / 992.6 / 960.7 ps, so 32 ps of the move to
+  ss lies there; the rest, about 80 ps, is not attributed yet (the sampling clocks' converters and buffers and
+  the samplers' aperture are outside that difference). The next attempt measures those in the lane and then
+  copies the element that moves: the arm's window already uses a copy of the input converter
+  (``reser_ccopy``). The wrong-sign width at ss and the count there are probably the late doublet's (One
+  decision for both detector inputs); the ``pdcurve`` deck was not probed for it.
 - **pfd_edge_to_pump, pfd_zero, pfd_limit, pfd_orphan_charge** (the PFD's own rows). Best: edge to UP 93.8 ps at
   ss (89.4 ps with the rebuilt pump, not kept); zero +12.7 ps at ss (met at every corner with the rebuilt pump
   on the PFD without the doublet gates); L 0.770 UI at ss; an orphan's net charge 16.3 % at ss and 10.3 % at ff.
   Each has the attempts listed under One decision for both detector inputs: five at L, six at the zero and the
   orphan charge, four at the speed. Analysis: the ramp's vbn current at ss is half of ff's while the gates are
   slower, so L spreads 0.59-0.77 UI; an orphan nets what the doublet falls short of the lone pulse as the pump
-  sees it (10-36 ps at 50 %, and a slower rise); the pump's switching and the doublet gates both load upb and
+  sees it (measured with the rebuilt pump: 10-36 ps at 50 %, and a slower rise); the pump's switching and the doublet gates both load upb and
   dnb, so the pump and the PFD must be designed together: the rebuilt pump met the zero, sign and monotonic rows
   on the PFD without the gates and lost the zero (+81 ps at tt) with them.
 - **pfd-nine-nand**. First attempt (commit 4b2ebe8): 116 ps from an edge to DN at ss, the gain halved at tt, the
