@@ -226,35 +226,38 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 
 ## CPU per bench
 
-Measured in the clean-clone run at commit 8085f4a (8 cores, empty HOME, a clone in /tmp/x with nothing beside
-it, 2026-12-22), the run of Results: exit 0, SIGNOFF OPEN for the lane with every failing row in
-`signoff/pending` and its three planted faults caught, SIGNOFF PASS for the drawn ring stage, 480 unit tests
-passed. A run's time is the span of its folder's file times; signoff runs the benches, corners and mismatch
-samples side by side, one ngspice thread a run, so that span is close to the run's CPU time. The flow runs two
-threads, and its CPU time was not counted apart this time (its span is given); the total is the whole run's user
-time (`/usr/bin/time`).
+Measured in the final clean-clone run, at commit df4bd5c (8 cores, empty HOME, a clone in /tmp/y with nothing
+beside it, 2026-12-22; up to three other ngspice runs shared the machine): exit 0, SIGNOFF OPEN for the lane with
+every failing row in `signoff/pending` and its three planted faults caught, SIGNOFF PASS for the drawn ring
+stage, 480 unit tests passed, every figure as in the run of Results (8085f4a; the commits between change documents,
+the pending rows' text, the datasheet generator's rows and one test's set-up). A run's time is the span of its folder's file times; signoff runs the
+benches, corners and mismatch samples side by side, one ngspice thread a run, so that span is close to the run's
+CPU time. The flow runs two threads, and its CPU time was not counted apart (its span is given); the total is
+the whole run's user time (`/usr/bin/time`).
 
 | bench | runs | wall time a run | minutes, summed |
 |---|---|---|---|
-| `lane` (the logic on the model, ring run, pulse run, operating points, 186 ns main run) | 3 corners | 13.0-14.8 min | 41.5 |
-| `model` (the logic's training, block runs, the model, power-on with the logic) | 3 corners, and 3 more for the planted fault | 3.3-4.3 min | 22.7 |
-| `pdcurve` (the logic on the model, ring run, operating points, 70 ns with vctrl held) | 3 corners | 5.4-6.4 min | 17.6 |
-| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.4-0.7 min | 16.9 |
-| `delay` (arm, one-bit runs, gap classes) | 3 corners, and 3 more for the planted fault | 1.7-2.3 min | 11.7 |
-| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.4-1.0 min | 10.9 |
-| `pfd` | 3 corners | 2.3-2.7 min | 7.4 |
+| `lane` (the logic on the model, ring run, pulse run, operating points, 186 ns main run) | 3 corners | 12.0-13.5 min | 38.5 |
+| `model` (the logic's training, block runs, the model, power-on with the logic) | 3 corners, and 3 more for the planted fault | 3.2-4.0 min | 21.6 |
+| `pdcurve` (the logic on the model, ring run, operating points, 70 ns with vctrl held) | 3 corners | 5.4-6.3 min | 17.3 |
+| `ring` (band search, spacing with every clock load) | 10 mismatch samples at 3 corners | 0.3-0.5 min | 12.7 |
+| `sigdet` (thresholds; PRBS-7 at a corner, 500 quiet strobes in a sample) | 3 corners, 10 mismatch samples at tt | 0.3-1.1 min | 11.2 |
+| `delay` (arm, one-bit runs, gap classes) | 3 corners, and 3 more for the planted fault | 1.6-1.9 min | 10.3 |
+| `pfd` | 3 corners | 2.4-2.7 min | 7.6 |
 | `flow` (synthesis to routed layout, two threads, then timing one library a session) | 1 | 3.6 min | 3.6 (span) |
-| `offset` | 30 mismatch samples at tt | 4-5 s | 2.2 |
-| `push` | 3 corners | 0.6-0.7 min | 2.0 |
-| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 0.8 min | 1.6 |
-| `ring_stage`: DRC, LVS and extraction, the `stage` bench, the layout fault | 3 corners for `stage` | 12-13 s | 0.6 |
-| unit tests (pytest, 480) | 1 | 28 s | 0.5 |
-| whole `.ci/run` | 1 | 26.5 min | 138.5 (user time) |
+| `offset` | 30 mismatch samples at tt | 4-5 s | 2.0 |
+| `push` | 3 corners | 0.5-0.6 min | 1.6 |
+| `logic` (19 cases in Icarus with cocotb, the reset test) | 1, and 1 more for the planted fault | 0.8 min | 1.5 |
+| `ring_stage`: DRC, LVS and extraction, the `stage` bench, the layout fault | 3 corners for `stage` | 13-14 s | 0.7 |
+| unit tests (pytest, 480) | 1 | 24 s | 0.4 |
+| whole `.ci/run` | 1 | 24.3 min | 124.8 (user time) |
 
-The whole run took 138.5 CPU-minutes against the 240 that the architecture allows. The machine ran faster than
-for the run before: the `ring` bench, whose circuit and deck did not change, took 16.9 minutes here against 28.5
-at 6b2a92a (232.6 CPU-minutes in all), a factor of 1.7; at that speed this run would take about 235
-CPU-minutes, so the margin on a slow day is small. The transient operating point that the lane's and
-`pdcurve`'s plain operating points now try first (`doc/design_notes.rst`, Run time) converges in about 20 s
-where Newton from the guide had begun to fail (10-21 minutes of stepping in working-tree runs). The longest run, a `lane` run, takes 33 % of its 45-minute time-out,
-under the two thirds allowed, and the `flow` run 18 % of its 20.
+The whole run took 124.8 CPU-minutes against the 240 that the architecture allows (138.5 at 8085f4a). The
+machine's speed has moved more than the 15 % seen before: the `ring` bench, whose circuit and deck did not change,
+took 12.7 CPU-minutes here, 16.9 at 8085f4a and 28.5 at 6b2a92a (232.6 CPU-minutes in all), a factor of 2.2;
+scaled to that slowest speed this run would take about 280 CPU-minutes, so on such a day the budget is not met
+and the longer lane (368 bits) and `delay` bench would need the savings of the next round. The transient
+operating point that the lane's and `pdcurve`'s plain operating points now try first (`doc/design_notes.rst`,
+Run time) converges in about 20 s where Newton from the guide had begun to fail (10-21 minutes of stepping in
+working-tree runs). The longest run, a `lane` run, takes 30 % of its 45-minute time-out, under the two thirds
+allowed, and the `flow` run 18 % of its 20.
