@@ -993,9 +993,23 @@ figure recorded; where fewer than three were made, the count says so.
   dnb, so the pump and the PFD must be designed together: the rebuilt pump met the zero, sign and monotonic rows
   on the PFD without the gates and lost the zero (+81 ps at tt) with them.
 - **pfd-nine-nand**. First attempt (commit 4b2ebe8): 116 ps from an edge to DN at ss, the gain halved at tt, the
-  ``pfd`` bench failed at ss. A second attempt, with the doublet limit in its reset path, was built in four
-  variants in scratch folders on 2026-12-22; the ``pfd`` bench failed on each at the corners run (v1 at tt, v2 at
-  ss and tt, v3 at ff), so there is no figure against ``pfd_edge_to_pump``, and the work stopped for the lane.
+  ``pfd`` bench failed at ss. An earlier second attempt, four variants in scratch folders, made the bench fail at
+  every corner run and gave no figure. The third (working tree of 2026-12-22, ``pfd`` bench, schematic): one gate
+  after the input takes 50-60 ps at ss and a NAND2, NAND3 and inverter in a row took 171 ps (scratch deck), so
+  the outputs stay one stage from the edge (an 8u set stack onto up and dn) and the nine NANDs hold the arm and
+  the reset around it (a1 = NAND(a, upb), a2 = NAND(a1, a3), a3 = NAND(a2, rn, ...); rn = NAND4(up, dn, qbu,
+  qbd)), with the limit timers, doublet latches, force drivers and doublet timer unchanged. Variant 1, every
+  kill through a3 and b3: the bench failed at tt (the doublet cannot raise the output of a side that is already
+  done; edge to pump 73.9 ps, latency mismatch 24.6 ps). Variant 2, the force and end stacks back on the
+  outputs: edge to pump 135.6 / 205.7 / 37.5 ps (tt / ss / ff), zero -15.0 / 13.8 / -30.1 ps, L 0.766 / 0.894 /
+  0.715 UI, orphans 27.8 / 46.8 / 14.8 %. Variant 3, a stronger reset: edge to pump 52.7 / 156.5 / 37.9 ps (76-82
+  ps typical at ss), zero -12.5 / 12.1 / -25.2 ps, sign range 0.399 / 0.497 / 0.049 UI, monotonic range 0.247 /
+  0.247 / 0.350 UI, L 0.696 / 0.840 / 0.617 UI, orphans 26.4 / 45.1 / 10.8 %, latency 2.27 / 5.12 / 1.59 ps.
+  Probed (its sweep deck with a3, b3 and rn saved): the reset takes 184 / 253 / 139 ps against 132 ps for the
+  one-stage PFD at tt, because a3's pull-down switches on before the set stack's arm PMOS switches off and the
+  two fight; an edge after a failed pair or a doublet finds its side still re-arming (142-213 ps, or missed),
+  which sets the worst edge-to-pump figures at ss. The lane keeps the one-stage set PFD; a set window that
+  closes the stack before the reset pulls the output down, as the one-shot's arm does, is the next attempt.
 - **review-loop-jitter**. One scan of R, C1 and C2 (R 16-32 kohm, C1 1-2 pF, C2 10-35 % of C1) found no value
   with both a supply step of at most 0.15 UI and pattern jitter of at most 3 ps rms. Analysis: the jitter is
   measured on a detector that the lane does not yet match at ss (the surplus D2 edges), so the scan is repeated
