@@ -80,8 +80,9 @@ Xrd3p rsi rn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.3
 * the trip at 0.33 UI and pairs 0.22 UI apart already pumped the wrong way (pfd bench, sign range 0.25 UI). Up's
 * restore is weak and slow, so tra_u stays high until the latch has set. The ramp starts on up itself:
 * one shared ramp behind a complex gate of up, dn, sel and the doublet state took 158 ps at ss and 84 ps at ff
-* to start, most of the spread of L over the corners. The ramp does not track the UI: at lock the vbn current
-* at ff is about twice that at ss; its MIM puts the trip near 0.5 UI at ff, so L runs long at ss
+* to start, most of the spread of L over the corners. Here the ramp falls at the same rate at ss and ff (2.7
+* mV/ps with 2.8u MIMs), but the skewed trip inverter trips at 0.34 V at ss against 0.52 V at ff (pfd bench's
+* sweep deck, probed), so with the MIM sized for a trip near 0.5 UI at ff, L runs long at ss
 Xtup1 ca_u up vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; restore: up low, slowly
 Xtup2 ca_u dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; or dn high (3u, to end the trip within a pair's reset, cost monotonic range at ss)
 Xtup3 ca_u qbd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; held: dn's doublet

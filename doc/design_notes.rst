@@ -387,8 +387,8 @@ folders were outside the repository and are not kept.
   into an orphan and nets about zero: the detector's dead zone that L > 0.5 UI was to remove is back between
   the trip and half a UI (design review R50). An orphan's net charge at each corner has the sign of the zero's
   offset (+1.2 and +1.7 fC at ss, -0.4 and -0.8 fC at ff), so what is left of it is the pump's offset, not the
-  limit. Four attempts at L in all (the two above these and these two); L misses at ss, where the ramp's vbn
-  current is half of ff's while the gates are slower.
+  limit. Four attempts at L in all (the two above these and these two); L misses at ss. Why, probed in the ``pfd`` bench's sweep deck (orphan D1 group, in the variant with the 3u restore and 2.8u MIMs; not re-probed with the 3u MIMs as built): ca_d falls at the same 2.7 mV/ps at ss and ff, but from 1.18 V against 1.31 V, and the skewed trip inverter trips at 0.34 V against 0.52 V, so the ramp to the trip takes 311 against 239 ps and the trip to the output's fall 72 against 59 ps; the spread of L is the trip level's and the supply's, not the ramp current's
+  (a later probe, working tree of 2026-12-22).
 - **An orphan's net charge is set by the pump, not by the widths (open).** In the scratch decks at tt a
   doublet within 4 % of L still leaves +2.4 fC after a lone DN and -1.7 fC after a lone UP (20-30 % of Icp L):
   a lone DN from rest ramps from -12 to -28 uA over 300 ps, and the doublet's UP starts about 100 ps after up
@@ -987,8 +987,9 @@ figure recorded; where fewer than three were made, the count says so.
   ss (89.4 ps with the rebuilt pump, not kept); zero +12.7 ps at ss (met at every corner with the rebuilt pump
   on the PFD without the doublet gates); L 0.770 UI at ss; an orphan's net charge 16.3 % at ss and 10.3 % at ff.
   Each has the attempts listed under One decision for both detector inputs: five at L, six at the zero and the
-  orphan charge, four at the speed. Analysis: the ramp's vbn current at ss is half of ff's while the gates are
-  slower, so L spreads 0.59-0.77 UI; an orphan nets what the doublet falls short of the lone pulse as the pump
+  orphan charge, four at the speed. Analysis: L spreads 0.59-0.77 UI because the ramp's trip level and start
+  move with the corner while its slope does not (probed in the ``pfd`` bench's sweep deck (orphan D1 group, in the variant with the 3u restore and 2.8u MIMs; not re-probed with the 3u MIMs as built): ca_d falls at the same 2.7 mV/ps at ss and ff, but from 1.18 V against 1.31 V, and the skewed trip inverter trips at 0.34 V against 0.52 V, so the ramp to the trip takes 311 against 239 ps and the trip to the output's fall 72 against 59 ps; the spread of L is the trip level's and the supply's, not the ramp current's); a trip against a level that follows the
+  corner is the next attempt; an orphan nets what the doublet falls short of the lone pulse as the pump
   sees it (measured with the rebuilt pump: 10-36 ps at 50 %, and a slower rise); the pump's switching and the doublet gates both load upb and
   dnb, so the pump and the PFD must be designed together: the rebuilt pump met the zero, sign and monotonic rows
   on the PFD without the gates and lost the zero (+81 ps at tt) with them.
