@@ -14,7 +14,8 @@ from model import channel as channel_model  # noqa: E402
 from model import ctle  # noqa: E402
 from model import eye as eye_model  # noqa: E402
 from model import lane as lane_model  # noqa: E402
-from octet import blocks, lanetiming, loop, measure, pd, ring, sigdet, spice, tx  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from octet import blocks, control, lanetiming, loop, measure, pd, ring, sigdet, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
 from octet.wave import crossings, read_wrdata  # noqa: E402
 
@@ -275,8 +276,9 @@ def model_eye(pulse, bits, t_sent, t_settle, t_stop):
 
 def trained_codes(header, netlist, workdir, vdd):
     """The logic from power-on to the handover on this corner's ring runs (benches/logic.py): band, boost,
-    the model's vctrl there, Kvco at the band, the frequencies seen and the ring's state at the end of its last
-    run (a running ring at the band found, from which the next ring run starts)."""
+    the model's vctrl there, Kvco at the band, the frequencies seen, the ring's state at the end of its last
+    run (a running ring at the band found, from which the next ring run starts) and the ring's control response
+    from the Kvco run (octet.control.ControlRun)."""
     result = logic.train(header, netlist, workdir / "logic", vdd)
     band, vctrl, seen = result["band"], result["vctrl"], result["seen"]
     vmid = vdd / 2
@@ -289,17 +291,46 @@ def trained_codes(header, netlist, workdir, vdd):
     print(f"logic_ring_runs = {result['ring_runs']}")
     if not result.get("ring_state"):
         raise RuntimeError("the logic's training made no ring run")
-    return band, result["boost"], vctrl, kvco, seen, result["ring_state"]
+    if not result.get("control"):
+        raise RuntimeError("the logic's training made no stepped Kvco run")
+    response = control_response(Path(result["control"]), vdd)
+    return band, result["boost"], vctrl, kvco, seen, result["ring_state"], response
 
 
-def calibration(header, netlist, workdir, vdd):
+def control_response(folder, vdd):
+    """The stepped Kvco run's figures, printed: the ring's frequency a period at a time after the step, the fit
+    of a delay and two poles with its residual, and vbn's and vbp's settling."""
+    found = control.control_run(read_wrdata(folder / "ring.txt", ring.VECTORS), vdd, ring.CONTROL_AT)
+    response = found.response
+    for when, value in zip(*found.frequency):
+        print(f"# control {1e9 * (when - ring.CONTROL_AT):+7.3f} ns  {value / 1e6:8.3f} MHz")
+    print(f"control_step_mhz = {response.change / 1e6:.3f}")
+    print(f"control_delay_ns = {1e9 * response.delay:.3f}")
+    print(f"control_natural_mhz = {response.natural / (2e6 * np.pi):.2f}")
+    print(f"control_damping = {response.damping:.3f}")
+    print(f"control_lag_ns = {1e9 * response.lag:.3f}")
+    print(f"control_fit_residual_ps = {1e12 * response.residual:.3f}")
+    for name in ("vbn", "vbp"):
+        line = getattr(found, name)
+        print(f"{name}_step_mv = {1e3 * line.change:.2f}")
+        print(f"{name}_settle_ns = {1e9 * line.time:.3f}")
+        print(f"{name}_overshoot_pct = {100 * line.overshoot:.2f}")
+    print(f"bias_settle_ns = {1e9 * max(found.vbn.time, found.vbp.time):.3f}")
+    print(f"bias_overshoot_pct = {100 * max(found.vbn.overshoot, found.vbp.overshoot):.2f}")
+    return found
+
+
+def calibration(header, netlist, workdir, vdd, found=None):
     """The logic's codes and the model's vctrl, and the lock snapshot: the ring's state in the last period of
-    a ring run at that band and vctrl, with its time and the run's waves."""
-    band, boost, vctrl, kvco, _, running = trained_codes(header, netlist, workdir, vdd)
+    a ring run at that band and vctrl, with its time and the run's waves. found, a dict, receives the training's
+    frequencies seen ("seen"), its control response ("control") and the ring's frequency there ("frequency")."""
+    band, boost, vctrl, kvco, seen, running, response = trained_codes(header, netlist, workdir, vdd)
     # the run starts from the training's last ring state, so it needs no priming run of its own
     last = {"nodes": running}
     frequency = ring.ring_measure(header, netlist, workdir / "ring", vdd, last=last)(band, vctrl)
     print(f"ring_calibration_mhz = {frequency / 1e6:.3f}")
+    if found is not None:
+        found.update(seen=seen, control=response, frequency=frequency)
     when, state = ring.snapshot(last["waves"])
     return band, boost, vctrl, kvco, state, (when, last["waves"])
 
@@ -366,6 +397,7 @@ def loop_figures(waves, vdd, t_start, t_stop):
         raise ValueError("the arm does not change near any edge at the one-shot")
     print(f"arm_before_min_ui = {np.nanmin(before) / UI:.3f}")
     print(f"arm_after_min_ui = {np.nanmin(after) / UI:.3f}")
+    print(f"arm_margin_min_ui = {min(np.nanmin(before), np.nanmin(after)) / UI:.3f}")
     return qualified, d2_edges
 
 
@@ -394,7 +426,9 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     print(f"ripple_mhz = {ripple[1] / 1e6:.3f}")
     print(f"# channel {channel}")
     workdir.mkdir(parents=True, exist_ok=True)
-    band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd)
+    found = {}
+    band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd, found)
+    model = loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
     state["vctrl"] = vctrl
 
     bits = prbs7(TX_BITS)
@@ -421,17 +455,34 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     t_eye = t0 + EYE_BITS * UI
     eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_eye, t_stop, t_sent=t0)
     instants, phase = sampling(waves, corner, eye.centre)
-    strobes = crossings(time, waves["clk_byte"], vdd / 2, "rise")
-    for k, strobe in enumerate(strobes):
-        print(f"# byte {k:3d}  {1e9 * strobe:8.3f} ns  phase {np.interp(strobe, instants, phase) / UI:+.3f} UI")
     after = instants >= PFD_RELEASE
-    print(f"phase_at_release_ui = {phase[after][0] / UI:+.4f}")
+    release_phase = float(np.mean(phase[after][:8]))
+    print(f"phase_at_release_ui = {release_phase / UI:+.4f}")
     if pumping:
         inside = np.nonzero(after & (np.abs(phase) <= LOCKED))[0]
         t_settle = float(instants[inside[0]]) if inside.size else float(time[-1])
         print(f"pull_in_ns = {1e9 * (t_settle - PFD_RELEASE):.2f}")
     else:
         t_settle = t0 + SETTLE_BITS * UI
+
+    # THE PHASE AT EVERY BYTE, TRANSISTORS AND MODEL: each the mean over the byte's eight sampling instants
+    first_centre = eye.centre + UI * np.round((t0 + pulse.peak_time - eye.centre) / UI)
+    model_instants, model_phase = lane_model.lane_trace(
+        model["detector"], model["values"], bits, first_centre, float(instants[after][0]), release_phase,
+        float(time[-1]), ripple, model["delay"], model["response"], pumping)
+    strobes, byte_phase = loop.byte_phase(instants, phase, crossings(time, waves["clk_byte"], vdd / 2, "rise"))
+    beside = (strobes >= PFD_RELEASE + PERIOD) & (strobes <= model_instants[-1])
+    model_at = dict(zip(*loop.byte_phase(model_instants, model_phase, strobes[beside])))
+    for k, (strobe, value) in enumerate(zip(strobes, byte_phase)):
+        other = f"  model {model_at[strobe] / UI:+.3f} UI" if strobe in model_at else ""
+        print(f"# byte {k:3d}  {1e9 * strobe:8.3f} ns  phase {value / UI:+.3f} UI{other}")
+    paired = np.array([strobe in model_at for strobe in strobes])
+    print(f"model_phase_agreement_ui = "
+          f"{loop.rms_difference(byte_phase[paired], np.array([model_at[t] for t in strobes[paired]])) / UI:.4f}")
+    compared = strobes >= t_settle
+    if np.count_nonzero(compared) < 2:
+        raise ValueError("fewer than two bytes after the pull-in")
+    print(f"phase_swing_ui = {np.ptp(byte_phase[compared]) / UI:.4f}")
 
     # BITS
     received = measure.byte_bits(time, [waves[f"rx{i}"] for i in range(8)], waves["clk_byte"], vdd)
@@ -486,6 +537,32 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     print(f"power_mw = {total:.4f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
+
+
+def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found):
+    """The model's loop for the lane's run: the detector from the delay and PFD runs at the lock band and vctrl,
+    and the ring as the calibration run found it (its frequency there, Kvco and the control response from the
+    training's stepped run, the supply pushing from two runs at VDD +- 60 mV)."""
+    folder = workdir / "blocks"
+    delay_run = blocks.delay_run(header, netlist, folder / "delay", vdd, band, vctrl, corner)
+    pfd_run = blocks.pfd_run(header, netlist, folder / "pfd", vdd, band, vctrl, corner)
+    push = blocks.push_runs(header, netlist, folder / "push", vdd, band, vctrl, state)
+    frequency = found["frequency"]
+    pushing = max(((push["up"] - frequency) / blocks.PUSH_STEP, (frequency - push["down"]) / blocks.PUSH_STEP),
+                  key=abs)
+    response, kvco = lane_model.control_response(found["control"])
+    at_vmid = {b: f for (b, v), f in found["seen"].items() if v == round(vdd / 2, 4)}
+    values = lane_model.lane_ring(frequency, vctrl, kvco, pushing, at_vmid, band)
+    detector = lane_model.detector(delay_run, pfd_run, APERTURE[corner])
+    delay = lane_model.loop_delay(delay_run)
+    lock = model_loop.lock_point(detector, lane_model.PATTERN)
+    print(f"model_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"model_pushing_mhz_per_v = {pushing / 1e6:.2f}")
+    print(f"model_loop_delay_ns = {1e9 * delay:.3f}")
+    print(f"model_lock_point_ps = {1e12 * lock.phase:.1f}")
+    margin = model_loop.phase_margin(lane_model.FILTER, values, lock.gain, lock.density, UI, delay, response)
+    print(f"model_phase_margin_deg = {margin.phase_margin:.2f}")
+    return dict(detector=detector, values=values, delay=delay, response=response)
 
 
 def pdcurve_run():
@@ -558,12 +635,12 @@ def block_runs(header, netlist, workdir, vdd, corner):
         print(f"block_{name}_s = {now - clock['last']:.1f}")
         clock["last"] = now
 
-    band, boost, vctrl, kvco, seen, running = trained_codes(header, netlist, workdir, vdd)
+    band, boost, vctrl, kvco, seen, running, response = trained_codes(header, netlist, workdir, vdd)
     lap("logic")
     at_vmid = {b: f for (b, v), f in seen.items() if v == round(vdd / 2, 4)}
     runs = {"ring": blocks.ring_runs(header, netlist, folder / "ring", vdd, (band, vctrl, kvco, at_vmid),
                                      start=running),
-            "boost": boost, "seen": seen}
+            "boost": boost, "seen": seen, "control": response}
     lap("ring")
     # the model is built at the boost code the logic chose; the other codes' pulses are make reach's
     runs["pulse"] = {boost: blocks.pulse_run(header, netlist, folder / f"pulse{boost}", vdd, boost)}
@@ -589,7 +666,7 @@ def block_runs(header, netlist, workdir, vdd, corner):
 def model_figures(runs, workdir, vdd, corner):
     """Build the model from the block runs and print its figures; the estimates say what they assume."""
     inputs = lane_model.Inputs(runs["pulse"], runs["ring"], runs["ctle_noise"], runs["stage_noise"], runs["sampler"],
-                               runs["delay"], runs["pfd"], runs["leakage"], APERTURE[corner], vdd)
+                               runs["delay"], runs["pfd"], runs["leakage"], APERTURE[corner], vdd, runs["control"])
     boost = runs["boost"]
     lane = lane_model.build(inputs, boost)
     ring_run = runs["ring"]
@@ -625,12 +702,25 @@ def model_figures(runs, workdir, vdd, corner):
     print(f"edge_density = {lane.lock.density:.4f}")
     print(f"loop_natural_mhz = {lane.loop_figures.natural_frequency / 1e6:.3f}")
     print(f"loop_damping = {lane.loop_figures.damping:.3f}")
+    print(f"kvco_model_mhz_per_v = {lane.ring_values.kvco / 1e6:.2f}")
+    print(f"loop_delay_ns = {1e9 * lane.loop_delay:.3f}")
+    for density, name in ((lane.lock.density, "prbs7"), (lane_model.DENSE, "dense")):
+        found = lane.margins[density]
+        print(f"crossover_{name}_mhz = {found.crossover / (2e6 * np.pi):.3f}")
+        print(f"phase_margin_{name}_deg = {found.phase_margin:.2f}")
 
     # LOOP STUDIES
     step = lane_model.supply_step(lane)
     print(f"supply_step_up_ui = {step.up.peak / UI:.4f}")
     print(f"supply_step_down_ui = {step.down.peak / UI:.4f}")
     print(f"supply_step_ui = {step.worst.peak / UI:.4f}")
+    # the arm's window holds an edge while its phase stays inside the delay run's margins
+    delay_run = runs["delay"]
+    left = min(delay_run.arm_before - max(step.up.latest, step.down.latest),
+               delay_run.arm_after + min(step.up.earliest, step.down.earliest))
+    print(f"arm_before_ui = {delay_run.arm_before / UI:.3f}")
+    print(f"arm_after_ui = {delay_run.arm_after / UI:.3f}")
+    print(f"supply_step_arm_margin_ui = {left / UI:.4f}")
     offsets = {ppm: lane_model.tracking(lane, ppm) for ppm in (lane_model.PPM, -lane_model.PPM)}
     for ppm, result in offsets.items():
         label = "plus" if ppm > 0 else "minus"

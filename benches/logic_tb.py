@@ -610,6 +610,7 @@ class MeasuredRing:
         self.measure = ring_decks.ring_measure(inputs["header"], inputs["netlist"], inputs["workdir"], inputs["vdd"],
                                                last=self.last)
         self.runs = 0
+        self.control = None                     # folder of the stepped Kvco run
 
     def at(self, band, vctrl):
         key = (int(band), round(float(vctrl), 4))
@@ -622,7 +623,15 @@ class MeasuredRing:
         return self.at(band, self.vmid)
 
     def kvco(self, band):
-        return (self.at(band, self.vmid + self.step) - self.at(band, self.vmid)) / self.step
+        """The secant over the step, its upper point from a run with vctrl stepped up from VDD/2: the same run
+        gives the ring's control response."""
+        low = self.at(band, self.vmid)
+        key = (int(band), round(self.vmid + self.step, 4))
+        if key not in self.seen:
+            self.seen[key] = float(self.measure(*key, before=self.vmid))
+            self.control = str(self.last["folder"])
+            self.runs += 1
+        return (self.seen[key] - low) / self.step
 
     def table(self):
         return {json.dumps(list(key)): value for key, value in self.seen.items()}
@@ -645,7 +654,7 @@ def run_summary(harness, measured):
     end = records[-1]
     return dict(band=end["band"], boost=end["boost"], state=STATES[end["state"]], cal_fail=end["cal_fail"],
                 lock=end["lock"], vctrl=harness.plant.v1, ring_runs=measured.runs, seen=measured.table(),
-                ring_state=measured.state(), records=records)
+                ring_state=measured.state(), control=measured.control, records=records)
 
 
 @cocotb.test(skip=os.environ.get("LOGIC_RUN") != "training")

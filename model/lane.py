@@ -15,12 +15,13 @@ TARGET_BER = 1e-12
 BER_FLOOR = 1e-30                          # printed rates stop here: Gaussian tails below mean nothing
 PPM = 300.0
 SUPPLY_STEP = 0.060
+VCTRL_STEP = 0.1                           # the Kvco run's step (octet.ring.VCTRL_STEP)
+DENSE = 1 / 3                              # qualified edges a UI of 011011..., the densest pattern
 VCTRL_RANGE = (0.35, 0.85)                 # the ring's control range at every band
 PATTERN = prbs7(127)
 ALTERNATING = np.array([1, 0], dtype=np.uint8)
 
-# LOOP VALUES: analog/cpump.spice and analog/lpf.spice
-FILTER = loop.FilterValues(icp=25e-6, r=24e3, c1=1e-12, c2=0.1e-12)
+FILTER = loop.LOOP_VALUES
 
 # RUN LENGTHS, UI
 STEP_SETTLE = 2000
@@ -49,6 +50,7 @@ class Inputs:
     leakage: float               # A into vctrl, pump held off
     aperture: float              # s, clock crossing to the sampler's decision
     vdd: float
+    control: object = None       # octet.control.ControlRun, the stepped Kvco run; None: the ring answers at once
 
 
 @dataclass
@@ -66,6 +68,9 @@ class Lane:
     crossing_jitter: float       # s rms, one stage crossing
     centre: float                # eye centre against the pulse's peak, s
     leakage: float               # A into vctrl with the pump held off
+    response: object = None      # loop.ControlResponse, or None
+    loop_delay: float = 0.0      # s, a qualified edge's sample to its charge: the D2 path less half a UI
+    margins: dict = None         # qualified edges a UI -> loop.Margin
 
 
 # CONSTRUCTION
@@ -83,12 +88,33 @@ def detector(delay_run, pfd_run, aperture):
     return loop.Detector(pfd_run.offsets, pfd_run.charges, terms, UI)
 
 
-def ring_values(ring, at_vmid, vdd):
-    """The loop's ring: its frequency at VMID in the lock band, Kvco, and the larger supply slope with its sign."""
+def ring_values(ring, at_vmid, vdd, kvco=None):
+    """The loop's ring: its frequency at VMID in the lock band, Kvco (the ring run's, or the one given), and the
+    larger supply slope with its sign."""
     if ring.band not in at_vmid:
         raise ValueError(f"the lock band {ring.band} was not measured at VMID")
     pushing = ring.pushing_up if abs(ring.pushing_up) >= abs(ring.pushing_down) else ring.pushing_down
-    return loop.RingValues(at_vmid[ring.band], vdd / 2, ring.kvco, pushing, *VCTRL_RANGE, ring.band_step)
+    return loop.RingValues(at_vmid[ring.band], vdd / 2, ring.kvco if kvco is None else kvco, pushing, *VCTRL_RANGE,
+                           ring.band_step)
+
+
+def control_response(run, step=VCTRL_STEP):
+    """The ring's response to vctrl from the stepped Kvco run, and the Kvco that goes with it: the fitted settled
+    change over the step, so that the response's gain is one."""
+    if run is None:
+        return None, None
+    fit = run.response
+    return loop.ControlResponse(fit.delay, fit.natural, fit.damping), fit.change / step
+
+
+def loop_delay(delay_run, bits=PATTERN, ui=UI):
+    """From a qualified edge's sample to its charge: the D2 path (CTLE crossing to the PFD's input) averaged over
+    the pattern's qualified edges, less the half UI from the crossing to the sampling instant."""
+    edges = loop.period_edges(bits)
+    missing = sorted({name for _, name in edges} - set(delay_run.classes))
+    if missing:
+        raise ValueError(f"no D2 path delay for gap classes {missing}")
+    return float(np.mean([delay_run.classes[name] for _, name in edges])) - ui / 2
 
 
 def eye_centre(pulse, bits=PATTERN):
@@ -108,17 +134,21 @@ def build(inputs, code, ui=UI):
     if code not in pulses:
         raise ValueError(f"no pulse run at code {code}")
     ring = ring_model.from_run(inputs.ring)
-    values = ring_values(ring, inputs.ring.at_vmid, inputs.vdd)
+    response, kvco = control_response(inputs.control)
+    values = ring_values(ring, inputs.ring.at_vmid, inputs.vdd, kvco)
     samplers = sampler_model.from_runs(inputs.ring.gaps, inputs.sampler_offset, inputs.aperture, ui)
     pd = detector(inputs.delay, inputs.pfd, inputs.aperture)
     lock = loop.lock_point(pd, PATTERN)
     if not lock.gain > 0:
         raise ValueError("the detector's gain at the lock point is not positive")
     figures = loop.loop_figures(FILTER, values, lock.gain, lock.density)
+    delay = loop_delay(inputs.delay, ui=ui)
+    margins = {density: loop.phase_margin(FILTER, values, lock.gain, density, ui, delay, response)
+               for density in (lock.density, DENSE)}
     crossing = ring_model.crossing_jitter(inputs.stage_noise, inputs.ring.slope)
     rj = ring_model.tracked_jitter(crossing, ring.frequency, 2 * np.pi * figures.natural_frequency)
     return Lane(code, pulses, ring, values, samplers, pd, lock, figures, inputs.ctle_noise, rj, crossing,
-                eye_centre(pulses[code]), inputs.leakage)
+                eye_centre(pulses[code]), inputs.leakage, response, delay, margins)
 
 
 # STATISTICAL EYE
@@ -193,17 +223,23 @@ def estimate_300ppm(lane, eye_grid, tracking_results):
 
 # LOOP STUDIES
 
+def delays(lane):
+    """The loop's own delays as loop.simulate takes them."""
+    return dict(delay=lane.loop_delay, response=lane.response)
+
+
 def supply_step(lane):
-    return loop.supply_step(lane.detector, FILTER, lane.ring_values, PATTERN, SUPPLY_STEP, STEP_SETTLE, STEP_RUN)
+    return loop.supply_step(lane.detector, FILTER, lane.ring_values, PATTERN, SUPPLY_STEP, STEP_SETTLE, STEP_RUN,
+                            **delays(lane))
 
 
 def tracking(lane, ppm):
-    return loop.frequency_offset(lane.detector, FILTER, lane.ring_values, PATTERN, ppm, OFFSET_RUN)
+    return loop.frequency_offset(lane.detector, FILTER, lane.ring_values, PATTERN, ppm, OFFSET_RUN, **delays(lane))
 
 
 def hold_1010(lane, limit, ppm=PPM):
     return loop.hold_time(lane.detector, FILTER, lane.ring_values, PATTERN, ALTERNATING, ppm, lane.leakage,
-                          limit, HOLD_MAX)
+                          limit, HOLD_MAX, **delays(lane))
 
 
 def temperature_ramps(lane):
@@ -217,8 +253,43 @@ def temperature_ramps(lane):
         rising = float(drift(end)) < float(drift(start))
         v_start = values.v0 + (half_step if rising else -half_step)
         results[(start, end)] = loop.temperature_ramp(lane.detector, FILTER, values, PATTERN, start, end,
-                                                      RAMP_SECONDS, v_start, drift)
+                                                      RAMP_SECONDS, v_start, drift, **delays(lane))
     return results
+
+
+# THE MODEL BESIDE THE TRANSISTOR LANE
+
+def lane_ring(frequency, vctrl, kvco, pushing, at_vmid, band):
+    """The loop's ring as the transistor lane starts it: frequency (Hz) at its start vctrl, which stands for v0."""
+    low, high = min(VCTRL_RANGE[0], vctrl - 0.05), max(VCTRL_RANGE[1], vctrl + 0.05)
+    return loop.RingValues(frequency, vctrl, kvco, pushing, low, high, ring_model.band_step_at(at_vmid, band))
+
+
+def lane_trace(detector, values, bits, first_centre, t_release, phi0, stop, ripple, delay=0.0, response=None,
+               pumping=True, filter=FILTER):
+    """The model over the transistor lane's run from the pump's start: (sampling instants in the lane's time, phi).
+
+    bits: the bits sent, bit k's eye centre at first_centre + k UI at the CTLE output; step n samples bit k0 + n,
+    k0 the bit whose centre is nearest t_release, starting at phase phi0 (s) with v1 = v2 = values.v0. ripple:
+    (V peak to peak, Hz) of the lane's supply sine from its time 0. The run ends at stop (s, the lane's time).
+    """
+    ui = detector.ui
+    k0 = int(round((t_release - first_centre) / ui))
+    n_ui = int((stop - t_release) / ui)
+    if k0 < 0 or n_ui < 8:
+        raise ValueError("the release lies before the first bit or too near the run's end")
+    data = np.zeros(n_ui, dtype=np.uint8)
+    sent = np.asarray(bits, dtype=np.uint8)[k0:k0 + n_ui]
+    data[:sent.size] = sent
+    origin = first_centre + k0 * ui
+    vpp, hz = ripple
+
+    def dvdd(t):
+        return 0.5 * vpp * np.sin(2 * np.pi * hz * (np.asarray(t, dtype=float) + origin))
+
+    trace = loop.simulate(detector, filter, values, data, n_ui, phi0, values.v0, dvdd=dvdd,
+                          pump=None if pumping else (lambda n: False), delay=delay, response=response)
+    return origin + trace.time + trace.phi, trace.phi
 
 
 # AGREEMENT

@@ -79,6 +79,10 @@ class RingValues:
         return self.v0 + (frequency - self.f0) / self.kvco
 
 
+# the lane's pump and filter: analog/cpump.spice and analog/lpf.spice
+LOOP_VALUES = FilterValues(icp=25e-6, r=24e3, c1=1e-12, c2=0.1e-12)
+
+
 def charges_from_widths(filter, widths, ui):
     """Charge (C) of a curve given in UI of full pumping: icp times width times UI."""
     return filter.icp * np.asarray(widths, dtype=float) * _positive("ui", ui)
@@ -225,22 +229,60 @@ def run_edges(bits, n_ui):
 
 # STEP
 
-def step_matrices(filter, ring, ui_data):
-    """Exact propagation over one step of the state [v1, v2, phi] with the inputs [leak, a] held.
+@dataclass(frozen=True)
+class ControlResponse:
+    """The ring's frequency against vctrl as the stepped ring run measured it (octet.control): a delay (s) and
+    two poles, w^2 / (s^2 + 2 zeta w s + w^2), natural (rad/s) and damping."""
+    delay: float
+    natural: float
+    damping: float
+
+    def __post_init__(self):
+        if _finite("delay", self.delay) < 0:
+            raise ValueError(f"delay must not be negative, got {self.delay!r}")
+        _positive("natural", self.natural)
+        _positive("damping", self.damping)
+
+
+STATES = 5                       # v1, v2, phi, and the ring's two control states y (V) and dy/dt
+
+
+
+def _system(filter, ring, ui_data, response):
+    """dx/dt = M x + N [leak, a] for x = [v1, v2, phi, y, dy/dt], with the ring's frequency f0 + kvco (y - v0).
 
     dv1/dt = (v2 - v1) / (r c1)
     dv2/dt = (v1 - v2) / (r c2) + leak / c2
-    dphi/dt = a - 8 ui_data kvco v2,   a = 1 - 8 ui_data (f0 - kvco v0 + pushing dvdd + f0 drift)
-    Returns (transition 3x3, input 3x2), from expm of the system augmented with the held inputs.
+    d2y/dt2 = w^2 (v2 - y) - 2 zeta w dy/dt          (y = v2 where no response is given)
+    dphi/dt = a - 8 ui_data kvco y,   a = 1 - 8 ui_data (f0 - kvco v0 + pushing dvdd + f0 drift)
+    The response's delay is not here: the charge carries it (simulate).
     """
     h = ui_data
-    system = np.zeros((5, 5))
+    system = np.zeros((STATES + 2, STATES + 2))
     system[0, 0], system[0, 1] = -1 / (filter.r * filter.c1), 1 / (filter.r * filter.c1)
-    system[1, 0], system[1, 1], system[1, 3] = 1 / (filter.r * filter.c2), -1 / (filter.r * filter.c2), 1 / filter.c2
-    system[2, 1], system[2, 4] = -8 * h * ring.kvco, 1.0
-    scale = np.diag([1.0, 1.0, h, filter.c2 / h, 1.0])      # V, V, UI, V per UI, 1
-    exact = scale @ expm(np.linalg.solve(scale, system) @ scale * h) @ np.linalg.inv(scale)
-    return exact[:3, :3], exact[:3, 3:]
+    system[1, 0], system[1, 1], system[1, 5] = 1 / (filter.r * filter.c2), -1 / (filter.r * filter.c2), 1 / filter.c2
+    system[2, 6] = 1.0
+    if response is None:
+        system[2, 1] = -8 * h * ring.kvco
+    else:
+        w, zeta = response.natural, response.damping
+        system[2, 3] = -8 * h * ring.kvco
+        system[3, 4] = 1.0
+        system[4, 1], system[4, 3], system[4, 4] = w * w, -w * w, -2 * zeta * w
+    return system
+
+
+def step_matrices(filter, ring, ui_data, response=None, span=None):
+    """Exact propagation over `span` (s, one step of ui_data by default) of the state [v1, v2, phi, y, dy/dt] with
+    the inputs [leak, a] held. Returns (transition 5x5, input 5x2), from expm of the system augmented with the
+    held inputs."""
+    h = ui_data
+    span = h if span is None else span
+    system = _system(filter, ring, h, response)
+    # V, V, UI, V, V per UI; V per UI of leak, 1
+    scale = np.diag([1.0, 1.0, h, 1.0, 1.0 / h, filter.c2 / h, 1.0])
+    exact = scale @ expm(np.linalg.solve(scale, system) @ scale * span) @ np.linalg.inv(scale)
+    return exact[:STATES, :STATES], exact[:STATES, STATES:]
 
 
 # SIMULATION
@@ -269,37 +311,51 @@ def _samples(function, times, name):
     return values
 
 
-def _run(detector, filter, ring, edges, n_ui, phi0, v2_0, v1_0, ui_data, frequency, leak, pump, research):
+def _run(detector, filter, ring, edges, n_ui, phi0, v2_0, v1_0, ui_data, frequency, leak, pump, research,
+         delay=0.0, response=None):
     h = ui_data
-    transition, inputs = step_matrices(filter, ring, h)
-    (a11, a12, _), (a21, a22, _), (a31, a32, _) = transition.tolist()
-    b1, b2 = inputs[0, 0] * leak, inputs[1, 0] * leak
+    transition, inputs = step_matrices(filter, ring, h, response)
+    rows = transition.tolist()
+    held = (inputs[:, 0] * leak).tolist()
+    held[2] = 0.0                # phi's share of the leak rides in drive
     drive = (inputs[2, 1] * (1 - 8 * h * (frequency - ring.kvco * ring.v0)) + inputs[2, 0] * leak).tolist()
     band_drive = inputs[2, 1] * (-8 * h * ring.band_step * ring.f0)
+
+    # a charge lands `lag` steps after its edge, `share` of the way into that step, and is carried from there
+    total = delay + (response.delay if response is not None else 0.0)
+    lag = int(total // h)
+    share = total / h - lag
+    rest, _ = step_matrices(filter, ring, h, response, span=(1 - share) * h)
+    kick = (rest[:, 1] / filter.c2).tolist()
+    pending = [0.0] * (lag + 1)
 
     terms = [None] * n_ui
     for index, name in edges:
         terms[index] = detector.term(name)
     charge = detector._scalar()
-    c2, v0, vmin, vmax = filter.c2, ring.v0, ring.vmin, ring.vmax
+    v0, vmin, vmax = ring.v0, ring.vmin, ring.vmax
 
     phis, v2s, v1s, charges = [0.0] * n_ui, [0.0] * n_ui, [0.0] * n_ui, [0.0] * n_ui
     researches = []
-    phi, v2, v1, shift = phi0, v2_0, v1_0, 0.0
+    x = [v1_0, v2_0, phi0, v2_0, 0.0]
+    shift = 0.0
     for n in range(n_ui):
+        v1, v2, phi = x[0], x[1], x[2]
         phis[n], v2s[n], v1s[n] = phi, v2, v1
         term = terms[n]
         if term is not None and (pump is None or pump(n)):
             q = charge(term - phi)
             charges[n] = q
-            v2 += q / c2
-        v1, v2, phi = (a11 * v1 + a12 * v2 + b1,
-                       a21 * v1 + a22 * v2 + b2,
-                       phi + a31 * v1 + a32 * v2 + drive[n] + shift)
-        if research and (v2 <= vmin or v2 >= vmax):
-            direction = 1 if v2 >= vmax else -1
+            pending[(n + lag) % (lag + 1)] += q
+        slot = n % (lag + 1)
+        q, pending[slot] = pending[slot], 0.0
+        x = [r[0] * x[0] + r[1] * x[1] + r[2] * x[2] + r[3] * x[3] + r[4] * x[4] + b + q * k
+             for r, b, k in zip(rows, held, kick)]
+        x[2] += drive[n] + shift
+        if research and (x[1] <= vmin or x[1] >= vmax):
+            direction = 1 if x[1] >= vmax else -1
             shift += direction * band_drive
-            v1 = v2 = v0
+            x = [v0, v0, x[2], v0, 0.0]
             researches.append(n + 1)
 
     return Trace(np.arange(n_ui) * h, np.array(phis), np.array(v2s), np.array(v1s), np.array(charges),
@@ -307,7 +363,7 @@ def _run(detector, filter, ring, edges, n_ui, phi0, v2_0, v1_0, ui_data, frequen
 
 
 def simulate(detector, filter, ring, bits, n_ui, phi0, v2_0, v1_0=None, ppm=0.0, dvdd=None, temperature=None,
-             pump=None, leak=0.0, drift=None):
+             pump=None, leak=0.0, drift=None, delay=0.0, response=None):
     """Run the loop n_ui UI, one step a UI. Returns a Trace.
 
     phi (s) = sampling instant minus the eye centre of the bit, positive = late; time 0 at the first step.
@@ -315,7 +371,9 @@ def simulate(detector, filter, ring, bits, n_ui, phi0, v2_0, v1_0=None, ppm=0.0,
     shorter array a period repeated. dvdd(t) (V) and temperature(t) (C) are called once with the array of
     step midpoints (s) and held over each step; drift(T) is the ring's fractional change (drift_from_points).
     pump(n) is the logic's enable at UI n, asked at each qualified edge; None = always on. leak (A) flows
-    into vctrl. The charge of edge n lands as an impulse at time[n]; the detector's latency is left out.
+    into vctrl. The charge of edge n lands as an impulse `delay` (s, the D2 path's) after time[n], and the ring
+    answers vctrl through `response` (ControlResponse; None: at once). The response's delay is carried by the
+    charge too, since the loop is linear from the charge to the phase, so v2 is vctrl as the ring sees it.
 
     The phase is psi(t) = t - UI_data theta(t), with the ring's sample count theta advancing at 8 f(t): it
     equals the sampling phase at each sampling instant, and dpsi/dt = 1 - 8 f(t) UI_data holds exactly, linear
@@ -336,8 +394,10 @@ def simulate(detector, filter, ring, bits, n_ui, phi0, v2_0, v1_0=None, ppm=0.0,
         frequency += ring.pushing * _samples(dvdd, midpoints, "dvdd")
     if temperature is not None:
         frequency += ring.f0 * _samples(drift, _samples(temperature, midpoints, "temperature"), "drift")
+    if _finite("delay", delay) < 0:
+        raise ValueError(f"delay must not be negative, got {delay!r}")
     return _run(detector, filter, ring, run_edges(bits, n_ui), n_ui, phi0, v2_0, v1_0, ui_data, frequency, leak,
-                pump, research=False)
+                pump, research=False, delay=delay, response=response)
 
 
 # LOCK POINT
@@ -419,6 +479,56 @@ def loop_figures(filter, ring, gain, density):
     return LoopFigures(float(natural / (2 * np.pi)), float(natural * filter.r * filter.c1 / 2))
 
 
+@dataclass(frozen=True)
+class Margin:
+    crossover: float            # rad/s, where the open loop's gain falls through one
+    phase_margin: float         # degrees
+
+
+MARGIN_POINTS = 4000
+
+
+def phase_margin(filter, ring, gain, density, ui, delay=0.0, response=None):
+    """Phase margin of the loop as it is sampled: one charge a qualified edge, the edges taken as periodic at
+    `density` a UI, each charge landing delay (+ the response's delay) after its edge's sample.
+
+    Cut at the charge q_k = G phi_k: the state x = [v1, v2, phi, y, dy/dt] takes q/c2 on v2 when the charge lands,
+    `share` of the way into the edge interval Ts after `lag` whole intervals, and moves by A over each Ts. Then
+    phi_k = P(z) q_k with P(z) = z^-(lag+1) e_phi' (I - A z^-1)^-1 A_rest e_v2 / c2, and the open loop is
+    L = -G P(z), evaluated on z = exp(j w Ts) up to half the edge rate.
+    """
+    gain, density, ui = _positive("gain", gain), _positive("density", density), _positive("ui", ui)
+    if _finite("delay", delay) < 0:
+        raise ValueError(f"delay must not be negative, got {delay!r}")
+    interval = ui / density
+    total = delay + (response.delay if response is not None else 0.0)
+    lag = int(total // interval)
+    share = total / interval - lag
+    transition, _ = step_matrices(filter, ring, ui, response, span=interval)
+    rest, _ = step_matrices(filter, ring, ui, response, span=(1 - share) * interval)
+    kick = rest[:, 1] / filter.c2
+    natural = 2 * np.pi * loop_figures(filter, ring, gain, density).natural_frequency
+    omegas = np.geomspace(natural / 100, np.pi / interval, MARGIN_POINTS)
+    identity = np.eye(STATES)
+    values = []
+    for omega in omegas:
+        z = np.exp(1j * omega * interval)
+        state = np.linalg.solve(identity - transition / z, kick)
+        values.append(-gain * state[2] * z ** -(lag + 1))
+    values = np.array(values)
+    magnitude = np.abs(values)
+    below = np.nonzero(magnitude < 1)[0]
+    if magnitude[0] <= 1 or below.size == 0:
+        raise ValueError("the open loop's gain does not fall through one below half the edge rate")
+    k = below[0]
+    phase = np.unwrap(np.angle(values))
+    phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))      # a double integrator starts near -180
+    share_k = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    crossover = float(np.exp(np.log(omegas[k - 1]) + share_k * (np.log(omegas[k]) - np.log(omegas[k - 1]))))
+    at = phase[k - 1] + share_k * (phase[k] - phase[k - 1])
+    return Margin(crossover, float(180 + np.degrees(at)))
+
+
 # STUDIES
 
 @dataclass(frozen=True)
@@ -426,6 +536,8 @@ class Excursion:
     step_v: float               # V, the supply step
     peak: float                 # s, largest |phi - lock| after the step
     time: float                 # s after the step at which it peaks
+    latest: float = 0.0         # s, largest phi at a qualified edge after the step (against the eye centre)
+    earliest: float = 0.0       # s, least phi there
 
 
 @dataclass(frozen=True)
@@ -439,7 +551,7 @@ class SupplyStep:
         return self.down if self.down.peak > self.up.peak else self.up
 
 
-def supply_step(detector, filter, ring, bits, step_v, settle_ui, run_ui):
+def supply_step(detector, filter, ring, bits, step_v, settle_ui, run_ui, delay=0.0, response=None):
     """Phase excursion for a supply step of +step_v and of -step_v, both returned.
 
     Starts at the lock point with v1 = v2 at the ring's frequency for the data (ppm 0); dvdd steps at
@@ -454,10 +566,12 @@ def supply_step(detector, filter, ring, bits, step_v, settle_ui, run_ui):
     found = []
     for step in (step_v, -step_v):
         trace = simulate(detector, filter, ring, bits, settle_ui + run_ui, lock.phase, v2,
-                         dvdd=lambda t, step=step: np.where(t >= start, step, 0.0))
+                         dvdd=lambda t, step=step: np.where(t >= start, step, 0.0), delay=delay, response=response)
         error = np.abs(trace.phi[settle_ui:] - lock.phase)
         k = int(np.argmax(error))
-        found.append(Excursion(step, float(error[k]), float(trace.time[settle_ui + k] - start)))
+        at_edges = trace.phi[trace.edges[trace.edges >= settle_ui]]
+        found.append(Excursion(step, float(error[k]), float(trace.time[settle_ui + k] - start),
+                               float(at_edges.max()), float(at_edges.min())))
     return SupplyStep(*found)
 
 
@@ -468,19 +582,20 @@ class FrequencyOffset:
     locked: bool                # |phi - lock| stayed below UI/2: no cycle slip
 
 
-def frequency_offset(detector, filter, ring, bits, ppm, run_ui):
+def frequency_offset(detector, filter, ring, bits, ppm, run_ui, delay=0.0, response=None):
     """Tracking of data off by ppm, starting at the lock point with v1 = v2 = v0 (ring at f0)."""
     run_ui = _count("run_ui", run_ui)
     if run_ui < 4:
         raise ValueError("run_ui must be at least 4")
     lock = lock_point(detector, bits)
-    trace = simulate(detector, filter, ring, bits, run_ui, lock.phase, ring.v0, ppm=ppm)
+    trace = simulate(detector, filter, ring, bits, run_ui, lock.phase, ring.v0, ppm=ppm, delay=delay,
+                     response=response)
     error = trace.phi - lock.phase
     last = error[-(run_ui // 4):]
     return FrequencyOffset(float(last.mean()), float(np.ptp(last)), bool(np.all(np.abs(error) < detector.ui / 2)))
 
 
-def hold_time(detector, filter, ring, lock_bits, hold_bits, ppm, leak, limit, max_ui):
+def hold_time(detector, filter, ring, lock_bits, hold_bits, ppm, leak, limit, max_ui, delay=0.0, response=None):
     """Time (s) from the switch to hold_bits, pump held off, until |phi - lock| first exceeds limit; None if not
     within max_ui.
 
@@ -496,7 +611,7 @@ def hold_time(detector, filter, ring, lock_bits, hold_bits, ppm, leak, limit, ma
     switch = periods * lock_bits.size
     data = np.concatenate([np.tile(lock_bits, periods), np.resize(hold_bits, max_ui)])
     trace = simulate(detector, filter, ring, data, data.size, lock.phase, ring.vctrl_for(1 / (8 * ui_data)),
-                     ppm=ppm, leak=leak, pump=lambda n: n < switch)
+                     ppm=ppm, leak=leak, pump=lambda n: n < switch, delay=delay, response=response)
     beyond = np.nonzero(np.abs(trace.phi[switch:] - lock.phase) > limit)[0]
     return float(beyond[0] * ui_data) if beyond.size else None
 
@@ -509,7 +624,8 @@ class TemperatureRamp:
     peak: float                 # s, largest |phi - lock| after the first LOCK_UI UI
 
 
-def temperature_ramp(detector, filter, ring, bits, t_start, t_end, ramp_s, v_start, drift):
+def temperature_ramp(detector, filter, ring, bits, t_start, t_end, ramp_s, v_start, drift, delay=0.0,
+                     response=None):
     """Track a temperature ramp t_start -> t_end -> t_start (C), ramp_s (s) each way, in real time.
 
     ramp_s of a few hundred microseconds stands for a ramp of minutes: a compressed time scale, on which
@@ -531,6 +647,6 @@ def temperature_ramp(detector, filter, ring, bits, t_start, t_end, ramp_s, v_sta
     temperature = t_start + (t_end - t_start) * (1 - np.abs(midpoints / ramp_s - 1))
     frequency = ring.f0 * (1 + _samples(drift, temperature, "drift"))
     trace = _run(detector, filter, ring, run_edges(bits, n_ui), n_ui, lock.phase, v_start, v_start, ui_data,
-                 frequency, 0.0, None, research=True)
+                 frequency, 0.0, None, research=True, delay=delay, response=response)
     return TemperatureRamp(float(trace.v2.min()), float(trace.v2.max()), int(trace.researches.size),
                            float(np.max(np.abs(trace.phi[LOCK_UI:] - lock.phase))))

@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.linalg import expm
 
 from model import loop
 from octet import delay
@@ -145,9 +146,9 @@ class Plant:
     """
 
     def __init__(self, ring, detector, transmitter, filter=None, vdd=1.2, t_ring=0.2e-6, eye_half=0.4 * UI,
-                 ref_on=None, dvdd=None, temperature=None, seed=1, stuck=None):
+                 ref_on=None, dvdd=None, temperature=None, seed=1, stuck=None, response=None):
         self.ring, self.detector, self.tx = ring, detector, transmitter
-        self.filter = filter or loop.FilterValues(icp=25e-6, r=24e3, c1=1e-12, c2=0.1e-12)
+        self.filter = filter or loop.LOOP_VALUES
         self.vdd, self.t_ring, self.eye_half = vdd, t_ring, eye_half
         self.ref_on = ref_on or (lambda t: True)
         self.dvdd = dvdd or (lambda t: 0.0)
@@ -159,6 +160,10 @@ class Plant:
         self.time = t_ring
         self.count = 0                          # ring samples so far
         self.v1 = self.v2 = ring.vmid
+        # the ring sees vctrl through its control response (loop.ControlResponse): v2 delayed, then two poles
+        self.response = response
+        self.seen_v2 = []                       # (time, v2) within the response's delay
+        self.v_ring, self.dv_ring = self.v2, 0.0
         self.up = self.dn = False
         self.next_ref = math.ceil(t_ring / REF_PERIOD) * REF_PERIOD
         self.last_bit = None
@@ -174,7 +179,25 @@ class Plant:
         if self.stuck is not None:
             return self.stuck
         temperature = self.temperature(self.time) if self.temperature else None
-        return self.ring.frequency(self.controls.band, self.v2, self.dvdd(self.time), temperature)
+        control = self.v2 if self.response is None else self.v_ring
+        return self.ring.frequency(self.controls.band, control, self.dvdd(self.time), temperature)
+
+    def _ring_control(self, dt):
+        """Advance the ring's view of vctrl by dt: v2 as it was the response's delay ago, through two poles (exact
+        for that input held over the step)."""
+        response = self.response
+        if not self.seen_v2:
+            self.seen_v2.append((self.time, self.v_ring))
+        self.seen_v2.append((self.time + dt, self.v2))
+        cutoff = self.time + dt - response.delay
+        while len(self.seen_v2) > 1 and self.seen_v2[1][0] <= cutoff:
+            self.seen_v2.pop(0)
+        target = self.seen_v2[0][1]
+        w, zeta = response.natural, response.damping
+        matrix = np.array([[0.0, 1.0], [-w * w, -2 * zeta * w]]) * dt
+        step = expm(matrix)
+        offset = np.array([self.v_ring - target, self.dv_ring])
+        self.v_ring, self.dv_ring = (step @ offset + np.array([target, 0.0])).tolist()
 
     def step(self):
         """One ring sample. Returns False (and does nothing) when the ring is dead."""
@@ -240,6 +263,8 @@ class Plant:
             self.v1 = self.v2 = self.ring.vmid
         else:
             self._filter(current, dt, impulse)
+        if self.response is not None:
+            self._ring_control(dt)
 
         # BYTE
         self.byte |= bit << (self.count % SAMPLES_PER_BYTE)

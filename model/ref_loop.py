@@ -39,12 +39,13 @@ def ring_at(kvco, v_lock, vmid, frequency=TARGET):
 
 
 def simulate(kvco, v_lock, v_start, first_reference, first_clock, stop, vmid=0.6, filter=lane_model.FILTER,
-             vdd=1.2):
+             vdd=1.2, response=None):
     """REF mode (sel 0, preset 0, pump on, no clear) from v1 = v2 = v_start, with the first reference edge at
     first_reference and the first C0 edge at first_clock (s), run until stop (s).
 
     The plant's first C0 edge comes one ring period after its start, which must be after its time 0: plant
-    time = time + shift, shift whole reference periods.
+    time = time + shift, shift whole reference periods. response: the ring's control response
+    (loop.ControlResponse), or None for a ring that follows vctrl at once.
     """
     if not (0 <= first_reference < stop and 0 <= first_clock < stop):
         raise ValueError("the first edges must lie within the run")
@@ -58,9 +59,9 @@ def simulate(kvco, v_lock, v_start, first_reference, first_clock, stop, vmid=0.6
         shift += plant.REF_PERIOD
         t_ring += plant.REF_PERIOD
     quiet = plant.Transmitter([(0.0, "zeros")], stop=stop + shift)
-    loop = plant.Plant(ring, _NoDataDetector(), quiet, filter=filter, vdd=vdd, t_ring=t_ring)
+    loop = plant.Plant(ring, _NoDataDetector(), quiet, filter=filter, vdd=vdd, t_ring=t_ring, response=response)
     loop.controls = plant.Controls(band=0, sel=0, preset=0, cp_en=1, pfd_rst=0)
-    loop.v1 = loop.v2 = v_start
+    loop.v1 = loop.v2 = loop.v_ring = v_start
     loop.next_ref = first_reference + shift
     clock, vctrl = [], []
     while loop.time < stop + shift:

@@ -31,14 +31,7 @@ def from_run(run):
         raise ValueError("ring run: frequency and Kvco must be positive")
     if set(run.push) != {"up", "down"}:
         raise ValueError("ring run: pushing needs the up and down runs")
-    bands = sorted(run.at_vmid)
-    if len(bands) < 2:
-        raise ValueError("ring run: two bands at VMID are needed for the band step")
-    nearest = sorted(bands, key=lambda band: abs(band - run.band))[:2]
-    low, high = min(nearest), max(nearest)
-    band_step = (run.at_vmid[high] / run.at_vmid[low]) ** (1.0 / (high - low)) - 1.0
-    if not band_step > 0:
-        raise ValueError("ring run: frequency does not rise with the band")
+    band_step = band_step_at(run.at_vmid, run.band)
     corner = [temp for temp, value in run.drift.items() if value == run.frequency]
     if len(run.drift) < 2 or not corner:
         raise ValueError("ring run: the drift needs the corner's frequency and another temperature")
@@ -47,6 +40,20 @@ def from_run(run):
                 (run.push["up"] - run.frequency) / PUSH_STEP,
                 (run.frequency - run.push["down"]) / PUSH_STEP,
                 run.band, band_step, drift)
+
+
+def band_step_at(at_vmid, band):
+    """Fractional frequency step between bands near `band`, from the two measured bands nearest it
+    ({band: Hz at VMID})."""
+    bands = sorted(at_vmid)
+    if len(bands) < 2:
+        raise ValueError("ring run: two bands at VMID are needed for the band step")
+    nearest = sorted(bands, key=lambda other: abs(other - band))[:2]
+    low, high = min(nearest), max(nearest)
+    step = (at_vmid[high] / at_vmid[low]) ** (1.0 / (high - low)) - 1.0
+    if not step > 0:
+        raise ValueError("ring run: frequency does not rise with the band")
+    return step
 
 
 def crossing_jitter(noise_rms, slope):

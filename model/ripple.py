@@ -108,7 +108,8 @@ def excursion(lane, vpp, frequency, ppm=0.0, filter=lane_model.FILTER, bits=lane
     settle, window = run_lengths(frequency, ui)
     ui_data = ui / (1 + ppm * 1e-6)
     trace = loop.simulate(lane.detector, filter, lane.ring_values, bits, settle + window, lane.lock.phase,
-                          lane.ring_values.vctrl_for(1 / (8 * ui_data)), ppm=ppm, dvdd=ripple(vpp, frequency))
+                          lane.ring_values.vctrl_for(1 / (8 * ui_data)), ppm=ppm, dvdd=ripple(vpp, frequency),
+                          **lane_model.delays(lane))
     error = trace.phi - lane.lock.phase
     settled = error[settle:]
     sine, cosine = sine_component(trace.time[settle:], settled, frequency)
@@ -205,7 +206,7 @@ def lane_phase(lane, vpp, frequency, t_sent, filter=lane_model.FILTER):
     release = int(np.ceil(LANE_PFD_RELEASE / ui))
     trace = loop.simulate(lane.detector, filter, lane.ring_values, data, data.size, 0.0,
                           lane.ring_values.vctrl_for(1 / (8 * ui)), dvdd=ripple(vpp, frequency),
-                          pump=lambda n: n >= release)
+                          pump=lambda n: n >= release, **lane_model.delays(lane))
     window = slice(lead + LANE_SETTLE_BITS, data.size - LANE_STOP_UI)
     if trace.phi[window].size < 2 * SUMMARY_INSTANTS:
         raise ValueError("the lane's window holds too few instants")

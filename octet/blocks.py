@@ -116,11 +116,7 @@ def ring_runs(header, netlist, workdir, vdd, trained, start=None):
 
     slope, level = crossing_slope(waves, vdd, ring.SEARCH_SETTLE)
 
-    push = {}
-    for label, supply in (("up", vdd + PUSH_STEP), ("down", vdd - PUSH_STEP)):
-        initial = {node: value + supply - vdd for node, value in state.items()}
-        deck = ring.ring_deck(header, netlist, band, vctrl, supply, PUSH_STOP, initial=initial)
-        push[label] = ring.frequency_between(ring.run(deck, workdir / f"push_{label}"), supply, PUSH_SETTLE)
+    push = push_runs(header, netlist, workdir, vdd, band, vctrl, state)
 
     corner_temp = header_temperature(header)
     drift = {corner_temp: frequency}
@@ -140,6 +136,17 @@ def ring_runs(header, netlist, workdir, vdd, trained, start=None):
         raise ValueError(f"mismatch ring run: {len(gaps)} whole periods, {SPACING_PERIODS} needed")
     return RingRun(band, vctrl, kvco, frequency, at_vmid, push, drift, gaps[:SPACING_PERIODS].mean(axis=0),
                    slope, level, state)
+
+
+def push_runs(header, netlist, workdir, vdd, band, vctrl, state):
+    """The ring's frequency at band and vctrl with the supply PUSH_STEP up and down, from a running ring's state:
+    {"up": Hz, "down": Hz}."""
+    push = {}
+    for label, supply in (("up", vdd + PUSH_STEP), ("down", vdd - PUSH_STEP)):
+        initial = {node: value + supply - vdd for node, value in state.items()}
+        deck = ring.ring_deck(header, netlist, band, vctrl, supply, PUSH_STOP, initial=initial)
+        push[label] = ring.frequency_between(ring.run(deck, Path(workdir) / f"push_{label}"), supply, PUSH_SETTLE)
+    return push
 
 
 def crossing_slope(waves, vdd, settle=2e-9):
@@ -377,6 +384,8 @@ class DelayRun:
     classes: dict            # gap class present in PRBS-7 -> mean D2 path delay, CTLE crossing to d2c falling, s
     chain: dict              # gap class present -> mean delay of the three stages, s
     edges: int
+    arm_before: float = np.nan   # s, least time from the arm's last change to an edge at the one-shot, clocks on time
+    arm_after: float = np.nan    # s, least time from such an edge to the arm's next change
 
 
 def delay_run(header, netlist, workdir, vdd, band, vctrl, corner):
@@ -397,8 +406,9 @@ def delay_run(header, netlist, workdir, vdd, band, vctrl, corner):
     if not np.all(np.isfinite(d2)):
         raise ValueError(f"{np.count_nonzero(~np.isfinite(d2))} of {d2.size} qualified edges did not reach D2")
     present = sorted(set(classes.tolist()))
+    before, after, _ = delay_bench.arm_margins(waves, vdd, bits, delay_bench.clock_lag(waves, vdd, centre, aperture))
     return DelayRun({int(c): float(np.mean(d2[classes == c])) for c in present},
-                    {int(c): float(np.mean(chain[classes == c])) for c in present}, int(d2.size))
+                    {int(c): float(np.mean(chain[classes == c])) for c in present}, int(d2.size), before, after)
 
 
 @dataclass

@@ -62,6 +62,29 @@ def phase_summary(times, phase, ui, t_start, t_stop, average=8):
                         float(np.max(np.abs(inside))))
 
 
+def byte_phase(instants, phase, strobes, count=8):
+    """The common phase at each strobe: the mean of the `count` sampling instants' phases at or before it (one
+    ring period, every sampler once, so the clocks' spacing errors average out). Strobes with fewer instants
+    before them are left out: (strobes kept, phase)."""
+    instants = _signal(instants, "instants")
+    phase = _like(instants, phase, "phase")
+    strobes = _signal(strobes, "strobes")
+    if np.any(np.diff(instants) <= 0):
+        raise ValueError("instants must ascend")
+    last = np.searchsorted(instants, strobes, side="right")
+    keep = last >= count
+    cumulative = np.concatenate(([0.0], np.cumsum(phase)))
+    means = (cumulative[last[keep]] - cumulative[last[keep] - count]) / count
+    return strobes[keep], means
+
+
+def rms_difference(first, second):
+    """Root mean square of first - second, two traces on the same instants."""
+    first = _signal(first, "first trace")
+    second = _like(first, second, "second trace")
+    return float(np.sqrt(np.mean((first - second) ** 2)))
+
+
 def pulses(time, value, level, t_start, t_stop):
     """Number of rising crossings of `level` in [t_start, t_stop]."""
     time = _time(time)

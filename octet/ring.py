@@ -23,6 +23,9 @@ SEARCH_STOP = 5.5e-9        # a search run: one whole period of up to 4.5 ns aft
 SEARCH_LONG = 8e-9          # a run again this long when a slow band leaves no whole period in SEARCH_STOP
 SEARCH_SETTLE = 0.5e-9
 VCTRL_STEP = 0.1            # V above VDD/2 at which Kvco is measured
+STEP_RISE = 10e-12          # the stepped vctrl's ramp, through the deck's 1 kohm
+CONTROL_AT = 6e-9           # the Kvco run: vctrl at VDD/2 until here (eleven clock edges after the settle), then stepped
+CONTROL_STOP = 24e-9
 # First band the search tries at each corner: the band found there without mismatch, which is also the middle
 # of the ring bench's ten mismatch samples (schematic, commit 707bee5; the samples span 14-20 at tt, 22-28 at ss,
 # 6-12 at ff). Any start finds the same band; a good one saves a run.
@@ -118,13 +121,14 @@ def start_state(vdd, swing=0.35):
 
 
 def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loads="capacitors",
-              max_step=20e-12, initial=None):
+              max_step=20e-12, initial=None, step=None):
     """ngspice deck of the ring at one band and vctrl; wrdata to ring.txt (VECTORS).
 
     loads="cells" puts the real sampler and re-serialiser window-delay cells on the clocks (the netlist must
     hold sampler and reser), after every converter and buffer so that those draw the same mismatch as with
     "capacitors", which puts the cells' measured input capacitance there. The band bits that are 1 come
     from the supply, as logic outputs do. initial: ring node voltages to start from (default start_state).
+    step: (t_step, v_before), vctrl at v_before until t_step and at vctrl STEP_RISE later (the control response).
     """
     if loads not in LOADS:
         raise ValueError(f"loads must be one of {LOADS}")
@@ -149,7 +153,7 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
         "XLlim ib_lim ib_lim 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=20",
         "XLcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=20",
         "* CONTROL: vctrl held, band bits from logic outputs",
-        f"Vctrl vctrl_src 0 {vctrl:.6f}",
+        vctrl_source(vctrl, step),
         "Rctrl vctrl_src vctrl 1k",
     ]
     for name, bit in zip(names, band_bits(band)):
@@ -195,6 +199,17 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def vctrl_source(vctrl, step=None):
+    """The ring deck's vctrl source: held, or stepped from step[1] to vctrl at step[0] (s) in STEP_RISE."""
+    if step is None:
+        return f"Vctrl vctrl_src 0 {vctrl:.6f}"
+    t_step, before = float(step[0]), float(step[1])
+    if not (np.isfinite(t_step) and t_step > 0 and np.isfinite(before)):
+        raise ValueError(f"a vctrl step needs a positive time and a finite level, got {step!r}")
+    return (f"Vctrl vctrl_src 0 PWL(0 {before:.6f} {t_step:.6g} {before:.6f} "
+            f"{t_step + STEP_RISE:.6g} {vctrl:.6f})")
 
 
 def held_operating_point(header_path, netlist_path, workdir, band, vctrl, vdd, state, root=None):
@@ -448,27 +463,33 @@ def ring_measure(header_path, netlist_path, workdir, vdd, tstop=SEARCH_STOP, set
     start_state): a ring started cold kicks vbp, which then takes tens of ns to creep back, while a run
     started from a running ring's nodes finds vbp at its operating point. A run that leaves no whole period
     after settle (a slow band) is run again from its end, SEARCH_LONG long.
-    last, a dict, receives the end node voltages under "nodes", the last run's waves under "waves" and the
-    number of runs, the first included, under "runs".
+    last, a dict, receives the end node voltages under "nodes", the last run's waves under "waves", its folder
+    under "folder" and the number of runs, the first included, under "runs".
+
+    measure(band, vctrl, before=v) is the stepped run: vctrl at v until CONTROL_AT, then at vctrl until
+    CONTROL_STOP, and the frequency over the last whole period; its waves hold the ring's control response.
     """
     workdir = Path(workdir)
     last = {} if last is None else last
 
-    def one(band, vctrl, stop, name):
+    def one(band, vctrl, stop, name, step=None):
         deck = ring_deck(header_path, netlist_path, band, vctrl, vdd, stop, root, loads=loads,
-                         initial=last.get("nodes"))
+                         initial=last.get("nodes"), step=step)
         waves = run(deck, workdir / name)
-        last["nodes"], last["waves"] = end_state(waves), waves
+        last["nodes"], last["waves"], last["folder"] = end_state(waves), waves, workdir / name
         last["runs"] = last.get("runs", 0) + 1
         return waves
 
-    def measure(band, vctrl):
+    def measure(band, vctrl, before=None):
         if "nodes" not in last:
             running = corner_running_state()
             if running is not None:
                 last["nodes"] = running
             else:
                 one(band, vctrl, PRIME_STOP, "prime")
+        if before is not None:
+            waves = one(band, vctrl, CONTROL_STOP, f"b{band}_v{before:.4f}_to_{vctrl:.4f}", (CONTROL_AT, before))
+            return frequency_between(waves, vdd, CONTROL_STOP - 1.5 / TARGET)
         name = f"b{band}_v{vctrl:.4f}"
         waves = one(band, vctrl, tstop, name)
         try:

@@ -110,3 +110,38 @@ def test_charge_per_edge():
         loop.charge_per_edge(time, current, np.array([1.0e-9]), UI, 0.0)
 
 
+
+
+# BYTE PHASE AND AGREEMENT
+
+def test_byte_phase_averages_one_period_of_instants():
+    instants = np.arange(40) * 0.5e-9
+    spacing = np.tile([3, -1, 2, -4, 1, 0, -2, 1], 5) * 1e-12      # sums to zero over a period
+    phase = 10e-12 + 1e-12 * np.arange(40) + spacing
+    strobes = np.array([1.0e-9, 3.75e-9, 7.6e-9, 19.6e-9])
+    kept, mean = loop.byte_phase(instants, phase, strobes)
+    assert list(kept) == [3.75e-9, 7.6e-9, 19.6e-9]
+    # instants 0..7 at 3.75 ns: mean of 10 + k ps
+    assert mean[0] == pytest.approx(13.5e-12, abs=1e-15)
+    assert mean[1] == pytest.approx(10e-12 + 11.5e-12, abs=1e-15)
+    assert mean[2] == pytest.approx(10e-12 + 35.5e-12, abs=1e-15)
+
+
+def test_byte_phase_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        loop.byte_phase(np.arange(10.0)[::-1], np.zeros(10), np.array([5.0]))
+    with pytest.raises(ValueError):
+        loop.byte_phase(np.arange(10.0), np.zeros(9), np.array([5.0]))
+    with pytest.raises(ValueError):
+        loop.byte_phase(np.arange(10.0), np.zeros(10), np.array([]))
+
+
+def test_rms_difference_of_known_traces():
+    first = np.array([0.1, -0.1, 0.1, -0.1])
+    assert loop.rms_difference(first, np.zeros(4)) == pytest.approx(0.1)
+    assert loop.rms_difference(np.zeros(4), first) == pytest.approx(0.1)
+    assert loop.rms_difference(first, 2 * first) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        loop.rms_difference(first, np.zeros(3))
+    with pytest.raises(ValueError):
+        loop.rms_difference(first, np.array([0.0, np.nan, 0.0, 0.0]))

@@ -350,3 +350,93 @@ def test_other_garbled_inputs_raise():
         loop.drift_from_points([27, 27], [1.0, 0.9])
     with pytest.raises(ValueError):
         loop.loop_figures(FILTER, RING, -GAIN, 0.25)
+
+
+# SAMPLED LOOP WITH ITS DELAYS
+
+def continuous_margin(filter, ring, gain, density, delay=0.0):
+    """Phase margin of the continuous loop 8 rho G kvco Z(s) exp(-s delay) / s, Z the filter's impedance."""
+    omegas = np.geomspace(1e5, 1e11, 200001)
+    s = 1j * omegas
+    total = filter.c1 + filter.c2
+    impedance = (1 + s * filter.r * filter.c1) / (s * total * (1 + s * filter.r * filter.c1 * filter.c2 / total))
+    value = 8 * density * gain * ring.kvco * impedance * np.exp(-s * delay) / s
+    k = np.nonzero(np.abs(value) < 1)[0][0]
+    phase = np.unwrap(np.angle(value))
+    phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
+    return omegas[k], 180 + np.degrees(phase[k])
+
+
+def test_dense_sampling_gives_the_continuous_margin():
+    # one edge a UI and a crossover near 20 Mrad/s: the sampling's own share is under a degree
+    filter = loop.FilterValues(icp=25e-6, r=24e3, c1=4e-12, c2=0.1e-12)
+    found = loop.phase_margin(filter, RING, GAIN / 40, 1.0, UI)
+    omega, margin = continuous_margin(filter, RING, GAIN / 40, 1.0)
+    assert found.crossover == pytest.approx(omega, rel=0.02)
+    assert found.phase_margin == pytest.approx(margin, abs=1.0)
+
+
+@pytest.mark.parametrize("intervals", [1, 2])
+def test_a_delay_of_whole_edge_intervals_costs_its_phase(intervals):
+    filter = loop.FilterValues(icp=25e-6, r=24e3, c1=1e-12, c2=0.1e-12)
+    interval = 8 * UI
+    plain = loop.phase_margin(filter, RING, GAIN, 1 / 8, UI)
+    late = loop.phase_margin(filter, RING, GAIN, 1 / 8, UI, delay=intervals * interval)
+    assert late.crossover == pytest.approx(plain.crossover, rel=1e-6)
+    expected = plain.phase_margin - np.degrees(plain.crossover * intervals * interval)
+    assert late.phase_margin == pytest.approx(expected, abs=0.2)
+    assert plain.phase_margin - late.phase_margin > 10
+
+
+def test_a_slow_ring_response_costs_margin():
+    filter = loop.FilterValues(icp=25e-6, r=24e3, c1=1e-12, c2=0.1e-12)
+    plain = loop.phase_margin(filter, RING, GAIN, 0.126, UI)
+    lagging = loop.phase_margin(filter, RING, GAIN, 0.126, UI,
+                                response=loop.ControlResponse(1e-9, 2 * np.pi * 83e6, 0.3))
+    fast = loop.phase_margin(filter, RING, GAIN, 0.126, UI, response=loop.ControlResponse(0.0, 1e12, 1.0))
+    assert fast.phase_margin == pytest.approx(plain.phase_margin, abs=0.2)
+    assert lagging.phase_margin < plain.phase_margin - 8
+
+
+def test_sampled_step_response_follows_the_continuous_loop():
+    from scipy.integrate import solve_ivp
+
+    filter = loop.FilterValues(icp=25e-6, r=24e3, c1=4e-12, c2=0.1e-12)
+    gain, density = GAIN / 10, 1 / 3
+    detector = linear(gain=gain)
+    v2 = RING.vctrl_for(1 / (8 * UI))
+    step = 0.1 * UI
+    trace = loop.simulate(detector, filter, RING, bits_of("110"), 3000, step, v2)
+
+    def slope(_, x):
+        v1, vc, phi = x
+        current = density * gain * phi / UI
+        return [(vc - v1) / (filter.r * filter.c1), (v1 - vc) / (filter.r * filter.c2) + current / filter.c2,
+                -8 * UI * RING.kvco * (vc - v2)]
+
+    reference = solve_ivp(slope, (0, trace.time[-1]), [v2, v2, step], t_eval=trace.time, rtol=1e-9, atol=1e-15,
+                          method="LSODA")
+    difference = trace.phi - reference.y[2]
+    assert np.sqrt(np.mean(difference ** 2)) < 0.03 * step
+    assert np.min(reference.y[2]) < -0.05 * step        # the reference overshoots: the comparison sees the ringing
+
+
+def test_a_delayed_loop_rings_longer():
+    filter = loop.FilterValues(icp=25e-6, r=24e3, c1=1e-12, c2=0.1e-12)
+    v2 = RING.vctrl_for(1 / (8 * UI))
+    plain = loop.simulate(linear(), filter, RING, PRBS, 4000, 0.1 * UI, v2)
+    late = loop.simulate(linear(), filter, RING, PRBS, 4000, 0.1 * UI, v2, delay=4e-9)
+    # overshoot of a 0.1 UI phase step: 0.025 UI at once, 0.042 UI 4 ns late
+    assert -plain.phi.min() == pytest.approx(0.025 * UI, rel=0.1)
+    assert -late.phi.min() > 1.5 * -plain.phi.min()
+
+
+def test_negative_delay_or_response_values_raise():
+    with pytest.raises(ValueError):
+        loop.simulate(linear(), FILTER, RING, PRBS, 100, 0.0, 0.6, delay=-1e-9)
+    with pytest.raises(ValueError):
+        loop.ControlResponse(-1e-9, 1e9, 0.5)
+    with pytest.raises(ValueError):
+        loop.ControlResponse(1e-9, 0.0, 0.5)
+    with pytest.raises(ValueError):
+        loop.phase_margin(FILTER, RING, GAIN, 0.0, UI)

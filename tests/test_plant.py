@@ -193,3 +193,23 @@ def test_dead_ring_does_not_step():
     start = lane.time
     assert lane.step() is False
     assert lane.time == start and lane.count == 0 and lane.frequency == 0.0
+
+
+def test_ring_control_response_delays_and_settles():
+    from model import loop
+
+    ring = plant.RingPlant(plant.table([250e6] * 32), lambda band: 100e6, 0.6, (0.35, 0.85))
+    quiet = plant.Transmitter([(0.0, "zeros")], stop=1e-6)
+    response = loop.ControlResponse(2e-9, 2 * np.pi * 200e6, 0.7)
+    model = plant.Plant(ring, DETECTOR, quiet, t_ring=1e-9, response=response)
+    model.controls = plant.Controls(band=0, sel=0, preset=0, cp_en=0, pfd_rst=0)
+    model.v2 = model.v1 = 0.7            # a step from the ring's view at 0.6 V
+    seen = []
+    while model.time < 30e-9:
+        model.step()
+        seen.append((model.time, model.frequency))
+    time, frequency = np.array(seen).T
+    early = frequency[time < 1e-9 + 2e-9]
+    assert np.allclose(early, 250e6)                         # nothing moves within the delay
+    assert frequency[-1] == pytest.approx(260e6, rel=1e-4)   # then 100 MHz/V of the 0.1 V step
+    assert frequency.max() < 261e6                           # 0.7 damping: under 5 % overshoot

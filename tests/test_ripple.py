@@ -44,7 +44,8 @@ def fake_lane(pushing=RING.pushing):
     return SimpleNamespace(code=2, centre=0.0, lock=lock, pulses={2: SimpleNamespace(mean=0.0)},
                            samplers=SimpleNamespace(phase=(0.0, 5e-12), offset=10e-3), detector=detector,
                            ring_values=values, ring=SimpleNamespace(pushing_up=pushing, pushing_down=0.8 * pushing),
-                           loop_figures=loop.loop_figures(lane_model.FILTER, values, lock.gain, lock.density))
+                           loop_figures=loop.loop_figures(lane_model.FILTER, values, lock.gain, lock.density),
+                           loop_delay=0.0, response=None)
 
 
 # RIPPLE AND ITS READ-BACK
