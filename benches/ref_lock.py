@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import datetime
+import hashlib
 import re
 import resource
 import shutil
@@ -16,9 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import lane as lane_model  # noqa: E402
 from model import ref_loop  # noqa: E402
-from octet import ring, spice, tx  # noqa: E402
+from octet import blocks, ring, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
 from octet.wave import crossings, read_wrdata  # noqa: E402
 
@@ -39,100 +39,79 @@ PHASE_BOUND = 0.05             # lock: |phase| within this share of a reference 
 FREQUENCY_BOUND = 1e-3         # lock: the C0 copy's frequency within 0.1 % of the reference's
 FREQUENCY_PERIODS = 4          # over four periods: single periods spread 0.04 % rms once settled at tt
 SETTLE_BOUND = 5e-12           # phase settling: within this of the settled phase
+EXTREME_FLOOR = SETTLE_BOUND   # a swing of the phase counts once it leaves the settled phase by more than this
+DAMPED_RATIO = 0.3             # a well-damped loop: each extreme at most this share of the one before
 CONTROL_LAGS = 4               # vctrl-to-frequency fits, 0 to 3 periods late
 PULSE_EDGES = 10               # reference edges over which UP and DN pulses are counted, at the start and the end
 PROBE_STEP = lane.PROBE_STEP
 MAX_STEP = lane.MAX_STEP
-VECTORS = {"pa": "v(pa)", "pb": "v(pb)", "up": "v(up)", "dn": "v(dn)", "vctrl": "v(vctrl)", "c0": "v(c0)",
-           "cb0": "v(cb0)", "refclk": "v(refclk)"}
+VECTORS = {"pa": "v(xlane.pa)", "pb": "v(xlane.pb)", "up": "v(xlane.up)", "dn": "v(xlane.dn)", "vctrl": "v(vctrl)",
+           "c0": "v(xlane.c0)", "cb0": "v(xlane.cb0)", "refclk": "v(refclk)"}
 
 
 # DECK
 
-def ref_deck(header, netlist, vdd, band, vctrl, initial, t_reference, t_release, tstop, data_name):
-    """The reference loop alone in REF mode (sel low), as analog/lane.spice wires it, with every load that its
-    nodes carry in the lane: the ring and replica_bias, sixteen converters, nine clkbufs, the samplers' and
-    window delays' clock inputs, the retimer's and signal detect's clock inputs as their capacitance, the
-    replica delay on vbn and vbp with a quiet input, pdmux, pfd, cpump and lpf. The reference falls at
-    t_reference and every period after; pfd_rst falls at t_release."""
-    names = [f"band{4 - k}" for k in range(ring.BAND_BITS)]
-    lines = [f"reference loop alone, REF mode, band {band}, vctrl from {vctrl:.4f} V",
-             spice.include_lines(header, netlist, ROOT / "analog/ring.spice", ROOT / "analog/replica_delay.spice")]
+def ref_deck(header, netlist, vdd, band, boost, vctrl, initial, t_reference, t_release, tstop, data_name,
+             channel=blocks.CHANNEL):
+    """The lane itself (analog/lane.spice, instance Xlane, so every block and every load on its nodes is the
+    lane's) in REF mode: sel low, so pdmux passes the reference against the C0 copy, holds D2, D1 and the mask
+    off the PFD, and the PFD's orphan limit stays off. The line carries PRBS-7 from the bench transmitter through
+    the bench channel, as in the lane bench, so the samplers, re-serialiser and one-shot run as in REF with a
+    signal present. A clean supply on every group. The reference falls at t_reference and every period after.
+    Start as the lane deck's: the ring's snapshot, vctrl, and the PFD cleared (lane.PFD_CLEARED), held so by
+    pfd_rst until t_release. Returns the deck and the names of the written vectors (VECTORS)."""
+    band_bits = ring.band_bits(band)
+    lines = [f"lane in REF mode, reference loop alone, band {band}, boost {boost}, vctrl from {vctrl:.4f} V",
+             spice.include_lines(header, netlist, ROOT / "analog/ring.spice", ROOT / "analog/replica_delay.spice",
+                                 ROOT / "analog/lane.spice", channel)]
     add = lines.append
 
-    add("* SUPPLY")
+    add("* CLEAN SUPPLY ON EVERY GROUP")
     add(f"Vdd vdd 0 {vdd}")
+
+    add("* BENCH TRANSMITTER AND CHANNEL: PRBS-7 ON THE LINE")
+    bits = prbs7(int(np.ceil((tstop - lane.T_BASE) / lane.UI)) + 4)
+    lines.extend(tx.source_lines(bits, lane.T_BASE, names=("Vtxp", "Vtxn"), nodes=("emfp", "emfn"), ground="0"))
+    add("Rtxp emfp txp 50")
+    add("Rtxn emfn txn 50")
+    add("Xchannel txp txn padp padn 0 channel")
 
     add("* REFERENCE THROUGH 50 OHM, FALLING ON C0'S EDGES")
     add(f"Vref refsrc 0 PULSE({vdd} 0 {t_reference - REF_EDGE / 2:.6g} {REF_EDGE:g} {REF_EDGE:g} "
         f"{PERIOD / 2 - REF_EDGE:g} {PERIOD:g})")
     add("Rref refsrc refclk 50")
 
-    add("* CONTROL: LOGIC OUTPUTS THROUGH 1 KOHM")
-    controls = {name: bit for name, bit in zip(names, ring.band_bits(band))}
-    controls.update(sel=0, cp_en=1, preset=0)
+    add("* CONTROL: LOGIC OUTPUTS THROUGH 1 KOHM, SEL LOW")
+    controls = {f"band{4 - k}": band_bits[k] for k in range(ring.BAND_BITS)}
+    controls.update(b1=(boost >> 1) & 1, b0=boost & 1, sel=0, cp_en=1, preset=0)
     for name, level in controls.items():
         add(f"Vc_{name} src_{name} 0 {vdd * level}")
         add(f"Rc_{name} src_{name} {name} 1k")
     add(f"Vc_pfd_rst src_pfd_rst 0 PWL(0 {vdd} {t_release:.6g} {vdd} {t_release + 50e-12:.6g} 0)")
     add("Rc_pfd_rst src_pfd_rst pfd_rst 1k")
 
-    add("* BIAS: CTLE AND LIMITER OUTPUTS INTO MIRROR INPUTS LIKE THEIRS")
-    add("Xbias ib_ctle ib_lim ib_cp ib_rb vdd 0 ibias")
-    add("XLctle ib_ctle ib_ctle 0 0 sg13_lv_nmos w=12u l=0.5u ng=2")
-    add("XLlim ib_lim ib_lim 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=20")
+    add("* LANE AND ITS LOGIC LOAD, AS THE LANE BENCH'S")
+    rx = " ".join(f"rx{i}" for i in range(8))
+    add("Xlane padp padn refclk band4 band3 band2 band1 band0 b1 b0 sel pfd_rst cp_en preset vctrl "
+        f"{rx} clk_byte hit_p hit_n " + " ".join("vdd" for _ in lane.GROUPS) + " 0 lane")
+    for name in [f"rx{i}" for i in range(8)] + ["clk_byte", "hit_p", "hit_n"]:
+        add(f"Cload_{name} {name} 0 5f")
 
-    add("* OSCILLATOR")
-    add(f"Xrb vctrl {' '.join(names)} vbn vbp ib_rb vdd 0 replica_bias")
-    add(f"Xring {' '.join(ring.NODES)} vbn vbp vdd 0 ring")
-    add("* quiet line: the limiter's output held at the ring's levels, no D2 edge")
-    add(f"Vlimp limp 0 {vdd}")
-    add(f"Vlimn limn 0 {vdd - 0.4:g}")
-    add("Xdly limp limn vbn vbp d2c vdd 0 replica_delay")
-
-    add("* CLOCK CONVERTERS AND BUFFERS")
-    for m in range(16):
-        clock = f"c{m // 2}" if m % 2 == 0 else f"co{m // 2}"
-        add(f"Xcc{m} n{m} n{(m + 8) % 16} {clock} vdd 0 clkconv")
-    for i in range(8):
-        add(f"Xcb{i} c{i} cb{i} vdd 0 clkbuf")
-    add("Xcbo3 co3 cbo3 vdd 0 clkbuf")
-
-    add("* CLOCK LOADS: SAMPLERS ON DATA AT THE CTLE'S LEVELS, WINDOW DELAYS, RETIMER AND SIGNAL DETECT")
-    bits = prbs7(int(tstop / lane.UI) + 2)
-    lines.extend(tx.source_lines(bits, 0.25e-9, names=("Vdp", "Vdn"), nodes=("dsp", "dsn"), ground="0",
-                                 swing=ring.CTLE_SWING, common_mode=vdd - ring.CTLE_DROP))
-    add(f"Rdp dsp outp {ring.CTLE_OHMS}")
-    add(f"Rdn dsn outn {ring.CTLE_OHMS}")
-    cells = Path(netlist).read_text()
-    for i in range(8):
-        add(ring.instance(cells, f"Xsmp{i}", "sampler", {**ring.SAMPLER_INPUTS, "clk": f"c{i}"},
-                          ring.SAMPLER_OUTPUTS))
-        add(ring.instance(cells, f"Xwin{i}", "reser_twd", {**ring.WINDOW_INPUTS, "c": f"c{i}"}, ring.WINDOW_OUTPUTS))
-        add(ring.instance(cells, f"Xwo{i}", "reser_twd", {**ring.WINDOW_INPUTS, "c": f"co{i}"}, ring.WINDOW_OUTPUTS))
-    for i, load in ring.BUFFER_LOADS.items():
-        if i != 0:
-            add(f"Ccb{i} cb{i} 0 {load:g}")
-    add(f"Ccbo3 cbo3 0 {ring.C_SIGDET:g}")
-
-    add("* PHASE DETECTOR AND LOOP: D2, D1, MASK AND CLEAR GATED OFF BY SEL, HELD LOW")
-    add("Xmux refclk cb0 0 0 0 0 sel pfd_rst pa pb pmaskb pclr vdd 0 pdmux")
-    add("Xpfd pa pb pmaskb pclr up upb dn dnb vdd 0 pfd")
-    add("Xcp up upb dn dnb cp_en preset vctrl ib_cp vdd 0 cpump")
-    add("Xlpf vctrl 0 lpf")
-
-    add("* START STATE: THE RING'S LOCK SNAPSHOT, VCTRL OFF")
-    add(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in {**initial, "vctrl": vctrl}.items()))
+    add("* START STATE: the ring's lock snapshot, vctrl off, and the PFD held cleared as pfd_rst holds it")
+    start = {**initial, "vctrl": vctrl}
+    start.update({node: level * vdd for node, level in lane.PFD_CLEARED.items()})
+    add(".ic " + " ".join(f"v({'' if node == 'vctrl' else 'xlane.'}{node})={value:.6f}"
+                          for node, value in start.items()))
     # as the lane deck: the filter and the pump output have no DC path
     add(".options rshunt=1e12 gmin=1e-11")
+    add(".save " + " ".join(lane.saved_vectors(list(VECTORS.values()))))
     add(f".tran {PROBE_STEP:g} {tstop:g} 0 {MAX_STEP:g}")
-    add(".save " + " ".join(VECTORS.values()))
     add(".control")
     add("run")
     add(f"wrdata {data_name} " + " ".join(VECTORS.values()))
     add(".endc")
     add(".end")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", list(VECTORS)
 
 
 def reference_start(ring_waves, when, vdd, earliest=FIRST_EDGE, period=PERIOD):
@@ -261,6 +240,58 @@ def control_lag(edges, time, vctrl, lags=CONTROL_LAGS):
 
 
 @dataclass(frozen=True)
+class Extremes:
+    times: np.ndarray              # s, the clock edge of each extreme
+    phases: np.ndarray             # s, the phase there
+    ratios: np.ndarray             # each extreme's distance from the centre over the one before's; one fewer
+    centre: float                  # s, the settled phase they swing about
+
+
+def phase_extremes(times, phase, centre, floor=EXTREME_FLOOR):
+    """Successive extremes of a settling phase trace (one value a clock edge) about its settled phase `centre`.
+
+    A swing starts where the trace leaves the centre by more than `floor` on the side opposite the last swing,
+    and its extreme is its farthest value from the centre, so the settled jitter within the floor starts no swing
+    and the extremes alternate in sign. The trace's first value is the first extreme when the trace falls back
+    from there; a last swing still growing at the trace's end is no extreme yet. Each ratio is an extreme's
+    distance from the centre over the one before's (a decaying ring: below 1). An empty, unequal, unordered or
+    non-finite input fails, as does a trace with no extreme beyond the floor.
+    """
+    times, phase = np.asarray(times, dtype=float), np.asarray(phase, dtype=float)
+    if times.ndim != 1 or times.shape != phase.shape or times.size < 2:
+        raise ValueError("times and phase need one value an edge, two edges or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phase))):
+        raise ValueError("non-finite time or phase")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must increase")
+    if not (np.isfinite(centre) and np.isfinite(floor) and floor >= 0):
+        raise ValueError(f"centre and floor must be finite, the floor not negative: {centre!r}, {floor!r}")
+    deviation = phase - centre
+    found, side = [], 0.0
+    for k, value in enumerate(deviation):
+        if abs(value) > floor and np.sign(value) != side:
+            side = np.sign(value)
+            found.append(k)
+        elif found and np.sign(value) == side and abs(value) > abs(deviation[found[-1]]):
+            found[-1] = k
+    if found and found[-1] == deviation.size - 1:
+        found.pop()
+    if not found:
+        raise ValueError(f"the phase has no extreme beyond {floor:g} s of {centre:g} s")
+    index = np.array(found)
+    distance = np.abs(deviation[index])
+    return Extremes(times[index], phase[index], distance[1:] / distance[:-1], float(centre))
+
+
+def ratio_max(extremes, floor=EXTREME_FLOOR):
+    """The largest ratio of an extreme to the one before; with a single extreme, the bound that the next one,
+    within the floor of the centre, sets: floor over the extreme's distance from the centre."""
+    if extremes.ratios.size:
+        return float(np.max(extremes.ratios))
+    return float(floor / abs(extremes.phases[0] - extremes.centre))
+
+
+@dataclass(frozen=True)
 class Lock:
     first_phase: float             # s, the first clock edge's
     peak_phase: float              # s, largest |phase|
@@ -305,16 +336,21 @@ def pump_figures(waves, vdd, reference, label, count=PULSE_EDGES, period=PERIOD)
 
 # RUN
 
-def run_sign(header, netlist, workdir, vdd, band, v_start, state, snapshot, kvco, label):
+def run_sign(header, netlist, workdir, vdd, band, boost, v_start, state, snapshot, kvco, label):
     """One transistor run from v_start and the model beside it; prints the figures, returns the plot's data."""
     when, ring_waves = snapshot
     t_reference = reference_start(ring_waves, when, vdd)
     t_release = t_reference - RELEASE_LEAD
-    deck = ref_deck(header, netlist, vdd, band, v_start, state, t_reference, t_release, T_STOP, f"{label}.txt")
+    deck, names = ref_deck(header, netlist, vdd, band, boost, v_start, state, t_reference, t_release, T_STOP,
+                           f"{label}.txt")
     clock = time_module.monotonic()
-    spice.run(lane.guessed(deck, workdir, label), workdir, label)
+    # the plain operating point's guide as the lane bench's: the ring deck's converters, buffers and replica bias
+    # where the snapshot drives them, and the cleared PFD
+    clocks = lane.lane_clock_nodes(ring.held_operating_point(header, netlist, workdir / f"held_op_{label}", band,
+                                                             v_start, vdd, state))
+    spice.run(lane.guessed(deck, workdir, label, clocks), workdir, label)
     print(f"{label}_run_s = {time_module.monotonic() - clock:.1f}")
-    waves = read_wrdata(workdir / f"{label}.txt", list(VECTORS))
+    waves = read_wrdata(workdir / f"{label}.txt", names)
     time = waves["time"]
     if time[-1] < T_STOP * (1 - 1e-6):
         raise ValueError(f"the run stopped at {time[-1]:g} s")
@@ -340,6 +376,7 @@ def run_sign(header, netlist, workdir, vdd, band, v_start, state, snapshot, kvco
           f"{-1 if found.lock_time_period is None else 1e9 * found.lock_time_period:.1f}")
     print(f"{label}_phase_settle_ns = {-1 if found.settle_time is None else 1e9 * found.settle_time:.1f}")
     print(f"{label}_settled_phase_ps = {1e12 * found.settled_phase:.2f}")
+    extremes = print_extremes(label, *phases(reference, edges), found.settled_phase)
     print(f"{label}_vctrl_end_v = {v_end:.4f}")
     print(f"{label}_ring_end_mhz = {found.frequency_end / 1e6:.4f}")
     print(f"{label}_period_spread_end_pct = {100 * found.period_spread:.4f}")
@@ -363,12 +400,29 @@ def run_sign(header, netlist, workdir, vdd, band, v_start, state, snapshot, kvco
     print(f"{label}_model_phase_settle_ns = "
           f"{-1 if predicted.settle_time is None else 1e9 * predicted.settle_time:.1f}")
     print(f"{label}_model_settled_phase_ps = {1e12 * predicted.settled_phase:.2f}")
+    print_extremes(f"{label}_model", *phases(model.reference, model.clock), predicted.settled_phase)
     failures = []
     if found.lock_time is None:
         failures.append(f"{label}: no lock within {1e9 * (T_STOP - SETTLED_SPAN):.0f} ns on transistors")
     if predicted.lock_time is None:
         failures.append(f"{label}: no lock within {1e9 * (T_STOP - SETTLED_SPAN):.0f} ns on the model")
-    return {"waves": waves, "reference": reference, "edges": edges, "model": model}, failures
+    return {"waves": waves, "reference": reference, "edges": edges, "model": model, "extremes": extremes,
+            "ratio_max": ratio_max(extremes)}, failures
+
+
+def print_extremes(label, times, phase, centre):
+    """Prints the phase extremes about the settled phase, each one's ratio to the one before, and the largest."""
+    extremes = phase_extremes(times, phase, centre)
+    print(f"{label}_extremes = {extremes.times.size}")
+    for k, (when, value) in enumerate(zip(extremes.times, extremes.phases), start=1):
+        print(f"{label}_extreme{k}_ns = {1e9 * when:.1f}")
+        print(f"{label}_extreme{k}_ps = {1e12 * value:.1f}")
+        if k > 1:
+            print(f"{label}_extreme{k}_ratio = {extremes.ratios[k - 2]:.3f}")
+    if not extremes.ratios.size:
+        print(f"# {label}: one extreme beyond the floor; the largest ratio is the floor's bound on the next")
+    print(f"{label}_extreme_ratio_max = {ratio_max(extremes):.3f}")
+    return extremes
 
 
 def plot(runs, path, band):
@@ -385,6 +439,8 @@ def plot(runs, path, band):
             top.plot(1e9 * times, 1e12 * phase, color=colour, linestyle=style, label=f"{source}, start {label}")
             ends, frequency = frequencies(times)
             bottom.plot(1e9 * ends, 100 * (frequency * PERIOD - 1), color=colour, linestyle=style)
+        # the transistor loop's extremes, as printed
+        top.plot(1e9 * run["extremes"].times, 1e12 * run["extremes"].phases, "o", color=colour, markersize=3)
     bottom.axhspan(-100 * FREQUENCY_BOUND, 100 * FREQUENCY_BOUND, color="0.85")
     top.set_ylabel("C0 copy - reference (ps)")
     top.legend(fontsize=7)
@@ -392,7 +448,7 @@ def plot(runs, path, band):
     bottom.set_ylabel("frequency - 250 MHz (%)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, linewidth=0.3)
-    top.set_title(f"Reference loop, band {band}, tt: transistors (ring stage extracted) and model", fontsize=10)
+    top.set_title(f"Reference loop in the lane, REF mode, band {band}, tt: transistors and model", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
@@ -402,6 +458,7 @@ def bench(signs):
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
     band, boost, vctrl, kvco, state, snapshot = lane.calibration(header, netlist, workdir, vdd)
+    print(f"extreme_floor_ps = {1e12 * EXTREME_FLOOR:.1f}")
     print(f"vdd_v = {vdd:.3f}")
     print(f"offset_pct = {100 * OFFSET:.2f}")
     print(f"phase_bound_ps = {1e12 * PHASE_BOUND * PERIOD:.1f}")
@@ -412,9 +469,11 @@ def bench(signs):
     runs, failures = {}, []
     for label in signs:
         v_start = vctrl + SIGNS[label] * OFFSET * TARGET / kvco
-        runs[label], failed = run_sign(header, netlist, workdir, vdd, band, v_start, dict(state), snapshot, kvco,
-                                       label)
+        runs[label], failed = run_sign(header, netlist, workdir, vdd, band, boost, v_start, dict(state), snapshot,
+                                       kvco, label)
         failures += failed
+    # the transistor loop's damping over the starts run: each extreme's ratio to the one before, the largest
+    print(f"extreme_ratio_max = {max(run['ratio_max'] for run in runs.values()):.3f}")
     plot(runs, workdir / f"ref_lock_{corner}.png", band)
     for failure in failures:
         print(f"ref_lock bench: {failure}", file=sys.stderr)
@@ -439,8 +498,26 @@ def read_figures(text):
     return figures
 
 
+def git(*args):
+    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=False).stdout
+
+
+def tree_state():
+    """The run's source at its start: (short commit, the files that differ from it, the md5 of each differing
+    analog/ file), so a block edited while the run was going is told apart."""
+    commit = git("rev-parse", "--short", "HEAD").strip() or "unknown"
+    changed = sorted(line[3:] for line in git("status", "--porcelain").splitlines() if line[3:])
+    digests = {name: hashlib.md5((ROOT / name).read_bytes()).hexdigest()
+               for name in changed if name.startswith("analog/") and (ROOT / name).is_file()}
+    return commit, changed, digests
+
+
 def report(out, doc, plot_path, corner="tt"):
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    state = tree_state()
+    # the whole difference from the commit at the start, beside the run's folder (signoff's own) and not committed
+    (ROOT / f"{out}.tree_at_start.diff").write_text(git("diff", "HEAD") + "".join(
+        f"untracked: {line[3:]}\n" for line in git("status", "--porcelain").splitlines() if line.startswith("??")))
     started = time_module.monotonic()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
@@ -456,18 +533,27 @@ def report(out, doc, plot_path, corner="tt"):
     png = folder / f"ref_lock_{corner}.png"
     if png.is_file():
         shutil.copy(png, ROOT / plot_path)
-    (ROOT / doc).write_text(rst(figures, errors, result.returncode, wall, cpu, command, corner, plot_path))
+    (ROOT / doc).write_text(rst(figures, errors, result.returncode, wall, cpu, command, state, plot_path))
     print(f"{len(figures)} figures, {cpu / 60:.1f} CPU-minutes, {wall / 60:.1f} minutes; {doc}")
     for line in errors:
         print(line)
     return 0 if result.returncode == 0 and figures and not errors else 1
 
 
-def rst(figures, errors, code, wall, cpu, command, corner, plot_path):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                            check=False).stdout.strip() or "unknown"
-    edited = subprocess.run(["git", "status", "--porcelain", "analog", "benches/ref_lock.py", "model"], cwd=ROOT,
-                            capture_output=True, text=True, check=False).stdout.strip()
+def extreme_lists(figures, label):
+    """The printed extremes of one run as text: (phase at time, the ratios)."""
+    count = int(figures.get(f"{label}_extremes", 0))
+    if not count:
+        return "not printed", "not printed"
+    points = [f"{figures.get(f'{label}_extreme{k}_ps', float('nan')):+.1f} at "
+              f"{figures.get(f'{label}_extreme{k}_ns', float('nan')):g}" for k in range(1, count + 1)]
+    ratios = [f"{figures.get(f'{label}_extreme{k}_ratio', float('nan')):.2f}" for k in range(2, count + 1)]
+    return ", ".join(points), ", ".join(ratios) or "none (one extreme)"
+
+
+def rst(figures, errors, code, wall, cpu, command, state, plot_path):
+    commit, changed, digests = state
+    run = f"{commit} working tree" if changed else commit
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
     def value(name, form="{:g}"):
@@ -482,37 +568,41 @@ def rst(figures, errors, code, wall, cpu, command, corner, plot_path):
             return f"none within {figures['t_stop_ns'] - figures['settled_span_ns']:g} ns"
         return "none"
 
+    tree = ("Files differing from the commit at the run's start: " + ", ".join(changed) + "."
+            + ("".join(f" {name} md5 {digest}." for name, digest in digests.items())) if changed else
+            "The tree was clean at the run's start.")
     lines = [
         "Reference loop alone",
         "====================",
         "",
-        f"Generated by ``make ref-lock`` (``benches/ref_lock.py``) on {stamp}, commit {commit}"
-        + (" with files not committed" if edited else "") + f", by ``{' '.join(command)}``, "
-        f"{cpu / 60:.1f} CPU-minutes and {wall / 60:.1f} minutes of wall time on one core. Do not edit: "
-        "run it again.",
+        f"Run: commit {run}, {stamp}, ``make ref-lock`` (``{' '.join(command)}``), {cpu / 60:.1f} CPU-minutes, "
+        f"{wall / 60:.1f} minutes of wall time, one ngspice thread. {tree} Generated by ``benches/ref_lock.py``: "
+        "run it again rather than edit.",
         "",
-        "What is transistors: the ring's eight stages extracted from their layout (signoff netlist), every other "
-        "block schematic (replica_bias, ibias, sixteen clkconv, nine clkbuf, the samplers' and window delays' "
-        "clock inputs, the replica delay on vbn and vbp with a quiet input, pdmux with sel low, pfd, cpump, lpf); "
-        "the retimer's and signal detect's clock inputs are their measured capacitance. The supply is a clean "
-        f"{value('vdd_v')} V, without the lane bench's ripple. The band is the one the logic finds on the model; "
-        "the ring starts from its lock snapshot with vctrl set where the measured Kvco puts the ring 0.5 % slow "
-        "or fast of 250 MHz, and the reference (50 ohm, 50 ps edges) falls on C0's continued falling edges, so "
-        "the C0 copy starts one clkbuf late. "
-        "What is model: ``model/ref_loop.py``, the plant of ``model/plant.py`` in REF mode (its ideal reference "
-        "PFD, pump 25 uA, R 24 kohm, C1 1 pF, C2 0.1 pF, the same Kvco), started from the same vctrl and first "
-        "edges, its ring at 250 MHz at the vctrl where the transistor loop settled.",
+        "Transistors: the lane itself (``analog/lane.spice``) in REF mode, sel low: schematic blocks with the "
+        "extracted ring stage, every load the lane puts on each node. The reference (50 ohm, 50 ps edges) against "
+        "the C0 copy at the PFD; PRBS-7 from the bench transmitter through the bench channel on the line, D2, D1 "
+        f"and the mask gated off by sel; a clean {value('vdd_v')} V supply. Start: the ring's lock snapshot, "
+        "vctrl 0.5 % of 250 MHz below the model's vctrl by the training's Kvco (the table gives the start's offset "
+        "by the settled vctrl and the first period's frequency), the reference on C0's continued falling edges "
+        "(so the C0 copy starts one clkbuf late), the PFD held cleared by pfd_rst and released 1 ns before the "
+        "first reference edge. Model: ``model/ref_loop.py``, the plant of ``model/plant.py`` in REF mode (ideal "
+        "PFD, pump 25 uA, R 24 kohm, C1 1 pF, C2 0.1 pF, the same Kvco), from the same vctrl and first edges, its "
+        "ring at 250 MHz at the vctrl where the transistor loop settled.",
         "",
-        f"Lock: every C0-copy edge from then on within {value('phase_bound_ps')} ps of the reference at the PFD "
-        f"inputs and its frequency over the {FREQUENCY_PERIODS} periods ending there within "
-        f"{value('frequency_bound_pct')} % of 250 MHz (the second lock time asks it of every single period); "
-        "the lock must hold over the "
-        f"last {value('settled_span_ns')} ns of the {value('t_stop_ns')} ns run, over which the settled phase "
-        f"(C0 copy minus reference, positive late), vctrl and frequency are means. Phase settling: within "
-        f"{value('settle_bound_ps')} ps of the settled phase. Times count from the start of the run.",
+        f"Lock: every later C0-copy edge within {value('phase_bound_ps')} ps of the reference and its frequency "
+        f"over {FREQUENCY_PERIODS} periods within {value('frequency_bound_pct')} % of 250 MHz (the second lock "
+        f"time asks it of every single period), holding over the last {value('settled_span_ns')} ns of the "
+        f"{value('t_stop_ns')} ns run; settled phase (C0 copy minus reference, positive late), vctrl and frequency "
+        f"are means over that span. Settling: within {value('settle_bound_ps')} ps of the settled phase. Extremes: "
+        f"the phase's successive swings about the settled phase beyond {value('extreme_floor_ps')} ps, each "
+        f"swing's farthest value, and each one's distance from the settled phase over the one before's; a "
+        f"well-damped loop keeps every ratio at or below {DAMPED_RATIO:g}. Times from the start of the run.",
         "",
-        f"Band {value('band', '{:.0f}')}, the model's vctrl {value('vctrl_v')} V, Kvco "
-        f"{value('kvco_mhz_per_v')} MHz/V, calibration ring {value('ring_calibration_mhz')} MHz.",
+        f"Band {value('band', '{:.0f}')}, boost {value('boost', '{:.0f}')}, the model's vctrl {value('vctrl_v')} V, "
+        f"the training's Kvco {value('kvco_mhz_per_v')} MHz/V, the ring at the model's vctrl "
+        f"{value('ring_calibration_mhz')} MHz. Largest "
+        f"extreme ratio on transistors, ``extreme_ratio_max`` = {value('extreme_ratio_max')} (run {run}).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -521,17 +611,21 @@ def rst(figures, errors, code, wall, cpu, command, corner, plot_path):
     ]
     labels = [label for label in SIGNS if f"{label}_lock_time_ns" in figures or f"{label}_run_s" in figures]
     for label in labels:
-        lines.append(f"     - start {label}, transistors")
-        lines.append(f"     - start {label}, model")
+        lines.append(f"     - start {label}, transistors ({run})")
+        lines.append(f"     - start {label}, model ({run})")
     rows = [
         ("vctrl at the start (V)", "vctrl_start_v", "="),
         ("start offset by the settled vctrl (%)", "start_offset_pct", "="),
+        ("first period's frequency (MHz)", "first_period_mhz", None),
         ("first phase at the PFD (ps)", "first_phase_ps", "="),
         ("largest phase (ps)", "phase_peak_ps", "model_phase_peak_ps"),
         ("lock time", "lock_time_ns", "model_lock_time_ns"),
         ("lock time, every single period within the bound", "lock_time_period_ns", "model_lock_time_period_ns"),
         ("phase settling time", "phase_settle_ns", "model_phase_settle_ns"),
         ("settled phase, mean over the last span (ps)", "settled_phase_ps", "model_settled_phase_ps"),
+        ("phase extremes (ps at ns)", "extremes", "model_extremes"),
+        ("each extreme over the one before", "ratios", "model_ratios"),
+        (f"largest ratio (well damped: <= {DAMPED_RATIO:g})", "extreme_ratio_max", "model_extreme_ratio_max"),
         ("vctrl settled (V)", "vctrl_end_v", None),
         ("ring frequency settled (MHz)", "ring_end_mhz", None),
         ("single periods' frequency over the last span, rms (%)", "period_spread_end_pct", None),
@@ -548,7 +642,11 @@ def rst(figures, errors, code, wall, cpu, command, corner, plot_path):
     for title, name, other in rows:
         lines.append(f"   * - {title}")
         for label in labels:
-            if " / " in title:
+            if name in ("extremes", "ratios"):
+                index = 0 if name == "extremes" else 1
+                lines.append(f"     - {extreme_lists(figures, label)[index]}")
+                lines.append(f"     - {extreme_lists(figures, f'{label}_model')[index]}")
+            elif " / " in title:
                 lines.append(f"     - {value(f'{label}_{name}')} / {value(f'{label}_{other}')}")
                 lines.append("     - ")
             elif name.endswith("_ns"):

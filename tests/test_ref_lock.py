@@ -239,22 +239,89 @@ def test_read_figures_fails_on_a_garbled_value():
 
 # DECK
 
-def test_deck_is_ref_mode_with_the_reference_on_time(tmp_path):
-    analog = pathlib.Path(__file__).resolve().parents[1] / "analog"
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((analog / "sampler.spice").read_text() + (analog / "reser.spice").read_text())
+def test_deck_is_the_lane_in_ref_mode_with_the_reference_on_time():
+    root = pathlib.Path(__file__).resolve().parents[1]
     state = {f"n{k}": 0.9 for k in range(16)}
-    deck = ref_lock.ref_deck("header.spice", netlist, VDD, 18, 0.61, state, 2.5e-9, 1.5e-9, 100e-9, "x.txt")
+    deck, names = ref_lock.ref_deck("header.spice", "cells.spice", VDD, 18, 2, 0.61, state, 2.5e-9, 1.5e-9, 100e-9,
+                                    "x.txt", channel="channel.spice")
     lines = deck.splitlines()
     assert "Vc_sel src_sel 0 0.0" in lines and "Vc_preset src_preset 0 0.0" in lines
-    assert f"Vc_cp_en src_cp_en 0 {VDD}" in lines
+    assert f"Vc_cp_en src_cp_en 0 {VDD}" in lines and f"Vc_b1 src_b1 0 {VDD}" in lines
     assert any(line.startswith("Vref refsrc 0 PULSE(1.2 0 2.475e-09 5e-11 5e-11 1.95e-09 4e-09)") for line in lines)
     assert "Vc_pfd_rst src_pfd_rst 0 PWL(0 1.2 1.5e-09 1.2 1.55e-09 0)" in lines
-    assert "Xmux refclk cb0 0 0 0 0 sel pfd_rst pa pb pmaskb pclr vdd 0 pdmux" in lines
-    ic = [line for line in lines if line.startswith(".ic ")]
-    assert len(ic) == 1 and "v(vctrl)=0.610000" in ic[0] and "v(n15)=0.900000" in ic[0]
     # band 18 = 10010
     assert "Vc_band4 src_band4 0 1.2" in lines and "Vc_band3 src_band3 0 0.0" in lines
+    # the lane itself, on its current ports
+    ports = (root / "analog/lane.spice").read_text().split(".ends")[0].replace("\n+", " ").splitlines()[0].split()[2:]
+    instance = [line.split() for line in lines if line.startswith("Xlane ")]
+    assert len(instance) == 1 and instance[0][-1] == "lane" and len(instance[0]) == len(ports) + 2
+    assert any(str(root / "analog/lane.spice") in line for line in lines)
+    # the start holds the ring, vctrl and the cleared PFD, as the lane deck's, and the operating point's guide finds
+    # the PFD there
+    ic = [line for line in lines if line.startswith(".ic ")]
+    assert len(ic) == 1 and "v(vctrl)=0.610000" in ic[0] and "v(xlane.n15)=0.900000" in ic[0]
+    assert "v(xlane.xpfd.qbu)=1.200000" in ic[0] and "v(xlane.up)=0.000000" in ic[0]
+    assert set(ref_lock.lane.pfd_guide(ic[0])) == {f"xlane.{node}" for node in ref_lock.lane.PFD_CLEARED}
+    assert ref_lock.lane.op_arrangements(ic[0], None, vctrl_held=False)[0][-1] == ".ic v(vctrl)=0.610000"
+    assert names == list(ref_lock.VECTORS)
+    assert any(line.startswith("wrdata x.txt v(xlane.pa) v(xlane.pb)") for line in lines)
+
+
+# PHASE EXTREMES
+
+def damped(ratio, times, centre=0.0, amplitude=130e-12, period=72e-9):
+    """A damped sine about centre whose extremes fall by `ratio` each half period."""
+    decay = -np.log(ratio) / (period / 2)
+    return centre + amplitude * np.exp(-decay * times) * np.sin(2 * np.pi * times / period + 0.6)
+
+
+def test_extremes_of_a_damped_sine_fall_by_its_ratio():
+    times = np.arange(0, 360e-9, 0.1e-9)
+    found = ref_lock.phase_extremes(times, damped(0.55, times, centre=3e-12), 3e-12, floor=5e-12)
+    # 130 ps falls below 5 ps after six extremes at 0.55 each
+    assert found.times.size == 6
+    assert np.allclose(found.ratios, 0.55, rtol=2e-3)
+    assert np.all(np.diff(np.sign(found.phases - 3e-12)) != 0)
+    assert ref_lock.ratio_max(found) == pytest.approx(0.55, rel=2e-3)
+    # on the 4 ns edge grid, within 4 %
+    edges = np.arange(0, 360e-9, 4e-9)
+    assert np.allclose(ref_lock.phase_extremes(edges, damped(0.55, edges), 0.0).ratios, 0.55, rtol=0.04)
+
+
+def test_extremes_of_the_sign_swapped_trace_swap_sign_and_keep_their_ratios():
+    times = np.arange(0, 360e-9, 0.1e-9)
+    found = ref_lock.phase_extremes(times, damped(0.3, times), 0.0, floor=1e-12)
+    swapped = ref_lock.phase_extremes(times, -damped(0.3, times), 0.0, floor=1e-12)
+    assert np.allclose(swapped.phases, -found.phases) and np.allclose(swapped.times, found.times)
+    assert np.allclose(swapped.ratios, 0.3, rtol=2e-3) and np.allclose(found.ratios, 0.3, rtol=2e-3)
+
+
+def test_jitter_within_the_floor_adds_no_extreme():
+    edges = np.arange(0, 360e-9, 4e-9)
+    clean = ref_lock.phase_extremes(edges, damped(0.55, edges), 0.0)
+    jittered = ref_lock.phase_extremes(edges, damped(0.55, edges) + np.where(np.arange(edges.size) % 2, 2e-12, -2e-12),
+                                       0.0)
+    assert jittered.times.size == clean.times.size
+
+
+def test_a_single_extreme_gives_the_floors_bound():
+    times = np.arange(0, 100e-9, 4e-9)
+    found = ref_lock.phase_extremes(times, 100e-12 * np.exp(-times / 10e-9), 0.0, floor=5e-12)
+    assert found.ratios.size == 0 and ref_lock.ratio_max(found, floor=5e-12) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("times, phase", [
+    ([], []),                                          # missing
+    (None, None),
+    ([0, 4e-9, 8e-9], [1e-11, -1e-11]),                # one value short
+    ([0, 4e-9, 8e-9], [1e-11, np.nan, 1e-12]),         # garbled
+    ([0, 8e-9, 4e-9], [1e-11, -2e-11, 1e-12]),         # out of order
+    ([0, 4e-9, 8e-9], [1e-12, -1e-12, 0.0]),           # never leaves the floor
+    ([0, 4e-9, 8e-9], [1e-12, 2e-11, 4e-11]),          # still growing at the end
+])
+def test_a_missing_or_garbled_trace_fails(times, phase):
+    with pytest.raises(ValueError):
+        ref_lock.phase_extremes(times, phase, 0.0, floor=5e-12)
 
 
 # MODEL
