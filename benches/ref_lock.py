@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from model import lane as lane_model  # noqa: E402
 from model import ref_loop  # noqa: E402
 from octet import blocks, ring, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
@@ -336,7 +337,7 @@ def pump_figures(waves, vdd, reference, label, count=PULSE_EDGES, period=PERIOD)
 
 # RUN
 
-def run_sign(header, netlist, workdir, vdd, band, boost, v_start, state, snapshot, kvco, label):
+def run_sign(header, netlist, workdir, vdd, band, boost, v_start, state, snapshot, kvco, label, response=None):
     """One transistor run from v_start and the model beside it; prints the figures, returns the plot's data."""
     when, ring_waves = snapshot
     t_reference = reference_start(ring_waves, when, vdd)
@@ -390,8 +391,9 @@ def run_sign(header, netlist, workdir, vdd, band, boost, v_start, state, snapsho
             print(f"{name} = {value:.2f}")
 
     # MODEL: the plant in REF mode, the same Kvco, pump and filter, from the same vctrl and first edges, its
-    # ring at 250 MHz where the transistor loop settled
-    model = ref_loop.simulate(kvco, v_end, v_start, reference[0], edges[0], T_STOP, vmid=vdd / 2, vdd=vdd)
+    # ring at 250 MHz where the transistor loop settled and answering vctrl through the Kvco run's response
+    model = ref_loop.simulate(kvco, v_end, v_start, reference[0], edges[0], T_STOP, vmid=vdd / 2, vdd=vdd,
+                              response=response)
     predicted = lock_figures(model.reference, model.clock, T_STOP)
     print(f"{label}_model_phase_peak_ps = {1e12 * predicted.peak_phase:.1f}")
     print(f"{label}_model_lock_time_ns = {-1 if predicted.lock_time is None else 1e9 * predicted.lock_time:.1f}")
@@ -457,7 +459,9 @@ def plot(runs, path, band):
 def bench(signs):
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, boost, vctrl, kvco, state, snapshot = lane.calibration(header, netlist, workdir, vdd)
+    found = {}
+    band, boost, vctrl, kvco, state, snapshot = lane.calibration(header, netlist, workdir, vdd, found)
+    response, _ = lane_model.control_response(found["control"])
     print(f"extreme_floor_ps = {1e12 * EXTREME_FLOOR:.1f}")
     print(f"vdd_v = {vdd:.3f}")
     print(f"offset_pct = {100 * OFFSET:.2f}")
@@ -470,7 +474,7 @@ def bench(signs):
     for label in signs:
         v_start = vctrl + SIGNS[label] * OFFSET * TARGET / kvco
         runs[label], failed = run_sign(header, netlist, workdir, vdd, band, boost, v_start, dict(state), snapshot,
-                                       kvco, label)
+                                       kvco, label, response)
         failures += failed
     # the transistor loop's damping over the starts run: each extreme's ratio to the one before, the largest
     print(f"extreme_ratio_max = {max(run['ratio_max'] for run in runs.values()):.3f}")
