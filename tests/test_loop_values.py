@@ -34,7 +34,7 @@ def test_corner_from_the_model_log():
     corner = loop_values.corner_from_log("tt", LOG)
     assert corner.ring.kvco == pytest.approx(187e6)
     assert corner.ring.pushing == pytest.approx(-25e6)            # the larger of the two, signed
-    assert corner.gain_per_amp * 25e-6 == pytest.approx(33e-6)
+    assert corner.gain_per_amp * loop_values.ICP_NOW == pytest.approx(33e-6)
     assert corner.delay == pytest.approx(1.4e-9)
     assert corner.response.natural == pytest.approx(2 * np.pi * 300e6)
     # D2 - D1 at zero phase: class delay less d2_align, plus the aperture, less 2.5 UI
@@ -56,7 +56,8 @@ def test_evaluate_scales_the_detector_with_the_pump():
     corner = loop_values.corner_from_log("tt", LOG)
     filter = loop.FilterValues(12.5e-6, 24e3, 3e-12, 75e-15)
     found = loop_values.evaluate(corner, filter, simulate=False)
-    expected = loop.phase_margin(filter, corner.ring, 16.5e-6, 0.126, 500e-12, 1.4e-9, corner.response)
+    expected = loop.phase_margin(filter, corner.ring, 33e-6 * 12.5e-6 / loop_values.ICP_NOW, 0.126, 500e-12, 1.4e-9,
+                                 corner.response)
     assert found.margin == pytest.approx(expected.phase_margin)
     assert np.isnan(found.step)
     simulated = loop_values.evaluate(corner, filter)

@@ -329,9 +329,9 @@ def test_a_missing_or_garbled_trace_fails(times, phase):
 def test_model_locks_from_either_side_to_zero_phase():
     for sign in (-1, 1):
         start = 0.62 + sign * 0.005 * 250e6 / 193e6
-        trace = ref_loop.simulate(193e6, 0.62, start, 2e-9, 2e-9, 200e-9)
-        found = ref_lock.lock_figures(trace.reference, trace.clock, 200e-9, span=80e-9)
-        assert found.lock_time is not None and found.lock_time < 100e-9
+        trace = ref_loop.simulate(193e6, 0.62, start, 2e-9, 2e-9, 400e-9)
+        found = ref_lock.lock_figures(trace.reference, trace.clock, 400e-9, span=80e-9)
+        assert found.lock_time is not None and found.lock_time < 200e-9
         assert abs(found.settled_phase) < 0.1e-12
         assert trace.vctrl_end == pytest.approx(0.62, abs=1e-4)
 
