@@ -732,6 +732,76 @@ tt beside the model's REF loop (run of 2026-12-21 at 53fd1cc, extracted ring sta
   185 ns. Fix: the lock reads the frequency over four periods and prints the single-period figure beside it. The
   cause of the spread was not measured.
 
+Loop damping
+------------
+
+The lane's sampling phase rang at 64-72 ns on transistors while the continuous model claimed a damping of
+0.88-1.06. We measured the ring's control response, put it and the D2 path's delay into the model's loop,
+rebuilt the replica bias so that it stops being the largest delay, cut the ring's supply pushing, and set the
+loop values on the sampled model. Figures here are from working-tree runs (extracted ring stage, other blocks
+schematic); the clean-clone figures are in the README and the datasheet.
+
+The model's loop is now updated once a qualified edge (``model/loop.py``). A charge lands the D2 path's delay
+(CTLE crossing to the PFD, less the half UI to the sampling instant, 1.26-1.87 ns) plus the ring's response
+delay after its edge, and the ring's frequency follows vctrl through two fitted poles. The phase margin is
+computed on the same sampled loop with periodic edges at PRBS-7's density (0.126 a UI) and at one edge in 3 UI.
+The ring's response comes from the training's Kvco run, which now steps vctrl from VDD/2 to VDD/2 + 0.1 V at 6 ns
+and runs to 24 ns (``octet/control.py`` fits a delay and two poles to the clock edges' phase and reads vbn's and
+vbp's settling averaged over one node interval).
+
+- **The ring answered vctrl about 3 ns late and rang.** With the three-OTA replica bias (model bench, working
+  tree at 2cd3cbd, 2026-12-22), the fit gave a delay of 3.00 / 2.21 / 2.97 ns and poles at 75.8 / 37.3 / 112 MHz
+  with damping 0.18 / 0.05 / 0.13 at tt / ss / ff (residual 2.9 / 0.5 / 6.2 ps rms). vbn overshot its change
+  by 166 / 16 / 34 % and had not settled 18 ns after the step. The frequency at tt rose from 247.8 MHz to a
+  264.3 MHz peak 10 ns after the step and fell back to 256.3 MHz at 15 ns. On the sampled model with the loop
+  values of the time (25 uA, 24 kohm, 1 pF, 0.1 pF) the phase margin was 27.6 / 31.3 / 30.9 degrees at PRBS-7's
+  density and -22.7 / -171 / -3.3 degrees at one edge in 3 UI, where the continuous model's filter alone gave
+  53.8-56.4 degrees. A margin near 30 degrees is a damping near 0.25, which is what ``make ref-lock`` and the
+  lane had shown. The model's 60 mV supply step then slipped at tt and ss. Cause: the replica bias set vbn and
+  vbp through three cascaded OTAs, each on 0.6-1.35 pF of decoupling. Fix: the fast replica bias below.
+- **The stepped Kvco run read half the Kvco on the slow bias.** The run's last period came 18 ns after the step,
+  before the ring had settled, so the training read 92.9 MHz/V at tt against 187.7 MHz/V static. The logic's
+  plant then left vctrl at 0.6236 V, where the ring ran at 252.14 MHz, and the lane at tt did not pull in: its
+  phase ran to -13.2 UI in 180 ns (model -3.4 UI). Fix: the fast replica bias settles within 1.5 ns, so the last
+  period is the settled frequency; the ``bias_settle`` row guards it.
+- **The fast replica bias.** A folded reference, a current-replica loop of gain 8 closing near 130 / 205 / 260
+  MHz at ss / tt / ff, and a feed-forward copy of the V-to-I follower that puts the step's charge onto vbn ahead
+  of the loop replace the three OTAs. With it (model bench, working tree of 2026-12-23, the 25 uA pump) the fit
+  gives a delay of 0.27 / 0.48 / 0.25 ns and poles at 1050 / 791 / 1573 MHz with damping 0.81 / 1.00 / 0.99
+  (tt / ss / ff), a lag of 0.52 / 0.88 / 0.45 ns; vbn and vbp settle within 0.84 / 1.52 / 1.14 ns with at most
+  0.14 % overshoot; Kvco 170 / 128 / 220 MHz/V. The phase margin with the old loop values rose to 44.0 / 39.8 /
+  46.3 degrees (dense 18.7 / 14.3 / 27.0). The lane at tt on it, with the old loop values, carried 312 bits with
+  no error, pulled in within 26.1 ns, and its phase at every byte stayed within -0.13 to -0.02 UI after the
+  pull-in, with the model's trace 0.054 UI rms from it; the swing over the compared bits was 0.248 UI (0.39 UI
+  before) and the arm margin 0.272 UI (0.149 UI before).
+- **The first fast bias pushed 1.03 % at ss.** The push bench at ss (band 28) gave +0.65 / -1.03 %, over the
+  specification's 1 %. Cause (probed in the push decks): at ss and 125 C the ring's tail node averages 0.385 V
+  while the current replica's tail sat 51-58 mV higher, since its input was held at VDD; at 1.08 V the ring's
+  tail leaves saturation and its current falls while the replica's stays. Fix: the replica's drain held 15-40 mV
+  below the swing reference, where the ring's conducting drain sits, and a 150 kohm rppd from the sum node that
+  lets the tail rise with VDD as the swing reference does: 0.276 / 0.088 / 0.148 % at tt / ss / ff.
+- **Pushing from the reference current.** The ring's reference ib_rb rose 1.5 % for +60 mV at tt (the
+  constant-gm core's K device has its drain on VDD, l = 1 um), the swing reference and the band DAC followed it
+  while the V-to-I's reference rose 2.7 times as much, so the tail rose 0.9 % against the swing's 1.2 % and the
+  frequency fell: 0.83 / 0.51 / 0.95 % at tt / ss / ff. Three attempts failed: a cascode on the main core's K
+  device moved the core's current 16-26 % (its Vds fell), which the CTLE, limiter and pump share; a separate ring
+  core with a long cascode diode ran out of headroom at ss (-2.3 %); a stacked cascode with the diode narrower
+  than the cascode put the cascode out of saturation at ss and 1.08 V (-4.9 to -6.3 %). Fix: a half-scale ring
+  core with its K device cascoded from a diode four times wider than the cascode, 3.3 uA of the main core kept in
+  ib_rb, and the Vgs loop's share as before (ib_rb 19.84-19.98 uA from -40 to 125 C at tt; the other outputs
+  unchanged): 0.48 / 0.34 / 0.58 % on the old replica bias.
+- **Loop values.** ``benches/loop_values.py`` scans Icp, R, C1 and C1/C2 on the sampled model from the model
+  bench's logs at the three corners (``doc/loop_values.rst``). On the first fast bias's logs no value with C1/C2
+  of 10 or 20 reached 60 degrees at every corner; with C1/C2 = 40, Icp 15 uA, R 20 kohm, C1 3 pF and C2 75 fF
+  gave 64.1 / 60.9 / 64.4 degrees at PRBS-7's density and 51.4 / 49.1 / 56.4 at one edge in 3 UI, pattern jitter
+  1.2 / 2.6 / 0.8 ps rms, with 3.7 MHz/V less pushing at ss than that bias had. ``analog/cpump.spice`` (three
+  5 uA units a side) and ``analog/lpf.spice`` follow. The logic bench's supply-step case lost 10 bits on the
+  plant until its typed pushing and detector gain followed the new ring and pump.
+- **Kvco typed for the band search.** ``octet/ring.py`` still types 189.5 / 145.8 / 242.5 MHz/V, the medians of
+  the ring bench's samples on the old bias; the fast bias gives about 9 % less. The search interpolates vctrl on it
+  from a band within one step of 250 MHz, so the lock vctrl is off by about 2 mV (0.35 MHz); the lane takes its
+  vctrl from the training's own Kvco run instead.
+
 Reach
 -----
 

@@ -477,3 +477,37 @@ of the variants tried are from working-tree runs (design notes). Rows still miss
        are still open (design notes).
      - ``pfd_limit`` (missed at ss: 0.658 / 0.770 / 0.586 UI), ``pfd_sign_range`` and ``pfd_monotonic_range`` (sign range 0.405 / 0.354 / 0.498 UI and monotonic range 0.348 / 0.304 / 0.351 UI, met); the lane's
        pull-in (``lane_phase``).
+   * - R51
+     - The loop rang on transistors (damping near 0.2) while the continuous model claimed 0.88-1.06.
+     - erodes margin, blocks ``lane_phase``
+     - The model's loop sampled once a qualified edge with the D2 path's delay and the ring's control response
+       fitted from the Kvco run; a replica bias that settles within 2 ns; loop values for 60 degrees.
+     - ``bias_settle``, ``bias_ringing``, ``loop_phase_margin``, ``model_phase_agreement``, ``lane_phase_swing``,
+       ``lane_arm_margin``; ``make ref-lock``'s phase extremes.
+   * - R53
+     - C1/C2 = 10 caps the filter's lead at 56.4 degrees before any delay.
+     - erodes margin
+     - C1/C2 = 40 (Icp 15 uA, R 20 kohm, C1 3 pF, C2 75 fF), set by the scan on the sampled model.
+     - ``loop_phase_margin`` and ``loop_phase_margin_dense``; ``ring_pushing`` (0.28 / 0.09 / 0.15 % in the push
+       bench with the ring core and the fast bias).
+   * - R54
+     - A row on the excursion alone passes a loop of any damping.
+     - other
+     - The model's phase at every byte against the lane's, rms difference from the pump's start.
+     - ``model_phase_agreement``.
+   * - R55
+     - The step and the static lines leave little of the arm's window at ss.
+     - erodes margin
+     - The model's step case reads the phase at every qualified edge against the delay run's arm margins; the
+       lane's smallest arm-to-edge time is a row.
+     - ``supply_step_arm_margin_ui`` in the ``model`` bench; ``lane_arm_margin``.
+   * - R56
+     - Values that reach 60 degrees at PRBS-7's density fall to 36-49 degrees on denser patterns.
+     - erodes margin
+     - The margin at one qualified edge in 3 UI is a row of 45 degrees.
+     - ``loop_phase_margin_dense``.
+   * - R57
+     - A separate block run for the control response costs CPU in two benches.
+     - erodes CI
+     - The training's Kvco run steps vctrl between its two points and gives the response; no new run.
+     - CPU table from the clean clone.

@@ -35,6 +35,8 @@ FIRST_BAND = {"tt": 17, "ss": 25, "ff": 9}
 # search at a named corner interpolates vctrl with it in place of a run at VDD/2 +- VCTRL_STEP: the band found is
 # at most one band step (about 4 MHz) from 250 MHz at VDD/2, so the samples' spread of +-7 % leaves the lock
 # within about 0.3 MHz of 250 MHz, as the secant's own curvature did (249.66-250.17 MHz at ss).
+# These predate the fast replica bias, whose Kvco is about 9 % lower (170 / 128 / 220 MHz/V in the model bench's
+# Kvco runs): the lock vctrl of a search is then about 2 mV off, 0.35 MHz.
 KVCO = {"tt": 189.5e6, "ss": 145.8e6, "ff": 242.5e6}
 # A running ring's sixteen node voltages at each corner, n0 first: the lock snapshots (snapshot()) that the lane
 # bench's calibration runs took, tt at band 18 (make ripple's ripple_lane0, commit 53fd1cc), ss at band 27 and ff at
