@@ -470,10 +470,11 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     model_instants, model_phase = lane_model.lane_trace(
         model["detector"], model["values"], bits, first_centre, float(instants[after][0]), release_phase,
         float(time[-1]), ripple, model["delay"], model["response"], pumping)
-    strobes, byte_phase = loop.byte_phase(instants, phase, crossings(time, waves["clk_byte"], vdd / 2, "rise"))
+    clock_byte = crossings(time, waves["clk_byte"], vdd / 2, "rise")
+    strobes, byte_phase = loop.byte_phase(instants, phase, clock_byte)
     beside = (strobes >= PFD_RELEASE + PERIOD) & (strobes <= model_instants[-1])
     model_at = dict(zip(*loop.byte_phase(model_instants, model_phase, strobes[beside])))
-    for k, (strobe, value) in enumerate(zip(strobes, byte_phase)):
+    for k, (strobe, value) in enumerate(zip(strobes, byte_phase), start=clock_byte.size - strobes.size):
         other = f"  model {model_at[strobe] / UI:+.3f} UI" if strobe in model_at else ""
         print(f"# byte {k:3d}  {1e9 * strobe:8.3f} ns  phase {value / UI:+.3f} UI{other}")
     paired = np.array([strobe in model_at for strobe in strobes])
@@ -486,7 +487,7 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
 
     # BITS
     received = measure.byte_bits(time, [waves[f"rx{i}"] for i in range(8)], waves["clk_byte"], vdd)
-    settle_bits = 8 * int(np.count_nonzero(strobes < t_settle))
+    settle_bits = 8 * int(np.count_nonzero(clock_byte < t_settle))
     try:
         compared, errors, lag = measure.compare_bits(received, bits, settle_bits, MIN_BITS)
     except ValueError as error:
