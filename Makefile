@@ -106,6 +106,12 @@ ref-lock: channel layout
 reach: channel layout
 	python3 benches/reach.py
 
+# LOOP VALUES, OUTSIDE CI: Icp, R, C1 and C1/C2 scanned on the sampled model from the model bench's logs at tt, ss
+# and ff (make model CORNER=... first, or a signoff run's build/signoff/lane/spec/model); doc/loop_values.rst
+.PHONY: loop-values
+loop-values: venv
+	python3 benches/loop_values.py --logs $(or $(LOGS),build/signoff/lane.sim.model/spec/model)
+
 # THE LANE WITH ITS PUMP OFF AT tt, OUTSIDE CI: the open loop's phase drift beside the closed loop's pull-in
 .PHONY: lane-open
 lane-open: channel layout

@@ -9,19 +9,19 @@ Xetn nb cp_en ib vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u p
 Xetp nb cp_enb ib vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 Xeoff nb cp_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; nb to ground when off
 Xpoff pb cp_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; pb to vdd when off
-* PMOS reference branch, 15 uA
-Xrc pb nb rm vss sg13_lv_nmos w=6u l=1u ng=1 m=3 as=1.74p ad=1.74p ps=12.58u pd=12.58u  ; 3 units: 15 uA into the PMOS diode
-Xrs rm nb vss vss sg13_lv_nmos w=1u l=2u ng=1 m=3 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* PMOS reference branch, 25 uA
+Xrc pb nb rm vss sg13_lv_nmos w=6u l=1u ng=1 m=5 as=1.74p ad=1.74p ps=12.58u pd=12.58u  ; 5 units: 25 uA into the PMOS diode
+Xrs rm nb vss vss sg13_lv_nmos w=1u l=2u ng=1 m=5 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xpd pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=5 as=2.32p ad=2.32p ps=16.58u pd=16.58u  ; wide for headroom at 0.85 V and 1.14 V supply
 * UP source and steering pair
-Xps ps pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=5 as=2.32p ad=2.32p ps=16.58u pd=16.58u  ; Icp = 15 uA, 1:1 with the diode
+Xps ps pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=5 as=2.32p ad=2.32p ps=16.58u pd=16.58u  ; Icp = 25 uA
 Xsu vctrl upb ps vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  ; TG to vctrl while up, conducts over 0.3-0.9 V
 Xsun vctrl up ps vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 Xsud dump up ps vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u  ; TG to dump otherwise
 Xsudn dump upb ps vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * DN sink and steering pair
-Xdc nd nb dm vss sg13_lv_nmos w=6u l=1u ng=1 m=3 as=1.74p ad=1.74p ps=12.58u pd=12.58u  ; Icp = 15 uA
-Xds dm nb vss vss sg13_lv_nmos w=1u l=2u ng=1 m=3 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xdc nd nb dm vss sg13_lv_nmos w=6u l=1u ng=1 m=5 as=1.74p ad=1.74p ps=12.58u pd=12.58u  ; Icp = 25 uA
+Xds dm nb vss vss sg13_lv_nmos w=1u l=2u ng=1 m=5 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 Xsd vctrl dn nd vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  ; TG from vctrl while dn; N 2u / P 1.5u balances UP and DN edges
 Xsdp vctrl dnb nd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 Xsdd dump dnb nd vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  ; TG from dump otherwise

@@ -1,6 +1,6 @@
 .subckt lpf vctrl vss
-Xr vctrl vz vss rppd w=1u l=76.9u  ; 20 kohm: with the 15 uA pump, 60 deg margin at PRBS-7's edges with the D2 path's delay in the loop
-Xc1 vz vss cap_cmim w=44.72u l=44.72u  ; 3 pF integrating cap
-Xc2 vctrl vss cap_cmim w=7.07u l=7.07u  ; 75 fF ripple cap: C1/C2 = 40 leaves the zero 72 deg of lead, where 10 left 56
+Xr vctrl vz vss rppd w=1u l=92.8u  ; 24 kohm: damping 0.9 at a 12 MHz natural frequency, so a 60 mV supply step moves the phase under 0.15 UI
+Xc1 vz vss cap_cmim w=25.8u l=25.8u  ; 1 pF integrating cap
+Xc2 vctrl vss cap_cmim w=8.16u l=8.16u  ; 0.1 pF ripple cap; more raises the step's peak error faster than it cuts pattern jitter
 Cw1 vctrl vss 10f  ; wire
 .ends lpf

@@ -34,17 +34,16 @@ LOS_LATENCY = 96e-9           # 8 strobes of the signal detect, two flops and th
 RUNAWAY_LATENCY = 2.5e-6     # two 1 us windows and the crossing
 
 # PLANT FIGURES OF THE THREE CORNERS: pushing (the larger slope) from the push bench with the ring core in ibias
-# and the fast replica bias (push bench, working tree of 2026-12-23), the detector's
-# gain at the lock point from the model bench's PFD run of the same day scaled from 25 to the 15 uA pump (extracted
-# ring stage, other blocks schematic); drift against the corner's temperature from the model bench in the
+# and the fast replica bias (push bench, working tree of 2026-12-23, extracted ring stage, other blocks schematic);
+# the detector's gain at the lock point and the drift against the corner's temperature from the model bench in the
 # clean-clone sign-off run at e6cb2fb (schematic); band tables and Kvco from model/band_table.py
 CORNERS = {
-    "tt": dict(pushing=-11.5e6, gain=19.6e-6, drift=((-40, -0.0001), (27, 0.0), (125, -0.0150))),
-    "ss": dict(pushing=3.7e6, gain=21.7e-6, drift=((-40, 0.0306), (27, 0.0290), (125, 0.0))),
-    "ff": dict(pushing=-6.2e6, gain=13.1e-6, drift=((-40, 0.0), (27, -0.0007), (125, 0.0082))),
+    "tt": dict(pushing=-11.5e6, gain=31.1e-6, drift=((-40, -0.0001), (27, 0.0), (125, -0.0150))),
+    "ss": dict(pushing=3.7e6, gain=40.0e-6, drift=((-40, 0.0306), (27, 0.0290), (125, 0.0))),
+    "ff": dict(pushing=-6.2e6, gain=33.9e-6, drift=((-40, 0.0), (27, -0.0007), (125, 0.0082))),
 }
 VRANGE = (0.35, 0.85)                  # the ring's control range (architecture), flat beyond
-ICP = 15e-6
+ICP = 25e-6
 
 
 # PLANTS

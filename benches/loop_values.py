@@ -165,6 +165,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="loop_values.py", description="Scan of the loop values on the model")
     parser.add_argument("--logs", type=Path, default=LOGS, help="folder of the model bench's corner folders")
     parser.add_argument("--out", type=Path, default=RESULTS)
+    parser.add_argument("--run", default=None, help="how the logs were made, for the results' first paragraph")
     args = parser.parse_args(argv)
     corners = []
     for name in CORNERS:
@@ -173,7 +174,8 @@ def main(argv=None):
             raise FileNotFoundError(f"{log}: run the model bench at {name} first (make model CORNER={name})")
         corners.append(corner_from_log(name, log.read_text()))
     rows = scan(corners)
-    text = report(rows, corners, f"the model bench's logs in {args.logs.relative_to(ROOT) if args.logs.is_relative_to(ROOT) else args.logs}")
+    source = args.run or f"the model bench's logs in {args.logs}"
+    text = report(rows, corners, source)
     args.out.write_text(text)
     print(text)
 

@@ -790,13 +790,16 @@ vbp's settling averaged over one node interval).
   core with its K device cascoded from a diode four times wider than the cascode, 3.3 uA of the main core kept in
   ib_rb, and the Vgs loop's share as before (ib_rb 19.84-19.98 uA from -40 to 125 C at tt; the other outputs
   unchanged): 0.48 / 0.34 / 0.58 % on the old replica bias.
-- **Loop values.** ``benches/loop_values.py`` scans Icp, R, C1 and C1/C2 on the sampled model from the model
-  bench's logs at the three corners (``doc/loop_values.rst``). On the first fast bias's logs no value with C1/C2
-  of 10 or 20 reached 60 degrees at every corner; with C1/C2 = 40, Icp 15 uA, R 20 kohm, C1 3 pF and C2 75 fF
-  gave 64.1 / 60.9 / 64.4 degrees at PRBS-7's density and 51.4 / 49.1 / 56.4 at one edge in 3 UI, pattern jitter
-  1.2 / 2.6 / 0.8 ps rms, with 3.7 MHz/V less pushing at ss than that bias had. ``analog/cpump.spice`` (three
-  5 uA units a side) and ``analog/lpf.spice`` follow. The logic bench's supply-step case lost 10 bits on the
-  plant until its typed pushing and detector gain followed the new ring and pump.
+- **Loop values for 60 degrees failed in the lane (not kept).** ``benches/loop_values.py`` scans Icp, R, C1 and
+  C1/C2 on the sampled model from the model bench's logs at the three corners (``doc/loop_values.rst``). On the
+  first fast bias's logs no value with C1/C2 of 10 or 20 reached 60 degrees at every corner; Icp 15 uA, R 20 kohm,
+  C1 3 pF and C2 75 fF (C1/C2 = 40) were built. In the clean-clone run at 63811fc the model gave 62.5 / 60.9 / 60.7
+  degrees at PRBS-7's density and 58.2 / 42.7 / 62.3 at one edge in 3 UI, a 60 mV step of 0.124 / 0.041 / 0.060
+  UI. On transistors the lane at ss made 10 errors in 368 bits: its lock point sat +103 ps from the eye centre
+  (``pdcurve`` zero +67 ps), the arm's window kept only 0.007 UI before an edge and the qualified counts parted by
+  6; and the PFD bench at ff lost its sign range (0.049 UI against 0.498) with orphans at 37.8 %, the smaller pump
+  current against the same doublet timing. The lane keeps 25 uA, 24 kohm, 1 pF and 0.1 pF; the slower loop needs
+  the lock point centred first (``pd_zero``), and the PFD's limit re-timed for the pump it drives.
 - **Kvco typed for the band search.** ``octet/ring.py`` still types 189.5 / 145.8 / 242.5 MHz/V, the medians of
   the ring bench's samples on the old bias; the fast bias gives about 9 % less. The search interpolates vctrl on it
   from a band within one step of 250 MHz, so the lock vctrl is off by about 2 mV (0.35 MHz); the lane takes its

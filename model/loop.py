@@ -80,7 +80,7 @@ class RingValues:
 
 
 # the lane's pump and filter: analog/cpump.spice and analog/lpf.spice
-LOOP_VALUES = FilterValues(icp=15e-6, r=20e3, c1=3e-12, c2=75e-15)
+LOOP_VALUES = FilterValues(icp=25e-6, r=24e3, c1=1e-12, c2=0.1e-12)
 
 
 def charges_from_widths(filter, widths, ui):
