@@ -800,6 +800,10 @@ vbp's settling averaged over one node interval).
   6; and the PFD bench at ff lost its sign range (0.049 UI against 0.498) with orphans at 37.8 %, the smaller pump
   current against the same doublet timing. The lane keeps 25 uA, 24 kohm, 1 pF and 0.1 pF; the slower loop needs
   the lock point centred first (``pd_zero``), and the PFD's limit re-timed for the pump it drives.
+- **The bias is slower with the lane's loads (open).** The ``bias_settle`` row reads the Kvco run's ring deck; with
+  the replica delay's and the PFD's loads on vbn and vbp added to that deck, vbn settles in 2.2 / 3.8 / 1.8 ns and
+  vbp in 2.6 / 4.4 / 2.2 ns (tt / ss / ff, ring decks of 2026-12-23), since the feed-forward is sized for the ring
+  deck alone. The lock bands moved to 17 / 26 / 8, so ``FIRST_BAND`` and ``model/band_table.py`` want regenerating.
 - **Kvco typed for the band search.** ``octet/ring.py`` still types 189.5 / 145.8 / 242.5 MHz/V, the medians of
   the ring bench's samples on the old bias; the fast bias gives about 9 % less. The search interpolates vctrl on it
   from a band within one step of 250 MHz, so the lock vctrl is off by about 2 mV (0.35 MHz); the lane takes its
