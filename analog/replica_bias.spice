@@ -23,6 +23,8 @@ XRSL vdd vlow vss rppd w=0.5u l=120.1u
 XCSW vlow vcb csw vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 XNSW csw ib vss vss sg13_lv_nmos w=1u l=2u ng=1 m=10
 XCVL vdd vlow vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1   ; gate cap: through the XQ2 Cgd, vlow moved a tenth of each vbp step
+* XCVG: vlow follows VDD above a few MHz about as at DC (0.85-0.9), so vbp's tracking of VDD stays flat
+XCVG vlow vss cap_cmim w=11.5u l=11.5u                   ; 200 fF
 
 * V-TO-I
 * twin source followers on rppd: XM1 adds I1 at x, XM2 takes I2 out at y, so
@@ -80,7 +82,10 @@ XMKC vbn vcb kk vss sg13_lv_nmos w=2u l=0.13u ng=1 m=8
 * pull-up's own error and its VDD slope leave the replica
 XNS ns ib vss vss sg13_lv_nmos w=1u l=2u ng=1 m=10
 XCNS pb vcb ns vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-XCPB vdd pb vdd vdd sg13_lv_pmos w=20u l=20u ng=1 m=1    ; gate cap: a faster trim leaves a few % tail after a vctrl step
+* pb's caps split about as pb follows VDD at DC (0.9): a large gate cap to VDD alone let 40 MHz supply ripple onto
+* vbn, and no cap left a 6 % tail after a vctrl step (design notes, Loop damping)
+XCPB vdd pb vdd vdd sg13_lv_pmos w=7u l=7u ng=1 m=1      ; 0.56 pF with pb at 0.62 V
+XCPG pb vss cap_cmim w=5.16u l=5.16u                     ; 40 fF
 XPV vbn pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=10      ; 1 um: a vbn step moves its current little; pb sits near y
 
 * FEEDFORWARD

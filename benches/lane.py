@@ -419,8 +419,9 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     """The transistor lane from its lock state, pulling in: the ring from the calibration run's lock snapshot,
     vctrl there, and the transmitter started PULL_IN[corner] off the start that puts the model's eye centre on the
     sampling instants. The bits are compared from the first sampling instant within LOCKED of the eye centre
-    (pumping False, cp_en low: from SETTLE_BITS, the open loop's drift beside the closed loop's). The supply's
-    ripple (V peak to peak, Hz) and the channel's netlist are the lane bench's unless given."""
+    (pumping False, cp_en low: from SETTLE_BITS, the open loop's drift beside the closed loop's), and none that
+    the retimer gave out before the first sent bit could reach it is compared. The supply's ripple (V peak to
+    peak, Hz) and the channel's netlist are the lane bench's unless given."""
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     print(f"ripple_mvpp = {1e3 * ripple[0]:.1f}")
     print(f"ripple_mhz = {ripple[1] / 1e6:.3f}")
@@ -489,7 +490,7 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     received = measure.byte_bits(time, [waves[f"rx{i}"] for i in range(8)], waves["clk_byte"], vdd)
     settle_bits = 8 * int(np.count_nonzero(clock_byte < t_settle))
     try:
-        compared, errors, lag = measure.compare_bits(received, bits, settle_bits, MIN_BITS)
+        compared, errors, lag = measure.compare_bits(received, bits, settle_bits, MIN_BITS, arrival=True)
     except ValueError as error:
         print(f"bit alignment failed: {error}", file=sys.stderr)
         compared, errors, lag = 0, int(max(received.size - settle_bits, 0)), -1

@@ -800,6 +800,52 @@ vbp's settling averaged over one node interval).
   6; and the PFD bench at ff lost its sign range (0.049 UI against 0.498) with orphans at 37.8 %, the smaller pump
   current against the same doublet timing. The lane keeps 25 uA, 24 kohm, 1 pF and 0.1 pF; the slower loop needs
   the lock point centred first (``pd_zero``), and the PFD's limit re-timed for the pump it drives.
+- **The lane bench counted bits sent before the data arrived.** The clean-clone CI run at fd8f514 failed
+  ``prbs_corners`` at ss with 5 errors in 360 bits (a working-tree lane run at ss gave the same). Read from that
+  run's retimer outputs: all five were received bits 16-20, while the data's first bit came out at bit 21 (the lag
+  found). At ss the phase at the pump's release was within 0.1 UI of the eye centre, so the compared bits began at
+  the second clk_byte edge, before the first sent bit could reach the retimer, and ``compare_bits`` read PRBS-7
+  cyclically there, against bits never sent. Fix: the lane compares no bit that came out before the data's
+  arrival (``compare_bits(..., arrival=True)``, with a unit test of pre-arrival bits and of an error on the
+  arrival's first bit); the same run then reads 0 errors in 355 bits. The first fast-bias runs at tt and ff, and
+  every run before, began comparing after the pull-in, later than the arrival.
+- **The delay bench gave no figure under the planted fault.** In the same CI run the fault ``filter_cap_side``
+  (the replica chain's input filter at four times its capacitance) was not caught: at ss 8 of 28 qualified edges
+  no longer reached D2, and the bench stopped on that before signoff could read ``input_delay`` (924.7 ps on the
+  fault, against 725-775 ps). A missing D2 edge is a fault of the lane, not of the measurement, so it is now a
+  row of its own (``d2_edges``, at most 0, 0 at every corner on the design) and the bench prints every figure.
+- **The fast bias let supply ripple through.** In that run the phase at every byte swung from -0.08 to +0.32 UI
+  at ss with the 25 ns period of the bench's 30 mVpp, 40 MHz supply ripple, the qualified counts parted by 4 and
+  the arm margin fell to 0.070 UI. Measured on the held ring at ss (band 26, vctrl 0.5835 V, the ring deck's
+  clock loads, the same ripple, ad-hoc decks of 2026-12-23): the c0 edge moved 43.9 ps in amplitude at 40 MHz on
+  the fast bias against 16.8 ps on the three-OTA bias, vbn carrying 2.48 mVpp against 0.86. With vbn and vbp from
+  ideal sources the ring's edge moves 7.2 ps per mV on vbn, 11.7 ps per mV of vbp against VDD, and 1.2 ps per mV
+  of VDD with vbp following VDD and vbn still. In an AC deck of the bias alone (0.8 pF on vbn, 0.3 pF from vbp to
+  VDD) vbp followed VDD by 1.041 at 0.1 MHz but by 0.917 - 0.060j at 40 MHz, vbn by -0.027 and -0.033 + 0.040j.
+  Cause: the bias cancels the ring's static pushing through nodes that are slow to follow VDD. vlow moves 0.85 of
+  VDD at DC (ib rises with VDD), but XCVL's gate cap pinned it to 0.99 of VDD above a few MHz; pb, which the trim
+  holds at 0.90 of VDD, was pinned to VDD by a 4.6 pF gate cap (20u x 20u, measured at pb's 0.62 V at tt).
+  Attempts, each with 200 fF from vlow to ground, which brings vlow's AC ratio to its DC one (lane runs of the
+  working tree at ss / tt / ff; their error counts are the old comparison's, which counted the pre-arrival bits
+  at ss only):
+
+  - 450 fF from pb to ground beside the 4.6 pF gate cap (pb's ratio matched too): 35.3 ps at ss, settling as
+    before (1.03 / 1.58 ns for vbn / vbp at ss); lanes: 6 / 0 / 0 errors (0 at ss with the arrival left out), phase
+    swing 0.323 / 0.282 / 0.234 UI, arm margin 0.087 / 0.226 / 0.147 UI.
+  - no cap on pb (a trim about ten times faster, which follows the ripple): 24.0 ps at ss and 14.3 ps at tt
+    (21.8 ps before); lanes: 0 errors in 304 bits at each corner, swing 0.320 / 0.235 / 0.161 UI, arm margin
+    0.117 / 0.277 / 0.181 UI, counts 2 / 0 / 0 apart; ``pdcurve`` zero +178 ps at ss with counts 3 apart. The vctrl
+    step then moved pb by 0.69 mV (through XPV's Cgd and through XPS as y moved) and the trim took 10-15 ns to
+    restore it: vbn carried a 5.7 % tail at tt, and vbn and vbp settled in 2.56 / 2.88 ns at tt and 3.69 /
+    4.07 ns at ss, against 2 ns. A 10-14 fF cap from vbp (which falls as vbn rises) onto pb cut the kick to
+    0.18-0.39 mV but left a 5.9-6.2 % tail at ss, since most of it is the trim answering y.
+  - kept: a 7u x 7u gate cap (0.56 pF) from pb to VDD and 40 fF to ground, split near the ratio at which pb
+    follows VDD at DC: 30.4 ps at ss; vbn and vbp settle within 0.84 / 1.78 / 1.34 ns (model bench, tt / ss / ff);
+    lanes: 0 errors in 304 / 320 / 304 bits, swing 0.268 / 0.291 / 0.209 UI, arm margin 0.235 / 0.118 /
+    0.157 UI, counts 0 / 1 / 0 apart, sampling offset -43.8 / +60.9 / -72.9 ps; ``pdcurve`` zero -58.5 /
+    +25.7 / -84.5 ps, wrong sign 0 / 0.111 / 0 UI, counts 0 / 1 / 1. The caps leave the operating point; the
+    push bench's figures on them are the final run's (README). The rest of the ring's 40 MHz answer at ss is the ring's own
+    (about 18 ps with ideal bias lines) and vbp's residual tracking error; the swing rows stay open.
 - **The bias is slower with the lane's loads (open).** The ``bias_settle`` row reads the Kvco run's ring deck; with
   the replica delay's and the PFD's loads on vbn and vbp added to that deck, vbn settles in 2.2 / 3.8 / 1.8 ns and
   vbp in 2.6 / 4.4 / 2.2 ns (tt / ss / ff, ring decks of 2026-12-23), since the feed-forward is sized for the ring

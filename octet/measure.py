@@ -101,13 +101,17 @@ def byte_bits(time, rx, clk_byte, vdd):
     return bits.T.reshape(-1)
 
 
-def compare_bits(received, sent, settle_bits, min_bits, max_lag=63):
+def compare_bits(received, sent, settle_bits, min_bits, max_lag=63, arrival=False):
     """Align received bits with sent bits and count errors: (bits_compared, bit_errors, lag).
 
     received[j] is compared with sent[j - lag] for every j from settle_bits on; lags -max_lag..max_lag
     are tried and the one with the fewest errors is kept, a tie raises. Polarity is never searched.
     An unresolved bit (-1) is always an error. When sent repeats (PRBS-7: 127) it is read cyclically
     and the lag is returned modulo that period, as its smallest non-negative value.
+
+    arrival=True: received[j] for j < lag came out before the first sent bit could arrive, so those bits
+    are not data and are left out of the count (the lag found is then taken as the real latency in bits,
+    which must be under one period of a repeating `sent`).
     """
     received = _bits(received, "received", (UNRESOLVED, 0, 1))
     sent = _bits(sent, "sent")
@@ -133,7 +137,14 @@ def compare_bits(received, sent, settle_bits, min_bits, max_lag=63):
             reference = sent[index - lag]
         errors[key] = int(np.count_nonzero(window != reference))
     lag, count = _best(errors)
-    return window.size, count, lag
+    if not arrival or lag <= settle_bits:
+        return window.size, count, lag
+    start = lag
+    if received.size - start < min_bits:
+        raise ValueError(f"{received.size - start} bits after the data's arrival, {min_bits} needed")
+    index = np.arange(start, received.size)
+    reference = sent[(index - lag) % period] if period is not None else sent[index - lag]
+    return index.size, int(np.count_nonzero(received[start:] != reference)), lag
 
 
 @dataclass(frozen=True)

@@ -309,3 +309,24 @@ def test_start_delay_bad_input():
         measure.start_delay([0, 125e-12, 250e-12, 375e-12], 0, 0, 0, 0, ui, 0)
     with pytest.raises(ValueError):
         measure.start_delay([1e-9], 0, 0, 0, 0, -ui, 0)
+
+
+def test_bits_before_the_data_arrives_are_left_out():
+    # ones before the data's arrival at bit 37 and a window from bit 16: those 21 bits are not data
+    stream = np.array([SENT[j - 37] if j >= 37 else 1 for j in range(560)], dtype=np.int8)
+    garbage = int(np.count_nonzero(stream[16:37] != SENT[(np.arange(16, 37) - 37) % 127]))
+    assert garbage > 5
+    assert compare_bits(stream, SENT, 16, 254, arrival=True) == (523, 0, 37)
+    assert compare_bits(stream, SENT, 16, 254) == (544, garbage, 37)
+    # an error after the arrival still counts, and one at the arrival's first bit
+    stream[[37, 300]] ^= 1
+    assert compare_bits(stream, SENT, 16, 254, arrival=True) == (523, 2, 37)
+    # a window that starts after the arrival is unchanged
+    assert compare_bits(stream, SENT, 64, 254, arrival=True) == compare_bits(stream, SENT, 64, 254)
+
+
+def test_too_few_bits_after_the_arrival_fail():
+    stream = np.array([SENT[j - 60] if j >= 60 else 0 for j in range(300)], dtype=np.int8)
+    assert compare_bits(stream, SENT, 0, 200)[0] == 300
+    with pytest.raises(ValueError, match="arrival"):
+        compare_bits(stream, SENT, 0, 254, arrival=True)
