@@ -201,8 +201,11 @@ def main():
             print(f"{second}_step_ps = {1e12 * step.mean():.1f}")
             print(f"{second}_step_spread_ps = {1e12 * np.ptp(step):.1f}")
     print(f"chain_spread_ps = {1e12 * delay.spread(chain):.1f}")
-    print(f"d2_mean_ps = {1e12 * np.mean(d2):.1f}")
-    print(f"d2_spread_ps = {1e12 * delay.spread(d2):.1f}")
+    # over the edges that reached D2; the ones that did not are the d2_edges row's
+    reached = d2[np.isfinite(d2)]
+    if reached.size:
+        print(f"d2_mean_ps = {1e12 * np.mean(reached):.1f}")
+        print(f"d2_spread_ps = {1e12 * delay.spread(reached):.1f}")
 
 
 if __name__ == "__main__":
