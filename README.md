@@ -35,9 +35,10 @@ hold the extracted stage; `pfd`, `offset` and `sigdet` hold no ring stage and ar
 That run ended with every failing specification row in `signoff/pending` (spec OPEN) but with `SIGNOFF FAIL`:
 the planted fault `filter_cap_side` made the `delay` bench stop at ss on a spread over edges that never reached
 D2, so the fault was not judged. Commit b02fdcb takes D2's mean and spread over the edges that reached it; the
-fault's own `delay` run at ss then gave its figures (input delay 925 ps, 7 edges missing D2; working-tree run of
-2026-12-23) and a clean clone's `signoff run signoff/lane.toml --only faults` was run on it (its result is in the
-CPU section). The whole CI was not run again on b02fdcb.
+fault's own `delay` run at ss then gave its figures (input delay 925 ps against 725-775 ps, 7 edges missing D2;
+a copy of the working tree of 2026-12-23 with the fault's patch applied). A clean clone's `signoff run
+signoff/lane.toml --only faults` was started on b02fdcb, but it first reruns the whole clean spec and was stopped
+unfinished when the session ended; neither it nor the whole CI has been run to its end on b02fdcb.
 
 In that run the lane carries PRBS-7 through pads and channel with no error at tt, ss and ff (0 in 304, 320 and
 304 bits compared), after pulling in from 0.25 UI off the eye centre in 20-28 ns; qualified D1 and D2 edges stay
