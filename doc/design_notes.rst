@@ -838,7 +838,8 @@ vbp's settling averaged over one node interval).
     step then moved pb by 0.69 mV (through XPV's Cgd and through XPS as y moved) and the trim took 10-15 ns to
     restore it: vbn carried a 5.7 % tail at tt, and vbn and vbp settled in 2.56 / 2.88 ns at tt and 3.69 /
     4.07 ns at ss, against 2 ns. A 10-14 fF cap from vbp (which falls as vbn rises) onto pb cut the kick to
-    0.18-0.39 mV but left a 5.9-6.2 % tail at ss, since most of it is the trim answering y.
+    0.18-0.39 mV but left a 5.9-6.2 % tail at ss; what else drives pb after the step (y moved 0.78 mV at tt) was not
+    separated.
   - kept: a 7u x 7u gate cap (0.56 pF) from pb to VDD and 40 fF to ground, split near the ratio at which pb
     follows VDD at DC: 30.4 ps at ss; vbn and vbp settle within 0.84 / 1.78 / 1.34 ns (model bench, tt / ss / ff);
     lanes: 0 errors in 304 / 320 / 304 bits, swing 0.268 / 0.291 / 0.209 UI, arm margin 0.235 / 0.118 /
