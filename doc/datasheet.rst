@@ -246,7 +246,8 @@ C1 1 pF, C2 0.1 pF) are set by the model's supply-step run.
 
 The channel's loss at 1 GHz, 9.97 dB on the ngspice ladder and 9.99 dB in scikit-rf, comes from its unit test
 (``tests/test_channel.py``), and the CTLE's peaking at 1 GHz, 2.9 / 4.8 / 6.9 / 9.2 dB for codes 00 to 11 at
-tt, from an earlier run of ``benches/ctle_ac.sp`` (schematic; the CTLE has not changed since).
+tt, from an earlier run of ``benches/ctle_ac.sp`` (schematic; the CTLE has not changed since), with 70 fF a side
+on its outputs; the lane's samplers, signal detect and limiter load it more, so its peaking in the lane is lower.
 
 Results
 -------
