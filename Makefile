@@ -80,7 +80,7 @@ unit: channel
 
 signoff: channel layout
 	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*.benches.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 

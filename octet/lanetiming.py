@@ -10,11 +10,13 @@ UI = 500e-12
 PERIOD = 8 * UI
 
 # Sampler decision instant after C(i) at 50 %, from benches/sampler_timing.sp (schematic, 50 ps clock edges; see the
-# pending row review-sampler-aperture).
-APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12}
+# pending row review-sampler-aperture); at the hot corners from signoff/extra/sampler_timing.toml.
+APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12, "ff_hot": 23.4e-12, "ff_hot_low": 27.2e-12}
 
 # q(i) crossing VDD/2 after C(i) crossing VDD/2, median over the sampler's decisions in a lane run at the corner.
-Q_DELAY = {"tt": 170e-12, "ss": 242e-12, "ff": 125e-12}
+# ff_hot and ff_hot_low are estimates (ff's, raised about as the sampler's resolve time rises) until a lane run
+# there measures them.
+Q_DELAY = {"tt": 170e-12, "ss": 242e-12, "ff": 125e-12, "ff_hot": 160e-12, "ff_hot_low": 185e-12}
 
 INVERTER = """.subckt lt_inv a y vdd vss wp=1u wn=0.5u
 Xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
