@@ -429,7 +429,13 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     workdir.mkdir(parents=True, exist_ok=True)
     found = {}
     band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd, found)
-    model = loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
+    # A delay block run that loses D2 edges leaves the model without its detector, but the transistor lane still
+    # runs, so its bits are compared; the model's rows then print nothing and fail.
+    try:
+        model = loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
+    except blocks.MissingD2Edges as error:
+        print(f"model not built, the transistor lane runs alone: {error}", file=sys.stderr)
+        model = None
     state["vctrl"] = vctrl
 
     bits = prbs7(TX_BITS)
@@ -467,20 +473,23 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
         t_settle = t0 + SETTLE_BITS * UI
 
     # THE PHASE AT EVERY BYTE, TRANSISTORS AND MODEL: each the mean over the byte's eight sampling instants
-    first_centre = eye.centre + UI * np.round((t0 + pulse.peak_time - eye.centre) / UI)
-    model_instants, model_phase = lane_model.lane_trace(
-        model["detector"], model["values"], bits, first_centre, float(instants[after][0]), release_phase,
-        float(time[-1]), ripple, model["delay"], model["response"], pumping)
     clock_byte = crossings(time, waves["clk_byte"], vdd / 2, "rise")
     strobes, byte_phase = loop.byte_phase(instants, phase, clock_byte)
-    beside = (strobes >= PFD_RELEASE + PERIOD) & (strobes <= model_instants[-1])
-    model_at = dict(zip(*loop.byte_phase(model_instants, model_phase, strobes[beside])))
+    model_at = {}
+    if model is not None:
+        first_centre = eye.centre + UI * np.round((t0 + pulse.peak_time - eye.centre) / UI)
+        model_instants, model_phase = lane_model.lane_trace(
+            model["detector"], model["values"], bits, first_centre, float(instants[after][0]), release_phase,
+            float(time[-1]), ripple, model["delay"], model["response"], pumping)
+        beside = (strobes >= PFD_RELEASE + PERIOD) & (strobes <= model_instants[-1])
+        model_at = dict(zip(*loop.byte_phase(model_instants, model_phase, strobes[beside])))
     for k, (strobe, value) in enumerate(zip(strobes, byte_phase), start=clock_byte.size - strobes.size):
         other = f"  model {model_at[strobe] / UI:+.3f} UI" if strobe in model_at else ""
         print(f"# byte {k:3d}  {1e9 * strobe:8.3f} ns  phase {value / UI:+.3f} UI{other}")
-    paired = np.array([strobe in model_at for strobe in strobes])
-    print(f"model_phase_agreement_ui = "
-          f"{loop.rms_difference(byte_phase[paired], np.array([model_at[t] for t in strobes[paired]])) / UI:.4f}")
+    if model is not None:
+        paired = np.array([strobe in model_at for strobe in strobes])
+        print(f"model_phase_agreement_ui = "
+              f"{loop.rms_difference(byte_phase[paired], np.array([model_at[t] for t in strobes[paired]])) / UI:.4f}")
     compared = strobes >= t_settle
     if np.count_nonzero(compared) < 2:
         raise ValueError("fewer than two bytes after the pull-in")

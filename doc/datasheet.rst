@@ -43,10 +43,12 @@ Operating conditions
    * - supply
      - 1.2 V +-5 % (1.14-1.26 V), one rail; 30 mVpp of supply ripple on the lane bench (40 MHz)
    * - junction temperature
-     - -40 to 125 C
+     - -40 to 125 C; with fast transistors at 125 C the lane loses the data at both ends of the supply range
+       (see Crossed corners)
    * - corners simulated
-     - tt (1.20 V, 27 C); ss (1.14 V, 125 C, slow passives); ff (1.26 V, -40 C, fast passives); crossed
-       corners in ``make corners-extra``
+     - tt (1.20 V, 27 C); ss (1.14 V, 125 C, slow passives); ff (1.26 V, -40 C, fast passives); ff at 125 C
+       with 1.26 V and with 1.14 V (fast passives) in ``signoff/lane_hot.toml``; crossed corners in
+       ``make corners-extra``
    * - input
      - bench transmitter of 800 mVppd with 60 ps edges behind 50 ohm a side, DC-coupled at 0.80 V common mode
    * - channel (the project's own model)
@@ -314,8 +316,7 @@ and ``delay``, other blocks schematic, no mismatch) runs the short block benches
 specification's ranges that the three sign-off corners do not reach. Clock spacing without mismatch and the
 sampler offset hold at all four. Pushing reaches 1.93 % at ss with -40 C and 1.88 % at ss with fast passives,
 against the specification's 1 %. The replica delay's shortest gap class is 670 ps at ss with -40 C, against
-700-800 ps. At ff with 1.14 V and 125 C no qualified edge reached D2 (28 of 28 lost), so the data loop would
-have nothing to lock on there; the cause is not measured yet. The PFD's own rows miss at ss with -40 C (sign
+700-800 ps. The PFD's own rows miss at ss with -40 C (sign
 range 0.035 UI), at ss with fast passives and at ff with slow passives.
 
 Channel reach

@@ -213,6 +213,43 @@ Oscillator
   inverter and a 2.7 um timing MIM: W is 605 / 685 / 570 ps (tt / ss / ff).
 - **The input filter ran slow at ss.** The replica chain's input filter (rppd and MIM) is about 20 % slow at ss
   against the locked ring, which put every gap class at 776-777 ps there. Fix: 1.5 kohm instead of 2 kohm.
+- **The replica chain loses its pulse with fast transistors at 125 C (open).** The ``delay`` bench at ff and
+  125 C (``signoff/lane_hot.toml``, extracted stage) loses 22 of 28 qualified edges at 1.26 V and 28 of 28 at
+  1.14 V, and its 3 UI gap class comes at 647.7 and 694.3 ps. Measured in a deck of the replica bias alone at
+  the lock band: the four diode fingers carry 78 % (1.26 V) and 72 % (1.14 V) of the tail at the low level,
+  against 39 % at ff and -40 C, because their Vth falls with temperature; vbp rises to 0.892 V and the biased
+  load, which alone charges the top of a rise, carries 8.6 uA of the replica's 38.8 uA. Probed in the delay
+  deck with three diode fingers, stage 3's pulse reached -0.12 V at 1.26 V and 125 C, where D2's converter
+  needs about -0.15 V to fall, and with the longer pulse of the last attempt below a stage 1 node was still
+  32 mV below VDD at the next 3 UI edge. The memory at tt and ss is the other node's: after a pulse the node
+  falling back lands slowly (47 mV above its low level at ss in that attempt), and the diode is what lands it, so the diode's size trades the 3 UI class at ss against the pulse at 125 C. Attempts,
+  each on the delay bench at the five corners (working tree of 2026-12-23, none kept):
+
+  - two diode fingers: every edge reached D2 at 125 C (stage 3 at -0.18 V), but the 3 UI class fell to 710 /
+    692 ps at tt / ss; with shorter pulses (timing cap 2.5 and 2.3 um) D2 edges were lost at tt, ff and 125 C;
+  - three diode fingers, the one-shot unchanged: the gap classes held (3 UI at 730-740 ps at tt / ss / ff, 728
+    and 735 ps at 125 C), but every edge was lost at 125 C; with a 2.9 um timing cap alone the edges came
+    through and the 3 UI class at ss fell to 717 ps, because W grows at ss with the one-shot's gate delays (667
+    ps at ss against 550 at ff, of which the ramp is about 345 ps at every corner);
+  - slower leading edges on the one-shot's outputs (W shorter at ss): 741 ps at ss, but the long gaps at ss went
+    to 775.5 ps and 28 edges were lost at 1.14 V and 125 C; a faster trailing edge traded less than the timing
+    cap; D2's converter without its cross-coupled pair lost more edges, not fewer;
+  - part of the timing current from a PMOS at vbp, so that W would stretch where the biased load is weak: the 3
+    UI class at ss fell to 713-719 ps and every D2 edge was lost at ff and -40 C;
+  - three diode fingers, a wide reset path in the one-shot (XBP1 3 um, a's stack 4 um, rn's driver 2 / 1.5 um,
+    W 694 ps at ss against 601 at ff), a 2.95 um timing cap and a 1.8 kohm input filter: every edge reached D2
+    on the delay bench at the five corners, with the gap classes at 730-771 ps at tt / ss / ff and stage 3 at
+    -0.19 V at 125 C. In the transistor lane, with the bench's 30 mVpp of 40 MHz ripple, that gave no error at
+    1.14 V and 125 C (336 bits, but the phase swung 0.65 UI) and ran away at 1.26 V and 125 C (94 errors in 304,
+    9.3 UI); a variant with a 1.7 kohm filter and a 2.9 um cap passed 1.26 V (0 in 320, swing 0.51 UI), and at
+    1.14 V passed 14 D2 edges to the PFD where 1.26 V passed 44, and ran off 3.4 UI in 180 ns. At ss the wide latch also delayed D2 by 40 ps (the set path's a and b carry the
+    wider devices), so the lane's qualified counts came 5-6 apart and its arm margin fell to 0.04-0.05 UI; the
+    three-finger stage with the old one-shot kept them (1 apart, 0.104 UI at ss).
+
+  The margins on the delay bench were 4-5 ps on the gap classes at ss and 0.04 V on the pulse at 125 C, and the
+  lane at 125 C swings 0.5-0.65 UI where it locks, so the loop itself is marginal there as well. The stage with
+  its old one-shot and filter is kept; next is a one-shot whose set path is left as it was and whose reset path
+  alone is sped up, and the loop's swing at 125 C, probed on the lane's inner nets.
 - **Pushing after the new stage.** The ``push`` bench gives 0.83 / 0.50 / 0.96 % per 60 mV at tt / ss / ff
   (commit a267aac): within the specification's 1 % but far from the plan's 0.3 %, and thin at ff. The supply
   moves the ring's bias current by about 1.3 % per 60 mV.

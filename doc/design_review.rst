@@ -511,3 +511,9 @@ of the variants tried are from working-tree runs (design notes). Rows still miss
      - erodes CI
      - The training's Kvco run steps vctrl between its two points and gives the response; no new run.
      - CPU table from the clean clone.
+   * - R58
+     - Fast transistors at 125 C, at both ends of the supply: the diode loads take 72-78 % of the tail and the
+       replica stages' pulse dies before D2.
+     - blocks PRBS rows
+     - Not yet found; attempts in the design notes.
+     - The ``lane_hot`` rows [``lane_hot:spec:*``].

@@ -379,6 +379,10 @@ def pump_leakage(header, netlist, workdir, vdd):
 
 # REPLICA CHAIN
 
+class MissingD2Edges(ValueError):
+    """The delay block run lost qualified edges before D2, so the model has no D2 delay to take."""
+
+
 @dataclass
 class DelayRun:
     classes: dict            # gap class present in PRBS-7 -> mean D2 path delay, CTLE crossing to d2c falling, s
@@ -404,7 +408,7 @@ def delay_run(header, netlist, workdir, vdd, band, vctrl, corner):
     d2 = np.array([times["d2"] - times["ctle"] for _, times in table])
     chain = np.array([times["stage3"] - times["oneshot"] for _, times in table])
     if not np.all(np.isfinite(d2)):
-        raise ValueError(f"{np.count_nonzero(~np.isfinite(d2))} of {d2.size} qualified edges did not reach D2")
+        raise MissingD2Edges(f"{np.count_nonzero(~np.isfinite(d2))} of {d2.size} qualified edges did not reach D2")
     present = sorted(set(classes.tolist()))
     before, after, _ = delay_bench.arm_margins(waves, vdd, bits, delay_bench.clock_lag(waves, vdd, centre, aperture))
     return DelayRun({int(c): float(np.mean(d2[classes == c])) for c in present},

@@ -14,9 +14,9 @@ PERIOD = 8 * UI
 APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12, "ff_hot": 23.4e-12, "ff_hot_low": 27.2e-12}
 
 # q(i) crossing VDD/2 after C(i) crossing VDD/2, median over the sampler's decisions in a lane run at the corner.
-# ff_hot and ff_hot_low are estimates (ff's, raised about as the sampler's resolve time rises) until a lane run
-# there measures them.
-Q_DELAY = {"tt": 170e-12, "ss": 242e-12, "ff": 125e-12, "ff_hot": 160e-12, "ff_hot_low": 185e-12}
+# ff_hot and ff_hot_low: lane runs there with a ring stage of three diode fingers a side (working tree of
+# 2026-12-23, not kept), whose sampler and clock converters are the ones here.
+Q_DELAY = {"tt": 170e-12, "ss": 242e-12, "ff": 125e-12, "ff_hot": 139e-12, "ff_hot_low": 165e-12}
 
 INVERTER = """.subckt lt_inv a y vdd vss wp=1u wn=0.5u
 Xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}

@@ -59,7 +59,7 @@ Studies outside CI (make targets, each writing its results with its failures, ea
 
 | study | what it found | results |
 |---|---|---|
-| `make corners-extra`: the short block benches at four crossed corners (commit 5762588, extracted stage where held) | pushing 1.93 % at ss with -40 C; input delay 670 ps at ss with -40 C; no qualified edge reaches D2 at ff with 1.14 V and 125 C; the PFD's own rows miss at three of the four | `doc/corners_extra.rst` |
+| `make corners-extra`: the short block benches at four crossed corners (commit 5762588, extracted stage where held) | pushing 1.93 % at ss with -40 C; input delay 670 ps at ss with -40 C; no qualified edge reaches D2 at ff with 1.14 V and 125 C (judged in CI since, in `signoff/lane_hot.toml`); the PFD's own rows miss at three of the four | `doc/corners_extra.rst` |
 | `make ripple`: 10-60 mVpp, 1-200 MHz supply ripple on the model at each corner, three transistor lanes at tt (commit 53fd1cc) | least margin at 1e-12 on the model 0.135 / 0.200 / 0.039 UI at tt / ss / ff, none below zero; the transistor lane moves 4.8-6.1 times as far as the model with 30 mVpp, no bit error in 272 | `doc/ripple.rst` |
 | `make reach`: the bench channel scaled to 6-20 dB at 1 GHz, the model at tt and ss, one transistor lane at tt (commit def4545) | the model holds 1e-12 at boost 2 to 17.6 dB (tt); the transistor lane through 17 dB ran away, 90 errors in 280 | `doc/reach.rst` |
 | `make ref-lock`: the reference loop alone on transistors at tt from vctrl 0.5 % off (commit 0eae952) | locks in 62.8 ns (185 ns on the three-OTA bias); the first extremes fall by 0.28 and 0.24, then the phase wanders 5-8 ps about its settled value (largest ratio 1.40); the model locks in 42.8 ns | `doc/ref_lock.rst` |
@@ -228,7 +228,7 @@ its verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` wit
 | `channel/` | the bench channel's generator and the SPICE model it writes |
 | `octet/` | Python: PRBS, transmitter, waveform and lane measurements, loop and phase-detector measurements, replica-delay classes, ring calibration, signal-detect decks and counts |
 | `model/` | the lane's model: channel, CTLE pulse responses, samplers, ring, phase-domain loop, statistical eye, `lane.py`, which builds them from the block runs (`octet/blocks.py`) at one corner, `plant.py`, the lane as the logic sees it, `ref_loop.py`, the plant in REF mode, `ripple.py`, the loop under supply ripple, and `band_table.py`, the ring's band tables (generated) |
-| `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `ring_stage.toml` (the drawn stage: DRC, LVS, extraction, its delay row and layout fault), `pending`, and in `extra/` the configurations of the studies outside CI: `corners.toml` (crossed corners), `ripple.toml`, `reach.toml`, `ref_lock.toml`, `flow_inputs.toml` |
+| `signoff/` | `lane.toml`, the locked `lane.limits.toml`, `lane_hot.toml` (the delay bench and the lane with fast transistors at 125 C, both supply ends), `lane.benches.toml` (the cells and the two benches both lane configurations share), `ring_stage.toml` (the drawn stage: DRC, LVS, extraction, its delay row and layout fault), `pending`, and in `extra/` the configurations of the studies outside CI: `corners.toml` (crossed corners), `ripple.toml`, `reach.toml`, `ref_lock.toml`, `flow_inputs.toml`, `sampler_timing.toml` (the sampler's aperture at the hot corners) |
 | `tests/` | unit tests of the measurement code; `faults/` holds the planted faults |
 | `doc/` | the datasheet and its generated results, design review, design notes, the results of the studies outside CI (crossed corners, ripple, reach, reference loop) and plots |
 
