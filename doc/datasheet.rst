@@ -319,6 +319,15 @@ against the specification's 1 %. The replica delay's shortest gap class is 670 p
 700-800 ps. The PFD's own rows miss at ss with -40 C (sign
 range 0.035 UI), at ss with fast passives and at ff with slow passives.
 
+With fast transistors at 125 C the lane loses the data at both ends of the supply range. ``signoff/lane_hot.toml``
+runs the ``delay`` bench and the transistor lane there on every landing (ff with fast passives, 1.26 V and
+1.14 V; clean-clone run at commit a637ed2, ring stage extracted, other blocks schematic). The replica chain loses
+22 of 28 and 28 of 28 qualified edges before D2, and its 3 UI gap class comes at 647.5 and 694.4 ps against
+700-800 ps. In the lane the sampling phase drifts from -0.41 and -0.35 UI at the pump's release to -1.9 and
+-3.5 UI 180 ns later, so no bit is compared. The diode loads carry 78 and 72 % of the tail at the low level
+there, against 39 % at ff and -40 C, so the biased load runs near threshold and the replica stages' pulse dies
+before D2's converter. The attempts made are in the design notes.
+
 Channel reach
 -------------
 

@@ -1110,6 +1110,10 @@ Each row that ``signoff/pending`` still holds, with the attempts recorded above 
 it. An attempt here is a change built and run on a bench for that row (or for the fault behind it), with its
 figure recorded; where fewer than three were made, the count says so.
 
+- **lane_hot: d2_edges, input_delay, prbs and bits_compared.** With fast transistors at 125 C the replica chain
+  loses 22 of 28 and 28 of 28 qualified edges before D2 (1.26 / 1.14 V), the 3 UI class comes at 647.5 / 694.4
+  ps, and the lane's phase runs off, so no bit is compared (clean-clone run at a637ed2). Six attempts are
+  recorded under Oscillator; the best met the delay bench with 4-5 ps of margin at ss but not the lane at 125 C.
 - **prbs_corners and lane_counts** (met). With one decision for both detector inputs, the orphan limit and the
   doublet gates, the lane carries PRBS-7 with no error after pulling in from 0.25 UI off at tt, ss and ff (0 in
   304 / 280 / 296 bits in the working-tree runs of 2026-12-22; the clean-clone run's figures are in the README),
