@@ -348,7 +348,8 @@ PDCURVE_BITS = 132             # 16 before the pump starts, 108 swept, 8 of dete
 PD_LATENCY = 4 * UI
 PDCURVE_OFFSET = 0.0125        # ring this far fast with the loop opened: the phase sweeps 1.35 UI in 108 UI
 COUNT_SPAN = 0.3 * UI          # pdcurve counts qualified edges this near its zero (beyond, q(i-3) arms by design)
-PULL_IN = {"tt": 0.25 * UI, "ss": -0.25 * UI, "ff": 0.25 * UI, "ff_hot": 0.25 * UI, "ff_hot_low": 0.25 * UI}   # transmitter late (+) or early off the eye centre
+# transmitter late (+) or early off the eye centre
+PULL_IN = {"tt": 0.25 * UI, "ss": -0.25 * UI, "ff": 0.25 * UI, "ff_hot": 0.25 * UI, "ff_hot_low": 0.25 * UI}
 LOCKED = 0.1 * UI              # the compared bits start once the sampling phase is this near the eye centre
 # the pump's charge for a qualified edge: the pair, or an orphan's lone pulse and its doublet (2L and the reset,
 # about 1.3 UI), before the next qualified edge at least 3 UI later
@@ -429,8 +430,8 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     workdir.mkdir(parents=True, exist_ok=True)
     found = {}
     band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd, found)
-    # A delay block run that loses D2 edges leaves the model without its detector, but the transistor lane still
-    # runs, so its bits are compared; the model's rows then print nothing and fail.
+    # A delay block run that loses D2 edges leaves the model without its detector; the transistor lane still runs
+    # and prints its own figures, and the model's rows print nothing and fail.
     try:
         model = loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
     except blocks.MissingD2Edges as error:

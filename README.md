@@ -52,13 +52,14 @@ monotonic range, limit and orphan charge at ss are not met; `signoff/pending` li
 figure and the attempts made, and `doc/design_notes.rst` (Open rows, Loop damping) the analysis.
 
 With fast transistors at 125 C the lane loses the data at both ends of the supply range. `signoff/lane_hot.toml`
-runs the `delay` bench and the lane there on every landing (ff with fast passives, 1.26 V and 1.14 V). In that run
-the replica chain loses 22 of 28 and 28 of 28 qualified edges before D2 and its 3 UI gap class comes at 647.5 and
-694.4 ps against 700-800 ps; in the lane the model's delay block run loses 14 of 16 and 16 of 16 edges, and the
-transistor lane, run without the model, drifts from -0.41 and -0.35 UI at the pump's release to -1.9 and
--3.5 UI 180 ns later, so no bit is compared. The cause is measured: the diode loads carry 78 / 72 % of the tail at
-the low level there (39 % at ff and -40 C), the biased load runs near threshold, and the replica stages' pulse
-dies before D2's converter. The attempts so far are in `doc/design_notes.rst` (Oscillator) and the rows in
+runs the `delay` bench and the lane there on every landing (ff with fast passives, 1.26 V and 1.14 V; ring stage
+extracted, other blocks schematic). In that run the replica chain loses 22 of 28 and 28 of 28 qualified edges
+before D2 and its 3 UI gap class comes at 647.5 and 694.4 ps against 700-800 ps; in the lane the model's delay
+block run loses 14 of 16 and 16 of 16 edges, and the transistor lane, run without the model, drifts from -0.41 and
+-0.35 UI at the pump's release to -1.9 and -3.5 UI 180 ns later, so no bit is compared. In a deck of the replica
+bias alone at the lock band (schematic, working tree of 2026-12-23) the diode loads carry 78 / 72 % of the tail at
+the low level there (39 % at ff and -40 C), the biased load runs near threshold, and the replica stages' pulse dies
+before D2's converter. The attempts so far are in `doc/design_notes.rst` (Oscillator) and the rows in
 `signoff/pending`.
 
 Studies outside CI (make targets, each writing its results with its failures, each named in the datasheet):
