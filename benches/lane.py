@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import re
 import sys
 import time as time_module
@@ -15,6 +16,7 @@ from model import ctle  # noqa: E402
 from model import eye as eye_model  # noqa: E402
 from model import lane as lane_model  # noqa: E402
 from model import loop as model_loop  # noqa: E402
+from model import plant as model_plant  # noqa: E402
 from octet import blocks, control, lanetiming, loop, measure, pd, ring, sigdet, spice, tx  # noqa: E402
 from octet.prbs import prbs7  # noqa: E402
 from octet.wave import crossings, read_wrdata  # noqa: E402
@@ -825,26 +827,53 @@ def model_run():
     start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_width / 2)
 
 
+# strobe phases of the power-on runs: bit 0's eye centre this many eighths of a UI after the reference's grid, so
+# that the reference loop holds the signal detect's strobe (and the sampling phase met at the handover) that far
+# before an eye centre; four eighths put it on a crossing
+START_PHASES = 8
+
+
 def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
-    """Power-on to data lock with the logic in Icarus on this corner's model: lock_time_us, the later of the
-    logic's data-lock flag and the sampling phase settling within 0.1 UI of the model's lock point. A sample
-    further than eye_half (half the statistical eye's width at 1e-12) from the eye centre counts as lost."""
-    result = logic.power_on(header, netlist, workdir / "logic", vdd, runs["seen"], lane.detector, lane.lock.phase,
-                            eye_half, pushing=lane.ring_values.pushing)
+    """Power-on to data lock with the logic in Icarus on this corner's model, once at each of START_PHASES strobe
+    phases: lock_time_us, the worst over them of the later of the logic's data-lock flag and the sampling phase
+    settling within 0.1 UI of the model's lock point. The plant's signal detect hits where the level of this
+    corner's pulse at the strobe's phase passes the sigdet's thresholds. A sample further than eye_half (half the
+    statistical eye's width at 1e-12) from the eye centre counts as lost."""
+    signal_detect = model_plant.SignalDetect(lane.pulses[lane.code], lane.centre, *runs["sigdet"])
+    seen, times, first = runs["seen"], [], None
+    for step in range(START_PHASES):
+        t_first = step * UI / START_PHASES
+        result = logic.power_on(header, netlist, workdir / "logic" / f"phase{step}", vdd, seen, lane.detector,
+                                lane.lock.phase, eye_half, signal_detect, t_first,
+                                pushing=lane.ring_values.pushing)
+        seen = {tuple(json.loads(key)): value for key, value in result["seen"].items()}
+        handover = result["handover_us"]
+        print(f"# strobe {step}/{START_PHASES} UI before an eye centre in REF: handover at "
+              f"{-1 if handover is None else handover:.3f} us, data lock flag "
+              f"{-1 if result['data_lock_us'] is None else result['data_lock_us']:.3f} us, lock time "
+              f"{-1 if result['lock_time_us'] is None else result['lock_time_us']:.3f} us, "
+              f"{result['returns_to_ref']} returns to REF, state {result['state']} at the end")
+        times.append(result["lock_time_us"])
+        first = first or result
+    result = first
     records = result["records"]
     print(f"logic_band = {result['band']}")
     print(f"logic_state = {result['state']}")
     print(f"logic_ring_runs = {result['ring_runs']}")
     print(f"data_lock_flag_us = {result['data_lock_us'] if result['data_lock_us'] is not None else -1:.3f}")
-    if result["lock_time_us"] is None:
-        raise RuntimeError(f"no data lock within {logic.POWER_ON_STOP * 1e6:.0f} us of power-on on the model")
-    print(f"lock_time_us = {result['lock_time_us']:.3f}")
     final = [record["phase"] for record in records if record["t"] > records[-1]["t"] - 1e-6]
     print(f"phase_final_ui = {np.mean(final) / UI:.4f}")
     print(f"lock_point_ui = {lane.lock.phase / UI:.4f}")
     if corner == "tt":
         logic.trace_plot(records, workdir / f"training_{corner}.png",
                          f"Power-on, logic in the loop, model at {corner}, band {result['band']}", lane.lock.phase)
+    unlocked = [step for step, value in enumerate(times) if value is None]
+    if unlocked:
+        # lock_time_us is not printed, so its row fails; the model's other figures stand
+        print(f"# no data lock within {logic.POWER_ON_STOP * 1e6:.0f} us of power-on on the model at strobe phases "
+              f"{', '.join(f'{step}/{START_PHASES}' for step in unlocked)} UI: lock_time_us not printed")
+        return
+    print(f"lock_time_us = {max(times):.3f}")
 
 
 def arguments(argv):

@@ -110,13 +110,21 @@ def train(header, netlist, workdir, vdd, pushing=0.0):
     return result
 
 
-def power_on(header, netlist, workdir, vdd, seen, detector, lock_phase, eye_half, pushing=0.0):
-    """The logic from power-on to data lock on this corner's model (ring runs seeded with `seen`)."""
+def power_on(header, netlist, workdir, vdd, seen, detector, lock_phase, eye_half, signal_detect, t_first,
+             pushing=0.0):
+    """The logic from power-on to data lock on this corner's model (ring runs seeded with `seen`), the signal detect
+    the corner's (model.plant.SignalDetect) and bit 0's eye centre at t_first (s): while the reference loop holds
+    the ring, the strobe stands -t_first from an eye centre (modulo a UI)."""
+    pulse = signal_detect.pulse
     inputs = dict(header=str(header), netlist=str(netlist), workdir=str(Path(workdir) / "ring"), vdd=vdd,
-                  pushing=pushing, duration=POWER_ON_STOP, lock_phase=lock_phase, eye_half=eye_half,
+                  pushing=pushing, duration=POWER_ON_STOP, lock_phase=lock_phase, eye_half=eye_half, t_first=t_first,
                   seen={json.dumps(list(key)): value for key, value in seen.items()},
                   detector=dict(offsets=list(map(float, detector.offsets)), charges=list(map(float, detector.charges)),
-                                terms={str(gap): value for gap, value in detector.class_terms.items()}))
+                                terms={str(gap): value for gap, value in detector.class_terms.items()}),
+                  signal_detect=dict(time=list(map(float, pulse.time)), value=list(map(float, pulse.value)),
+                                     mean=float(pulse.mean), centre=float(signal_detect.centre),
+                                     threshold_p=float(signal_detect.threshold_p),
+                                     threshold_n=float(signal_detect.threshold_n)))
     return cocotb_run("power_on", Path(workdir), inputs)
 
 

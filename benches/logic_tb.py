@@ -19,7 +19,7 @@ from cocotb.utils import get_sim_time
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import loop, plant  # noqa: E402
+from model import eye, loop, plant  # noqa: E402
 from model.band_table import TABLES  # noqa: E402
 from logic import KVCO_STEP  # noqa: E402
 
@@ -44,6 +44,14 @@ CORNERS = {
 }
 VRANGE = (0.35, 0.85)                  # the ring's control range (architecture), flat beyond
 ICP = 25e-6
+# The signal detect on a single-pole front end (model.plant.typed_signal_detect): 0.30 V and 160 ps give the miss
+# fraction against the strobe's phase of the tt pulse (channel, pads, CTLE at boost 2; model bench's pulse run, as
+# in the clean-clone run at a637ed2) on PRBS-7 within 0.01 a phase in 1/32 UI steps: a miss band 0.16 UI wide about
+# the crossing, half the strobes missing on it; the threshold is the sigdet bench's at tt (59.2 mV, same run)
+SIGNAL_DETECT = dict(amplitude=0.30, tau=160e-12, threshold=59.2e-3)
+CROSSING = UI / 2                      # bit 0's eye centre at power-on plus this: REF holds the strobe on a crossing
+SIGNAL_LATE = 12e-6                    # a line first seen after REF lock
+HANDOVER_BOUND = 1e-6                  # from the signal to the handover: two windows of the qualifier and the crossing
 
 
 # PLANTS
@@ -55,6 +63,10 @@ def typed_detector(gain):
     offsets = np.array([-0.48 * UI, -reach, 0.0, reach, 0.48 * UI])
     charges = np.array([limit, limit, 0.0, -limit, -limit])
     return loop.Detector(offsets, charges, {gap: 0.0 for gap in (3, 4, 5, 6, 7)}, UI)
+
+
+def typed_signal_detect():
+    return plant.typed_signal_detect(SIGNAL_DETECT["amplitude"], SIGNAL_DETECT["tau"], SIGNAL_DETECT["threshold"], UI)
 
 
 def typed_ring(corner, scale=1.0, drift=None):
@@ -292,7 +304,7 @@ def failed_by(records, limit):
 def tt_plant(tx, ring=None, **keywords):
     """The plant with the typical corner's figures (or another ring) and the typed detector."""
     ring = typed_ring("tt")[0] if ring is None else ring
-    return plant.Plant(ring, typed_detector(CORNERS["tt"]["gain"]), tx, **keywords)
+    return plant.Plant(ring, typed_detector(CORNERS["tt"]["gain"]), tx, typed_signal_detect(), **keywords)
 
 
 def never(records, key):
@@ -301,7 +313,8 @@ def never(records, key):
 
 async def case_power_on(dut, corner):
     ring, table = typed_ring(corner)
-    model = plant.Plant(ring, typed_detector(CORNERS[corner]["gain"]), prbs_tx(25e-6), vdd=table["vdd"])
+    model = plant.Plant(ring, typed_detector(CORNERS[corner]["gain"]), prbs_tx(25e-6), typed_signal_detect(),
+                        vdd=table["vdd"])
     harness = await run(dut, model, 25e-6)
     return power_on_checks(harness, table), harness
 
@@ -431,6 +444,37 @@ async def case_offset(dut, ppm):
     return failures, harness
 
 
+async def case_strobe_on_crossing(dut, ppm):
+    """The link partner starts sending PRBS-7 after the lane has locked to the reference (the line is seen from
+    12 us), with bit 0's eye centre half a UI off the reference's grid: REF holds the signal detect's strobe on the
+    data's crossings (at 0 ppm for good, at a small offset drifting off them slowly), where about half of its
+    strobes miss. The handover must follow within a microsecond of the signal."""
+    table = TABLES["tt"]
+    # bit centres fall on the reference's 0.5 ns grid plus CROSSING at SIGNAL_LATE: bit 0's centre is moved by what
+    # the offset has gathered by then
+    ui = UI / (1 + ppm * 1e-6)
+    t_first = (CROSSING + SIGNAL_LATE - round(SIGNAL_LATE / ui) * ui) % UI
+    model = tt_plant(prbs_tx(26e-6, ppm=ppm, settled=SIGNAL_LATE, t_first=t_first))
+    harness = await run(dut, model, 26e-6)
+    records = harness.records
+    failures = power_on_checks(harness, table)
+    handover = first(records, lambda r: r["sel"])
+    if handover is None or handover > SIGNAL_LATE + HANDOVER_BOUND:
+        failures.append(f"handover at {handover} s, limit {(SIGNAL_LATE + HANDOVER_BOUND) * 1e6:.1f} us")
+    # the case's premise: REF lock before the signal, and the strobe within 0.05 UI of a crossing in REF over the
+    # bound that follows the signal
+    locked = first(records, lambda r: r["ref_locked"])
+    if locked is None or locked >= SIGNAL_LATE:
+        failures.append(f"REF lock at {locked} s, not before the signal at {SIGNAL_LATE * 1e6:.0f} us")
+    phases = [abs(r["phase"]) / UI for r in records if SIGNAL_LATE <= r["t"] < SIGNAL_LATE + HANDOVER_BOUND
+              and r["state"] == 2]
+    if not phases:
+        failures.append("no record in REF after the signal")
+    elif min(phases) < 0.45:
+        failures.append(f"the strobe came {0.5 - min(phases):.3f} UI off the crossing in REF")
+    return failures, harness
+
+
 async def case_alternating_from_handover(dut):
     tx = plant.Transmitter([(0.0, "alternating")], ppm=300.0, stop=22e-6, t_settled=1e-6)
     model = tt_plant(tx)
@@ -557,6 +601,8 @@ CASES = [
     ("dropout_2us_plus300ppm", lambda dut: case_dropout(dut, 2e-6)),
     ("plus_300ppm_prbs7", lambda dut: case_offset(dut, +300.0)),
     ("minus_300ppm_prbs31", lambda dut: case_offset(dut, -300.0)),
+    ("zero_ppm_strobe_on_crossing", lambda dut: case_strobe_on_crossing(dut, 0.0)),
+    ("plus_10ppm_strobe_on_crossing", lambda dut: case_strobe_on_crossing(dut, 10.0)),
     ("alternating_from_handover_plus300ppm", case_alternating_from_handover),
     ("alternating_after_lock_plus300ppm", case_alternating_after_lock),
     ("supply_step_60mv", case_supply_step),
@@ -643,11 +689,20 @@ class MeasuredRing:
 
 
 def corner_plant(inputs, measured, detector=None):
+    """The plant on this corner's ring runs. The signal detect is the corner's (inputs "signal_detect": the pulse at
+    the CTLE output, its eye centre and the two thresholds) where given, else the typed one; "t_first" places bit 0's
+    eye centre, and with it the strobe's phase while the reference loop holds the ring."""
     ring = plant.RingPlant(measured.band, measured.kvco, measured.vmid, VRANGE, inputs.get("pushing", 0.0))
     if detector is None:
         detector = typed_detector(CORNERS["tt"]["gain"])        # the data loop is not reached before handover
-    tx = prbs_tx(inputs["duration"], settled=inputs.get("settled", 1e-6))
-    return plant.Plant(ring, detector, tx, vdd=inputs["vdd"], eye_half=inputs.get("eye_half", 0.4 * UI))
+    figures = inputs.get("signal_detect")
+    if figures is None:
+        signal_detect = typed_signal_detect()
+    else:
+        pulse = eye.Pulse(np.array(figures["time"]), np.array(figures["value"]), UI, figures["mean"])
+        signal_detect = plant.SignalDetect(pulse, figures["centre"], figures["threshold_p"], figures["threshold_n"])
+    tx = prbs_tx(inputs["duration"], settled=inputs.get("settled", 1e-6), t_first=inputs.get("t_first", 0.1e-9))
+    return plant.Plant(ring, detector, tx, signal_detect, vdd=inputs["vdd"], eye_half=inputs.get("eye_half", 0.4 * UI))
 
 
 def run_summary(harness, measured):
@@ -697,4 +752,9 @@ async def power_on(dut):
                                                                                    inputs["lock_phase"]))
     summary["data_lock_us"] = (lambda t: None if t is None else t * 1e6)(first(harness.records,
                                                                                lambda r: r["lock"]))
+    # returns to REF after a handover: a runaway the logic caught, or a loss of signal outlasting the hold
+    records = harness.records
+    summary["returns_to_ref"] = sum(1 for before, after in zip(records, records[1:])
+                                    if before["state"] in (3, 4, 5) and after["state"] == 2)
+    summary["handover_us"] = (lambda t: None if t is None else t * 1e6)(first(records, lambda r: r["sel"]))
     write(summary)

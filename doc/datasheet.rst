@@ -201,6 +201,10 @@ the data loop, clearing the PFD, and raises data lock when a two-window sum read
 qualified edges throughout. A search that cannot come within half a band step ends in FAIL with
 ``cal_fail``; 8 us in REF without lock starts one more search, then FAIL.
 
+At 0 ppm the handover can wait without bound: a line first seen after REF lock, with the signal detect's strobe
+on the data's crossings, misses about half of its strobes there and never gives the 64 hits in a row that qualify
+it, and REF clears its time-out while locked, so the lane stays in REF with no status beyond the state.
+
 .. image:: plots/training_tt.png
 
 Training trace: the logic in Icarus on the model at tt, from power-on to data lock (``model`` bench).

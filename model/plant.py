@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.linalg import expm
 
-from model import loop
+from model import eye, loop
 from octet import delay
 from octet.prbs import prbs
 
@@ -127,6 +127,68 @@ def pattern(name, count):
     raise ValueError(f"pattern {name!r} is not one of {PATTERNS}")
 
 
+# SIGNAL DETECT
+
+@dataclass(frozen=True)
+class SignalDetect:
+    """The signal detect's two samplers at a strobe, on the CTLE output's level there:
+
+        level = sum_k c_k(centre + phase) (2 b[n - k] - 1),  hit_p = level > threshold_p,  hit_n = level < threshold_n
+
+    n is the bit whose eye centre is nearest the strobe's decision, phase the decision against that centre (s,
+    positive late), c_k the pulse response's cursors (model.eye.cursors) and centre the eye centre against the
+    pulse's peak. Bits before the first sent add nothing. No noise: the level decides as it stands, so a strobe on
+    a crossing between unlike bits misses and one on a crossing between like bits hits, as on transistors.
+    """
+    pulse: object                # model.eye.Pulse at the CTLE output
+    centre: float                # s, eye centre against the pulse's peak
+    threshold_p: float           # V, positive
+    threshold_n: float           # V, negative
+    grid: int = 64               # phases a UI at which the cursors are tabulated; linear between them
+
+    def __post_init__(self):
+        if not (self.threshold_p > 0 > self.threshold_n):
+            raise ValueError(f"thresholds {self.threshold_p} and {self.threshold_n} V: need one positive and one "
+                             "negative")
+        if not (isinstance(self.grid, int) and self.grid >= 8):
+            raise ValueError(f"grid {self.grid}: need 8 or more phases a UI")
+        ui = self.pulse.ui
+        phases = np.linspace(-ui / 2, ui / 2, self.grid + 1)
+        matrix, main = eye.cursors(self.pulse, self.centre + phases)
+        object.__setattr__(self, "_phases", phases)
+        object.__setattr__(self, "_cursors", matrix)
+        object.__setattr__(self, "_lags", np.arange(matrix.shape[1]) - main)
+
+    def level(self, bits, index, phase):
+        """The CTLE output's differential level (V about its mean) at the decision."""
+        ui = self.pulse.ui
+        if not -ui / 2 - 1e-15 <= phase <= ui / 2 + 1e-15:
+            raise ValueError(f"phase {phase:.4g} s is not within half a UI of the bit's eye centre")
+        position = (min(max(phase, -ui / 2), ui / 2) + ui / 2) / ui * self.grid
+        low = min(int(position), self.grid - 1)
+        weight = position - low
+        row = (1 - weight) * self._cursors[low] + weight * self._cursors[low + 1]
+        sent = index - self._lags
+        inside = (sent >= 0) & (sent < len(bits))
+        return float(row[inside] @ (2.0 * np.asarray(bits)[sent[inside]] - 1.0))
+
+    def decide(self, bits, index, phase):
+        """(hit_p, hit_n) at one strobe."""
+        level = self.level(bits, index, phase)
+        return int(level > self.threshold_p), int(level < self.threshold_n)
+
+
+def typed_signal_detect(amplitude, tau, threshold, ui=UI):
+    """A signal detect on a single-pole front end: a +1 symbol one UI long settles towards amplitude (V) with time
+    constant tau (s); thresholds +-threshold. The eye centre is the pulse's peak less half a UI's settling, the
+    lone 1's peak falling at the end of its UI."""
+    time = np.arange(-2 * ui, 40 * ui, ui / 32)
+    pulse = eye.Pulse(time, amplitude * eye.single_pole_pulse(time, ui, tau), ui)
+    # the crossing of a long-run transition falls tau ln 2 after the launch; the centre half a UI after that
+    centre = tau * math.log(2) + ui / 2 - pulse.peak_time
+    return SignalDetect(pulse, centre, threshold, -threshold)
+
+
 # PLANT
 
 @dataclass
@@ -145,9 +207,11 @@ class Plant:
     |phase| passes eye_half or where a sample skips or repeats a bit (a slip).
     """
 
-    def __init__(self, ring, detector, transmitter, filter=None, vdd=1.2, t_ring=0.2e-6, eye_half=0.4 * UI,
-                 ref_on=None, dvdd=None, temperature=None, seed=1, stuck=None, response=None):
+    def __init__(self, ring, detector, transmitter, signal_detect, filter=None, vdd=1.2, t_ring=0.2e-6,
+                 eye_half=0.4 * UI, ref_on=None, dvdd=None, temperature=None, seed=1, stuck=None, response=None):
         self.ring, self.detector, self.tx = ring, detector, transmitter
+        self.signal_detect = signal_detect      # SignalDetect: hits by the strobe's phase; None for runs without
+                                                # the logic, whose strobes then never hit
         self.filter = filter or loop.LOOP_VALUES
         self.vdd, self.t_ring, self.eye_half = vdd, t_ring, eye_half
         self.ref_on = ref_on or (lambda t: True)
@@ -270,8 +334,11 @@ class Plant:
         self.byte |= bit << (self.count % SAMPLES_PER_BYTE)
         self.lost += lost
         if self.count % SAMPLES_PER_BYTE == STROBE_SAMPLE:
-            seen = self.tx.detectable(end)
-            self.hits = (int(seen and sent == 1), int(seen and sent == 0))
+            # the signal detect decides at the data samplers' instant (Co3 through its clkbuf and local clock)
+            if self.signal_detect is not None and self.tx.detectable(end) and 0 <= index < self.tx.bits.size:
+                self.hits = self.signal_detect.decide(self.tx.bits, index, self.phase)
+            else:
+                self.hits = (0, 0)
         if (self.count + 1) % SAMPLES_PER_BYTE == 0:
             self.byte_done = (self.byte, *self.hits, self.lost)
             self.byte, self.lost = 0, 0

@@ -59,7 +59,7 @@ def simulate(kvco, v_lock, v_start, first_reference, first_clock, stop, vmid=0.6
         shift += plant.REF_PERIOD
         t_ring += plant.REF_PERIOD
     quiet = plant.Transmitter([(0.0, "zeros")], stop=stop + shift)
-    loop = plant.Plant(ring, _NoDataDetector(), quiet, filter=filter, vdd=vdd, t_ring=t_ring, response=response)
+    loop = plant.Plant(ring, _NoDataDetector(), quiet, None, filter=filter, vdd=vdd, t_ring=t_ring, response=response)
     loop.controls = plant.Controls(band=0, sel=0, preset=0, cp_en=1, pfd_rst=0)
     loop.v1 = loop.v2 = loop.v_ring = v_start
     loop.next_ref = first_reference + shift

@@ -64,10 +64,10 @@ def front_end_lines():
             "Xctle inp inn outp outn b1 b0 ib_ctle vdd 0 ctle"]
 
 
-def clock_lines(vdd, name, node, delay, edge=CLOCK_EDGE):
+def clock_lines(vdd, name, node, delay, edge=CLOCK_EDGE, period=PERIOD):
     """The sigdet's clock as the lane makes it: Co3 with a converter's edge into a clkbuf. delay: start of the first rise."""
-    high = PERIOD / 2 - edge
-    return [f"V{name} {name}_src 0 PULSE(0 {vdd} {delay:g} {edge:g} {edge:g} {high:g} {PERIOD:g})",
+    high = period / 2 - edge
+    return [f"V{name} {name}_src 0 PULSE(0 {vdd} {delay:g} {edge:g} {edge:g} {high:g} {period:g})",
             f"X{name} {name}_src {node} vdd 0 clkbuf"]
 
 
@@ -186,9 +186,11 @@ def quiet_deck(header, netlist, vdd, strobes, data_name="quiet.txt", front_end_f
     return "\n".join(lines) + "\n", ["clk", "hit_p", "hit_n", "vdd", "i_vdd"]
 
 
-def prbs_deck(header, netlist, vdd, bits, t0, clock_delay, tstop, edge=CLOCK_EDGE, data_name="prbs.txt"):
+def prbs_deck(header, netlist, vdd, bits, t0, clock_delay, tstop, edge=CLOCK_EDGE, data_name="prbs.txt",
+              period=PERIOD):
     """The bench transmitter's bits through the channel, pads, termination, bias and CTLE (boost 2) as the lane
-    wires them, with the lane's supply ripple; the sigdet on the CTLE output, clocked through a clkbuf.
+    wires them, with the lane's supply ripple; the sigdet on the CTLE output, clocked through a clkbuf (period: the
+    clock's, PERIOD at lock).
 
     The eight data samplers and the limiter on the CTLE output are C_LOADS a side. The ibias outputs other than
     the CTLE's are left open: each is its own PMOS mirror, so the CTLE's current does not see them.
@@ -200,7 +202,7 @@ def prbs_deck(header, netlist, vdd, bits, t0, clock_delay, tstop, edge=CLOCK_EDG
              f"Vdd vdd 0 SIN({vdd} {RIPPLE_VPP / 2:g} {RIPPLE_HZ:g})"]
     lines += tx.source_lines(bits, t0, names=("Vtxp", "Vtxn"), nodes=("emfp", "emfn"), ground="0")
     lines += front_end_lines() + [f"Clp outp 0 {C_LOADS:g}", f"Cln outn 0 {C_LOADS:g}"]
-    lines += clock_lines(vdd, "ck", "cbo3", clock_delay, edge)
+    lines += clock_lines(vdd, "ck", "cbo3", clock_delay, edge, period)
     lines += ["Xsd outp outn cbo3 hit_p hit_n vdd 0 sigdet",
               f"Chp hit_p 0 {C_HIT:g}", f"Chn hit_n 0 {C_HIT:g}",
               ".control",
@@ -357,3 +359,58 @@ def wrong_sign(hit_p, hit_n, level):
         raise ValueError("hit_p, hit_n and level differ in length")
     bad = ((hit_p == 1) & (level < 0)) | ((hit_n == 1) & (level > 0)) | ((hit_p == 1) & (hit_n == 1))
     return int(np.sum(bad))
+
+
+def window_hits(hit_p, hit_n, window):
+    """Fewest strobes with a hit (hit_p or hit_n) among any `window` consecutive strobes."""
+    hit_p, hit_n = np.asarray(hit_p), np.asarray(hit_n)
+    if hit_p.shape != hit_n.shape or hit_p.ndim != 1:
+        raise ValueError("hit_p and hit_n must be one-dimensional and of one length")
+    if not (int(window) == window and window >= 1):
+        raise ValueError(f"window {window}: need a whole number of strobes")
+    if hit_p.size < window:
+        raise ValueError(f"{hit_p.size} strobes, fewer than a window of {window}")
+    hit = ((hit_p != 0) | (hit_n != 0)).astype(int)
+    sums = np.convolve(hit, np.ones(int(window), dtype=int), mode="valid")
+    return int(np.min(sums))
+
+
+def longest_hit_run(hit_p, hit_n):
+    """Most strobes in a row with a hit."""
+    hit_p, hit_n = np.asarray(hit_p), np.asarray(hit_n)
+    if hit_p.shape != hit_n.shape or hit_p.ndim != 1 or hit_p.size == 0:
+        raise ValueError("hit_p and hit_n must be one-dimensional, of one length and not empty")
+    longest = run = 0
+    for hit in (hit_p != 0) | (hit_n != 0):
+        run = run + 1 if hit else 0
+        longest = max(longest, run)
+    return longest
+
+
+def decision_delay(strobes, hit_p, hit_n, time, level, threshold_p, threshold_n, delays):
+    """The delay from the strobes (the clock's crossings, s) at which the input's level best explains the
+    decisions: for each candidate in `delays` (s, ascending), the strobes whose decision disagrees with the level
+    at strobe + delay against the thresholds (hit_p above threshold_p, hit_n below threshold_n, neither between).
+    Returns (delay, disagreements); where several delays tie, the middle one of the first tied run. Only a run whose
+    strobes meet the data at many phases (a clock off the data's rate) fixes the delay."""
+    strobes = np.asarray(strobes, dtype=float)
+    hit_p, hit_n = np.asarray(hit_p), np.asarray(hit_n)
+    time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if strobes.ndim != 1 or strobes.size == 0 or hit_p.shape != strobes.shape or hit_n.shape != strobes.shape:
+        raise ValueError("strobes, hit_p and hit_n must be one-dimensional, of one length and not empty")
+    if time.shape != level.shape or time.size < 2 or not np.all(np.diff(time) > 0):
+        raise ValueError("time must rise and match the level")
+    if delays.ndim != 1 or delays.size == 0 or not np.all(np.diff(delays) > 0):
+        raise ValueError("delays must be a rising, non-empty list")
+    if not threshold_p > 0 > threshold_n:
+        raise ValueError("threshold_p must be positive and threshold_n negative")
+    if strobes[0] + delays[0] < time[0] or strobes[-1] + delays[-1] > time[-1]:
+        raise ValueError("a strobe plus a delay falls outside the record")
+    at = np.interp(strobes[None, :] + delays[:, None], time, level)
+    wrong = ((at > threshold_p) != (hit_p != 0)) | ((at < threshold_n) != (hit_n != 0))
+    counts = np.sum(wrong, axis=1)
+    best = np.flatnonzero(counts == counts.min())
+    run = best[: np.argmax(np.append(np.diff(best) != 1, True)) + 1]
+    middle = run[(run.size - 1) // 2]
+    return float(delays[middle]), int(counts[middle])

@@ -11,12 +11,15 @@ DETECTOR = loop.Detector([-240e-12, -200e-12, 0.0, 200e-12, 240e-12], [6.2e-15, 
                          {3: 0.0, 4: 0.0, 5: 0.0, 6: 0.0, 7: 0.0}, UI)
 
 
+SIGNAL_DETECT = plant.typed_signal_detect(0.3, 160e-12, 0.06)
+
+
 def ring(f0=250e6, kvco=KVCO, pushing=0.0, drift=None):
     return plant.RingPlant(plant.table([f0] * 32), lambda band: kvco, VMID, (0.35, 0.85), pushing, drift)
 
 
 def model(f0=250e6, sel=0, preset=0, cp_en=1, name="prbs7", t_first=0.1e-9):
-    lane = plant.Plant(ring(f0), DETECTOR, plant.Transmitter([(0.0, name)], stop=10e-6, t_first=t_first))
+    lane = plant.Plant(ring(f0), DETECTOR, plant.Transmitter([(0.0, name)], stop=10e-6, t_first=t_first), SIGNAL_DETECT)
     lane.controls.sel, lane.controls.preset, lane.controls.cp_en = sel, preset, cp_en
     return lane
 
@@ -189,7 +192,7 @@ def test_data_detector_pulls_the_phase_to_zero(offset):
 
 def test_dead_ring_does_not_step():
     lane = plant.Plant(plant.RingPlant(plant.table([0.0] * 32), lambda band: KVCO, VMID, (0.35, 0.85)), DETECTOR,
-                       plant.Transmitter([(0.0, "prbs7")], stop=1e-6))
+                       plant.Transmitter([(0.0, "prbs7")], stop=1e-6), SIGNAL_DETECT)
     start = lane.time
     assert lane.step() is False
     assert lane.time == start and lane.count == 0 and lane.frequency == 0.0
@@ -201,7 +204,7 @@ def test_ring_control_response_delays_and_settles():
     ring = plant.RingPlant(plant.table([250e6] * 32), lambda band: 100e6, 0.6, (0.35, 0.85))
     quiet = plant.Transmitter([(0.0, "zeros")], stop=1e-6)
     response = loop.ControlResponse(2e-9, 2 * np.pi * 200e6, 0.7)
-    model = plant.Plant(ring, DETECTOR, quiet, t_ring=1e-9, response=response)
+    model = plant.Plant(ring, DETECTOR, quiet, None, t_ring=1e-9, response=response)
     model.controls = plant.Controls(band=0, sel=0, preset=0, cp_en=0, pfd_rst=0)
     model.v2 = model.v1 = 0.7            # a step from the ring's view at 0.6 V
     seen = []
@@ -213,3 +216,58 @@ def test_ring_control_response_delays_and_settles():
     assert np.allclose(early, 250e6)                         # nothing moves within the delay
     assert frequency[-1] == pytest.approx(260e6, rel=1e-4)   # then 100 MHz/V of the 0.1 V step
     assert frequency.max() < 261e6                           # 0.7 damping: under 5 % overshoot
+
+
+# SIGNAL DETECT
+
+def test_signal_detect_long_runs_hit_their_own_side():
+    bits = np.array([0] * 30 + [1] * 30, dtype=np.uint8)
+    # the middle of each run, at the eye centre and a quarter UI either side
+    for phase in (-UI / 4, 0.0, UI / 4):
+        assert SIGNAL_DETECT.level(bits, 45, phase) == pytest.approx(0.3, rel=0.01)
+        assert SIGNAL_DETECT.level(bits, 15, phase) == pytest.approx(-0.3, rel=0.01)
+        assert SIGNAL_DETECT.decide(bits, 45, phase) == (1, 0)
+        assert SIGNAL_DETECT.decide(bits, 15, phase) == (0, 1)
+
+
+def test_signal_detect_crossing_between_unlike_bits_misses():
+    bits = np.array([0] * 30 + [1] * 30, dtype=np.uint8)
+    # half a UI after the last 0's centre the single pole has crossed zero: tau ln 2 after the boundary, at the
+    # eye centres' midpoint
+    assert abs(SIGNAL_DETECT.level(bits, 29, UI / 2)) < 0.01
+    assert SIGNAL_DETECT.decide(bits, 29, UI / 2) == (0, 0)
+    assert SIGNAL_DETECT.decide(bits, 30, -UI / 2) == (0, 0)
+    # the same instant between like bits hits
+    assert SIGNAL_DETECT.decide(bits, 40, UI / 2) == (1, 0)
+
+
+def test_signal_detect_bits_before_the_first_add_nothing():
+    bits = np.array([1] * 40, dtype=np.uint8)
+    # bit 0 alone has settled only partly: one symbol's pulse, not a run's
+    assert 0 < SIGNAL_DETECT.level(bits, 0, 0.0) < SIGNAL_DETECT.level(bits, 20, 0.0)
+
+
+def test_signal_detect_rejects_bad_thresholds_and_phases():
+    pulse = SIGNAL_DETECT.pulse
+    with pytest.raises(ValueError):
+        plant.SignalDetect(pulse, SIGNAL_DETECT.centre, -0.06, 0.06)
+    with pytest.raises(ValueError):
+        plant.SignalDetect(pulse, SIGNAL_DETECT.centre, 0.06, 0.06)
+    with pytest.raises(ValueError):
+        SIGNAL_DETECT.level(np.ones(10, dtype=np.uint8), 5, 0.6 * UI)
+
+
+@pytest.mark.parametrize("t_first, hit_share", [(0.0, (1.0, 1.0)), (UI / 2, (0.4, 0.6))])
+def test_reference_loop_strobes_at_the_phase_t_first_sets(t_first, hit_share):
+    # locked to the reference, the strobe stands t_first before an eye centre: at it every strobe hits, on a
+    # crossing about half of PRBS-7's miss
+    lane = model(t_first=t_first)
+    hits, phases = [], []
+    while lane.time < 4e-6:
+        lane.step()
+        if lane.time > 3e-6 and lane.count % 8 == 4:
+            hits.append(sum(lane.hits))
+            phases.append(abs(lane.phase) / UI)
+    assert len(hits) > 200
+    assert hit_share[0] <= np.mean(hits) <= hit_share[1]
+    assert np.min(phases) == pytest.approx(abs(t_first) / UI, abs=0.01)

@@ -200,3 +200,71 @@ def test_logic_levels():
         sigdet.logic_levels([0.01, 0.6], VDD)
     with pytest.raises(ValueError):
         sigdet.logic_levels([], VDD)
+
+
+def test_window_hits_known_answer_both_orders():
+    # hits (either side) 1 1 0 1 0 0 0 1: windows of 4 hold 3, 2, 1, 1, 1
+    hit_p = np.array([1, 0, 0, 1, 0, 0, 0, 0])
+    hit_n = np.array([0, 1, 0, 0, 0, 0, 0, 1])
+    assert sigdet.window_hits(hit_p, hit_n, 4) == 1
+    assert sigdet.window_hits(hit_n, hit_p, 4) == 1
+    assert sigdet.window_hits(hit_p, hit_n, 2) == 0
+    assert sigdet.window_hits(hit_p, hit_n, 8) == 4
+    # the sparse stretch first, then the dense one: the fewest is found wherever it stands
+    assert sigdet.window_hits(hit_p[::-1], hit_n[::-1], 4) == 1
+    # both at once count as one hit
+    assert sigdet.window_hits(np.ones(5, int), np.ones(5, int), 5) == 5
+
+
+def test_window_hits_rejects_short_or_garbled_records():
+    with pytest.raises(ValueError):
+        sigdet.window_hits(np.ones(3, int), np.ones(3, int), 4)
+    with pytest.raises(ValueError):
+        sigdet.window_hits(np.ones(4, int), np.ones(3, int), 2)
+    with pytest.raises(ValueError):
+        sigdet.window_hits(np.ones(4, int), np.ones(4, int), 0)
+
+
+def test_longest_hit_run():
+    hit_p = np.array([1, 0, 1, 1, 0, 0, 1, 1, 1, 0])
+    hit_n = np.array([0, 0, 0, 0, 0, 1, 0, 0, 0, 0])
+    # 1 0 1 1 0 1 1 1 1 0: the run of four from strobe 5
+    assert sigdet.longest_hit_run(hit_p, hit_n) == 4
+    assert sigdet.longest_hit_run(hit_n, hit_p) == 4
+    assert sigdet.longest_hit_run(np.zeros(3, int), np.zeros(3, int)) == 0
+    with pytest.raises(ValueError):
+        sigdet.longest_hit_run(np.array([]), np.array([]))
+
+
+def test_decision_delay_finds_a_known_delay_both_ways():
+    # a 1 GHz sine of 0.2 V, strobes every 8.0625 ns (sweeping its phase), decisions taken 123 ps after each strobe
+    time = np.arange(0.0, 700e-9, 1e-12)
+    level = 0.2 * np.sin(2 * np.pi * 1e9 * time)
+    strobes = 1e-9 + np.arange(80) * 8.0625e-9
+    for true in (123e-12, 377e-12):
+        at = 0.2 * np.sin(2 * np.pi * 1e9 * (strobes + true))
+        hit_p, hit_n = (at > 0.05).astype(int), (at < -0.06).astype(int)
+        found, wrong = sigdet.decision_delay(strobes, hit_p, hit_n, time, level, 0.05, -0.06,
+                                             np.arange(0.0, 500e-12, 2e-12))
+        assert wrong == 0
+        assert found == pytest.approx(true, abs=6e-12)
+        # hit_p and hit_n swapped: the best delay moves by half the sine's period, and some strobes disagree
+        found, wrong = sigdet.decision_delay(strobes, hit_n, hit_p, time, level, 0.05, -0.06,
+                                             np.arange(0.0, 1000e-12, 2e-12))
+        assert abs(found - true) == pytest.approx(500e-12, abs=30e-12)
+
+
+def test_decision_delay_rejects_garbled_inputs():
+    time = np.arange(0.0, 100e-9, 1e-12)
+    level = np.zeros_like(time)
+    strobes = np.array([10e-9, 20e-9])
+    ones = np.ones(2, int)
+    delays = np.arange(0.0, 500e-12, 10e-12)
+    with pytest.raises(ValueError):
+        sigdet.decision_delay(strobes, ones, ones[:1], time, level, 0.05, -0.05, delays)
+    with pytest.raises(ValueError):
+        sigdet.decision_delay(strobes, ones, ones, time, level, -0.05, 0.05, delays)
+    with pytest.raises(ValueError):
+        sigdet.decision_delay(strobes, ones, ones, time, level, 0.05, -0.05, delays[::-1])
+    with pytest.raises(ValueError):
+        sigdet.decision_delay(np.array([99.9e-9]), ones[:1], ones[:1], time, level, 0.05, -0.05, delays)
