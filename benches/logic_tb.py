@@ -603,6 +603,7 @@ CASES = [
     ("minus_300ppm_prbs31", lambda dut: case_offset(dut, -300.0)),
     ("zero_ppm_strobe_on_crossing", lambda dut: case_strobe_on_crossing(dut, 0.0)),
     ("plus_10ppm_strobe_on_crossing", lambda dut: case_strobe_on_crossing(dut, 10.0)),
+    ("minus_10ppm_strobe_on_crossing", lambda dut: case_strobe_on_crossing(dut, -10.0)),
     ("alternating_from_handover_plus300ppm", case_alternating_from_handover),
     ("alternating_after_lock_plus300ppm", case_alternating_after_lock),
     ("supply_step_60mv", case_supply_step),

@@ -196,14 +196,20 @@ Start-up
 After reset the logic holds vctrl at VDD/2 and searches the ring's 32 bands in five binary steps against
 ``clk_core`` (1 us windows, 250 counts at 250 MHz), checks the nearest band, and enters REF, where the
 reference loop pulls the ring onto the reference. REF lock needs two consecutive windows to sum to 500 +- 1
-counts (+-0.2 %). Once the signal detect has qualified the line (64 strobes with hits) the logic hands over to
-the data loop, clearing the PFD, and raises data lock when a two-window sum reads 500 +- 1 again with
-qualified edges throughout. A search that cannot come within half a band step ends in FAIL with
-``cal_fail``; 8 us in REF without lock starts one more search, then FAIL.
+counts (+-0.2 %). Once the signal detect has qualified the line the logic hands over to the data loop, clearing
+the PFD, and raises data lock when a two-window sum reads 500 +- 1 again with qualified edges throughout. A
+search that cannot come within half a band step ends in FAIL with ``cal_fail``; 8 us in REF without lock starts
+one more search, then FAIL.
 
-At 0 ppm the handover can wait without bound: a line first seen after REF lock, with the signal detect's strobe
-on the data's crossings, misses about half of its strobes there and never gives the 64 hits in a row that qualify
-it, and REF clears its time-out while locked, so the lane stays in REF with no status beyond the state.
+The line is qualified on a count: 16 strobes with a hit within one window of 64 (256 ns). In REF the strobe
+stands wherever the reference loop holds it against the data, and on the data's crossings about half of
+PRBS-7's strobes miss (31 of 70, at most 5 hits in a row, at least 34 hits in any 64; ``sigdet`` bench,
+schematic, at tt, ss and ff, RUNREF), so a run of hits could wait without bound at 0 ppm while the count qualifies
+the line within two windows of its arrival at any strobe phase and offset. On the model, a line first seen after
+REF lock with the strobe on its crossings locks 2.6 us after it arrives at 0 and +-10 ppm (``logic`` bench, RUNREF).
+Loss of signal is judged apart, on 8 strobes in a row without a hit; the sampled crossing sequence of PRBS-7 has
+no run of 8 misses. A pattern whose period divides 8 UI (1100, 11110000) can put every strobe on one of its
+transitions at 0 ppm; the lane then waits in REF, as for a quiet line.
 
 .. image:: plots/training_tt.png
 

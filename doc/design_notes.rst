@@ -326,6 +326,11 @@ between commits 707bee5 and f11d928 (schematic), unless a clean-clone run is nam
   outer traces of an eye.
 - The signal detect with its clkbuf draws 157-172 uW on the quiet input at tt (the ten mismatch samples), above
   the 120 uW the plan gave it; what takes the difference was not measured.
+- The decision's delay after the clock had been inferred from lane runs. The ``sigdet`` bench now measures it: a
+  run whose strobe slips a 64th of a UI a period meets the data at every phase, and the delay at which the CTLE
+  output's level against the thresholds explains the most decisions is 174 / 232 / 142 ps after the clkbuf's
+  output at tt / ss / ff (0 / 0 / 2 of 70 decisions unexplained). At the locked lane's phase the decision then
+  stands -0.006 / +0.142 / -0.090 UI from the eye centre (working-tree runs of 2026-12-24, schematic).
 - The sampler's aperture that the lane and the model take (``benches/sampler_timing.sp``) was measured with 50 ps
   clock edges, while C(i) rise in 114 / 172 / 82 ps (10-90 %) at tt / ss / ff. Under the real edge the data
   sampler decided about 25 ps later at ss in a one-off run beside the signal detect's bench. Not re-measured yet
@@ -608,6 +613,22 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   the dropout (with the fix, ``los`` cleared 284 ns after the line came back at 16.1 us), so loss of signal
   outlasted the 256 ns hold and the lane fell back to REF although the line was back after 100 ns. Fix: a separate ``quiet`` flag (8 strobes without a hit, cleared by two hits) drives HOLD;
   the 64-strobe qualification only gates the handover and data lock.
+- **A line seen after REF lock at 0 ppm was never qualified.** The plant's signal detect had scored a hit on
+  every strobe whatever its phase; it now decides on the level of the pulse response at the strobe's phase
+  against the thresholds (``model.plant.SignalDetect``; the logic bench types a single-pole front end whose miss
+  fraction against phase matches the tt pulse's within 0.01). With the line seen from 12 us and the bits' centres
+  half a UI off the reference's grid, REF held the strobe on the data's crossings: at 0 ppm the lane stayed in REF
+  to the end of the 26 us run, and at +10 ppm it handed over 3.8 us after the signal (working-tree runs of
+  2026-12-24; the -10 ppm case came with the fix). On transistors (``sigdet`` bench, decisions placed on the crossings with the delay that its sweep
+  run measures) 31 of 70 strobes miss at tt, ss and ff and the longest run of hits is 5, while ``present`` asked
+  64 in a row. With the line seen from power-on the model had not shown it: ``present`` rose during the band
+  search, and the handover came at 9.92 us at all eight strobe phases. Fix: ``present`` on 16 hits within a window
+  of 64 strobes; the fewest hits in any 64 on the crossings is 34. The three cases now lock 2.6 us after the
+  signal, and the planted fault ``present_on_a_run`` (a miss restarts the count) fails them.
+- **The count left no setup slack.** Routed with the counters fed straight from ``hit_p`` and ``hit_n``, which the
+  constraints bring 1.78 ns into the 2.5 ns byte clock, the worst path at the slow library met with 0.000 ns
+  (``flow`` bench, working tree of 2026-12-24). Fix: one flop takes the strobe's hit before the counters, a byte
+  clock of latency; the slack is 0.237 ns (0.190 ns before the count).
 - **Data lock on alternating data.** With 1010 from the handover at +300 ppm, data lock rose at 14.43 us. The
   bench's trace (32 ns records) showed ``no_edge`` high through the window until 14.34 us; at 14.37 us the held
   phase passed 0.4 UI, the edge of the eye the plant takes, the plant returned random bits (61 lost in the
