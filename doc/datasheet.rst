@@ -201,15 +201,15 @@ the PFD, and raises data lock when a two-window sum reads 500 +- 1 again with qu
 search that cannot come within half a band step ends in FAIL with ``cal_fail``; 8 us in REF without lock starts
 one more search, then FAIL.
 
-The line is qualified on a count: 16 strobes with a hit within one window of 64 (256 ns). In REF the strobe
-stands wherever the reference loop holds it against the data, and on the data's crossings about half of
-PRBS-7's strobes miss (31 of 70, at most 5 hits in a row, at least 34 hits in any 64; ``sigdet`` bench,
-schematic, at tt, ss and ff, working-tree runs of 2026-12-24), so a run of hits could wait without bound at 0 ppm while the count qualifies
-the line within two windows of its arrival at any strobe phase and offset. On the model, a line first seen after
-REF lock with the strobe on its crossings locks 2.6 us after it arrives at 0 and +-10 ppm (``logic`` bench, working-tree runs of 2026-12-24).
-Loss of signal is judged apart, on 8 strobes in a row without a hit; the sampled crossing sequence of PRBS-7 has
-no run of 8 misses. A pattern whose period divides 8 UI (1100, 11110000) can put every strobe on one of its
-transitions at 0 ppm; the lane then waits in REF, as for a quiet line.
+The line is qualified on a count: 16 strobes with a hit within one window of 64 (256 ns). In REF the strobe stands
+wherever the reference loop holds it against the data, and on the data's crossings about half of PRBS-7's strobes
+miss (31 of 70, at most 5 hits in a row, at least 34 hits in any 64; ``sigdet`` bench, schematic, at tt, ss and ff,
+working-tree runs of 2026-12-24), so a run of hits can wait without bound at 0 ppm, while the count qualifies the
+line within two windows of its arrival at any strobe phase and offset. On the model, a line first seen after REF
+lock with the strobe on its crossings locks 2.6 us after it arrives at 0 and +-10 ppm (``logic`` bench, working-
+tree runs of 2026-12-24). Loss of signal is judged apart, on 8 strobes in a row without a hit; the sampled crossing
+sequence of PRBS-7 has no run of 8 misses. A pattern whose period divides 8 UI (1100, 11110000) can put every
+strobe on one of its transitions at 0 ppm; the lane then waits in REF, as for a quiet line.
 
 .. image:: plots/training_tt.png
 
