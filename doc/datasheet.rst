@@ -207,9 +207,10 @@ miss (31 of 70, at most 5 hits in a row, at least 34 hits in any 64; ``sigdet`` 
 working-tree runs of 2026-12-24), so a run of hits can wait without bound at 0 ppm, while the count qualifies the
 line within two windows of its arrival at any strobe phase and offset. On the model, a line first seen after REF
 lock with the strobe on its crossings locks 2.6 us after it arrives at 0 and +-10 ppm (``logic`` bench,
-working-tree runs of 2026-12-24). Loss of signal is judged apart, on 8 strobes in a row without a hit; the sampled
-crossing sequence of PRBS-7 has no run of 8 misses. A pattern whose period divides 8 UI (1100, 11110000) can put
-every strobe on one of its transitions at 0 ppm; the lane then waits in REF, as for a quiet line.
+working-tree runs of 2026-12-24). Loss of signal is judged apart, on 8 strobes in a row without a hit; on PRBS-7 a
+strobe on the crossings meets at most 7 transitions in a row (every eighth bit of its 127, counted at each of the
+eight offsets). A pattern whose period divides 8 UI (1100, 11110000) can put every strobe on one of its transitions
+at 0 ppm; the lane then waits in REF, as for a quiet line.
 
 .. image:: plots/training_tt.png
 
