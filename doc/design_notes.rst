@@ -328,9 +328,9 @@ between commits 707bee5 and f11d928 (schematic), unless a clean-clone run is nam
   the 120 uW the plan gave it; what takes the difference was not measured.
 - The decision's delay after the clock had been inferred from lane runs. The ``sigdet`` bench now measures it: a
   run whose strobe slips a 64th of a UI a period meets the data at every phase, and the delay at which the CTLE
-  output's level against the thresholds explains the most decisions is 174 / 232 / 142 ps after the clkbuf's
-  output at tt / ss / ff (0 / 0 / 2 of 70 decisions unexplained). At the locked lane's phase the decision then
-  stands -0.006 / +0.142 / -0.090 UI from the eye centre (working-tree runs of 2026-12-24, schematic).
+  output's level against the thresholds explains the most decisions is 174 / 250 / 124 ps after the clkbuf's
+  output at tt / ss / ff (2 / 0 / 0 of 70 decisions unexplained). At the locked lane's phase the decision then
+  stands -0.006 / +0.198 / -0.135 UI from the eye centre (clean-clone run at 6919731, schematic).
 - The sampler's aperture that the lane and the model take (``benches/sampler_timing.sp``) was measured with 50 ps
   clock edges, while C(i) rise in 114 / 172 / 82 ps (10-90 %) at tt / ss / ff. Under the real edge the data
   sampler decided about 25 ps later at ss in a one-off run beside the signal detect's bench. Not re-measured yet
@@ -625,6 +625,16 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   search, and the handover came at 9.92 us at all eight strobe phases. Fix: ``present`` on 16 hits within a window
   of 64 strobes; the fewest hits in any 64 on the crossings is 34. The three cases now lock 2.6 us after the
   signal, and the planted fault ``present_on_a_run`` (a miss restarts the count) fails them.
+- **Power-on at eight strobe phases: two leave the model unlocked.** ``lock_time`` is now the worst of eight
+  power-on runs whose bits sit an eighth of a UI apart against the reference's grid, so that REF hands over at
+  eight sampling phases. In the clean-clone run at 6919731 all eight lock in 12.4 us at tt. At ss the handover
+  3/8 UI before the eye centre, and at ff 5/8 UI before it, left the phase there to the end of the run (read from
+  the runs' 32 ns records): 0.571 / 0.543 UI from the model's lock point (+0.196 / -0.168 UI), where the model's
+  detector gives no charge, since it holds the charge at zero past half a UI of offset for a per-UI clear that the
+  rebuilt PFD no longer has; no bit was lost and the logic called data lock on its counts. At ss the handover
+  1/8 UI before the centre ran the loop away (vctrl to 0.98 V, the ring to 286 MHz) and the lane locked at 19.5
+  us after two returns to REF, as design review R49 records. Not mended: the PFD between half a UI and its orphan
+  limit is not measured, and the model's detector as built (R27) comes first.
 - **The count left no setup slack.** Routed with the counters fed straight from ``hit_p`` and ``hit_n``, which the
   constraints bring 1.78 ns into the 2.5 ns byte clock, the worst path at the slow library met with 0.000 ns
   (``flow`` bench, working tree of 2026-12-24). Fix: one flop takes the strobe's hit before the counters, a byte

@@ -414,9 +414,8 @@ of the variants tried are from working-tree runs (design notes). Rows still miss
    * - R37
      - REF-mode signal qualification needs 64 hits in a row; the plant scores a hit on every strobe.
      - blocks ``lock_time`` in the field
-     - ``present`` on 16 hits among 64 strobes; the plant hits by the strobe's phase.
-     - ``logic``: line after REF lock, strobe on crossings, 0 / +-10 ppm; ``sigdet_crossing``; ``lock_time`` over
-       eight strobe phases.
+     - ``present`` on 16 hits in 64; plant hits by phase.
+     - ``logic`` crossing cases; ``sigdet_crossing``; eight-phase ``lock_time``.
    * - R38
      - The lane started on the model's eye centre, so 0 errors showed no pull-in.
      - misleads ``prbs_tt``

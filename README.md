@@ -45,9 +45,11 @@ are not met. The replica bias settles within 0.84 / 1.78 / 1.34 ns of a vctrl st
 margin is 43.4 / 38.9 / 46.0 degrees at PRBS-7's density against the 60 the loop values were to reach. The eye at
 the CTLE output at ss, with the ripple, is 0.92 UI and 401 mVppd; the lane takes 4.85 pJ/bit at tt; the replica
 chain delays the input 742.9-768.5 ps; a 60 mV supply step moves the ring 0.10-0.27 %; the worst sampler offset
-of 30 samples is 10.7 mV. On the model, power-on to data lock takes 12.4 us with the logic in the loop, the worst
-of eight strobe phases; a line first seen after reference lock is qualified on a count of hits, so it is handed
-over within two 256 ns windows at any strobe phase, the data's crossings included. The estimated BER at +-300 ppm is below 1e-30 at every corner (margin at 1e-12 0.13-0.32 UI, a stretch row). The
+of 30 samples is 10.7 mV. On the model, power-on to data lock takes 12.4 us with the logic in the loop at all
+eight strobe phases at tt, but at ss and ff one phase each leaves the model's loop without charge 0.54-0.57 UI from
+its lock point, and one at ss locks only at 19.5 us after two returns to REF (`lock_time` in `signoff/pending`); a
+line first seen after reference lock is qualified on a count of hits, so it is handed over within two 256 ns
+windows at any strobe phase, the data's crossings included. The estimated BER at +-300 ppm is below 1e-30 at every corner (margin at 1e-12 0.13-0.32 UI, a stretch row). The
 clock spacing error (35.9-41.6 ps against 35 ps), the lock point, the loop's margins, and the PFD's speed, zero,
 monotonic range, limit and orphan charge at ss are not met; `signoff/pending` lists each open row with its best
 figure and the attempts made, and `doc/design_notes.rst` (Open rows, Loop damping) the analysis.
