@@ -204,10 +204,10 @@ one more search, then FAIL.
 The line is qualified on a count: 16 strobes with a hit within one window of 64 (256 ns). In REF the strobe stands
 wherever the reference loop holds it against the data, and on the data's crossings about half of PRBS-7's strobes
 miss (31 of 70, at most 5 hits in a row, at least 34 hits in any 64; ``sigdet`` bench, schematic, at tt, ss and ff,
-clean-clone run at 6919731), so a run of hits can wait without bound at 0 ppm, while the count qualifies the line
+clean-clone run at c0ba944), so a run of hits can wait without bound at 0 ppm, while the count qualifies the line
 within two windows of its arrival at any strobe phase and offset. On the model, a line first seen after REF lock
 with the strobe on its crossings locks 2.6-2.7 us after it arrives at 0 and +-10 ppm (``logic`` bench, clean-clone
-run at 6919731). From power-on the model locks in 12.4 us at every one of eight strobe phases at tt; at ss and ff
+run at c0ba944). From power-on the model locks in 12.4 us at every one of eight strobe phases at tt; at ss and ff
 one phase each leaves its loop without charge 0.54-0.57 UI from its lock point, and one more at ss locks only at 19.5 us
 (``lock_time``, open). Loss of signal is judged apart, on 8 strobes in a row without a hit; on PRBS-7 a strobe on
 the crossings meets at most 7 transitions in a row (every eighth bit of its 127, counted at each of the eight

@@ -330,7 +330,7 @@ between commits 707bee5 and f11d928 (schematic), unless a clean-clone run is nam
   run whose strobe slips a 64th of a UI a period meets the data at every phase, and the delay at which the CTLE
   output's level against the thresholds explains the most decisions is 174 / 250 / 124 ps after the clkbuf's
   output at tt / ss / ff (2 / 0 / 0 of 70 decisions unexplained). At the locked lane's phase the decision then
-  stands -0.006 / +0.198 / -0.135 UI from the eye centre (clean-clone run at 6919731, schematic).
+  stands -0.006 / +0.198 / -0.135 UI from the eye centre (clean-clone run at c0ba944, schematic).
 - The sampler's aperture that the lane and the model take (``benches/sampler_timing.sp``) was measured with 50 ps
   clock edges, while C(i) rise in 114 / 172 / 82 ps (10-90 %) at tt / ss / ff. Under the real edge the data
   sampler decided about 25 ps later at ss in a one-off run beside the signal detect's bench. Not re-measured yet
@@ -627,7 +627,7 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   signal, and the planted fault ``present_on_a_run`` (a miss restarts the count) fails them.
 - **Power-on at eight strobe phases: two leave the model unlocked.** ``lock_time`` is now the worst of eight
   power-on runs whose bits sit an eighth of a UI apart against the reference's grid, so that REF hands over at
-  eight sampling phases. In the clean-clone run at 6919731 all eight lock in 12.4 us at tt. At ss the handover
+  eight sampling phases. In the clean-clone run at c0ba944 all eight lock in 12.4 us at tt. At ss the handover
   3/8 UI before the eye centre, and at ff 5/8 UI before it, left the phase there to the end of the run (read from
   the runs' 32 ns records): 0.571 / 0.543 UI from the model's lock point (+0.196 / -0.168 UI), where the model's
   detector gives no charge, since it holds the charge at zero past half a UI of offset for a per-UI clear that the
@@ -1215,7 +1215,7 @@ figure recorded; where fewer than three were made, the count says so.
   ripple and Reference loop above). No attempt yet: the first is a gap in the model (a supply-following clock
   delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
   vbn and vbp, which the ringing's spacing does not fully explain.
-- **CI's CPU budget** (met on the day's machine). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth.
+- **CI's CPU budget** (met on the day's machine). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2.
 - **corners-extra**, **reach-lane**, **review-model-detector** and **review-sampler-aperture** are recorded
   findings of the design review and of the studies outside CI, each with its figure in ``signoff/pending``; none
   has had three attempts yet, and the crossed corners and the reach were not rerun with the rebuilt detector.
