@@ -870,7 +870,8 @@ def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
     unlocked = [step for step, value in enumerate(times) if value is None]
     if unlocked:
         # lock_time_us is not printed, so its row fails; the model's other figures stand
-        print(f"# no data lock within {logic.POWER_ON_STOP * 1e6:.0f} us of power-on on the model at strobe phases "
+        print(f"# within {logic.POWER_ON_STOP * 1e6:.0f} us of power-on the model's data-lock flag did not hold to the"
+              f" end with the phase within 0.1 UI of the lock point at strobe phases "
               f"{', '.join(f'{step}/{START_PHASES}' for step in unlocked)} UI: lock_time_us not printed")
         return
     print(f"lock_time_us = {max(times):.3f}")
