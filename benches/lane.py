@@ -840,7 +840,7 @@ def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
     corner's pulse at the strobe's phase passes the sigdet's thresholds. A sample further than eye_half (half the
     statistical eye's width at 1e-12) from the eye centre counts as lost."""
     signal_detect = model_plant.SignalDetect(lane.pulses[lane.code], lane.centre, *runs["sigdet"])
-    seen, times, first = runs["seen"], [], None
+    seen, results = runs["seen"], []
     for step in range(START_PHASES):
         t_first = step * UI / START_PHASES
         result = logic.power_on(header, netlist, workdir / "logic" / f"phase{step}", vdd, seen, lane.detector,
@@ -853,9 +853,9 @@ def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
               f"{-1 if result['data_lock_us'] is None else result['data_lock_us']:.3f} us, lock time "
               f"{-1 if result['lock_time_us'] is None else result['lock_time_us']:.3f} us, "
               f"{result['returns_to_ref']} returns to REF, state {result['state']} at the end")
-        times.append(result["lock_time_us"])
-        first = first or result
-    result = first
+        results.append(result)
+    times = [each["lock_time_us"] for each in results]
+    result = results[0]
     records = result["records"]
     print(f"logic_band = {result['band']}")
     print(f"logic_state = {result['state']}")

@@ -45,9 +45,10 @@ CORNERS = {
 VRANGE = (0.35, 0.85)                  # the ring's control range (architecture), flat beyond
 ICP = 25e-6
 # The signal detect on a single-pole front end (model.plant.typed_signal_detect): 0.30 V and 160 ps give the miss
-# fraction against the strobe's phase of the tt pulse (channel, pads, CTLE at boost 2; model bench's pulse run, as
-# in the clean-clone run at a637ed2) on PRBS-7 within 0.01 a phase in 1/32 UI steps: a miss band 0.16 UI wide about
-# the crossing, half the strobes missing on it; the threshold is the sigdet bench's at tt (59.2 mV, same run)
+# fraction against the strobe's phase of the tt pulse (channel, pads, CTLE at boost 2; the model's pulse run at tt on
+# the header and cells of the clean-clone run at a637ed2, schematic) on PRBS-7 within 0.024 (3 strobes of 127) at
+# every phase in 1/32 UI steps: a miss band 0.16 UI wide about the crossing, half the strobes missing on it; the
+# threshold is the sigdet bench's at tt in that run (59.2 mV)
 SIGNAL_DETECT = dict(amplitude=0.30, tau=160e-12, threshold=59.2e-3)
 CROSSING = UI / 2                      # bit 0's eye centre at power-on plus this: REF holds the strobe on a crossing
 SIGNAL_LATE = 12e-6                    # a line first seen after REF lock

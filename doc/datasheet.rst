@@ -208,11 +208,11 @@ clean-clone run at c0ba944), so a run of hits can wait without bound at 0 ppm, w
 within two windows of its arrival at any strobe phase and offset. On the model, a line first seen after REF lock
 with the strobe on its crossings locks 2.6-2.7 us after it arrives at 0 and +-10 ppm (``logic`` bench, clean-clone
 run at c0ba944). From power-on the model locks in 12.4 us at every one of eight strobe phases at tt; at ss and ff
-one phase each leaves its loop without charge 0.54-0.57 UI from its lock point, and one more at ss locks only at 19.5 us
-(``lock_time``, open). Loss of signal is judged apart, on 8 strobes in a row without a hit; on PRBS-7 a strobe on
-the crossings meets at most 7 transitions in a row (every eighth bit of its 127, counted at each of the eight
-offsets). A pattern whose period divides 8 UI (1100, 11110000) can put every strobe on one of its transitions at 0
-ppm; the lane then waits in REF, as for a quiet line.
+one phase each leaves its loop without charge 0.54-0.57 UI from its lock point, and one more at ss locks only at
+19.5 us (``model`` bench, same run; ``lock_time``, open). Loss of signal is judged apart, on 8 strobes in a row
+without a hit; on PRBS-7 a strobe on the crossings meets at most 7 transitions in a row (every eighth bit of its
+127, counted at each of the eight offsets). A pattern whose period divides 8 UI (1100, 11110000) can put every
+strobe on one of its transitions at 0 ppm; the lane then waits in REF, as for a quiet line.
 
 .. image:: plots/training_tt.png
 

@@ -616,7 +616,7 @@ ring sample at a time. Each fault below was found by a case of that bench and is
 - **A line seen after REF lock at 0 ppm was never qualified.** The plant's signal detect had scored a hit on
   every strobe whatever its phase; it now decides on the level of the pulse response at the strobe's phase
   against the thresholds (``model.plant.SignalDetect``; the logic bench types a single-pole front end whose miss
-  fraction against phase matches the tt pulse's within 0.01). With the line seen from 12 us and the bits' centres
+  fraction against phase matches the tt pulse's within 0.024, 3 strobes of 127, at every phase in 1/32 UI steps). With the line seen from 12 us and the bits' centres
   half a UI off the reference's grid, REF held the strobe on the data's crossings: at 0 ppm the lane stayed in REF
   to the end of the 26 us run, and at +10 ppm it handed over 3.8 us after the signal (working-tree runs of
   2026-12-24; the -10 ppm case came with the fix). On transistors (``sigdet`` bench, decisions placed on the crossings with the delay that its sweep

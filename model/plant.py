@@ -155,7 +155,6 @@ class SignalDetect:
         ui = self.pulse.ui
         phases = np.linspace(-ui / 2, ui / 2, self.grid + 1)
         matrix, main = eye.cursors(self.pulse, self.centre + phases)
-        object.__setattr__(self, "_phases", phases)
         object.__setattr__(self, "_cursors", matrix)
         object.__setattr__(self, "_lags", np.arange(matrix.shape[1]) - main)
 
@@ -180,8 +179,8 @@ class SignalDetect:
 
 def typed_signal_detect(amplitude, tau, threshold, ui=UI):
     """A signal detect on a single-pole front end: a +1 symbol one UI long settles towards amplitude (V) with time
-    constant tau (s); thresholds +-threshold. The eye centre is the pulse's peak less half a UI's settling, the
-    lone 1's peak falling at the end of its UI."""
+    constant tau (s); thresholds +-threshold. The eye centre lies half a UI after a long run's transition crosses
+    zero, tau ln 2 after the bit's launch."""
     time = np.arange(-2 * ui, 40 * ui, ui / 32)
     pulse = eye.Pulse(time, amplitude * eye.single_pole_pulse(time, ui, tau), ui)
     # the crossing of a long-run transition falls tau ln 2 after the launch; the centre half a UI after that
