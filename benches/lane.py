@@ -553,13 +553,23 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
 
 
-def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found):
-    """The model's loop for the lane's run: the detector from the delay and PFD runs at the lock band and vctrl,
-    and the ring as the calibration run found it (its frequency there, Kvco and the control response from the
-    training's stepped run, the supply pushing from two runs at VDD +- 60 mV)."""
-    folder = workdir / "blocks"
+def model_detector(header, netlist, folder, vdd, corner, band, vctrl, state):
+    """The model's detector at the lock band and vctrl, from the delay, PFD and D1 block runs (state: the running
+    ring to start the D1 run from), and the delay run."""
     delay_run = blocks.delay_run(header, netlist, folder / "delay", vdd, band, vctrl, corner)
     pfd_run = blocks.pfd_run(header, netlist, folder / "pfd", vdd, band, vctrl, corner)
+    d1_run = blocks.d1_run(header, netlist, folder / "d1", vdd, band, vctrl, state)
+    print(f"model_d1_window_bench_ps = {1e12 * pfd_run.d1_delay:.1f}")
+    print(f"model_d1_window_ring_ps = {1e12 * d1_run.delay:.1f}")
+    return lane_model.detector(delay_run, pfd_run, d1_run, APERTURE[corner]), delay_run
+
+
+def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found):
+    """The model's loop for the lane's run: the detector from the delay, PFD and D1 runs at the lock band and
+    vctrl, and the ring as the calibration run found it (its frequency there, Kvco and the control response from
+    the training's stepped run, the supply pushing from two runs at VDD +- 60 mV)."""
+    folder = workdir / "blocks"
+    detector, delay_run = model_detector(header, netlist, folder, vdd, corner, band, vctrl, state)
     push = blocks.push_runs(header, netlist, folder / "push", vdd, band, vctrl, state)
     frequency = found["frequency"]
     pushing = max(((push["up"] - frequency) / blocks.PUSH_STEP, (frequency - push["down"]) / blocks.PUSH_STEP),
@@ -567,7 +577,6 @@ def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
     response, kvco = lane_model.control_response(found["control"])
     at_vmid = {b: f for (b, v), f in found["seen"].items() if v == round(vdd / 2, 4)}
     values = lane_model.lane_ring(frequency, vctrl, kvco, pushing, at_vmid, band)
-    detector = lane_model.detector(delay_run, pfd_run, APERTURE[corner])
     delay = lane_model.loop_delay(delay_run)
     lock = model_loop.lock_point(detector, lane_model.PATTERN)
     print(f"model_kvco_mhz_per_v = {kvco / 1e6:.2f}")
@@ -588,6 +597,8 @@ def pdcurve_run():
     are left in the zero. The replica stages run as fast as the ring, so D2 comes about 1.25 % of 750 ps
     (9 ps) early, which moves the zero about 9 ps early. Each edge's phase is read PD_LATENCY before it
     reaches the PFD, and every UI by which the real latency differs moves the zero by 1.25 % of a UI (6 ps).
+    Then the model's detector from the delay, PFD and D1 block runs at the calibrated band and vctrl gives its lock
+    point, printed with its distance from the zero.
     """
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -637,6 +648,12 @@ def pdcurve_run():
     print(f"near_zero_d2_edges = {int(np.count_nonzero(near[1]))}")
     print(f"near_zero_count_difference = {abs(int(np.count_nonzero(near[0])) - int(np.count_nonzero(near[1])))}")
 
+    # the model's lock point from block runs at the calibrated band and vctrl, beside the curve's zero
+    detector, _ = model_detector(header, netlist, workdir / "blocks", vdd, corner, band, vctrl, state)
+    lock = model_loop.lock_point(detector, lane_model.PATTERN)
+    print(f"model_lock_point_ps = {1e12 * lock.phase:.1f}")
+    print(f"model_zero_distance_ps = {1e12 * abs(lock.phase - curve.zero):.1f}")
+
 
 def block_runs(header, netlist, workdir, vdd, corner):
     """The logic's codes on this corner's ring runs, then the model's block runs at that band and boost; each
@@ -656,12 +673,14 @@ def block_runs(header, netlist, workdir, vdd, corner):
                                      start=running),
             "boost": boost, "seen": seen, "control": response}
     lap("ring")
+    ring_run = runs["ring"]
+    runs["d1"] = blocks.d1_run(header, netlist, folder / "d1", vdd, ring_run.band, ring_run.vctrl, ring_run.state)
+    lap("d1")
     # the model is built at the boost code the logic chose; the other codes' pulses are make reach's
     runs["pulse"] = {boost: blocks.pulse_run(header, netlist, folder / f"pulse{boost}", vdd, boost)}
     for code, level in blocks.ones_levels(header, netlist, folder / "ones", vdd, codes=(boost,)).items():
         runs["pulse"][code].one_level = level
     lap("pulse")
-    ring_run = runs["ring"]
     runs["ctle_noise"] = blocks.ctle_noise(header, netlist, folder / "noise", vdd, boost)
     runs["stage_noise"] = blocks.stage_noise(header, netlist, folder / "noise", vdd, ring_run.band, ring_run.vctrl,
                                              ring_run.crossing_level)
@@ -680,7 +699,8 @@ def block_runs(header, netlist, workdir, vdd, corner):
 def model_figures(runs, workdir, vdd, corner):
     """Build the model from the block runs and print its figures; the estimates say what they assume."""
     inputs = lane_model.Inputs(runs["pulse"], runs["ring"], runs["ctle_noise"], runs["stage_noise"], runs["sampler"],
-                               runs["delay"], runs["pfd"], runs["leakage"], APERTURE[corner], vdd, runs["control"])
+                               runs["delay"], runs["pfd"], runs["d1"], runs["leakage"], APERTURE[corner], vdd,
+                               runs["control"])
     boost = runs["boost"]
     lane = lane_model.build(inputs, boost)
     ring_run = runs["ring"]
@@ -709,7 +729,13 @@ def model_figures(runs, workdir, vdd, corner):
     for gap, value in sorted(runs["delay"].classes.items()):
         print(f"d2_path_class{gap}_ps = {1e12 * value:.1f}")
     print(f"d2_align_ps = {1e12 * runs['pfd'].d2_align:.1f}")
+    print(f"d1_window_bench_ps = {1e12 * runs['pfd'].d1_delay:.1f}")
+    print(f"d1_window_ring_ps = {1e12 * runs['d1'].delay:.1f}")
+    print(f"d1_window_ring_spread_ps = {1e12 * runs['d1'].spread:.1f}")
     print(f"pfd_idle_na = {1e9 * runs['pfd'].idle_current:.3f}")
+    for offset, charge in zip(runs["pfd"].offsets, runs["pfd"].charges):
+        print(f"# pfd curve  D2 - D1 {1e12 * offset:+7.1f} ps  {1e15 * charge:+6.2f} fC")
+    print(f"pfd_lone_d1_fc = {1e15 * runs['pfd'].orphan_d1:.2f}")
     print(f"pump_leakage_pa = {1e12 * lane.leakage:.2f}")
     print(f"lock_point_ps = {1e12 * lane.lock.phase:.1f}")
     print(f"pd_gain_ua = {1e6 * lane.lock.gain:.2f}")

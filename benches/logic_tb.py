@@ -746,7 +746,8 @@ async def power_on(dut):
     measured = MeasuredRing(inputs)
     curve = inputs["detector"]
     detector = loop.Detector(np.array(curve["offsets"]), np.array(curve["charges"]),
-                             {int(gap): value for gap, value in curve["terms"].items()}, UI)
+                             {int(gap): value for gap, value in curve["terms"].items()}, UI, span=curve["span"],
+                             arm=None if curve["arm"] is None else tuple(curve["arm"]), orphan=curve["orphan"])
     model = corner_plant(inputs, measured, detector)
     harness = await run(dut, model, inputs["duration"])
     summary = run_summary(harness, measured)

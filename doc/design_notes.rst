@@ -633,8 +633,27 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   detector gives no charge, since it holds the charge at zero past half a UI of offset for a per-UI clear that the
   rebuilt PFD no longer has; no bit was lost and the logic called data lock on its counts. At ss the handover
   1/8 UI before the centre ran the loop away (vctrl to 0.98 V, the ring to 286 MHz) and the lane locked at 19.5
-  us after two returns to REF, as design review R49 records. Not mended: the PFD between half a UI and its orphan
-  limit is not measured, and the model's detector as built (R27) comes first.
+  us after two returns to REF, as design review R49 records. Fix, with the model's detector as built (R27, next
+  note): the PFD block run now adds pairs at 0.6 and 0.7 UI on either side and a lone D1 edge, the model holds
+  its curve to a UI, and an edge outside the one-shot's arm window gives the lone D1 edge's charge. All eight
+  phases then lock in 12.416 us at ss and at ff, with no return to REF (``model`` bench, working-tree runs of
+  2026-12-24, ring stage extracted, other blocks schematic). At ss the measured curve turns UP past +0.35 UI
+  (+3.97 fC at +202 ps, +4.38 fC at +302 ps, +10.31 fC at +351 ps, where D1's DN pulse ends at the orphan limit
+  and D2's UP pulse then runs alone; scratch block run on the lane's ss band and vctrl).
+- **The model's lock point sat 72 ps from the lane's at ss (R27).** Its lock point was +97.9 ps at ss against the
+  ``pdcurve`` zero of +25.7 ps (-28.1 against -58.5 ps at tt, -84.3 against -84.5 ps at ff; clean-clone run at
+  eeff625). Read from that run's lane records, edge by edge: D2 - D1 at the PFD's inputs plus the sampling phase
+  is 72-85 ps at ss for gap classes 3-5 where the model's class terms are 93-109 ps, and 19 ps below them at tt.
+  From its window clock (the lane's C(n+2) at VDD/2) D1 reaches the PFD 1235.1 ps later at ss; less the pdmux's
+  172.3 ps, D1 falls 1062.8 ps after the clock (718.0 / 506.1 ps at tt / ff) against 1027.2 ps in the PFD
+  block run (691.9 / 490.9 ps), whose clocks are ideal edges through an inverter pair while the lane's converters
+  rise in 114 / 172 / 82 ps. D2 came 7 / 14.5 / 14.5 ps later in the lane than the delay and PFD runs give.
+  Fix: a D1 block run on the ring's own clocks (the ring deck with its samplers and the whole re-serialiser on the
+  clocks, its bits held; 38.7 s at ss) gives 715.7 / 1060.0 / 504.4 ps, and the model's class terms take the
+  difference from the PFD run's. The model's lock point is then -51.8 / +65.1 / -97.8 ps against the zero's
+  -58.5 / +25.7 / -84.5 ps, 6.7 / 39.4 / 13.3 ps apart (``pdcurve`` bench, which now builds the model's detector
+  at its own band and vctrl, working-tree runs of 2026-12-24, ring stage extracted, other blocks schematic; row
+  ``model_lock_point``, at most 50 ps). The D2 side's 7-15 ps is not in the model.
 - **The count left no setup slack.** Routed with the counters fed straight from ``hit_p`` and ``hit_n``, which the
   constraints bring 1.78 ns into the 2.5 ns byte clock, the worst path at the slow library met with 0.000 ns
   (``flow`` bench, working tree of 2026-12-24). Fix: one flop takes the strobe's hit before the counters, a byte

@@ -318,7 +318,8 @@ changed plan followed. Findings continue the numbering.
      - The model's detector takes D1's measured offset from its clock at the corner and every falling edge of
        the pattern as the transistor D2 path delivers it, with the mask as built; a row of the project's own
        holds the model's lock point within 50 ps of the ``pdcurve`` zero.
-     - Waits, with the repairs of R25 and R29 (``review-model-detector``).
+     - D1 from a block run on the ring's clocks, the PFD curve to 0.7 UI with a lone D1 edge, the arm window;
+       row ``model_lock_point``. Per-edge D2 delays wait (``review-model-detector``).
    * - R28
      - Clock spacing 38.4 / 46.4 / 36.9 ps at tt / ss / ff against 35 ps: each converter's 1u/0.13u input pair
        spreads 8-9.5 ps sigma at the ring's slope. Pushing 1.009 % at ff: the ring current moves 1.3 % per
@@ -465,8 +466,8 @@ of the variants tried are from working-tree runs (design notes). Rows still miss
    * - R49
      - ``lock_time`` at ss met through retries.
      - blocks ``lock_time`` at ss
-     - Not in this round.
-     - Waits, with the model's detector (R27).
+     - The model's detector as built (R27).
+     - ``model`` bench: eight handover phases at every corner, returns to REF printed.
    * - R50
      - With L near 0.4 UI, phase errors between L and 0.5 UI gave no charge.
      - blocks acquisition at 0 ppm

@@ -47,6 +47,7 @@ class Inputs:
     sampler_offset: float        # V, signed, worst mismatch sample
     delay: object                # octet.blocks.DelayRun
     pfd: object                  # octet.blocks.PfdRun
+    d1: object                   # octet.blocks.D1Run, D1 after its window clock on the ring's clocks
     leakage: float               # A into vctrl, pump held off
     aperture: float              # s, clock crossing to the sampler's decision
     vdd: float
@@ -75,17 +76,25 @@ class Lane:
 
 # CONSTRUCTION
 
-def detector(delay_run, pfd_run, aperture):
+def detector(delay_run, pfd_run, d1_run, aperture):
     """The PFD's measured charge curve and, for each gap class, the D2-D1 offset at zero sampling phase.
 
     A qualified edge crosses zero at the CTLE output at t_x; D2 reaches d2c at t_x + T(class). The sampler
     that took the bit after the edge fired at t_s = t_x + UI/2 + phi less its aperture, and D1's window
-    clock (port c(n+1), the lane's C(n+2)) crosses 2 UI after that sampler's clock. D2 sits on D1 when d2c
-    falls d2_align after that crossing, so the offset D2 - D1 is T(class) + aperture - 2.5 UI - d2_align - phi.
+    clock (port c(n+1), the lane's C(n+2)) crosses 2 UI after that sampler's clock. D1 falls d1_run.delay after
+    that crossing on the ring's clocks, later than on the pfd run's faster clocks by d1_run.delay -
+    pfd_run.d1_delay, so D2 sits on D1 when d2c falls d2_align plus that difference after the crossing, and the
+    offset D2 - D1 is T(class) + aperture - 2.5 UI - d2_align - (d1_run.delay - pfd_run.d1_delay) - phi.
+    The one-shot's arm window takes the delay run's least margins with the clocks on time, and an edge that
+    falls outside it leaves D1 alone: the pfd run's lone D1 edge gives that charge.
     """
-    terms = {gap: delay_value + aperture - 2.5 * UI - pfd_run.d2_align
-             for gap, delay_value in delay_run.classes.items()}
-    return loop.Detector(pfd_run.offsets, pfd_run.charges, terms, UI)
+    align = pfd_run.d2_align + d1_run.delay - pfd_run.d1_delay
+    terms = {gap: delay_value + aperture - 2.5 * UI - align for gap, delay_value in delay_run.classes.items()}
+    arm = (delay_run.arm_before, delay_run.arm_after)
+    if not all(np.isfinite(arm)):
+        raise ValueError("the delay run measured no arm margins")
+    # the block run's curve reaches 0.7 UI, past the orphan limit: held from there to a UI (loop.Detector)
+    return loop.Detector(pfd_run.offsets, pfd_run.charges, terms, UI, span=UI, arm=arm, orphan=pfd_run.orphan_d1)
 
 
 def ring_values(ring, at_vmid, vdd, kvco=None):
@@ -137,7 +146,7 @@ def build(inputs, code, ui=UI):
     response, kvco = control_response(inputs.control)
     values = ring_values(ring, inputs.ring.at_vmid, inputs.vdd, kvco)
     samplers = sampler_model.from_runs(inputs.ring.gaps, inputs.sampler_offset, inputs.aperture, ui)
-    pd = detector(inputs.delay, inputs.pfd, inputs.aperture)
+    pd = detector(inputs.delay, inputs.pfd, inputs.d1, inputs.aperture)
     lock = loop.lock_point(pd, PATTERN)
     if not lock.gain > 0:
         raise ValueError("the detector's gain at the lock point is not positive")

@@ -116,16 +116,27 @@ def drift_from_points(temps, ratios):
 class Detector:
     """Charge pumped by one qualified falling edge, against x = class_terms[gap class] - phi.
 
-    offsets (s, ascending, within +-ui/2) and charges (C, positive = UP = ring speeds up = phi falls) sample
+    offsets (s, ascending, within +-span) and charges (C, positive = UP = ring speeds up = phi falls) sample
     the measured curve. Between samples it is linear; beyond the outer samples it holds the end values up to
-    |x| = ui/2 and is 0 past that, where the per-UI clear has ended any pulse. A working curve falls through
-    zero: UP at negative offset, DN at positive offset. class_terms: {gap class 3..7: s}, the D2 path delay
-    of the class and the static terms; the lock point is where the mean charge is zero.
+    |x| = span and is 0 past that. span defaults to ui/2, a curve that a per-UI clear ends there; a curve
+    measured past the orphan limit (the PFD block run's, to 0.7 UI) takes span = ui, since |x| stays within
+    |term| + ui/2. A working curve falls through zero: UP at negative offset, DN at positive offset.
+    class_terms: {gap class 3..7: s}, the D2 path delay of the class and the static terms; the lock point is
+    where the mean charge is zero.
+
+    arm: (before, after), s, or None. The one-shot passes an edge to D2 only inside its arm window, which moves
+    with the sampling clocks: with the clocks on time the edge comes `before` after the window opens and `after`
+    before it closes (the delay run's least margins), so at sampling phase phi (wrapped to +-ui/2) it reaches D2
+    while -after < phi < before. Outside, D1's edge is alone and the pump takes `orphan`, a lone D1 edge's net
+    charge (C). edge_charge() applies the window; charge() is the curve alone.
     """
     offsets: np.ndarray
     charges: np.ndarray
     class_terms: dict
     ui: float
+    span: float = None
+    arm: tuple = None
+    orphan: float = 0.0
 
     def __post_init__(self):
         ui = _positive("ui", self.ui)
@@ -141,8 +152,11 @@ class Detector:
             raise ValueError("offsets must ascend")
         if not offsets[0] < 0 < offsets[-1]:
             raise ValueError("the curve needs offsets of both signs")
-        if np.any(np.abs(offsets) > ui / 2):
-            raise ValueError("offsets must lie within half a UI")
+        span = ui / 2 if self.span is None else _positive("span", self.span)
+        if not ui / 2 <= span <= ui:
+            raise ValueError("span must lie between half a UI and a UI")
+        if np.any(np.abs(offsets) > span):
+            raise ValueError("offsets must lie within the span")
         early, late = charges[offsets < 0], charges[offsets > 0]
         if not (np.any(early > 0) and np.any(late < 0)):
             swapped = np.any(early < 0) and np.any(late > 0)
@@ -161,12 +175,31 @@ class Detector:
         object.__setattr__(self, "charges", charges)
         object.__setattr__(self, "class_terms", terms)
         object.__setattr__(self, "ui", ui)
+        object.__setattr__(self, "span", span)
+        if self.arm is not None:
+            if len(self.arm) != 2:
+                raise ValueError("arm must be (before, after)")
+            before, after = (_positive(name, value) for name, value in zip(("arm before", "arm after"), self.arm))
+            if before + after > ui:
+                raise ValueError("the arm window is longer than a UI")
+            object.__setattr__(self, "arm", (before, after))
+        object.__setattr__(self, "orphan", _finite("orphan", self.orphan))
 
     def charge(self, x):
         """Q(x), C; x in s, scalar or array."""
         x = np.asarray(x, dtype=float)
         q = np.interp(x, self.offsets, self.charges)
-        return np.where(np.abs(x) <= self.ui / 2, q, 0.0)
+        return np.where(np.abs(x) <= self.span, q, 0.0)
+
+    def edge_charge(self, term, phi):
+        """Charge of a qualified edge whose class term is `term` at sampling phase phi (s, scalars or arrays)."""
+        term, phi = np.asarray(term, dtype=float), np.asarray(phi, dtype=float)
+        q = self.charge(term - phi)
+        if self.arm is None:
+            return q
+        wrapped = np.mod(phi + self.ui / 2, self.ui) - self.ui / 2
+        armed = (wrapped > -self.arm[1]) & (wrapped < self.arm[0])
+        return np.where(armed, q, self.orphan)
 
     def term(self, gap_class):
         if gap_class not in self.class_terms:
@@ -175,7 +208,7 @@ class Detector:
 
     def _scalar(self):
         """Q(x) for one float, the same curve as charge() without NumPy's per-call cost."""
-        offsets, charges, half = self.offsets.tolist(), self.charges.tolist(), self.ui / 2
+        offsets, charges, half = self.offsets.tolist(), self.charges.tolist(), self.span
         first, last = offsets[0], offsets[-1]
 
         def charge(x):
@@ -190,6 +223,19 @@ class Detector:
             return charges[k - 1] + share * (charges[k] - charges[k - 1])
 
         return charge
+
+    def _scalar_edge(self):
+        """edge_charge() for two floats, without NumPy's per-call cost."""
+        charge, ui, orphan = self._scalar(), self.ui, self.orphan
+        if self.arm is None:
+            return lambda term, phi: charge(term - phi)
+        before, after = self.arm
+
+        def edge(term, phi):
+            wrapped = (phi + ui / 2) % ui - ui / 2
+            return charge(term - phi) if -after < wrapped < before else orphan
+
+        return edge
 
 
 # PATTERN
@@ -332,7 +378,7 @@ def _run(detector, filter, ring, edges, n_ui, phi0, v2_0, v1_0, ui_data, frequen
     terms = [None] * n_ui
     for index, name in edges:
         terms[index] = detector.term(name)
-    charge = detector._scalar()
+    edge = detector._scalar_edge()
     v0, vmin, vmax = ring.v0, ring.vmin, ring.vmax
 
     phis, v2s, v1s, charges = [0.0] * n_ui, [0.0] * n_ui, [0.0] * n_ui, [0.0] * n_ui
@@ -344,7 +390,7 @@ def _run(detector, filter, ring, edges, n_ui, phi0, v2_0, v1_0, ui_data, frequen
         phis[n], v2s[n], v1s[n] = phi, v2, v1
         term = terms[n]
         if term is not None and (pump is None or pump(n)):
-            q = charge(term - phi)
+            q = edge(term, phi)
             charges[n] = q
             pending[(n + lag) % (lag + 1)] += q
         slot = n % (lag + 1)
@@ -420,10 +466,12 @@ def _balance(detector, bits, target):
 
     def mean(phi):
         phi = np.atleast_1d(np.asarray(phi, dtype=float))
-        return detector.charge(terms[None, :] - phi[:, None]).mean(axis=1) - target
+        return detector.edge_charge(terms[None, :], phi[:, None]).mean(axis=1) - target
 
     low, high = terms.min() - ui / 2, terms.max() + ui / 2
-    corners = np.concatenate([(terms[:, None] - detector.offsets[None, :]).ravel(), terms - ui / 2, terms + ui / 2])
+    arm = [] if detector.arm is None else [detector.arm[0], -detector.arm[1]]
+    corners = np.concatenate([(terms[:, None] - detector.offsets[None, :]).ravel(), terms - detector.span,
+                              terms + detector.span, arm])
     grid = np.unique(np.concatenate([np.linspace(low, high, GRID_POINTS), corners]))
     values = mean(grid)
     signs = np.sign(values)

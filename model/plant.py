@@ -219,6 +219,7 @@ class Plant:
         self.stuck = stuck                      # a frequency (Hz) the ring keeps whatever band and vctrl
         self.rng = np.random.default_rng(seed)
         self.charge = detector._scalar()
+        self.edge_charge = detector._scalar_edge()
         self.controls = Controls()
         self.time = t_ring
         self.count = 0                          # ring samples so far
@@ -316,7 +317,7 @@ class Plant:
         data = controls.sel == 1 and not controls.preset and controls.cp_en and not controls.pfd_rst
         if data:
             if signal and 0 <= index < self.tx.bits.size and self.tx.qualified[index]:
-                impulse = self.charge(self.detector.term(int(self.tx.gap_class[index])) - self.phase)
+                impulse = self.edge_charge(self.detector.term(int(self.tx.gap_class[index])), self.phase)
             elif not signal and self.rng.random() < 0.125:
                 # noise through the limiter: an edge at a random offset
                 impulse = self.charge(float(self.rng.uniform(-UI / 2, UI / 2)))

@@ -21,6 +21,12 @@ class _NoDataDetector:
 
         return charge
 
+    def _scalar_edge(self):
+        def edge(term, phi):
+            raise RuntimeError("the data detector was asked for a charge in REF mode")
+
+        return edge
+
 
 @dataclass(frozen=True)
 class RefTrace:

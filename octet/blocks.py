@@ -35,7 +35,13 @@ PULSE_STEP = 5e-12
 C_LIMITER_OUT = 10e-15       # replica_delay's input pair and wire, estimated
 
 # PFD SHORT RUN: D2 against D1 at seven offsets, quiet groups for the idle current
+D1_SETTLE = 6e-9                # the re-serialiser's nodes settle from the operating point within a period
+D1_STOP = 16e-9                 # then five ring periods, ten D1 falls
 PFD_OFFSETS = [-200e-12, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 200e-12]
+# past half a UI, where the lane's loop can stand after a handover (the offset is a gap class's term less the phase,
+# |phase| up to half a UI): each such pair is followed by a quiet group, so its orphan doublets end inside its window
+PFD_FAR = [-350e-12, -300e-12, 300e-12, 350e-12]
+FAR_WINDOW = 7.0 * UI          # from 1 UI before D1's expected fall to 1 UI before the next pair's
 
 
 def _load(name, path):
@@ -349,6 +355,25 @@ def _d1_delay(waves, vdd, plan):
     return float(np.median([edge[0] - slot for edge, slot in zip(found, slots)]))
 
 
+@dataclass
+class D1Run:
+    delay: float             # D1 falling after its window clock (the lane's C(n+2)) crossing VDD/2, the ring's clocks, s
+    edges: int               # D1 falls measured
+    spread: float            # their range, s
+
+
+def d1_run(header, netlist, workdir, vdd, band, vctrl, state):
+    """D1's fall after its window clock on the ring's own clocks: the ring and its converters at the lock band and
+    vctrl from a running state, each C(i) with its sampler and clkbuf, the whole re-serialiser on its ports with
+    its bits held (ring.ring_deck, loads "reser"). The pfd run's clocks are ideal edges through an inverter pair,
+    faster than the converters' (114 / 172 / 82 ps, 10-90 %, at tt / ss / ff), and its D1 falls earlier."""
+    initial = {node: state[node] for node in ring.NODES}
+    deck = ring.ring_deck(header, netlist, band, vctrl, vdd, D1_STOP, loads="reser", initial=initial)
+    waves = ring.run(deck, Path(workdir), names=ring.RESER_VECTORS)
+    delays = ring.d1_window_delays(waves, vdd, D1_SETTLE)
+    return D1Run(float(np.mean(delays)), int(delays.size), float(np.ptp(delays)))
+
+
 # PUMP HELD OFF
 
 def pump_leakage(header, netlist, workdir, vdd):
@@ -422,10 +447,34 @@ class PfdRun:
     d1_delay: float          # D1 falling after its window clock (port c(n+1)) crossing, s
     d2_align: float          # d2c falling after that crossing that puts D2 on D1, s
     idle_current: float      # pump current with no edge, A, positive into vctrl
+    orphan_d1: float = 0.0   # net charge of a D1 edge with no D2 (its lone pulse and doublet), C, positive UP
+
+
+def sweep_windows(plan, windows):
+    """The pfd run's charge windows, the quiet groups that measure the idle current, and the far groups.
+
+    A far group (a pair at an offset in PFD_FAR, or a lone D1 edge) takes its charge over FAR_WINDOW, through the
+    quiet group after it, since its orphan doublets end up to 2.3 UI after its edges; that quiet group then holds
+    charge and does not measure the idle current. Every far group must be followed by a quiet group.
+    """
+    windows = list(windows)
+    if len(windows) != len(plan):
+        raise ValueError(f"{len(windows)} charge windows for {len(plan)} groups")
+    far = [g for g, (kind, offset) in enumerate(plan)
+           if (kind == "pair" and offset in PFD_FAR) or kind == "orphan_d1"]
+    for g in far:
+        if g + 1 >= len(plan) or plan[g + 1][0] != "quiet":
+            raise ValueError(f"far group {g} is not followed by a quiet group")
+        windows[g] = (windows[g][0], windows[g][0] + FAR_WINDOW)
+    quiet = [g for g, (kind, _) in enumerate(plan) if kind == "quiet" and g - 1 not in far]
+    if not quiet:
+        raise ValueError("no quiet group measures the idle current")
+    return windows, quiet, far
 
 
 def pfd_run(header, netlist, workdir, vdd, band, vctrl, corner):
-    """Re-serialiser, pdmux, PFD and pump in DATA mode on the pfd bench's deck: D2 at seven offsets from D1.
+    """Re-serialiser, pdmux, PFD and pump in DATA mode on the pfd bench's deck: D2 at seven offsets from D1
+    within +-0.4 UI, and at four from 0.6 to 0.7 UI on either side, about and past the orphan limit L.
 
     A short first run puts D2 on D1's slot (the pfd bench's calibration, two pairs); each pair's measured
     offset at the outputs then refers it to D1.
@@ -442,6 +491,9 @@ def pfd_run(header, netlist, workdir, vdd, band, vctrl, corner):
     t_d2 = bench.T_WD_GUESS - float(np.mean([e2 - e1 for _, e1, e2 in edges]))
 
     plan = [("pair", 0.0), ("quiet", 0.0)] + [("pair", offset) for offset in PFD_OFFSETS] + [("quiet", 0.0)]
+    for offset in PFD_FAR:
+        plan += [("pair", offset), ("quiet", 0.0)]
+    plan += [("orphan_d1", 0.0), ("quiet", 0.0)]
     waves = bench.run_data(header, netlist, workdir, vdd, plan, t_d2, "sweep", bias, q_delay)
     time, ivh = waves["time"], waves["ivh"]
     pairs = [g for g, (kind, _) in enumerate(plan) if kind == "pair"]
@@ -456,8 +508,7 @@ def pfd_run(header, netlist, workdir, vdd, band, vctrl, corner):
     clock_lag = float(clock_rise[0] - (bench.T_CLOCK + UI))
     d2c_falls = crossings(time, waves["d2c"], vdd / 2, "fall")
 
-    windows = bench.charge_windows(edges)
-    quiet = [g for g, (kind, _) in enumerate(plan) if kind == "quiet"]
+    windows, quiet, far = sweep_windows(plan, bench.charge_windows(edges))
     idle = float(np.mean([bench.pd.charge(time, ivh, *windows[g]) / (4 * UI) for g in quiet]))
     offsets, charges, align = [], [], []
     for g in pairs[1:]:
@@ -470,7 +521,13 @@ def pfd_run(header, netlist, workdir, vdd, band, vctrl, corner):
             raise ValueError(f"pfd group {g}: d2c does not fall")
         offsets.append(e2 - e1)
         charges.append(bench.pd.charge(time, ivh, *windows[g], idle))
+        if g in far:
+            continue
         align.append(launched + lag[0] - (bench.slot_time(bench.GROUP * g + 2) + clock_lag) - (e2 - e1))
     order = np.argsort(offsets)
+    lone = [g for g, (kind, _) in enumerate(plan) if kind == "orphan_d1"]
+    if any(edges[g][1] is None or edges[g][2] is not None for g in lone):
+        raise ValueError("pfd run: the lone D1 group lacks its D1 edge or has a D2 edge")
+    orphan = float(np.mean([bench.pd.charge(time, ivh, *windows[g], idle) for g in lone]))
     return PfdRun(np.asarray(offsets)[order], np.asarray(charges)[order], d1_delay - clock_lag,
-                  float(np.median(align)), idle)
+                  float(np.median(align)), idle, orphan)

@@ -82,7 +82,12 @@ NODES = [f"n{k}" for k in range(16)]
 RING_NODES = NODES
 CURRENTS = ["i_ring", "i_bias", "i_conv", "i_buf"]
 VECTORS = CLOCKS + NODES + ["vbn", "vbp", "vdd"] + CURRENTS
-LOADS = ("capacitors", "cells")
+LOADS = ("capacitors", "cells", "reser")
+# "reser" loads: the whole re-serialiser on its lane ports, its bits held at two runs of two ones a period, so D1
+# falls where bits 2 and 6 begin; D2's input held high; d1, mask and armn each see a 3 fF gate pair, as the pdmux's
+RESER_BITS = (1, 1, 0, 0, 1, 1, 0, 0)
+RESER_VECTORS = VECTORS + ["d1"]
+C_RESER_OUT = 3.0e-15
 
 
 def band_bits(band):
@@ -129,7 +134,9 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
 
     loads="cells" puts the real sampler and re-serialiser window-delay cells on the clocks (the netlist must
     hold sampler and reser), after every converter and buffer so that those draw the same mismatch as with
-    "capacitors", which puts the cells' measured input capacitance there. The band bits that are 1 come
+    "capacitors", which puts the cells' measured input capacitance there. loads="reser" puts the samplers and,
+    in place of the window-delay cells, the whole re-serialiser on the clocks as analog/lane.spice wires it
+    (port c(k) from C(k+1), co(k) from Co(k+1)), its bits held at RESER_BITS; wrdata then adds d1. The band bits that are 1 come
     from the supply, as logic outputs do. initial: ring node voltages to start from (default start_state).
     step: (t_step, v_before), vctrl at v_before until t_step and at vctrl STEP_RISE later (the control response).
     """
@@ -176,16 +183,25 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
             lines.append(f"Ccb{i} cb{i} 0 {BUFFER_LOADS[i]:g}")
     lines += ["Xcbo3 co3 cbo3 vdd_buf 0 clkbuf", f"Ccbo3 cbo3 0 {C_SIGDET:g}"]
     lines.append("* CLOCK LOADS: C(i) its sampler and a window delay, Co(i) a window delay")
-    if loads == "cells":
+    if loads in ("cells", "reser"):
         bits = prbs7(int(tstop / UI) + 2)
         lines += list(tx.source_lines(bits, 0.25e-9, names=("Vdp", "Vdn"), nodes=("dsp", "dsn"), ground="0",
                                       swing=CTLE_SWING, common_mode=vdd - CTLE_DROP))
         lines += [f"Rdp dsp outp {CTLE_OHMS}", f"Rdn dsn outn {CTLE_OHMS}"]
         cells = Path(netlist_path).read_text()
         for i in range(8):
-            lines += [instance(cells, f"Xsmp{i}", "sampler", {**SAMPLER_INPUTS, "clk": f"c{i}"}, SAMPLER_OUTPUTS),
-                      instance(cells, f"Xwin{i}", "reser_twd", {**WINDOW_INPUTS, "c": f"c{i}"}, WINDOW_OUTPUTS),
-                      instance(cells, f"Xwo{i}", "reser_twd", {**WINDOW_INPUTS, "c": f"co{i}"}, WINDOW_OUTPUTS)]
+            lines.append(instance(cells, f"Xsmp{i}", "sampler", {**SAMPLER_INPUTS, "clk": f"c{i}"}, SAMPLER_OUTPUTS))
+            if loads == "cells":
+                lines += [instance(cells, f"Xwin{i}", "reser_twd", {**WINDOW_INPUTS, "c": f"c{i}"}, WINDOW_OUTPUTS),
+                          instance(cells, f"Xwo{i}", "reser_twd", {**WINDOW_INPUTS, "c": f"co{i}"}, WINDOW_OUTPUTS)]
+        if loads == "reser":
+            lines += [f"Vq{i} q{i} 0 {vdd * bit:g}" for i, bit in enumerate(RESER_BITS)]
+            lines += [f"Vd2c d2c 0 {vdd:g}"]
+            connect = {**{f"q{i}": f"q{i}" for i in range(8)}, **{f"c{k}": f"c{(k + 1) % 8}" for k in range(8)},
+                       **{f"co{k}": f"co{(k + 1) % 8}" for k in range(8)}, **WINDOW_INPUTS,
+                       "d2c": "d2c", "d1": "d1", "mask": "mask", "armn": "armn"}
+            lines.append(instance(cells, "Xres", "reser", connect, ("d2",)))
+            lines += [f"C{net} {net} 0 {C_RESER_OUT:g}" for net in ("d1", "mask", "armn")]
     else:
         for i in range(8):
             lines += [f"Csmp{i} c{i} 0 {C_SAMPLER:g}", f"Cwin{i} c{i} 0 {C_WINDOW:g}", f"Cwo{i} co{i} 0 {C_WINDOW:g}"]
@@ -197,7 +213,8 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
         "let i_bias = i(Vmbias)",
         "let i_conv = i(Vmconv)",
         "let i_buf = i(Vmbuf)",
-        "wrdata ring.txt " + " ".join(v if v.startswith("i_") else f"v({v})" for v in VECTORS),
+        "wrdata ring.txt " + " ".join(v if v.startswith("i_") else f"v({v})"
+                                      for v in (RESER_VECTORS if loads == "reser" else VECTORS)),
         ".endc",
         ".end",
     ]
@@ -300,6 +317,36 @@ def snapshot(waves, period=1 / TARGET):
     margin[time <= time[-1] - period] = -1.0
     index = int(np.argmax(margin))
     return float(time[index]), {node: float(waves[node][index]) for node in NODES}
+
+
+def d1_window_delays(waves, vdd, settle, bits=RESER_BITS):
+    """D1's falls after their window clocks in a run with loads="reser", s, in time order.
+
+    D1 falls where a bit n with bits[n - 1] = 1 and bits[n] = 0 begins on the bus: its driver opens on port
+    c(n + 1), the lane's C(n + 2), so each fall is timed from the latest rise at VDD/2 of C(n + 2) before it, for
+    the n that gives the shortest time. A run with no fall after settle, or falls fewer than two a period, fails.
+    """
+    bits = [int(b) for b in bits]
+    if len(bits) != len(CLOCKS) or set(bits) - {0, 1}:
+        raise ValueError("bits: one 0 or 1 a sampler")
+    starts = [n for n in range(len(bits)) if bits[n - 1] == 1 and bits[n] == 0]
+    if not starts:
+        raise ValueError("bits: no falling edge")
+    time = np.asarray(waves["time"])
+    falls = crossings(time, np.asarray(waves["d1"]), vdd / 2, "fall")
+    falls = falls[falls > settle]
+    periods = (time[-1] - settle) * TARGET
+    if falls.size < max(1, int(len(starts) * (periods - 1))):
+        raise ValueError(f"D1 fell {falls.size} times in {periods:.1f} ring periods after {settle * 1e9:g} ns, "
+                         f"{len(starts)} a period expected")
+    rises = {n: crossings(time, np.asarray(waves[CLOCKS[(n + 2) % len(CLOCKS)]]), vdd / 2, "rise") for n in starts}
+    delays = []
+    for fall in falls:
+        found = [fall - edges[edges < fall][-1] for edges in rises.values() if np.any(edges < fall)]
+        if not found:
+            raise ValueError(f"D1 falls at {fall * 1e9:.3f} ns before any window clock rises")
+        delays.append(min(found))
+    return np.array(delays)
 
 
 def last_period_edges(waves, vdd, period=1 / TARGET, clocks=CLOCKS):

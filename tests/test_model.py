@@ -146,24 +146,55 @@ def test_tracked_jitter():
 
 class DelayRun:
     classes = {3: 1.70e-9, 4: 1.70e-9, 5: 1.70e-9, 7: 1.70e-9}
+    arm_before, arm_after = 150e-12, 160e-12
 
 
 class PfdRun:
     offsets = np.array([-200, -100, -50, 0, 50, 100, 200]) * 1e-12 + 10e-12
     charges = -np.array([-200, -100, -50, 0, 50, 100, 200]) * 1e-12 * 30e-6
     d2_align = 540e-12
+    d1_delay = 700e-12
+    orphan_d1 = -1e-15
+
+
+class D1Run:
+    delay = 700e-12
 
 
 def test_lock_point_from_block_delays():
     # D2 path 1.70 ns, aperture 30 ps, D1's window 2 UI after the sampler's clock, aligned at 540 ps,
     # curve's zero at +10 ps: sampling sits 1700 + 30 - 1250 - 540 - 10 = -70 ps from the eye centre
-    detector = lane_model.detector(DelayRun(), PfdRun(), 30e-12)
+    detector = lane_model.detector(DelayRun(), PfdRun(), D1Run(), 30e-12)
     lock = loop.lock_point(detector, lane_model.PATTERN)
     assert lock.phase == pytest.approx(-70e-12, abs=0.5e-12)
     later = DelayRun()
     later.classes = {gap: value + 20e-12 for gap, value in DelayRun.classes.items()}
-    assert loop.lock_point(lane_model.detector(later, PfdRun(), 30e-12), lane_model.PATTERN).phase == \
+    assert loop.lock_point(lane_model.detector(later, PfdRun(), D1Run(), 30e-12), lane_model.PATTERN).phase == \
         pytest.approx(-50e-12, abs=0.5e-12)
+
+
+def test_lock_point_moves_early_by_d1_lateness_on_the_ring_clocks():
+    # D1 26 ps later on the ring's clocks than on the pfd run's: D2 meets it 26 ps later, so the loop samples
+    # 26 ps earlier; 26 ps earlier D1 moves it 26 ps later
+    late, early = D1Run(), D1Run()
+    late.delay, early.delay = 726e-12, 674e-12
+    for d1, expected in ((late, -96e-12), (early, -44e-12)):
+        detector = lane_model.detector(DelayRun(), PfdRun(), d1, 30e-12)
+        assert loop.lock_point(detector, lane_model.PATTERN).phase == pytest.approx(expected, abs=0.5e-12)
+
+
+def test_detector_takes_the_arm_window_and_the_lone_d1_charge():
+    detector = lane_model.detector(DelayRun(), PfdRun(), D1Run(), 30e-12)
+    assert detector.arm == (150e-12, 160e-12) and detector.orphan == -1e-15 and detector.span == lane_model.UI
+    term = detector.term(4)
+    # inside the window the curve; outside it, on either side, the lone D1 edge's charge
+    assert detector.edge_charge(term, 100e-12) == pytest.approx(float(detector.charge(term - 100e-12)))
+    assert detector.edge_charge(term, -150e-12) == pytest.approx(float(detector.charge(term + 150e-12)))
+    assert detector.edge_charge(term, 170e-12) == -1e-15 and detector.edge_charge(term, -170e-12) == -1e-15
+    unmeasured = DelayRun()
+    unmeasured.arm_before = float("nan")
+    with pytest.raises(ValueError):
+        lane_model.detector(unmeasured, PfdRun(), D1Run(), 30e-12)
 
 
 # AGREEMENT

@@ -440,3 +440,46 @@ def test_negative_delay_or_response_values_raise():
         loop.ControlResponse(1e-9, 0.0, 0.5)
     with pytest.raises(ValueError):
         loop.phase_margin(FILTER, RING, GAIN, 0.0, UI)
+
+
+# A CURVE MEASURED PAST HALF A UI
+
+def test_span_holds_a_far_curve_to_a_ui_and_the_default_clears_at_half():
+    offsets = np.array([-0.7, -0.6, -0.4, -0.1, 0.0, 0.1, 0.4, 0.6, 0.7]) * UI
+    charges = np.array([0.5, 4.0, 3.0, 1.0, 0.0, -1.0, -3.0, -4.0, -0.5]) * 1e-15
+    far = loop.Detector(offsets, charges, {4: 0.0}, UI, span=UI)
+    # between half a UI and the last sample the measured curve stands; past it the end value, to a UI
+    assert far.charge(0.55 * UI) == pytest.approx(-3.5e-15)
+    assert far.charge(-0.65 * UI) == pytest.approx(2.25e-15)
+    assert far.charge(0.9 * UI) == pytest.approx(-0.5e-15) and far.charge(-0.9 * UI) == pytest.approx(0.5e-15)
+    assert far.charge(1.1 * UI) == 0.0
+    assert far._scalar()(0.55 * UI) == pytest.approx(-3.5e-15) and far._scalar()(1.1 * UI) == 0.0
+    near = loop.Detector(offsets[2:-2], charges[2:-2], {4: 0.0}, UI)
+    assert near.span == UI / 2
+    assert near.charge(0.45 * UI) == pytest.approx(-3e-15) and near.charge(0.55 * UI) == 0.0
+    # samples past the span, or a span outside half a UI to a UI, are refused
+    with pytest.raises(ValueError):
+        loop.Detector(offsets, charges, {4: 0.0}, UI)
+    for span in (0.4 * UI, 1.2 * UI):
+        with pytest.raises(ValueError):
+            loop.Detector(offsets[2:-2], charges[2:-2], {4: 0.0}, UI, span=span)
+
+
+def test_arm_window_gives_the_lone_d1_charge_outside_it_in_both_directions():
+    offsets = np.linspace(-0.4, 0.4, 9) * UI
+    detector = loop.Detector(offsets, -GAIN * offsets, {4: 20e-12}, UI, arm=(100e-12, 150e-12), orphan=-2e-15)
+    fast = detector._scalar_edge()
+    for phi in (-140e-12, 0.0, 90e-12):
+        assert detector.edge_charge(20e-12, phi) == pytest.approx(-GAIN * (20e-12 - phi))
+        assert fast(20e-12, phi) == pytest.approx(-GAIN * (20e-12 - phi))
+    # late past `before`, early past `after`, and a whole UI away (wrapped) alike
+    for phi in (110e-12, -160e-12, 110e-12 - UI, 240e-12):
+        assert detector.edge_charge(20e-12, phi) == -2e-15 and fast(20e-12, phi) == -2e-15
+    # the window is not the other way round: 120 ps early is inside, 120 ps late is not
+    assert detector.edge_charge(20e-12, -120e-12) != -2e-15 and detector.edge_charge(20e-12, 120e-12) == -2e-15
+    with pytest.raises(ValueError):
+        loop.Detector(offsets, -GAIN * offsets, {4: 0.0}, UI, arm=(300e-12, 300e-12))
+    with pytest.raises(ValueError):
+        loop.Detector(offsets, -GAIN * offsets, {4: 0.0}, UI, arm=(-1e-12, 100e-12))
+    with pytest.raises(ValueError):
+        loop.Detector(offsets, -GAIN * offsets, {4: 0.0}, UI, arm=(100e-12,))

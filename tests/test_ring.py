@@ -249,6 +249,8 @@ CELLS = """.subckt sampler inp inn clk q qb vdd vss
 .ends sampler
 .subckt reser_twd c d db s vdd vss
 .ends reser_twd
+.subckt reser q0 q1 q2 q3 q4 q5 q6 q7 c0 c1 c2 c3 c4 c5 c6 c7 co0 co1 co2 co3 co4 co5 co6 co7 d2c d1 d2 mask armn vdd vss
+.ends reser
 """
 
 
@@ -274,6 +276,60 @@ def test_deck_with_cells_puts_them_after_every_converter(tmp_path):
     assert "Xwo5 co5 xwo5_d xwo5_db xwo5_s vdd 0 reser_twd" in deck
     assert deck.index("Xsmp0 ") > deck.index("Xcc15 ") and deck.index("Xsmp0 ") > deck.index("Xcb7 ")
     assert "Csmp" not in deck
+
+
+def test_deck_with_the_reser_wires_it_as_the_lane_and_writes_d1(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    deck = ring.ring_deck(tmp_path / "h.spice", cells, 19, 0.6, 1.2, 20e-9, loads="reser")
+    assert deck.count(" sampler\n") == 8 and "reser_twd" not in deck and "Cwin" not in deck
+    # port c(k) from C(k+1), co(k) from Co(k+1), as analog/lane.spice
+    assert ("Xres q0 q1 q2 q3 q4 q5 q6 q7 c1 c2 c3 c4 c5 c6 c7 c0 co1 co2 co3 co4 co5 co6 co7 co0 d2c d1 xres_d2 mask "
+            "armn vdd 0 reser") in deck
+    assert "Vq0 q0 0 1.2" in deck and "Vq2 q2 0 0" in deck and "Vd2c d2c 0 1.2" in deck
+    assert "v(d1)" in deck.split("wrdata ring.txt")[1].splitlines()[0]
+
+
+def d1_waves(delay, window_shift=2, tstop=30e-9):
+    """Clocks at 250 MHz and D1 falling `delay` after C(n + window_shift) for n = 2 and 6, rising 2 UI later."""
+    waves = clocks(250e6, tstop=tstop, points=60001)
+    time = waves["time"]
+    period, ui = 4e-9, 0.5e-9
+    d1 = np.full(time.size, VDD)
+    for n in (2, 6):
+        first = 0.3e-9 + ((n + window_shift) % 8) * ui + delay
+        for start in np.arange(first, tstop, period):
+            d1[(time >= start) & (time < start + 2 * ui)] = 0.0
+    waves["d1"] = np.convolve(d1, np.ones(21) / 21, mode="same")
+    return waves
+
+
+def test_d1_window_delays_known_answer_from_c_n_plus_2():
+    for delay in (0.7e-9, 1.05e-9):
+        found = ring.d1_window_delays(d1_waves(delay), VDD, 6e-9)
+        assert found.size >= 10
+        assert np.allclose(found, delay, atol=2e-12)
+    # a fall timed from C(n+1) reads half a UI later than from C(n+2): told apart
+    found = ring.d1_window_delays(d1_waves(0.6e-9, window_shift=1), VDD, 6e-9)
+    assert np.allclose(found, 0.1e-9, atol=2e-12)
+
+
+def test_d1_window_delays_refuse_a_dead_d1_and_bad_bits():
+    waves = d1_waves(0.7e-9)
+    waves["d1"] = np.full(waves["time"].size, VDD)
+    with pytest.raises(ValueError):
+        ring.d1_window_delays(waves, VDD, 6e-9)
+    with pytest.raises(ValueError):
+        ring.d1_window_delays(d1_waves(0.7e-9), VDD, 6e-9, bits=(1, 1, 1, 1, 1, 1, 1, 1))
+    with pytest.raises(ValueError):
+        ring.d1_window_delays(d1_waves(0.7e-9), VDD, 6e-9, bits=(1, 0, 2, 0, 1, 1, 0, 0))
+    with pytest.raises(ValueError):
+        ring.d1_window_delays(d1_waves(0.7e-9), VDD, 6e-9, bits=(1, 1, 0))
+    # D1 falling once in the whole run: too few
+    waves = d1_waves(0.7e-9)
+    waves["d1"] = np.where(waves["time"] < 20e-9, VDD, np.where(waves["time"] < 21e-9, 0.0, VDD))
+    with pytest.raises(ValueError):
+        ring.d1_window_delays(waves, VDD, 6e-9)
 
 
 def test_instance_connects_by_port_name_and_refuses_unknown_ports():
