@@ -207,9 +207,8 @@ miss (31 of 70, at most 5 hits in a row, at least 34 hits in any 64; ``sigdet`` 
 clean-clone run at c0ba944), so a run of hits can wait without bound at 0 ppm, while the count qualifies the line
 within two windows of its arrival at any strobe phase and offset. On the model, a line first seen after REF lock
 with the strobe on its crossings locks 2.6-2.7 us after it arrives at 0 and +-10 ppm (``logic`` bench, clean-clone
-run at c0ba944). From power-on the model locks in 12.4 us at every one of eight strobe phases at tt; at ss and ff
-one phase each leaves its loop without charge 0.54-0.57 UI from its lock point, and one more at ss locks only at
-19.5 us (``model`` bench, same run; ``lock_time``, open). Loss of signal is judged apart, on 8 strobes in a row
+run at c0ba944). From power-on the model locks in 12.4 us at every one of eight strobe phases at tt, ss and ff,
+with no return to REF (``model`` bench, clean-clone run at a36be7c). Loss of signal is judged apart, on 8 strobes in a row
 without a hit; on PRBS-7 a strobe on the crossings meets at most 7 transitions in a row (every eighth bit of its
 127, counted at each of the eight offsets). A pattern whose period divides 8 UI (1100, 11110000) can put every
 strobe on one of its transitions at 0 ppm; the lane then waits in REF, as for a quiet line.
@@ -258,6 +257,14 @@ crossing over the ring's slope), PRBS-7's own ISI, every sampler at the worst mi
 costlier sign, and the clock spacing of the ring's worst mismatch sample. They leave out sampler noise, supply
 ripple (swept separately below) and D2 jitter beyond the gap classes. The loop values (pump 25 uA, R 24 kohm,
 C1 1 pF, C2 0.1 pF) are set by the model's supply-step run.
+
+The model's phase detector comes from three block runs at the lock band and vctrl: the PFD's net charge against
+D2 - D1 from -0.7 to +0.7 UI and for a lone D1 edge (PFD run, bits at the lane's timing), D1's fall after its
+window clock on the ring's own clocks (D1 run: the ring, its samplers and the whole re-serialiser), and the D2
+path's delay for each gap class with the one-shot's arm margins (delay run). An edge that the sampling phase puts
+outside its arm window reaches no D2, and the pump takes the lone D1 edge's charge. The ``pdcurve`` bench builds
+the same detector at its own band and vctrl and prints the distance of the model's lock point from the
+transistor lane's zero (``model_lock_point``). The spread of the D2 path within a gap class is left out.
 
 The channel's loss at 1 GHz, 9.97 dB on the ngspice ladder and 9.99 dB in scikit-rf, comes from its unit test
 (``tests/test_channel.py``), and the CTLE's peaking at 1 GHz, 2.9 / 4.8 / 6.9 / 9.2 dB for codes 00 to 11 at

@@ -636,10 +636,12 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   us after two returns to REF, as design review R49 records. Fix, with the model's detector as built (R27, next
   note): the PFD block run now adds pairs at 0.6 and 0.7 UI on either side and a lone D1 edge, the model holds
   its curve to a UI, and an edge outside the one-shot's arm window gives the lone D1 edge's charge. All eight
-  phases then lock in 12.416 us at ss and at ff, with no return to REF (``model`` bench, working-tree runs of
-  2026-12-24, ring stage extracted, other blocks schematic). At ss the measured curve turns UP past +0.35 UI
-  (+3.97 fC at +202 ps, +4.38 fC at +302 ps, +10.31 fC at +351 ps, where D1's DN pulse ends at the orphan limit
-  and D2's UP pulse then runs alone; scratch block run on the lane's ss band and vctrl).
+  phases then lock in 12.416 us at tt, ss and ff, with no return to REF (``model`` bench, clean-clone run at
+  a36be7c, ring stage extracted, other blocks schematic). The measured curve turns past 0.6 UI on both sides at
+  every corner, and at ss already past +0.35 UI (+3.97 fC at +202 ps, +4.38 fC at +302 ps, +10.31 fC at +351 ps,
+  -4.82 fC at -348 ps): at +351 ps D1's DN pulse ends at the orphan limit and D2's UP pulse then runs alone
+  (records of a scratch block run on the lane's ss band and vctrl). A lone D1 edge nets +0.59 / +1.13 / -0.16 fC
+  at tt / ss / ff.
 - **The model's lock point sat 72 ps from the lane's at ss (R27).** Its lock point was +97.9 ps at ss against the
   ``pdcurve`` zero of +25.7 ps (-28.1 against -58.5 ps at tt, -84.3 against -84.5 ps at ff; clean-clone run at
   eeff625). Read from that run's lane records, edge by edge: D2 - D1 at the PFD's inputs plus the sampling phase
@@ -649,11 +651,12 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   block run (691.9 / 490.9 ps), whose clocks are ideal edges through an inverter pair while the lane's converters
   rise in 114 / 172 / 82 ps. D2 came 7 / 14.5 / 14.5 ps later in the lane than the delay and PFD runs give.
   Fix: a D1 block run on the ring's own clocks (the ring deck with its samplers and the whole re-serialiser on the
-  clocks, its bits held; 38.7 s at ss) gives 715.7 / 1060.0 / 504.4 ps, and the model's class terms take the
-  difference from the PFD run's. The model's lock point is then -51.8 / +65.1 / -97.8 ps against the zero's
-  -58.5 / +25.7 / -84.5 ps, 6.7 / 39.4 / 13.3 ps apart (``pdcurve`` bench, which now builds the model's detector
-  at its own band and vctrl, working-tree runs of 2026-12-24, ring stage extracted, other blocks schematic; row
-  ``model_lock_point``, at most 50 ps). The D2 side's 7-15 ps is not in the model.
+  clocks, its bits held) gives 715.7 / 1060.0 / 504.4 ps, and the model's class terms take the difference from the
+  PFD run's. The model's lock point is then -51.8 / +65.7 / -97.8 ps against the zero's -58.5 / +25.7 / -84.5
+  ps, 6.7 / 40.0 / 13.3 ps apart (``pdcurve`` bench, which now builds the model's detector at its own band and
+  vctrl, clean-clone run at a36be7c, ring stage extracted, other blocks schematic; row ``model_lock_point``, at
+  most 50 ps). The model's phase at every byte now follows the lane's within 0.052 / 0.072 / 0.061 UI rms
+  (0.072 / 0.100 / 0.047 before; ``model_phase_agreement``, open). The D2 side's 7-15 ps is not in the model.
 - **The count left no setup slack.** Routed with the counters fed straight from ``hit_p`` and ``hit_n``, which the
   constraints bring 1.78 ns into the 2.5 ns byte clock, the worst path at the slow library met with 0.000 ns
   (``flow`` bench, working tree of 2026-12-24). Fix: one flop takes the strobe's hit before the counters, a byte
@@ -1234,7 +1237,7 @@ figure recorded; where fewer than three were made, the count says so.
   ripple and Reference loop above). No attempt yet: the first is a gap in the model (a supply-following clock
   delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
   vbn and vbp, which the ringing's spacing does not fully explain.
-- **CI's CPU budget** (met on the day's machine). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2.
+- **ci-cpu-budget** (open again). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2. The run at eeff625 took 191.8. The run at a36be7c, which builds the model's detector in ``pdcurve`` and adds the D1 block run and the PFD run's pairs past half a UI, took 257.4 CPU-minutes (60.8 min): its unchanged benches ran 27 % slower than at eeff625 the same day, so about 45 of the 66 added minutes are the machine's and about 20 the commit's. No attempt on that growth yet; one calibration and one set of block runs shared by ``lane`` and ``pdcurve`` (same band and vctrl) would save about 21.
 - **corners-extra**, **reach-lane**, **review-model-detector** and **review-sampler-aperture** are recorded
   findings of the design review and of the studies outside CI, each with its figure in ``signoff/pending``; none
   has had three attempts yet, and the crossed corners and the reach were not rerun with the rebuilt detector.
