@@ -203,7 +203,8 @@ def model_run(losses, folder=FOLDER):
         margins = {}
         for code in blocks.BOOST_CODES:
             inputs = lane_model.Inputs(pulses, runs["ring"], noise[code], runs["stage_noise"], runs["sampler"],
-                                       runs["delay"], runs["pfd"], runs["d1"], runs["leakage"], lane_bench.APERTURE[corner], vdd,
+                                       runs["delay"], runs["pfd"], runs["d1"], runs["leakage"],
+                                       lane_bench.APERTURE[corner], vdd,
                                        runs["control"])
             lane = lane_model.build(inputs, code)
             if tracking is None:

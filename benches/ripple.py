@@ -122,7 +122,8 @@ def model_bench():
     workdir.mkdir(parents=True, exist_ok=True)
     runs = lane_bench.block_runs(header, netlist, workdir, vdd, corner)
     inputs = lane_model.Inputs(runs["pulse"], runs["ring"], runs["ctle_noise"], runs["stage_noise"], runs["sampler"],
-                               runs["delay"], runs["pfd"], runs["d1"], runs["leakage"], lane_bench.APERTURE[corner], vdd,
+                               runs["delay"], runs["pfd"], runs["d1"], runs["leakage"],
+                               lane_bench.APERTURE[corner], vdd,
                                runs["control"])
     lane = lane_model.build(inputs, runs["boost"])
     with (workdir / LANE_PICKLE).open("wb") as handle:

@@ -357,7 +357,7 @@ def _d1_delay(waves, vdd, plan):
 
 @dataclass
 class D1Run:
-    delay: float             # D1 falling after its window clock (the lane's C(n+2)) crossing VDD/2, the ring's clocks, s
+    delay: float             # D1 falling after its window clock (the lane's C(n+2)) at VDD/2, ring's clocks, s
     edges: int               # D1 falls measured
     spread: float            # their range, s
 

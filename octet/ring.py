@@ -136,8 +136,9 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
     hold sampler and reser), after every converter and buffer so that those draw the same mismatch as with
     "capacitors", which puts the cells' measured input capacitance there. loads="reser" puts the samplers and,
     in place of the window-delay cells, the whole re-serialiser on the clocks as analog/lane.spice wires it
-    (port c(k) from C(k+1), co(k) from Co(k+1)), its bits held at RESER_BITS; wrdata then adds d1. The band bits that are 1 come
-    from the supply, as logic outputs do. initial: ring node voltages to start from (default start_state).
+    (port c(k) from C(k+1), co(k) from Co(k+1)), its bits held at RESER_BITS; wrdata then adds d1. The band
+    bits that are 1 come from the supply, as logic outputs do. initial: ring node voltages to start from (default
+    start_state).
     step: (t_step, v_before), vctrl at v_before until t_step and at vctrl STEP_RISE later (the control response).
     """
     if loads not in LOADS:
@@ -182,7 +183,8 @@ def ring_deck(header_path, netlist_path, band, vctrl, vdd, tstop, root=None, loa
         if i in BUFFER_LOADS:
             lines.append(f"Ccb{i} cb{i} 0 {BUFFER_LOADS[i]:g}")
     lines += ["Xcbo3 co3 cbo3 vdd_buf 0 clkbuf", f"Ccbo3 cbo3 0 {C_SIGDET:g}"]
-    lines.append("* CLOCK LOADS: C(i) its sampler and a window delay, Co(i) a window delay")
+    lines.append("* CLOCK LOADS: C(i) its sampler and a window delay, Co(i) a window delay"
+                 + (" (the whole re-serialiser in their place)" if loads == "reser" else ""))
     if loads in ("cells", "reser"):
         bits = prbs7(int(tstop / UI) + 2)
         lines += list(tx.source_lines(bits, 0.25e-9, names=("Vdp", "Vdn"), nodes=("dsp", "dsn"), ground="0",
@@ -324,7 +326,8 @@ def d1_window_delays(waves, vdd, settle, bits=RESER_BITS):
 
     D1 falls where a bit n with bits[n - 1] = 1 and bits[n] = 0 begins on the bus: its driver opens on port
     c(n + 1), the lane's C(n + 2), so each fall is timed from the latest rise at VDD/2 of C(n + 2) before it, for
-    the n that gives the shortest time. A run with no fall after settle, or falls fewer than two a period, fails.
+    the n that gives the shortest time. A run with fewer falls after settle than one for each fall-bit in every
+    whole period but the last (at least one) fails.
     """
     bits = [int(b) for b in bits]
     if len(bits) != len(CLOCKS) or set(bits) - {0, 1}:

@@ -277,8 +277,8 @@ threads, and its CPU time was not counted apart (its span is given); the total i
 The whole run took 257.4 CPU-minutes of user time (1.4 more of system time) against the 240 that the architecture
 allows: over, and listed as `ci-cpu-budget` in `signoff/pending`. The benches that commit a36be7c left unchanged
 ran 27 % slower than in the clean-clone run at eeff625 earlier the same day (98.7 against 78.0 CPU-minutes
-summed; `ring` 19.0 against 13.5), so at that run's speed this one would take about 203; the commit itself added
-about 20 (the model's delay, PFD and D1 block runs in `pdcurve`, the D1 run in `model` and `lane`, and the PFD
+summed; `ring` 19.0 against 13.5), so at that run's speed this one would take about 203; by the changed benches' spans against that slowdown the
+commit itself added about 15-20 (the model's delay, PFD and D1 block runs in `pdcurve`, the D1 run in `model` and `lane`, and the PFD
 run's pairs past half a UI). Each `lane` run took at most 49 % of its 45-minute time-out, each `model` run at most
 52 % of its 15 minutes and each `sigdet` run at most 23 % of its 8 minutes, within the two thirds allowed. The run
 at eeff625 took 191.8 CPU-minutes and the one at c0ba944 210.9; the unchanged `ring` bench took 13.5 CPU-minutes
