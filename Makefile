@@ -42,18 +42,20 @@ layout: $(EXTRACTED)
 doc/plots/ring_stage_layout.png: layout/ring_stage.py | $(STAMP)
 	python3 layout/ring_stage.py build/gds/plot.gds --png $@
 
-# MAIN JOB: THE LANE AT ONE CORNER
+# MAIN JOB: THE LANE AT ONE CORNER. signoff sim exits 1 while a row it prints is missed (each such row is in
+# signoff/pending); the eye plot is copied all the same, and a bench that made none fails here too
 lane: channel layout
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
-	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye_ctle_$(CORNER).png doc/plots/
-	if [ "$(CORNER)" = tt ]; then \
-	  cp build/signoff/lane.sim.lane/spec/lane/tt/model_eye_tt.png build/signoff/lane.sim.lane/spec/lane/tt/bathtub_tt.png doc/plots/; \
-	fi
+	@status=0; signoff sim signoff/lane.toml lane --corner $(CORNER) || status=$$?; \
+	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye_ctle_$(CORNER).png doc/plots/ || status=1; \
+	exit $$status
 
 # THE MODEL ALONE AT ONE CORNER: block runs, statistical eye, loop
 model: channel layout
-	signoff sim signoff/lane.toml model --corner $(CORNER)
-	if [ "$(CORNER)" = tt ]; then cp build/signoff/lane.sim.model/spec/model/tt/training_tt.png doc/plots/; fi
+	@status=0; signoff sim signoff/lane.toml model --corner $(CORNER) || status=$$?; \
+	if [ "$(CORNER)" = tt ]; then \
+	  cp $(addprefix build/signoff/lane.sim.model/spec/model/tt/,training_tt.png model_eye_tt.png bathtub_tt.png) \
+	    doc/plots/ || status=1; \
+	fi; exit $$status
 
 # THE LOGIC BENCH ALONE: RTL in Icarus around the model, and the reset test
 logic: venv layout
@@ -111,6 +113,19 @@ reach: channel layout
 .PHONY: loop-values
 loop-values: venv
 	python3 benches/loop_values.py --logs $(or $(LOGS),build/signoff/lane.sim.model/spec/model)
+
+# THE SAMPLER'S APERTURE UNDER THE CONVERTERS' EDGES, OUTSIDE CI: the five corners side by side, one thread each;
+# octet/lanetiming.py types the figures (APERTURE)
+APERTURE_CORNERS := tt ss ff ff_hot ff_hot_low
+.PHONY: aperture
+aperture: channel layout
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for corner in $(APERTURE_CORNERS); do \
+	  signoff sim signoff/extra/aperture.toml aperture --corner $$corner --out build/signoff/aperture_$$corner \
+	    > build/signoff/aperture_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach corner,$(APERTURE_CORNERS),build/signoff/aperture_$(corner).log); exit $$status
 
 # THE LANE WITH ITS PUMP OFF AT tt, OUTSIDE CI: the open loop's phase drift beside the closed loop's pull-in
 .PHONY: lane-open

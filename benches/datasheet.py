@@ -15,7 +15,7 @@ WORD = re.compile(r"^[A-Za-z_]\w*$")      # a state printed by name (logic_state
 FOLDER = re.compile(r"^(?P<corner>[a-z]+)(?:_sample_(?P<sample>\d+))?$")
 
 # where each bench's figures come from
-SOURCE = {"lane": "transistors, extracted stage", "pdcurve": "transistors, extracted stage",
+SOURCE = {"lane": "transistors, extracted stage",
           "ring": "transistors, extracted stage", "push": "transistors, extracted stage",
           "delay": "transistors, extracted stage", "stage": "transistors, drawn stage extracted",
           "model": "model (block runs on the extracted stage)", "pfd": "transistors, schematic",
@@ -80,9 +80,9 @@ RESULTS = (
         0),
     Row("lane: pull-in from 0.25 UI off / sampling offset at lock", "lane", ("pull_in_ns", "sampling_offset_ps"), 1,
         "ns / ps"),
-    Row("lane's detector, loop opened: zero against the eye centre / gain", "pdcurve",
-        ("pd_zero_ps", "pd_gain_fc_per_ui"), 1, "ps / fC/UI"),
-    Row("lane's detector: wrong-sign width within 0.35 UI of its zero", "pdcurve", ("wrong_sign_ui",), 3, "UI"),
+    Row("lane's detector, loop opened: zero against the eye centre / gain", "lane",
+        ("pdcurve_pd_zero_ps", "pdcurve_pd_gain_fc_per_ui"), 1, "ps / fC/UI"),
+    Row("lane's detector: wrong-sign width within 0.35 UI of its zero", "lane", ("pdcurve_wrong_sign_ui",), 3, "UI"),
     Row("sampler offset, worst of the mismatch samples", "offset", ("offset_mv",), 1, "mV", "absmax", True, ("tt",)),
     Row("signal-detect threshold, hit_p / hit_n", "sigdet", ("threshold_p_mv", "threshold_n_mv"), 1, "mV"),
     Row("signal-detect hits in 1000 quiet decisions, worst sample", "sigdet", ("quiet_hits",), 0, "", "max", True,

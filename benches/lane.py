@@ -3,6 +3,7 @@ import argparse
 import json
 import re
 import sys
+import threading
 import time as time_module
 from pathlib import Path
 
@@ -376,31 +377,32 @@ def detector_edges(waves, vdd, t_start, t_stop):
     return d1[np.interp(d1, time, waves["pmaskb"]) > vdd / 2], falls("pa")
 
 
-def loop_figures(waves, vdd, t_start, t_stop):
-    """Qualified edge counts, pump pulses per qualified edge, the longest UP and DN pulse, and the arm's margins."""
+def loop_figures(waves, vdd, t_start, t_stop, out=print):
+    """Qualified edge counts, pump pulses per qualified edge, the longest UP and DN pulse, and the arm's margins,
+    each line given to out."""
     time = waves["time"]
     qualified, d2_edges = detector_edges(waves, vdd, t_start, t_stop)
-    print(f"qualified_d1_edges = {qualified.size}")
-    print(f"qualified_d2_edges = {d2_edges.size}")
-    print(f"qualified_count_difference = {abs(qualified.size - d2_edges.size)}")
+    out(f"qualified_d1_edges = {qualified.size}")
+    out(f"qualified_d2_edges = {d2_edges.size}")
+    out(f"qualified_count_difference = {abs(qualified.size - d2_edges.size)}")
     if qualified.size == 0:
         raise ValueError("no qualified D1 edge reached the PFD")
     up = loop.pulses(time, waves["up"], vdd / 2, t_start, t_stop)
     dn = loop.pulses(time, waves["dn"], vdd / 2, t_start, t_stop)
-    print(f"up_pulses_per_edge = {up / qualified.size:.3f}")
-    print(f"dn_pulses_per_edge = {dn / qualified.size:.3f}")
+    out(f"up_pulses_per_edge = {up / qualified.size:.3f}")
+    out(f"dn_pulses_per_edge = {dn / qualified.size:.3f}")
     for name in ("up", "dn"):
         widths = [fall - rise for rise, fall in pd.pulses(time, waves[name], vdd / 2) if t_start <= rise <= t_stop]
-        print(f"longest_{name}_ui = {max(widths, default=0.0) / UI:.3f}")
+        out(f"longest_{name}_ui = {max(widths, default=0.0) / UI:.3f}")
     x_falls = crossings(time, waves["xdly.x"], vdd / 2, "fall")
     x_falls = x_falls[(x_falls >= t_start) & (x_falls <= t_stop)]
     changes = np.concatenate([crossings(time, waves["armn"], vdd / 2, edge) for edge in ("rise", "fall")])
     before, after = lanetiming.window_margins(x_falls, changes)
     if np.all(np.isnan(before)) or np.all(np.isnan(after)):
         raise ValueError("the arm does not change near any edge at the one-shot")
-    print(f"arm_before_min_ui = {np.nanmin(before) / UI:.3f}")
-    print(f"arm_after_min_ui = {np.nanmin(after) / UI:.3f}")
-    print(f"arm_margin_min_ui = {min(np.nanmin(before), np.nanmin(after)) / UI:.3f}")
+    out(f"arm_before_min_ui = {np.nanmin(before) / UI:.3f}")
+    out(f"arm_after_min_ui = {np.nanmin(after) / UI:.3f}")
+    out(f"arm_margin_min_ui = {min(np.nanmin(before), np.nanmin(after)) / UI:.3f}")
     return qualified, d2_edges
 
 
@@ -418,13 +420,17 @@ def q_delay(waves, vdd, t_start, t_stop):
     return float(np.median(delays))
 
 
-def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=True):
+def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=True, pdcurve=False):
     """The transistor lane from its lock state, pulling in: the ring from the calibration run's lock snapshot,
     vctrl there, and the transmitter started PULL_IN[corner] off the start that puts the model's eye centre on the
     sampling instants. The bits are compared from the first sampling instant within LOCKED of the eye centre
     (pumping False, cp_en low: from SETTLE_BITS, the open loop's drift beside the closed loop's), and none that
     the retimer gave out before the first sent bit could reach it is compared. The supply's ripple (V peak to
-    peak, Hz) and the channel's netlist are the lane bench's unless given."""
+    peak, Hz) and the channel's netlist are the lane bench's unless given.
+
+    With pdcurve, the held-vctrl sweep (pdcurve_sweep) runs in a thread beside the lane's own runs from the same
+    calibration, and the model's detector built for the lane's trace gives its lock point against the sweep's zero:
+    the sweep's figures print after the lane's, under PDCURVE_PREFIX."""
     header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
     print(f"ripple_mvpp = {1e3 * ripple[0]:.1f}")
     print(f"ripple_mhz = {ripple[1] / 1e6:.3f}")
@@ -432,6 +438,32 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     workdir.mkdir(parents=True, exist_ok=True)
     found = {}
     band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd, found)
+    beside = (Beside(PDCURVE_PREFIX, pdcurve_sweep, header, netlist, workdir / "pdcurve", vdd, corner, band, boost,
+                     vctrl, kvco, dict(state)) if pdcurve else None)
+    try:
+        model = lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumping, found,
+                               (band, boost, vctrl, state, snapshot))
+    except BaseException:
+        if beside is not None:
+            beside.thread.join()
+            for line in beside.out.lines:
+                print(line)
+        raise
+    if beside is not None:
+        curve = beside.report()
+        if model is None:
+            print("# pdcurve: the model was not built, so model_zero_distance_ps is not printed")
+            return
+        out = Prefixed(PDCURVE_PREFIX)
+        zero_distance(model["detector"], curve, out)
+        for line in out.lines:
+            print(line)
+
+
+def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumping, found, calibrated):
+    """lane_run's model and transistor lane after the calibration (band, boost, vctrl, the ring's state and the
+    lock snapshot): its figures printed; returns the model's loop (loop_model), None where it was not built."""
+    band, boost, vctrl, state, snapshot = calibrated
     # A delay block run that loses D2 edges leaves the model without its detector; the transistor lane still runs
     # and prints its own figures, and the model's rows print nothing and fail.
     try:
@@ -551,6 +583,7 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     print(f"power_mw = {total:.4f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"vctrl_end_v = {waves['vctrl'][-1]:.4f}")
+    return model
 
 
 def model_detector(header, netlist, folder, vdd, corner, band, vctrl, state):
@@ -588,24 +621,45 @@ def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
     return dict(detector=detector, values=values, delay=delay, response=response)
 
 
-def pdcurve_run():
-    """The lane with vctrl held so the ring runs fast: the pump's charge per qualified edge against the phase.
+PDCURVE_PREFIX = "pdcurve_"      # the held-vctrl sweep's figures inside the lane bench
 
-    The lane starts from the ring's lock snapshot (ring.snapshot of the calibration run) at a vctrl PDCURVE_OFFSET of
-    250 MHz above the calibrated one, and the curve is read from the first qualified edge after the pump
-    starts: the sweep measures its own phase, so it needs neither settling bits nor a phase run. Two biases
-    are left in the zero. The replica stages run as fast as the ring, so D2 comes about 1.25 % of 750 ps
-    (9 ps) early, which moves the zero about 9 ps early. Each edge's phase is read PD_LATENCY before it
-    reaches the PFD, and every UI by which the real latency differs moves the zero by 1.25 % of a UI (6 ps).
-    Then the model's detector from the delay, PFD and D1 block runs at the calibrated band and vctrl gives its lock
-    point, printed with its distance from the zero.
+
+class Prefixed:
+    """Lines of a part of a bench kept to print later, each figure's name (name = value) and each comment under
+    prefix: the held-vctrl sweep runs beside the lane's own runs, so its lines would otherwise interleave and its
+    figure names (the loop figures, the eye) would repeat the lane's."""
+
+    def __init__(self, prefix):
+        if not re.fullmatch(r"[a-z][a-z0-9_]*_", prefix):
+            raise ValueError(f"figure prefix {prefix!r} is no name ending in _")
+        self.prefix, self.lines = prefix, []
+
+    def __call__(self, line):
+        line = str(line)
+        if re.match(r"^[a-z][a-z0-9_]* = ", line):
+            self.lines.append(self.prefix + line)
+        elif line.startswith("# "):
+            self.lines.append(f"# {self.prefix[:-1]} {line[2:]}")
+        else:
+            raise ValueError(f"neither a figure nor a comment: {line!r}")
+
+
+def pdcurve_sweep(header, netlist, workdir, vdd, corner, band, boost, vctrl, kvco, state, out=print):
+    """The lane with vctrl held so the ring runs fast: the pump's charge per qualified edge against the phase
+    (loop.PdCurve), its lines given to out, its runs in workdir.
+
+    The lane starts from the ring's lock snapshot (state, the ring's nodes of ring.snapshot of the calibration run)
+    at a vctrl PDCURVE_OFFSET of 250 MHz above the calibrated one, and the curve is read from the first qualified
+    edge after the pump starts: the sweep measures its own phase, so it needs neither settling bits nor a phase run.
+    Two biases are left in the zero. The replica stages run as fast as the ring, so D2 comes about 1.25 % of 750 ps
+    (9 ps) early, which moves the zero about 9 ps early. Each edge's phase is read PD_LATENCY before it reaches the
+    PFD, and every UI by which the real latency differs moves the zero by 1.25 % of a UI (6 ps).
     """
-    header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, boost, vctrl, kvco, state, _ = calibration(header, netlist, workdir, vdd)
     hold = vctrl + PDCURVE_OFFSET * ring.TARGET / kvco
-    state["vctrl"] = hold
-    print(f"vctrl_hold_v = {hold:.4f}")
+    state = dict(state, vctrl=hold)
+    out(f"vctrl_hold_v = {hold:.4f}")
     t0 = T_BASE
 
     bits = prbs7(PDCURVE_BITS)
@@ -621,38 +675,79 @@ def pdcurve_run():
     t_stop = time[-1] - 2 * UI
 
     eye = measure.eye_opening(time, waves["vdiff"], UI, bits, t_settle, t_stop, t_sent=t0)
-    print(f"eye_width_ui = {eye.width_ui:.4f}")
+    out(f"eye_width_ui = {eye.width_ui:.4f}")
     instants, phase = sampling(waves, corner, eye.centre)
     keep = (instants >= t_settle) & (instants <= t_stop)
-    print(f"phase_sweep_ui = {np.ptp(phase[keep]) / UI:.3f}")
+    out(f"phase_sweep_ui = {np.ptp(phase[keep]) / UI:.3f}")
     c0 = crossings(time, waves["c0"], vdd / 2, "rise")
     c0 = c0[(c0 >= t_settle) & (c0 <= t_stop)]
-    print(f"ring_mhz = {(c0.size - 1) / (c0[-1] - c0[0]) / 1e6:.3f}")
+    out(f"ring_mhz = {(c0.size - 1) / (c0[-1] - c0[0]) / 1e6:.3f}")
 
-    qualified, d2_edges = loop_figures(waves, vdd, t_settle + UI, t_stop - UI)
+    qualified, d2_edges = loop_figures(waves, vdd, t_settle + UI, t_stop - UI, out)
     charge = loop.charge_per_edge(time, waves["i_hold"], qualified, *CHARGE_SPAN)
     # the phase when that bit was sampled: the edge reaches the PFD about D2's path delay (1.7 ns) plus half a UI later
     edge_phase = np.interp(qualified - PD_LATENCY, instants, phase)
     for when, angle, value in zip(qualified, edge_phase, charge):
-        print(f"# edge {1e9 * when:8.3f} ns  phase {angle / UI:+.3f} UI  charge {1e15 * value:+.2f} fC")
+        out(f"# edge {1e9 * when:8.3f} ns  phase {angle / UI:+.3f} UI  charge {1e15 * value:+.2f} fC")
     curve = loop.pd_curve(edge_phase, charge, UI)
-    print(f"pd_zero_ps = {1e12 * curve.zero:.1f}")
-    print(f"pd_zero_abs_ps = {1e12 * abs(curve.zero):.1f}")
-    print(f"pd_gain_fc_per_ui = {1e15 * curve.gain:.2f}")
-    print(f"wrong_sign_ui = {curve.wrong_sign_ui:.3f}")
-    print(f"curve_points = {curve.points}")
+    out(f"pd_zero_ps = {1e12 * curve.zero:.1f}")
+    out(f"pd_zero_abs_ps = {1e12 * abs(curve.zero):.1f}")
+    out(f"pd_gain_fc_per_ui = {1e15 * curve.gain:.2f}")
+    out(f"wrong_sign_ui = {curve.wrong_sign_ui:.3f}")
+    out(f"curve_points = {curve.points}")
     # qualified edges counted where the sweep is within COUNT_SPAN of the zero
     near = [np.abs(loop.wrap(np.interp(edges - PD_LATENCY, instants, phase) - curve.zero, UI)) <= COUNT_SPAN
             for edges in (qualified, d2_edges)]
-    print(f"near_zero_d1_edges = {int(np.count_nonzero(near[0]))}")
-    print(f"near_zero_d2_edges = {int(np.count_nonzero(near[1]))}")
-    print(f"near_zero_count_difference = {abs(int(np.count_nonzero(near[0])) - int(np.count_nonzero(near[1])))}")
+    out(f"near_zero_d1_edges = {int(np.count_nonzero(near[0]))}")
+    out(f"near_zero_d2_edges = {int(np.count_nonzero(near[1]))}")
+    out(f"near_zero_count_difference = {abs(int(np.count_nonzero(near[0])) - int(np.count_nonzero(near[1])))}")
+    return curve
 
-    # the model's lock point from block runs at the calibrated band and vctrl, beside the curve's zero
-    detector, _ = model_detector(header, netlist, workdir / "blocks", vdd, corner, band, vctrl, state)
+
+def zero_distance(detector, curve, out=print):
+    """The model's lock point (its detector from the block runs at the calibrated band and vctrl) beside the
+    held-vctrl sweep's zero: model_zero_distance_ps; returns the lock point (model.loop.lock_point)."""
     lock = model_loop.lock_point(detector, lane_model.PATTERN)
+    out(f"model_zero_distance_ps = {1e12 * abs(lock.phase - curve.zero):.1f}")
+    return lock
+
+
+class Beside:
+    """A part of the bench run in a thread beside the main one, its lines kept (Prefixed) until report()."""
+
+    def __init__(self, prefix, work, *args):
+        self.out = Prefixed(prefix)
+        self.result, self.error = None, None
+        self.thread = threading.Thread(target=self._run, args=(work, args), daemon=True)
+        self.thread.start()
+
+    def _run(self, work, args):
+        try:
+            self.result = work(*args, out=self.out)
+        except Exception as error:      # noqa: BLE001 -- handed to the main thread by report()
+            self.error = error
+
+    def report(self):
+        """Wait for the part, print its lines, and return its result; its error is raised here."""
+        self.thread.join()
+        for line in self.out.lines:
+            print(line)
+        if self.error is not None:
+            raise self.error
+        return self.result
+
+
+def pdcurve_run():
+    """The held-vctrl sweep alone (pdcurve_sweep, figures unprefixed), from its own calibration; then the model's
+    detector from the delay, PFD and D1 block runs at the calibrated band and vctrl gives its lock point, printed
+    with its distance from the zero. The lane bench runs the same sweep beside its own run (lane --pdcurve)."""
+    header, netlist, workdir, vdd, corner = spice.environment(with_corner=True)
+    workdir.mkdir(parents=True, exist_ok=True)
+    band, boost, vctrl, kvco, state, _ = calibration(header, netlist, workdir, vdd)
+    curve = pdcurve_sweep(header, netlist, workdir / "pdcurve", vdd, corner, band, boost, vctrl, kvco, state)
+    detector, _ = model_detector(header, netlist, workdir / "blocks", vdd, corner, band, vctrl, state)
+    lock = zero_distance(detector, curve)
     print(f"model_lock_point_ps = {1e12 * lock.phase:.1f}")
-    print(f"model_zero_distance_ps = {1e12 * abs(lock.phase - curve.zero):.1f}")
 
 
 def block_runs(header, netlist, workdir, vdd, corner):
@@ -904,12 +999,16 @@ def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="lane.py", description="The lane's model, lane and pdcurve benches")
+    parser = argparse.ArgumentParser(prog="lane.py", description="The lane's model and lane benches, and the held-vctrl sweep")
     parser.add_argument("mode", nargs="?", default="lane", choices=("lane", "open", "pdcurve", "model"))
     parser.add_argument("--ripple-vpp", type=float, default=RIPPLE_VPP, help="supply ripple, V peak to peak (lane)")
     parser.add_argument("--ripple-hz", type=float, default=RIPPLE_HZ, help="supply ripple frequency, Hz (lane)")
     parser.add_argument("--channel", type=Path, default=blocks.CHANNEL, help="channel netlist, subcircuit `channel` (lane)")
+    parser.add_argument("--pdcurve", action="store_true",
+                        help="the held-vctrl sweep beside the lane, from the same calibration and block runs (lane)")
     args = parser.parse_args(argv)
+    if args.pdcurve and args.mode != "lane":
+        parser.error("--pdcurve runs beside the lane mode alone")
     if args.mode not in ("lane", "open") and (args.ripple_vpp != RIPPLE_VPP or args.ripple_hz != RIPPLE_HZ
                                 or args.channel != blocks.CHANNEL):
         parser.error("ripple and channel options apply to the lane mode alone")
@@ -923,7 +1022,8 @@ def arguments(argv):
 def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
     if args.mode in ("lane", "open"):
-        lane_run((args.ripple_vpp, args.ripple_hz), args.channel.resolve(), pumping=args.mode == "lane")
+        lane_run((args.ripple_vpp, args.ripple_hz), args.channel.resolve(), pumping=args.mode == "lane",
+                 pdcurve=args.pdcurve)
     else:
         {"pdcurve": pdcurve_run, "model": model_run}[args.mode]()
 

@@ -43,7 +43,7 @@ DELAYS = np.arange(0.0, 2 * UI, 2e-12)
 # (rtl/sigdet_qual.sv, PRESENT_WINDOW) to slide over seven positions
 CROSSING_JUDGED = 70
 WINDOW = 64
-# the data sampler's decision instant after C(i) at 50 % (benches/sampler_timing.sp, as benches/lane.py takes it):
+# the data sampler's decision instant after C(i) at 50 % (benches/aperture.py, as benches/lane.py takes it):
 # at lock C4 leads the eye centre by this much; the sigdet's clock is Co3, half a UI ahead of C4, through a clkbuf,
 # because the clkbuf and the sigdet's own clock stage put its decision about half a UI after its clock
 APERTURE = lanetiming.APERTURE

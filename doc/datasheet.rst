@@ -262,9 +262,10 @@ The model's phase detector comes from three block runs at the lock band and vctr
 D2 - D1 from -0.7 to +0.7 UI and for a lone D1 edge (PFD run, bits at the lane's timing), D1's fall after its
 window clock on the ring's own clocks (D1 run: the ring, its samplers and the whole re-serialiser), and the D2
 path's delay for each gap class with the one-shot's arm margins (delay run). An edge that the sampling phase puts
-outside its arm window reaches no D2, and the pump takes the lone D1 edge's charge. The ``pdcurve`` bench builds
-the same detector at its own band and vctrl and prints the distance of the model's lock point from the
-transistor lane's zero (``model_lock_point``). The spread of the D2 path within a gap class is left out.
+outside its arm window reaches no D2, and the pump takes the lone D1 edge's charge. The ``lane`` bench builds that
+detector for its model trace and, beside the lane, runs the whole lane with vctrl held 1.25 % fast from the same
+calibration (the figures ``pdcurve_*``), so the distance of the model's lock point from that sweep's zero
+(``model_lock_point``) comes from one band, vctrl and set of block runs. The spread of the D2 path within a gap class is left out.
 
 The channel's loss at 1 GHz, 9.97 dB on the ngspice ladder and 9.99 dB in scikit-rf, comes from its unit test
 (``tests/test_channel.py``), and the CTLE's peaking at 1 GHz, 2.9 / 4.8 / 6.9 / 9.2 dB for codes 00 to 11 at

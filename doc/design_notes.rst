@@ -331,10 +331,27 @@ between commits 707bee5 and f11d928 (schematic), unless a clean-clone run is nam
   output's level against the thresholds explains the most decisions is 174 / 250 / 124 ps after the clkbuf's
   output at tt / ss / ff (2 / 0 / 0 of 70 decisions unexplained). At the locked lane's phase the decision then
   stands -0.006 / +0.198 / -0.135 UI from the eye centre (clean-clone run at c0ba944, schematic).
-- The sampler's aperture that the lane and the model take (``benches/sampler_timing.sp``) was measured with 50 ps
-  clock edges, while C(i) rise in 114 / 172 / 82 ps (10-90 %) at tt / ss / ff. Under the real edge the data
-  sampler decided about 25 ps later at ss in a one-off run beside the signal detect's bench. Not re-measured yet
-  (``review-sampler-aperture``).
+- **The aperture under the converters' edges.** The lane, the model, the ``delay`` bench and the signal detect's
+  strobe placed each data decision at C(i)'s crossing plus an aperture measured on the sampler alone, its clock
+  an ideal 50 ps edge through two inverters (``benches/sampler_timing.sp``): 32.5 / 45.6 / 23.5 ps at tt / ss /
+  ff, 23.4 / 27.2 ps at the two hot corners. In the lane C(i) comes from its converter, loaded by its sampler and
+  the re-serialiser. ``make aperture`` (``benches/aperture.py``, 2026-12-24, ring stage extracted, other blocks
+  schematic) runs the ring at the corner's band and 250 MHz from a lock snapshot with those loads. It gives each
+  sampler its own step of +-25 mV a side through 1 ohm at an offset from its own clock's crossing, and bisects the
+  offset at which the decision turns. The clock rises in 137 / 182 / 103 ps (10-90 %) there, and the samplers
+  decide 39.2 / 57.5 / 25.5 ps after it (22.7 / 31.1 ps at the hot corners), the eight within 1.0 ps of each
+  other and each bracket within 1.2 ps. The typed ``APERTURE`` (``octet/lanetiming.py``) now holds those figures.
+  The circuit is unchanged, but every sampling phase the benches print moves by the difference, and so do the
+  lane's transmitter start and the model's detector terms.
+- **The lane at ss with the transmitter started on the new aperture** (``signoff sim`` at ss, 2026-12-24, ring
+  stage extracted, other blocks schematic). Its deck changed only in the transmitter's start, which the aperture
+  places 0.25 UI early of the eye centre. The lane then carried 0 errors in 320 bits, as before. Its phase at
+  every byte swung 0.449 UI peak to peak against 0.291, the arm's least margin fell to 0.025 UI against 0.118, and
+  the sampling offset read +80.7 ps against +60.9 (+72.8 expected from the aperture alone). The held-vctrl
+  sweep's zero moved from +25.7 to +37.6 ps, as the aperture's 11.9 ps predicts, and the model's lock point
+  stayed 39.7 ps from it (40.0 before). So the loop at ss lands on a path that depends on the phase of the start,
+  with the lock point near one edge of the arm's window (``lane_arm_margin``, ``lane_phase_swing``). Not probed
+  further here.
 
 Phase detector and pump
 -----------------------
@@ -1156,6 +1173,20 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   runs at tt and ss and the ``lane`` run at ss it converged in 20-23 s, and the main runs' own operating points,
   from its node set, converged through gmin stepping within a minute.
 
+- **The held-vctrl sweep inside the lane bench (2026-12-24).** The ``pdcurve`` bench ran its own training, ring
+  calibration and delay, PFD and D1 block runs. The ``lane`` bench ran the same ones at the same band and vctrl
+  (band 17, vctrl 0.6039 V at tt in both). The sweep now runs in a thread beside the lane's block runs and main
+  run, from the lane's calibration, and the model's detector built for the lane's trace gives the lock point
+  against its zero. Its figures print after the lane's, named ``pdcurve_*``. Measured at tt with ``signoff sim``,
+  one corner, the two earlier benches running side by side with the ``model`` bench: the lane took 1116 CPU-s
+  (18.6 min) and ``pdcurve`` 591 CPU-s (9.9 min). The lane with the sweep beside it took 1538 CPU-s (20.1 min)
+  and printed the same figures to the last digit (sweep zero -58.5 ps, model lock point 6.7 ps from it, sampling
+  offset -43.76 ps, 0 errors in 304). The sweep no longer repeats 266 CPU-s of calibration and block runs, but
+  the saving at tt was 169 CPU-s. Both ngspice runs went slower side by side; that part was not separated.
+- **The D1 run over 10 ns** (16 ns). In the 16 ns run at tt, D1's first fall, 3.4 ns after the start, came 2.5 ps
+  late and the six after it within 0.25 ps of each other. The run now reads the three falls after 4 ns: 715.72 ps
+  against 715.70 ps over the six.
+
 Open rows
 ---------
 
@@ -1238,8 +1269,13 @@ figure recorded; where fewer than three were made, the count says so.
   delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
   vbn and vbp, which the ringing's spacing does not fully explain.
 - **ci-cpu-budget** (open again). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2. The run at eeff625 took 191.8. The runs at a36be7c and 76dfe62 (the same code), which build the model's detector in ``pdcurve`` and add the D1 block run and the PFD run's pairs past half a UI, took 257.4 and 265.1 CPU-minutes (60.8 and 58.1 min): their unchanged benches took 27 % and 19 % longer than at eeff625 the same day, and by the changed benches' spans against that the change added about 15-35. No attempt on that growth yet; one calibration and one set of block runs shared by ``lane`` and ``pdcurve`` (same band and vctrl) would save about 21.
-- **corners-extra**, **reach-lane**, **review-model-detector** and **review-sampler-aperture** are recorded
-  findings of the design review and of the studies outside CI, each with its figure in ``signoff/pending``; none
-  has had three attempts yet, and the crossed corners and the reach were not rerun with the rebuilt detector.
+- **corners-extra**, **reach-lane** and **review-model-detector** are recorded findings of the design review and
+  of the studies outside CI, each with its figure in ``signoff/pending``. None has had three attempts yet, and the
+  crossed corners and the reach were not rerun with the rebuilt detector. The crossed corners' ``delay`` and
+  ``pfd`` runs take the sampler's aperture and decision delay typed by corner name (``octet/lanetiming.py`` holds
+  tt, ss, ff and ``lane_hot``'s two hot corners): ss_cold, ss_bcs and ff_wcs have none, so those runs fail, and
+  the ff_hot of ``signoff/extra/corners.toml`` (1.14 V) would take the figures of ``lane_hot``'s ff_hot (1.26 V).
+  Read in the code, not run.
   **review-clear-driver-copy** and **review-oneshot-threshold** left the list with the clock-timed clear and the
-  run-length timer they were about.
+  run-length timer they were about. **review-sampler-aperture** left it with the aperture measured under the
+  converters' edges (Signal detect, above).

@@ -35,8 +35,10 @@ PULSE_STEP = 5e-12
 C_LIMITER_OUT = 10e-15       # replica_delay's input pair and wire, estimated
 
 # PFD SHORT RUN: D2 against D1 at seven offsets, quiet groups for the idle current
-D1_SETTLE = 6e-9                # the re-serialiser's nodes settle from the operating point within a period
-D1_STOP = 16e-9                 # then five ring periods, ten D1 falls
+# the re-serialiser's nodes settle from the operating point within a period: at tt D1's first fall, 3.4 ns in, came
+# 2.5 ps late and the six after it within 0.25 ps of each other (a 16 ns run in the lane bench, 2026-12-24)
+D1_SETTLE = 4e-9
+D1_STOP = 10e-9                 # then one and a half ring periods, three D1 falls
 PFD_OFFSETS = [-200e-12, -100e-12, -50e-12, 0.0, 50e-12, 100e-12, 200e-12]
 # past half a UI, where the lane's loop can stand after a handover (the offset is a gap class's term less the phase,
 # |phase| up to half a UI): each such pair is followed by a quiet group, so its orphan doublets end inside its window

@@ -9,9 +9,12 @@ from octet.wave import crossings, read_wrdata
 UI = 500e-12
 PERIOD = 8 * UI
 
-# Sampler decision instant after C(i) at 50 %, from benches/sampler_timing.sp (schematic, 50 ps clock edges; see the
-# pending row review-sampler-aperture); at the hot corners from signoff/extra/sampler_timing.toml.
-APERTURE = {"tt": 32.5e-12, "ss": 45.6e-12, "ff": 23.5e-12, "ff_hot": 23.4e-12, "ff_hot_low": 27.2e-12}
+# Sampler decision instant after C(i) at 50 %, the mean of the eight samplers with C(i) as the ring's converters
+# drive it under the lane's clock loads (10-90 % rise 137 / 182 / 103 / 131 / 140 ps): make aperture
+# (benches/aperture.py, signoff/extra/aperture.toml) on 2026-12-24, ring stage extracted, other blocks schematic;
+# the eight within 1.0 ps of each other at every corner. With 50 ps clock edges through two inverters
+# (benches/sampler_timing.sp) the sampler decided 32.5 / 45.6 / 23.5 / 23.4 / 27.2 ps after its clock.
+APERTURE = {"tt": 39.2e-12, "ss": 57.5e-12, "ff": 25.5e-12, "ff_hot": 22.7e-12, "ff_hot_low": 31.1e-12}
 
 # q(i) crossing VDD/2 after C(i) crossing VDD/2, median over the sampler's decisions in a lane run at the corner.
 # ff_hot and ff_hot_low: lane runs there with a ring stage of three diode fingers a side (working tree of

@@ -203,3 +203,43 @@ def test_op_arrangements_need_the_pfd_and_a_free_vctrl_value():
         lane.op_arrangements(".ic v(xlane.c0)=1.2 v(vctrl)=0.6", None, vctrl_held=False)
     with pytest.raises(ValueError):
         lane.op_arrangements(".ic v(xlane.up)=0", None, vctrl_held=False)
+
+
+def test_prefixed_names_figures_and_comments_and_refuses_other_lines():
+    out = lane.Prefixed("pdcurve_")
+    out("pd_zero_ps = -58.5")
+    out("# edge   12.000 ns  phase +0.100 UI")
+    assert out.lines == ["pdcurve_pd_zero_ps = -58.5", "# pdcurve edge   12.000 ns  phase +0.100 UI"]
+    for garbled in ("pd_zero_ps=-58.5", "Pd_zero = 1", ""):
+        with pytest.raises(ValueError):
+            out(garbled)
+    with pytest.raises(ValueError):
+        lane.Prefixed("pdcurve")
+
+
+def test_beside_prints_its_lines_after_the_main_ones_and_hands_on_its_error(capsys):
+    def work(value, out=print):
+        out(f"zero_ps = {value}")
+        return 2 * value
+
+    part = lane.Beside("pdcurve_", work, 3)
+    print("bit_errors = 0")
+    assert part.report() == 6
+    assert capsys.readouterr().out.splitlines() == ["bit_errors = 0", "pdcurve_zero_ps = 3"]
+
+    def broken(out=print):
+        out("gain = 1")
+        raise ValueError("no qualified D1 edge")
+
+    part = lane.Beside("pdcurve_", broken)
+    with pytest.raises(ValueError, match="no qualified D1 edge"):
+        part.report()
+    assert capsys.readouterr().out.splitlines() == ["pdcurve_gain = 1"]
+
+
+def test_pdcurve_rides_on_the_lane_mode_alone():
+    assert lane.arguments(["lane", "--pdcurve"]).pdcurve
+    assert not lane.arguments(["lane"]).pdcurve
+    for mode in ("open", "model", "pdcurve"):
+        with pytest.raises(SystemExit):
+            lane.arguments([mode, "--pdcurve"])

@@ -39,7 +39,7 @@ def test_corner_from_the_model_log():
     assert corner.response.natural == pytest.approx(2 * np.pi * 300e6)
     # D2 - D1 at zero phase: class delay less d2_align, plus the aperture, less 2.5 UI
     assert corner.terms[4] - corner.terms[3] == pytest.approx(10e-12)
-    assert corner.terms[3] == pytest.approx(1700e-12 - 500e-12 + 32.5e-12 - 1250e-12)
+    assert corner.terms[3] == pytest.approx(1700e-12 - 500e-12 + 39.2e-12 - 1250e-12)
     assert corner.arm_after == pytest.approx(0.40 * 500e-12)
 
 
