@@ -440,24 +440,29 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd, found)
     beside = (Beside(PDCURVE_PREFIX, pdcurve_sweep, header, netlist, workdir / "pdcurve", vdd, corner, band, boost,
                      vctrl, kvco, dict(state)) if pdcurve else None)
+    swept = None
     try:
         model = lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumping, found,
                                (band, boost, vctrl, state, snapshot))
-    except BaseException:
+    finally:
         if beside is not None:
-            beside.thread.join()
-            for line in beside.out.lines:
-                print(line)
-        raise
-    if beside is not None:
-        curve = beside.report()
-        if model is None:
-            print("# pdcurve: the model was not built, so model_zero_distance_ps is not printed")
-            return
-        out = Prefixed(PDCURVE_PREFIX)
-        zero_distance(model["detector"], curve, out)
-        for line in out.lines:
-            print(line)
+            swept = beside.report()
+    if swept is None:
+        return
+    # A failed sweep leaves its own rows without figures, which fail; the lane's rows stand on their own.
+    curve, failure = swept
+    if failure is not None:
+        message = f"the held-vctrl sweep failed ({type(failure).__name__}: {failure}), so its figures are not printed"
+        print(f"# pdcurve: {message}")
+        print(f"lane bench: {message}", file=sys.stderr)
+        return
+    if model is None:
+        print("# pdcurve: the model was not built, so model_zero_distance_ps is not printed")
+        return
+    out = Prefixed(PDCURVE_PREFIX)
+    zero_distance(model["detector"], curve, out)
+    for line in out.lines:
+        print(line)
 
 
 def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumping, found, calibrated):
@@ -728,13 +733,11 @@ class Beside:
             self.error = error
 
     def report(self):
-        """Wait for the part, print its lines, and return its result; its error is raised here."""
+        """Wait for the part and print its lines; returns its result and its error (None where it ran through)."""
         self.thread.join()
         for line in self.out.lines:
             print(line)
-        if self.error is not None:
-            raise self.error
-        return self.result
+        return self.result, self.error
 
 
 def pdcurve_run():

@@ -13,7 +13,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,6 +32,9 @@ STATES = ("BIAS", "SEARCH", "REF", "HANDOVER", "DATA", "HOLD", "FAIL")
 LOCK_PHASE_UI = 0.1
 LOS_LATENCY = 96e-9           # 8 strobes of the signal detect, two flops and the record interval
 RUNAWAY_LATENCY = 2.5e-6     # two 1 us windows and the crossing
+WINDOW_CYCLES = 125          # clk_core cycles in the frequency counter's window
+CONTROL, STATUS = 0, 1       # register addresses
+STATUS_BITS = dict(lock=3, cal_fail=5, los=6, no_edge=8, sync=9, byte_lost=15)
 
 # PLANT FIGURES OF THE THREE CORNERS: pushing (the larger slope) from the push bench with the ring core in ibias
 # and the fast replica bias (push bench, working tree of 2026-12-23, extracted ring stage, other blocks schematic);
@@ -163,6 +166,22 @@ async def write_register(dut, address, value):
     dut.reg_write.value = 1
     await Timer(CORE_PS, unit="ps")
     dut.reg_write.value = 0
+
+
+async def read_register(dut, address):
+    """The register's value as the core reads it, one cycle after the address."""
+    dut.reg_addr.value = address
+    await RisingEdge(dut.clk_core)
+    await RisingEdge(dut.clk_core)
+    await ReadOnly()
+    value = int(dut.reg_rdata.value)
+    await RisingEdge(dut.clk_core)
+    dut.reg_addr.value = CONTROL
+    return value
+
+
+def status_fields(value):
+    return {name: (value >> bit) & 1 for name, bit in STATUS_BITS.items()}
 
 
 async def run(dut, model, duration, reference=True, actions=()):
@@ -587,6 +606,163 @@ async def case_reset_in_data(dut):
     return failures, harness
 
 
+async def case_dropout_window_phases(dut):
+    """Dropouts that take DATA through HOLD to REF, each started so that HOLD ends at a chosen phase of the frequency
+    counter's 1 us window, on its last cycle and on the cycles either side of it among them: REF must count two
+    windows of its own before it hands over. The first dropout measures the cycles from its start to REF."""
+    length = 0.6e-6
+    targets = (None, 0, WINDOW_CYCLES - 1, 1, WINDOW_CYCLES - 2, 2, WINDOW_CYCLES // 2)
+    tx = prbs_tx(80e-6)
+    model = tt_plant(tx)
+    seen = []
+
+    async def dropouts(harness):
+        dut = harness.dut
+        latency = None
+        for target in targets:
+            while True:
+                await RisingEdge(dut.clk_core)
+                await ReadOnly()
+                if int(dut.lock.value) and int(dut.state.value) == 4:
+                    break
+            await Timer(500_000, unit="ps")
+            # start where the window's phase plus the measured latency lands HOLD's end on the target
+            while True:
+                await RisingEdge(dut.clk_core)
+                await ReadOnly()
+                if latency is None or int(dut.counter.timer.value) == (target - latency) % WINDOW_CYCLES:
+                    break
+            start = harness.now()
+            tx.dropouts.append((start, start + length))
+            cycles = 0
+            while int(dut.state.value) != 2:
+                await RisingEdge(dut.clk_core)
+                await ReadOnly()
+                cycles += 1
+            latency = cycles
+            entered = harness.now()
+            record = dict(target=target, phase=int(dut.counter.timer.value), done=int(dut.counter.done.value),
+                          entered=entered, handover=None)
+            while harness.now() < entered + 4e-6:
+                await RisingEdge(dut.clk_core)
+                await ReadOnly()
+                if int(dut.state.value) == 3:
+                    record["handover"] = harness.now()
+                    break
+            seen.append(record)
+
+    harness = await run(dut, model, 80e-6, actions=[(13e-6, dropouts)])
+    records = harness.records
+    failures = locked_by(records, 13e-6, "the dropouts")
+    if len(seen) != len(targets):
+        failures.append(f"{len(seen)} of {len(targets)} dropouts ran")
+    for record in seen:
+        if record["handover"] is None:
+            failures.append(f"no handover within 4 us of REF at {record['entered'] * 1e6:.3f} us")
+        elif record["handover"] - record["entered"] < 2 * WINDOW_CYCLES * CORE_PS * 1e-12 - 0.05e-6:
+            failures.append(f"REF at {record['entered'] * 1e6:.3f} us (window phase {record['phase']}) handed over "
+                            f"after {(record['handover'] - record['entered']) * 1e9:.0f} ns, before two windows")
+    # the case's premise: one HOLD ended on the edge that closed a window
+    if not any(record["done"] and record["phase"] == 0 for record in seen):
+        failures.append("no HOLD ended on a window's last cycle (phases "
+                        + ", ".join(str(record["phase"]) for record in seen) + ")")
+    if not at_end(records)["lock"]:
+        failures.append("not locked at the end")
+    return failures, harness
+
+
+async def case_ring_stops_in_data(dut):
+    stop = 16e-6
+    model = tt_plant(prbs_tx(36e-6), ring_on=lambda t: t < stop)
+    status = {}
+
+    async def read_status(harness):
+        status.update(status_fields(await read_register(harness.dut, STATUS)))
+
+    harness = await run(dut, model, 36e-6, actions=[(stop + 1e-6, read_status)])
+    records = harness.records
+    failures = locked_by(records, stop, "the ring stops")
+    dropped = first(records, lambda r: not r["lock"], after=stop)
+    if dropped is None or dropped > stop + 0.5e-6:
+        failures.append(f"data lock dropped at {dropped} s, limit 0.5 us after the ring stopped")
+    expected = dict(lock=0, cal_fail=0, los=1, no_edge=1, sync=0, byte_lost=1)
+    if status != expected:
+        failures.append(f"STATUS 1 us after the ring stopped {status}, expected {expected}")
+    failures += failed_by(records, stop + 18e-6)
+    end = at_end(records)
+    if not end["los"] or end["sync"]:
+        failures.append(f"los {end['los']}, PRBS sync {end['sync']} at the end")
+    return failures, harness
+
+
+async def case_band_override_while_locked(dut):
+    """The override written while locked, to the band above the one found: REF at once at that band, no search, data
+    lock again; then a write of PRBS-31 with the same override leaves the lane locked."""
+    written, again = 16e-6, 26e-6
+    model = tt_plant(prbs_tx(30e-6))
+    chosen = {}
+
+    async def override(harness):
+        chosen["band"] = int(harness.dut.band.value) + 1
+        await write_register(harness.dut, CONTROL, (2 << 6) | (1 << 5) | chosen["band"])
+
+    async def prbs_mode(harness):
+        await write_register(harness.dut, CONTROL, (1 << 8) | (2 << 6) | (1 << 5) | chosen["band"])
+
+    harness = await run(dut, model, 30e-6, actions=[(written, override), (again, prbs_mode)])
+    records = harness.records
+    failures = locked_by(records, written, "the override")
+    entered = first(records, lambda r: r["state"] == 2, after=written)
+    if entered is None or entered > written + 0.1e-6:
+        failures.append(f"REF at {entered} s, limit 0.1 us after the override was written")
+    if first(records, lambda r: r["state"] == 1, after=written) is not None:
+        failures.append("a search followed the override")
+    bands = {r["band"] for r in records if r["t"] >= written + 0.1e-6}
+    if bands != {chosen.get("band")}:
+        failures.append(f"bands {sorted(bands)} after the override to {chosen.get('band')}")
+    relocked = first(records, lambda r: r["lock"], after=written + 0.1e-6)
+    if relocked is None or relocked > written + 8e-6:
+        failures.append(f"data lock again at {relocked} s, limit 8 us after the override")
+    elif any(not r["lock"] for r in records if r["t"] >= relocked):
+        failures.append("data lock dropped after the PRBS mode was written")
+    failures += never(records, "cal_fail")
+    return failures, harness
+
+
+async def case_band_override_out_of_reach(dut):
+    """The override written while locked to band 0, which REF cannot bring to the reference: no search, cal_fail at
+    REF's time-out; then the band found at power-on written again leaves FAIL for REF and data lock."""
+    written, back = 14e-6, 26e-6
+    model = tt_plant(prbs_tx(36e-6))
+    found = {}
+
+    async def far(harness):
+        found["band"] = int(harness.dut.band.value)
+        await write_register(harness.dut, CONTROL, (2 << 6) | (1 << 5) | 0)
+
+    async def home(harness):
+        await write_register(harness.dut, CONTROL, (2 << 6) | (1 << 5) | found["band"])
+
+    harness = await run(dut, model, 36e-6, actions=[(written, far), (back, home)])
+    records = harness.records
+    failures = locked_by(records, written, "the override")
+    span = [r for r in records if written + 0.1e-6 <= r["t"] < back]
+    if any(r["state"] == 1 for r in span):
+        failures.append("a search followed the override")
+    if any(r["band"] != 0 for r in span):
+        failures.append("the band left 0 before the second write")
+    failed = first(span, lambda r: r["cal_fail"])
+    if failed is None or failed > written + 9e-6:
+        failures.append(f"cal_fail at {failed} s, limit 9 us after the override")
+    relocked = first(records, lambda r: r["lock"], after=back)
+    if relocked is None or relocked > back + 8e-6:
+        failures.append(f"data lock again at {relocked} s, limit 8 us after the band found was written")
+    end = at_end(records)
+    if end["cal_fail"] or end["band"] != found.get("band"):
+        failures.append(f"cal_fail {end['cal_fail']}, band {end['band']} at the end")
+    return failures, harness
+
+
 CASES = [
     ("power_on_tt", lambda dut: case_power_on(dut, "tt")),
     ("power_on_ss", lambda dut: case_power_on(dut, "ss")),
@@ -596,10 +772,12 @@ CASES = [
     ("ring_held_plus_0p5pct", lambda dut: case_ring_held_off(dut, +0.005)),
     ("ring_held_minus_0p5pct", lambda dut: case_ring_held_off(dut, -0.005)),
     ("dead_ring", case_dead_ring),
+    ("ring_stops_in_data", case_ring_stops_in_data),
     ("no_reference", case_no_reference),
     ("reference_drop", case_reference_drop),
     ("dropout_100ns_plus300ppm", lambda dut: case_dropout(dut, 100e-9)),
     ("dropout_2us_plus300ppm", lambda dut: case_dropout(dut, 2e-6)),
+    ("dropout_hold_ends_at_window_phases", case_dropout_window_phases),
     ("plus_300ppm_prbs7", lambda dut: case_offset(dut, +300.0)),
     ("minus_300ppm_prbs31", lambda dut: case_offset(dut, -300.0)),
     ("zero_ppm_strobe_on_crossing", lambda dut: case_strobe_on_crossing(dut, 0.0)),
@@ -610,6 +788,8 @@ CASES = [
     ("supply_step_60mv", case_supply_step),
     ("temperature_ramp_research", case_temperature_ramp),
     ("reset_in_data", case_reset_in_data),
+    ("band_override_while_locked", case_band_override_while_locked),
+    ("band_override_out_of_reach_then_back", case_band_override_out_of_reach),
 ]
 
 

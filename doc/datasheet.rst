@@ -178,7 +178,8 @@ Registers
    * - 1
      - STATUS (read)
      - [2:0] state (0 BIAS, 1 SEARCH, 2 REF, 3 HANDOVER, 4 DATA, 5 HOLD, 6 FAIL), [3] data lock, [4] REF lock,
-       [5] cal_fail, [6] LOS, [7] ref_lost, [8] no_edge, [9] PRBS sync, [14:10] band
+       [5] cal_fail, [6] LOS, [7] ref_lost, [8] no_edge, [9] PRBS sync, [14:10] band, [15] ``clk_byte``
+       stopped
    * - 2
      - ERRORS (read)
      - PRBS bit errors since sync or clear, saturating at 65535
@@ -186,9 +187,17 @@ Registers
      - FREQUENCY (read)
      - [10:0] the last two-window count of ``clk_byte`` (500 at 250 MHz)
 
-The band override is read once, at the end of BIAS (1 us after reset): set by then, the lane skips the search
-and enters REF at the written band, and a REF time-out ends in FAIL with ``cal_fail``. Written later it changes
-nothing, and a reset clears it. The boost code is the register's reset value (2); no boost training is built.
+The band override acts when it is set, or when its band is changed while it is set. Set during BIAS, it is taken
+at BIAS's end: the lane skips the search and enters REF at the written band. Written later, in any state and in
+FAIL too, it takes the lane to REF at once at the written band, with data lock and ``cal_fail`` cleared. With the
+override set a REF time-out ends in FAIL with ``cal_fail``, not in a new search. A write that keeps the override
+and its band (to change the boost or the PRBS mode) leaves the lane where it is, and a reset clears the override.
+The boost code is the register's reset value (2); no boost training is built.
+
+The recovered side's status runs on ``clk_byte``. The core watches a divided copy of it, and after 256 ns without
+a toggle STATUS bit 15 is set, LOS and ``no_edge`` read set, PRBS sync reads clear and data lock drops, so a
+stopped ring never reads as a locked lane; the error count keeps its last value. The lane then leaves DATA at the
+next 1 us window and ends in FAIL through REF's time-out and a new search.
 
 Start-up
 --------

@@ -704,6 +704,26 @@ ring sample at a time. Each fault below was found by a case of that bench and is
   follows the start-up run directly again. In the clean-clone run at 2dd334f all six runs converged in the first
   gmin stepping. Why the snapshot's state upsets the front end's Newton steps was not separated.
 
+Three faults were found by reading the RTL against the design review's sequences (R41-R43) and each now has a
+case. Each case was also run on a copy of the RTL without its fix, where it failed as shown (working-tree runs
+of 2026-12-24).
+
+- **REF took a window of DATA and HOLD as its own lock (R41).** A window whose end fell on the edge where HOLD
+  entered REF raised ``done`` in the cycle that carried the restart, and REF judged it. The case
+  ``dropout_hold_ends_at_window_phases`` reads the frequency counter's phase, measures on its first dropout the
+  cycles from the dropout to REF, and starts six more so that HOLD ends on the window's last cycle, one and two
+  cycles either side of it, and mid-window. Without the fix REF at 19.356 us, on the window's last cycle, handed
+  over after 376 ns. Fix: a ``done`` that arrives with the restart is dropped. SEARCH had the same shape after
+  its settling time (read in the RTL, no case aims at it).
+- **A stopped ring read as a live lane (R42).** With ``clk_byte`` stopped at 16 us in DATA, STATUS read 1 us
+  later showed LOS clear and PRBS sync set, since those flops run on the stopped clock. Fix: ``clk_core`` watches a
+  divided ``clk_byte`` (``rtl/clock_activity.sv``, which also watches the reference) and qualifies the recovered
+  side's status, with STATUS bit 15 for the stopped clock (case ``ring_stops_in_data``).
+- **The band override did nothing while running (R43).** Written at 16 us while locked, the lane stayed in DATA at
+  its own band; it only turned a later REF time-out into FAIL. Fix: setting the override, or changing its band
+  while set, enters REF at the written band from any state after BIAS, FAIL included (cases
+  ``band_override_while_locked``, ``band_override_out_of_reach_then_back``).
+
 The ring held 0.5 % off (``ring_held_plus_0p5pct``, ``ring_held_minus_0p5pct``) never locks, as design review
 R31 requires: each window reads 251 or 252 (or 248 or 249), so the two-window sum is at least two counts off.
 The planted fault ``lock_single_window`` judges lock on one window within a count, and both cases then lock.

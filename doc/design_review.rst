@@ -428,12 +428,30 @@ of the variants tried are from working-tree runs (design notes). Rows still miss
      - The ring's wiring is an estimate and the stage's pair is not drawn common-centroid.
      - blocks ``spacing_error`` on an extracted ring
      - Not in this round.
-     - Waits, with the drawn ring.
-   * - R41-R43
-     - Logic faults in REF windows, status with a dead ring, the band override.
-     - breaks R34, misleads status, surprises a user
-     - Not in this round.
-     - Waits, with the logic work that follows.
+     - Waits, with the drawn ring (``ring-core-drawn`` in ``signoff/pending``).
+   * - R41
+     - A HOLD that ended on the edge that closed a 1 us window let REF take that window's count, made in DATA
+       and HOLD, as REF lock.
+     - breaks R34
+     - A window whose end arrives with a restart is dropped (``counted`` in ``rtl/lane_control.sv``), so SEARCH,
+       REF and DATA judge only windows that started in their own state.
+     - ``logic`` bench case ``dropout_hold_ends_at_window_phases``: seven dropouts, each started from the
+       counter's phase so that HOLD ends on the window's last cycle, on the two cycles either side of it and
+       mid-window; REF must count two windows before the handover.
+   * - R42
+     - With ``clk_byte`` stopped, the recovered side's status flops froze and read signal present and PRBS in
+       sync.
+     - misleads status
+     - ``clk_core`` watches a divided ``clk_byte`` (``rtl/clock_activity.sv``); while it is stopped LOS reads
+       set, ``no_edge`` set, PRBS sync clear, data lock drops and STATUS bit 15 is set.
+     - ``logic`` bench case ``ring_stops_in_data`` (STATUS read through the register port 1 us after the stop,
+       ``cal_fail`` within 18 us).
+   * - R43
+     - The band override acted only at the end of BIAS, and written later it turned a REF time-out into FAIL.
+     - surprises a user
+     - Setting the override, or changing its band while it is set, enters REF at the written band from any
+       state after BIAS, FAIL included; the register table says so.
+     - ``logic`` bench cases ``band_override_while_locked`` and ``band_override_out_of_reach_then_back``.
    * - R44
      - An arm window from the full window clocks left only 0.15-0.25 UI before the edge at ss.
      - blocks ``prbs_corners`` at ss
@@ -485,6 +503,13 @@ of the variants tried are from working-tree runs (design notes). Rows still miss
        fitted from the Kvco run; a replica bias that settles within 2 ns; loop values for 60 degrees.
      - ``bias_settle``, ``bias_ringing``, ``loop_phase_margin``, ``model_phase_agreement``, ``lane_phase_swing``,
        ``lane_arm_margin``; ``make ref-lock``'s phase extremes.
+   * - R52
+     - The signal detect strobes on Co3 and counts on gate delay to reach an eye centre; at ff, where the lock
+       point sits early, it missed 8 of 40 strobes in the lane (clean-clone run at 057dd5f).
+     - erodes margin
+     - Not in this round: strobe from a sampling clock's ``clkbuf``, so the decision has the samplers' aperture.
+     - The lane prints ``sigdet_misses`` at every corner; a row waits (``review-sigdet-strobe`` in
+       ``signoff/pending``).
    * - R53
      - C1/C2 = 10 caps the filter's lead at 56.4 degrees before any delay.
      - erodes margin

@@ -207,13 +207,15 @@ class Plant:
     """
 
     def __init__(self, ring, detector, transmitter, signal_detect, filter=None, vdd=1.2, t_ring=0.2e-6,
-                 eye_half=0.4 * UI, ref_on=None, dvdd=None, temperature=None, seed=1, stuck=None, response=None):
+                 eye_half=0.4 * UI, ref_on=None, dvdd=None, temperature=None, seed=1, stuck=None, response=None,
+                 ring_on=None):
         self.ring, self.detector, self.tx = ring, detector, transmitter
         self.signal_detect = signal_detect      # SignalDetect: hits by the strobe's phase; None for runs without
                                                 # the logic, whose strobes then never hit
         self.filter = filter or loop.LOOP_VALUES
         self.vdd, self.t_ring, self.eye_half = vdd, t_ring, eye_half
         self.ref_on = ref_on or (lambda t: True)
+        self.ring_on = ring_on or (lambda t: True)  # False: the ring stopped (no clk_byte edge)
         self.dvdd = dvdd or (lambda t: 0.0)
         self.temperature = temperature
         self.stuck = stuck                      # a frequency (Hz) the ring keeps whatever band and vctrl
@@ -240,6 +242,8 @@ class Plant:
 
     # ring frequency now
     def ring_frequency(self):
+        if not self.ring_on(self.time):
+            return 0.0
         if self.stuck is not None:
             return self.stuck
         temperature = self.temperature(self.time) if self.temperature else None

@@ -29,6 +29,7 @@ module lane_control #(
     input  logic       ref_lost,
     // registers
     input  logic       band_override,
+    input  logic       band_written,       // the override written while running: REF at its band
     input  logic [4:0] band_value,
     // analog controls
     output logic [4:0] band,
@@ -54,6 +55,7 @@ module lane_control #(
     logic retried;
     logic [2:0] clear_timer;
     logic gap_window, gap_previous;        // no_edge seen in this window, in the one before
+    logic counted;                         // a window that started in this state has ended
 
     function automatic logic [9:0] distance(input logic [9:0] count);
         return (count > 10'(TARGET)) ? count - 10'(TARGET) : 10'(TARGET) - count;
@@ -64,6 +66,10 @@ module lane_control #(
     endfunction
 
     assign pfd_rst = (clear_timer != 0);
+
+    // A window that ends on the edge where a restart is issued was counted in the state being left; its done
+    // arrives with the restart and is dropped, so each state judges only windows that started in it.
+    assign counted = window_done && !window_restart;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -97,14 +103,21 @@ module lane_control #(
             if (window_restart) begin
                 gap_window <= 1'b0;
                 gap_previous <= 1'b0;
-            end else if (window_done) begin
+            end else if (counted) begin
                 gap_window <= no_edge;
                 gap_previous <= gap_window || no_edge;
             end else if (no_edge) begin
                 gap_window <= 1'b1;
             end
 
-            case (state)
+            if (band_written && state != BIAS) begin
+                // BAND OVERRIDE WRITTEN: REF at the written band from any state, FAIL included
+                band <= band_value;
+                data_locked <= 1'b0;
+                cal_fail <= 1'b0;
+                retried <= 1'b0;
+                enter_ref();
+            end else case (state)
                 // BIAS AND INPUT SETTLING
                 BIAS: begin
                     if (timer == 11'(BIAS_CYCLES - 1)) begin
@@ -136,7 +149,7 @@ module lane_control #(
                         end else begin
                             timer <= timer + 1'b1;
                         end
-                    end else if (window_done) begin
+                    end else if (counted) begin
                         settling <= 1'b1;
                         if (step != 3'd7) begin
                             if (window_count <= 10'(TARGET)) begin
@@ -169,7 +182,7 @@ module lane_control #(
                     // a free-running ring can count right: REF lock needs the reference too
                     if (ref_lost)
                         ref_locked <= 1'b0;
-                    else if (window_done && pair_valid)
+                    else if (counted && pair_valid)
                         ref_locked <= pair_locked(pair_sum);
                     if (ref_locked && present && clear_timer == 0) begin
                         state <= HANDOVER;
@@ -224,7 +237,7 @@ module lane_control #(
                         timer <= '0;
                         cp_en <= 1'b0;
                         data_locked <= 1'b0;
-                    end else if (window_done && distance(window_count) > 10'(RUNAWAY_TOL)) begin
+                    end else if (counted && distance(window_count) > 10'(RUNAWAY_TOL)) begin
                         data_locked <= 1'b0;
                         retried <= 1'b0;
                         enter_ref();
@@ -232,7 +245,7 @@ module lane_control #(
                         data_locked <= 1'b0;
                     end else if (!present) begin
                         data_locked <= 1'b0;
-                    end else if (window_done && pair_valid) begin
+                    end else if (counted && pair_valid) begin
                         data_locked <= pair_locked(pair_sum) && pair_edges && !gap_window && !gap_previous;
                     end
                 end

@@ -13,6 +13,7 @@ module registers #(
     // control
     output logic [4:0]  band_value,
     output logic        band_override,
+    output logic        band_written,      // one cycle: the override set, or its band changed while set
     output logic [1:0]  boost,
     output logic        prbs_mode,
     output logic        clear_toggle,      // flips on each write of the clear bit
@@ -26,6 +27,7 @@ module registers #(
     input  logic        ref_lost,
     input  logic        no_edge,
     input  logic        prbs_sync,
+    input  logic        byte_lost,
     input  logic [4:0]  band,
     input  logic [15:0] errors,
     input  logic [10:0] pair_sum
@@ -36,11 +38,14 @@ module registers #(
         if (!rst_n) begin
             band_value <= '0;
             band_override <= 1'b0;
+            band_written <= 1'b0;
             boost <= BOOST_RESET;
             prbs_mode <= 1'b0;
             clear_toggle <= 1'b0;
             slip_toggle <= 1'b0;
         end else if (write && addr == CONTROL) begin
+            // rewriting the same override, as a change of boost or PRBS mode does, leaves the lane where it is
+            band_written <= wdata[5] && (!band_override || wdata[4:0] != band_value);
             band_value <= wdata[4:0];
             band_override <= wdata[5];
             boost <= wdata[7:6];
@@ -49,6 +54,8 @@ module registers #(
                 clear_toggle <= ~clear_toggle;
             if (wdata[10])
                 slip_toggle <= ~slip_toggle;
+        end else begin
+            band_written <= 1'b0;
         end
     end
 
@@ -58,7 +65,7 @@ module registers #(
         end else begin
             case (addr)
                 CONTROL:   rdata <= {7'd0, prbs_mode, boost, band_override, band_value};
-                STATUS:    rdata <= {1'b0, band, prbs_sync, no_edge, ref_lost, los, cal_fail, ref_locked,
+                STATUS:    rdata <= {byte_lost, band, prbs_sync, no_edge, ref_lost, los, cal_fail, ref_locked,
                                      data_locked, state};
                 ERRORS:    rdata <= errors;
                 FREQUENCY: rdata <= {5'd0, pair_sum};

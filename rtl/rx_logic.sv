@@ -31,13 +31,14 @@ module rx_logic (
     logic rst_core_n, rst_byte_n, rst_word_n;
     logic edge_byte, no_edge_byte, present_byte, quiet_byte;
     logic no_edge, present, quiet, ref_lost;
+    logic byte_lost, no_edge_seen, present_seen, prbs_sync_seen;
     logic window_done, window_restart, pair_valid, pair_edges;
     logic [9:0] window_count;
     logic [10:0] pair_sum;
     logic [2:0] state;
     logic ref_locked;
     logic [4:0] band_value;
-    logic band_override, prbs_mode, clear_toggle, slip_toggle;
+    logic band_override, band_written, prbs_mode, clear_toggle, slip_toggle;
     logic prbs_mode_word, clear_word, clear_seen, slip_byte, slip_seen;
     logic prbs_sync_word, prbs_sync;
     logic [15:0] errors_word, errors;
@@ -87,8 +88,18 @@ module rx_logic (
     // CROSSINGS TO THE CORE
     sync2 #(.WIDTH(4)) sync_core (
         .clk(clk_core), .rst_n(rst_core_n), .d({no_edge_byte, present_byte, quiet_byte, prbs_sync_word}),
-        .q({no_edge, present, quiet, prbs_sync})
+        .q({no_edge_seen, present_seen, quiet, prbs_sync_seen})
     );
+
+    // A stopped clk_byte freezes every flop of the recovered side, so its status is read as lost while
+    // clk_core sees no byte clock. The error count keeps its last value.
+    clock_activity byte_activity (
+        .watched(clk_byte), .clk_core, .rst_core_n, .rst_n, .lost(byte_lost)
+    );
+
+    assign present = present_seen && !byte_lost;
+    assign no_edge = no_edge_seen || byte_lost;
+    assign prbs_sync = prbs_sync_seen && !byte_lost;
 
     count_handshake #(.WIDTH(16)) error_crossing (
         .clk_src(clk_word), .rst_src_n(rst_word_n), .value(errors_word),
@@ -100,15 +111,15 @@ module rx_logic (
         .done(window_done), .count(window_count), .pair_sum, .pair_valid, .pair_edges
     );
 
-    ref_activity reference (
-        .refclk, .clk_core, .rst_core_n, .rst_n, .ref_lost
+    clock_activity reference (
+        .watched(refclk), .clk_core, .rst_core_n, .rst_n, .lost(ref_lost)
     );
 
     // CORE SIDE
     lane_control control (
         .clk(clk_core), .rst_n(rst_core_n),
         .window_done, .window_count, .pair_sum, .pair_valid, .pair_edges, .window_restart,
-        .present, .quiet, .no_edge, .ref_lost, .band_override, .band_value,
+        .present, .quiet, .no_edge, .ref_lost, .band_override, .band_written, .band_value,
         .band, .sel, .pfd_rst, .cp_en, .preset,
         .state, .ref_locked, .data_locked(lock), .cal_fail
     );
@@ -117,8 +128,8 @@ module rx_logic (
 
     registers register_block (
         .clk(clk_core), .rst_n(rst_core_n), .addr(reg_addr), .write(reg_write), .wdata(reg_wdata),
-        .rdata(reg_rdata), .band_value, .band_override, .boost, .prbs_mode, .clear_toggle, .slip_toggle,
-        .state, .data_locked(lock), .ref_locked, .cal_fail, .los, .ref_lost, .no_edge, .prbs_sync, .band,
+        .rdata(reg_rdata), .band_value, .band_override, .band_written, .boost, .prbs_mode, .clear_toggle, .slip_toggle,
+        .state, .data_locked(lock), .ref_locked, .cal_fail, .los, .ref_lost, .no_edge, .prbs_sync, .byte_lost, .band,
         .errors, .pair_sum
     );
 endmodule

@@ -224,7 +224,7 @@ def test_beside_prints_its_lines_after_the_main_ones_and_hands_on_its_error(caps
 
     part = lane.Beside("pdcurve_", work, 3)
     print("bit_errors = 0")
-    assert part.report() == 6
+    assert part.report() == (6, None)
     assert capsys.readouterr().out.splitlines() == ["bit_errors = 0", "pdcurve_zero_ps = 3"]
 
     def broken(out=print):
@@ -232,9 +232,48 @@ def test_beside_prints_its_lines_after_the_main_ones_and_hands_on_its_error(caps
         raise ValueError("no qualified D1 edge")
 
     part = lane.Beside("pdcurve_", broken)
-    with pytest.raises(ValueError, match="no qualified D1 edge"):
-        part.report()
+    result, error = part.report()
+    assert result is None and isinstance(error, ValueError) and "no qualified D1 edge" in str(error)
     assert capsys.readouterr().out.splitlines() == ["pdcurve_gain = 1"]
+
+
+def _lane_with(monkeypatch, tmp_path, sweep, lane_part):
+    monkeypatch.setattr(lane.spice, "environment", lambda with_corner: ("h", "n", tmp_path, 1.2, "tt"))
+    monkeypatch.setattr(lane, "calibration", lambda *args: (18, 2, 0.6, 1e8, {}, None))
+    monkeypatch.setattr(lane, "pdcurve_sweep", sweep)
+    monkeypatch.setattr(lane, "lane_from_lock", lane_part)
+
+
+def test_a_failed_sweep_leaves_the_lane_figures_and_prints_its_failure(monkeypatch, tmp_path, capsys):
+    def sweep(*args, out=print):
+        out("gain = 1")
+        raise RuntimeError("operating point failed")
+
+    def lane_part(*args):
+        print("bit_errors = 0")
+        return None
+
+    _lane_with(monkeypatch, tmp_path, sweep, lane_part)
+    lane.lane_run(pdcurve=True)
+    lines = capsys.readouterr().out.splitlines()
+    assert "bit_errors = 0" in lines and "pdcurve_gain = 1" in lines
+    assert lines.index("bit_errors = 0") < lines.index("pdcurve_gain = 1")
+    assert any(line.startswith("# pdcurve: the held-vctrl sweep failed (RuntimeError") for line in lines)
+    assert not any(line.startswith("pdcurve_model") for line in lines)
+
+
+def test_a_failed_lane_still_prints_the_sweep_and_raises(monkeypatch, tmp_path, capsys):
+    def sweep(*args, out=print):
+        out("zero_ps = -51.7")
+        return None
+
+    def lane_part(*args):
+        raise RuntimeError("timestep too small")
+
+    _lane_with(monkeypatch, tmp_path, sweep, lane_part)
+    with pytest.raises(RuntimeError, match="timestep too small"):
+        lane.lane_run(pdcurve=True)
+    assert "pdcurve_zero_ps = -51.7" in capsys.readouterr().out.splitlines()
 
 
 def test_pdcurve_rides_on_the_lane_mode_alone():

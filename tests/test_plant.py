@@ -198,6 +198,18 @@ def test_dead_ring_does_not_step():
     assert lane.time == start and lane.count == 0 and lane.frequency == 0.0
 
 
+def test_ring_stops_when_ring_on_turns_false():
+    lane = plant.Plant(ring(250e6), DETECTOR, plant.Transmitter([(0.0, "prbs7")], stop=2e-6), SIGNAL_DETECT,
+                       ring_on=lambda t: t < 0.5e-6)
+    lane.controls.preset = 1
+    while lane.step():
+        pass
+    # the first step that starts at or after 0.5 us finds the ring stopped
+    stopped = lane.time
+    assert 0.5e-6 - 1e-15 <= stopped < 0.5e-6 + 1.01 * UI
+    assert lane.step() is False and lane.time == stopped and lane.frequency == 0.0
+
+
 def test_ring_control_response_delays_and_settles():
     from model import loop
 

@@ -147,7 +147,8 @@ divided by two. Every crossing is a two-flop synchroniser, a Gray-coded counter 
 Frequency is judged by counting `clk_byte` in 1 us windows of `clk_core` (250 counts at 250 MHz). Lock, in
 REF and in DATA, needs the sum of two windows within 500 +- 1 counts (+-0.2 %), so a ring 0.5 % off never
 locks. Data lock also needs the signal present and a qualified falling edge (110 in the recovered bits) within
-every 128 bits over both windows.
+every 128 bits over both windows. A window that ends on the cycle where the state changes is dropped, so each
+state judges only windows that started in it.
 
 | state | band | vctrl | PFD inputs | leaves when |
 |---|---|---|---|---|
@@ -157,7 +158,7 @@ every 128 bits over both windows.
 | HANDOVER | kept | loop, `pfd_rst` for 4 cycles | D2, D1 | after 0.5 us |
 | DATA | kept | loop; pump off while no qualified edge for 128 bits (`no_edge`) | D2, D1 | line quiet for 8 strobes: HOLD; a window 2 % off with signal present: REF |
 | HOLD | kept | held on C1, pump off | D2, D1 | hits again: DATA; quiet for 256 ns: REF with the band kept |
-| FAIL | parked at the nearest band | held at VDD/2 | none | reset |
+| FAIL | parked at the nearest band | held at VDD/2 | none | reset, or the band override written |
 
 | port | direction | clock | function |
 |---|---|---|---|
@@ -178,15 +179,19 @@ every 128 bits over both windows.
 | address | register | bits |
 |---|---|---|
 | 0 | CONTROL (read, write) | [4:0] band override value, [5] band override, [7:6] boost (reset 2), [8] PRBS-31 (0: PRBS-7), [9] clear the error count (self-clearing), [10] slip the word by one byte (self-clearing) |
-| 1 | STATUS (read) | [2:0] state (0 BIAS, 1 SEARCH, 2 REF, 3 HANDOVER, 4 DATA, 5 HOLD, 6 FAIL), [3] data lock, [4] REF lock, [5] cal_fail, [6] LOS, [7] ref_lost, [8] no_edge, [9] PRBS sync, [14:10] band |
+| 1 | STATUS (read) | [2:0] state (0 BIAS, 1 SEARCH, 2 REF, 3 HANDOVER, 4 DATA, 5 HOLD, 6 FAIL), [3] data lock, [4] REF lock, [5] cal_fail, [6] LOS, [7] ref_lost, [8] no_edge, [9] PRBS sync, [14:10] band, [15] `clk_byte` stopped |
 | 2 | ERRORS (read) | PRBS bit errors since sync or clear, saturating at 65535 |
 | 3 | FREQUENCY (read) | [10:0] the last two-window count of `clk_byte` (500 at 250 MHz) |
 
-The boost code is the register's reset value; no boost training is built. The band override is read once,
-at the end of BIAS: set by then, the lane skips the search and enters REF at the written band. The PRBS
+The boost code is the register's reset value; no boost training is built. The band override acts when it is
+set, or when its band changes while it is set: during BIAS the lane skips the search at BIAS's end, and later it
+goes from any state, FAIL included, to REF at the written band. With it set a REF time-out ends in FAIL. A write
+that keeps the override and its band leaves the lane where it is. The recovered side's status flops stop with
+`clk_byte`, so the core watches a divided copy of it: after 256 ns without a toggle STATUS bit 15 is set, LOS and
+`no_edge` read set, PRBS sync reads clear and data lock drops. The PRBS
 checker seeds itself from four error-free words and then counts each bit error once, one word after the word
 that holds it. The data loop needs qualified edges: alternating
-data (1010...) or 011011... gives it none, so `no_edge` rises, the pump is held and data lock drops, and the
+data (1010...) gives it none, so `no_edge` rises, the pump is held and data lock drops, and the
 bits are lost after the held frequency drifts (0.30-0.76 us at +300 ppm on the model).
 
 The logic goes through the kit's stock OpenROAD flow from the design folder `flow/` (the `flow` bench,
@@ -277,7 +282,7 @@ total is the whole run's user time (`/usr/bin/time`).
 | `flow` (synthesis to routed layout, two threads, then timing one library a session) | 1 | 7.7 min | 7.7 (span) |
 | `offset` | 30 mismatch samples at tt | 0.1 min | 2.4 |
 | `push` | 3 corners | 0.6 min | 1.8 |
-| `logic` (22 cases in Icarus with cocotb, the reset test) | 1, and 2 more for the planted faults | 1.0-1.4 min | 3.4 |
+| `logic` (26 cases in Icarus with cocotb, the reset test) | 1, and 2 more for the planted faults | 1.0-1.4 min | 3.4 |
 | unit tests (pytest, 551) | 1 | 39 s | 0.7 |
 | whole `.ci/run` | 1 | 48.5 min | 197.7 (user time) |
 
