@@ -114,9 +114,9 @@ reach: channel layout
 loop-values: venv
 	python3 benches/loop_values.py --logs $(or $(LOGS),build/signoff/lane.sim.model/spec/model)
 
-# THE SAMPLER'S APERTURE UNDER THE CONVERTERS' EDGES, OUTSIDE CI: the five corners side by side, one thread each;
-# octet/lanetiming.py types the figures (APERTURE)
-APERTURE_CORNERS := tt ss ff ff_hot ff_hot_low
+# THE SAMPLER'S APERTURE AND DECISION DELAY UNDER THE CONVERTERS' EDGES, OUTSIDE CI: the eight corners side by
+# side, one thread each; octet/lanetiming.py types the figures (APERTURE, Q_DELAY)
+APERTURE_CORNERS := tt ss ff ff_hot ff_hot_low ss_cold ss_bcs ff_wcs
 .PHONY: aperture
 aperture: channel layout
 	@mkdir -p build/signoff; status=0; pids=""; \

@@ -10,10 +10,15 @@ the decision turns from the new value to the old is the aperture, benches/sample
 with 50 ps clock edges through two inverters. The eight samplers probe eight offsets in one run: a first run
 over -150 to +200 ps brackets the turn within 50 ps, and each further run halves every sampler's own bracket.
 
+Then two runs give the decision delay: every input steps by VQ a side, Q_LEAD ahead of the clock edge one ring
+period after the probed one (so that each sampler has decided the old value on the edge before), one run each
+way, and q(i) crosses VDD/2 that long after C(i) does.
+
 Figures: aperture_ps (the eight samplers' mean), aperture_spread_ps (their range), aperture_bracket_ps (the
-widest bracket left), c_rise_ps (C(i)'s 10-90 % rise at the sampler's pin, mean of the eight). Decisions out of
-order over the first run's offsets, a clock edge that moves more than 2 ps from the clocks-only run, or an
-undecided output fail the bench.
+widest bracket left), c_rise_ps (C(i)'s 10-90 % rise at the sampler's pin, mean of the eight), q_delay_ps (the
+median of the sixteen decision delays), q_delay_rise_ps and q_delay_fall_ps (the means of each way). Decisions
+out of order over the first run's offsets, a clock edge that moves more than 2 ps from the clocks-only run, an
+undecided output, or a q that does not cross within DECIDED of its clock fail the bench.
 """
 import re
 import sys
@@ -35,6 +40,8 @@ DECIDED = 1.0e-9               # the decision read this long after the clock's c
 FIRST = np.linspace(-150e-12, 200e-12, 8)
 HALVINGS = 7                   # each sampler's bracket after the first run, 50 ps, halved to 0.4 ps
 SETTLED = 0.2                  # a decided output stands this fraction of VDD from VDD/2
+VQ = 0.2                       # V, each side's step for the decision delay: 400 mV differential, the eye at ss
+Q_LEAD = 300e-12               # that step's offset ahead of the clock
 
 
 def step_lines(i, t_step, common, va=VA, ramp=RAMP):
@@ -50,7 +57,7 @@ def step_lines(i, t_step, common, va=VA, ramp=RAMP):
     return lines
 
 
-def aperture_deck(ring_deck_text, steps, common, tstop):
+def aperture_deck(ring_deck_text, steps, common, tstop, va=VA):
     """The ring deck (loads "reser") with each sampler on its own step source (steps: {i: time}), 12 fF on each
     sampler output as the retimer and tri-states load it, run to tstop, the clocks and outputs written."""
     lines = ring_deck_text.splitlines()
@@ -79,7 +86,7 @@ def aperture_deck(ring_deck_text, steps, common, tstop):
     control = out.index(".control")
     body = out[:control]
     for i, t_step in sorted(steps.items()):
-        body += step_lines(i, t_step, common)
+        body += step_lines(i, t_step, common, va)
     tran = next(line for line in out[control:] if line.startswith("tran "))
     words = tran.split()
     words[2] = f"{tstop:g}"
@@ -92,13 +99,14 @@ VECTOR_NAMES = [f"c{i}" for i in range(8)] + [f"q{i}" for i in range(8)] + ["vdd
 
 
 def probed_edges(waves, vdd, after=EDGE_AFTER):
-    """Each C(i)'s first rise at VDD/2 after `after`, s."""
+    """Each C(i)'s first rise at VDD/2 after `after` (s, one time for all or one a clock), s."""
+    after = np.broadcast_to(np.asarray(after, dtype=float), (8,))
     edges = []
     for i in range(8):
         rises = crossings(waves["time"], waves[f"c{i}"], vdd / 2, "rise")
-        rises = rises[rises > after]
+        rises = rises[rises > after[i]]
         if rises.size == 0:
-            raise ValueError(f"c{i} does not rise after {after * 1e9:g} ns")
+            raise ValueError(f"c{i} does not rise after {after[i] * 1e9:g} ns")
         edges.append(float(rises[0]))
     return np.array(edges)
 
@@ -123,6 +131,20 @@ def decisions(waves, vdd, edges, decided=DECIDED):
             raise ValueError(f"sampler {i}: q at {q:.3f} V {decided * 1e12:.0f} ps after its edge is not decided")
         result.append(q > vdd / 2)
     return np.array(result)
+
+
+def decision_delays(waves, vdd, edges, rising, decided=DECIDED):
+    """Each sampler's q crossing VDD/2 (rising or falling) after its probed edge, less the edge, s; a q that does
+    not cross within `decided` fails."""
+    delays = []
+    for i, edge in enumerate(edges):
+        changes = crossings(waves["time"], waves[f"q{i}"], vdd / 2, "rise" if rising else "fall")
+        changes = changes[(changes > edge) & (changes <= edge + decided)]
+        if changes.size == 0:
+            raise ValueError(f"sampler {i}: q does not {'rise' if rising else 'fall'} within "
+                             f"{decided * 1e12:.0f} ps of its edge")
+        delays.append(float(changes[0] - edge))
+    return np.array(delays)
 
 
 def bracket(offsets, decided):
@@ -196,6 +218,27 @@ def main():
     print(f"aperture_ps = {1e12 * np.mean(apertures):.2f}")
     print(f"aperture_spread_ps = {1e12 * np.ptp(apertures):.2f}")
     print(f"aperture_bracket_ps = {1e12 * np.max(high - low):.2f}")
+
+    # decision delay, each way, on the edge one period after the probed one
+    period = 1 / frequency
+    following = edges + period
+    tstop = float(np.max(following)) + DECIDED + 0.1e-9
+    delays = {}
+    for name, va in (("qrise", VQ), ("qfall", -VQ)):
+        folder = workdir / name
+        steps = {i: float(following[i] - Q_LEAD) for i in range(8)}
+        spice.run(aperture_deck(base, steps, common, tstop, va), folder, "aperture")
+        waves = read_wrdata(folder / "aperture.txt", VECTOR_NAMES)
+        actual = probed_edges(waves, vdd, edges + period / 2)
+        if np.max(np.abs(actual - following)) > 5e-12:
+            raise ValueError(f"{name}: a clock edge came {1e12 * np.max(np.abs(actual - following)):.2f} ps from one "
+                             "ring period after the probed edge")
+        delays[name] = decision_delays(waves, vdd, actual, va > 0)
+        for i in range(8):
+            print(f"# {name} sampler {i}: q {1e12 * delays[name][i]:.2f} ps after c{i}")
+    print(f"q_delay_ps = {1e12 * np.median(np.concatenate(list(delays.values()))):.1f}")
+    print(f"q_delay_rise_ps = {1e12 * np.mean(delays['qrise']):.1f}")
+    print(f"q_delay_fall_ps = {1e12 * np.mean(delays['qfall']):.1f}")
 
 if __name__ == "__main__":
     try:

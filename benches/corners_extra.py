@@ -111,7 +111,7 @@ def table(results, rows, benches, corners, stamp, commit):
         "the project's own rows in ``signoff/lane.toml``; a row with mismatch samples in sign-off is judged "
         "here on its one run without mismatch. Logs: ``build/signoff/corners_extra/``.",
         "",
-        "Corners: ss_cold (ss, 1.14 V, -40 C, wcs passives); ff_hot (ff, 1.14 V, 125 C, bcs passives); "
+        "Corners: ss_cold (ss, 1.14 V, -40 C, wcs passives); ff_hot_low (ff, 1.14 V, 125 C, bcs passives); "
         "ss_bcs (ss, 1.14 V, 125 C, bcs passives); ff_wcs (ff, 1.26 V, -40 C, wcs passives).",
         "",
         ".. list-table::",

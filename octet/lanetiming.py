@@ -10,17 +10,19 @@ UI = 500e-12
 PERIOD = 8 * UI
 
 # Sampler decision instant after C(i) at 50 %, the mean of the eight samplers with C(i) as the ring's converters
-# drive it under the lane's clock loads (10-90 % rise 137 / 182 / 103 / 131 / 140 ps): make aperture
-# (benches/aperture.py, signoff/extra/aperture.toml) on 2026-12-24, ring stage extracted, other blocks schematic;
-# the eight within 1.0 ps of each other at every corner. With 50 ps clock edges through two inverters
+# drive it under the lane's clock loads (10-90 % rise 137 / 182 / 103 / 131 / 140 ps at tt / ss / ff / ff_hot /
+# ff_hot_low): make aperture (benches/aperture.py, signoff/extra/aperture.toml) on 2026-12-24, ring stage
+# extracted, other blocks schematic; the eight within 1.3 ps of each other at every corner. The crossed corners of
+# signoff/extra/corners.toml from the same runs. With 50 ps clock edges through two inverters
 # (benches/sampler_timing.sp) the sampler decided 32.5 / 45.6 / 23.5 / 23.4 / 27.2 ps after its clock.
-APERTURE = {"tt": 39.2e-12, "ss": 57.5e-12, "ff": 25.5e-12, "ff_hot": 22.7e-12, "ff_hot_low": 31.1e-12}
-
-# q(i) crossing VDD/2 after C(i) crossing VDD/2, median over the sampler's decisions in a lane run at the corner.
-# ff_hot and ff_hot_low: lane runs there with a ring stage of three diode fingers a side (working tree of
-# 2026-12-23, not kept), whose sampler and clock converters are the ones here.
-Q_DELAY = {"tt": 170e-12, "ss": 242e-12, "ff": 125e-12, "ff_hot": 139e-12, "ff_hot_low": 165e-12}
-
+APERTURE = {"tt": 39.2e-12, "ss": 57.5e-12, "ff": 25.5e-12, "ff_hot": 22.7e-12, "ff_hot_low": 31.1e-12,
+            "ss_cold": 63.3e-12, "ss_bcs": 57.6e-12, "ff_wcs": 25.4e-12}
+# q(i) crossing VDD/2 after C(i) crossing VDD/2. tt, ss and ff: the median over the sampler's decisions in a lane
+# run at the corner; make aperture's decision delay (a 400 mV differential step 300 ps ahead of the clock, the
+# median of eight rises and eight falls) gives 170.9 / 242.4 / 124.0 ps there. The hot and crossed corners from
+# make aperture's runs above.
+Q_DELAY = {"tt": 170e-12, "ss": 242e-12, "ff": 125e-12, "ff_hot": 134.0e-12, "ff_hot_low": 158.4e-12,
+           "ss_cold": 240.9e-12, "ss_bcs": 242.6e-12, "ff_wcs": 124.0e-12}
 INVERTER = """.subckt lt_inv a y vdd vss wp=1u wn=0.5u
 Xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
 Xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}

@@ -94,3 +94,41 @@ def test_probed_edges_take_each_clocks_first_rise_after_the_settle():
     waves["c3"] = np.zeros_like(time)
     with pytest.raises(ValueError, match="c3"):
         aperture.probed_edges(waves, 1.2, after=2.6e-9)
+
+
+def test_decision_delays_take_each_way_from_its_own_edge():
+    time = np.linspace(0, 4e-9, 4001)
+    waves = {"time": time}
+    edges = np.array([1.0e-9 + 0.1e-9 * i for i in range(8)])
+    for i, edge in enumerate(edges):
+        # q rises (100 + 10 i) ps after its clock, and falls 1 ns later
+        rise, fall = edge + (100 + 10 * i) * PS, edge + (100 + 10 * i) * PS + 1e-9
+        waves[f"q{i}"] = np.interp(time, [0, rise - 10 * PS, rise + 10 * PS, fall - 10 * PS, fall + 10 * PS, 4e-9],
+                                   [0, 0, 1.2, 1.2, 0, 0])
+    assert aperture.decision_delays(waves, 1.2, edges, True) == pytest.approx(
+        [(100 + 10 * i) * PS for i in range(8)], abs=1.5 * PS)
+    # the fall comes 1 ns after the rise: past DECIDED from the edge, so it is not found
+    with pytest.raises(ValueError, match="does not fall"):
+        aperture.decision_delays(waves, 1.2, edges, False)
+    assert aperture.decision_delays(waves, 1.2, edges, False, decided=1.5e-9) == pytest.approx(
+        [(1100 + 10 * i) * PS for i in range(8)], abs=1.5 * PS)
+
+
+def test_decision_delays_ignore_a_change_before_the_edge():
+    time = np.linspace(0, 4e-9, 4001)
+    waves = {"time": time, **{f"q{i}": np.where(time > 0.5e-9, 1.2, 0.0) for i in range(8)}}
+    with pytest.raises(ValueError, match="does not rise"):
+        aperture.decision_delays(waves, 1.2, np.full(8, 1.0e-9), True)
+
+
+def test_probed_edges_take_one_time_a_clock():
+    time = np.linspace(0, 10e-9, 10001)
+    # every clock rises at 1, 5 and 9 ns
+    waves = {"time": time, **{f"c{i}": np.where((time % 4e-9) > 1e-9, 1.2, 0.0) * (time % 4e-9 < 3e-9)
+                              for i in range(8)}}
+    after = np.array([0.5e-9] * 4 + [2e-9] * 4)
+    edges = aperture.probed_edges(waves, 1.2, after)
+    assert edges[:4] == pytest.approx([1e-9] * 4, abs=2e-12)
+    assert edges[4:] == pytest.approx([5e-9] * 4, abs=2e-12)
+    with pytest.raises(ValueError, match="does not rise"):
+        aperture.probed_edges(waves, 1.2, np.full(8, 9.5e-9))

@@ -49,7 +49,7 @@ def test_judge_both_sides_and_a_missing_figure():
 def test_the_configuration_adds_four_crossed_corners_and_names_the_short_benches():
     benches, corners, rows = corners_extra.load(corners_extra.CONFIG)
     assert benches == ["ring", "push", "delay", "pfd", "offset"]
-    assert corners == ["ss_cold", "ff_hot", "ss_bcs", "ff_wcs"]
+    assert corners == ["ss_cold", "ff_hot_low", "ss_bcs", "ff_wcs"]
     names = {row["name"] for row in rows}
     assert {"spacing_error", "ring_pushing", "pfd_zero"} <= names
 
