@@ -548,6 +548,23 @@ def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumpi
     print(f"bit_errors = {errors}")
     print(f"bit_lag = {lag}")
 
+    # THE LOGIC ON THE LANE'S BYTES: rxbyte's timing at clk_byte, and the bytes replayed into rx_logic
+    rx = [waves[f"rx{i}"] for i in range(8)]
+    setup, hold = measure.byte_margins(time, rx, waves["clk_byte"], vdd, t_start=t_settle)
+    print(f"rxbyte_setup_ns = {1e9 * setup:.3f}")
+    print(f"rxbyte_hold_ns = {1e9 * hold:.3f}")
+    try:
+        words = logic.lane_bytes(measure.byte_events(time, rx, waves["clk_byte"], vdd), workdir / "logic")
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"the replay of the lane's bytes into the logic failed: {error}", file=sys.stderr)
+    else:
+        synced = next((k for k, word in enumerate(words) if word["sync"]), None)
+        print(f"logic_words = {len(words)}")
+        print(f"logic_prbs_sync = {int(words[-1]['sync'])}")
+        if synced is not None and words[-1]["sync"]:
+            print(f"logic_sync_word = {synced}")
+            print(f"logic_prbs_errors = {words[-1]['errors']}")
+
     # EYE AT THE CTLE OUTPUT
     print(f"eye_width_ui = {eye.width_ui:.4f}")
     print(f"eye_height_mvppd = {eye.height_mv:.2f}")

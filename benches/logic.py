@@ -130,6 +130,17 @@ def power_on(header, netlist, workdir, vdd, seen, detector, lock_phase, eye_half
     return cocotb_run("power_on", Path(workdir), inputs)
 
 
+def lane_bytes(events, workdir):
+    """The transistor lane's clk_byte and rxbyte (octet.measure.byte_events) replayed into rx_logic: the words
+    seen at clk_word, each {data, sync, errors} with the PRBS-7 checker's sync and its count of errors since sync
+    (a word's errors are counted one word later, so the last word's are not in it)."""
+    result = cocotb_run("lane_bytes", Path(workdir), dict(events=[list(event) for event in events]))
+    words = result.get("words")
+    if not words:
+        raise ValueError("the replay gave no word at clk_word")
+    return words
+
+
 def trace_plot(records, path, title, lock_phase=None):
     """Band, vctrl, state and sampling phase against time from power-on (the training trace); data lock
     shaded."""

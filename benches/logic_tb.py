@@ -941,3 +941,47 @@ async def power_on(dut):
                                     if before["state"] in (3, 4, 5) and after["state"] == 2)
     summary["handover_us"] = (lambda t: None if t is None else t * 1e6)(first(records, lambda r: r["sel"]))
     write(summary)
+
+
+@cocotb.test(skip=os.environ.get("LOGIC_RUN") != "lane_bytes")
+async def lane_bytes(dut):
+    """clk_byte and rxbyte as a transistor lane gave them (events of octet.measure.byte_events, s), replayed into
+    rx_logic after its reset: every word at clk_word with the PRBS-7 checker's sync and error count."""
+    await start_core(dut)
+    inputs = json.loads(Path(os.environ["LOGIC_IN"]).read_text())
+    events = inputs["events"]
+    dut.rst_n.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_write.value = 0
+    dut.reg_wdata.value = 0
+    dut.clk_byte.value = 0
+    dut.rxbyte.value = 0
+    dut.hit_p.value = 0
+    dut.hit_n.value = 0
+    dut.refclk.value = 0
+    await Timer(CORE_PS * 4, unit="ps")
+    dut.rst_n.value = 1
+    await Timer(CORE_PS * 2, unit="ps")
+    start = get_sim_time("ps") - int(round(events[0][0] * 1e12))
+    words = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk_word)
+            await ReadOnly()
+            words.append(dict(data=int(dut.rx_data.value), sync=int(dut.prbs_sync_word.value),
+                              errors=int(dut.errors_word.value)))
+
+    watcher = cocotb.start_soon(watch())
+    for when, kind, value in events:
+        target = start + int(round(when * 1e12))
+        now = get_sim_time("ps")
+        if target > now:
+            await Timer(target - now, unit="ps")
+        if kind == "clk":
+            dut.clk_byte.value = value
+        else:
+            dut.rxbyte.value = value
+    await Timer(10_000, unit="ps")
+    watcher.cancel()
+    write(dict(words=words))

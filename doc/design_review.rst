@@ -101,8 +101,9 @@ First round
      - The retimer in the lane (``lane`` bench); ``clk_word`` is generated in ``rtl/gearbox.sv``, and the
        ``logic`` bench changes ``rxbyte`` half a byte period before ``clk_byte`` rises, as the retimer does. The ``flow``
        bench times the routed logic with ``rxbyte`` input delays from the retimer's clock-to-q at tt, ss and ff
-       (``flow/constraint.sdc``, ``make flow-inputs``). A run with the transistor lane's bytes driving the logic
-       is not made yet.
+       (``flow/constraint.sdc``, ``make flow-inputs``). The ``lane`` bench replays the transistor lane's
+       ``clk_byte`` and ``rxbyte`` into ``rx_logic`` at every corner, where its PRBS-7 checker must count no
+       error once in sync (row ``lane_logic_prbs``), and prints rxbyte's least setup and hold at ``clk_byte``.
    * - R10
      - A lane run of 47 CPU-minutes or more overran the run limit, and the whole CI was 380-730 CPU-minutes.
      - erodes CI

@@ -101,6 +101,55 @@ def byte_bits(time, rx, clk_byte, vdd):
     return bits.T.reshape(-1)
 
 
+def byte_margins(time, rx, clk_byte, vdd, t_start=None):
+    """Where rx0..rx(n-1) change against clk_byte's rising edges (VDD/2 crossings from t_start on): the least time
+    from a change to the next edge (setup) and from an edge to the next change (hold), s. A change with no edge
+    on one side counts only on the other."""
+    time = _time(time)
+    clk_byte = _like(time, clk_byte, "clk_byte")
+    rows = [_like(time, row, f"rx{index}") for index, row in enumerate(rx)]
+    if not rows:
+        raise ValueError("rx: no waveforms")
+    threshold = float(vdd) / 2
+    start = time[0] if t_start is None else float(t_start)
+    edges = crossings(time, clk_byte, threshold, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise ValueError("clk_byte rises fewer than twice")
+    changes = np.concatenate([np.concatenate([crossings(time, row, threshold, "rise"),
+                                              crossings(time, row, threshold, "fall")]) for row in rows])
+    changes = changes[(changes > edges[0]) & (changes < edges[-1])]
+    if changes.size == 0:
+        raise ValueError("no rx line changes between clk_byte's edges")
+    following = np.searchsorted(edges, changes)
+    setup = edges[following] - changes
+    hold = changes - edges[following - 1]
+    return float(np.min(setup)), float(np.min(hold))
+
+
+def byte_events(time, rx, clk_byte, vdd, settle=1e-12):
+    """clk_byte's and rx0..rx(n-1)'s changes in time order, for a digital replay: (t, "clk", level) at each
+    VDD/2 crossing of clk_byte, and (t, "rx", byte) at each crossing of an rx line, byte read `settle` after it
+    (rx0 the byte's bit 0); the first entry gives the byte at time[0]."""
+    time = _time(time)
+    clk_byte = _like(time, clk_byte, "clk_byte")
+    rows = [_like(time, row, f"rx{index}") for index, row in enumerate(rx)]
+    if not rows:
+        raise ValueError("rx: no waveforms")
+    threshold = float(vdd) / 2
+
+    def byte_at(t):
+        return int(sum((1 << index) for index, row in enumerate(rows) if np.interp(t, time, row) > threshold))
+
+    events = [(float(time[0]), "rx", byte_at(time[0]))]
+    events += [(float(t), "clk", 1) for t in crossings(time, clk_byte, threshold, "rise")]
+    events += [(float(t), "clk", 0) for t in crossings(time, clk_byte, threshold, "fall")]
+    for row in rows:
+        for t in np.concatenate([crossings(time, row, threshold, "rise"), crossings(time, row, threshold, "fall")]):
+            events.append((float(t), "rx", byte_at(min(t + settle, time[-1]))))
+    return sorted(events, key=lambda event: event[0])
+
+
 def compare_bits(received, sent, settle_bits, min_bits, max_lag=63, arrival=False):
     """Align received bits with sent bits and count errors: (bits_compared, bit_errors, lag).
 

@@ -330,3 +330,57 @@ def test_too_few_bits_after_the_arrival_fail():
     assert compare_bits(stream, SENT, 0, 200)[0] == 300
     with pytest.raises(ValueError, match="arrival"):
         compare_bits(stream, SENT, 0, 254, arrival=True)
+
+
+# BYTE TIMING AND REPLAY EVENTS
+
+def _clock_and_lines(delays, period=4e-9, cycles=6, step=1e-12):
+    """clk_byte rising at k * period + 1 ns, and one rx line a delay, each toggling that long after every rise."""
+    time = np.arange(0, cycles * period, step)
+    phase = (time - 1e-9) % period
+    clk = np.where((time >= 1e-9) & (phase < period / 2), 1.2, 0.0)
+    lines = []
+    for delay in delays:
+        count = np.floor((time - 1e-9 - delay) / period) + 1
+        count[time < 1e-9 + delay] = 0
+        lines.append(np.where(count % 2 == 1, 1.2, 0.0))
+    return time, clk, lines
+
+
+def test_byte_margins_known_setup_and_hold():
+    time, clk, lines = _clock_and_lines([2.1e-9])
+    setup, hold = measure.byte_margins(time, lines, clk, 1.2)
+    assert setup == pytest.approx(1.9e-9, abs=3e-12)
+    assert hold == pytest.approx(2.1e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("delays", [[1.0e-9, 3.5e-9], [3.5e-9, 1.0e-9]])
+def test_byte_margins_take_the_least_of_each_side_in_either_order(delays):
+    time, clk, lines = _clock_and_lines(delays)
+    setup, hold = measure.byte_margins(time, lines, clk, 1.2)
+    assert setup == pytest.approx(0.5e-9, abs=3e-12)     # the line 3.5 ns after a rise, 0.5 ns before the next
+    assert hold == pytest.approx(1.0e-9, abs=3e-12)      # the line 1 ns after a rise
+
+
+def test_byte_margins_refuse_missing_inputs():
+    time, clk, lines = _clock_and_lines([2.1e-9])
+    with pytest.raises(ValueError):
+        measure.byte_margins(time, [], clk, 1.2)
+    with pytest.raises(ValueError, match="fewer than twice"):
+        measure.byte_margins(time, lines, np.zeros_like(time), 1.2)
+    with pytest.raises(ValueError, match="no rx line"):
+        measure.byte_margins(time, [np.zeros_like(time)], clk, 1.2)
+
+
+def test_byte_events_order_and_byte_values():
+    time, clk, lines = _clock_and_lines([2.1e-9, 1.0e-9])
+    events = measure.byte_events(time, lines, clk, 1.2)
+    assert events[0] == (0.0, "rx", 0)
+    times = [t for t, _, _ in events]
+    assert times == sorted(times)
+    clocks = [(t, level) for t, kind, level in events if kind == "clk"]
+    assert clocks[0][1] == 1 and clocks[0][0] == pytest.approx(1e-9, abs=2e-12)
+    assert [level for _, level in clocks[:4]] == [1, 0, 1, 0]
+    bytes_seen = [value for t, kind, value in events if kind == "rx"]
+    # rx1 (bit 1) rises first, 1 ns after the first edge, then rx0 at 2.1 ns: 0b10, then 0b11
+    assert bytes_seen[1:3] == [0b10, 0b11]
