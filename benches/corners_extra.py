@@ -60,6 +60,24 @@ def parse_figures(output, bench, corner):
     return figures
 
 
+LOG_FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
+
+
+def log_figures(text):
+    """Every `name = value` line a bench printed (its command.log), as a dict of floats; other lines (comments,
+    tables) are left out, and a value that is not a number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = LOG_FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            figures[match["name"]] = float(match["value"])
+        except ValueError:
+            raise ValueError(f"unreadable figure {line.strip()!r}") from None
+    return figures
+
+
 def judge(value, row):
     """'met', 'missed' or 'not printed' for one row's figure value (None when the bench did not print it)."""
     if value is None:
@@ -86,10 +104,12 @@ def simulate(bench, corner, out):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
     output = result.stdout + result.stderr
     (out.parent / f"{out.name}.txt").write_text(" ".join(command) + "\n" + output)
+    # the bench's own lines hold every figure; signoff sim's summary line may be shortened
+    log = out / "spec" / bench / corner / "command.log"
     try:
-        figures = parse_figures(output, bench, corner)
+        figures = log_figures(log.read_text()) if log.exists() else parse_figures(output, bench, corner)
     except ValueError as error:
-        return {}, str(error)
+        return {}, f"{bench} {corner}: {error}"
     if figures:  # a missed row also exits non-zero; the table judges it
         return figures, None
     lines = [line.strip() for line in output.splitlines() if line.strip()]

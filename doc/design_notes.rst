@@ -1291,11 +1291,18 @@ figure recorded; where fewer than three were made, the count says so.
 - **ci-cpu-budget** (met at 057dd5f). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2. The run at eeff625 took 191.8. The runs at a36be7c and 76dfe62 (the same code), which build the model's detector in ``pdcurve`` and add the D1 block run and the PFD run's pairs past half a UI, took 257.4 and 265.1 CPU-minutes (60.8 and 58.1 min): their unchanged benches took 27 % and 19 % longer than at eeff625 the same day, and by the changed benches' spans against that the change added about 15-35. The attempt on that growth (Run time, the held-vctrl sweep inside the lane bench and the D1 run over 10 ns): the clean-clone run at 057dd5f took 197.7 CPU-minutes (48.5 min on 8 cores), with the unchanged ``ring`` bench at 19.0 CPU-minutes against 17.1 at 76dfe62, so the row left ``signoff/pending``. The budget still holds on one run's reading of a machine whose speed moves by 20-30 % from day to day.
 - **corners-extra**, **reach-lane** and **review-model-detector** are recorded findings of the design review and
   of the studies outside CI, each with its figure in ``signoff/pending``. None has had three attempts yet, and the
-  crossed corners and the reach were not rerun with the rebuilt detector. The crossed corners' ``delay`` and
-  ``pfd`` runs take the sampler's aperture and decision delay typed by corner name (``octet/lanetiming.py`` holds
-  tt, ss, ff and ``lane_hot``'s two hot corners): ss_cold, ss_bcs and ff_wcs have none, so those runs fail, and
-  the ff_hot of ``signoff/extra/corners.toml`` (1.14 V) would take the figures of ``lane_hot``'s ff_hot (1.26 V).
-  Read in the code, not run.
+  reach was not rerun with the rebuilt detector. The crossed corners' ``delay`` and ``pfd`` runs take the
+  sampler's aperture and decision delay typed by corner name (``octet/lanetiming.py``), and three of the four
+  crossed corners had none, while the corner at ff, 1.14 V and 125 C was named as ``lane_hot``'s 1.26 V corner.
+  Fix: the aperture bench also measures the decision delay (a 400 mV step 300 ps ahead of the clock edge one
+  period after the probed one, each way); it gave 170.9 / 242.4 / 124.0 ps at tt / ss / ff against the lane
+  runs' 170 / 242 / 125 ps, so its figures are typed at the crossed corners, and the crossed corner is named
+  ff_hot_low. A first try stepped the inputs ahead of the probed edge itself and failed at every corner but tt:
+  where a clock's first edge after 2.5 ns was also its first edge of the run, its sampler had not yet decided the
+  old value. ``corners_extra.py`` read the figures from ``signoff sim``'s summary line, which is shortened past a
+  length, so the PFD's edge-to-pump and latency figures read "not printed"; it now reads the bench's own lines.
+  ``make corners-extra`` at ff60b3c then ran all 20 runs (figures in ``signoff/pending``; in its first pass the
+  ``pfd`` bench's REF deck at ss with -40 C failed its operating point and in the second it ran, not probed).
   **review-clear-driver-copy** and **review-oneshot-threshold** left the list with the clock-timed clear and the
   run-length timer they were about. **review-sampler-aperture** left it with the aperture measured under the
   converters' edges (Signal detect, above).

@@ -65,3 +65,11 @@ def test_table_says_which_failed_or_could_not_run():
                       "delay ff_hot: could not run"]
     assert "could not run: no such file benches/delay.py" in text
     assert "freq_shift_pct = 1.2" in text and "missed" in text and "met" in text
+
+
+def test_log_figures_read_every_figure_line_and_skip_tables():
+    text = "band = 16\n# a comment\noffset_ps charge_fc\n  -227.97   -0.3802\nedge_to_pump_ps = 170.69\n"
+    assert corners_extra.log_figures(text) == {"band": 16.0, "edge_to_pump_ps": 170.69}
+    with pytest.raises(ValueError, match="unreadable"):
+        corners_extra.log_figures("zero_ps = 12ps\n")
+    assert corners_extra.log_figures("") == {}
