@@ -184,8 +184,8 @@ def status_fields(value):
     return {name: (value >> bit) & 1 for name, bit in STATUS_BITS.items()}
 
 
-async def run(dut, model, duration, reference=True, actions=()):
-    """Reset, then power-on at t = 0 with the plant; actions are (time, coroutine function of the harness)."""
+def hold_in_reset(dut):
+    """Reset asserted, every other input low."""
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
     dut.reg_write.value = 0
@@ -194,6 +194,11 @@ async def run(dut, model, duration, reference=True, actions=()):
     dut.rxbyte.value = 0
     dut.hit_p.value = 0
     dut.hit_n.value = 0
+
+
+async def run(dut, model, duration, reference=True, actions=()):
+    """Reset, then power-on at t = 0 with the plant; actions are (time, coroutine function of the harness)."""
+    hold_in_reset(dut)
     await Timer(CORE_PS * 4, unit="ps")
     # the reference's edges fall on the plant's 4 ns grid from power-on
     await Timer(REF_PS - get_sim_time("ps") % REF_PS, unit="ps")
@@ -950,14 +955,7 @@ async def lane_bytes(dut):
     await start_core(dut)
     inputs = json.loads(Path(os.environ["LOGIC_IN"]).read_text())
     events = inputs["events"]
-    dut.rst_n.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_write.value = 0
-    dut.reg_wdata.value = 0
-    dut.clk_byte.value = 0
-    dut.rxbyte.value = 0
-    dut.hit_p.value = 0
-    dut.hit_n.value = 0
+    hold_in_reset(dut)
     dut.refclk.value = 0
     await Timer(CORE_PS * 4, unit="ps")
     dut.rst_n.value = 1

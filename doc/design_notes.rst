@@ -724,6 +724,13 @@ of 2026-12-24).
   while set, enters REF at the written band from any state after BIAS, FAIL included (cases
   ``band_override_while_locked``, ``band_override_out_of_reach_then_back``).
 
+The transistor lane's own bytes now drive the logic as well (design review R9). The ``lane`` bench takes
+``clk_byte`` and rx0-rx7 at their VDD/2 crossings and replays them into ``rx_logic`` in Icarus after its reset.
+On a working-tree lane run at tt the PRBS-7 checker came into sync at word 7 of 22 and counted no error after it,
+and rxbyte changed at least 1.778 ns before and 2.101 ns after each ``clk_byte`` rise (1.838 and 2.079 ns at ff,
+whose waves were replayed offline). The replay checks the word path and the checker on transistor bytes; the
+setup and hold of the routed logic stay the ``flow`` bench's.
+
 The ring held 0.5 % off (``ring_held_plus_0p5pct``, ``ring_held_minus_0p5pct``) never locks, as design review
 R31 requires: each window reads 251 or 252 (or 248 or 249), so the two-window sum is at least two counts off.
 The planted fault ``lock_single_window`` judges lock on one window within a count, and both cases then lock.

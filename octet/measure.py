@@ -101,15 +101,19 @@ def byte_bits(time, rx, clk_byte, vdd):
     return bits.T.reshape(-1)
 
 
+def _byte_lines(time, rx, clk_byte):
+    time = _time(time)
+    rows = [_like(time, row, f"rx{index}") for index, row in enumerate(rx)]
+    if not rows:
+        raise ValueError("rx: no waveforms")
+    return time, _like(time, clk_byte, "clk_byte"), rows
+
+
 def byte_margins(time, rx, clk_byte, vdd, t_start=None):
     """Where rx0..rx(n-1) change against clk_byte's rising edges (VDD/2 crossings from t_start on): the least time
     from a change to the next edge (setup) and from an edge to the next change (hold), s. A change with no edge
     on one side counts only on the other."""
-    time = _time(time)
-    clk_byte = _like(time, clk_byte, "clk_byte")
-    rows = [_like(time, row, f"rx{index}") for index, row in enumerate(rx)]
-    if not rows:
-        raise ValueError("rx: no waveforms")
+    time, clk_byte, rows = _byte_lines(time, rx, clk_byte)
     threshold = float(vdd) / 2
     start = time[0] if t_start is None else float(t_start)
     edges = crossings(time, clk_byte, threshold, "rise")
@@ -131,11 +135,7 @@ def byte_events(time, rx, clk_byte, vdd, settle=1e-12):
     """clk_byte's and rx0..rx(n-1)'s changes in time order, for a digital replay: (t, "clk", level) at each
     VDD/2 crossing of clk_byte, and (t, "rx", byte) at each crossing of an rx line, byte read `settle` after it
     (rx0 the byte's bit 0); the first entry gives the byte at time[0]."""
-    time = _time(time)
-    clk_byte = _like(time, clk_byte, "clk_byte")
-    rows = [_like(time, row, f"rx{index}") for index, row in enumerate(rx)]
-    if not rows:
-        raise ValueError("rx: no waveforms")
+    time, clk_byte, rows = _byte_lines(time, rx, clk_byte)
     threshold = float(vdd) / 2
 
     def byte_at(t):
