@@ -1287,6 +1287,28 @@ figure recorded; where fewer than three were made, the count says so.
   two fight; an edge after a failed pair or a doublet finds its side still re-arming (142-213 ps, or missed),
   which sets the worst edge-to-pump figures at ss. The lane keeps the one-stage set PFD; a set window that
   closes the stack before the reset pulls the output down, as the one-shot's arm does, is the next attempt.
+  The fourth (working tree of 2026-12-24, ``pfd`` bench, schematic; kept as ``analog/pfd_nine_nand.spice``, which
+  no bench loads): a1 = NAND(aa, upb), a2 = NAND(a1, a3), a3 = NAND(a2, rn, clrb), the output latch as the fourth
+  gate, rn the ninth; the set stack's arm is a window, wa = NAND3(aa, a2, maskb), shut three stages after the
+  edge, before a3 can pull the output down; done (a2 low) holds the output down until the input rises, restores
+  its ramp and blocks the partner's doublet; rn takes each trip beside its output. Seven variants (the third not
+  run at ff). The first (a3 on rn at 2u, a1 on a) reset in 166 / 229 / 124 ps, and at ss a pair 0.45 UI apart
+  left the a2/a3 latch at 0.55 V and up at 0.67 V for about 750 ps (+19.9 fC; sweep deck probed): dn's trip had
+  cut rn to a runt. With the trips in rn the -0.40 UI pair at ss resets (rn falls 38 ps before the trip; it was a
+  71 ps runt) and the charge keeps its sign to 0.5 UI at every corner. The best (ramp MIMs 2.9u, doublet MIM
+  1.9u): edge to pump 69.4 / 98.0 / 50.3 ps (tt / ss / ff), zero 2.1 / 14.5 / 8.7 ps, sign range 0.495 / 0.497 /
+  0.498 UI, monotonic range 0.399 / 0.403 / 0.399 UI, L 0.648 / 0.764 / 0.561 UI, orphans 8.5 / 14.6 / 15.5 %,
+  latency 1.85 / 0.39 / 0.34 ps, counts within 1, reset 139 / 196 / 101 ps (the one-stage PFD the same day: 131
+  / 182 / 98 ps, zero 5.5 / 12.8 / 5.7 ps, monotonic 0.299 / 0.247 / 0.350 UI, orphans 7.8 / 16.6 / 9.9 %). Every
+  row met at tt; at ss edge to pump, zero, L and orphans miss, at ff the orphans: a lone output sits at 1.13 V
+  against 1.06 V (sweep deck, tt; -6.66 against -5.32 fC for a lone DN, its doublet +5.40 against +5.39 fC), so it
+  outweighs its doublet. The lane and model benches were then run with it (working tree at 2a9983a, the same
+  day). The lane carried PRBS-7 with no error at tt, ss and ff (312 / 320 / 304 bits) and the held-vctrl sweep's
+  zero came to -46.9 / +35.6 / -73.2 ps (-51.7 / +37.6 / -82.5 with the one-stage PFD), but at ss 41 qualified D1
+  edges met 39 D2 edges (``lane_counts``, met with the one-stage PFD, missed), the arm's least margin fell to
+  0.057 UI, the phase swung 0.361 / 0.369 / 0.240 UI, and on the model one of the eight power-on phases at ss
+  returned to REF once and locked at 15.97 us (none with the one-stage PFD). So the lane keeps the one-stage PFD;
+  the lane's surplus D1 edges at ss and the model's return to REF were not probed.
 - **review-loop-jitter**. One scan of R, C1 and C2 (R 16-32 kohm, C1 1-2 pF, C2 10-35 % of C1) found no value
   with both a supply step of at most 0.15 UI and pattern jitter of at most 3 ps rms. Analysis: the jitter is
   measured on a detector that the lane does not yet match at ss (the surplus D2 edges), so the scan is repeated

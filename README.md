@@ -33,12 +33,18 @@ the CPU table below, and each figure there names its bench and whether it is the
 the ring stage extracted from its layout (the benches `lane`, `model`, `ring`, `push` and `delay`
 hold the extracted stage; `pfd`, `offset` and `sigdet` hold no ring stage and are schematic throughout).
 That run exited 0: SIGNOFF OPEN for `lane` and `lane_hot` with every failing row in `signoff/pending`, the four
-planted faults of `lane` caught, SIGNOFF PASS for the drawn ring stage, 551 unit tests passed. The commit after it
-changes documents alone. The plots below come from the same run. Against the run at 76dfe62, the sampler's
-aperture is now measured under the converters' edges (`make aperture`: 39.2 / 57.5 / 25.5 ps at tt / ss / ff
-against 32.5 / 45.6 / 23.5 ps with 50 ps clock edges). The circuits did not change, so every sampling phase the
-benches print moved by the difference, and so did the lane's transmitter start and the model's detector terms.
-The held-vctrl sweep now runs inside the `lane` bench (figures `pdcurve_*`).
+planted faults of `lane` caught, SIGNOFF PASS for the drawn ring stage, 551 unit tests passed. The plots below
+come from the same run.
+
+Since then the logic drops a frequency window that ends as its state changes, reads a stopped `clk_byte` as a
+lost signal and acts on a band override written while running (design review R41-R43, four new cases of the
+`logic` bench), and the `lane` bench replays the transistor lane's `clk_byte` and `rxbyte` into the logic (row
+`lane_logic_prbs`). The circuits did not change. The clean-clone run at commit c6c1e09 (2026-12-24, /tmp/x6,
+empty HOME, `bash .ci/run`) did not pass: its three `model` runs passed their 15-minute time-out while the
+machine also ran six working-tree lane and model runs of the nine-NAND PFD study, and the planted fault
+`sampler_pair_width` then had no model figure to move. In that run the lane's figures were those of the run at
+057dd5f to the last printed digit, the replay's PRBS-7 checker counted no error once in sync at tt, ss and ff,
+and 566 unit tests passed. The three `model` runs, rerun in that clone beside its hot-corner lanes, passed every row they passed at 057dd5f (lock time 12.416 us at every corner), in 11.5-12.2 minutes a run, over two thirds of their time-out on the loaded machine. A clean-clone run of the final commit, which adds documents and the unloaded candidate `analog/pfd_nine_nand.spice`, was not made, so `.ci/run` has not been seen green since 057dd5f.
 
 In that run the lane carries PRBS-7 through pads and channel with no error at tt, ss and ff (0 in 304, 320 and
 304 bits compared), after pulling in from 0.25 UI off the eye centre in 20-28 ns; qualified D1 and D2 edges stay
@@ -282,7 +288,7 @@ total is the whole run's user time (`/usr/bin/time`).
 | `flow` (synthesis to routed layout, two threads, then timing one library a session) | 1 | 7.7 min | 7.7 (span) |
 | `offset` | 30 mismatch samples at tt | 0.1 min | 2.4 |
 | `push` | 3 corners | 0.6 min | 1.8 |
-| `logic` (26 cases in Icarus with cocotb, the reset test) | 1, and 2 more for the planted faults | 1.0-1.4 min | 3.4 |
+| `logic` (22 cases in Icarus with cocotb, the reset test; 26 since) | 1, and 2 more for the planted faults | 1.0-1.4 min | 3.4 |
 | unit tests (pytest, 551) | 1 | 39 s | 0.7 |
 | whole `.ci/run` | 1 | 48.5 min | 197.7 (user time) |
 
