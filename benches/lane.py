@@ -554,7 +554,7 @@ def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumpi
     print(f"rxbyte_setup_ns = {1e9 * setup:.3f}")
     print(f"rxbyte_hold_ns = {1e9 * hold:.3f}")
     try:
-        words = logic.lane_bytes(measure.byte_events(time, rx, waves["clk_byte"], vdd), workdir / "logic")
+        words = logic.lane_bytes(measure.byte_events(time, rx, waves["clk_byte"], vdd), workdir / "logic_bytes")
     except (RuntimeError, ValueError, OSError) as error:
         print(f"the replay of the lane's bytes into the logic failed: {error}", file=sys.stderr)
     else:
