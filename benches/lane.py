@@ -5,6 +5,7 @@ import re
 import sys
 import threading
 import time as time_module
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -438,7 +439,7 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     workdir.mkdir(parents=True, exist_ok=True)
     found = {}
     band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd, found)
-    beside = (Beside(PDCURVE_PREFIX, pdcurve_sweep, header, netlist, workdir / "pdcurve", vdd, corner, band, boost,
+    beside = (Beside(Prefixed(PDCURVE_PREFIX), pdcurve_sweep, header, netlist, workdir / "pdcurve", vdd, corner, band, boost,
                      vctrl, kvco, dict(state)) if pdcurve else None)
     swept = None
     try:
@@ -469,14 +470,10 @@ def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumpi
     """lane_run's model and transistor lane after the calibration (band, boost, vctrl, the ring's state and the
     lock snapshot): its figures printed; returns the model's loop (loop_model), None where it was not built."""
     band, boost, vctrl, state, snapshot = calibrated
-    # A delay block run that loses D2 edges leaves the model without its detector; the transistor lane still runs
-    # and prints its own figures, and the model's rows print nothing and fail.
-    try:
-        model = loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
-    except blocks.MissingD2Edges as error:
-        print(f"model not built, the transistor lane runs alone: {error}", file=sys.stderr)
-        model = None
-    state["vctrl"] = vctrl
+    # The model's block runs go beside the transistor lane's run, which needs none of them; its lines print after
+    # the lane's run.
+    building = Beside(Kept(), loop_model, header, netlist, workdir, vdd, corner, band, vctrl, dict(state), found)
+    state = dict(state, vctrl=vctrl)
 
     bits = prbs7(TX_BITS)
     pulse = model_pulse(header, netlist, workdir, vdd, boost, channel)
@@ -496,6 +493,13 @@ def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumpi
     spice.run(guessed(deck, workdir, "lane", clocks), workdir, "lane")
     waves = read_wrdata(workdir / "lane.txt", names)
     time = waves["time"]
+    model, error = building.report()
+    # A delay block run that loses D2 edges leaves the model without its detector; the transistor lane still runs
+    # and prints its own figures, and the model's rows print nothing and fail.
+    if isinstance(error, blocks.MissingD2Edges):
+        print(f"model not built, the transistor lane runs alone: {error}", file=sys.stderr)
+    elif error is not None:
+        raise error
 
     # EYE AT THE CTLE OUTPUT, THEN THE SAMPLING PHASE AT EVERY BYTE AND THE PULL-IN
     t_stop = time[-1] - 2 * UI
@@ -608,23 +612,23 @@ def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumpi
     return model
 
 
-def model_detector(header, netlist, folder, vdd, corner, band, vctrl, state):
+def model_detector(header, netlist, folder, vdd, corner, band, vctrl, state, out=print):
     """The model's detector at the lock band and vctrl, from the delay, PFD and D1 block runs (state: the running
-    ring to start the D1 run from), and the delay run."""
+    ring to start the D1 run from), and the delay run; its lines given to out."""
     delay_run = blocks.delay_run(header, netlist, folder / "delay", vdd, band, vctrl, corner)
     pfd_run = blocks.pfd_run(header, netlist, folder / "pfd", vdd, band, vctrl, corner)
     d1_run = blocks.d1_run(header, netlist, folder / "d1", vdd, band, vctrl, state)
-    print(f"model_d1_window_bench_ps = {1e12 * pfd_run.d1_delay:.1f}")
-    print(f"model_d1_window_ring_ps = {1e12 * d1_run.delay:.1f}")
+    out(f"model_d1_window_bench_ps = {1e12 * pfd_run.d1_delay:.1f}")
+    out(f"model_d1_window_ring_ps = {1e12 * d1_run.delay:.1f}")
     return lane_model.detector(delay_run, pfd_run, d1_run, APERTURE[corner]), delay_run
 
 
-def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found):
+def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found, out=print):
     """The model's loop for the lane's run: the detector from the delay, PFD and D1 runs at the lock band and
     vctrl, and the ring as the calibration run found it (its frequency there, Kvco and the control response from
-    the training's stepped run, the supply pushing from two runs at VDD +- 60 mV)."""
+    the training's stepped run, the supply pushing from two runs at VDD +- 60 mV); its lines given to out."""
     folder = workdir / "blocks"
-    detector, delay_run = model_detector(header, netlist, folder, vdd, corner, band, vctrl, state)
+    detector, delay_run = model_detector(header, netlist, folder, vdd, corner, band, vctrl, state, out)
     push = blocks.push_runs(header, netlist, folder / "push", vdd, band, vctrl, state)
     frequency = found["frequency"]
     pushing = max(((push["up"] - frequency) / blocks.PUSH_STEP, (frequency - push["down"]) / blocks.PUSH_STEP),
@@ -634,12 +638,12 @@ def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
     values = lane_model.lane_ring(frequency, vctrl, kvco, pushing, at_vmid, band)
     delay = lane_model.loop_delay(delay_run)
     lock = model_loop.lock_point(detector, lane_model.PATTERN)
-    print(f"model_kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"model_pushing_mhz_per_v = {pushing / 1e6:.2f}")
-    print(f"model_loop_delay_ns = {1e9 * delay:.3f}")
-    print(f"model_lock_point_ps = {1e12 * lock.phase:.1f}")
+    out(f"model_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    out(f"model_pushing_mhz_per_v = {pushing / 1e6:.2f}")
+    out(f"model_loop_delay_ns = {1e9 * delay:.3f}")
+    out(f"model_lock_point_ps = {1e12 * lock.phase:.1f}")
     margin = model_loop.phase_margin(lane_model.FILTER, values, lock.gain, lock.density, UI, delay, response)
-    print(f"model_phase_margin_deg = {margin.phase_margin:.2f}")
+    out(f"model_phase_margin_deg = {margin.phase_margin:.2f}")
     return dict(detector=detector, values=values, delay=delay, response=response)
 
 
@@ -734,11 +738,22 @@ def zero_distance(detector, curve, out=print):
     return lock
 
 
-class Beside:
-    """A part of the bench run in a thread beside the main one, its lines kept (Prefixed) until report()."""
+class Kept:
+    """Lines of a part of a bench kept as they are, to print later: the model's block runs beside the lane's."""
 
-    def __init__(self, prefix, work, *args):
-        self.out = Prefixed(prefix)
+    def __init__(self):
+        self.lines = []
+
+    def __call__(self, line):
+        self.lines.append(str(line))
+
+
+class Beside:
+    """A part of the bench run in a thread beside the main one, its lines kept (out: Prefixed or Kept) until
+    report()."""
+
+    def __init__(self, out, work, *args):
+        self.out = out
         self.result, self.error = None, None
         self.thread = threading.Thread(target=self._run, args=(work, args), daemon=True)
         self.thread.start()
@@ -770,44 +785,72 @@ def pdcurve_run():
     print(f"model_lock_point_ps = {1e12 * lock.phase:.1f}")
 
 
+# runs at once inside the model bench, one ngspice thread (or one Icarus run) and one folder each: the block runs
+# need only the trained band and vctrl or the ring's state at them, so the longest (the PFD's) sets the bench's time
+# and not their sum; the power-on phases need only the model
+BLOCK_WORKERS = 3
+
+
+def side_by_side(tasks, workers=BLOCK_WORKERS):
+    """Run the named callables of tasks ({name: callable}, longest first) in a pool of workers; returns {name:
+    result} and prints each one's wall time as block_NAME_s. The first one that raised is raised again, once every
+    other has ended."""
+    def timed(name, task):
+        start = time_module.monotonic()
+        result = task()
+        return result, time_module.monotonic() - start
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(timed, name, task) for name, task in tasks.items()}
+        wait(futures.values())
+    results = {}
+    for name, future in futures.items():
+        error = future.exception()
+        if error is not None:
+            raise error
+        results[name], seconds = future.result()
+        print(f"block_{name}_s = {seconds:.1f}")
+    return results
+
+
 def block_runs(header, netlist, workdir, vdd, corner):
-    """The logic's codes on this corner's ring runs, then the model's block runs at that band and boost; each
-    one's wall time is printed."""
+    """The logic's codes on this corner's ring runs, then the model's block runs at that band and boost side by
+    side (side_by_side): the PFD's and the delay's, which need only the band and vctrl, the ring's from its lock
+    run and those from its state, and the front end's; each one's wall time is printed."""
     folder = workdir / "blocks"
-    clock = {"last": time_module.monotonic()}
-
-    def lap(name):
-        now = time_module.monotonic()
-        print(f"block_{name}_s = {now - clock['last']:.1f}")
-        clock["last"] = now
-
+    start = time_module.monotonic()
     band, boost, vctrl, kvco, seen, running, response = trained_codes(header, netlist, workdir, vdd)
-    lap("logic")
+    print(f"block_logic_s = {time_module.monotonic() - start:.1f}")
     at_vmid = {b: f for (b, v), f in seen.items() if v == round(vdd / 2, 4)}
-    runs = {"ring": blocks.ring_runs(header, netlist, folder / "ring", vdd, (band, vctrl, kvco, at_vmid),
-                                     start=running),
-            "boost": boost, "seen": seen, "control": response}
-    lap("ring")
-    ring_run = runs["ring"]
-    runs["d1"] = blocks.d1_run(header, netlist, folder / "d1", vdd, ring_run.band, ring_run.vctrl, ring_run.state)
-    lap("d1")
-    # the model is built at the boost code the logic chose; the other codes' pulses are make reach's
-    runs["pulse"] = {boost: blocks.pulse_run(header, netlist, folder / f"pulse{boost}", vdd, boost)}
-    for code, level in blocks.ones_levels(header, netlist, folder / "ones", vdd, codes=(boost,)).items():
-        runs["pulse"][code].one_level = level
-    lap("pulse")
-    runs["ctle_noise"] = blocks.ctle_noise(header, netlist, folder / "noise", vdd, boost)
-    runs["stage_noise"] = blocks.stage_noise(header, netlist, folder / "noise", vdd, ring_run.band, ring_run.vctrl,
-                                             ring_run.crossing_level)
-    lap("noise")
-    runs["sampler"] = blocks.sampler_offset(header, netlist, folder / "sampler", vdd)
-    runs["sigdet"] = sigdet.threshold_run(header, netlist, folder / "sigdet", vdd)
-    lap("sampler")
-    runs["delay"] = blocks.delay_run(header, netlist, folder / "delay", vdd, ring_run.band, ring_run.vctrl, corner)
-    lap("delay")
-    runs["pfd"] = blocks.pfd_run(header, netlist, folder / "pfd", vdd, ring_run.band, ring_run.vctrl, corner)
-    runs["leakage"] = blocks.pump_leakage(header, netlist, folder / "leakage", vdd)
-    lap("pfd")
+
+    def pfd_and_leakage():
+        return (blocks.pfd_run(header, netlist, folder / "pfd", vdd, band, vctrl, corner),
+                blocks.pump_leakage(header, netlist, folder / "leakage", vdd))
+
+    def ring_and_from_its_state():
+        lock = blocks.ring_lock(header, netlist, folder / "ring", vdd, band, vctrl, start=running)
+        stage = blocks.stage_noise(header, netlist, folder / "stage_noise", vdd, band, vctrl, lock.level)
+        return (blocks.ring_runs(header, netlist, folder / "ring", vdd, (band, vctrl, kvco, at_vmid), lock=lock),
+                stage, blocks.d1_run(header, netlist, folder / "d1", vdd, band, vctrl, lock.state))
+
+    def front_end():
+        # the model is built at the boost code the logic chose; the other codes' pulses are make reach's
+        pulse = {boost: blocks.pulse_run(header, netlist, folder / f"pulse{boost}", vdd, boost)}
+        for code, level in blocks.ones_levels(header, netlist, folder / "ones", vdd, codes=(boost,)).items():
+            pulse[code].one_level = level
+        return (pulse, blocks.ctle_noise(header, netlist, folder / "noise", vdd, boost),
+                blocks.sampler_offset(header, netlist, folder / "sampler", vdd),
+                sigdet.threshold_run(header, netlist, folder / "sigdet", vdd))
+
+    done = side_by_side({
+        "pfd": pfd_and_leakage,
+        "delay": lambda: blocks.delay_run(header, netlist, folder / "delay", vdd, band, vctrl, corner),
+        "ring": ring_and_from_its_state,
+        "front_end": front_end})
+    runs = {"boost": boost, "seen": seen, "control": response, "delay": done["delay"]}
+    runs["pfd"], runs["leakage"] = done["pfd"]
+    runs["ring"], runs["stage_noise"], runs["d1"] = done["ring"]
+    runs["pulse"], runs["ctle_noise"], runs["sampler"], runs["sigdet"] = done["front_end"]
     return runs
 
 
@@ -981,20 +1024,24 @@ def start_up(lane, runs, header, netlist, workdir, vdd, corner, eye_half):
     corner's pulse at the strobe's phase passes the sigdet's thresholds. A sample further than eye_half (half the
     statistical eye's width at 1e-12) from the eye centre counts as lost."""
     signal_detect = model_plant.SignalDetect(lane.pulses[lane.code], lane.centre, *runs["sigdet"])
-    seen, results = runs["seen"], []
-    for step in range(START_PHASES):
-        t_first = step * UI / START_PHASES
-        result = logic.power_on(header, netlist, workdir / "logic" / f"phase{step}", vdd, seen, lane.detector,
-                                lane.lock.phase, eye_half, signal_detect, t_first,
-                                pushing=lane.ring_values.pushing)
-        seen = {tuple(json.loads(key)): value for key, value in result["seen"].items()}
+
+    def power_on(step, seen):
+        return logic.power_on(header, netlist, workdir / "logic" / f"phase{step}", vdd, seen, lane.detector,
+                              lane.lock.phase, eye_half, signal_detect, step * UI / START_PHASES,
+                              pushing=lane.ring_values.pushing)
+
+    # the phases run side by side, each seeded with the training's ring runs (one that a phase still asks for is
+    # made in that phase's own folder)
+    done = side_by_side({f"power_on{step}": (lambda step=step: power_on(step, runs["seen"]))
+                         for step in range(START_PHASES)}, workers=START_PHASES // 2)
+    results = [done[f"power_on{step}"] for step in range(START_PHASES)]
+    for step, result in enumerate(results):
         handover = result["handover_us"]
         print(f"# strobe {step}/{START_PHASES} UI before an eye centre in REF: handover at "
               f"{-1 if handover is None else handover:.3f} us, data lock flag "
               f"{-1 if result['data_lock_us'] is None else result['data_lock_us']:.3f} us, lock time "
               f"{-1 if result['lock_time_us'] is None else result['lock_time_us']:.3f} us, "
               f"{result['returns_to_ref']} returns to REF, state {result['state']} at the end")
-        results.append(result)
     times = [each["lock_time_us"] for each in results]
     result = results[0]
     records = result["records"]

@@ -1213,6 +1213,22 @@ run here holds the ring stage extracted from its layout and the other blocks as 
 - **The D1 run over 10 ns** (16 ns). In the 16 ns run at tt, D1's first fall, 3.4 ns after the start, came 2.5 ps
   late and the six after it within 0.25 ps of each other. The run now reads the three falls after 4 ns: 715.72 ps
   against 715.70 ps over the six.
+- **The model bench passed its 15-minute time-out (2026-12-24).** The sign-off run of commit a15650b, on this
+  machine with nothing beside it, ended with all three ``model`` runs past 15 minutes, so ``ber_300ppm`` and the
+  lock time had no figure and the planted fault ``sampler_pair_width`` had nothing to move. Alone on the machine
+  afterwards (``signoff sim``, tt) the bench took 10.7 minutes (635 CPU-s) and printed its wall times: the
+  logic's training 90 s, the ring's runs 66 s, D1 37 s, the front end's 26 s, delay 118 s, PFD 170 s and the
+  eight power-on phases 13 s each, one after another. Every block run after the training needs only the band and
+  vctrl it found, or the ring's state at them, and the phases need only the model. Fix: the bench runs them side
+  by side in three threads, one ngspice (or Icarus) run and one folder each (``side_by_side``): the PFD's, the
+  delay's, the ring's lock run with the runs from its state and D1, and the front end's; then the eight phases
+  four at a time, each seeded with the training's ring runs (none of the eight asked for another). At tt it took
+  5.4 minutes (660 CPU-s, with a ``lane`` run beside it) and printed the same figures to the last digit; the PFD
+  run (166 s) now sets its length. In the ``lane`` bench the model's delay, PFD, D1 and push runs go in a thread
+  beside the transistor lane's main run, which needs none of them, and their lines print after it: at tt the
+  main run started 5 minutes earlier, and the bench printed the figures of the run at c6c1e09 to the last digit
+  (24.2 minutes, with two ``model`` runs beside it for its first 13). A loaded machine stretches every run: the
+  lane's main run took 21 minutes, of which about the last 11 alone.
 
 Open rows
 ---------

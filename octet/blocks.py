@@ -111,18 +111,34 @@ class RingRun:
     state: dict = field(default_factory=dict)
 
 
-def ring_runs(header, netlist, workdir, vdd, trained, start=None):
+@dataclass
+class RingLock:
+    frequency: float                 # Hz at the lock band and vctrl
+    state: dict                      # the ring's node voltages at the run's end
+    slope: float                     # differential ring node slope at its crossing, V/s
+    level: float                     # common mode of a node pair at its crossing, V
+
+
+def ring_lock(header, netlist, workdir, vdd, band, vctrl, start=None):
+    """The ring's run at the lock band and vctrl (in workdir/lock): its frequency, its state at the end, and the
+    slope and level of a node pair at its crossings. start: the ring node voltages of a running ring to begin from
+    (the training's last run), else a priming run comes first."""
+    last = {} if start is None else {"nodes": dict(start)}
+    frequency = ring.ring_measure(header, netlist, Path(workdir) / "lock", vdd, last=last)(band, vctrl)
+    slope, level = crossing_slope(last["waves"], vdd, ring.SEARCH_SETTLE)
+    return RingLock(frequency, dict(last["nodes"]), slope, level)
+
+
+def ring_runs(header, netlist, workdir, vdd, trained, start=None, lock=None):
     """Kvco, pushing, temperature drift and the worst sample's clock gaps at the band and vctrl that the logic
     found on the model (trained: band, vctrl, Kvco and {band: frequency at VDD/2} from its ring runs). start: the
-    ring node voltages of a running ring to begin from (the training's last run), else a priming run comes first."""
+    ring node voltages of a running ring to begin from (the training's last run), else a priming run comes first;
+    lock: the lock run (ring_lock) where it has been run already, so that only the runs from its state follow."""
     workdir = Path(workdir)
     band, vctrl, kvco, at_vmid = trained
-    last = {} if start is None else {"nodes": dict(start)}
-    measure = ring.ring_measure(header, netlist, workdir / "lock", vdd, last=last)
-    frequency = measure(band, vctrl)
-    state, waves = dict(last["nodes"]), last["waves"]
-
-    slope, level = crossing_slope(waves, vdd, ring.SEARCH_SETTLE)
+    if lock is None:
+        lock = ring_lock(header, netlist, workdir, vdd, band, vctrl, start)
+    frequency, state, slope, level = lock.frequency, dict(lock.state), lock.slope, lock.level
 
     push = push_runs(header, netlist, workdir, vdd, band, vctrl, state)
 
