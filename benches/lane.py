@@ -439,7 +439,7 @@ def lane_run(ripple=(RIPPLE_VPP, RIPPLE_HZ), channel=blocks.CHANNEL, pumping=Tru
     workdir.mkdir(parents=True, exist_ok=True)
     found = {}
     band, boost, vctrl, kvco, state, snapshot = calibration(header, netlist, workdir, vdd, found)
-    beside = (Beside(Prefixed(PDCURVE_PREFIX), pdcurve_sweep, header, netlist, workdir / "pdcurve", vdd, corner, band, boost,
+    beside = (Beside(PDCURVE_PREFIX, pdcurve_sweep, header, netlist, workdir / "pdcurve", vdd, corner, band, boost,
                      vctrl, kvco, dict(state)) if pdcurve else None)
     swept = None
     try:
@@ -470,10 +470,14 @@ def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumpi
     """lane_run's model and transistor lane after the calibration (band, boost, vctrl, the ring's state and the
     lock snapshot): its figures printed; returns the model's loop (loop_model), None where it was not built."""
     band, boost, vctrl, state, snapshot = calibrated
-    # The model's block runs go beside the transistor lane's run, which needs none of them; its lines print after
-    # the lane's run.
-    building = Beside(Kept(), loop_model, header, netlist, workdir, vdd, corner, band, vctrl, dict(state), found)
-    state = dict(state, vctrl=vctrl)
+    # A delay block run that loses D2 edges leaves the model without its detector; the transistor lane still runs
+    # and prints its own figures, and the model's rows print nothing and fail.
+    try:
+        model = loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found)
+    except blocks.MissingD2Edges as error:
+        print(f"model not built, the transistor lane runs alone: {error}", file=sys.stderr)
+        model = None
+    state["vctrl"] = vctrl
 
     bits = prbs7(TX_BITS)
     pulse = model_pulse(header, netlist, workdir, vdd, boost, channel)
@@ -493,13 +497,6 @@ def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumpi
     spice.run(guessed(deck, workdir, "lane", clocks), workdir, "lane")
     waves = read_wrdata(workdir / "lane.txt", names)
     time = waves["time"]
-    model, error = building.report()
-    # A delay block run that loses D2 edges leaves the model without its detector; the transistor lane still runs
-    # and prints its own figures, and the model's rows print nothing and fail.
-    if isinstance(error, blocks.MissingD2Edges):
-        print(f"model not built, the transistor lane runs alone: {error}", file=sys.stderr)
-    elif error is not None:
-        raise error
 
     # EYE AT THE CTLE OUTPUT, THEN THE SAMPLING PHASE AT EVERY BYTE AND THE PULL-IN
     t_stop = time[-1] - 2 * UI
@@ -612,23 +609,23 @@ def lane_from_lock(header, netlist, workdir, vdd, corner, ripple, channel, pumpi
     return model
 
 
-def model_detector(header, netlist, folder, vdd, corner, band, vctrl, state, out=print):
+def model_detector(header, netlist, folder, vdd, corner, band, vctrl, state):
     """The model's detector at the lock band and vctrl, from the delay, PFD and D1 block runs (state: the running
-    ring to start the D1 run from), and the delay run; its lines given to out."""
+    ring to start the D1 run from), and the delay run."""
     delay_run = blocks.delay_run(header, netlist, folder / "delay", vdd, band, vctrl, corner)
     pfd_run = blocks.pfd_run(header, netlist, folder / "pfd", vdd, band, vctrl, corner)
     d1_run = blocks.d1_run(header, netlist, folder / "d1", vdd, band, vctrl, state)
-    out(f"model_d1_window_bench_ps = {1e12 * pfd_run.d1_delay:.1f}")
-    out(f"model_d1_window_ring_ps = {1e12 * d1_run.delay:.1f}")
+    print(f"model_d1_window_bench_ps = {1e12 * pfd_run.d1_delay:.1f}")
+    print(f"model_d1_window_ring_ps = {1e12 * d1_run.delay:.1f}")
     return lane_model.detector(delay_run, pfd_run, d1_run, APERTURE[corner]), delay_run
 
 
-def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found, out=print):
+def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found):
     """The model's loop for the lane's run: the detector from the delay, PFD and D1 runs at the lock band and
     vctrl, and the ring as the calibration run found it (its frequency there, Kvco and the control response from
-    the training's stepped run, the supply pushing from two runs at VDD +- 60 mV); its lines given to out."""
+    the training's stepped run, the supply pushing from two runs at VDD +- 60 mV)."""
     folder = workdir / "blocks"
-    detector, delay_run = model_detector(header, netlist, folder, vdd, corner, band, vctrl, state, out)
+    detector, delay_run = model_detector(header, netlist, folder, vdd, corner, band, vctrl, state)
     push = blocks.push_runs(header, netlist, folder / "push", vdd, band, vctrl, state)
     frequency = found["frequency"]
     pushing = max(((push["up"] - frequency) / blocks.PUSH_STEP, (frequency - push["down"]) / blocks.PUSH_STEP),
@@ -638,12 +635,12 @@ def loop_model(header, netlist, workdir, vdd, corner, band, vctrl, state, found,
     values = lane_model.lane_ring(frequency, vctrl, kvco, pushing, at_vmid, band)
     delay = lane_model.loop_delay(delay_run)
     lock = model_loop.lock_point(detector, lane_model.PATTERN)
-    out(f"model_kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    out(f"model_pushing_mhz_per_v = {pushing / 1e6:.2f}")
-    out(f"model_loop_delay_ns = {1e9 * delay:.3f}")
-    out(f"model_lock_point_ps = {1e12 * lock.phase:.1f}")
+    print(f"model_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"model_pushing_mhz_per_v = {pushing / 1e6:.2f}")
+    print(f"model_loop_delay_ns = {1e9 * delay:.3f}")
+    print(f"model_lock_point_ps = {1e12 * lock.phase:.1f}")
     margin = model_loop.phase_margin(lane_model.FILTER, values, lock.gain, lock.density, UI, delay, response)
-    out(f"model_phase_margin_deg = {margin.phase_margin:.2f}")
+    print(f"model_phase_margin_deg = {margin.phase_margin:.2f}")
     return dict(detector=detector, values=values, delay=delay, response=response)
 
 
@@ -738,22 +735,11 @@ def zero_distance(detector, curve, out=print):
     return lock
 
 
-class Kept:
-    """Lines of a part of a bench kept as they are, to print later: the model's block runs beside the lane's."""
-
-    def __init__(self):
-        self.lines = []
-
-    def __call__(self, line):
-        self.lines.append(str(line))
-
-
 class Beside:
-    """A part of the bench run in a thread beside the main one, its lines kept (out: Prefixed or Kept) until
-    report()."""
+    """A part of the bench run in a thread beside the main one, its lines kept (Prefixed) until report()."""
 
-    def __init__(self, out, work, *args):
-        self.out = out
+    def __init__(self, prefix, work, *args):
+        self.out = Prefixed(prefix)
         self.result, self.error = None, None
         self.thread = threading.Thread(target=self._run, args=(work, args), daemon=True)
         self.thread.start()

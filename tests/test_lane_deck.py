@@ -222,7 +222,7 @@ def test_beside_prints_its_lines_after_the_main_ones_and_hands_on_its_error(caps
         out(f"zero_ps = {value}")
         return 2 * value
 
-    part = lane.Beside(lane.Prefixed("pdcurve_"), work, 3)
+    part = lane.Beside("pdcurve_", work, 3)
     print("bit_errors = 0")
     assert part.report() == (6, None)
     assert capsys.readouterr().out.splitlines() == ["bit_errors = 0", "pdcurve_zero_ps = 3"]
@@ -231,7 +231,7 @@ def test_beside_prints_its_lines_after_the_main_ones_and_hands_on_its_error(caps
         out("gain = 1")
         raise ValueError("no qualified D1 edge")
 
-    part = lane.Beside(lane.Prefixed("pdcurve_"), broken)
+    part = lane.Beside("pdcurve_", broken)
     result, error = part.report()
     assert result is None and isinstance(error, ValueError) and "no qualified D1 edge" in str(error)
     assert capsys.readouterr().out.splitlines() == ["pdcurve_gain = 1"]
@@ -309,14 +309,3 @@ def test_side_by_side_raises_a_failed_runs_error_after_the_others_end():
         lane.side_by_side({"failing": failing, "later": later}, workers=2)
     assert ended.is_set()
 
-
-def test_kept_lines_print_as_given_and_beside_hands_back_the_error():
-    kept = lane.Kept()
-
-    def work(out):
-        out("model_kvco_mhz_per_v = 1.00")
-        raise lane.blocks.MissingD2Edges("no D2 edge")
-
-    result, error = lane.Beside(kept, work).report()
-    assert result is None and isinstance(error, lane.blocks.MissingD2Edges)
-    assert kept.lines == ["model_kvco_mhz_per_v = 1.00"]
