@@ -1229,6 +1229,18 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   main run started 5 minutes earlier, and the bench printed the figures of the run at c6c1e09 to the last digit
   (24.2 minutes, with two ``model`` runs beside it for its first 13). A loaded machine stretches every run: the
   lane's main run took 21 minutes, of which about the last 11 alone.
+- **A third thread in the lane slowed every run.** The clean-clone run at 3dcf338 (``.ci/run``, empty HOME, this
+  machine otherwise idle) exited 0 with every failing row in ``signoff/pending`` and the four planted faults
+  caught, but while the lanes, models, ``delay``, ``logic`` and ``flow`` overlapped it ran up to 17 processes on
+  8 cores (load average 17.1). The ``ring`` bench before that window took 30-52 s a sample, 20.2 minutes summed,
+  as at 057dd5f (19.0), so the machine was not slower that day. In the window the lanes took 31.0 / 33.0 / 34.4
+  minutes (ss / tt / ff) against their 45-minute time-out (18.7-20.3 at 057dd5f), the lane's main run at ss
+  28.5 minutes against about 11 alone; ``model`` 9.3-10.2 of 15, ``pfd`` 7.8-8.0 of 10, ``logic`` 7.5 of 10,
+  ``flow`` 13.9 of 20 and ``sigdet`` up to 5.3 of 8. In the planted faults' stage after it, with at most six runs
+  at once, the patched ``model`` took 3.9-5.9 minutes. Fix: the lane's model runs go before its main run again
+  (b700f15), the model bench keeps its three threads, and each short bench's time-out is at least 1.5 times its
+  longest run in that loaded run: ``model`` 20, ``pfd`` 15, ``logic`` 15, ``sigdet`` 12, ``flow`` 25 minutes.
+  The lane keeps 45.
 
 Open rows
 ---------
