@@ -1241,6 +1241,14 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   (b700f15), the model bench keeps its three threads, and each short bench's time-out is at least 1.5 times its
   longest run in that loaded run: ``model`` 20, ``pfd`` 15, ``logic`` 15, ``sigdet`` 12, ``flow`` 25 minutes.
   The lane keeps 45.
+- **The clean-clone run at 26579fc** (the lane's model runs before its main run again, the model bench side by
+  side, the new time-outs) exited 0 with the same lane and model figures, but took 376.2 CPU-minutes and 86.9
+  minutes: the lanes 36.5-40.4 minutes (main run 23.3-23.5) and ``lane_hot``'s 27.2-28.0, where the run at
+  057dd5f took 18.7-20.3 and 12.5-12.7 on the same decks; ``model`` 8.7-8.9 of 20, ``pfd`` 7.3-7.5 of 15,
+  ``logic`` 7.2 of 15, ``flow`` 13.6 of 25. The ring bench's small decks took 0.6-1.0 minutes a sample against
+  0.5-0.9 then, so the lane decks' doubling is not the machine's speed as that bench reads it; it was not
+  separated (no lane deck was rerun alone with ngspice's own accounting). The budget is open again
+  (``ci-run-time`` in ``signoff/pending``).
 
 Open rows
 ---------
@@ -1345,7 +1353,7 @@ figure recorded; where fewer than three were made, the count says so.
   ripple and Reference loop above). No attempt yet: the first is a gap in the model (a supply-following clock
   delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
   vbn and vbp, which the ringing's spacing does not fully explain.
-- **ci-cpu-budget** (met at 057dd5f). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2. The run at eeff625 took 191.8. The runs at a36be7c and 76dfe62 (the same code), which build the model's detector in ``pdcurve`` and add the D1 block run and the PFD run's pairs past half a UI, took 257.4 and 265.1 CPU-minutes (60.8 and 58.1 min): their unchanged benches took 27 % and 19 % longer than at eeff625 the same day, and by the changed benches' spans against that the change added about 15-35. The attempt on that growth (Run time, the held-vctrl sweep inside the lane bench and the D1 run over 10 ns): the clean-clone run at 057dd5f took 197.7 CPU-minutes (48.5 min on 8 cores), with the unchanged ``ring`` bench at 19.0 CPU-minutes against 17.1 at 76dfe62, so the row left ``signoff/pending``. The budget still holds on one run's reading of a machine whose speed moves by 20-30 % from day to day.
+- **ci-cpu-budget** (met at 057dd5f; open again as ``ci-run-time`` since the run at 26579fc, Run time). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2. The run at eeff625 took 191.8. The runs at a36be7c and 76dfe62 (the same code), which build the model's detector in ``pdcurve`` and add the D1 block run and the PFD run's pairs past half a UI, took 257.4 and 265.1 CPU-minutes (60.8 and 58.1 min): their unchanged benches took 27 % and 19 % longer than at eeff625 the same day, and by the changed benches' spans against that the change added about 15-35. The attempt on that growth (Run time, the held-vctrl sweep inside the lane bench and the D1 run over 10 ns): the clean-clone run at 057dd5f took 197.7 CPU-minutes (48.5 min on 8 cores), with the unchanged ``ring`` bench at 19.0 CPU-minutes against 17.1 at 76dfe62, so the row left ``signoff/pending``. The budget still holds on one run's reading of a machine whose speed moves by 20-30 % from day to day.
 - **corners-extra**, **reach-lane** and **review-model-detector** are recorded findings of the design review and
   of the studies outside CI, each with its figure in ``signoff/pending``. None has had three attempts yet, and the
   reach was not rerun with the rebuilt detector. The crossed corners' ``delay`` and ``pfd`` runs take the
