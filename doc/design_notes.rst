@@ -1248,7 +1248,9 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   ``logic`` 7.2 of 15, ``flow`` 13.6 of 25. The ring bench's small decks took 0.6-1.0 minutes a sample against
   0.5-0.9 then, so the lane decks' doubling is not the machine's speed as that bench reads it; it was not
   separated (no lane deck was rerun alone with ngspice's own accounting). The budget is open again
-  (``ci-run-time`` in ``signoff/pending``).
+  (``ci-run-time`` in ``signoff/pending``). The lane's time-out is 60 minutes since (in ``lane_hot`` too): its
+  runs of 36.5-40.4 minutes came to 90 % of 45, and a slower day's run would fail on time alone; at 61-67 % of 60
+  they still break the two-thirds rule and the 30 minutes a run, as that row says.
 
 Open rows
 ---------

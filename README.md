@@ -34,7 +34,7 @@ the ring stage extracted from its layout (the benches `lane`, `model`, `ring`, `
 hold the extracted stage; `pfd`, `offset` and `sigdet` hold no ring stage and are schematic throughout).
 That run exited 0: SIGNOFF OPEN for `lane` and `lane_hot` with every failing row in `signoff/pending`, the four
 planted faults of `lane` caught, SIGNOFF PASS for the drawn ring stage, 568 unit tests passed. Its `lane` runs
-took 81-90 % of their time-out, past the two thirds allowed (CPU per bench, and `ci-run-time` in
+took 81-90 % of their 45-minute time-out, past the two thirds allowed (CPU per bench, and `ci-run-time` in
 `signoff/pending`). The plots below come from the same run.
 
 Since the run at 057dd5f the logic drops a frequency window that ends as its state changes, reads a stopped
@@ -296,7 +296,7 @@ run took up to about twice its time alone (design notes, Run time). The total is
 
 The budget is not met in this run, and the row `ci-run-time` in `signoff/pending` says so: the whole run took
 376.2 CPU-minutes of user time (2.4 more of system time) against the architecture's 240, and 86.9 minutes, past
-two thirds of CI's 120. Each `lane` run took 36.5-40.4 minutes, 81-90 % of its 45-minute time-out and past the
+two thirds of CI's 120. Each `lane` run took 36.5-40.4 minutes, 81-90 % of its 45-minute time-out (60 since, 61-67 %) and past the
 architecture's 30 minutes a run, against 18.7-20.3 minutes in the run at 057dd5f, with the same figures to the
 last digit; the lane's main run (188 ns) took 23.3-23.5 minutes, and `lane_hot`'s two lanes 27.2-28.0 minutes
 against 12.5-12.7, on the same decks. What makes the lane decks take about twice as long as on 2026-12-24 was not
