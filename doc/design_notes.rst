@@ -1247,7 +1247,9 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   057dd5f took 18.7-20.3 and 12.5-12.7 on the same decks; ``model`` 8.7-8.9 of 20, ``pfd`` 7.3-7.5 of 15,
   ``logic`` 7.2 of 15, ``flow`` 13.6 of 25. The ring bench's small decks took 0.6-1.0 minutes a sample against
   0.5-0.9 then, so the lane decks' doubling is not the machine's speed as that bench reads it; it was not
-  separated (no lane deck was rerun alone with ngspice's own accounting). The budget is open again
+  separated. The main deck of that run at tt, rerun alone afterwards on the idle machine (``ngspice -b``,
+  2026-12-25), took 22.0 minutes (1318 CPU-s), so the lane deck's length is not the sign-off run's load; whether
+  the machine or something in the deck's solution path changed since 057dd5f was not probed. The budget is open again
   (``ci-run-time`` in ``signoff/pending``). The lane's time-out is 60 minutes since (in ``lane_hot`` too): its
   runs of 36.5-40.4 minutes came to 90 % of 45, and a slower day's run would fail on time alone; at 61-67 % of 60
   they still break the two-thirds rule and the 30 minutes a run, as that row says.

@@ -299,8 +299,9 @@ The budget is not met in this run, and the row `ci-run-time` in `signoff/pending
 two thirds of CI's 120. Each `lane` run took 36.5-40.4 minutes, 81-90 % of its 45-minute time-out (60 since, 61-67 %) and past the
 architecture's 30 minutes a run, against 18.7-20.3 minutes in the run at 057dd5f, with the same figures to the
 last digit; the lane's main run (188 ns) took 23.3-23.5 minutes, and `lane_hot`'s two lanes 27.2-28.0 minutes
-against 12.5-12.7, on the same decks. What makes the lane decks take about twice as long as on 2026-12-24 was not
-separated: the `ring` bench's samples, the first runs of the sign-off run and small decks, took 0.6-1.0 minutes
+against 12.5-12.7, on the same decks. The main deck at tt, rerun alone on the idle machine afterwards, took 22.0 minutes (1318
+CPU-s), so the sign-off run's load is not the cause. What makes the lane decks take about twice as long as on
+2026-12-24 was not separated: the `ring` bench's samples, the first runs of the sign-off run and small decks, took 0.6-1.0 minutes
 against 0.5-0.9 then. Every other run stayed within two
 thirds of its time-out: `model` at most 45 % of its 20 minutes, `pfd` 50 % of 15, `logic` 48 % of 15, `sigdet`
 41 % of 12, `flow` 54 % of 25, `delay` 46 % of 10. The `model` bench passed its 15-minute time-out at all three
