@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import re
 import sys
 import threading
@@ -781,13 +780,13 @@ def side_by_side(tasks, workers=BLOCK_WORKERS):
     """Run the named callables of tasks ({name: callable}, longest first) in a pool of workers; returns {name:
     result} and prints each one's wall time as block_NAME_s. The first one that raised is raised again, once every
     other has ended."""
-    def timed(name, task):
+    def timed(task):
         start = time_module.monotonic()
         result = task()
         return result, time_module.monotonic() - start
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(timed, name, task) for name, task in tasks.items()}
+        futures = {name: pool.submit(timed, task) for name, task in tasks.items()}
         wait(futures.values())
     results = {}
     for name, future in futures.items():
