@@ -1227,18 +1227,18 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   run (166 s) now sets its length. In the ``lane`` bench the model's delay, PFD, D1 and push runs go in a thread
   beside the transistor lane's main run, which needs none of them, and their lines print after it: at tt the
   main run started 5 minutes earlier, and the bench printed the figures of the run at c6c1e09 to the last digit
-  (24.2 minutes, with two ``model`` runs beside it for its first 13). A loaded machine stretches every run: the
-  lane's main run took 21 minutes, of which about the last 11 alone.
-- **A third thread in the lane slowed every run.** The clean-clone run at 3dcf338 (``.ci/run``, empty HOME, this
+  (24.2 minutes, with two ``model`` runs beside it for its first 13). The lane's
+  main run took 21 minutes, its last 11 with no other run beside it.
+- **Up to 17 processes on 8 cores with a third thread in the lane.** The clean-clone run at 3dcf338 (``.ci/run``, empty HOME, this
   machine otherwise idle) exited 0 with every failing row in ``signoff/pending`` and the four planted faults
   caught, but while the lanes, models, ``delay``, ``logic`` and ``flow`` overlapped it ran up to 17 processes on
-  8 cores (load average 17.1). The ``ring`` bench before that window took 30-52 s a sample, 20.2 minutes summed,
-  as at 057dd5f (19.0), so the machine was not slower that day. In the window the lanes took 31.0 / 33.0 / 34.4
-  minutes (ss / tt / ff) against their 45-minute time-out (18.7-20.3 at 057dd5f), the lane's main run at ss
-  28.5 minutes against about 11 alone; ``model`` 9.3-10.2 of 15, ``pfd`` 7.8-8.0 of 10, ``logic`` 7.5 of 10,
+  8 cores (load average 17.1). The ``ring`` bench before that window took 30-52 s a sample, 20.2 minutes summed
+  (19.0 CPU-minutes at 057dd5f). In the window the lanes took 31.0 / 33.0 / 34.4 minutes (ss / tt / ff) against
+  their 45-minute time-out (18.7-20.3 at 057dd5f), the lane's main run at ss 28.5 minutes; ``model`` 9.3-10.2 of 15, ``pfd`` 7.8-8.0 of 10, ``logic`` 7.5 of 10,
   ``flow`` 13.9 of 20 and ``sigdet`` up to 5.3 of 8. In the planted faults' stage after it, with at most six runs
-  at once, the patched ``model`` took 3.9-5.9 minutes. Fix: the lane's model runs go before its main run again
-  (b700f15), the model bench keeps its three threads, and each short bench's time-out is at least 1.5 times its
+  at once, the patched ``model`` took 3.9-5.9 minutes. What the third thread itself cost was not separated (the
+  run below, without it, still had lanes of 36.5-40.4 minutes). Done: the lane's model runs go before its main run
+  again (b700f15), so that the lane adds no process beyond the sweep, the model bench keeps its three threads, and each short bench's time-out is at least 1.5 times its
   longest run in that loaded run: ``model`` 20, ``pfd`` 15, ``logic`` 15, ``sigdet`` 12, ``flow`` 25 minutes.
   The lane keeps 45.
 - **The clean-clone run at 26579fc** (the lane's model runs before its main run again, the model bench side by
