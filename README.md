@@ -275,8 +275,8 @@ it, 2026-12-25, nothing else running): exit 0, SIGNOFF OPEN for `lane` and `lane
 passed. A run's time is the span of its folder's file times. signoff runs eight runs at once, benches, corners
 and mismatch samples side by side; the `lane` bench of `signoff/lane.toml` runs a second ngspice thread, the
 held-vctrl sweep, beside its own runs, the `model` bench runs its block runs three at a time and its power-on
-phases four at a time, and the flow runs two threads, so a span is not the run's CPU time, and under that load a
-run took up to about twice its time alone (design notes, Run time). The total is the whole run's user time
+phases four at a time, and the flow runs two threads, so a span is not the run's CPU time, and under that load the
+`model` bench at tt took 8.7 minutes against 5.4 beside one lane run (design notes, Run time). The total is the whole run's user time
 (`/usr/bin/time`).
 
 | bench | runs | wall time a run | minutes, summed |
