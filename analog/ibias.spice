@@ -30,7 +30,7 @@ XRS1 su2 vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.145p as=0.145p pd=1.58u
 XRS2 su2 rn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XRS3 rg su2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* RING CURRENT, FLAT OVER TEMPERATURE: Vgs(XQA)/rppd falls as the cores' rises
+* VGS LOOP: Vgs(XQA)/rppd, which falls with the threshold as the cores' current rises with temperature
 XQA a r vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u      ; wide: weak inversion, steep Vgs drift
 XQB p a r vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u         ; puts Vgs(XQA) on XRC
 XRC r vss vss rppd w=0.5u l=60u                                                         ; 31 kohm, 9 uA at tt 27 C
@@ -39,12 +39,18 @@ XPA a p vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
 XPI a pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u     ; start-up from the core, about 1 uA
 XCP p vdd cap_cmim w=6u l=6u                                                            ; loop compensation
 
-* ib_rb: 4.9 uA of the ring core, 3.3 uA of the main core and 11.75 uA of the Vgs loop, 19.8-20.0 uA from -40 to
-* 125 C (tt). XO4A leaves ib_rb rising 0.85 % for +60 mV on purpose: at ss the ring's tail leaves saturation below
-* 1.14 V, and a lower ib_rb (less swing, lower vr) holds the frequency there. With the ring core alone ss pushes 0.9 %.
-XO4A ib_rb pg vdd vdd sg13_lv_pmos w=1.2u l=2u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
-XO4B ib_rb rg vdd vdd sg13_lv_pmos w=8.4u l=2u ng=2 ad=1.218p as=2.436p pd=8.98u ps=17.96u
-XO5 ib_rb p vdd vdd sg13_lv_pmos w=10.4u l=2u ng=2 ad=1.508p as=3.016p pd=11.98u ps=23.96u
+* ib_rb: 8.5 uA of the ring core and 14.6 uA of the Vgs loop less 3.1 uA of the main core; 21.0 / 20.0 / 18.2 uA
+* at -40 / 27 / 125 C (tt), 20.9 / 17.7 uA at ff and 21.2 / 18.7 uA at ss (-40 / 125 C). It falls with temperature
+* and at ff as the ring loads' threshold does, so the swing (ib_rb times an rppd in replica_bias) follows that
+* threshold: the stage's diode loads carry 39-45 % of the tail at the low level at seven corners, ss to ff, -40 to
+* 125 C (a deck of the bias and one stage at rest). On the flat 19.8-20.0 uA of the earlier mix they carried 78 %
+* with fast transistors at 125 C, the biased load sat near its threshold, and the replica chain's pulse died before
+* D2 (design notes, Oscillator). The ring's tail comes from the same current, so the ring keeps most of its
+* flatness over temperature. The main core's part is subtracted: it rises most at ff, and the sink's +3 % for
+* +60 mV (XN2's DIBL) cancels the others', so ib_rb moves 0.1 % for +-60 mV.
+XO4A ib_rb ng vss vss sg13_lv_nmos w=0.76u l=1u ng=1 ad=0.2204p as=0.2204p pd=2.1u ps=2.1u      ; sink on XN1: 3.1 uA of the main core
+XO4B ib_rb rg vdd vdd sg13_lv_pmos w=15u l=2u ng=2 ad=2.175p as=4.35p pd=15.58u ps=31.16u     ; ring core, 8.5 uA
+XO5 ib_rb p vdd vdd sg13_lv_pmos w=13.05u l=2u ng=2 ad=1.892p as=3.785p pd=13.63u ps=27.26u  ; Vgs loop, 14.6 uA
 Cw3 rg vss 5f                                   ; wire
 Cw2 p vss 5f                                    ; wire
 Cw1 pg vss 5f                                   ; wire

@@ -18,12 +18,14 @@ XCNR pr vcb nr vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 XPR pr pr vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1
 XPRO vr pr vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1
 XRR vr vss vss rppd w=0.5u l=115u
-* vlow = VDD - 0.6 V on 10 uA, the swing reference
+* vlow = VDD - 0.6 V on 10 uA at tt, the swing reference; ib (ib_rb) falls with the ring loads' threshold, so the
+* swing runs 0.47-0.71 V from ff at 125 C to ss at -40 C and the diode loads carry 39-45 % of the tail (ibias)
 XRSL vdd vlow vss rppd w=0.5u l=120.1u
 XCSW vlow vcb csw vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 XNSW csw ib vss vss sg13_lv_nmos w=1u l=2u ng=1 m=10
 XCVL vdd vlow vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1   ; gate cap: through the XQ2 Cgd, vlow moved a tenth of each vbp step
-* XCVG: vlow follows VDD above a few MHz about as at DC (0.85-0.9), so vbp's tracking of VDD stays flat
+* XCVG: vlow follows VDD by 0.83-0.87 above a few MHz; sized when it followed by 0.85-0.9 at DC, so that vbp's
+* tracking stayed flat. On ib_rb with the main core subtracted it follows by 0.95-0.97 at DC (design notes)
 XCVG vlow vss cap_cmim w=11.5u l=11.5u                   ; 200 fF
 
 * V-TO-I

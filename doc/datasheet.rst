@@ -353,12 +353,15 @@ at ss with fast passives and at ff with slow passives, against 10 %.
 
 With fast transistors at 125 C the lane loses the data at both ends of the supply range. ``signoff/lane_hot.toml``
 runs the ``delay`` bench and the transistor lane there on every landing (ff with fast passives, 1.26 V and
-1.14 V; clean-clone run at commit a637ed2, ring stage extracted, other blocks schematic). The replica chain loses
-22 of 28 and 28 of 28 qualified edges before D2, and its 3 UI gap class comes at 647.5 and 694.4 ps against
-700-800 ps. In the lane the sampling phase drifts from -0.41 and -0.35 UI at the pump's release to -1.9 and
--3.5 UI 180 ns later, so no bit is compared. The diode loads carry 78 and 72 % of the tail at the low level
-there, against 39 % at ff and -40 C, so the biased load runs near threshold and the replica stages' pulse dies
-before D2's converter. The attempts made are in the design notes.
+1.14 V; working-tree lane and delay runs of 2026-12-26, ring stage extracted, other blocks schematic). The ring's bias current falls with the load
+transistors' threshold, so the swing does too and the diode loads carry 44-45 % of the tail there, as at the
+three sign-off corners; every qualified edge reaches D2, and the gap classes lie at 721.9-733.2 and
+722.6-732.7 ps, within 700-800 ps. The lane compares 296 and 312 bits but makes 81 errors at 1.26 V and 2 at
+1.14 V: its phase rings about the eye centre after the pump's release, and at 1.26 V the swings grow until it runs
+off. There the ring's answer to a vctrl step lags 1.21 and 1.30 ns against 0.53 ns at ff and -40 C, because the
+feedforward onto vbn gives about two thirds of the step and the rest waits for the bias's current loop, and the
+model's sampled loop has 24.3 and 21.2 degrees of phase margin. The analysis is in the design notes
+(Oscillator).
 
 Channel reach
 -------------

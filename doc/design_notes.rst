@@ -213,7 +213,7 @@ Oscillator
   inverter and a 2.7 um timing MIM: W is 605 / 685 / 570 ps (tt / ss / ff).
 - **The input filter ran slow at ss.** The replica chain's input filter (rppd and MIM) is about 20 % slow at ss
   against the locked ring, which put every gap class at 776-777 ps there. Fix: 1.5 kohm instead of 2 kohm.
-- **The replica chain loses its pulse with fast transistors at 125 C (open).** The ``delay`` bench at ff and
+- **The replica chain lost its pulse with fast transistors at 125 C.** The ``delay`` bench at ff and
   125 C (``signoff/lane_hot.toml``, extracted stage) loses 22 of 28 qualified edges at 1.26 V and 28 of 28 at
   1.14 V, and its 3 UI gap class comes at 647.7 and 694.3 ps. Measured in a deck of the replica bias alone at
   the lock band: the four diode fingers carry 78 % (1.26 V) and 72 % (1.14 V) of the tail at the low level,
@@ -246,10 +246,67 @@ Oscillator
     wider devices), so the lane's qualified counts came 5-6 apart and its arm margin fell to 0.04-0.05 UI; the
     three-finger stage with the old one-shot kept them (1 apart, 0.104 UI at ss).
 
-  The margins on the delay bench were 4-5 ps on the gap classes at ss and 0.04 V on the pulse at 125 C, and the
-  lane at 125 C swings 0.5-0.65 UI where it locks, so the loop itself is marginal there as well. The stage with
-  its old one-shot and filter is kept; next is a one-shot whose set path is left as it was and whose reset path
-  alone is sped up, and the loop's swing at 125 C, probed on the lane's inner nets.
+  The margins on the delay bench were 4-5 ps on the gap classes at ss and 0.04 V on the pulse at 125 C. Those
+  attempts worked on the pulse or on the diode's size, while the cause was the swing: ib_rb, flat over
+  temperature, through the rppd put the low level 0.6 V below VDD against load thresholds that fall about 0.1 V
+  from -40 to 125 C and again from ss to ff. Two attempts on the swing, on the delay, push and lane benches at the
+  five corners (working tree of 2026-12-26, extracted stage, other blocks schematic), came first:
+
+  - the swing reference as VDD less the Vsg of a PMOS diode (0.8/0.13 um, the load's device) on the same 10 uA,
+    with the tail's VDD term (150 kohm from the sum node) and the 200 fF on vlow removed, which the diode's flat
+    VDD ratio made wrong: the diode loads carried 35-46 % of the tail at seven corners, every D2 edge came
+    through at the five corners, pushing 0.097 / 0.643 / 0.073 %; but the swing no longer came from the tail's
+    own current, and the ring at a fixed code ran 234.8 / 250.1 / 278.2 MHz at -40 / 27 / 125 C at tt and 21.6 %
+    faster at 125 than at -40 C at ff (within 3 % on the flat ib_rb: design review R6, R14); the model bench's
+    drift run at ss found no whole period at -40 C, the lock band at ss and -40 C went to the top one, 31, and
+    pushing there to 2.32 %; in the lane model_lock_point and pdcurve_counts missed at ss. Not kept.
+  - ib_rb falling with temperature, the swing still ib_rb through the rppd: the Vgs loop's share raised 1.24
+    times and both cores' cut to two thirds (21.0 / 20.0 / 18.2 uA at -40 / 27 / 125 C at tt, 21.5 / 18.4 uA at
+    ff): the diode loads at 34-51 %, every D2 edge through on the delay bench, pushing 0.153 / 0.459 / 0.086 %,
+    the ring at a fixed code -3.4 / +4.6 % at tt and +12.6 % from -40 to 125 C at ff; but at ff and -40 C the
+    loads carried 50 % (43 % before), and in the lane three D2 edges after 3 UI gaps were lost at ff (qualified
+    counts 41 and 38) and two at ss. Not kept.
+
+  Fix (kept): ib_rb is 8.5 uA of the ring core and 14.6 uA of the Vgs loop less 3.1 uA of the main core, taken by
+  an NMOS sink on XN1 (``analog/ibias.spice``): 21.0 / 20.0 / 18.2 uA at -40 / 27 / 125 C at tt, 20.9 / 17.7 uA at
+  ff and 21.2 / 18.7 uA at ss (-40 / 125 C). The main core rises most at ff, so taking it away lowers ib_rb
+  there, and its DIBL (+3 % for +60 mV) cancels the VDD slope of the other two. Nothing else changes: the ring
+  stage, the replica bias, the one-shot and the filter are as they were. In the deck of the bias and one stage
+  at rest the diode loads carry 41 / 39 / 44 % of the tail at tt / ss / ff, 45 / 44 % at ff and 125 C with
+  1.26 / 1.14 V, and 39-43 % at ss and -40 C and at tt and 125 C (78 / 72 % at ff and 125 C before), on swings
+  of 0.605 / 0.630 / 0.565 V and 0.47 V at ff and 125 C. Delay bench: every qualified edge reaches D2 at the five
+  corners; the gap classes lie at 746.6-756.4 / 738.6-766.4 / 743.4-751.9 ps at tt / ss / ff and 721.9-733.2 /
+  722.6-732.7 ps at ff and 125 C with 1.26 / 1.14 V (647.4 / 694.4 ps and 22 / 28 lost edges before); arm
+  margins and one-bit runs as before. Push bench: 0.355 / 0.676 / 0.504 % at tt / ss / ff (+0.355 / -0.26,
+  +0.351 / -0.676, +0.504 / -0.449 % for +-60 mV), within the specification's 1 % but above the flat
+  ib_rb's 0.27 %. The ring at the lock band and vctrl, run at -40 / 27 / 125 C, gives 241.0 / 250.0 / 261.6 MHz at
+  tt, 236.0 / 243.1 / 250.0 MHz at ss and 249.8 / 261.8 / 281.9 MHz at ff: -3.6 / +4.6 % at tt and +12.9 % from
+  -40 to 125 C at ff, against about 3 % on the flat ib_rb. Most of that is vr, the V-to-I's reference, which is
+  ib_rb through an rppd too: as ib_rb falls, vr falls and the V-to-I adds current (at ff about 4 uA of the sum
+  node's 38), so vctrl follows vr by about 0.09 V at ff over the range, inside the 0.35-0.85 V control range.
+  With ib_rb's VDD slope gone, vlow follows VDD by 0.95-0.97 at DC (0.85-0.91 on the flat ib_rb) but still by
+  0.83-0.87 above a few MHz, where the 200 fF on vlow was sized to match the old DC ratio (AC deck of the bias
+  alone); the lanes below carry the bench's 40 MHz ripple with phase swings like those before.
+  Lane bench (working tree of 2026-12-26, extracted stage, other blocks schematic): no bit error at tt, ss and
+  ff (304 / 320 / 304 bits), qualified D1 and D2 edges 41 / 41, 42 / 43 and 40 / 40, energy 4.86 pJ/bit at tt; the
+  rows that were met stay met, and the open ones keep their size (arm margin 0.238 / 0.049 / 0.157 UI, phase
+  swing 0.273 / 0.391 / 0.223 UI, held-vctrl sweep zero off by 71.3 ps at ff and 60.9 ps at ss, a wrong sign over
+  0.082 UI at tt and 0.080 UI at ss).
+- **The lane at 125 C still slips with the chain repaired (open).** With every D2 edge through, the transistor
+  lane at ff and 125 C compares 296 bits at 1.26 V and 312 at 1.14 V but makes 81 and 2 errors (lane bench,
+  working tree of 2026-12-26). At 1.14 V the phase at every byte rings about the eye centre, 0.85 UI peak to
+  peak, and the arm's least margin is 0.009 UI; at 1.26 V the swings grow from the pump's release until the
+  phase runs off to +3.3 UI. Measured on the lane bench's own block runs: the ring's answer to a vctrl step has a
+  natural frequency of 454 / 422 MHz, damping 1.10 and a lag of 1.21 / 1.30 ns there, against 865 MHz, 0.66 and
+  0.53 ns at ff and -40 C, and vbn settles in 3.1 / 3.4 ns against 1.0 ns, so the model's sampled loop has 24.3 /
+  21.2 degrees of phase margin against 45.9 at ff. The flat ib_rb gave 546 MHz, 1.06 and 0.99 ns at ff and 125 C
+  (lane bench calibration at 0869951), so the slow response is the bias's at that corner, not this change's. In
+  an AC deck of the bias with eight ring tails on vbn, vbn follows vctrl to 152 / 142 MHz at -3 dB at ff and
+  125 C against 1.82 GHz at ff and -40 C (186 / 173 MHz on the flat ib_rb): the tail needs 0.174 / 0.171 V on
+  vbn a volt of vctrl there against 0.11-0.12 at tt, ss and ff, while the feedforward through XCF gives about
+  0.11 at every corner, so about a third of each step waits for the current loop, whose gain falls there with
+  the replica tail's gm. Not yet repaired; a feedforward onto vbn that scales with the tail's gm is the next
+  step.
 - **Pushing after the new stage.** The ``push`` bench gives 0.83 / 0.50 / 0.96 % per 60 mV at tt / ss / ff
   (commit a267aac): within the specification's 1 % but far from the plan's 0.3 %, and thin at ff. The supply
   moves the ring's bias current by about 1.3 % per 60 mV.
@@ -1261,10 +1318,12 @@ Each row that ``signoff/pending`` still holds, with the attempts recorded above 
 it. An attempt here is a change built and run on a bench for that row (or for the fault behind it), with its
 figure recorded; where fewer than three were made, the count says so.
 
-- **lane_hot: d2_edges, input_delay, prbs and bits_compared.** With fast transistors at 125 C the replica chain
-  loses 22 of 28 and 28 of 28 qualified edges before D2 (1.26 / 1.14 V), the 3 UI class comes at 647.5 / 694.4
-  ps, and the lane's phase runs off, so no bit is compared (clean-clone run at a637ed2). Six attempts are
-  recorded under Oscillator; the best met the delay bench with 4-5 ps of margin at ss but not the lane at 125 C.
+- **lane_hot: prbs.** With ib_rb falling with the loads' threshold (Oscillator) every qualified edge reaches D2
+  at ff and 125 C and the input delay lies within 700-800 ps there, so ``d2_edges``, ``input_delay`` and
+  ``bits_compared`` are met; the lane makes 81 errors in 296 bits at 1.26 V and 2 in 312 at 1.14 V, its phase
+  ringing (the ring's control response about half as fast there, 24.3 / 21.2 degrees of phase margin on the
+  model). Eight attempts are recorded under Oscillator, six on the pulse and two on the swing before the kept
+  one; the next is a feedforward onto vbn that scales with the tail's gm.
 - **prbs_corners and lane_counts** (met). With one decision for both detector inputs, the orphan limit and the
   doublet gates, the lane carries PRBS-7 with no error after pulling in from 0.25 UI off at tt, ss and ff (0 in
   304 / 280 / 296 bits in the working-tree runs of 2026-12-22; the clean-clone run's figures are in the README),

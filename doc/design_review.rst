@@ -206,8 +206,8 @@ the changed plan. Findings continue the numbering.
        pattern.
      - blocks input delay, erodes margin
      - A ring stage that settles soon after its crossing (a diode load beside the biased one), shared by the
-       ring and the replicas, on a ring bias current made flat over temperature so the swing keeps its
-       headroom. The fallback qualification was not needed.
+       ring and the replicas, on a ring bias current that no longer rises with temperature (it falls with the
+       loads' threshold since R58), so the swing keeps its headroom. The fallback qualification was not needed.
      - ``delay`` bench, delay per gap class at tt, ss and ff (row ``input_delay``); the planted fault
        ``filter_cap_side`` is caught by it.
    * - R18
@@ -542,5 +542,6 @@ of the variants tried are from working-tree runs (design notes). Rows still miss
      - Fast transistors at 125 C, at both ends of the supply: the diode loads take 72-78 % of the tail and the
        replica stages' pulse dies before D2.
      - blocks PRBS rows
-     - Not yet found; attempts in the design notes.
-     - The ``lane_hot`` rows [``lane_hot:spec:*``].
+     - ib_rb falls with the loads' threshold (main core subtracted), so the swing does: diode loads 39-45 % at
+       every corner, every D2 edge through, input delay 722-733 ps there; the lane still slips.
+     - The ``lane_hot`` rows; ``prbs`` open [``lane_hot:spec:prbs``].

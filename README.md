@@ -71,15 +71,16 @@ monotonic range, limit and orphan charge at ss are not met; `signoff/pending` li
 figure and the attempts made, and `doc/design_notes.rst` (Open rows, Loop damping) the analysis.
 
 With fast transistors at 125 C the lane loses the data at both ends of the supply range. `signoff/lane_hot.toml`
-runs the `delay` bench and the lane there on every landing (ff with fast passives, 1.26 V and 1.14 V; ring stage
-extracted, other blocks schematic). In that run the replica chain loses 22 of 28 and 28 of 28 qualified edges
-before D2 and its 3 UI gap class comes at 647.5 and 694.4 ps against 700-800 ps; in the lane the model's delay
-block run loses 14 of 16 and 16 of 16 edges, and the transistor lane, run without the model, drifts from -0.41 and
--0.35 UI at the pump's release to -2.3 and -4.8 UI about 185 ns after the start, so no bit is compared. In a deck of the replica
-bias alone at the lock band (schematic, working tree of 2026-12-23) the diode loads carry 78 / 72 % of the tail at
-the low level there (39 % at ff and -40 C), the biased load runs near threshold, and the replica stages' pulse dies
-before D2's converter. The attempts so far are in `doc/design_notes.rst` (Oscillator) and the rows in
-`signoff/pending`.
+runs the `delay` bench and the lane there on every landing (ff with fast passives, 1.26 V and 1.14 V; working-tree lane and delay runs of 2026-12-26,
+ring stage extracted, other blocks schematic). The ring's bias current `ib_rb` falls with the load transistors'
+threshold, so the swing does too and the diode loads carry 44-45 % of the tail there as at tt, ss and ff (78 /
+72 % on the earlier flat current); every qualified edge reaches D2, and the gap classes lie at 721.9-733.2 and
+722.6-732.7 ps, within 700-800 ps. The lane compares 296 and 312 bits but makes 81 errors at 1.26 V and 2 at
+1.14 V: its phase rings about the eye centre after the pump's release, and at 1.26 V the swings grow until it runs
+off. The ring's answer to a vctrl step lags 1.21 and 1.30 ns there against 0.53 ns at ff and -40 C (the
+feedforward onto vbn gives about two thirds of the step, the rest waits for the bias's current loop), and the
+model's sampled loop has 24.3 and 21.2 degrees of phase margin. The analysis is in `doc/design_notes.rst`
+(Oscillator) and the row in `signoff/pending`.
 
 Studies outside CI (make targets, each writing its results with its failures, each named in the datasheet):
 
