@@ -341,15 +341,17 @@ two-window REF lock check and its 8 us time-out.
 Crossed corners
 ---------------
 
-``make corners-extra`` (``doc/corners_extra.rst``, commit ff60b3c, ring stage extracted in ``ring``, ``push``
+``make corners-extra`` (``doc/corners_extra.rst``, commit 0991212, ring stage extracted in ``ring``, ``push``
 and ``delay``, other blocks schematic, no mismatch) runs the short block benches at four corners inside the
 specification's ranges that the three sign-off corners do not reach, with the sampler's aperture and decision
 delay measured at each (``make aperture``). Clock spacing without mismatch and the sampler offset hold at all
-four. Pushing reaches 1.38 % at ss with -40 C and 1.06 % at ss with fast passives, against the specification's
-1 %. The replica delay's shortest gap class is 703.4 ps at ss with -40 C, inside the specification's 700-800 ps
-but outside the project's 725-775 ps window for a gap class. At ss with fast passives the PFD's charge curve
-keeps its sign over only 0.04 UI with its zero at +42.7 ps, and orphans net 19-35 % of Icp L at ss with -40 C,
-at ss with fast passives and at ff with slow passives, against 10 %.
+four, and every qualified edge reaches D2. Pushing reaches 2.44 % at ss with fast passives against the
+specification's 1 % (1.06 % on the earlier flat ring bias current); at ss with -40 C it is 0.43 % (1.38 % before).
+The replica delay's gap class farthest from 750 ps is 789.1 ps at ss with -40 C and 722.6 ps at ff with 1.14 V
+and 125 C, inside the specification's 700-800 ps but outside the project's 725-775 ps window for a gap class, and
+the arm's least margin at ss with fast passives is 0.281 UI against 0.3. At ss with fast passives the PFD's
+charge curve keeps its sign over only 0.04 UI with its zero at +51.1 ps, and orphans net 19.6-41.2 % of Icp L at
+ss with -40 C, at ss with fast passives and at ff with slow passives, against 10 %.
 
 With fast transistors at 125 C the lane loses the data at both ends of the supply range. ``signoff/lane_hot.toml``
 runs the ``delay`` bench and the transistor lane there on every landing (ff with fast passives, 1.26 V and

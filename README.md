@@ -86,7 +86,7 @@ Studies outside CI (make targets, each writing its results with its failures, ea
 
 | study | what it found | results |
 |---|---|---|
-| `make corners-extra`: the short block benches at four crossed corners (commit ff60b3c, extracted stage where held) | pushing 1.38 % at ss with -40 C and 1.06 % at ss with fast passives; no qualified edge reaches D2 at ff with 1.14 V and 125 C (judged in CI, in `signoff/lane_hot.toml`); the PFD's sign range is 0.04 UI at ss with fast passives, and its orphan charge misses at three of the four | `doc/corners_extra.rst` |
+| `make corners-extra`: the short block benches at four crossed corners (commit 0991212, extracted stage where held) | pushing 2.44 % at ss with fast passives (0.43 % at ss with -40 C); every qualified edge reaches D2 at all four; the PFD's sign range is 0.04 UI at ss with fast passives, and its orphan charge misses at three of the four | `doc/corners_extra.rst` |
 | `make ripple`: 10-60 mVpp, 1-200 MHz supply ripple on the model at each corner, three transistor lanes at tt (commit 53fd1cc) | least margin at 1e-12 on the model 0.135 / 0.200 / 0.039 UI at tt / ss / ff, none below zero; the transistor lane moves 4.8-6.1 times as far as the model with 30 mVpp, no bit error in 272 | `doc/ripple.rst` |
 | `make reach`: the bench channel scaled to 6-20 dB at 1 GHz, the model at tt and ss, one transistor lane at tt (commit def4545) | the model holds 1e-12 at boost 2 to 17.6 dB (tt); the transistor lane through 17 dB ran away, 90 errors in 280 | `doc/reach.rst` |
 | `make ref-lock`: the reference loop alone on transistors at tt from vctrl 0.5 % off (commit 0eae952) | locks in 62.8 ns (185 ns on the three-OTA bias); the first extremes fall by 0.28 and 0.24, then the phase wanders 5-8 ps about its settled value (largest ratio 1.40); the model locks in 42.8 ns | `doc/ref_lock.rst` |
