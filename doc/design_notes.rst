@@ -1310,6 +1310,14 @@ run here holds the ring stage extracted from its layout and the other blocks as 
   (``ci-run-time`` in ``signoff/pending``). The lane's time-out is 60 minutes since (in ``lane_hot`` too): its
   runs of 36.5-40.4 minutes came to 90 % of 45, and a slower day's run would fail on time alone; at 61-67 % of 60
   they still break the two-thirds rule and the 30 minutes a run, as that row says.
+- **The clean-clone run at 1e55193 (2026-12-26)**, the first on the ring bias current that falls with
+  temperature, exited 0 in 48.1 minutes and 192.5 CPU-minutes of user time, within the budget; the lanes took
+  18.9-22.1 minutes (main runs 12.0-14.3, the held-vctrl sweep 7.4-7.7), ``lane_hot``'s 15.9-16.7 with the model
+  built there now, ``model`` 3.9-4.3 of 20 and ``pfd`` 3.5-4.2 of 15. The lane decks hold the same devices and
+  time points as at 26579fc, whose main runs took 23.3-23.5 minutes, and the ``ring`` bench's samples took
+  0.3-0.6 minutes against 0.6-1.0 then, so most of the difference is the machine's speed on the day; what else
+  made the run at 26579fc slower was not separated. ``ci-run-time`` left ``signoff/pending``; the lane's time-out
+  stays at 60 minutes, so that a day as slow as 2026-12-25 fails on its rows and not on time alone.
 
 Open rows
 ---------
@@ -1416,7 +1424,7 @@ figure recorded; where fewer than three were made, the count says so.
   ripple and Reference loop above). No attempt yet: the first is a gap in the model (a supply-following clock
   delay and a slow loop response it does not carry), the second probably the replica bias's lag from vctrl to
   vbn and vbp, which the ringing's spacing does not fully explain.
-- **ci-cpu-budget** (met at 057dd5f; open again as ``ci-run-time`` since the run at 26579fc, Run time). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2. The run at eeff625 took 191.8. The runs at a36be7c and 76dfe62 (the same code), which build the model's detector in ``pdcurve`` and add the D1 block run and the PFD run's pairs past half a UI, took 257.4 and 265.1 CPU-minutes (60.8 and 58.1 min): their unchanged benches took 27 % and 19 % longer than at eeff625 the same day, and by the changed benches' spans against that the change added about 15-35. The attempt on that growth (Run time, the held-vctrl sweep inside the lane bench and the D1 run over 10 ns): the clean-clone run at 057dd5f took 197.7 CPU-minutes (48.5 min on 8 cores), with the unchanged ``ring`` bench at 19.0 CPU-minutes against 17.1 at 76dfe62, so the row left ``signoff/pending``. The budget still holds on one run's reading of a machine whose speed moves by 20-30 % from day to day.
+- **ci-cpu-budget** (met at 057dd5f; open as ``ci-run-time`` after the run at 26579fc; met again at 1e55193, Run time). The clean-clone run at 05819c7 took 281.0 CPU-minutes against 240; after the two rounds of Run time above the run at 1baff6a took 242.0 and the run at 6b2a92a 232.6 (43.6 min on 8 cores), with every corner, sample, planted fault and gate of the run before. The run at 8085f4a took 138.5 CPU-minutes (26.5 min) and the final one at df4bd5c 124.8 (24.3 min), with the lane at 368 bits and the longer ``delay`` bench; the machine was faster on that day (the unchanged ``ring`` bench took 16.9 and 12.7 CPU-minutes against 28.5 at 6b2a92a), so at the earlier speed the run would take about 280: the budget holds on this machine's present speed only, and the next round has to win back the lane's and the ``delay`` bench's growth. The run at a637ed2, with the hot-corner configuration added, took 240.2 CPU-minutes (61.0 min); the run at c0ba944, which adds the eight-phase power-on and the signal detect's sweep and crossing runs, took 210.9 (51.2 min), the ``ring`` bench 12.3 CPU-minutes against 16.1 at a637ed2. The run at eeff625 took 191.8. The runs at a36be7c and 76dfe62 (the same code), which build the model's detector in ``pdcurve`` and add the D1 block run and the PFD run's pairs past half a UI, took 257.4 and 265.1 CPU-minutes (60.8 and 58.1 min): their unchanged benches took 27 % and 19 % longer than at eeff625 the same day, and by the changed benches' spans against that the change added about 15-35. The attempt on that growth (Run time, the held-vctrl sweep inside the lane bench and the D1 run over 10 ns): the clean-clone run at 057dd5f took 197.7 CPU-minutes (48.5 min on 8 cores), with the unchanged ``ring`` bench at 19.0 CPU-minutes against 17.1 at 76dfe62, so the row left ``signoff/pending``. The budget still holds on one run's reading of a machine whose speed moves by 20-30 % from day to day.
 - **corners-extra**, **reach-lane** and **review-model-detector** are recorded findings of the design review and
   of the studies outside CI, each with its figure in ``signoff/pending``. None has had three attempts yet, and the
   reach was not rerun with the rebuilt detector. The crossed corners' ``delay`` and ``pfd`` runs take the
