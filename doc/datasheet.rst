@@ -357,13 +357,13 @@ With fast transistors at 125 C the lane loses the data at both ends of the suppl
 runs the ``delay`` bench and the transistor lane there on every landing (ff with fast passives, 1.26 V and
 1.14 V; clean-clone run at 1e55193, ring stage extracted, other blocks schematic). The ring's bias current falls with the load
 transistors' threshold, so the swing does too and the diode loads carry 44-45 % of the tail there, about as at
-the three sign-off corners (39-44 %); every qualified edge reaches D2, and the gap classes lie at 721.8-733.2 and
+the three sign-off corners (39-44 %; a DC deck of the bias and one stage, schematic); every qualified edge reaches D2, and the gap classes lie at 721.8-733.2 and
 722.6-732.7 ps, within 700-800 ps. The lane compares 296 and 312 bits but makes 81 errors at 1.26 V and 2 at
 1.14 V: its phase rings about the eye centre after the pump's release, and at 1.26 V the swings grow until it runs
-off. There the ring's answer to a vctrl step lags 1.21 and 1.30 ns against 0.53 ns at ff and -40 C, because the
-feedforward onto vbn gives about two thirds of the step and the rest waits for the bias's current loop, and the
-model's sampled loop has 24.3 and 21.2 degrees of phase margin. The analysis is in the design notes
-(Oscillator).
+off. There the ring's answer to a vctrl step lags 1.21 and 1.30 ns against 0.53 ns at ff and -40 C, because past the
+bias's current loop vbn moves only 0.44 / 0.42 of its DC answer to the step, against 0.53-0.76 at tt, ss and ff
+(an AC deck of the bias, schematic), and the model's sampled loop has 24.3 and 21.2 degrees of phase margin.
+The analysis is in the design notes (Oscillator).
 
 Channel reach
 -------------

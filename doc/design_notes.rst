@@ -259,7 +259,9 @@ Oscillator
     own current, and the ring at a fixed code ran 234.8 / 250.1 / 278.2 MHz at -40 / 27 / 125 C at tt and 21.6 %
     faster at 125 than at -40 C at ff (within 3 % on the flat ib_rb: design review R6, R14); the model bench's
     drift run at ss found no whole period at -40 C, the lock band at ss and -40 C went to the top one, 31, and
-    pushing there to 2.32 %; in the lane model_lock_point and pdcurve_counts missed at ss. Not kept.
+    pushing there to 2.32 %; in the lane model_lock_point and pdcurve_counts missed at ss, and the held-vctrl
+    sweep's deck at tt found no operating point from its node set (every stepping failed; from its .ic alone it
+    converged through dynamic gmin stepping, rerun by hand with a 20 ps stop). Not kept.
   - ib_rb falling with temperature, the swing still ib_rb through the rppd: the Vgs loop's share raised 1.24
     times and both cores' cut to two thirds (21.0 / 20.0 / 18.2 uA at -40 / 27 / 125 C at tt, 21.5 / 18.4 uA at
     ff): the diode loads at 34-51 %, every D2 edge through on the delay bench, pushing 0.153 / 0.459 / 0.086 %,
@@ -281,9 +283,12 @@ Oscillator
   +0.351 / -0.676, +0.504 / -0.449 % for +-60 mV), within the specification's 1 % but above the flat
   ib_rb's 0.27 %. The ring at the lock band and vctrl, run at -40 / 27 / 125 C, gives 241.0 / 250.0 / 261.6 MHz at
   tt, 236.0 / 243.1 / 250.0 MHz at ss and 249.8 / 261.8 / 281.9 MHz at ff: -3.6 / +4.6 % at tt and +12.9 % from
-  -40 to 125 C at ff, against about 3 % on the flat ib_rb. Most of that is vr, the V-to-I's reference, which is
-  ib_rb through an rppd too: as ib_rb falls, vr falls and the V-to-I adds current (at ff about 4 uA of the sum
-  node's 38), so vctrl follows vr by about 0.09 V at ff over the range, inside the 0.35-0.85 V control range.
+  -40 to 125 C at ff, against about 3 % on the flat ib_rb. Part of it is vr, the V-to-I's reference, which is
+  ib_rb through an rppd too: in a DC deck of the bias at ff, band 8 and vctrl 0.649 V held, vr falls from 0.544
+  to 0.469 V from -40 to 125 C, the V-to-I's net current rises from 4.0 to 6.0 uA while the fixed DAC part falls
+  14.5 % with the swing, so the sum node loses 6-7 % where the swing loses about 15 %. On the model a temperature
+  ramp from either end keeps vctrl within 0.45-0.79 V at the three corners, inside the 0.35-0.85 V control range,
+  with no re-search (``model`` bench, clean-clone run at 1e55193).
   With ib_rb's VDD slope gone, vlow follows VDD by 0.95-0.97 at DC (0.85-0.91 on the flat ib_rb) but still by
   0.83-0.87 above a few MHz, where the 200 fF on vlow was sized to match the old DC ratio (AC deck of the bias
   alone); the lanes below carry the bench's 40 MHz ripple with phase swings like those before.
@@ -303,10 +308,11 @@ Oscillator
   (lane bench calibration at 0869951), so the slow response is the bias's at that corner, not this change's. In
   an AC deck of the bias with eight ring tails on vbn, vbn follows vctrl to 152 / 142 MHz at -3 dB at ff and
   125 C against 1.82 GHz at ff and -40 C (186 / 173 MHz on the flat ib_rb): the tail needs 0.174 / 0.171 V on
-  vbn a volt of vctrl there against 0.11-0.12 at tt, ss and ff, while the feedforward through XCF gives about
-  0.11 at every corner, so about a third of each step waits for the current loop, whose gain falls there with
-  the replica tail's gm. Not yet repaired; a feedforward onto vbn that scales with the tail's gm is the next
-  step.
+  vbn a volt of vctrl there against 0.11-0.12 at tt, ss and ff. At 1.5 GHz, past the current loop, vbn moves
+  0.076 / 0.071 V a volt there, 0.44 / 0.42 of its DC answer, against 0.70 / 0.53 / 0.76 of it at tt / ss / ff, so
+  more than half of each step at ff and 125 C waits for the current loop, and that loop's gain is lower there:
+  the replica tail's gm is 188 uS against 336 uS at ff and -40 C (281 at tt; the same deck). Not yet repaired; a
+  feedforward onto vbn that scales with the tail's gm is the next step.
 - **Pushing after the new stage.** The ``push`` bench gives 0.83 / 0.50 / 0.96 % per 60 mV at tt / ss / ff
   (commit a267aac): within the specification's 1 % but far from the plan's 0.3 %, and thin at ff. The supply
   moves the ring's bias current by about 1.3 % per 60 mV.

@@ -26,10 +26,9 @@ VCTRL_STEP = 0.1            # V above VDD/2 at which Kvco is measured
 STEP_RISE = 10e-12          # the stepped vctrl's ramp, through the deck's 1 kohm
 CONTROL_AT = 6e-9           # the Kvco run: vctrl at VDD/2 until here (eleven clock edges after the settle), then stepped
 CONTROL_STOP = 24e-9
-# First band the search tries at each corner: the band found there without mismatch, which is also the middle
-# of the ring bench's ten mismatch samples (schematic, commit 707bee5; the samples span 14-20 at tt, 22-28 at ss,
-# 6-12 at ff), moved to the bands that the delay bench's search found at each corner on the ring current that falls
-# with temperature (working tree of 2026-12-26). Any start finds the same band; a good one saves a run.
+# First band the search tries at each corner: the band that the delay bench's search found there without mismatch
+# on the ring bias current that falls with temperature (working tree of 2026-12-26). Any start finds the same
+# band; a good one saves a run.
 FIRST_BAND = {"tt": 17, "ss": 25, "ff": 8, "ff_hot": 3, "ff_hot_low": 6}
 # Kvco at VDD/2 at each corner (the secant over VCTRL_STEP), the median of the ring bench's ten mismatch samples in
 # the clean-clone run at commit 1baff6a (176.7-198.8, 133.5-150.1 and 225.1-258.2 MHz/V at tt, ss and ff). A
